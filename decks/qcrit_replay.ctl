@@ -1,0 +1,4 @@
+* Replay at fixed charges in fC, each run from the start of the history.
+foreach charge {{charges}}
+{{run}}
+end

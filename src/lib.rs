@@ -1,0 +1,9 @@
+pub mod error;
+pub mod files;
+pub mod kit;
+pub mod netlist;
+pub mod sim;
+pub mod discover;
+pub mod qcrit;
+
+pub use error::{Error, Result};

@@ -1,0 +1,285 @@
+use std::io::Write;
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Args, Parser, Subcommand};
+
+use nipcharge::discover;
+use nipcharge::kit::Kit;
+use nipcharge::netlist::spice::read_cell;
+use nipcharge::qcrit::replay::{default_table, Replay};
+use nipcharge::qcrit::table::{self, pins_text};
+use nipcharge::qcrit::{self, Condition, History, Settings};
+use nipcharge::sim::pool::{Job, Pool};
+use nipcharge::{Error, Result};
+
+#[derive(Parser)]
+#[command(name = "nipcharge", about = "Soft-error critical charge of SG13G2 storage cells from the kit netlist")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Args, Clone)]
+struct Common {
+    /// Kit name
+    #[arg(long, default_value = "ihp-sg13g2")]
+    kit: String,
+    /// Root of the process kits (default: $PDK_ROOT)
+    #[arg(long)]
+    pdk_root: Option<PathBuf>,
+    /// Build folder
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    /// Deck templates
+    #[arg(long, default_value = "decks")]
+    decks: PathBuf,
+}
+
+impl Common {
+    fn kit(&self) -> Result<Kit> {
+        let root = match &self.pdk_root {
+            Some(r) => r.clone(),
+            None => PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error("PDK_ROOT is not set and --pdk-root is not given".into()))?),
+        };
+        Kit::open(&root, &self.kit)
+    }
+
+    fn absolute(&self) -> Result<(PathBuf, PathBuf)> {
+        std::fs::create_dir_all(&self.build)?;
+        let build = std::fs::canonicalize(&self.build)?;
+        let decks = std::fs::canonicalize(&self.decks).map_err(|e| Error(format!("{}: {e}", self.decks.display())))?;
+        Ok((build, decks))
+    }
+}
+
+#[derive(Args, Clone)]
+struct Strike {
+    /// Pulse rise time constant, ps
+    #[arg(long, default_value_t = 10.0)]
+    tau_rise_ps: f64,
+    /// Pulse fall time constant, ps
+    #[arg(long, default_value_t = 100.0)]
+    tau_fall_ps: f64,
+    /// Load on the data output, fF
+    #[arg(long, default_value_t = 10.0)]
+    load_ff: f64,
+    /// Largest time step, ps
+    #[arg(long, default_value_t = 5.0)]
+    step_cap_ps: f64,
+    /// Bracket width at which the bisection stops, fC
+    #[arg(long, default_value_t = 0.1)]
+    step_fc: f64,
+    /// Relative tolerance on the option line
+    #[arg(long, default_value = "1e-4")]
+    reltol: String,
+}
+
+impl Strike {
+    fn settings(&self) -> Result<Settings> {
+        if !(self.tau_rise_ps > 0.0 && self.tau_fall_ps > self.tau_rise_ps) {
+            return Err(Error(format!(
+                "time constants {} and {} ps: the rise must be positive and shorter than the fall",
+                self.tau_rise_ps, self.tau_fall_ps
+            )));
+        }
+        let defaults = Settings::default();
+        Ok(Settings {
+            tau_rise: self.tau_rise_ps * 1e-12,
+            tau_fall: self.tau_fall_ps * 1e-12,
+            load: self.load_ff * 1e-15,
+            step_cap: self.step_cap_ps * 1e-12,
+            step: self.step_fc,
+            options: defaults.options.replace("reltol=1e-4", &format!("reltol={}", self.reltol)),
+            ..defaults
+        })
+    }
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Find storage loops, pin roles and sensitising states; write build/discover and build/netlist
+    Discover {
+        #[command(flatten)]
+        common: Common,
+        /// Cells to discover
+        #[arg(long = "cell", required = true)]
+        cells: Vec<String>,
+        /// SPICE netlist to read (default: the kit's standard-cell netlist)
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+    },
+    /// Bisect the critical charge of every sensitised node and state; write build/qcrit
+    Qcrit {
+        #[command(flatten)]
+        common: Common,
+        #[command(flatten)]
+        strike: Strike,
+        /// Cells, already discovered
+        #[arg(long = "cell", required = true)]
+        cells: Vec<String>,
+        /// PROCESS,TEMPERATURE,VDD, for example mos_tt,27,1.2
+        #[arg(long = "condition", default_value = "mos_tt,27,1.2")]
+        conditions: Vec<String>,
+        /// Histories to run
+        #[arg(long = "history", default_value = "first")]
+        histories: Vec<String>,
+        /// Parallel ngspice runs (default: all cores)
+        #[arg(long)]
+        workers: Option<usize>,
+        /// Run every deck afresh, reading and writing no cache entry
+        #[arg(long)]
+        no_cache: bool,
+        /// Output folder (default: BUILD/qcrit)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// Replay every table row of one condition and run the storage scan; print signoff figures
+    Replay {
+        #[command(flatten)]
+        common: Common,
+        /// Models, temperature and supply to include ($SIGNOFF_HEADER)
+        #[arg(long)]
+        header: PathBuf,
+        /// Netlist of the cells to replay ($SIGNOFF_NETLIST)
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Process section, for example mos_tt
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        temperature: f64,
+        #[arg(long)]
+        vdd: f64,
+        /// Qcrit table (default: BUILD/qcrit/qcrit.csv)
+        #[arg(long)]
+        table: Option<PathBuf>,
+        /// Histories that the table must hold at this condition
+        #[arg(long = "history", default_value = "first")]
+        histories: Vec<String>,
+        /// Run folders (default: BUILD/replay)
+        #[arg(long)]
+        runs: Option<PathBuf>,
+        #[arg(long)]
+        workers: Option<usize>,
+    },
+}
+
+fn workers(n: Option<usize>) -> usize {
+    n.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).max(1)
+}
+
+fn run(cli: Cli) -> Result<ExitCode> {
+    match cli.command {
+        Command::Discover { common, cells, netlist } => {
+            let kit = common.kit()?;
+            let (build, _) = common.absolute()?;
+            let source = netlist.unwrap_or_else(|| kit.stdcell_spice());
+            for name in &cells {
+                let cell = read_cell(&source, name)?;
+                let found = discover::discover(&cell)?;
+                discover::write(&build, &cell, &found, &source)?;
+                let nodes: Vec<&str> = found.storage.iter().map(|s| s.node.as_str()).collect();
+                println!("{name}: {} loops, storage nodes {}", found.loops.len(), nodes.join(" "));
+            }
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Qcrit { common, strike, cells, conditions, histories, workers: w, no_cache, out } => {
+            let kit = common.kit()?;
+            let (build, decks) = common.absolute()?;
+            let settings = strike.settings()?;
+            let conditions: Vec<Condition> = conditions.iter().map(|c| Condition::parse(c)).collect::<Result<_>>()?;
+            let corners = kit.process_corners()?;
+            for c in &conditions {
+                if !corners.contains(&c.corner) {
+                    return Err(Error(format!("process corner {} is not in {}", c.corner, kit.corner_lib().display())));
+                }
+            }
+            let histories: Vec<History> = histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
+            let found: Vec<discover::Discovery> = cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
+            let rows = qcrit::rows(&found, &conditions, &histories);
+            let layout = qcrit::Layout { decks: decks.clone(), build: build.clone() };
+            let jobs: Vec<Job> = rows
+                .iter()
+                .map(|r| {
+                    let deck = qcrit::search_deck(&decks, r, &settings, &kit.corner_lib(), &layout.netlist(&r.found.cell))?;
+                    Ok(Job { name: r.label(), deck })
+                })
+                .collect::<Result<_>>()?;
+            let cache = if no_cache { None } else { Some(build.join("cache")) };
+            let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(w))?;
+            let accept = |job: &Job, stdout: &str| -> Result<()> {
+                let row = rows.iter().find(|r| r.label() == job.name).expect("job of a row");
+                qcrit::judge_search(row, &settings, stdout).map(|_| ()).map_err(Error)
+            };
+            let results = pool.run_all(&jobs, accept);
+            let mut entries = Vec::new();
+            let mut misses = 0;
+            for (row, result) in rows.iter().zip(results) {
+                let result = match result {
+                    Ok(out) => qcrit::judge_search(row, &settings, &out.stdout).map(|b| table::Value {
+                        charge: b.value(),
+                        step: b.width(),
+                        iterations: b.iterations,
+                    }),
+                    Err(e) => Err(e.0),
+                };
+                match &result {
+                    Ok(v) => println!("{}: {:.4} fC", row.label(), v.charge),
+                    Err(reason) => {
+                        misses += 1;
+                        println!("{}: miss, {reason}", row.label());
+                    }
+                }
+                entries.push(table::Entry {
+                    cell: row.found.cell.clone(),
+                    node: row.node.node.clone(),
+                    state: row.state.stored,
+                    pins: pins_text(&row.state.pins),
+                    history: row.history.name().to_string(),
+                    corner: row.condition.corner.clone(),
+                    temperature: row.condition.temperature,
+                    vdd: row.condition.vdd,
+                    load_ff: settings.load * 1e15,
+                    tau_rise_ps: settings.tau_rise * 1e12,
+                    tau_fall_ps: settings.tau_fall * 1e12,
+                    result,
+                });
+            }
+            let out = out.unwrap_or_else(|| build.join("qcrit"));
+            table::write(&out, &entries)?;
+            println!("{} rows, {} misses; wrote {}", entries.len() - misses, misses, out.join("qcrit.csv").display());
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Replay { common, header, netlist, corner, temperature, vdd, table, histories, runs, workers: w } => {
+            let kit = common.kit()?;
+            let (build, decks) = common.absolute()?;
+            let histories: Vec<History> = histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
+            let replay = Replay {
+                decks,
+                build: build.clone(),
+                header: std::fs::canonicalize(&header).map_err(|e| Error(format!("{}: {e}", header.display())))?,
+                netlist: std::fs::canonicalize(&netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?,
+                table: table.unwrap_or_else(|| default_table(&build)),
+                condition: Condition { corner, temperature, vdd },
+                histories,
+            };
+            let pool = Pool::new(kit, runs.unwrap_or_else(|| build.join("replay")), None, workers(w))?;
+            let mut log = std::io::stderr();
+            let figures = replay.run(&pool, &mut log)?;
+            log.flush()?;
+            print!("{}", figures.print());
+            Ok(ExitCode::SUCCESS)
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(code) => code,
+        Err(e) => {
+            eprintln!("nipcharge: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

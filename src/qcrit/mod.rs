@@ -1,0 +1,231 @@
+//! The Qcrit search: one deck per storage node and stored value, bisected in ngspice, judged
+//! here from the runs that the deck prints, and collected into the model file.
+
+pub mod deck;
+pub mod pulse;
+pub mod record;
+pub mod replay;
+pub mod scan;
+pub mod table;
+
+use std::path::{Path, PathBuf};
+
+use crate::discover::{Discovery, SensitisingState, StorageNode};
+use crate::{fail, Result};
+use deck::{Mode, Models};
+use record::{bracket, Output};
+
+/// Operating point of one table column: process section, temperature and supply.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Condition {
+    pub corner: String,
+    pub temperature: f64,
+    pub vdd: f64,
+}
+
+impl Condition {
+    /// Reads `mos_tt,27,1.2`.
+    pub fn parse(text: &str) -> Result<Condition> {
+        let parts: Vec<&str> = text.split(',').map(str::trim).collect();
+        let [corner, temperature, vdd] = parts.as_slice() else {
+            fail!("condition '{text}' is not PROCESS,TEMPERATURE,VDD")
+        };
+        let temperature: f64 = temperature.parse().map_err(|_| crate::Error(format!("temperature '{temperature}' in '{text}'")))?;
+        let vdd: f64 = vdd.parse().map_err(|_| crate::Error(format!("supply '{vdd}' in '{text}'")))?;
+        if !(vdd > 0.0) {
+            fail!("supply {vdd} V in '{text}' is not positive");
+        }
+        Ok(Condition { corner: corner.to_string(), temperature, vdd })
+    }
+}
+
+/// Search and window settings. Times in seconds, load in farads, charges in fC.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Settings {
+    pub tau_rise: f64,
+    pub tau_fall: f64,
+    pub load: f64,
+    pub step_cap: f64,
+    pub step: f64,
+    pub upper: f64,
+    pub doublings: u32,
+    pub settling: f64,
+    pub check: f64,
+    pub pre_stop: f64,
+    pub options: String,
+}
+
+/// The option line of every Qcrit and replay deck, so that the threshold does not move with
+/// step placement (review finding DR2).
+pub const OPTIONS: &str = "reltol=1e-4 chgtol=1e-16 method=gear";
+
+impl Default for Settings {
+    fn default() -> Self {
+        Settings {
+            tau_rise: 10e-12,
+            tau_fall: 100e-12,
+            load: 10e-15,
+            step_cap: 5e-12,
+            step: 0.1,
+            upper: 100.0,
+            doublings: 3,
+            settling: 1.5e-9,
+            check: 0.3e-9,
+            pre_stop: 2e-9,
+            options: OPTIONS.to_string(),
+        }
+    }
+}
+
+impl Settings {
+    /// The top of the search bracket after every doubling.
+    pub fn ceiling(&self) -> f64 {
+        self.upper * f64::from(1u32 << self.doublings)
+    }
+
+    /// The replay bound: twice the final charge step.
+    pub fn bound(&self) -> f64 {
+        2.0 * self.step
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum History {
+    First,
+}
+
+impl History {
+    pub fn name(&self) -> &'static str {
+        match self {
+            History::First => "first",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<History> {
+        match text {
+            "first" => Ok(History::First),
+            _ => fail!("history '{text}' is not built; the built history is 'first'"),
+        }
+    }
+}
+
+/// One row to measure.
+#[derive(Debug, Clone)]
+pub struct Row<'a> {
+    pub found: &'a Discovery,
+    pub node: &'a StorageNode,
+    pub state: &'a SensitisingState,
+    pub history: History,
+    pub condition: Condition,
+}
+
+impl Row<'_> {
+    pub fn label(&self) -> String {
+        format!(
+            "{} {} stores {} {} {} {}C {}V",
+            self.found.cell,
+            self.node.node,
+            self.state.stored,
+            self.history.name(),
+            self.condition.corner,
+            self.condition.temperature,
+            self.condition.vdd
+        )
+    }
+}
+
+/// Every sensitised node, state and history of the cells under the conditions, in a fixed order.
+pub fn rows<'a>(found: &'a [Discovery], conditions: &[Condition], histories: &[History]) -> Vec<Row<'a>> {
+    let mut out = Vec::new();
+    for condition in conditions {
+        for f in found {
+            for node in &f.storage {
+                for state in &node.states {
+                    for &history in histories {
+                        out.push(Row { found: f, node, state, history, condition: condition.clone() });
+                    }
+                }
+            }
+        }
+    }
+    out
+}
+
+pub fn search_deck(decks: &Path, row: &Row, settings: &Settings, kit_corner_lib: &Path, netlist: &Path) -> Result<String> {
+    deck::qcrit_deck(
+        decks,
+        row.found,
+        row.node,
+        row.state,
+        &row.condition,
+        settings,
+        &Models::Kit { corner_lib: kit_corner_lib.to_path_buf() },
+        netlist,
+        &Mode::Search,
+    )
+}
+
+/// Checks that hold for every run of a deck: the history settled in time, the node stored the
+/// predicted level before each strike, and each strike delivered its charge within 1 %.
+pub fn check_runs(row: &Row, settings: &Settings, out: &Output) -> std::result::Result<(), String> {
+    let vdd = row.condition.vdd;
+    let stored = row.state.stored == 1;
+    let rail = if stored { vdd } else { 0.0 };
+    let (Some(settled), Some(strike), Some(level)) = (out.settled, out.strike, out.stored) else {
+        return Err("the deck printed no settling record".into());
+    };
+    if strike > settings.pre_stop {
+        return Err(format!(
+            "the history settled at {:.3} ns, too late for a strike 200 ps later within its {:.1} ns",
+            settled * 1e9,
+            settings.pre_stop * 1e9
+        ));
+    }
+    if (level - rail).abs() > 0.01 * vdd {
+        return Err(format!("node stores {level:.4} V, not within 1 % of the predicted {rail} V"));
+    }
+    for run in &out.runs {
+        if (run.before - rail).abs() > 0.01 * vdd {
+            return Err(format!("at {} fC the node sat at {:.4} V before the strike, not at {rail} V", run.charge, run.before));
+        }
+        let error = (run.delivered - run.charge).abs();
+        if run.charge == 0.0 {
+            if error > 1e-6 {
+                return Err(format!("the unstruck run delivered {:.3e} fC", run.delivered));
+            }
+        } else if error > 0.01 * run.charge {
+            return Err(format!(
+                "at {} fC the strike delivered {:.4} fC, {:.2} % off",
+                run.charge,
+                run.delivered,
+                100.0 * error / run.charge
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// Judges a search deck's output: the table value, or the reason that the row failed.
+pub fn judge_search(row: &Row, settings: &Settings, stdout: &str) -> std::result::Result<record::Bracket, String> {
+    let out = record::parse(stdout).map_err(|e| e.0)?;
+    check_runs(row, settings, &out)?;
+    if let Some(reason) = &out.stop {
+        if reason != "no-flip" && reason != "flips-unstruck" {
+            return Err(format!("the deck stopped for '{reason}'"));
+        }
+    }
+    bracket(&out.runs, settings.step, settings.ceiling())
+}
+
+/// Locations of the project's inputs and outputs.
+#[derive(Debug, Clone)]
+pub struct Layout {
+    pub decks: PathBuf,
+    pub build: PathBuf,
+}
+
+impl Layout {
+    pub fn netlist(&self, cell: &str) -> PathBuf {
+        self.build.join("netlist").join(format!("{cell}.sp"))
+    }
+}

@@ -1,0 +1,191 @@
+//! The replay bench: every table row of one condition, struck again outside the cache at the
+//! table value minus and plus the bound with the full history, then the storage scan.
+
+use std::path::{Path, PathBuf};
+
+use super::deck::{qcrit_deck, Mode, Models};
+use super::record;
+use super::scan::{netlist_cells, Findings, Scan};
+use super::table::{self, pins_text};
+use super::{check_runs, Condition, History, Row, Settings};
+use crate::discover::{self, Discovery};
+use crate::sim::pool::{Job, Pool};
+use crate::{fail, Result};
+
+#[derive(Debug, Default, Clone, PartialEq)]
+pub struct Figures {
+    pub rows: usize,
+    pub below_flipped: usize,
+    pub above_held: usize,
+    pub missing_rows: usize,
+    pub unmatched_rows: usize,
+    pub unmarked_storage: usize,
+    pub unlisted_storage: usize,
+    pub scan_states: usize,
+    pub scan_strikes: usize,
+    pub floating_marks: usize,
+    pub upset_nets: usize,
+}
+
+impl Figures {
+    /// `name = number` lines, as signoff reads them.
+    pub fn print(&self) -> String {
+        format!(
+            "rows = {}\nbelow_flipped = {}\nabove_held = {}\nmissing_rows = {}\nunmatched_rows = {}\n\
+             unmarked_storage = {}\nunlisted_storage = {}\nscan_states = {}\nscan_strikes = {}\n\
+             floating_marks = {}\nupset_nets = {}\n",
+            self.rows,
+            self.below_flipped,
+            self.above_held,
+            self.missing_rows,
+            self.unmatched_rows,
+            self.unmarked_storage,
+            self.unlisted_storage,
+            self.scan_states,
+            self.scan_strikes,
+            self.floating_marks,
+            self.upset_nets
+        )
+    }
+}
+
+pub struct Replay {
+    pub decks: PathBuf,
+    pub build: PathBuf,
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub table: PathBuf,
+    pub condition: Condition,
+    pub histories: Vec<History>,
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() < 1e-6
+}
+
+impl Replay {
+    /// Runs the bench. Lines for each failed replay and each scan finding go to `log`.
+    pub fn run(&self, pool: &Pool, log: &mut dyn std::io::Write) -> Result<Figures> {
+        let cells = netlist_cells(&self.netlist)?;
+        if cells.is_empty() {
+            fail!("{} holds no subcircuit", self.netlist.display());
+        }
+        let found: Vec<Discovery> = cells.iter().map(|c| discover::read(&self.build, &c.name)).collect::<Result<_>>()?;
+        let entries = table::read(&self.table)?;
+        let c = &self.condition;
+        let here: Vec<&table::Entry> = entries
+            .iter()
+            .filter(|e| e.corner == c.corner && same(e.temperature, c.temperature) && same(e.vdd, c.vdd))
+            .collect();
+        let mut fig = Figures { rows: here.len(), ..Default::default() };
+
+        // expected rows against the table
+        let expected = super::rows(&found, std::slice::from_ref(c), &self.histories);
+        for row in &expected {
+            let present = here.iter().any(|e| {
+                e.cell == row.found.cell
+                    && e.node == row.node.node
+                    && e.state == row.state.stored
+                    && e.history == row.history.name()
+            });
+            if !present {
+                fig.missing_rows += 1;
+                writeln!(log, "missing: {}", row.label())?;
+            }
+        }
+
+        // one replay deck per table row
+        let settings_of = |e: &table::Entry| Settings {
+            tau_rise: e.tau_rise_ps * 1e-12,
+            tau_fall: e.tau_fall_ps * 1e-12,
+            load: e.load_ff * 1e-15,
+            ..Settings::default()
+        };
+        let mut jobs = Vec::new();
+        let mut judged: Vec<(Row, Settings, f64)> = Vec::new();
+        for e in &here {
+            let row = expected.iter().find(|r| {
+                r.found.cell == e.cell
+                    && r.node.node == e.node
+                    && r.state.stored == e.state
+                    && r.history.name() == e.history
+                    && pins_text(&r.state.pins) == e.pins
+            });
+            let Some(row) = row else {
+                fig.unmatched_rows += 1;
+                writeln!(log, "unmatched: {} {} stores {} {} ({})", e.cell, e.node, e.state, e.history, e.pins)?;
+                continue;
+            };
+            let settings = settings_of(e);
+            let value = e.result.as_ref().map(|v| v.charge).map_err(|r| crate::Error(r.clone()))?;
+            let bound = settings.bound();
+            let deck = qcrit_deck(
+                &self.decks,
+                row.found,
+                row.node,
+                row.state,
+                c,
+                &settings,
+                &Models::Header(self.header.clone()),
+                &self.netlist,
+                &Mode::Replay(vec![value - bound, value + bound]),
+            )?;
+            jobs.push(Job { name: format!("replay/{}", row.label().replace(' ', "_")), deck });
+            judged.push((row.clone(), settings, value));
+        }
+        let results = pool.run_all(&jobs, |_, out| record::parse(out).map(|_| ()));
+        for ((row, settings, value), result) in judged.iter().zip(results) {
+            let out = record::parse(&result?.stdout)?;
+            if let Err(reason) = check_runs(row, settings, &out) {
+                fail!("replay of {} could not be judged: {reason}", row.label());
+            }
+            let [below, above] = out.runs.as_slice() else {
+                fail!("replay of {} printed {} runs, not 2", row.label(), out.runs.len());
+            };
+            if below.flipped {
+                fig.below_flipped += 1;
+                writeln!(log, "below flipped: {} at {:.4} fC (table {value:.4})", row.label(), below.charge)?;
+            }
+            if !above.flipped {
+                fig.above_held += 1;
+                writeln!(log, "above held: {} at {:.4} fC (table {value:.4})", row.label(), above.charge)?;
+            }
+        }
+
+        // storage scan of every cell
+        let settings = Settings::default();
+        let models = Models::Header(self.header.clone());
+        let scan = Scan { decks: &self.decks, models: &models, netlist: &self.netlist, condition: c, settings: &settings };
+        for (cell, f) in cells.iter().zip(&found) {
+            let findings = scan.run(pool, cell, f)?;
+            report_scan(log, f, &findings)?;
+            fig.scan_states += findings.states;
+            fig.scan_strikes += findings.strikes;
+            fig.unmarked_storage += findings.unmarked.len();
+            fig.unlisted_storage += findings.unlisted.len();
+            fig.floating_marks += findings.floating.len();
+            fig.upset_nets += findings.upsets.iter().map(|(n, _)| n).collect::<std::collections::BTreeSet<_>>().len();
+        }
+        Ok(fig)
+    }
+}
+
+fn report_scan(log: &mut dyn std::io::Write, found: &Discovery, f: &Findings) -> Result<()> {
+    writeln!(log, "scan {}: {} states, {} strikes, {} marked", found.cell, f.states, f.strikes, f.marked.len())?;
+    for n in &f.unmarked {
+        writeln!(log, "  unmarked storage node: {n}")?;
+    }
+    for n in &f.unlisted {
+        writeln!(log, "  unlisted marked net: {n}")?;
+    }
+    let upsets: std::collections::BTreeSet<&String> = f.upsets.iter().map(|(n, _)| n).collect();
+    for n in upsets {
+        writeln!(log, "  upsets the output and recovers: {n}")?;
+    }
+    Ok(())
+}
+
+/// The bench's default places, relative to the project root.
+pub fn default_table(build: &Path) -> PathBuf {
+    build.join("qcrit").join("qcrit.csv")
+}

@@ -1,0 +1,445 @@
+//! The storage scan: an independent check of discovery by simulation.
+//!
+//! The scan takes its pin states from the port list alone. Every ordered pair of input
+//! vectors (one held, then the other applied) is simulated once, and each distinct state
+//! that results has every internal net struck with the top of the search bracket. A net that
+//! is still on the far side of mid-rail at the end of the check window is marked as storage.
+//! Each marked net must be a discovered storage node, or be joined through conducting
+//! transistors to one whose loop holds in that pin state, or float with no path to a rail.
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+use super::deck::{polarity, port_net, probe, Models, Polarity};
+use super::{pulse, Condition, Settings};
+use crate::discover::Discovery;
+use crate::netlist::{Channel, Subckt};
+use crate::sim::pool::{Job, Pool};
+use crate::sim::template::{load, render};
+use crate::{fail, Result};
+
+/// Input edge, strike time and edge ramp of every scan run.
+const EDGE: f64 = 1e-9;
+const RAMP: f64 = 20e-12;
+const STRIKE: f64 = 3e-9;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct State {
+    pub before: BTreeMap<String, u8>,
+    pub pins: BTreeMap<String, u8>,
+    /// Every net's level at the strike instant, in volts.
+    pub levels: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Strike {
+    pub net: String,
+    pub delivered: f64,
+    /// Every net's level at the end of the check window, in volts.
+    pub levels: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Findings {
+    pub states: usize,
+    pub strikes: usize,
+    /// (net, state index) of every marked strike.
+    pub marked: Vec<(String, usize)>,
+    pub unmarked: BTreeSet<String>,
+    pub unlisted: BTreeSet<String>,
+    pub floating: Vec<(String, usize)>,
+    /// Nets whose strike flipped the data output while the net itself recovered.
+    pub upsets: Vec<(String, usize)>,
+}
+
+pub struct Scan<'a> {
+    pub decks: &'a Path,
+    pub models: &'a Models,
+    pub netlist: &'a Path,
+    pub condition: &'a Condition,
+    pub settings: &'a Settings,
+}
+
+fn number(x: f64) -> String {
+    format!("{x:.6e}")
+}
+
+impl Scan<'_> {
+    fn stop(&self) -> f64 {
+        let s = self.settings;
+        STRIKE + s.settling.max(pulse::duration(s.tau_rise, s.tau_fall)) + s.check
+    }
+
+    fn charge(&self) -> f64 {
+        self.settings.ceiling()
+    }
+
+    /// Every net whose level the scan records: driven nets, then input ports.
+    fn recorded(found: &Discovery) -> Vec<String> {
+        let mut nets = found.nets.clone();
+        nets.extend(found.inputs.iter().cloned());
+        nets
+    }
+
+    fn frame(&self, found: &Discovery, purpose: &str, params: Vec<String>, strikes: String, body: String) -> Result<String> {
+        let (models, temperature) = match self.models {
+            Models::Kit { corner_lib } => (
+                format!(".lib \"{}\" {}", corner_lib.display(), self.condition.corner),
+                format!(".temp {}", self.condition.temperature),
+            ),
+            Models::Header(h) => (format!(".include \"{}\"", h.display()), String::new()),
+        };
+        let mut pins = String::new();
+        for pin in &found.inputs {
+            let p = pin.to_lowercase();
+            pins.push_str(&format!(
+                "Vpin_{p} {} 0 pwl(0 {{before_{p}*vdd}} {} {{before_{p}*vdd}} {} {{after_{p}*vdd}})\n",
+                port_net(found, pin),
+                number(EDGE),
+                number(EDGE + RAMP)
+            ));
+        }
+        let mut v = BTreeMap::new();
+        v.insert("cell", found.cell.clone());
+        v.insert("purpose", purpose.to_string());
+        v.insert("models", models);
+        v.insert("netlist", self.netlist.display().to_string());
+        v.insert("temperature", temperature);
+        v.insert("vdd", format!("{}", self.condition.vdd));
+        v.insert("strike", number(STRIKE));
+        v.insert("params", if params.is_empty() { String::new() } else { format!(".param {}", params.join(" ")) });
+        v.insert("options", self.settings.options.clone());
+        v.insert("pins", pins.trim_end().to_string());
+        v.insert("connections", found.ports.iter().map(|p| port_net(found, p)).collect::<Vec<_>>().join(" "));
+        v.insert("output", port_net(found, &found.data_output));
+        v.insert("load", number(self.settings.load));
+        v.insert("strikes", strikes);
+        v.insert("body", body);
+        render(&load(self.decks, "scan.sp")?, &v)
+    }
+
+    fn tran(&self, stop: f64) -> String {
+        format!("tran {} {} 0 {}", number(self.settings.step_cap.min(1e-12)), number(stop), number(self.settings.step_cap))
+    }
+
+    fn levels_echo(found: &Discovery, head: &str) -> String {
+        let mut text = String::new();
+        let mut echo = format!("echo nipcharge {head}");
+        for (i, net) in Self::recorded(found).iter().enumerate() {
+            text.push_str(&format!("let level_{i} = v({})[length(time)-1]\n", probe(found, net)));
+            echo.push_str(&format!(" {net}=$&level_{i}"));
+        }
+        text + &echo + "\n"
+    }
+
+    /// One deck that applies every ordered pair of input vectors and prints the levels at the
+    /// strike instant.
+    pub fn states_deck(&self, found: &Discovery) -> Result<(String, Vec<(BTreeMap<String, u8>, BTreeMap<String, u8>)>)> {
+        let vectors = input_vectors(&found.inputs);
+        let mut pairs = Vec::new();
+        let mut body = String::new();
+        for before in &vectors {
+            for after in &vectors {
+                let k = pairs.len();
+                for pin in &found.inputs {
+                    let p = pin.to_lowercase();
+                    body.push_str(&format!("alterparam before_{p} = {}\nalterparam after_{p} = {}\n", before[pin], after[pin]));
+                }
+                body.push_str("reset\n");
+                body.push_str(&self.tran(STRIKE));
+                body.push('\n');
+                body.push_str(&Self::levels_echo(found, &format!("state pair={k}")));
+                pairs.push((before.clone(), after.clone()));
+            }
+        }
+        let params: Vec<String> = found
+            .inputs
+            .iter()
+            .flat_map(|p| [format!("before_{}=0", p.to_lowercase()), format!("after_{}=0", p.to_lowercase())])
+            .collect();
+        Ok((self.frame(found, "states", params, String::new(), body)?, pairs))
+    }
+
+    /// One deck that strikes every internal net of one state in turn.
+    pub fn strike_deck(&self, found: &Discovery, state: &State) -> Result<String> {
+        let half = self.condition.vdd / 2.0;
+        let mut params = Vec::new();
+        for pin in &found.inputs {
+            let p = pin.to_lowercase();
+            params.push(format!("before_{p}={}", state.before[pin]));
+            params.push(format!("after_{p}={}", state.pins[pin]));
+        }
+        let mut strikes = String::new();
+        let mut body = String::new();
+        let stop = self.stop();
+        body.push_str(&self.tran(stop));
+        body.push('\n');
+        body.push_str(&Self::levels_echo(found, "unstruck"));
+        for (k, net) in internal_nets(found).iter().enumerate() {
+            let level = state.levels[net];
+            let amplitude = format!("charge_{k}");
+            params.push(format!("{amplitude}=0"));
+            let pwl = pulse::pwl_text(self.settings.tau_rise, self.settings.tau_fall, &amplitude);
+            let target = probe(found, net);
+            match polarity(level > half) {
+                Polarity::NodeToVss => strikes.push_str(&format!(
+                    "Vsense_{k} sense_{k} vss 0\nIstrike_{k} {target} sense_{k} pwl(\n+ {pwl})\n"
+                )),
+                Polarity::VddToNode => strikes.push_str(&format!(
+                    "Vsense_{k} vdd sense_{k} 0\nIstrike_{k} sense_{k} {target} pwl(\n+ {pwl})\n"
+                )),
+            }
+            body.push_str(&format!("alterparam {amplitude} = {}\nreset\n{}\n", self.charge(), self.tran(stop)));
+            body.push_str(&format!(
+                "meas tran delivered integ i(vsense_{k}) from={} to={}\n",
+                number(STRIKE),
+                number(stop)
+            ));
+            body.push_str(&Self::levels_echo(found, &format!("strike net={net} delivered=$&delivered")));
+            body.push_str(&format!("alterparam {amplitude} = 0\n"));
+        }
+        self.frame(found, "strikes", params, strikes.trim_end().to_string(), body)
+    }
+
+    /// Runs both stages on the pool and classifies the marks.
+    pub fn run(&self, pool: &Pool, cell: &Subckt, found: &Discovery) -> Result<Findings> {
+        let (deck, pairs) = self.states_deck(found)?;
+        let jobs = vec![Job { name: format!("scan/{}/states", found.cell), deck }];
+        let accept = |_: &Job, out: &str| parse_states(out, found).map(|_| ());
+        let stdout = match pool.run_all(&jobs, accept).into_iter().next() {
+            Some(Ok(o)) => o.stdout,
+            Some(Err(e)) => return Err(e),
+            None => fail!("the scan's state deck gave no result"),
+        };
+        let levels = parse_states(&stdout, found)?;
+        if levels.len() != pairs.len() {
+            fail!("{}: the state deck printed {} of {} pairs", found.cell, levels.len(), pairs.len());
+        }
+
+        // distinct states, by pins and logic levels
+        let half = self.condition.vdd / 2.0;
+        let mut seen = BTreeSet::new();
+        let mut states = Vec::new();
+        for ((before, after), lv) in pairs.into_iter().zip(levels) {
+            let key: (BTreeMap<String, u8>, Vec<bool>) = (after.clone(), lv.values().map(|&x| x > half).collect());
+            if seen.insert(key) {
+                states.push(State { before, pins: after, levels: lv });
+            }
+        }
+
+        let jobs: Vec<Job> = states
+            .iter()
+            .enumerate()
+            .map(|(i, s)| Ok(Job { name: format!("scan/{}/state{i}", found.cell), deck: self.strike_deck(found, s)? }))
+            .collect::<Result<_>>()?;
+        let expected = internal_nets(found).len();
+        let charge = self.charge();
+        let accept = |_: &Job, out: &str| -> Result<()> {
+            let strikes = parse_strikes(out, found)?;
+            check_strikes(&strikes, expected, charge)
+        };
+        let mut all = Vec::new();
+        for result in pool.run_all(&jobs, accept) {
+            let out = result?;
+            all.push(parse_strikes(&out.stdout, found)?);
+        }
+        classify(cell, found, self.condition.vdd, &states, &all)
+    }
+}
+
+fn check_strikes(strikes: &[Strike], expected: usize, charge: f64) -> Result<()> {
+    if strikes.len() != expected {
+        fail!("{} strikes printed where {expected} were planned", strikes.len());
+    }
+    for s in strikes {
+        if (s.delivered - charge).abs() > 0.01 * charge {
+            fail!("the strike on {} delivered {:.2} fC of {charge} fC", s.net, s.delivered);
+        }
+    }
+    Ok(())
+}
+
+/// Nets of the cell that are not ports.
+pub fn internal_nets(found: &Discovery) -> Vec<String> {
+    found.nets.iter().filter(|n| !found.ports.contains(n)).cloned().collect()
+}
+
+fn input_vectors(inputs: &[String]) -> Vec<BTreeMap<String, u8>> {
+    let k = inputs.len();
+    (0..(1usize << k))
+        .map(|code| inputs.iter().enumerate().map(|(i, p)| (p.clone(), (code >> (k - 1 - i) & 1) as u8)).collect())
+        .collect()
+}
+
+fn levels_of(fields: &BTreeMap<&str, &str>, found: &Discovery, line: &str) -> Result<BTreeMap<String, f64>> {
+    let mut levels = BTreeMap::new();
+    for net in Scan::recorded(found) {
+        let Some(text) = fields.get(net.as_str()) else { fail!("net {net} is missing from: {line}") };
+        let Ok(v) = text.parse::<f64>() else { fail!("level {net}={text} is not a number in: {line}") };
+        levels.insert(net, v);
+    }
+    Ok(levels)
+}
+
+fn record_fields(line: &str) -> Result<BTreeMap<&str, &str>> {
+    let mut map = BTreeMap::new();
+    for token in line.split_whitespace().skip(2) {
+        let Some((k, v)) = token.split_once('=') else { fail!("field '{token}' is not name=value in: {line}") };
+        map.insert(k, v);
+    }
+    Ok(map)
+}
+
+fn ended(out: &str) -> Result<()> {
+    if out.lines().any(|l| l.trim() == "nipcharge end") {
+        Ok(())
+    } else {
+        fail!("the deck ended before its last record")
+    }
+}
+
+pub fn parse_states(out: &str, found: &Discovery) -> Result<Vec<BTreeMap<String, f64>>> {
+    ended(out)?;
+    let mut states = Vec::new();
+    for line in out.lines().map(str::trim).filter(|l| l.starts_with("nipcharge state ")) {
+        let f = record_fields(line)?;
+        let pair: usize = f.get("pair").and_then(|p| p.parse().ok()).ok_or_else(|| crate::Error(format!("no pair in: {line}")))?;
+        if pair != states.len() {
+            fail!("pair {pair} printed out of order");
+        }
+        states.push(levels_of(&f, found, line)?);
+    }
+    Ok(states)
+}
+
+pub fn parse_strikes(out: &str, found: &Discovery) -> Result<Vec<Strike>> {
+    ended(out)?;
+    let mut strikes = Vec::new();
+    for line in out.lines().map(str::trim).filter(|l| l.starts_with("nipcharge strike ")) {
+        let f = record_fields(line)?;
+        let Some(net) = f.get("net") else { fail!("no net in: {line}") };
+        let delivered: f64 = f
+            .get("delivered")
+            .and_then(|d| d.parse().ok())
+            .ok_or_else(|| crate::Error(format!("no delivered charge in: {line}")))?;
+        strikes.push(Strike { net: net.to_string(), delivered: delivered * 1e15, levels: levels_of(&f, found, line)? });
+    }
+    Ok(strikes)
+}
+
+/// Channel groups: the nets that conducting transistors join to `net` at the given levels,
+/// without passing through a rail, and whether the group reaches a rail.
+fn channel_group(
+    cell: &Subckt,
+    found: &Discovery,
+    levels: &BTreeMap<String, f64>,
+    half: f64,
+    net: &str,
+) -> Result<(BTreeSet<String>, bool)> {
+    let rail = |n: &str| n == found.vdd || n == found.vss;
+    let gate_high = |gate: &str| -> Result<bool> {
+        if gate == found.vdd {
+            Ok(true)
+        } else if gate == found.vss {
+            Ok(false)
+        } else {
+            match levels.get(gate) {
+                Some(&v) => Ok(v > half),
+                None => fail!("gate net {gate} has no recorded level"),
+            }
+        }
+    };
+    let mut group = BTreeSet::from([net.to_string()]);
+    let mut reaches_rail = false;
+    let mut stack = vec![net.to_string()];
+    while let Some(n) = stack.pop() {
+        for t in &cell.devices {
+            let other = if t.drain == n {
+                &t.source
+            } else if t.source == n {
+                &t.drain
+            } else {
+                continue;
+            };
+            if gate_high(&t.gate)? != (t.channel == Channel::N) {
+                continue;
+            }
+            if rail(other) {
+                reaches_rail = true;
+            } else if group.insert(other.clone()) {
+                stack.push(other.clone());
+            }
+        }
+    }
+    Ok((group, reaches_rail))
+}
+
+/// Classifies the strikes of every state. Pure, so that the rules have their own tests.
+pub fn classify(cell: &Subckt, found: &Discovery, vdd: f64, states: &[State], strikes: &[Vec<Strike>]) -> Result<Findings> {
+    let half = vdd / 2.0;
+    let mut f = Findings { states: states.len(), ..Default::default() };
+    let storage: BTreeMap<&str, usize> = found.storage.iter().map(|s| (s.node.as_str(), s.loop_index)).collect();
+    let mut marked_nets = BTreeSet::new();
+    for (i, (state, list)) in states.iter().zip(strikes).enumerate() {
+        for s in list {
+            f.strikes += 1;
+            let before = state.levels[&s.net] > half;
+            let after = s.levels[&s.net] > half;
+            if before == after {
+                let out_before = state.levels.get(&found.data_output).map(|&v| v > half);
+                let out_after = s.levels.get(&found.data_output).map(|&v| v > half);
+                if out_before != out_after {
+                    f.upsets.push((s.net.clone(), i));
+                }
+                continue;
+            }
+            f.marked.push((s.net.clone(), i));
+            marked_nets.insert(s.net.clone());
+            let (group, reaches_rail) = channel_group(cell, found, &state.levels, half, &s.net)?;
+            let listed = group.iter().any(|n| {
+                storage
+                    .get(n.as_str())
+                    .is_some_and(|&k| found.loops[k].holding.iter().any(|h| *h == state.pins))
+            });
+            if listed {
+                continue;
+            }
+            if reaches_rail {
+                f.unlisted.insert(s.net.clone());
+            } else {
+                f.floating.push((s.net.clone(), i));
+            }
+        }
+    }
+    for s in &found.storage {
+        if !marked_nets.contains(&s.node) {
+            f.unmarked.insert(s.node.clone());
+        }
+    }
+    Ok(f)
+}
+
+/// Cells named by the subcircuits of a netlist file and the files that it includes.
+pub fn netlist_cells(path: &Path) -> Result<Vec<Subckt>> {
+    let text = std::fs::read_to_string(path).map_err(|e| crate::Error(format!("{}: {e}", path.display())))?;
+    let mut cells = crate::netlist::spice::parse_library(&strip_includes(&text), &path.display().to_string())?;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() == 2 && words[0].eq_ignore_ascii_case(".include") {
+            let name = words[1].trim_matches(|c| c == '"' || c == '\'');
+            let mut included = PathBuf::from(name);
+            if included.is_relative() {
+                included = path.parent().unwrap_or(Path::new(".")).join(included);
+            }
+            cells.extend(netlist_cells(&included)?);
+        }
+    }
+    Ok(cells)
+}
+
+fn strip_includes(text: &str) -> String {
+    text.lines()
+        .map(|l| if l.trim_start().to_lowercase().starts_with(".include") { "" } else { l })
+        .collect::<Vec<_>>()
+        .join("\n")
+}

@@ -1,0 +1,163 @@
+//! The Qcrit model file and its misses file.
+
+use std::path::Path;
+
+use crate::files::write_atomic;
+use crate::{fail, Result};
+
+pub const HEADER: &str = "# nipcharge qcrit: critical charge per storage node, stored state and history; \
+charge and step in fC, load in fF, time constants in ps, temperature in C, vdd in V";
+pub const COLUMNS: &str =
+    "cell,node,state,pins,history,corner,temperature,vdd,load,tau_rise,tau_fall,charge,step,iterations";
+pub const MISS_HEADER: &str = "# nipcharge qcrit misses: rows that gave no table value, with the reason";
+pub const MISS_COLUMNS: &str = "cell,node,state,pins,history,corner,temperature,vdd,load,tau_rise,tau_fall,reason";
+
+/// One row of either file. `charge`, `step` and `iterations` are empty for a miss.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Entry {
+    pub cell: String,
+    pub node: String,
+    pub state: u8,
+    pub pins: String,
+    pub history: String,
+    pub corner: String,
+    pub temperature: f64,
+    pub vdd: f64,
+    pub load_ff: f64,
+    pub tau_rise_ps: f64,
+    pub tau_fall_ps: f64,
+    pub result: std::result::Result<Value, String>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Value {
+    pub charge: f64,
+    pub step: f64,
+    pub iterations: usize,
+}
+
+/// Pin levels written as `CLK=1 D=0 RESET_B=1`.
+pub fn pins_text(pins: &std::collections::BTreeMap<String, u8>) -> String {
+    pins.iter().map(|(p, l)| format!("{p}={l}")).collect::<Vec<_>>().join(" ")
+}
+
+fn common(e: &Entry) -> String {
+    format!(
+        "{},{},{},{},{},{},{},{},{},{},{}",
+        e.cell, e.node, e.state, e.pins, e.history, e.corner, e.temperature, e.vdd, e.load_ff, e.tau_rise_ps, e.tau_fall_ps
+    )
+}
+
+/// Writes `qcrit.csv` and `misses.csv` into `dir`, rows in the order given.
+pub fn write(dir: &Path, entries: &[Entry]) -> Result<()> {
+    let mut table = format!("{HEADER}\n{COLUMNS}\n");
+    let mut misses = format!("{MISS_HEADER}\n{MISS_COLUMNS}\n");
+    for e in entries {
+        match &e.result {
+            Ok(v) => table.push_str(&format!("{},{:.4},{:.4},{}\n", common(e), v.charge, v.step, v.iterations)),
+            Err(reason) => misses.push_str(&format!("{},{}\n", common(e), reason.replace([',', '\n'], ";"))),
+        }
+    }
+    write_atomic(&dir.join("qcrit.csv"), table.as_bytes())?;
+    write_atomic(&dir.join("misses.csv"), misses.as_bytes())?;
+    Ok(())
+}
+
+/// Reads a `qcrit.csv`. A missing file, a wrong header or a line that does not parse fails
+/// with its line number.
+pub fn read(path: &Path) -> Result<Vec<Entry>> {
+    let text = std::fs::read_to_string(path).map_err(|e| crate::Error(format!("{}: {e}", path.display())))?;
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, l)) if l.starts_with("# nipcharge qcrit:") => {}
+        _ => fail!("{}:1: not a nipcharge qcrit table", path.display()),
+    }
+    match lines.next() {
+        Some((_, l)) if l == COLUMNS => {}
+        _ => fail!("{}:2: the columns are not {COLUMNS}", path.display()),
+    }
+    let mut out = Vec::new();
+    for (i, line) in lines {
+        let at = |what: &str| crate::Error(format!("{}:{}: {what}", path.display(), i + 1));
+        let f: Vec<&str> = line.split(',').collect();
+        if f.len() != 14 {
+            return Err(at(&format!("{} fields where 14 are expected", f.len())));
+        }
+        let num = |k: usize| f[k].parse::<f64>().map_err(|_| at(&format!("'{}' is not a number", f[k])));
+        let state: u8 = match f[2] {
+            "0" => 0,
+            "1" => 1,
+            other => return Err(at(&format!("state '{other}' is neither 0 nor 1"))),
+        };
+        out.push(Entry {
+            cell: f[0].to_string(),
+            node: f[1].to_string(),
+            state,
+            pins: f[3].to_string(),
+            history: f[4].to_string(),
+            corner: f[5].to_string(),
+            temperature: num(6)?,
+            vdd: num(7)?,
+            load_ff: num(8)?,
+            tau_rise_ps: num(9)?,
+            tau_fall_ps: num(10)?,
+            result: Ok(Value {
+                charge: num(11)?,
+                step: num(12)?,
+                iterations: f[13].parse().map_err(|_| at(&format!("'{}' is not a count", f[13])))?,
+            }),
+        });
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn entry(result: std::result::Result<Value, String>) -> Entry {
+        Entry {
+            cell: "sg13g2_dlhrq_1".into(),
+            node: "qint".into(),
+            state: 1,
+            pins: "D=0 GATE=0 RESET_B=1".into(),
+            history: "first".into(),
+            corner: "mos_tt".into(),
+            temperature: 27.0,
+            vdd: 1.2,
+            load_ff: 10.0,
+            tau_rise_ps: 10.0,
+            tau_fall_ps: 100.0,
+            result,
+        }
+    }
+
+    fn temp(name: &str) -> std::path::PathBuf {
+        let dir = std::env::temp_dir().join(format!("nipcharge-test-table-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    #[test]
+    fn round_trip_and_misses_apart() {
+        let dir = temp("round");
+        let v = Value { charge: 11.3770, step: 0.0977, iterations: 11 };
+        write(&dir, &[entry(Ok(v)), entry(Err("no flip up to 800 fC".into()))]).unwrap();
+        let back = read(&dir.join("qcrit.csv")).unwrap();
+        assert_eq!(back.len(), 1);
+        assert_eq!(back[0].result, Ok(v));
+        let misses = std::fs::read_to_string(dir.join("misses.csv")).unwrap();
+        assert!(misses.contains("no flip up to 800 fC"));
+    }
+
+    #[test]
+    fn garbled_table_fails_with_line() {
+        let dir = temp("garbled");
+        let path = dir.join("qcrit.csv");
+        std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\na,b,1,p,first,mos_tt,27,1.2,10,10,100,x,0.1,3\n")).unwrap();
+        assert!(read(&path).unwrap_err().0.contains(":3:"));
+        std::fs::write(&path, "cell,node\n").unwrap();
+        assert!(read(&path).is_err());
+        assert!(read(&dir.join("absent.csv")).is_err());
+    }
+}

@@ -1,0 +1,6 @@
+* closing card with nothing open
+.subckt inv Y A VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=1u l=130n
+XP1 Y A VDD VDD sg13_lv_pmos w=1u l=130n
+.ends
+.ends

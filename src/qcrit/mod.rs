@@ -229,3 +229,73 @@ impl Layout {
         self.build.join("netlist").join(format!("{cell}.sp"))
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::discover::discover;
+    use crate::netlist::spice::read_cell;
+    use record::Run;
+
+    fn latch() -> Discovery {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(Path::new(&root), "ihp-sg13g2").unwrap();
+        discover(&read_cell(&kit.stdcell_spice(), "sg13g2_dlhrq_1").unwrap()).unwrap()
+    }
+
+    fn output(delivered: f64, before: f64, strike: f64) -> Output {
+        Output {
+            settled: Some(strike - 200e-12),
+            strike: Some(strike),
+            stored: Some(1.2),
+            runs: vec![
+                Run { charge: 0.0, delivered: 0.0, before: 1.2, flipped: false, held: true },
+                Run { charge: 100.0, delivered, before, flipped: true, held: false },
+            ],
+            stop: None,
+            ended: true,
+        }
+    }
+
+    #[test]
+    fn delivered_charge_just_inside_and_past_one_percent() {
+        let found = latch();
+        let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
+        let row = Row { found: &found, node, state: &node.states[0], history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
+        assert_eq!(row.state.stored, 1);
+        let s = Settings::default();
+        assert!(check_runs(&row, &s, &output(100.99, 1.2, 200e-12)).is_ok());
+        assert!(check_runs(&row, &s, &output(99.01, 1.2, 200e-12)).is_ok());
+        assert!(check_runs(&row, &s, &output(101.01, 1.2, 200e-12)).unwrap_err().contains("off"));
+        assert!(check_runs(&row, &s, &output(98.99, 1.2, 200e-12)).unwrap_err().contains("off"));
+    }
+
+    #[test]
+    fn wrong_stored_level_or_late_settling_fails() {
+        let found = latch();
+        let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
+        let row = Row { found: &found, node, state: &node.states[0], history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
+        let s = Settings::default();
+        assert!(check_runs(&row, &s, &output(100.0, 1.189, 200e-12)).is_ok());
+        assert!(check_runs(&row, &s, &output(100.0, 1.187, 200e-12)).unwrap_err().contains("before the strike"));
+        assert!(check_runs(&row, &s, &output(100.0, 1.2, 2.001e-9)).unwrap_err().contains("settled"));
+        let mut unsettled = output(100.0, 1.2, 200e-12);
+        unsettled.settled = None;
+        assert!(check_runs(&row, &s, &unsettled).is_err());
+    }
+
+    #[test]
+    fn conditions_parse_or_fail() {
+        assert_eq!(Condition::parse("mos_ss, 125, 1.08").unwrap(), Condition { corner: "mos_ss".into(), temperature: 125.0, vdd: 1.08 });
+        assert!(Condition::parse("mos_tt,27").is_err());
+        assert!(Condition::parse("mos_tt,hot,1.2").is_err());
+        assert!(Condition::parse("mos_tt,27,0").is_err());
+    }
+
+    #[test]
+    fn bound_and_ceiling_follow_the_settings() {
+        let s = Settings::default();
+        assert_eq!(s.bound(), 0.2);
+        assert_eq!(s.ceiling(), 800.0);
+    }
+}

@@ -443,3 +443,136 @@ fn strip_includes(text: &str) -> String {
         .collect::<Vec<_>>()
         .join("\n")
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::discover::discover;
+    use crate::netlist::spice::read_cell;
+
+    fn latch() -> (Subckt, Discovery) {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(Path::new(&root), "ihp-sg13g2").unwrap();
+        let cell = read_cell(&kit.stdcell_spice(), "sg13g2_dlhrq_1").unwrap();
+        let found = discover(&cell).unwrap();
+        (cell, found)
+    }
+
+    /// The latch closed with qint high, levels labelled by reading the netlist: net89 follows
+    /// qint through XN5, net92 sits at VDD through XP5, net60 floats between XP4 and XP3.
+    fn closed_high() -> State {
+        let pins: BTreeMap<String, u8> = [("D", 0), ("GATE", 0), ("RESET_B", 1)].iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        let levels: BTreeMap<String, f64> = [
+            ("Q", 1.2),
+            ("qint", 1.2),
+            ("qint_b", 0.0),
+            ("GATE_B", 1.2),
+            ("GATE_BB", 0.0),
+            ("Db", 1.2),
+            ("net116", 0.0),
+            ("net89", 1.2),
+            ("net92", 1.2),
+            ("net60", 0.7),
+            ("net61", 0.0),
+            ("D", 0.0),
+            ("GATE", 0.0),
+            ("RESET_B", 1.2),
+        ]
+        .iter()
+        .map(|(k, v)| (k.to_string(), *v))
+        .collect();
+        State { before: pins.clone(), pins, levels }
+    }
+
+    fn struck(state: &State, net: &str, changes: &[(&str, f64)]) -> Strike {
+        let mut levels = state.levels.clone();
+        for (n, v) in changes {
+            levels.insert(n.to_string(), *v);
+        }
+        Strike { net: net.to_string(), delivered: 800.0, levels }
+    }
+
+    fn flipped(state: &State, net: &str) -> Strike {
+        struck(state, net, &[(net, 1.2 - state.levels[net]), ("qint", 0.0), ("qint_b", 1.2), ("Q", 0.0)])
+    }
+
+    #[test]
+    fn discovered_node_and_its_stack_are_listed() {
+        let (cell, found) = latch();
+        let s = closed_high();
+        let strikes = vec![flipped(&s, "qint"), flipped(&s, "net89"), flipped(&s, "qint_b")];
+        let f = classify(&cell, &found, 1.2, &[s], &[strikes]).unwrap();
+        assert_eq!(f.marked.len(), 3);
+        assert!(f.unlisted.is_empty() && f.unmarked.is_empty() && f.floating.is_empty());
+    }
+
+    #[test]
+    fn node_that_discovery_left_out_is_unlisted() {
+        let (cell, mut found) = latch();
+        found.storage.retain(|n| n.node != "qint" && n.node != "qint_b");
+        let s = closed_high();
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![flipped(&s, "qint")]]).unwrap();
+        assert_eq!(f.unlisted, BTreeSet::from(["qint".to_string()]));
+    }
+
+    #[test]
+    fn marked_node_outside_its_holding_state_is_unlisted() {
+        let (cell, found) = latch();
+        let mut s = closed_high();
+        // GATE high opens the loop, so a mark there is not the loop holding
+        s.pins.insert("GATE".into(), 1);
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![flipped(&s, "qint")]]).unwrap();
+        assert!(f.unlisted.contains("qint"));
+    }
+
+    #[test]
+    fn floating_stack_node_is_not_storage() {
+        let (cell, found) = latch();
+        let s = closed_high();
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![struck(&s, "net60", &[("net60", 0.1)])]]).unwrap();
+        assert_eq!(f.floating, vec![("net60".to_string(), 0)]);
+        assert!(f.unlisted.is_empty());
+    }
+
+    #[test]
+    fn unmarked_node_and_upset_are_counted() {
+        let (cell, found) = latch();
+        let s = closed_high();
+        let upset = struck(&s, "GATE_B", &[("qint", 0.0), ("qint_b", 1.2), ("Q", 0.0)]);
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![upset, flipped(&s, "qint")]]).unwrap();
+        assert_eq!(f.upsets, vec![("GATE_B".to_string(), 0)]);
+        assert_eq!(f.unmarked, BTreeSet::from(["qint_b".to_string()]));
+    }
+
+    #[test]
+    fn just_past_mid_rail_marks_and_just_short_does_not() {
+        let (cell, found) = latch();
+        let s = closed_high();
+        let past = struck(&s, "qint_b", &[("qint_b", 0.6001)]);
+        let short = struck(&s, "qint_b", &[("qint_b", 0.5999)]);
+        let f = classify(&cell, &found, 1.2, &[s.clone(), s.clone()], &[vec![past], vec![short]]).unwrap();
+        assert_eq!(f.marked, vec![("qint_b".to_string(), 0)]);
+    }
+
+    #[test]
+    fn missing_gate_level_fails() {
+        let (cell, found) = latch();
+        let mut s = closed_high();
+        let strike = flipped(&s, "net89");
+        s.levels.remove("GATE_B");
+        assert!(classify(&cell, &found, 1.2, &[s], &[vec![strike]]).is_err());
+    }
+
+    #[test]
+    fn garbled_records_fail() {
+        let (_, found) = latch();
+        assert!(parse_strikes("nipcharge strike net=qint delivered=8e-13 qint=1.2\nnipcharge end\n", &found).is_err());
+        assert!(parse_states("nipcharge state pair=1 Q=1\nnipcharge end\n", &found).is_err());
+        assert!(parse_states("", &found).is_err());
+        let strikes = vec![Strike { net: "qint".into(), delivered: 808.1, levels: BTreeMap::new() }];
+        assert!(check_strikes(&strikes, 1, 800.0).is_err());
+        let strikes = vec![Strike { net: "qint".into(), delivered: 807.9, levels: BTreeMap::new() }];
+        assert!(check_strikes(&strikes, 1, 800.0).is_ok());
+        assert!(check_strikes(&strikes, 2, 800.0).is_err());
+    }
+}

@@ -1,0 +1,173 @@
+Design review
+=============
+
+This table carries every finding of the review of the architecture, with the case that
+failed, the fix that the design took and the test or run that covers it in this project. A
+finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+
+The first review (DR1 to DR11) was made on the plan before any design work. The second
+(DR12 to DR17) was made later by reading the plan and the specification, and each of its cases
+was checked against what is built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - ngspice sets no breakpoint inside an ``exp`` source, so with a 1 ns step cap the
+       sg13g2_dlhrq_1 search stepped over the strike and found no flip up to 100 fC.
+     - The strike is a PWL source with vertices at most tau_rise/5 and tau_fall/10 apart,
+       and every run measures its delivered charge and fails the row beyond 1 %.
+     - ``tests/decks.rs``: ``step_cap_of_one_nanosecond_gives_the_same_value`` bisects qint
+       storing 1 at a 5 ps and a 1 ns cap and requires them within the 0.2 fC bound;
+       ``strike_two_percent_heavy_fails_the_row`` runs a copy of the deck whose source
+       carries 2 % too much; ``delivered_charge_and_peak_match_the_hand_value`` compares
+       the delivered charge and peak current at I0 = 1 mA with the hand values 90 fC and
+       0.697 mA; ``check_runs`` has unit tests just inside and past 1 % on both sides.
+   * - DR2
+     - high
+     - The replay at the table value plus and minus 0.2 fC depends on where the steps fall
+       over the pulse onset.
+     - One option line for every Qcrit and replay deck (``reltol=1e-4 chgtol=1e-16
+       method=gear``) and the PWL pulse.
+     - ``half_step_and_tighter_reltol_move_the_value_by_less_than_a_quarter_bound``
+       re-bisects qint storing 1 at a 0.05 fC step and ``reltol=1e-5`` and requires less
+       than 0.05 fC of movement.
+   * - DR3
+     - high
+     - A storage scan at 50 fC marks stack, clock and reset nets that upset Q, so a clean
+       build fails and the dropped-node fault can't be caught; at ff -40 C it can miss a
+       node.
+     - The scan strikes with the top of the bracket, 800 fC, and marks a net only if the
+       struck net itself stays flipped. Nets that upset the output and recover are listed
+       apart.
+     - The ``storage_unmarked`` and ``storage_unlisted`` rows pass on the clean CI cells,
+       and the ``dropped_storage_node`` fault fails ``storage_unlisted``. The findings
+       rows for upsetting nets belong to the findings file, which is not built yet.
+   * - DR4
+     - medium
+     - A strike 200 ps after the master closes lands inside the clock-to-Q transition at
+       the slow corner, so a normal write counts as a flip at 0 fC.
+     - The deck measures when every net has settled within 1 % of VDD and strikes 200 ps
+       later; every search starts with a 0 fC run that must hold, and a flip is judged
+       against the output level that discovery predicts.
+     - Every row of the CI table has passed its 0 fC run, since ``bracket`` refuses a row
+       whose unstruck run did not hold (unit test ``unstruck_flip_fails``). Only the first
+       history at ``mos_tt`` is built; the slow corner and the clocked histories are
+       pending.
+   * - DR5
+     - high
+     - The second history of a slave node can't start from the opposite state under a
+       deck-wide ``.nodeset``, so it silently equals the first.
+     - Each history seeds its own DC point through parameters; the second history fails
+       unless the node sits at the opposite rail before the write edge.
+     - Not built yet. The first history already seeds every storage node through its own
+       parameter (``seed_NODE`` on an ``.ic`` line). Pending as ``spec:R2:second``.
+   * - DR6
+     - medium
+     - At 300 fF and ss 125 C the Q buffer of sg13g2_dlhrq_1 is too slow for a 1.5 ns
+       window, so flips count as holds.
+     - A flip is judged on the struck loop and confirmed at Q, and the settling window
+       stretches to the measured clock-to-Q plus 0.5 ns.
+     - The flip rule on node, partner and output is built. The stretch to clock-to-Q is
+       not, and the load claim rows that test it are not built; pending as
+       ``spec:R3:settling`` and ``spec:R4``.
+   * - DR7
+     - medium
+     - At 2 % duty and a 100 ns period the check window ends after the next pin edge, and
+       sg13g2_slgcp_1's GCLK falls with CLK whatever the latch holds.
+     - A 200 ns period, a failed row where the window can't end 200 ps before the next
+       edge, and sg13g2_slgcp_1 judged on ``int_GATE``.
+     - Not built yet; pending as ``spec:R2:dss`` and ``spec:R1:cells``.
+   * - DR8
+     - high
+     - A latch has no output edge at its closing edge, so a clock-to-output push-out gives
+       no setup or hold for sg13g2_dlhrq_1.
+     - Latch setup and hold defined on D to Q push-out, the held value and the Q glitch.
+     - Not built yet (Liberty); pending as ``spec:R5:liberty``.
+   * - DR9
+     - medium
+     - A 50-period steady-state limit makes CI take about 75 minutes on two cores.
+     - A 20-period limit, the steady count stored and reused, budgets at the limits.
+     - Not built yet (dynamic steady state); pending as ``spec:R2:dss``. ``.ci/run``
+       prints its elapsed time.
+   * - DR10
+     - medium
+     - The load claim over every row and load costs about five times the table.
+     - A stated sample.
+     - Not built yet; pending as ``spec:R4``.
+   * - DR11
+     - medium
+     - A cache filled on another host with another ngspice or kit is accepted under local
+       keys.
+     - Each entry records the executing host's ngspice line and file hashes, and only
+       entries equal to the local inputs are accepted.
+     - ``src/sim/cache.rs`` tests: an entry stored with a different recorded hash or
+       version line is refused, and one byte changed in a copied corner file or in a file
+       that it includes changes the key. ``src/sim/pool.rs`` tests that a refused entry is
+       run again and replaced.
+   * - DR12
+     - high
+     - Clock and reset buffers such as ``GATE_B`` upset the cell and recover, but the plan
+       puts their Qcrit only in the findings file, so ``worst`` can report a higher charge
+       than the cell's weakest net, and the storage flip rule can't measure them.
+     - Such nets are to get rows of the Qcrit table at every corner, marked as
+       non-storage, judged on the loop that they upset and confirmed at the output.
+     - Still open. The storage scan finds them and prints them on each replay (at
+       ``mos_tt`` and 800 fC, ``GATE_B``, ``GATE_BB``, ``net116`` and ``net60`` of
+       sg13g2_dlhrq_1 and ``Db``, ``clkneg``, ``clkpos``, ``net11`` and ``net4`` of
+       sg13g2_dfrbp_1 upset the output and recovered). Their table rows are pending as
+       ``spec:upset-nets``.
+   * - DR13
+     - high
+     - With pin states taken from the discovered nodes, the scan can't see a loop that
+       discovery missed, since the missed loop is transparent in every state it tries.
+     - The scan takes its states from the port list alone: every ordered pair of input
+       vectors, one held and then the other applied, which reaches both clock levels with
+       both stored values.
+     - Built. The scan of the CI cells ran 21 and 23 distinct states. Unit test
+       ``marked_node_outside_its_holding_state_is_unlisted``.
+   * - DR14
+     - high
+     - Most of the delivered table is never replayed or scanned, because the full table is
+       a target outside CI.
+     - The full-table target must run the replay and the scan for every cell, corner and
+       temperature, with expected row counts, and no release is cut unless all five counts
+       are zero.
+     - Not built yet (only the CI sample exists); the rule stands in the pending row
+       ``spec:full-table``.
+   * - DR15
+     - medium
+     - A missed storage node passes when its component holds another storage node, as
+       ``net5`` of sg13g2_dfrbp_1 shares one with ``net4``.
+     - A marked net counts as accounted for only if conducting transistors, at the levels
+       of that state, join it to a discovered node whose loop holds under those pins. A net
+       that reaches no rail through conducting transistors floats and is counted apart.
+     - Built. The ``dropped_storage_node`` fault drops ``net5`` of sg13g2_dfrbp_1 and
+       ``qint`` of sg13g2_dlhrq_1 and must fail ``storage_unlisted``. Unit tests
+       ``node_that_discovery_left_out_is_unlisted`` and
+       ``floating_stack_node_is_not_storage``.
+   * - DR16
+     - medium
+     - The flip-flop and latch setup rules let sg13g2_slgcp_1 start a runt GCLK pulse when
+       GATE falls just before CLK rises.
+     - Disable setup of the clock gate defined by GCLK staying below 10 % of VDD through the
+       whole high phase, enable setup by at most 10 % push-out of CLK to GCLK.
+     - Not built yet (Liberty); the rule stands in the pending row ``spec:R5:slgcp-setup``.
+   * - DR17
+     - medium
+     - With time constants other than the defaults every row fails the 1 % charge check:
+       cut at 5 tau_fall, a 50/100 ps pulse loses 1.35 % and a 10/500 ps pulse runs past
+       the start of the check window.
+     - The PWL runs until less than 0.1 % of the charge remains and is scaled to carry its
+       nominal charge exactly; the check window opens after the pulse has ended.
+     - Built. ``other_time_constants_deliver_their_charge`` runs 50/100 ps and 10/500 ps in
+       ngspice and passes the charge check; ``pwl_carries_its_nominal_charge`` checks the
+       scaling and the shape. Clock phases that fit a long pulse belong to the clocked
+       histories, pending as ``spec:R2:dss``.

@@ -1,0 +1,5 @@
+* An inverter: no storage loop, so discovery must fail.
+.subckt inv_nostore Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+.ends

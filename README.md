@@ -1,0 +1,62 @@
+# nipcharge
+
+nipcharge finds the soft-error critical charge (Qcrit) of the SG13G2 flip-flops and latches from the kit's transistor netlist alone. It reads a cell's subcircuit, works out which nets store state and under which pin values they hold it, and then bisects, in ngspice, the smallest double-exponential strike at each storage node that flips the cell. The result is a per-node, per-state Qcrit table that a reliability engineer can use before any Liberty file exists.
+
+The design and the specification's figures are in `../shared/architecture.md`. This README covers what is built today and how to run it.
+
+## What is built
+
+Discovery, the first-event history and the replay sign-off run for sg13g2_dlhrq_1 and sg13g2_dfrbp_1 at `mos_tt`, 27 C and 1.20 V. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
+
+| Stage | Command | Writes |
+|---|---|---|
+| discover | `nipcharge discover --cell CELL` | `build/discover/CELL.json`, `build/netlist/CELL.sp` |
+| qcrit | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` |
+| replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2` | `name = number` lines for signoff |
+
+Discovery groups the transistors into channel-connected components, enumerates each net's conduction paths to the rails, and finds the even cycles of the resulting net graph. A switch-level evaluator on the same paths then tells which pin opens each loop (clock), which forces it (set or reset), which reaches it as data, and which output follows the data without inversion. For each storage node and stored value it picks the sensitising pin vector: the loop closed, set and reset at rest, and the data pins chosen so that the loop would take the opposite value if the clock opened it. No cell name appears in the code.
+
+The Qcrit deck (`decks/qcrit.sp` with its control blocks) holds the cell at its sensitising state from a seeded DC point, measures when every net has settled within 1 % of VDD, and strikes 200 ps later. The strike is a PWL double exponential (10 ps and 100 ps by default) whose delivered charge is measured in every run. The bisection runs in the deck's control block, from a 0 fC run that must hold, through an upper end of 100 fC that doubles at most three times, down to a 0.1 fC bracket. A run counts as a flip when the struck node and its loop partner have crossed mid-rail for the whole check window and the data output confirms it. The table value is the middle of the last bracket, so the replay bound is 0.2 fC.
+
+Every ngspice run is a job in a pool of workers, one run folder and one thread each, and its result is cached under a SHA-256 key of the deck, the `.spiceinit`, every model file that the deck reaches, the OSDI files and the ngspice version line. A cache entry recorded on another host with other file hashes is refused and run again.
+
+## Running it
+
+You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on the path and a Rust toolchain. The kit name is always passed on the command line (default `ihp-sg13g2`), never read from `$PDK`.
+
+| Purpose | Command |
+|---|---|
+| The main job: discovery and the Qcrit sample, through the default cache in `build/cache` | `make qcrit` |
+| The tests | `make test` |
+
+`make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it.
+
+## Sign-off
+
+The project needs the `signoff` tool. Its last line decides, and only `SIGNOFF PASS` is signed off. `signoff run signoff/qcrit.toml` runs the replay bench, which replays every table row of each corner outside the cache at the table value minus and plus the bound, with the full history, and then runs the storage scan. The scan takes its pin states from the port list alone, strikes every internal net with 800 fC and marks the nets that stay flipped. Its spec rows hold at zero the failed replays, the missing table rows, the discovered nodes that the scan did not mark and the marked nets that no discovered node accounts for. The project adds rows that hold the replayed row count at the sample's size and the unmatched table rows at zero.
+
+The planted faults are `[[fault]]` entries in the same file.
+
+| Fault | Planted by | Must fail |
+|---|---|---|
+| a storage node dropped from discovery | `tests/faults/dropped_storage_node.patch` | `storage_unlisted` |
+| inverted strike polarity | `tests/faults/inverted_polarity.patch` | `table_rows_missing`, and the unit test of the rule |
+| master feedback pull-down twice as long | `tests/faults/long_master_pulldown.sh` | `replay_below_holds` |
+
+What is not built or not met yet is a row of `signoff/pending`, which CI prints.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/netlist/` | the kit's SPICE subcircuits |
+| `src/discover/` | components, conduction paths, loops, pin roles and sensitising states |
+| `src/sim/` | deck templates, job pool and cache |
+| `src/qcrit/` | pulse, deck rendering, records, bisection bracket, table, replay and storage scan |
+| `decks/` | ngspice deck templates |
+| `signoff/` | `qcrit.toml`, the locked `qcrit.limits.toml` and `pending` |
+| `tests/cases/` | inputs that the project writes itself |
+| `tests/faults/` | planted faults |
+| `doc/` | `design_review.rst` |
+
+Crates are limited to clap, nom, rayon, serde with serde_json, and sha2.

@@ -1,4 +1,4 @@
-* nipcharge Qcrit deck: {{cell}} node {{node}} stores {{stored}}, {{history}} history
+* nipcharge Qcrit deck: {{cell}}, {{kind}} net {{node}} at {{level}}, {{history}} history, flip judged on {{watch}}
 {{models}}
 .include "{{netlist}}"
 {{temperature}}
@@ -27,7 +27,7 @@ tran {{tstep}} {{pre_stop}} 0 {{tmax}}
 let settled = 0
 {{settle}}
 let strike = settled + 200p
-let stored = v({{probe}})[length(time)-1]
+let stored = v({{watch}})[length(time)-1]
 echo nipcharge settle settled=$&settled strike=$&strike stored=$&stored
 set tstrike = "$&strike"
 let stop = strike + {{window}}

@@ -2,13 +2,13 @@
   reset
   tran {{tstep}} $tstop 0 {{tmax}}
   meas tran delivered integ i(vsense) from=$tstrike to=$tstop
-  meas tran before find v({{node}}) at=$tstrike
-  meas tran node_lo min v({{node}}) from=$wstart to=$tstop
-  meas tran node_hi max v({{node}}) from=$wstart to=$tstop
+  meas tran before find v({{watch}}) at=$tstrike
+  meas tran watch_lo min v({{watch}}) from=$wstart to=$tstop
+  meas tran watch_hi max v({{watch}}) from=$wstart to=$tstop
   meas tran partner_lo min v({{partner}}) from=$wstart to=$tstop
   meas tran partner_hi max v({{partner}}) from=$wstart to=$tstop
   meas tran output_lo min v({{output}}) from=$wstart to=$tstop
   meas tran output_hi max v({{output}}) from=$wstart to=$tstop
   let flipped = {{flipped}}
   let held = {{held}}
-  echo nipcharge run charge=$charge delivered=$&delivered before=$&before node_lo=$&node_lo node_hi=$&node_hi partner_lo=$&partner_lo partner_hi=$&partner_hi output_lo=$&output_lo output_hi=$&output_hi flipped=$&flipped held=$&held
+  echo nipcharge run charge=$charge delivered=$&delivered before=$&before watch_lo=$&watch_lo watch_hi=$&watch_hi partner_lo=$&partner_lo partner_hi=$&partner_hi output_lo=$&output_lo output_hi=$&output_hi flipped=$&flipped held=$&held

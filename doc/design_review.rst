@@ -45,11 +45,11 @@ was checked against what is built here.
        build fails and the dropped-node fault can't be caught; at ff -40 C it can miss a
        node.
      - The scan strikes with the top of the bracket, 800 fC, and marks a net only if the
-       struck net itself stays flipped. Nets that upset the output and recover are listed
-       apart.
+       struck net itself stays flipped. Nets that upset the output and recover are kept
+       apart and get their own table rows (DR12).
      - The ``storage_unmarked`` and ``storage_unlisted`` rows pass on the clean CI cells,
-       and the ``dropped_storage_node`` fault fails ``storage_unlisted``. The findings
-       rows for upsetting nets belong to the findings file, which is not built yet.
+       and the ``dropped_storage_node`` fault fails ``storage_unlisted``. Their findings
+       rows belong to the findings file, which is not built yet (``spec:R5:findings``).
    * - DR4
      - medium
      - A strike 200 ps after the master closes lands inside the clock-to-Q transition at
@@ -117,13 +117,16 @@ was checked against what is built here.
      - Clock and reset buffers such as ``GATE_B`` upset the cell and recover, but the plan
        puts their Qcrit only in the findings file, so ``worst`` can report a higher charge
        than the cell's weakest net, and the storage flip rule can't measure them.
-     - Such nets are to get rows of the Qcrit table at every corner, marked as
-       non-storage, judged on the loop that they upset and confirmed at the output.
-     - Still open. The storage scan finds them and prints them on each replay (at
-       ``mos_tt`` and 800 fC, ``GATE_B``, ``GATE_BB``, ``net116`` and ``net60`` of
-       sg13g2_dlhrq_1 and ``Db``, ``clkneg``, ``clkpos``, ``net11`` and ``net4`` of
-       sg13g2_dfrbp_1 upset the output and recovered). Their table rows are pending as
-       ``spec:upset-nets``.
+     - Every net that the storage scan finds to upset the output and recover gets rows of
+       the Qcrit table, kind ``upset``, one per level, pins and stored state. The strike
+       goes on that net and the flip is judged on the loop that holds in that state (the one
+       driving the output where it holds), confirmed at the output. The replay expects these
+       rows from its own scan and replays them like the storage rows.
+     - Built at ``mos_tt``, 27 C. ``make qcrit`` gave 20 upset rows for the CI cells, whose
+       least charge was 31.5 fC (``GATE_B`` of sg13g2_dlhrq_1), against 11.4 fC for the
+       weakest storage node; the replay bench replays all 32 rows. Unit tests
+       ``upset_row_watches_the_holding_loop`` and ``upset_where_no_loop_holds_fails``. The
+       worst case that reads them is not built yet (``spec:R6``).
    * - DR13
      - high
      - With pin states taken from the discovered nodes, the scan can't see a loop that
@@ -131,8 +134,9 @@ was checked against what is built here.
      - The scan takes its states from the port list alone: every ordered pair of input
        vectors, one held and then the other applied, which reaches both clock levels with
        both stored values.
-     - Built. The scan of the CI cells ran 21 and 23 distinct states. Unit test
-       ``marked_node_outside_its_holding_state_is_unlisted``.
+     - Built. The scan strikes every internal net in each distinct state that the 64 ordered
+       pairs reach: 10 states of sg13g2_dlhrq_1 and 12 of sg13g2_dfrbp_1 in ``make qcrit``.
+       Unit test ``marked_node_outside_its_holding_state_is_unlisted``.
    * - DR14
      - high
      - Most of the delivered table is never replayed or scanned, because the full table is

@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::io::Write;
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -7,7 +8,9 @@ use clap::{Args, Parser, Subcommand};
 use nipcharge::discover;
 use nipcharge::kit::Kit;
 use nipcharge::netlist::spice::read_cell;
+use nipcharge::qcrit::deck::Models;
 use nipcharge::qcrit::replay::{default_table, Replay};
+use nipcharge::qcrit::scan::{upset_targets, Scan};
 use nipcharge::qcrit::table::{self, pins_text};
 use nipcharge::qcrit::{self, Condition, History, Settings};
 use nipcharge::sim::pool::{Job, Pool};
@@ -197,7 +200,32 @@ fn run(cli: Cli) -> Result<ExitCode> {
             }
             let histories: Vec<History> = histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
             let found: Vec<discover::Discovery> = cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
-            let rows = qcrit::rows(&found, &conditions, &histories);
+            let cache = if no_cache { None } else { Some(build.join("cache")) };
+            let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(w))?;
+
+            // storage scan at each condition, for the nets that upset the output
+            let models = Models::Kit { corner_lib: kit.corner_lib() };
+            let mut upsets = BTreeMap::new();
+            for (i, condition) in conditions.iter().enumerate() {
+                for f in &found {
+                    let netlist = build.join("netlist").join(format!("{}.sp", f.cell));
+                    let scan = Scan { decks: &decks, models: &models, netlist: &netlist, condition, settings: &settings };
+                    let cell = read_cell(&netlist, &f.cell)?;
+                    let findings = scan.run(&pool, &cell, f)?;
+                    let targets = upset_targets(f, &findings, condition.vdd)?;
+                    println!(
+                        "{} {}: scan of {} states marked {} strikes; {} upset rows",
+                        f.cell,
+                        condition.corner,
+                        findings.states.len(),
+                        findings.marked.len(),
+                        targets.len()
+                    );
+                    upsets.insert((f.cell.clone(), i), targets);
+                }
+            }
+
+            let rows = qcrit::rows(&found, &conditions, &histories, &upsets);
             let layout = qcrit::Layout { decks: decks.clone(), build: build.clone() };
             let jobs: Vec<Job> = rows
                 .iter()
@@ -206,8 +234,6 @@ fn run(cli: Cli) -> Result<ExitCode> {
                     Ok(Job { name: r.label(), deck })
                 })
                 .collect::<Result<_>>()?;
-            let cache = if no_cache { None } else { Some(build.join("cache")) };
-            let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(w))?;
             let accept = |job: &Job, stdout: &str| -> Result<()> {
                 let row = rows.iter().find(|r| r.label() == job.name).expect("job of a row");
                 qcrit::judge_search(row, &settings, stdout).map(|_| ()).map_err(Error)
@@ -233,9 +259,11 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 }
                 entries.push(table::Entry {
                     cell: row.found.cell.clone(),
-                    node: row.node.node.clone(),
-                    state: row.state.stored,
-                    pins: pins_text(&row.state.pins),
+                    node: row.target.net.clone(),
+                    kind: row.target.kind.name().to_string(),
+                    state: row.target.level,
+                    pins: pins_text(&row.target.pins),
+                    holds: pins_text(&row.target.holds),
                     history: row.history.name().to_string(),
                     corner: row.condition.corner.clone(),
                     temperature: row.condition.temperature,

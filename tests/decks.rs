@@ -7,7 +7,7 @@ use std::process::Command;
 use nipcharge::discover::{self, Discovery};
 use nipcharge::kit::Kit;
 use nipcharge::netlist::spice::read_cell;
-use nipcharge::qcrit::{self, record, Condition, History, Row, Settings};
+use nipcharge::qcrit::{self, record, Condition, History, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
 
 fn kit() -> Kit {
@@ -43,7 +43,7 @@ fn tt() -> Condition {
 fn row(found: &Discovery) -> Row<'_> {
     let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
     let state = node.states.iter().find(|s| s.stored == 1).unwrap();
-    Row { found, node, state, history: History::First, condition: tt() }
+    Row { found, target: Target::storage(node, state), history: History::First, condition: tt() }
 }
 
 fn deck(dir: &Path, row: &Row, settings: &Settings) -> String {
@@ -121,8 +121,7 @@ fn delivered_charge_and_peak_match_the_hand_value() {
     let text = qcrit::deck::qcrit_deck(
         &project().join("decks"),
         row.found,
-        row.node,
-        row.state,
+        &row.target,
         &row.condition,
         &settings,
         &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
@@ -171,7 +170,10 @@ fn warm_cache_gives_the_cold_table_byte_for_byte() {
     assert_eq!(tables[0], tables[2], "qcrit.csv differs between the cold and the warm run");
     assert_eq!(tables[1], tables[3], "misses.csv differs between the cold and the warm run");
     let table = String::from_utf8(tables[0].clone()).unwrap();
-    assert_eq!(table.lines().count(), 2 + 4, "{table}");
+    let storage = table.lines().filter(|l| l.contains(",storage,")).count();
+    let upset = table.lines().filter(|l| l.contains(",upset,")).count();
+    assert_eq!(storage, 4, "{table}");
+    assert!(upset > 0, "{table}");
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -194,8 +196,7 @@ fn other_time_constants_deliver_their_charge() {
         let text = qcrit::deck::qcrit_deck(
             &project().join("decks"),
             row.found,
-            row.node,
-            row.state,
+            &row.target,
             &row.condition,
             &settings,
             &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },

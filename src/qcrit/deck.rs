@@ -4,8 +4,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::pulse;
-use super::{Condition, Settings};
-use crate::discover::{Discovery, SensitisingState, StorageNode};
+use super::{Condition, Settings, Target};
+use crate::discover::Discovery;
 use crate::sim::template::{load, render};
 use crate::Result;
 
@@ -72,15 +72,13 @@ fn number(x: f64) -> String {
 pub fn qcrit_deck(
     decks: &Path,
     found: &Discovery,
-    node: &StorageNode,
-    state: &SensitisingState,
+    target: &Target,
     condition: &Condition,
     settings: &Settings,
     models: &Models,
     netlist: &Path,
     mode: &Mode,
 ) -> Result<String> {
-    let stored = state.stored == 1;
     let vdd = condition.vdd;
     let half = vdd / 2.0;
     let output = port_net(found, &found.data_output);
@@ -97,29 +95,31 @@ pub fn qcrit_deck(
     // input pins at their sensitising levels
     let mut pins = String::new();
     for pin in &found.inputs {
-        let level = state.pins.get(pin).copied().unwrap_or(0);
+        let Some(&level) = target.pins.get(pin) else {
+            crate::fail!("pin {pin} has no level in the state of {}", target.net)
+        };
         pins.push_str(&format!("Vpin_{} {} 0 {}\n", pin.to_lowercase(), port_net(found, pin), number(level as f64 * vdd)));
     }
     let connections: Vec<String> = found.ports.iter().map(|p| port_net(found, p)).collect();
 
     // strike source
-    let target = probe(found, &node.node);
+    let struck = probe(found, &target.net);
     let pwl = pulse::pwl_text(settings.tau_rise, settings.tau_fall, "qamp");
-    let (polarity_text, strike) = match polarity(stored) {
+    let (polarity_text, strike) = match polarity(target.level == 1) {
         Polarity::NodeToVss => (
             "node to VSS",
-            format!("Vsense sense vss 0\nIstrike {target} sense pwl(\n+ {pwl})"),
+            format!("Vsense sense vss 0\nIstrike {struck} sense pwl(\n+ {pwl})"),
         ),
         Polarity::VddToNode => (
             "VDD to node",
-            format!("Vsense vdd sense 0\nIstrike sense {target} pwl(\n+ {pwl})"),
+            format!("Vsense vdd sense 0\nIstrike sense {struck} pwl(\n+ {pwl})"),
         ),
     };
 
     // loop seeds, each its own parameter
     let mut seed_params = Vec::new();
     let mut initial = Vec::new();
-    for (net, &level) in &state.seeds {
+    for (net, &level) in &target.holds {
         let param = format!("seed_{}", net.to_lowercase());
         seed_params.push(format!("{param}={}", number(level as f64 * vdd)));
         initial.push(format!("v({})={{{param}}}", probe(found, net)));
@@ -139,8 +139,9 @@ pub fn qcrit_deck(
     }
 
     // flip and hold tests on the check window
-    let partner_stored = state.seeds.get(&node.partner).copied().map(|l| l == 1).unwrap_or(!stored);
-    let output_level = state.output == 1;
+    let watched = target.watch_level() == 1;
+    let partner_stored = target.holds.get(&target.partner).copied().map(|l| l == 1).unwrap_or(!watched);
+    let output_level = target.output == 1;
     let side = |name: &str, level: bool, crossed: bool| -> String {
         // a node that stored 1 has crossed when its maximum is below mid-rail
         match (level, crossed) {
@@ -150,13 +151,13 @@ pub fn qcrit_deck(
     };
     let flipped = format!(
         "{} and {} and {}",
-        side("node", stored, true),
+        side("watch", watched, true),
         side("partner", partner_stored, true),
         side("output", output_level, true)
     );
     let held = format!(
         "{} and {} and {}",
-        side("node", stored, false),
+        side("watch", watched, false),
         side("partner", partner_stored, false),
         side("output", output_level, false)
     );
@@ -169,8 +170,9 @@ pub fn qcrit_deck(
     let mut run_values = BTreeMap::new();
     run_values.insert("tstep", tstep.clone());
     run_values.insert("tmax", tmax.clone());
-    run_values.insert("node", target.clone());
-    run_values.insert("partner", probe(found, &node.partner));
+    let watch = probe(found, &target.watch);
+    run_values.insert("watch", watch.clone());
+    run_values.insert("partner", probe(found, &target.partner));
     run_values.insert("output", output.clone());
     run_values.insert("flipped", flipped);
     run_values.insert("held", held);
@@ -195,9 +197,10 @@ pub fn qcrit_deck(
 
     let mut values = BTreeMap::new();
     values.insert("cell", found.cell.clone());
-    values.insert("node", node.node.clone());
-    values.insert("probe", target);
-    values.insert("stored", state.stored.to_string());
+    values.insert("kind", target.kind.name().to_string());
+    values.insert("node", target.net.clone());
+    values.insert("level", target.level.to_string());
+    values.insert("watch", watch);
     values.insert("history", "first".to_string());
     values.insert("models", models_text);
     values.insert("netlist", netlist.display().to_string());

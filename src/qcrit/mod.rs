@@ -8,6 +8,7 @@ pub mod replay;
 pub mod scan;
 pub mod table;
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::discover::{Discovery, SensitisingState, StorageNode};
@@ -109,23 +110,77 @@ impl History {
     }
 }
 
+/// What a row strikes: a discovered storage node, or a net that the storage scan found to
+/// upset the output while recovering itself.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Storage,
+    Upset,
+}
+
+impl Kind {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Kind::Storage => "storage",
+            Kind::Upset => "upset",
+        }
+    }
+}
+
+/// The struck net of a row, its state, and the loop on which a flip is judged.
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Target {
+    pub kind: Kind,
+    pub net: String,
+    /// Level of the struck net before the strike.
+    pub level: u8,
+    pub pins: BTreeMap<String, u8>,
+    /// Level of every storage node, which the deck seeds.
+    pub holds: BTreeMap<String, u8>,
+    /// Loop node whose crossing, with its partner's, makes a flip.
+    pub watch: String,
+    pub partner: String,
+    /// Predicted level of the data output.
+    pub output: u8,
+}
+
+impl Target {
+    pub fn storage(node: &StorageNode, state: &SensitisingState) -> Target {
+        Target {
+            kind: Kind::Storage,
+            net: node.node.clone(),
+            level: state.stored,
+            pins: state.pins.clone(),
+            holds: state.seeds.clone(),
+            watch: node.node.clone(),
+            partner: node.partner.clone(),
+            output: state.output,
+        }
+    }
+
+    pub fn watch_level(&self) -> u8 {
+        self.holds.get(&self.watch).copied().unwrap_or(self.level)
+    }
+}
+
 /// One row to measure.
 #[derive(Debug, Clone)]
 pub struct Row<'a> {
     pub found: &'a Discovery,
-    pub node: &'a StorageNode,
-    pub state: &'a SensitisingState,
+    pub target: Target,
     pub history: History,
     pub condition: Condition,
 }
 
 impl Row<'_> {
     pub fn label(&self) -> String {
+        let t = &self.target;
+        let mut label = format!("{} {} {}={}", self.found.cell, t.kind.name(), t.net, t.level);
+        if t.kind == Kind::Upset {
+            label.push_str(&format!(" [{}] [{}]", table::pins_text(&t.pins), table::pins_text(&t.holds)));
+        }
         format!(
-            "{} {} stores {} {} {} {}C {}V",
-            self.found.cell,
-            self.node.node,
-            self.state.stored,
+            "{label} {} {} {}C {}V",
             self.history.name(),
             self.condition.corner,
             self.condition.temperature,
@@ -134,16 +189,32 @@ impl Row<'_> {
     }
 }
 
-/// Every sensitised node, state and history of the cells under the conditions, in a fixed order.
-pub fn rows<'a>(found: &'a [Discovery], conditions: &[Condition], histories: &[History]) -> Vec<Row<'a>> {
+/// The targets of one cell: every sensitised storage node and state, then the upsetting nets.
+pub fn targets(found: &Discovery, upsets: &[Target]) -> Vec<Target> {
+    let mut out: Vec<Target> = found
+        .storage
+        .iter()
+        .flat_map(|node| node.states.iter().map(move |state| Target::storage(node, state)))
+        .collect();
+    out.extend(upsets.iter().cloned());
+    out
+}
+
+/// Every row of the cells under the conditions, in a fixed order. `upsets` holds, per cell and
+/// condition index, the upsetting nets that the scan found there.
+pub fn rows<'a>(
+    found: &'a [Discovery],
+    conditions: &[Condition],
+    histories: &[History],
+    upsets: &BTreeMap<(String, usize), Vec<Target>>,
+) -> Vec<Row<'a>> {
     let mut out = Vec::new();
-    for condition in conditions {
+    for (c, condition) in conditions.iter().enumerate() {
         for f in found {
-            for node in &f.storage {
-                for state in &node.states {
-                    for &history in histories {
-                        out.push(Row { found: f, node, state, history, condition: condition.clone() });
-                    }
+            let extra = upsets.get(&(f.cell.clone(), c)).map(Vec::as_slice).unwrap_or(&[]);
+            for target in targets(f, extra) {
+                for &history in histories {
+                    out.push(Row { found: f, target: target.clone(), history, condition: condition.clone() });
                 }
             }
         }
@@ -155,8 +226,7 @@ pub fn search_deck(decks: &Path, row: &Row, settings: &Settings, kit_corner_lib:
     deck::qcrit_deck(
         decks,
         row.found,
-        row.node,
-        row.state,
+        &row.target,
         &row.condition,
         settings,
         &Models::Kit { corner_lib: kit_corner_lib.to_path_buf() },
@@ -169,8 +239,7 @@ pub fn search_deck(decks: &Path, row: &Row, settings: &Settings, kit_corner_lib:
 /// predicted level before each strike, and each strike delivered its charge within 1 %.
 pub fn check_runs(row: &Row, settings: &Settings, out: &Output) -> std::result::Result<(), String> {
     let vdd = row.condition.vdd;
-    let stored = row.state.stored == 1;
-    let rail = if stored { vdd } else { 0.0 };
+    let rail = if row.target.watch_level() == 1 { vdd } else { 0.0 };
     let (Some(settled), Some(strike), Some(level)) = (out.settled, out.strike, out.stored) else {
         return Err("the deck printed no settling record".into());
     };
@@ -182,11 +251,14 @@ pub fn check_runs(row: &Row, settings: &Settings, out: &Output) -> std::result::
         ));
     }
     if (level - rail).abs() > 0.01 * vdd {
-        return Err(format!("node stores {level:.4} V, not within 1 % of the predicted {rail} V"));
+        return Err(format!("{} stores {level:.4} V, not within 1 % of the predicted {rail} V", row.target.watch));
     }
     for run in &out.runs {
         if (run.before - rail).abs() > 0.01 * vdd {
-            return Err(format!("at {} fC the node sat at {:.4} V before the strike, not at {rail} V", run.charge, run.before));
+            return Err(format!(
+                "at {} fC {} sat at {:.4} V before the strike, not at {rail} V",
+                run.charge, row.target.watch, run.before
+            ));
         }
         let error = (run.delivered - run.charge).abs();
         if run.charge == 0.0 {
@@ -261,8 +333,8 @@ mod tests {
     fn delivered_charge_just_inside_and_past_one_percent() {
         let found = latch();
         let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
-        let row = Row { found: &found, node, state: &node.states[0], history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
-        assert_eq!(row.state.stored, 1);
+        let row = Row { found: &found, target: Target::storage(node, &node.states[0]), history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
+        assert_eq!(row.target.level, 1);
         let s = Settings::default();
         assert!(check_runs(&row, &s, &output(100.99, 1.2, 200e-12)).is_ok());
         assert!(check_runs(&row, &s, &output(99.01, 1.2, 200e-12)).is_ok());
@@ -274,7 +346,7 @@ mod tests {
     fn wrong_stored_level_or_late_settling_fails() {
         let found = latch();
         let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
-        let row = Row { found: &found, node, state: &node.states[0], history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
+        let row = Row { found: &found, target: Target::storage(node, &node.states[0]), history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
         let s = Settings::default();
         assert!(check_runs(&row, &s, &output(100.0, 1.189, 200e-12)).is_ok());
         assert!(check_runs(&row, &s, &output(100.0, 1.187, 200e-12)).unwrap_err().contains("before the strike"));

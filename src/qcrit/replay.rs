@@ -1,11 +1,12 @@
 //! The replay bench: every table row of one condition, struck again outside the cache at the
 //! table value minus and plus the bound with the full history, then the storage scan.
 
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use super::deck::{qcrit_deck, Mode, Models};
 use super::record;
-use super::scan::{netlist_cells, Findings, Scan};
+use super::scan::{netlist_cells, upset_targets, Findings, Scan};
 use super::table::{self, pins_text};
 use super::{check_runs, Condition, History, Row, Settings};
 use crate::discover::{self, Discovery};
@@ -79,59 +80,72 @@ impl Replay {
             .collect();
         let mut fig = Figures { rows: here.len(), ..Default::default() };
 
+        // storage scan of every cell, which also gives the upsetting nets
+        let settings = Settings::default();
+        let models = Models::Header(self.header.clone());
+        let scan = Scan { decks: &self.decks, models: &models, netlist: &self.netlist, condition: c, settings: &settings };
+        let mut upsets = BTreeMap::new();
+        for (cell, f) in cells.iter().zip(&found) {
+            let findings = scan.run(pool, cell, f)?;
+            report_scan(log, f, &findings)?;
+            fig.scan_states += findings.states.len();
+            fig.scan_strikes += findings.strikes;
+            fig.unmarked_storage += findings.unmarked.len();
+            fig.unlisted_storage += findings.unlisted.len();
+            fig.floating_marks += findings.floating.len();
+            let targets = upset_targets(f, &findings, c.vdd)?;
+            fig.upset_nets += targets.iter().map(|t| &t.net).collect::<BTreeSet<_>>().len();
+            upsets.insert((f.cell.clone(), 0), targets);
+        }
+
         // expected rows against the table
-        let expected = super::rows(&found, std::slice::from_ref(c), &self.histories);
+        let expected = super::rows(&found, std::slice::from_ref(c), &self.histories, &upsets);
+        let matches = |e: &table::Entry, row: &Row| {
+            let t = &row.target;
+            e.cell == row.found.cell
+                && e.node == t.net
+                && e.kind == t.kind.name()
+                && e.state == t.level
+                && e.pins == pins_text(&t.pins)
+                && e.holds == pins_text(&t.holds)
+                && e.history == row.history.name()
+        };
         for row in &expected {
-            let present = here.iter().any(|e| {
-                e.cell == row.found.cell
-                    && e.node == row.node.node
-                    && e.state == row.state.stored
-                    && e.history == row.history.name()
-            });
-            if !present {
+            if !here.iter().any(|e| matches(e, row)) {
                 fig.missing_rows += 1;
                 writeln!(log, "missing: {}", row.label())?;
             }
         }
 
         // one replay deck per table row
-        let settings_of = |e: &table::Entry| Settings {
-            tau_rise: e.tau_rise_ps * 1e-12,
-            tau_fall: e.tau_fall_ps * 1e-12,
-            load: e.load_ff * 1e-15,
-            ..Settings::default()
-        };
         let mut jobs = Vec::new();
-        let mut judged: Vec<(Row, Settings, f64)> = Vec::new();
+        let mut judged: Vec<(&Row, Settings, f64)> = Vec::new();
         for e in &here {
-            let row = expected.iter().find(|r| {
-                r.found.cell == e.cell
-                    && r.node.node == e.node
-                    && r.state.stored == e.state
-                    && r.history.name() == e.history
-                    && pins_text(&r.state.pins) == e.pins
-            });
-            let Some(row) = row else {
+            let Some(row) = expected.iter().find(|r| matches(e, r)) else {
                 fig.unmatched_rows += 1;
-                writeln!(log, "unmatched: {} {} stores {} {} ({})", e.cell, e.node, e.state, e.history, e.pins)?;
+                writeln!(log, "unmatched: {} {} {} {} [{}] [{}] {}", e.cell, e.kind, e.node, e.state, e.pins, e.holds, e.history)?;
                 continue;
             };
-            let settings = settings_of(e);
+            let settings = Settings {
+                tau_rise: e.tau_rise_ps * 1e-12,
+                tau_fall: e.tau_fall_ps * 1e-12,
+                load: e.load_ff * 1e-15,
+                ..Settings::default()
+            };
             let value = e.result.as_ref().map(|v| v.charge).map_err(|r| crate::Error(r.clone()))?;
             let bound = settings.bound();
             let deck = qcrit_deck(
                 &self.decks,
                 row.found,
-                row.node,
-                row.state,
+                &row.target,
                 c,
                 &settings,
                 &Models::Header(self.header.clone()),
                 &self.netlist,
                 &Mode::Replay(vec![value - bound, value + bound]),
             )?;
-            jobs.push(Job { name: format!("replay/{}", row.label().replace(' ', "_")), deck });
-            judged.push((row.clone(), settings, value));
+            jobs.push(Job { name: format!("replay/{}", row.label()), deck });
+            judged.push((row, settings, value));
         }
         let results = pool.run_all(&jobs, |_, out| record::parse(out).map(|_| ()));
         for ((row, settings, value), result) in judged.iter().zip(results) {
@@ -151,27 +165,12 @@ impl Replay {
                 writeln!(log, "above held: {} at {:.4} fC (table {value:.4})", row.label(), above.charge)?;
             }
         }
-
-        // storage scan of every cell
-        let settings = Settings::default();
-        let models = Models::Header(self.header.clone());
-        let scan = Scan { decks: &self.decks, models: &models, netlist: &self.netlist, condition: c, settings: &settings };
-        for (cell, f) in cells.iter().zip(&found) {
-            let findings = scan.run(pool, cell, f)?;
-            report_scan(log, f, &findings)?;
-            fig.scan_states += findings.states;
-            fig.scan_strikes += findings.strikes;
-            fig.unmarked_storage += findings.unmarked.len();
-            fig.unlisted_storage += findings.unlisted.len();
-            fig.floating_marks += findings.floating.len();
-            fig.upset_nets += findings.upsets.iter().map(|(n, _)| n).collect::<std::collections::BTreeSet<_>>().len();
-        }
         Ok(fig)
     }
 }
 
 fn report_scan(log: &mut dyn std::io::Write, found: &Discovery, f: &Findings) -> Result<()> {
-    writeln!(log, "scan {}: {} states, {} strikes, {} marked", found.cell, f.states, f.strikes, f.marked.len())?;
+    writeln!(log, "scan {}: {} states, {} strikes, {} marked", found.cell, f.states.len(), f.strikes, f.marked.len())?;
     for n in &f.unmarked {
         writeln!(log, "  unmarked storage node: {n}")?;
     }

@@ -11,7 +11,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use super::deck::{polarity, port_net, probe, Models, Polarity};
-use super::{pulse, Condition, Settings};
+use super::{pulse, Condition, Kind, Settings, Target};
 use crate::discover::Discovery;
 use crate::netlist::{Channel, Subckt};
 use crate::sim::pool::{Job, Pool};
@@ -41,7 +41,7 @@ pub struct Strike {
 
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Findings {
-    pub states: usize,
+    pub states: Vec<State>,
     pub strikes: usize,
     /// (net, state index) of every marked strike.
     pub marked: Vec<(String, usize)>,
@@ -216,12 +216,20 @@ impl Scan<'_> {
             fail!("{}: the state deck printed {} of {} pairs", found.cell, levels.len(), pairs.len());
         }
 
-        // distinct states, by pins and logic levels
+        // Distinct states, by pins and the logic levels of the nets that conduct to a rail. A
+        // floating stack node keeps whatever level the last transition left, and would
+        // otherwise split one state into several.
         let half = self.condition.vdd / 2.0;
         let mut seen = BTreeSet::new();
         let mut states = Vec::new();
         for ((before, after), lv) in pairs.into_iter().zip(levels) {
-            let key: (BTreeMap<String, u8>, Vec<bool>) = (after.clone(), lv.values().map(|&x| x > half).collect());
+            let mut driven = Vec::new();
+            for (net, &x) in &lv {
+                if found.inputs.contains(net) || channel_group(cell, found, &lv, half, net)?.1 {
+                    driven.push((net.clone(), x > half));
+                }
+            }
+            let key = (after.clone(), driven);
             if seen.insert(key) {
                 states.push(State { before, pins: after, levels: lv });
             }
@@ -257,6 +265,46 @@ fn check_strikes(strikes: &[Strike], expected: usize, charge: f64) -> Result<()>
         }
     }
     Ok(())
+}
+
+/// Rows for the nets that upset the data output and recovered, one per net, level, pins and
+/// stored state. The flip is judged on a loop that holds in that state, the one that drives
+/// the output where it holds, since the struck net itself recovers.
+pub fn upset_targets(found: &Discovery, findings: &Findings, vdd: f64) -> Result<Vec<Target>> {
+    let half = vdd / 2.0;
+    let output_source = found.polarity.iter().find(|p| p.port == found.data_output).map(|p| p.node.clone());
+    let mut out = BTreeSet::new();
+    for (net, i) in &findings.upsets {
+        let state = &findings.states[*i];
+        let mut holds = BTreeMap::new();
+        for s in &found.storage {
+            holds.insert(s.node.clone(), (state.levels[&s.node] > half) as u8);
+        }
+        let holding: Vec<&crate::discover::Loop> =
+            found.loops.iter().filter(|l| l.holding.iter().any(|h| *h == state.pins)).collect();
+        let chosen = holding
+            .iter()
+            .find(|l| output_source.as_ref().is_some_and(|o| l.nodes.contains(o)))
+            .or(holding.first());
+        let Some(l) = chosen else {
+            fail!(
+                "{}: {net} upset the output under {} where no discovered loop holds",
+                found.cell,
+                super::table::pins_text(&state.pins)
+            )
+        };
+        out.insert(Target {
+            kind: Kind::Upset,
+            net: net.clone(),
+            level: (state.levels[net] > half) as u8,
+            pins: state.pins.clone(),
+            holds,
+            watch: l.nodes[0].clone(),
+            partner: l.nodes[1 % l.nodes.len()].clone(),
+            output: (state.levels[&found.data_output] > half) as u8,
+        });
+    }
+    Ok(out.into_iter().collect())
 }
 
 /// Nets of the cell that are not ports.
@@ -377,7 +425,7 @@ fn channel_group(
 /// Classifies the strikes of every state. Pure, so that the rules have their own tests.
 pub fn classify(cell: &Subckt, found: &Discovery, vdd: f64, states: &[State], strikes: &[Vec<Strike>]) -> Result<Findings> {
     let half = vdd / 2.0;
-    let mut f = Findings { states: states.len(), ..Default::default() };
+    let mut f = Findings { states: states.to_vec(), ..Default::default() };
     let storage: BTreeMap<&str, usize> = found.storage.iter().map(|s| (s.node.as_str(), s.loop_index)).collect();
     let mut marked_nets = BTreeSet::new();
     for (i, (state, list)) in states.iter().zip(strikes).enumerate() {
@@ -561,6 +609,30 @@ mod tests {
         let strike = flipped(&s, "net89");
         s.levels.remove("GATE_B");
         assert!(classify(&cell, &found, 1.2, &[s], &[vec![strike]]).is_err());
+    }
+
+    #[test]
+    fn upset_row_watches_the_holding_loop() {
+        let (cell, found) = latch();
+        let s = closed_high();
+        let upset = struck(&s, "GATE_B", &[("qint", 0.0), ("qint_b", 1.2), ("Q", 0.0)]);
+        let f = classify(&cell, &found, 1.2, &[s.clone(), s.clone()], &[vec![upset.clone()], vec![upset]]).unwrap();
+        let targets = upset_targets(&found, &f, 1.2).unwrap();
+        assert_eq!(targets.len(), 1, "the same net, level, pins and holds make one row");
+        let t = &targets[0];
+        assert_eq!((t.kind, t.net.as_str(), t.level, t.output), (Kind::Upset, "GATE_B", 1, 1));
+        assert_eq!(t.watch_level(), t.holds[&t.watch]);
+        assert_eq!(t.holds, BTreeMap::from([("qint".to_string(), 1), ("qint_b".to_string(), 0)]));
+    }
+
+    #[test]
+    fn upset_where_no_loop_holds_fails() {
+        let (cell, found) = latch();
+        let mut s = closed_high();
+        s.pins.insert("GATE".into(), 1);
+        let upset = struck(&s, "GATE_B", &[("Q", 0.0)]);
+        let f = classify(&cell, &found, 1.2, &[s], &[vec![upset]]).unwrap();
+        assert!(upset_targets(&found, &f, 1.2).unwrap_err().0.contains("no discovered loop holds"));
     }
 
     #[test]

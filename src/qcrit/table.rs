@@ -5,20 +5,26 @@ use std::path::Path;
 use crate::files::write_atomic;
 use crate::{fail, Result};
 
-pub const HEADER: &str = "# nipcharge qcrit: critical charge per storage node, stored state and history; \
-charge and step in fC, load in fF, time constants in ps, temperature in C, vdd in V";
-pub const COLUMNS: &str =
-    "cell,node,state,pins,history,corner,temperature,vdd,load,tau_rise,tau_fall,charge,step,iterations";
-pub const MISS_HEADER: &str = "# nipcharge qcrit misses: rows that gave no table value, with the reason";
-pub const MISS_COLUMNS: &str = "cell,node,state,pins,history,corner,temperature,vdd,load,tau_rise,tau_fall,reason";
+pub const HEADER: &str = "# nipcharge qcrit: critical charge per struck net, state and history, written by \
+nipcharge qcrit; kind storage is a discovered storage node, kind upset a net that upsets the output and \
+recovers; state is the struck net's level, holds the storage nodes' levels; charge and step in fC, \
+load in fF, time constants in ps, temperature in C, vdd in V";
+pub const COLUMNS: &str = "cell,node,kind,state,pins,holds,history,corner,temperature,vdd,load,tau_rise,tau_fall,\
+charge,step,iterations";
+pub const MISS_HEADER: &str = "# nipcharge qcrit misses: rows that gave no table value, with the reason, \
+written by nipcharge qcrit";
+pub const MISS_COLUMNS: &str =
+    "cell,node,kind,state,pins,holds,history,corner,temperature,vdd,load,tau_rise,tau_fall,reason";
 
 /// One row of either file. `charge`, `step` and `iterations` are empty for a miss.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Entry {
     pub cell: String,
     pub node: String,
+    pub kind: String,
     pub state: u8,
     pub pins: String,
+    pub holds: String,
     pub history: String,
     pub corner: String,
     pub temperature: f64,
@@ -41,10 +47,29 @@ pub fn pins_text(pins: &std::collections::BTreeMap<String, u8>) -> String {
     pins.iter().map(|(p, l)| format!("{p}={l}")).collect::<Vec<_>>().join(" ")
 }
 
+/// A figure with at most six decimals and no trailing zeros, so that 10 fF reads 10.
+pub fn compact(x: f64) -> String {
+    let text = format!("{x:.6}");
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text == "-0" { "0".into() } else { text.to_string() }
+}
+
 fn common(e: &Entry) -> String {
     format!(
-        "{},{},{},{},{},{},{},{},{},{},{}",
-        e.cell, e.node, e.state, e.pins, e.history, e.corner, e.temperature, e.vdd, e.load_ff, e.tau_rise_ps, e.tau_fall_ps
+        "{},{},{},{},{},{},{},{},{},{},{},{},{}",
+        e.cell,
+        e.node,
+        e.kind,
+        e.state,
+        e.pins,
+        e.holds,
+        e.history,
+        e.corner,
+        compact(e.temperature),
+        compact(e.vdd),
+        compact(e.load_ff),
+        compact(e.tau_rise_ps),
+        compact(e.tau_fall_ps)
     )
 }
 
@@ -80,11 +105,14 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
     for (i, line) in lines {
         let at = |what: &str| crate::Error(format!("{}:{}: {what}", path.display(), i + 1));
         let f: Vec<&str> = line.split(',').collect();
-        if f.len() != 14 {
-            return Err(at(&format!("{} fields where 14 are expected", f.len())));
+        if f.len() != 16 {
+            return Err(at(&format!("{} fields where 16 are expected", f.len())));
         }
         let num = |k: usize| f[k].parse::<f64>().map_err(|_| at(&format!("'{}' is not a number", f[k])));
-        let state: u8 = match f[2] {
+        if f[2] != "storage" && f[2] != "upset" {
+            return Err(at(&format!("kind '{}' is neither storage nor upset", f[2])));
+        }
+        let state: u8 = match f[3] {
             "0" => 0,
             "1" => 1,
             other => return Err(at(&format!("state '{other}' is neither 0 nor 1"))),
@@ -92,19 +120,21 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
         out.push(Entry {
             cell: f[0].to_string(),
             node: f[1].to_string(),
+            kind: f[2].to_string(),
             state,
-            pins: f[3].to_string(),
-            history: f[4].to_string(),
-            corner: f[5].to_string(),
-            temperature: num(6)?,
-            vdd: num(7)?,
-            load_ff: num(8)?,
-            tau_rise_ps: num(9)?,
-            tau_fall_ps: num(10)?,
+            pins: f[4].to_string(),
+            holds: f[5].to_string(),
+            history: f[6].to_string(),
+            corner: f[7].to_string(),
+            temperature: num(8)?,
+            vdd: num(9)?,
+            load_ff: num(10)?,
+            tau_rise_ps: num(11)?,
+            tau_fall_ps: num(12)?,
             result: Ok(Value {
-                charge: num(11)?,
-                step: num(12)?,
-                iterations: f[13].parse().map_err(|_| at(&format!("'{}' is not a count", f[13])))?,
+                charge: num(13)?,
+                step: num(14)?,
+                iterations: f[15].parse().map_err(|_| at(&format!("'{}' is not a count", f[15])))?,
             }),
         });
     }
@@ -119,8 +149,10 @@ mod tests {
         Entry {
             cell: "sg13g2_dlhrq_1".into(),
             node: "qint".into(),
+            kind: "storage".into(),
             state: 1,
             pins: "D=0 GATE=0 RESET_B=1".into(),
+            holds: "qint=1 qint_b=0".into(),
             history: "first".into(),
             corner: "mos_tt".into(),
             temperature: 27.0,
@@ -139,6 +171,14 @@ mod tests {
     }
 
     #[test]
+    fn compact_figures() {
+        assert_eq!(compact(10.000000000000002), "10");
+        assert_eq!(compact(1.2), "1.2");
+        assert_eq!(compact(-40.0), "-40");
+        assert_eq!(compact(0.0), "0");
+    }
+
+    #[test]
     fn round_trip_and_misses_apart() {
         let dir = temp("round");
         let v = Value { charge: 11.3770, step: 0.0977, iterations: 11 };
@@ -148,16 +188,28 @@ mod tests {
         assert_eq!(back[0].result, Ok(v));
         let misses = std::fs::read_to_string(dir.join("misses.csv")).unwrap();
         assert!(misses.contains("no flip up to 800 fC"));
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]
     fn garbled_table_fails_with_line() {
         let dir = temp("garbled");
         let path = dir.join("qcrit.csv");
-        std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\na,b,1,p,first,mos_tt,27,1.2,10,10,100,x,0.1,3\n")).unwrap();
-        assert!(read(&path).unwrap_err().0.contains(":3:"));
+        let good = "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3";
+        std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{good}\n")).unwrap();
+        assert_eq!(read(&path).unwrap().len(), 1);
+        for bad in [
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,x,0.1,3",
+            "a,b,other,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,2,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1",
+        ] {
+            std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{good}\n{bad}\n")).unwrap();
+            assert!(read(&path).unwrap_err().0.contains(":4:"), "{bad}");
+        }
         std::fs::write(&path, "cell,node\n").unwrap();
         assert!(read(&path).is_err());
         assert!(read(&dir.join("absent.csv")).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 }

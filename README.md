@@ -18,6 +18,8 @@ Discovery groups the transistors into channel-connected components, enumerates e
 
 The Qcrit deck (`decks/qcrit.sp` with its control blocks) holds the cell at its sensitising state from a seeded DC point, measures when every net has settled within 1 % of VDD, and strikes 200 ps later. The strike is a PWL double exponential (10 ps and 100 ps by default) whose delivered charge is measured in every run. The bisection runs in the deck's control block, from a 0 fC run that must hold, through an upper end of 100 fC that doubles at most three times, down to a 0.1 fC bracket. A run counts as a flip when the struck node and its loop partner have crossed mid-rail for the whole check window and the data output confirms it. The table value is the middle of the last bracket, so the replay bound is 0.2 fC.
 
+The storage scan comes first at each condition. It takes its pin states from the port list alone, strikes every internal net with 800 fC, and marks the nets that stay flipped. A net that flips the data output but recovers itself (a clock buffer such as `GATE_B`, say) is a soft-error target too, so it gets rows of kind `upset`: the strike goes on that net and the flip is judged on the loop that holds in that state. The table's `state` column is the struck net's level, `pins` the input levels and `holds` the level of every storage node.
+
 Every ngspice run is a job in a pool of workers, one run folder and one thread each, and its result is cached under a SHA-256 key of the deck, the `.spiceinit`, every model file that the deck reaches, the OSDI files and the ngspice version line. A cache entry recorded on another host with other file hashes is refused and run again.
 
 ## Running it
@@ -33,7 +35,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 
 ## Sign-off
 
-The project needs the `signoff` tool. Its last line decides, and only `SIGNOFF PASS` is signed off. `signoff run signoff/qcrit.toml` runs the replay bench, which replays every table row of each corner outside the cache at the table value minus and plus the bound, with the full history, and then runs the storage scan. The scan takes its pin states from the port list alone, strikes every internal net with 800 fC and marks the nets that stay flipped. Its spec rows hold at zero the failed replays, the missing table rows, the discovered nodes that the scan did not mark and the marked nets that no discovered node accounts for. The project adds rows that hold the replayed row count at the sample's size and the unmatched table rows at zero.
+The project needs the `signoff` tool. Its last line decides, and only `SIGNOFF PASS` is signed off. `signoff run signoff/qcrit.toml` runs the replay bench. It runs its own storage scan, then replays every table row of each corner outside the cache at the table value minus and plus the bound, with the full history. Its spec rows hold at zero the failed replays, the missing table rows, the discovered nodes that the scan did not mark and the marked nets that no discovered node accounts for. The missing rows include the upset rows that the bench's own scan expects. The project adds rows that hold the replayed row count at the sample's size and the unmatched table rows at zero.
 
 The planted faults are `[[fault]]` entries in the same file.
 

@@ -122,7 +122,7 @@ was checked against what is built here.
        goes on that net and the flip is judged on the loop that holds in that state (the one
        driving the output where it holds), confirmed at the output. The replay expects these
        rows from its own scan and replays them like the storage rows.
-     - Built at ``mos_tt``, 27 C. ``make qcrit`` gave 20 upset rows for the CI cells, whose
+     - Built at ``mos_tt``, 27 C. The CI run recorded in ``reports/qcrit-tt.md`` gave 20 upset rows for the CI cells, whose
        least charge was 31.5 fC (``GATE_B`` of sg13g2_dlhrq_1), against 11.4 fC for the
        weakest storage node; the replay bench replays all 32 rows. Unit tests
        ``upset_row_watches_the_holding_loop`` and ``upset_where_no_loop_holds_fails``. The

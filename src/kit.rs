@@ -274,7 +274,7 @@ pub(crate) mod tests {
     use super::*;
 
     pub(crate) fn pdk_root() -> PathBuf {
-        PathBuf::from(std::env::var_os("PDK_ROOT").unwrap_or_else(|| "/opt/pdk".into()))
+        PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits"))
     }
 
     pub(crate) fn kit() -> Kit {

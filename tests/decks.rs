@@ -51,6 +51,21 @@ fn deck(dir: &Path, row: &Row, settings: &Settings) -> String {
     qcrit::search_deck(&project().join("decks"), row, settings, &kit().corner_lib(), &netlist).unwrap()
 }
 
+/// A deck that runs the history and then strikes at fixed charges.
+fn replay_deck(dir: &Path, row: &Row, settings: &Settings, charges: Vec<f64>) -> String {
+    qcrit::deck::qcrit_deck(
+        &project().join("decks"),
+        row.found,
+        &row.target,
+        &row.condition,
+        settings,
+        &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
+        &dir.join("netlist/sg13g2_dlhrq_1.sp"),
+        &qcrit::deck::Mode::Replay(charges),
+    )
+    .unwrap()
+}
+
 fn run(dir: &Path, decks: Vec<String>) -> Vec<String> {
     let pool = Pool::new(kit(), dir.join("runs"), None, decks.len()).unwrap();
     let jobs: Vec<Job> = decks.into_iter().enumerate().map(|(i, deck)| Job { name: format!("job{i}"), deck }).collect();
@@ -61,26 +76,29 @@ fn value(row: &Row, settings: &Settings, stdout: &str) -> f64 {
     qcrit::judge_search(row, settings, stdout).unwrap().value()
 }
 
+/// The qint row bisected under two settings, side by side.
+fn bisect_twice(name: &str, first: &Settings, second: &Settings) -> (f64, f64) {
+    let dir = scratch(name);
+    let found = latch(&dir);
+    let row = row(&found);
+    let out = run(&dir, vec![deck(&dir, &row, first), deck(&dir, &row, second)]);
+    let values = (value(&row, first, &out[0]), value(&row, second, &out[1]));
+    std::fs::remove_dir_all(&dir).unwrap();
+    values
+}
+
 #[test]
 fn step_cap_of_one_nanosecond_gives_the_same_value() {
     // review finding DR1: with an exp source and a 1 ns cap the strike was stepped over
-    let dir = scratch("cap");
-    let found = latch(&dir);
-    let row = row(&found);
     let fine = Settings::default();
     let coarse = Settings { step_cap: 1e-9, ..Settings::default() };
-    let out = run(&dir, vec![deck(&dir, &row, &fine), deck(&dir, &row, &coarse)]);
-    let (a, b) = (value(&row, &fine, &out[0]), value(&row, &coarse, &out[1]));
+    let (a, b) = bisect_twice("cap", &fine, &coarse);
     assert!((a - b).abs() <= fine.bound(), "5 ps cap {a} fC, 1 ns cap {b} fC");
-    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
 fn half_step_and_tighter_reltol_move_the_value_by_less_than_a_quarter_bound() {
     // review finding DR2
-    let dir = scratch("tolerance");
-    let found = latch(&dir);
-    let row = row(&found);
     let normal = Settings::default();
     let tight = Settings {
         step: normal.step / 2.0,
@@ -88,10 +106,8 @@ fn half_step_and_tighter_reltol_move_the_value_by_less_than_a_quarter_bound() {
         ..Settings::default()
     };
     assert!(tight.options.contains("reltol=1e-5"));
-    let out = run(&dir, vec![deck(&dir, &row, &normal), deck(&dir, &row, &tight)]);
-    let (a, b) = (value(&row, &normal, &out[0]), value(&row, &tight, &out[1]));
+    let (a, b) = bisect_twice("tolerance", &normal, &tight);
     assert!((a - b).abs() < 0.05, "normal {a} fC, half step and reltol=1e-5 {b} fC");
-    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
@@ -117,18 +133,7 @@ fn delivered_charge_and_peak_match_the_hand_value() {
     let found = latch(&dir);
     let row = row(&found);
     let settings = Settings::default();
-    let netlist = dir.join("netlist/sg13g2_dlhrq_1.sp");
-    let text = qcrit::deck::qcrit_deck(
-        &project().join("decks"),
-        row.found,
-        &row.target,
-        &row.condition,
-        &settings,
-        &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
-        &netlist,
-        &qcrit::deck::Mode::Replay(vec![90.0]),
-    )
-    .unwrap();
+    let text = replay_deck(&dir, &row, &settings, vec![90.0]);
     let probe = "  meas tran delivered integ i(vsense) from=$tstrike to=$tstop\n";
     assert!(text.contains(probe));
     let text = text.replace(
@@ -188,23 +193,11 @@ fn other_time_constants_deliver_their_charge() {
     let dir = scratch("constants");
     let found = latch(&dir);
     let row = row(&found);
-    let netlist = dir.join("netlist/sg13g2_dlhrq_1.sp");
     let mut decks = Vec::new();
     let mut all = Vec::new();
     for (rise, fall) in [(50e-12, 100e-12), (10e-12, 500e-12)] {
         let settings = Settings { tau_rise: rise, tau_fall: fall, ..Settings::default() };
-        let text = qcrit::deck::qcrit_deck(
-            &project().join("decks"),
-            row.found,
-            &row.target,
-            &row.condition,
-            &settings,
-            &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
-            &netlist,
-            &qcrit::deck::Mode::Replay(vec![5.0, 200.0]),
-        )
-        .unwrap();
-        decks.push(text);
+        decks.push(replay_deck(&dir, &row, &settings, vec![5.0, 200.0]));
         all.push(settings);
     }
     let out = run(&dir, decks);

@@ -363,7 +363,7 @@ pub fn discover(cell: &Subckt) -> Result<Discovery> {
     let mut best: Option<(usize, usize)> = None;
     for &o in &c.outputs {
         if let Some((dist, inverted)) = shortest_parity(&a, data_pin, o)? {
-            if !inverted && best.map_or(true, |b| dist < b.0) {
+            if !inverted && best.is_none_or(|b| dist < b.0) {
                 best = Some((dist, o));
             }
         }
@@ -668,7 +668,7 @@ fn clock_derived(a: &Analysis, net: usize, clock_pins: &[usize]) -> bool {
     let inputs: BTreeSet<usize> = fan_in.iter().copied().filter(|n| a.c.is_input(*n)).collect();
     !inputs.is_empty()
         && inputs.iter().all(|n| clock_pins.contains(n))
-        && fan_in.iter().all(|&n| a.c.is_input(n) || a.deps.get(&n).map_or(true, |d| d.keys().all(|g| fan_in.contains(g))))
+        && fan_in.iter().all(|&n| a.c.is_input(n) || a.deps.get(&n).is_none_or(|d| d.keys().all(|g| fan_in.contains(g))))
 }
 
 /// Writes `DIR/discover/CELL.json` and `DIR/netlist/CELL.sp`.

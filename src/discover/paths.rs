@@ -82,7 +82,6 @@ impl Circuit {
             };
             devices.push(Device { name: t.name.clone(), channel: t.channel, gate: g, ends: [d, s] });
         }
-        drop(intern);
 
         // rails from the bulks
         if pbulk.len() != 1 || nbulk.len() != 1 {

@@ -306,7 +306,7 @@ mod tests {
     use std::path::PathBuf;
 
     fn kit_spice() -> PathBuf {
-        let root = std::env::var_os("PDK_ROOT").unwrap_or_else(|| "/opt/pdk".into());
+        let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
         PathBuf::from(root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     }
 

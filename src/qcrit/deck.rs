@@ -18,6 +18,19 @@ pub enum Models {
     Header(PathBuf),
 }
 
+impl Models {
+    /// The deck's model line and its `.temp` line; a header sets the temperature itself.
+    pub fn lines(&self, condition: &Condition) -> (String, String) {
+        match self {
+            Models::Kit { corner_lib } => (
+                format!(".lib \"{}\" {}", corner_lib.display(), condition.corner),
+                format!(".temp {}", condition.temperature),
+            ),
+            Models::Header(header) => (format!(".include \"{}\"", header.display()), String::new()),
+        }
+    }
+}
+
 /// What the control block does after the history.
 #[derive(Debug, Clone)]
 pub enum Mode {
@@ -83,14 +96,7 @@ pub fn qcrit_deck(
     let half = vdd / 2.0;
     let output = port_net(found, &found.data_output);
 
-    // models and temperature
-    let (models_text, temperature) = match models {
-        Models::Kit { corner_lib } => (
-            format!(".lib \"{}\" {}", corner_lib.display(), condition.corner),
-            format!(".temp {}", condition.temperature),
-        ),
-        Models::Header(header) => (format!(".include \"{}\"", header.display()), String::new()),
-    };
+    let (models_text, temperature) = models.lines(condition);
 
     // input pins at their sensitising levels
     let mut pins = String::new();

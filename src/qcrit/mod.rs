@@ -33,7 +33,7 @@ impl Condition {
         };
         let temperature: f64 = temperature.parse().map_err(|_| crate::Error(format!("temperature '{temperature}' in '{text}'")))?;
         let vdd: f64 = vdd.parse().map_err(|_| crate::Error(format!("supply '{vdd}' in '{text}'")))?;
-        if !(vdd > 0.0) {
+        if vdd.is_nan() || vdd <= 0.0 {
             fail!("supply {vdd} V in '{text}' is not positive");
         }
         Ok(Condition { corner: corner.to_string(), temperature, vdd })

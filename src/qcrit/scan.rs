@@ -82,13 +82,7 @@ impl Scan<'_> {
     }
 
     fn frame(&self, found: &Discovery, purpose: &str, params: Vec<String>, strikes: String, body: String) -> Result<String> {
-        let (models, temperature) = match self.models {
-            Models::Kit { corner_lib } => (
-                format!(".lib \"{}\" {}", corner_lib.display(), self.condition.corner),
-                format!(".temp {}", self.condition.temperature),
-            ),
-            Models::Header(h) => (format!(".include \"{}\"", h.display()), String::new()),
-        };
+        let (models, temperature) = self.models.lines(self.condition);
         let mut pins = String::new();
         for pin in &found.inputs {
             let p = pin.to_lowercase();
@@ -281,7 +275,7 @@ pub fn upset_targets(found: &Discovery, findings: &Findings, vdd: f64) -> Result
             holds.insert(s.node.clone(), (state.levels[&s.node] > half) as u8);
         }
         let holding: Vec<&crate::discover::Loop> =
-            found.loops.iter().filter(|l| l.holding.iter().any(|h| *h == state.pins)).collect();
+            found.loops.iter().filter(|l| l.holding.contains(&state.pins)).collect();
         let chosen = holding
             .iter()
             .find(|l| output_source.as_ref().is_some_and(|o| l.nodes.contains(o)))
@@ -447,7 +441,7 @@ pub fn classify(cell: &Subckt, found: &Discovery, vdd: f64, states: &[State], st
             let listed = group.iter().any(|n| {
                 storage
                     .get(n.as_str())
-                    .is_some_and(|&k| found.loops[k].holding.iter().any(|h| *h == state.pins))
+                    .is_some_and(|&k| found.loops[k].holding.contains(&state.pins))
             });
             if listed {
                 continue;

@@ -60,5 +60,6 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 | `tests/cases/` | inputs that the project writes itself |
 | `tests/faults/` | planted faults |
 | `doc/` | `design_review.rst` |
+| `reports/` | short reports, each naming the run that made it |
 
 Crates are limited to clap, nom, rayon, serde with serde_json, and sha2.

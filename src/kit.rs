@@ -1,5 +1,6 @@
 //! Paths into the IHP SG13G2 kit and the facts read from its ngspice set-up.
 
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
 use crate::{fail, Error, Result};
@@ -14,14 +15,33 @@ pub struct Kit {
 
 impl Kit {
     pub fn open(pdk_root: &Path, name: &str) -> Result<Kit> {
+        Kit::open_from(pdk_root, name, "the kit root")
+    }
+
+    /// Opens the kit under `--pdk-root` where it is given, else under `$PDK_ROOT`.
+    pub fn locate(flag: Option<&Path>, variable: Option<OsString>, name: &str) -> Result<Kit> {
+        match (flag, variable) {
+            (Some(root), _) => Kit::open_from(root, name, "--pdk-root"),
+            (None, None) => fail!(
+                "PDK_ROOT is not set and --pdk-root is not given; set PDK_ROOT to the folder that holds {name}"
+            ),
+            (None, Some(root)) if root.is_empty() => fail!(
+                "PDK_ROOT is empty; set it to the folder that holds {name}, since the kit is looked for in $PDK_ROOT/{name}"
+            ),
+            (None, Some(root)) => Kit::open_from(Path::new(&root), name, "PDK_ROOT"),
+        }
+    }
+
+    fn open_from(pdk_root: &Path, name: &str, origin: &str) -> Result<Kit> {
         if name != SUPPORTED {
             fail!("kit {name} is not supported; only {SUPPORTED} is");
         }
         let dir = pdk_root.join(name);
         if !dir.is_dir() {
             fail!(
-                "kit {name} is not installed: {} is not a folder",
-                dir.display()
+                "kit {name} is not installed: {} is not a folder ({origin} is {})",
+                dir.display(),
+                pdk_root.display()
             );
         }
         Ok(Kit {
@@ -309,6 +329,31 @@ pub(crate) mod tests {
         let e = Kit::open(&root, "ihp-sg13g2").unwrap_err();
         assert!(e.0.contains("is not installed"), "{e}");
         std::fs::remove_dir_all(root).unwrap();
+    }
+
+    #[test]
+    fn kit_root_from_the_flag_or_the_variable() {
+        let root = pdk_root();
+        let other = scratch("kit-root-other");
+        let from_flag = Kit::locate(Some(root.as_path()), Some(other.clone().into_os_string()), "ihp-sg13g2").unwrap();
+        assert_eq!(from_flag.pdk_root, root);
+        let from_variable = Kit::locate(None, Some(root.clone().into_os_string()), "ihp-sg13g2").unwrap();
+        assert_eq!(from_variable.pdk_root, root);
+
+        let e = Kit::locate(None, Some(other.clone().into_os_string()), "ihp-sg13g2").unwrap_err();
+        let looked = other.join("ihp-sg13g2").display().to_string();
+        assert!(e.0.contains(&looked) && e.0.contains("PDK_ROOT is"), "{e}");
+        let e = Kit::locate(Some(other.as_path()), None, "ihp-sg13g2").unwrap_err();
+        assert!(e.0.contains(&looked) && e.0.contains("--pdk-root is"), "{e}");
+        std::fs::remove_dir_all(other).unwrap();
+    }
+
+    #[test]
+    fn empty_or_unset_kit_root_names_the_variable() {
+        let e = Kit::locate(None, Some(OsString::new()), "ihp-sg13g2").unwrap_err();
+        assert!(e.0.contains("PDK_ROOT is empty") && e.0.contains("$PDK_ROOT/ihp-sg13g2"), "{e}");
+        let e = Kit::locate(None, None, "ihp-sg13g2").unwrap_err();
+        assert!(e.0.contains("PDK_ROOT is not set"), "{e}");
     }
 
     #[test]

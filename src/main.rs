@@ -41,11 +41,7 @@ struct Common {
 
 impl Common {
     fn kit(&self) -> Result<Kit> {
-        let root = match &self.pdk_root {
-            Some(r) => r.clone(),
-            None => PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| Error("PDK_ROOT is not set and --pdk-root is not given".into()))?),
-        };
-        Kit::open(&root, &self.kit)
+        Kit::locate(self.pdk_root.as_deref(), std::env::var_os("PDK_ROOT"), &self.kit)
     }
 
     fn absolute(&self) -> Result<(PathBuf, PathBuf)> {
@@ -80,21 +76,12 @@ struct Strike {
 
 impl Strike {
     fn settings(&self) -> Result<Settings> {
-        if !(self.tau_rise_ps > 0.0 && self.tau_fall_ps > self.tau_rise_ps) {
-            return Err(Error(format!(
-                "time constants {} and {} ps: the rise must be positive and shorter than the fall",
-                self.tau_rise_ps, self.tau_fall_ps
-            )));
-        }
-        let defaults = Settings::default();
+        let strike = Settings::with_strike(self.tau_rise_ps, self.tau_fall_ps, self.load_ff)?;
         Ok(Settings {
-            tau_rise: self.tau_rise_ps * 1e-12,
-            tau_fall: self.tau_fall_ps * 1e-12,
-            load: self.load_ff * 1e-15,
             step_cap: self.step_cap_ps * 1e-12,
             step: self.step_fc,
-            options: defaults.options.replace("reltol=1e-4", &format!("reltol={}", self.reltol)),
-            ..defaults
+            options: strike.options.replace("reltol=1e-4", &format!("reltol={}", self.reltol)),
+            ..strike
         })
     }
 }

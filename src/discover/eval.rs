@@ -111,3 +111,71 @@ pub fn vectors(inputs: &[usize]) -> Vec<BTreeMap<usize, bool>> {
         })
         .collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::spice::read_cell;
+    use std::path::Path;
+
+    fn clocked_inverter() -> Circuit {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery/clocked_inverter.sp");
+        Circuit::build(&read_cell(&path, "clocked_inverter").unwrap()).unwrap()
+    }
+
+    /// Y after settling with D at `data`, EN at `enable` (unknown where `None`) and Y seeded.
+    fn output(c: &Circuit, data: bool, enable: Level, stored: Level) -> Level {
+        let mut inputs = BTreeMap::from([(c.index["D"], data)]);
+        if let Some(level) = enable {
+            inputs.insert(c.index["EN"], level);
+        }
+        let mut seed = vec![None; c.names.len()];
+        seed[c.index["Y"]] = stored;
+        settle(c, &inputs, &seed).unwrap()[c.index["Y"]]
+    }
+
+    #[test]
+    fn enable_off_keeps_the_stored_level() {
+        let c = clocked_inverter();
+        for data in [false, true] {
+            assert_eq!(output(&c, data, Some(false), Some(true)), Some(true), "D={}", data as u8);
+            assert_eq!(output(&c, data, Some(false), Some(false)), Some(false), "D={}", data as u8);
+            assert_eq!(output(&c, data, Some(false), None), None, "D={}", data as u8);
+        }
+    }
+
+    #[test]
+    fn unknown_enable_makes_the_output_unknown() {
+        let c = clocked_inverter();
+        assert_eq!(output(&c, false, None, Some(false)), None);
+        assert_eq!(output(&c, false, None, None), None);
+        assert_eq!(output(&c, true, None, Some(true)), None);
+
+        // A stored 1 with only its pull-up in doubt stays 1 in the circuit whichever way EN
+        // resolves, but the rule is conservative: a net that some path may drive keeps no
+        // level that a sure path does not give it.
+        assert_eq!(output(&c, false, None, Some(true)), None);
+    }
+
+    #[test]
+    fn enable_on_follows_the_data() {
+        let c = clocked_inverter();
+        for stored in [Some(false), Some(true), None] {
+            assert_eq!(output(&c, false, Some(true), stored), Some(true));
+            assert_eq!(output(&c, true, Some(true), stored), Some(false));
+        }
+    }
+
+    #[test]
+    fn unknown_data_with_enable_on_gives_unknown() {
+        let c = clocked_inverter();
+        let mut inputs = BTreeMap::from([(c.index["EN"], true)]);
+        for stored in [Some(false), Some(true)] {
+            let mut seed = vec![None; c.names.len()];
+            seed[c.index["Y"]] = stored;
+            assert_eq!(settle(&c, &inputs, &seed).unwrap()[c.index["Y"]], None);
+        }
+        inputs.insert(c.index["D"], true);
+        assert_eq!(settle(&c, &inputs, &vec![None; c.names.len()]).unwrap()[c.index["Y"]], Some(false));
+    }
+}

@@ -78,7 +78,31 @@ impl Default for Settings {
     }
 }
 
+/// Checks a strike and load given in the table's units: time constants in ps, load in fF.
+pub fn check_strike(tau_rise_ps: f64, tau_fall_ps: f64, load_ff: f64) -> std::result::Result<(), String> {
+    if !(tau_rise_ps > 0.0 && tau_fall_ps > tau_rise_ps && tau_fall_ps.is_finite()) {
+        return Err(format!(
+            "time constants {tau_rise_ps} and {tau_fall_ps} ps: the rise must be positive and shorter than the fall"
+        ));
+    }
+    if !(load_ff > 0.0 && load_ff.is_finite()) {
+        return Err(format!("load {load_ff} fF is not a positive figure"));
+    }
+    Ok(())
+}
+
 impl Settings {
+    /// The default settings with the strike and load given in ps and fF.
+    pub fn with_strike(tau_rise_ps: f64, tau_fall_ps: f64, load_ff: f64) -> Result<Settings> {
+        check_strike(tau_rise_ps, tau_fall_ps, load_ff).map_err(crate::Error)?;
+        Ok(Settings {
+            tau_rise: tau_rise_ps * 1e-12,
+            tau_fall: tau_fall_ps * 1e-12,
+            load: load_ff * 1e-15,
+            ..Settings::default()
+        })
+    }
+
     /// The top of the search bracket after every doubling.
     pub fn ceiling(&self) -> f64 {
         self.upper * f64::from(1u32 << self.doublings)
@@ -362,6 +386,27 @@ mod tests {
         assert!(Condition::parse("mos_tt,27").is_err());
         assert!(Condition::parse("mos_tt,hot,1.2").is_err());
         assert!(Condition::parse("mos_tt,27,0").is_err());
+    }
+
+    #[test]
+    fn strike_in_table_units_converts_to_seconds_and_farads() {
+        let s = Settings::with_strike(10.0, 100.0, 10.0).unwrap();
+        assert!((s.tau_rise - 1.0e-11).abs() < 1e-24, "{}", s.tau_rise);
+        assert!((s.tau_fall - 1.0e-10).abs() < 1e-23, "{}", s.tau_fall);
+        assert!((s.load - 1.0e-14).abs() < 1e-27, "{}", s.load);
+        assert_eq!(Settings { tau_rise: 10e-12, tau_fall: 100e-12, load: 10e-15, ..s }, Settings::default());
+    }
+
+    #[test]
+    fn strike_out_of_range_fails() {
+        assert!(Settings::with_strike(10.0, 10.000001, 10.0).is_ok());
+        assert!(Settings::with_strike(10.0, 10.0, 10.0).is_err());
+        assert!(Settings::with_strike(100.0, 10.0, 10.0).is_err());
+        assert!(Settings::with_strike(0.0, 100.0, 10.0).is_err());
+        assert!(Settings::with_strike(10.0, f64::INFINITY, 10.0).is_err());
+        assert!(Settings::with_strike(10.0, 100.0, 0.0).is_err());
+        assert!(Settings::with_strike(10.0, 100.0, f64::NAN).is_err());
+        assert!(Settings::with_strike(f64::NAN, 100.0, 10.0).is_err());
     }
 
     #[test]

@@ -126,14 +126,7 @@ impl Replay {
                 writeln!(log, "unmatched: {} {} {} {} [{}] [{}] {}", e.cell, e.kind, e.node, e.state, e.pins, e.holds, e.history)?;
                 continue;
             };
-            let settings = Settings {
-                tau_rise: e.tau_rise_ps * 1e-12,
-                tau_fall: e.tau_fall_ps * 1e-12,
-                load: e.load_ff * 1e-15,
-                ..Settings::default()
-            };
-            let value = e.result.as_ref().map(|v| v.charge).map_err(|r| crate::Error(r.clone()))?;
-            let bound = settings.bound();
+            let (settings, value, charges) = replay_point(e)?;
             let deck = qcrit_deck(
                 &self.decks,
                 row.found,
@@ -142,7 +135,7 @@ impl Replay {
                 &settings,
                 &Models::Header(self.header.clone()),
                 &self.netlist,
-                &Mode::Replay(vec![value - bound, value + bound]),
+                &Mode::Replay(charges.to_vec()),
             )?;
             jobs.push(Job { name: format!("replay/{}", row.label()), deck });
             judged.push((row, settings, value));
@@ -169,6 +162,15 @@ impl Replay {
     }
 }
 
+/// The settings, table value and the two replay charges of one table row, in fC: the value
+/// less and plus the bound.
+pub fn replay_point(e: &table::Entry) -> Result<(Settings, f64, [f64; 2])> {
+    let settings = Settings::with_strike(e.tau_rise_ps, e.tau_fall_ps, e.load_ff)?;
+    let value = e.result.as_ref().map(|v| v.charge).map_err(|r| crate::Error(r.clone()))?;
+    let bound = settings.bound();
+    Ok((settings, value, [value - bound, value + bound]))
+}
+
 fn report_scan(log: &mut dyn std::io::Write, found: &Discovery, f: &Findings) -> Result<()> {
     writeln!(log, "scan {}: {} states, {} strikes, {} marked", found.cell, f.states.len(), f.strikes, f.marked.len())?;
     for n in &f.unmarked {
@@ -187,4 +189,28 @@ fn report_scan(log: &mut dyn std::io::Write, found: &Discovery, f: &Findings) ->
 /// The bench's default places, relative to the project root.
 pub fn default_table(build: &Path) -> PathBuf {
     build.join("qcrit").join("qcrit.csv")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn replay_of_a_table_row_uses_its_strike_in_seconds_and_farads() {
+        let dir = std::env::temp_dir().join(format!("nipcharge-test-replay-point-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("qcrit.csv");
+        let row = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
+        std::fs::write(&path, format!("{}\n{}\n{row}\n", table::HEADER, table::COLUMNS)).unwrap();
+        let entries = table::read(&path).unwrap();
+        let (settings, value, charges) = replay_point(&entries[0]).unwrap();
+
+        // 10 ps, 100 ps and 10 fF by hand, and the table value less and plus 0.2 fC
+        assert!((settings.tau_rise - 1.0e-11).abs() < 1e-24, "{}", settings.tau_rise);
+        assert!((settings.tau_fall - 1.0e-10).abs() < 1e-23, "{}", settings.tau_fall);
+        assert!((settings.load - 1.0e-14).abs() < 1e-27, "{}", settings.load);
+        assert_eq!(value, 11.377);
+        assert!((charges[0] - 11.177).abs() < 1e-9 && (charges[1] - 11.577).abs() < 1e-9, "{charges:?}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
 }

@@ -88,8 +88,8 @@ pub fn write(dir: &Path, entries: &[Entry]) -> Result<()> {
     Ok(())
 }
 
-/// Reads a `qcrit.csv`. A missing file, a wrong header or a line that does not parse fails
-/// with its line number.
+/// Reads a `qcrit.csv`. A missing file, a wrong header, or a line that does not parse or holds
+/// a figure out of its range fails with its line number.
 pub fn read(path: &Path) -> Result<Vec<Entry>> {
     let text = std::fs::read_to_string(path).map_err(|e| crate::Error(format!("{}: {e}", path.display())))?;
     let mut lines = text.lines().enumerate();
@@ -117,6 +117,19 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
             "1" => 1,
             other => return Err(at(&format!("state '{other}' is neither 0 nor 1"))),
         };
+        let (temperature, vdd, load_ff) = (num(8)?, num(9)?, num(10)?);
+        let (tau_rise_ps, tau_fall_ps) = (num(11)?, num(12)?);
+        let (charge, step) = (num(13)?, num(14)?);
+        if !temperature.is_finite() {
+            return Err(at(&format!("temperature {temperature} C is not a figure")));
+        }
+        if !(vdd > 0.0 && vdd.is_finite()) {
+            return Err(at(&format!("supply {vdd} V is not positive")));
+        }
+        super::check_strike(tau_rise_ps, tau_fall_ps, load_ff).map_err(|e| at(&e))?;
+        if !(charge >= 0.0 && charge.is_finite() && step > 0.0 && step.is_finite()) {
+            return Err(at(&format!("charge {charge} fC with step {step} fC is not a search result")));
+        }
         out.push(Entry {
             cell: f[0].to_string(),
             node: f[1].to_string(),
@@ -126,14 +139,14 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
             holds: f[5].to_string(),
             history: f[6].to_string(),
             corner: f[7].to_string(),
-            temperature: num(8)?,
-            vdd: num(9)?,
-            load_ff: num(10)?,
-            tau_rise_ps: num(11)?,
-            tau_fall_ps: num(12)?,
+            temperature,
+            vdd,
+            load_ff,
+            tau_rise_ps,
+            tau_fall_ps,
             result: Ok(Value {
-                charge: num(13)?,
-                step: num(14)?,
+                charge,
+                step,
                 iterations: f[15].parse().map_err(|_| at(&format!("'{}' is not a count", f[15])))?,
             }),
         });
@@ -203,6 +216,16 @@ mod tests {
             "a,b,other,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
             "a,b,storage,2,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
             "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,100,10,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,100,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,0,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,0,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,-10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,0,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,NaN,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,inf,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,-0.5,0.1,3",
+            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0,3",
         ] {
             std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{good}\n{bad}\n")).unwrap();
             assert!(read(&path).unwrap_err().0.contains(":4:"), "{bad}");

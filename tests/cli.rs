@@ -1,0 +1,122 @@
+//! The command line and the CI script: messages for a missing kit and a garbled table.
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn project() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("nipcharge-test-cli-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn nipcharge(args: &[&str], pdk_root: Option<&str>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_nipcharge"));
+    command.args(args).current_dir(project());
+    match pdk_root {
+        Some(root) => command.env("PDK_ROOT", root),
+        None => command.env_remove("PDK_ROOT"),
+    };
+    command.output().unwrap()
+}
+
+/// Standard error of a run that must fail with exit code 1, ended by a newline.
+fn failure(out: &Output) -> String {
+    let text = String::from_utf8_lossy(&out.stderr).to_string();
+    assert_eq!(out.status.code(), Some(1), "{text}");
+    assert!(text.ends_with('\n'), "no newline at the end of: {text:?}");
+    assert!(!text.contains("panicked"), "{text}");
+    text
+}
+
+#[test]
+fn empty_kit_root_names_the_variable_and_the_folder() {
+    let dir = scratch("empty-root");
+    let build = dir.display().to_string();
+    let text = failure(&nipcharge(&["discover", "--cell", "sg13g2_dlhrq_1", "--build", &build], Some("")));
+    assert!(text.contains("PDK_ROOT is empty") && text.contains("$PDK_ROOT/ihp-sg13g2"), "{text}");
+
+    let text = failure(&nipcharge(&["discover", "--cell", "sg13g2_dlhrq_1", "--build", &build], None));
+    assert!(text.contains("PDK_ROOT is not set"), "{text}");
+
+    let text = failure(&nipcharge(&["discover", "--cell", "sg13g2_dlhrq_1", "--build", &build], Some(&build)));
+    assert!(text.contains(&dir.join("ihp-sg13g2").display().to_string()) && text.contains("PDK_ROOT is"), "{text}");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn garbled_table_row_fails_the_replay_with_its_line() {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+    let dir = scratch("garbled-replay");
+    let build = dir.join("build");
+    let build_text = build.display().to_string();
+    let found = nipcharge(&["discover", "--cell", "sg13g2_dlhrq_1", "--build", &build_text], Some(&root));
+    assert!(found.status.success(), "{}", String::from_utf8_lossy(&found.stderr));
+
+    // time constants swapped on the second row
+    let table = dir.join("qcrit.csv");
+    let good = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
+    let swapped = "sg13g2_dlhrq_1,qint,storage,0,D=1 GATE=0 RESET_B=1,qint=0 qint_b=1,first,mos_tt,27,1.2,10,100,10,17.7200,0.0977,11";
+    std::fs::write(
+        &table,
+        format!("{}\n{}\n{good}\n{swapped}\n", nipcharge::qcrit::table::HEADER, nipcharge::qcrit::table::COLUMNS),
+    )
+    .unwrap();
+    let header = dir.join("header.sp");
+    std::fs::write(&header, "* no models: the table is read before any run\n").unwrap();
+    let netlist = build.join("netlist/sg13g2_dlhrq_1.sp");
+    let out = nipcharge(
+        &[
+            "replay",
+            "--build",
+            &build_text,
+            "--header",
+            &header.display().to_string(),
+            "--netlist",
+            &netlist.display().to_string(),
+            "--corner",
+            "mos_tt",
+            "--temperature",
+            "27",
+            "--vdd",
+            "1.2",
+            "--table",
+            &table.display().to_string(),
+            "--runs",
+            &dir.join("runs").display().to_string(),
+            "--workers",
+            "1",
+        ],
+        Some(&root),
+    );
+    let text = failure(&out);
+    assert!(text.contains(&format!("{}:4:", table.display())) && text.contains("time constants"), "{text}");
+    assert!(out.stdout.is_empty(), "figures printed: {}", String::from_utf8_lossy(&out.stdout));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// `.ci/run` under an empty PATH: it must stop at its kit check, which uses shell built-ins only,
+/// so a run that got past the check would fail on its first command instead of building.
+fn ci_run(pdk_root: Option<&Path>) -> Output {
+    let mut command = Command::new("/bin/sh");
+    command.arg(project().join(".ci/run")).env_clear().env("PATH", "");
+    if let Some(root) = pdk_root {
+        command.env("PDK_ROOT", root);
+    }
+    command.output().unwrap()
+}
+
+#[test]
+fn ci_script_stops_without_a_kit_root() {
+    let text = failure(&ci_run(None));
+    assert!(text.contains("PDK_ROOT is not set"), "{text}");
+
+    let dir = scratch("ci-root");
+    let text = failure(&ci_run(Some(&dir)));
+    assert!(text.contains(&format!("PDK_ROOT={} holds no ihp-sg13g2", dir.display())), "{text}");
+    std::fs::remove_dir_all(&dir).unwrap();
+}

@@ -7,7 +7,9 @@ finding whose part is not built yet says so, and its part stands in ``signoff/pe
 
 The first review (DR1 to DR11) was made on the plan before any design work. The second
 (DR12 to DR17) was made later by reading the plan and the specification, and each of its cases
-was checked against what is built here.
+was checked against what is built here. The third (DR18 to DR22) covered the Liberty, load
+claim and budget parts of the plan, with short ngspice runs at tt and one Yosys run. Of its
+parts only the planted faults are built yet.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +137,8 @@ was checked against what is built here.
        vectors, one held and then the other applied, which reaches both clock levels with
        both stored values.
      - Built. The scan strikes every internal net in each distinct state that the 64 ordered
-       pairs reach: 10 states of sg13g2_dlhrq_1 and 12 of sg13g2_dfrbp_1 in ``make qcrit``.
+       pairs of each cell reach. ``make qcrit`` in the CI run of commit e7f8755 on two cores
+       found 10 states of sg13g2_dlhrq_1 and 12 of sg13g2_dfrbp_1.
        Unit test ``marked_node_outside_its_holding_state_is_unlisted``.
    * - DR14
      - high
@@ -175,3 +178,56 @@ was checked against what is built here.
        ngspice and passes the charge check; ``pwl_carries_its_nominal_charge`` checks the
        scaling and the shape. Clock phases that fit a long pulse belong to the clocked
        histories, pending as ``spec:R2:dss``.
+   * - DR18
+     - high
+     - Setup of sg13g2_dfrbp_1 at tt with an 18.6 ps D slew is 117.4 ps at a CLK slew of
+       18.6 ps and 45.1 ps at 516.4 ps, but 65.5 ps at the midpoint, where the shipped 4 by 4
+       grid interpolates 81.3 ps. That is 24 % off against a bound of 3.3 ps, and a check of
+       the delay and slew tables alone would never see it.
+     - Constraint tables are refined and checked at points between the grid like the delay
+       and slew tables, with CLK slew points below 0.516 ns added where the bound needs them.
+     - Not built yet (Liberty); pending as ``spec:R5:liberty``. The ``unseen`` bench is to
+       count constraint points, and a test is to hold the setup midpoint above within the
+       bound after refinement.
+   * - DR19
+     - high
+     - One setup bisection costs 6 to 9 s, so a flip-flop corner on the shipped grid with its
+       unseen constraint points costs 20 to 29 CPU-minutes. A CI Liberty sample of four
+       cell-corners would cost 80 to 116, which can't fit 60 minutes on two cores beside the
+       Qcrit sample.
+     - The CI Liberty sample is sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at tt. All six cells at tt,
+       ss and ff are signed off by a second configuration outside CI, whose verdict a release
+       needs. Budgets come from measured bisection costs.
+     - Not built yet; pending as ``spec:R5:liberty`` and ``spec:bench``. ``.ci/run`` prints
+       its elapsed time.
+   * - DR20
+     - high
+     - With Liberty for sg13g2_dlhrq_1 only at tt, a configuration judged at tt, ss and ff
+       misses the cell at two corners, and Yosys stops on a design with a latch when the
+       library has none (``$_DLATCH_P_ cannot be legalized``).
+     - Every cell of a configuration has Liberty at every corner of that configuration, and
+       the CI configuration holds tt only.
+     - Not built yet; pending as ``spec:R5:liberty``. The ``mapping`` bench is to map a
+       design with three flip-flops and one latch at every corner that it runs.
+   * - DR21
+     - high
+     - Restarting a saved state of sg13g2_dfrbp_1 through ``.ic`` on every named net with
+       ``uic`` corrupts it. At t = 0 net2 reads 0.86 V against the 0 V set, and within 10 fs
+       net5 reaches 1.86 V, because ``.ic`` names none of the PSP devices' internal nodes.
+       Without ``uic`` every net holds within 1 µV for 200 ps.
+     - A saved state is restarted through ``.ic`` without ``uic``, so that the DC solve starts
+       from the saved voltages. Before any load is compared, the restart at 1 fF must give the
+       full-history Qcrit within 0.05 fC.
+     - Not built yet; pending as ``spec:state-reuse`` and ``spec:R4``.
+   * - DR22
+     - medium
+     - A fault build that reruns the Qcrit rows of the cell that it touches recomputes
+       sg13g2_dfrbp_1 on the long pull-down netlist, so the replay meets a table made from
+       that same netlist and the fault goes uncaught.
+     - The long pull-down fault edits the netlist alone and reruns nothing, so that the table
+       of the clean build meets the edited netlist. Faults that patch code rebuild only the
+       stage that they change.
+     - Built. The ``long_master_pulldown`` fault of ``signoff/qcrit.toml`` runs
+       ``tests/faults/long_master_pulldown.sh``, which doubles ``l`` of XN6 in
+       ``build/netlist/sg13g2_dfrbp_1.sp`` and nothing else, and must fail
+       ``replay_below_holds``. Its build must keep editing the netlist alone.

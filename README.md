@@ -2,7 +2,7 @@
 
 nipcharge finds the soft-error critical charge (Qcrit) of the SG13G2 flip-flops and latches from the kit's transistor netlist alone. It reads a cell's subcircuit, works out which nets store state and under which pin values they hold it, and then bisects, in ngspice, the smallest double-exponential strike at each storage node that flips the cell. The result is a per-node, per-state Qcrit table that a reliability engineer can use before any Liberty file exists.
 
-The design and the specification's figures are in `../shared/architecture.md`. This README covers what is built today and how to run it.
+`doc/design.md` describes the design for a new colleague: the data flow, discovery, the Qcrit deck and its windows, the storage scan and the replay, with a worked example. This README covers what is built today and how to run it.
 
 ## What is built
 
@@ -24,7 +24,7 @@ Every ngspice run is a job in a pool of workers, one run folder and one thread e
 
 ## Running it
 
-You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on the path and a Rust toolchain. The kit name is always passed on the command line (default `ihp-sg13g2`), never read from `$PDK`.
+You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on the path and a Rust toolchain. `.ci/run` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`. The kit name is always passed on the command line (default `ihp-sg13g2`), never read from `$PDK`.
 
 | Purpose | Command |
 |---|---|
@@ -44,6 +44,8 @@ The planted faults are `[[fault]]` entries in the same file.
 | a storage node dropped from discovery | `tests/faults/dropped_storage_node.patch` | `storage_unlisted` |
 | inverted strike polarity | `tests/faults/inverted_polarity.patch` | `table_rows_missing`, and the unit test of the rule |
 | master feedback pull-down twice as long | `tests/faults/long_master_pulldown.sh` | `replay_below_holds` |
+| floating-net rule of the switch-level evaluator swapped | `tests/faults/floating_net_rule.patch` | the unit test `enable_off_keeps_the_stored_level` |
+| table units divided instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
 
 What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 
@@ -59,7 +61,7 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 | `signoff/` | `qcrit.toml`, the locked `qcrit.limits.toml` and `pending` |
 | `tests/cases/` | inputs that the project writes itself |
 | `tests/faults/` | planted faults |
-| `doc/` | `design_review.rst` |
+| `doc/` | `design.md` and `design_review.rst` |
 | `reports/` | short reports, each naming the run that made it |
 
 Crates are limited to clap, nom, rayon, serde with serde_json, and sha2.

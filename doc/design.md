@@ -1,0 +1,164 @@
+# nipcharge design notes
+
+nipcharge starts from one thing, the kit's SPICE subcircuit of a flip-flop or latch, and ends with the critical charge of every net that can upset it. Discovery reads the transistors and finds the storage loops, the role of each pin and, for every storage node and stored value, a pin state in which the loop holds. It writes `build/discover/CELL.json` and the subcircuit as simulated, `build/netlist/CELL.sp`. The qcrit stage runs a storage scan and then one ngspice deck per row, which bisects the strike charge in its own control block. The values go to `build/qcrit/qcrit.csv`, and the rows that gave none go to `build/qcrit/misses.csv` with their reason. For sign-off, `nipcharge replay` strikes every row again at either side of its value and prints `name = number` lines that `signoff` judges. Every figure comes from our own ngspice runs, and no cell name appears in the code outside its tests.
+
+## Data flow
+
+| Stage | Reads | Writes | Command |
+|---|---|---|---|
+| discover | the kit's `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, or `--netlist` | `build/discover/CELL.json`, `build/netlist/CELL.sp` | `nipcharge discover --cell CELL` (`make discover`) |
+| scan, inside qcrit | discovery, `build/netlist/CELL.sp`, `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` | the upset rows, in memory | part of `nipcharge qcrit` |
+| qcrit | discovery, netlist, corner library, upset rows, `decks/` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2` (`make qcrit`) |
+| pool and cache | rendered decks, the kit's `.spiceinit` | `build/runs/wN/`, `build/cache/` | every stage that simulates |
+| replay | signoff's header and netlist, discovery, `build/qcrit/qcrit.csv` | `name = number` lines on stdout, one line per finding on stderr | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2`, run by `signoff run signoff/qcrit.toml` (`make signoff`) |
+
+A condition is `PROCESS,TEMPERATURE,VDD`. The process must be a section of `cornerMOSlv.lib`, and we read the list of sections from that file, leaving out the statistical ones, so a corner that the kit adds needs no code change. The kit is looked for under `--pdk-root` where given, else under `$PDK_ROOT`, and its name comes from `--kit` (default `ihp-sg13g2`), never from `$PDK`.
+
+## Discovery
+
+We first find the rails from the bulk connections. The one net on every p-channel bulk is VDD and the one on every n-channel bulk is VSS. A port on a source or drain is an output and a port only on gates is an input. The nets joined through sources and drains, with the rails as the boundary, form the channel-connected components (CCCs). A CCC's inputs are the nets on its gates, and its outputs are its nets that reach a gate or a port.
+
+For each driven net we enumerate every simple series path through channels to VDD (its pull-up paths) and to VSS (its pull-down paths). A path is the set of gate conditions that must all hold for it to conduct, high for an n-channel device and low for a p-channel one. A one-net CCC whose every pull-up path is one p-channel device and every pull-down path one n-channel device, all on the same gate net, is an inverter, and each gate condition is reduced through such inverter chains to its source net. A path that then needs one net both high and low can never conduct and is dropped. Without this rule the two halves of a transmission gate would look like one more feedback path.
+
+The paths give a graph of driven nets, with an edge from each gate net to the net whose path it sits in. The edge is inverting when the gate net turns a path on at the level opposite to the one that path pulls to, and following otherwise. A cycle with an even number of inversions, or with an edge that is both, is a candidate loop. Candidates that share a net are merged, and a merged set must still order into a single cycle, or discovery fails. A loop is kept only if some input vector holds it.
+
+Holding is decided by a ternary switch-level evaluator on the same paths. A net goes to 1 when some pull-up path surely conducts and no pull-down path can, and to 0 in the mirror case. It keeps its level when no path on either side can conduct. It becomes unknown when the side that may conduct is not sure to, or when both sides may conduct. Settling first lets the unseeded nets follow the seeded ones, so that an unknown clock buffer cannot wash out a seeded loop, and then updates every net until nothing changes. A loop holds under a vector when both seeded values come back unchanged, and is driven when both seeds settle to the same known value.
+
+Pin roles follow from the loop status under every input vector.
+
+| Role | Recognised when |
+|---|---|
+| set or reset | at one level of the pin no loop holds under any vector and some loop is driven to one value by all of them. It is a set when that level forces the data output high, a reset when it forces it low |
+| clock | with set and reset at rest, changing the pin alone turns a holding vector into one where the loop does not hold. Its recorded level is the one that opens the loop |
+| data | any other input in the transitive fan-in of a loop |
+| data output | the nearest output whose shortest path from the first data pin has an even number of inversions |
+
+Each output also records the nearest storage node behind it and whether it is inverted from it. For each storage node and stored value we then choose the sensitising state. We try the input vectors in binary order and keep those in which the node's loop holds and set and reset rest. For each we ask what the loop nodes would be driven to if the loop's clocks turned, with every clock buffer (a net whose whole fan-in comes from the clock pins) at its open-clock level. The first vector under which some loop node would take the opposite value is chosen, so that the data pins oppose the stored value. If none does, the first holding vector is kept and the state records `opposite: false`. The state also records the predicted data output and the level of every storage node, which the deck uses as seeds.
+
+Take sg13g2_dlhrq_1 (`tests/cases/discovery/sg13g2_dlhrq_1.json`). GATE drives the inverter GATE_B, which drives the inverter GATE_BB, and D drives the inverter Db. qint sits in one CCC with net60, net61, net89 and net92, and qint_b in another with net116. The pull-up path of net60 through XP4, qint, XP6 and XP5 needs GATE_B low and GATE_BB low, which the inverter from GATE_B to GATE_BB rules out, so it is dropped. qint drives qint_b through XP7 and XN7 and qint_b drives qint through XP5 and XN6, two inversions, so qint_b and qint form the loop. It holds with GATE at 0 and RESET_B at 1 for either D. GATE at 1 opens it, so GATE is the clock. RESET_B at 0 forces qint_b high and Q low, so RESET_B is a reset. D is data, and Q follows D through Db, qint, qint_b and Q with four inversions, so Q is the data output. For qint storing 1 the chosen state is D=0 GATE=0 RESET_B=1, since Db at 1 would pull qint low through XN3 and XN4 once GATE opened.
+
+`build/discover/CELL.json` keeps all of this for the later stages.
+
+| Field | Holds |
+|---|---|
+| `ports`, `vdd`, `vss`, `inputs`, `outputs` | the port list and what discovery made of each port |
+| `nets` | every net that a transistor drives, ports included |
+| `cccs` | the nets, inputs, outputs and devices of each CCC |
+| `pins` | the role of each input, with the opening level of a clock and the active level of a set or reset |
+| `loops` | the nodes of each loop in cycle order, the phase of each node, the clocks and the holding vectors |
+| `polarity` | the storage node behind each output, and whether the output is inverted from it |
+| `data_output` | the output on which a flip is confirmed |
+| `storage` | each storage node with its loop, its partner and its sensitising states (`stored`, `pins`, `opposite`, `output`, `seeds`) |
+
+## The Qcrit deck and its windows
+
+One deck measures one row, that is one struck net, its level and its pin state, under the first-event history. `decks/qcrit.sp` holds the frame, `decks/qcrit_run.ctl` one struck run, `decks/qcrit_search.ctl` the bisection and `decks/qcrit_replay.ctl` the replay at fixed charges. The templates take `{{name}}` fields, and a field without a value or a value without a field is an error.
+
+The input pins are DC sources at their sensitising levels and the data output carries the load. Each storage node gets its own parameter `seed_NODE`, and an `.ic` line sets the node to it, so ngspice solves the DC point with the loop held at the predicted state and then releases it. The control block first runs the history without a strike. It finds the last time at which any net was outside the settling band of its level at the end of that run, and the strike follows after the delay in the table below. It also prints the watched node's level at the end of the history, which must be at the predicted rail, and so must the level at each strike instant.
+
+A node that stores 1 is struck by a current from the node to VSS, and a node that stores 0 by one from VDD into the node. A 0 V source in series carries the current, and every run integrates it from the strike to the end of the run. The current is the double exponential `I0 * (exp(-t/tau_fall) - exp(-t/tau_rise))`, written as a PWL source because ngspice sets no breakpoint inside an `exp` source and a coarse step can jump the whole pulse. The PWL ends at zero once the charge still to come falls below its cut-off, and its values are scaled so that the trapezoids carry exactly the nominal charge. With the default time constants `pulse::duration` gives 0.71 ns, so the settling window keeps its floor.
+
+Each run starts again from the DC point and repeats the history. The deck measures the minimum and maximum of the watched node, its loop partner and the data output over the check window. A run is flipped when all three have crossed mid-rail from their predicted levels for the whole window. It is held when all three stay on their own side for the whole window. A run can be neither. For a storage row the watched node is the struck node and its partner is the next node of its loop. The expected output level is the one that discovery predicts.
+
+The bisection runs in the control block, so the models load once per deck. The unstruck run comes first and must hold, or the deck stops with `flips-unstruck`. The upper end is tried next and doubles while it does not flip, up to the ceiling, after which the deck stops with `no-flip`. Then the middle of the bracket is struck until the bracket is no wider than the step. Back in Rust, `record::bracket` derives the bracket from the run records alone, as the greatest charge that did not flip and the least that did. It refuses the row when the unstruck run did not hold, when no run flipped, when a holding charge lies above a flipping one or when the bracket is wider than the step. The table value is the middle of the bracket, and the row also keeps the bracket width and the number of struck runs.
+
+| Window or limit | Value | Option |
+|---|---|---|
+| history run without a strike, within which the strike must fall | 2 ns | |
+| settling band, every net against its level at the end of the history | 1 % of VDD | |
+| watched node at the end of the history and at each strike | within 1 % of VDD of its predicted rail | |
+| strike time | 200 ps after settling | |
+| pulse time constants | 10 ps rise, 100 ps fall | `--tau-rise-ps`, `--tau-fall-ps` |
+| PWL vertex spacing | tau_rise/5 up to 5 tau_rise, then tau_fall/10 | |
+| PWL cut-off | 0.1 % of the charge still to come | |
+| delivered charge | within 1 % of nominal, and below 1e-6 fC in the unstruck run | |
+| settling window after the strike | the longer of 1.5 ns and the pulse | |
+| check window after the settling window | 0.3 ns | |
+| data output load | 10 fF | `--load-ff` |
+| time step cap | 5 ps | `--step-cap-ps` |
+| unstruck run | 0 fC, must hold | |
+| upper end | 100 fC, doubled at most three times, so the ceiling is 800 fC | |
+| bisection step | bracket of 0.1 fC or less | `--step-fc` |
+| replay bound | twice the step, 0.2 fC | |
+| option line of every Qcrit, scan and replay deck | `reltol=1e-4 chgtol=1e-16 method=gear` | `--reltol` |
+
+The option line is shared so that the threshold does not move with where the time steps fall. A row whose deck fails any of these checks, or whose ngspice run reports an error, becomes a line of `misses.csv` and the other rows go on.
+
+Both files begin with one comment line. `misses.csv` has the columns of `qcrit.csv` up to `tau_fall`, then the reason.
+
+| Column of `qcrit.csv` | Meaning |
+|---|---|
+| `cell`, `node` | the subcircuit and the struck net |
+| `kind` | `storage` for a discovered storage node, `upset` for a net that upsets the output and recovers |
+| `state` | the struck net's level before the strike |
+| `pins` | the input levels, written as `D=0 GATE=0 RESET_B=1` |
+| `holds` | the level of every storage node, which the deck seeds |
+| `history` | `first`, the only history built |
+| `corner`, `temperature`, `vdd` | the condition, in C and V |
+| `load` | the data output load, in fF |
+| `tau_rise`, `tau_fall` | the pulse time constants, in ps |
+| `charge` | the table value, in fC |
+| `step` | the width of the last bracket, in fC |
+| `iterations` | the struck runs of the bisection |
+
+## The storage scan
+
+The scan checks discovery by simulation, so it takes its pin states from the port list alone, never from discovery's sensitising states. `decks/scan.sp` builds one deck that applies every ordered pair of input vectors, one held from the start and the other applied at 1 ns with a 20 ps edge, and records every driven net and input at 3 ns. Pairs that end with the same pins and the same logic levels on every input and every net that conducts to a rail are one state. A floating stack node is left out of that comparison, since it keeps whatever the last edge left on it.
+
+Each state then gets one deck that reruns its pair and strikes every internal net (every driven net that is not a port) in turn at that same instant with the ceiling charge, in the polarity that pulls it away from its level. The levels at the end of the check window are compared with those at the strike instant, and each strike must pass the delivered-charge check.
+
+| Outcome of a strike | Counted as |
+|---|---|
+| the struck net is still on the far side of mid-rail | marked |
+| marked, and conducting transistors at that state's levels join it to a discovered storage node whose loop holds under that state's pins | listed |
+| marked, joined to no such node, but reaching a rail | unlisted |
+| marked, reaching no rail through conducting transistors | floating |
+| the struck net recovered but the data output changed side | upset |
+
+A discovered node that no strike marked in any state is unmarked. A net that upsets the output and recovers, such as a clock buffer, is a soft-error target too, so it gets table rows of kind `upset`, one per net, level, pins and stored state. The strike goes on that net, and the flip is judged on a discovered loop that holds in that state, the one behind the data output if it holds and otherwise the first that does. Its first node is watched, and the expected output level is the one the scan saw. A net that upsets the output where no discovered loop holds stops the run. `nipcharge qcrit` runs the scan at each condition before the search, which is how the table gets its upset rows.
+
+## The replay bench
+
+Sign-off runs `nipcharge replay` once per corner of `signoff/qcrit.toml`, with signoff's header for models, temperature and supply and signoff's netlist, which reaches the cells of `build/netlist/CELL.sp`. The bench runs its own storage scan first, then builds the rows it expects, that is every sensitised storage state from discovery and every upset row from its own scan. Each table row of the condition that matches an expected row is struck twice, at the value minus and plus the bound, each time from the DC point with the full history, with the row's time constants and load and outside the cache. The run below must not flip and the run above must flip. The bound, the step cap and the option line are the defaults, whatever options made the table. A replay that fails the settling, level or charge checks stops the bench.
+
+| Figure | Counts | Spec row |
+|---|---|---|
+| `rows` | table rows of this condition | `replay_rows`, at least 32 |
+| `below_flipped` | rows that flipped at the value minus the bound | `replay_below_holds`, at most 0 |
+| `above_held` | rows that did not flip at the value plus the bound | `replay_above_flips`, at most 0 |
+| `missing_rows` | expected rows with no table row | `table_rows_missing`, at most 0 |
+| `unmatched_rows` | table rows that match no expected row, which are not replayed | `table_rows_unmatched`, at most 0 |
+| `unmarked_storage` | discovered storage nodes that the scan did not mark | `storage_unmarked`, at most 0 |
+| `unlisted_storage` | marked nets that no holding discovered node accounts for | `storage_unlisted`, at most 0 |
+| `scan_states` | distinct scan states over the cells | none |
+| `scan_strikes` | scan strikes over the cells | none |
+| `floating_marks` | marks on floating nets | none |
+| `upset_nets` | distinct nets with upset rows | none |
+
+The five rows that hold the replay and scan counts at zero are the specification's and stand locked in `signoff/qcrit.limits.toml`. The project adds `replay_rows`, so that an empty table cannot pass, and `table_rows_unmatched`, in `signoff/qcrit.toml`. The planted faults are `[[fault]]` entries of the same file, and each must fail what its row names.
+
+| Fault | Planted by | Must fail |
+|---|---|---|
+| the second node of each cell's first loop left out of discovery, qint of sg13g2_dlhrq_1 and net5 of sg13g2_dfrbp_1 | `tests/faults/dropped_storage_node.patch`, then `make discover` | `storage_unlisted` |
+| the strike polarity rule inverted, so every strike pushes its node towards the level it stores | `tests/faults/inverted_polarity.patch`, then `make qcrit` | `table_rows_missing`, and the unit test `strike_pulls_away_from_the_stored_level` |
+| XN6 of sg13g2_dfrbp_1, the master's feedback pull-down, at twice its channel length | `tests/faults/long_master_pulldown.sh`, which edits `build/netlist/sg13g2_dfrbp_1.sp` and reruns nothing | `replay_below_holds` |
+| the evaluator keeping the level of a net that only its pull-up may drive, instead of one that no path can drive | `tests/faults/floating_net_rule.patch` | the unit test `enable_off_keeps_the_stored_level` |
+| a table row's ps and fF divided by the unit instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
+
+The long pull-down fault leaves the clean table in place, so the replay meets a weaker master loop with the values of the strong one.
+
+## Pool and cache
+
+Every ngspice run is a job on a rayon pool. Each worker has its own run folder (`build/runs/wN` for qcrit), where it writes the deck beside a copy of the kit's `.spiceinit`, and each run uses one thread. The cache key is a SHA-256 over the deck text, the `.spiceinit`, every file that the deck reaches through `.include` and `.lib`, cell netlist and model files alike, found the way ngspice finds them, the OSDI files that the `.spiceinit` loads and the ngspice version line. An entry records those inputs as well, and an entry whose recorded inputs differ from this host's, as one filled on another host would, is refused and run again. Cached output is judged again like fresh output, only accepted output is stored, and entries are written through a temporary file and a rename. ngspice can report a control error or an aborted analysis and still exit with 0, so the pool also fails a run whose output shows one. The replay and its scan run with no cache at all.
+
+## Worked example
+
+The CI run of commit c444faa, reported in `reports/qcrit-tt.md`, gave 11.38 fC for qint of sg13g2_dlhrq_1 storing 1 under D=0 GATE=0 RESET_B=1, at `mos_tt`, 27 C and 1.20 V.
+
+With GATE at 0, GATE_B is high and GATE_BB low, so the input stacks XP4-XP3 and XN3-XN4 are off and the feedback stack XP6-XP5 holds qint high from qint_b. RESET_B at 1 keeps the reset at rest, qint_b is the NAND of qint and RESET_B and so sits low, and Q is high. D at 0 puts Db high, so an opening GATE would write 0 into qint. The deck sets the three pins, seeds qint at VDD and qint_b at 0 V, and loads Q.
+
+qint stores 1, so the strike current flows from qint to VSS and pulls it down against XP6 and XP5. A flip means that over the check window qint stays below mid-rail, its partner qint_b stays above, and Q stays below. A run holds when qint stays high, qint_b low and Q high for the whole window. Since 100 fC flips, the bisection halves the bracket from 0 to 100 fC ten times, and the row takes twelve runs. In sign-off the replay strikes this row at its table value minus and plus the bound, about 11.18 fC, which must hold, and 11.58 fC, which must flip.
+
+## Not built yet
+
+`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the other four cells, the function and timing arcs, the CDL reader, the second-event and steady-state histories, the settling window stretched to the clock-to-Q delay, Liberty and the findings file, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C. The review findings and what answers each of them are in `doc/design_review.rst`.

@@ -3,15 +3,11 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-fn project() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::project;
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("nipcharge-test-cli-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::scratch(&format!("cli-{name}"))
 }
 
 fn nipcharge(args: &[&str], pdk_root: Option<&str>) -> Output {
@@ -50,7 +46,7 @@ fn empty_kit_root_names_the_variable_and_the_folder() {
 
 #[test]
 fn garbled_table_row_fails_the_replay_with_its_line() {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+    let root = common::pdk_root();
     let dir = scratch("garbled-replay");
     let build = dir.join("build");
     let build_text = build.display().to_string();

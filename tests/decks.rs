@@ -5,25 +5,15 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use nipcharge::discover::{self, Discovery};
-use nipcharge::kit::Kit;
 use nipcharge::netlist::spice::read_cell;
 use nipcharge::qcrit::{self, record, Condition, History, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
 
-fn kit() -> Kit {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
-    Kit::open(Path::new(&root), "ihp-sg13g2").unwrap()
-}
-
-fn project() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{kit, project};
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("nipcharge-test-decks-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::scratch(&format!("decks-{name}"))
 }
 
 /// The latch, discovered into a scratch build folder.

@@ -1,20 +1,17 @@
 //! Discovery of the kit cells against the expectations in tests/cases/discovery.
 
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use nipcharge::discover::{discover, Discovery, Role};
-use nipcharge::kit::Kit;
 use nipcharge::netlist::spice::read_cell;
 use serde_json::Value;
 
-fn kit() -> Kit {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
-    Kit::open(Path::new(&root), "ihp-sg13g2").unwrap()
-}
+mod common;
+use common::kit;
 
 fn cases() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery")
+    common::project().join("tests/cases/discovery")
 }
 
 fn role_name(r: Role) -> &'static str {

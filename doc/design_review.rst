@@ -58,7 +58,8 @@ parts only the planted faults are built yet.
        the slow corner, so a normal write counts as a flip at 0 fC.
      - The deck measures when every net has settled within 1 % of VDD and strikes 200 ps
        later; every search starts with a 0 fC run that must hold, and a flip is judged
-       against the output level that discovery predicts.
+       against the output level that discovery predicts, or for an upset row the level
+       that the storage scan saw in that state.
      - Every row of the CI table has passed its 0 fC run, since ``bracket`` refuses a row
        whose unstruck run did not hold (unit test ``unstruck_flip_fails``). Only the first
        history at ``mos_tt`` is built; the slow corner and the clocked histories are

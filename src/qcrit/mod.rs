@@ -389,15 +389,6 @@ mod tests {
     }
 
     #[test]
-    fn strike_in_table_units_converts_to_seconds_and_farads() {
-        let s = Settings::with_strike(10.0, 100.0, 10.0).unwrap();
-        assert!((s.tau_rise - 1.0e-11).abs() < 1e-24, "{}", s.tau_rise);
-        assert!((s.tau_fall - 1.0e-10).abs() < 1e-23, "{}", s.tau_fall);
-        assert!((s.load - 1.0e-14).abs() < 1e-27, "{}", s.load);
-        assert_eq!(Settings { tau_rise: 10e-12, tau_fall: 100e-12, load: 10e-15, ..s }, Settings::default());
-    }
-
-    #[test]
     fn strike_out_of_range_fails() {
         assert!(Settings::with_strike(10.0, 10.000001, 10.0).is_ok());
         assert!(Settings::with_strike(10.0, 10.0, 10.0).is_err());

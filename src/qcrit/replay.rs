@@ -209,6 +209,7 @@ mod tests {
         assert!((settings.tau_rise - 1.0e-11).abs() < 1e-24, "{}", settings.tau_rise);
         assert!((settings.tau_fall - 1.0e-10).abs() < 1e-23, "{}", settings.tau_fall);
         assert!((settings.load - 1.0e-14).abs() < 1e-27, "{}", settings.load);
+        assert_eq!(Settings { tau_rise: 10e-12, tau_fall: 100e-12, load: 10e-15, ..settings.clone() }, Settings::default());
         assert_eq!(value, 11.377);
         assert!((charges[0] - 11.177).abs() < 1e-9 && (charges[1] - 11.577).abs() < 1e-9, "{charges:?}");
         std::fs::remove_dir_all(&dir).unwrap();

@@ -7,7 +7,17 @@ CELLS := sg13g2_dlhrq_1 sg13g2_dfrbp_1
 CELL_FLAGS := $(foreach c,$(CELLS),--cell $(c))
 CONDITIONS := --condition mos_tt,27,1.2
 
-.PHONY: all build discover qcrit test signoff clean
+# the other four cells of the specification, run outside CI
+MORE_CELLS := sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1
+ALL_FLAGS := $(foreach c,sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhrq_1 sg13g2_dllrq_1 sg13g2_slgcp_1,--cell $(c))
+MORE_FLAGS := $(foreach c,$(MORE_CELLS),--cell $(c))
+
+VENV := build/venv
+LIB_tt := sg13g2_stdcell_typ_1p20V_25C
+LIB_ss := sg13g2_stdcell_slow_1p08V_125C
+LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
+
+.PHONY: all build discover discover-all qcrit qcrit-cells findings findings-ci crosscheck test signoff clean
 
 all: qcrit
 
@@ -20,6 +30,37 @@ discover: build
 # the main job: the CI sample of the Qcrit table, through the cache in build/cache
 qcrit: discover
 	$(BIN) qcrit $(CELL_FLAGS) $(CONDITIONS) --workers $(WORKERS)
+
+discover-all: build
+	$(BIN) discover $(ALL_FLAGS)
+
+# first-event Qcrit rows of the other four cells at tt 27 C
+qcrit-cells: discover-all
+	$(BIN) qcrit $(MORE_FLAGS) $(CONDITIONS) --workers $(WORKERS) --out build/qcrit-cells
+
+# the committed findings file, from both Qcrit tables
+findings: discover-all
+	$(BIN) findings $(ALL_FLAGS) --table build/qcrit/qcrit.csv --table build/qcrit-cells/qcrit.csv \
+		--out reports/findings.md --run "make findings at commit $$(git rev-parse --short HEAD)"
+
+# the same comparison in CI, with the CI table only
+findings-ci: discover-all
+	$(BIN) findings $(ALL_FLAGS) --table build/qcrit/qcrit.csv \
+		--out build/findings/findings.md --run "CI at commit $$(git rev-parse --short HEAD)"
+
+$(VENV)/.installed: python/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r python/requirements.txt
+	touch $@
+
+# liberty-parser against the Rust reader, on the dumps that the findings command writes
+build/findings/%.crosscheck: build/findings/%.json $(VENV)/.installed
+	$(VENV)/bin/python python/liberty_crosscheck.py $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/$(LIB_$*).lib $< > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+	tail -n 1 $@
+
+crosscheck: build/findings/tt.crosscheck build/findings/ss.crosscheck build/findings/ff.crosscheck
+	$(VENV)/bin/python -m unittest discover -s python -p 'test_*.py'
 
 test:
 	$(CARGO) test --release --quiet -- --test-threads=$(WORKERS)

@@ -5,5 +5,7 @@ pub mod netlist;
 pub mod sim;
 pub mod discover;
 pub mod qcrit;
+pub mod liberty;
 
 pub use error::{Error, Result};
+pub mod study;

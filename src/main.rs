@@ -6,7 +6,11 @@ use std::process::ExitCode;
 use clap::{Args, Parser, Subcommand};
 
 use nipcharge::discover;
-use nipcharge::kit::Kit;
+use nipcharge::files;
+use nipcharge::kit::{Kit, LIBERTY_CORNERS};
+use nipcharge::liberty::{self, Library};
+use nipcharge::netlist::cdl;
+use nipcharge::study::findings;
 use nipcharge::netlist::spice::read_cell;
 use nipcharge::qcrit::deck::Models;
 use nipcharge::qcrit::replay::{default_table, Replay};
@@ -123,6 +127,23 @@ enum Command {
         /// Output folder (default: BUILD/qcrit)
         #[arg(long)]
         out: Option<PathBuf>,
+    },
+    /// Compare the discovered function and arcs with the shipped Liberty; write the findings file
+    Findings {
+        #[command(flatten)]
+        common: Common,
+        /// Cells, already discovered
+        #[arg(long = "cell", required = true)]
+        cells: Vec<String>,
+        /// Qcrit tables whose upset rows are listed
+        #[arg(long = "table")]
+        tables: Vec<PathBuf>,
+        /// Report to write
+        #[arg(long, default_value = "reports/findings.md")]
+        out: PathBuf,
+        /// The run that the report names, for example the make target and commit
+        #[arg(long)]
+        run: String,
     },
     /// Replay every table row of one condition and run the storage scan; print signoff figures
     Replay {
@@ -264,6 +285,43 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let out = out.unwrap_or_else(|| build.join("qcrit"));
             table::write(&out, &entries)?;
             println!("{} rows, {} misses; wrote {}", entries.len() - misses, misses, out.join("qcrit.csv").display());
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Findings { common, cells, tables, out, run } => {
+            let kit = common.kit()?;
+            let (build, _) = common.absolute()?;
+            let found: Vec<discover::Discovery> = cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
+
+            // shipped libraries, each dumped for the Python cross-check
+            let dump_dir = build.join("findings");
+            std::fs::create_dir_all(&dump_dir)?;
+            let mut corners = Vec::new();
+            for corner in LIBERTY_CORNERS {
+                let library = Library::read(&kit.stdcell_liberty(corner.library))?;
+                let mut shipped = BTreeMap::new();
+                for f in &found {
+                    shipped.insert(f.cell.clone(), findings::shipped(library.cell(&f.cell)?));
+                }
+                let dump = serde_json::to_string_pretty(&liberty::dump(&library, &cells))? + "\n";
+                files::write_atomic(&dump_dir.join(format!("{}.json", corner.name)), dump.as_bytes())?;
+                corners.push((corner, shipped));
+            }
+
+            // directions from the CDL
+            let mut pininfo = BTreeMap::new();
+            for f in &found {
+                let (_, info) = cdl::read_cell(&kit.stdcell_cdl(), &f.cell)?;
+                let rails = [f.vdd.clone(), f.vss.clone()];
+                pininfo.insert(f.cell.clone(), cdl::direction_mismatches(&info, &f.inputs, &f.outputs, &rails));
+            }
+
+            let mut read_tables = Vec::new();
+            for path in &tables {
+                read_tables.push((path.display().to_string(), table::read(path)?));
+            }
+            let text = findings::report(&findings::Sources { run: &run, cells: &found, corners, pininfo, tables: read_tables })?;
+            files::write_atomic(&out, text.as_bytes())?;
+            println!("wrote {}", out.display());
             Ok(ExitCode::SUCCESS)
         }
         Command::Replay { common, header, netlist, corner, temperature, vdd, table, histories, runs, workers: w } => {

@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use nipcharge::discover::{discover, Discovery, Role};
+use nipcharge::liberty::expr::equivalent;
 use nipcharge::netlist::spice::read_cell;
 use serde_json::Value;
 
@@ -18,6 +19,8 @@ fn role_name(r: Role) -> &'static str {
     match r {
         Role::Clock => "clock",
         Role::Data => "data",
+        Role::ScanSelect => "scan_select",
+        Role::ScanData => "scan_data",
         Role::Set => "set",
         Role::Reset => "reset",
         Role::Other => "other",
@@ -25,8 +28,17 @@ fn role_name(r: Role) -> &'static str {
 }
 
 fn check(cell: &str) {
+    check_netlist(&kit().stdcell_spice(), cell);
+}
+
+/// A hand-written case: `NAME.sp` holds the subcircuit NAME, `NAME.json` its expectations.
+fn check_case(name: &str) {
+    check_netlist(&cases().join(format!("{name}.sp")), name);
+}
+
+fn check_netlist(netlist: &std::path::Path, cell: &str) {
     let expected: Value = serde_json::from_str(&std::fs::read_to_string(cases().join(format!("{cell}.json"))).unwrap()).unwrap();
-    let found: Discovery = discover(&read_cell(&kit().stdcell_spice(), cell).unwrap()).unwrap();
+    let found: Discovery = discover(&read_cell(netlist, cell).unwrap()).unwrap();
 
     // loops as sets of nodes
     let mut loops: Vec<Vec<String>> = found.loops.iter().map(|l| {
@@ -74,7 +86,78 @@ fn check(cell: &str) {
             s["pins"].as_object().unwrap().iter().map(|(k, v)| (k.clone(), v.as_u64().unwrap() as u8)).collect();
         assert_eq!(state.pins, pins, "{cell}: pins of {node} storing {stored}");
         assert_eq!(state.output, s["output"].as_u64().unwrap() as u8, "{cell}: output with {node} storing {stored}");
-        assert!(state.opposite, "{cell}: {node} storing {stored} has no opposite data");
+        let clocked = found.pins.iter().any(|p| p.role == Role::Clock);
+        assert_eq!(state.opposite, clocked, "{cell}: {node} storing {stored}: opposite data where a clock can present it");
+    }
+
+    check_function(cell, &found, &expected["function"]);
+}
+
+/// Liberty expressions compare by their truth tables, so `(SCE*SCD)+(!SCE*D)` equals
+/// `D*!SCE+SCD*SCE`.
+fn same_expression(found: Option<&str>, want: &Value, what: &str) {
+    match (found, want.as_str()) {
+        (None, None) => {}
+        (Some(f), Some(w)) => assert!(equivalent(f, w).unwrap(), "{what}: found {f}, expected {w}"),
+        (f, _) => panic!("{what}: found {f:?}, expected {want}"),
+    }
+}
+
+fn check_function(cell: &str, found: &Discovery, want: &Value) {
+    let f = &found.function;
+    assert_eq!(serde_json::to_value(f.kind).unwrap(), want["kind"], "{cell}: kind");
+
+    // output functions
+    let outputs: BTreeMap<String, (String, String)> =
+        f.outputs.iter().map(|o| (o.pin.clone(), (o.attribute.clone(), o.value.clone()))).collect();
+    let expected_outputs = want["outputs"].as_object().unwrap();
+    assert_eq!(outputs.len(), expected_outputs.len(), "{cell}: output functions");
+    for (pin, w) in expected_outputs {
+        let (attribute, value) = &outputs[pin];
+        assert_eq!(attribute, w[0].as_str().unwrap(), "{cell}: attribute of {pin}");
+        same_expression(Some(value), &w[1], &format!("{cell}: function of {pin}"));
+    }
+
+    // ff or latch group
+    match (&f.group, want.get("group")) {
+        (None, None) => {}
+        (Some(g), Some(w)) => {
+            assert_eq!(g.kind, w["kind"].as_str().unwrap(), "{cell}: group");
+            for (name, value) in g.fields() {
+                if name.starts_with("clear_preset_var") {
+                    assert_eq!(value.map(String::as_str), w[name].as_str(), "{cell}: {name}");
+                } else {
+                    same_expression(value.map(String::as_str), &w[name], &format!("{cell}: {name}"));
+                }
+            }
+        }
+        (g, w) => panic!("{cell}: group {g:?}, expected {w:?}"),
+    }
+
+    // clock gate
+    assert_eq!(f.clock_gating.as_deref(), want["clock_gating"].as_str(), "{cell}: clock gating");
+    assert_eq!(f.internal_node.as_deref(), want["internal_node"].as_str(), "{cell}: internal node");
+    match (&f.statetable, want.get("statetable")) {
+        (None, None) => {}
+        (Some(t), Some(w)) => assert_eq!(serde_json::to_value(t).unwrap(), *w, "{cell}: statetable"),
+        (t, w) => panic!("{cell}: statetable {t:?}, expected {w:?}"),
+    }
+
+    // pin attributes and arcs
+    let attributes: Vec<Value> =
+        f.attributes.iter().map(|a| serde_json::json!([a.pin, a.name, a.value])).collect();
+    assert_eq!(Value::Array(attributes), want["attributes"], "{cell}: pin attributes");
+    let expected_arcs = want["arcs"].as_array().unwrap();
+    let keys: Vec<String> = f.arcs.iter().map(|a| format!("{} {} {}", a.pin, a.related_pin, a.timing_type)).collect();
+    let want_keys: Vec<String> = expected_arcs
+        .iter()
+        .map(|a| format!("{} {} {}", a[0].as_str().unwrap(), a[1].as_str().unwrap(), a[2].as_str().unwrap()))
+        .collect();
+    assert_eq!(keys, want_keys, "{cell}: arcs");
+    for (arc, w) in f.arcs.iter().zip(expected_arcs) {
+        let what = format!("{cell}: {} from {} ({})", arc.pin, arc.related_pin, arc.timing_type);
+        assert_eq!(arc.timing_sense.as_deref(), w[3].as_str(), "{what}: sense");
+        same_expression(arc.when.as_deref(), &w[4], &format!("{what}: when"));
     }
 }
 
@@ -86,6 +169,71 @@ fn latch_sg13g2_dlhrq_1() {
 #[test]
 fn flip_flop_sg13g2_dfrbp_1() {
     check("sg13g2_dfrbp_1");
+}
+
+#[test]
+fn flip_flop_sg13g2_dfrbp_2() {
+    check("sg13g2_dfrbp_2");
+}
+
+#[test]
+fn scan_flip_flop_with_set_and_reset_sg13g2_sdfbbp_1() {
+    check("sg13g2_sdfbbp_1");
+}
+
+#[test]
+fn negative_latch_sg13g2_dllrq_1() {
+    check("sg13g2_dllrq_1");
+}
+
+#[test]
+fn clock_gate_sg13g2_slgcp_1() {
+    check("sg13g2_slgcp_1");
+}
+
+#[test]
+fn transmission_gate_latch() {
+    check_case("tg_latch");
+}
+
+#[test]
+fn clocked_inverter_latch() {
+    check_case("clocked_inverter_latch");
+}
+
+#[test]
+fn set_dominant_pair() {
+    check_case("set_dominant_pair");
+}
+
+#[test]
+fn reset_dominant_pair() {
+    check_case("reset_dominant_pair");
+}
+
+#[test]
+fn mux_in_front_of_a_latch() {
+    check_case("mux_latch");
+}
+
+#[test]
+fn cross_coupled_pair_is_storage_without_a_clock() {
+    check_case("cross_coupled");
+}
+
+#[test]
+fn scan_mux_in_front_of_a_flip_flop() {
+    check_case("scan_flop");
+}
+
+#[test]
+fn negative_level_latch() {
+    check_case("negative_latch");
+}
+
+#[test]
+fn latch_based_clock_gate() {
+    check_case("clock_gate");
 }
 
 #[test]

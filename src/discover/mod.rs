@@ -5,6 +5,7 @@
 //! which loops hold their value, which pins open or force them, and what each net carries.
 
 pub mod eval;
+pub mod function;
 pub mod paths;
 
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
@@ -34,6 +35,7 @@ pub struct Discovery {
     /// The non-inverted data output, on which a flip is confirmed.
     pub data_output: String,
     pub storage: Vec<StorageNode>,
+    pub function: function::Function,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
@@ -45,10 +47,12 @@ pub struct CccReport {
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
-#[serde(rename_all = "lowercase")]
+#[serde(rename_all = "snake_case")]
 pub enum Role {
     Clock,
     Data,
+    ScanSelect,
+    ScanData,
     Set,
     Reset,
     Other,
@@ -295,27 +299,8 @@ pub fn discover(cell: &Subckt) -> Result<Discovery> {
         c.inputs.iter().fold(0usize, |acc, n| (acc << 1) | v[n] as usize)
     };
 
-    // set and reset: a pin level under which no loop holds and some loop is forced
-    let mut asynchronous: Vec<(usize, bool)> = Vec::new();
-    for &p in &c.inputs {
-        for level in [false, true] {
-            let under: Vec<usize> = (0..all.len()).filter(|&i| all[i][&p] == level).collect();
-            let none_hold = status.iter().all(|row| under.iter().all(|&i| row[i] != Status::Hold));
-            let forces = status.iter().any(|row| {
-                let firsts: BTreeSet<Option<bool>> = under
-                    .iter()
-                    .map(|&i| match row[i] {
-                        Status::Driven(v) => Some(v),
-                        _ => None,
-                    })
-                    .collect();
-                firsts.len() == 1 && !firsts.contains(&None)
-            });
-            if none_hold && forces {
-                asynchronous.push((p, level));
-            }
-        }
-    }
+    // set and reset
+    let asynchronous = asynchronous_pins(&c, &loops, &status, &all)?;
     let inactive = |v: &BTreeMap<usize, bool>| asynchronous.iter().all(|&(p, level)| v[&p] != level);
 
     // clocks: a pin whose change alone opens a holding loop
@@ -357,20 +342,20 @@ pub fn discover(cell: &Subckt) -> Result<Discovery> {
         let (node, inverted) = output_source(&a, o, &storage_nets)?;
         polarity.push(OutputPolarity { port: c.name(o).to_string(), node: c.name(node).to_string(), inverted });
     }
-    let Some(&data_pin) = data_pins.first() else {
-        fail!("{}: no data pin found", cell.name)
-    };
-    let mut best: Option<(usize, usize)> = None;
-    for &o in &c.outputs {
-        if let Some((dist, inverted)) = shortest_parity(&a, data_pin, o)? {
-            if !inverted && best.is_none_or(|b| dist < b.0) {
-                best = Some((dist, o));
-            }
-        }
-    }
-    let Some((_, data_output)) = best else {
-        fail!("{}: no output follows the data pin without inversion", cell.name)
-    };
+    let data_output = choose_data_output(&c, &a, &data_pins, &asynchronous, &polarity)?;
+    let output_node = c.index[&polarity.iter().find(|p| p.port == c.name(data_output)).unwrap().node];
+
+    // function, group and arcs
+    let derived = function::derive(&function::Context {
+        c: &c,
+        loops: &loops,
+        status: &status,
+        asynchronous: &asynchronous,
+        clocks: &clocks,
+        data_pins: &data_pins,
+        data_output,
+        output_node,
+    })?;
 
     // roles
     let mut pins = Vec::new();
@@ -380,8 +365,8 @@ pub fn discover(cell: &Subckt) -> Result<Discovery> {
             (if forced { Role::Set } else { Role::Reset }, Some(level as u8))
         } else if let Some(&level) = clock_level.get(&p) {
             (Role::Clock, Some(level as u8))
-        } else if data_pins.contains(&p) {
-            (Role::Data, None)
+        } else if let Some(&role) = derived.roles.get(&p) {
+            (role, None)
         } else {
             (Role::Other, None)
         };
@@ -449,6 +434,7 @@ pub fn discover(cell: &Subckt) -> Result<Discovery> {
         polarity,
         data_output: c.name(data_output).to_string(),
         storage,
+        function: derived.function,
     })
 }
 
@@ -495,6 +481,99 @@ fn transitive_fan_in(a: &Analysis, start: impl Iterator<Item = usize>) -> BTreeS
     seen
 }
 
+/// Set and reset pins with their active levels. A candidate is a pin level under which no
+/// loop holds. It is a set or reset when some storage node takes one level under every
+/// vector with the pin at that level, once the pins already found rest. Candidates are
+/// taken again until none is added, because with set and reset both asserted neither
+/// alone fixes a node.
+fn asynchronous_pins(
+    c: &Circuit,
+    loops: &[LoopModel],
+    status: &[Vec<Status>],
+    all: &[BTreeMap<usize, bool>],
+) -> Result<Vec<(usize, bool)>> {
+    let mut candidates = Vec::new();
+    for &p in &c.inputs {
+        for level in [false, true] {
+            let none_hold = (0..all.len())
+                .filter(|&i| all[i][&p] == level)
+                .all(|i| status.iter().all(|row| row[i] != Status::Hold));
+            if none_hold {
+                candidates.push((p, level));
+            }
+        }
+    }
+
+    let storage: Vec<usize> = loops.iter().flat_map(|l| l.nodes.iter().copied()).collect();
+    let mut found: Vec<(usize, bool)> = Vec::new();
+    loop {
+        let mut added = false;
+        for &(p, level) in &candidates {
+            if found.iter().any(|&(q, _)| q == p) {
+                continue;
+            }
+            let mut seen: BTreeMap<usize, BTreeSet<Level>> = BTreeMap::new();
+            for v in all {
+                if v[&p] != level || found.iter().any(|&(q, l)| v[&q] == l) {
+                    continue;
+                }
+                let levels = settle(c, v, &vec![None; c.names.len()])?;
+                for &n in &storage {
+                    seen.entry(n).or_default().insert(levels[n]);
+                }
+            }
+            let forces = seen.values().any(|s| s.len() == 1 && !s.contains(&None));
+            if forces {
+                found.push((p, level));
+                added = true;
+            }
+        }
+        if !added {
+            break;
+        }
+    }
+    found.sort();
+    Ok(found)
+}
+
+/// The output on which a flip is confirmed: the nearest output that follows the data pin
+/// without inversion; with no data pin, the output that a set pin drives high; else the first
+/// output driven from a storage node without inversion, else the first output.
+fn choose_data_output(
+    c: &Circuit,
+    a: &Analysis,
+    data_pins: &[usize],
+    asynchronous: &[(usize, bool)],
+    polarity: &[OutputPolarity],
+) -> Result<usize> {
+    if let Some(&data_pin) = data_pins.first() {
+        let mut best: Option<(usize, usize)> = None;
+        for &o in &c.outputs {
+            if let Some((dist, inverted)) = shortest_parity(a, data_pin, o)? {
+                if !inverted && best.is_none_or(|b| dist < b.0) {
+                    best = Some((dist, o));
+                }
+            }
+        }
+        return match best {
+            Some((_, o)) => Ok(o),
+            None => fail!("{}: no output follows the data pin without inversion", c.names[0]),
+        };
+    }
+    for &o in &c.outputs {
+        for &(p, level) in asynchronous {
+            if matches!(forced_output(c, asynchronous, p, level, o), Ok(true)) {
+                return Ok(o);
+            }
+        }
+    }
+    let plain = c.outputs.iter().zip(polarity).find(|(_, p)| !p.inverted).map(|(&o, _)| o);
+    match plain.or(c.outputs.first().copied()) {
+        Some(o) => Ok(o),
+        None => fail!("{}: the cell has no output", c.names[0]),
+    }
+}
+
 /// The data output's level while `pin` sits at `level` and the other set and reset pins rest.
 fn forced_output(c: &Circuit, asynchronous: &[(usize, bool)], pin: usize, level: bool, output: usize) -> Result<bool> {
     let mut seen = BTreeSet::new();
@@ -514,6 +593,9 @@ fn forced_output(c: &Circuit, asynchronous: &[(usize, bool)], pin: usize, level:
 /// The storage node nearest an output, found backwards through the net graph, with the
 /// output's inversion relative to it.
 fn output_source(a: &Analysis, output: usize, storage: &BTreeSet<usize>) -> Result<(usize, bool)> {
+    if storage.contains(&output) {
+        return Ok((output, false));
+    }
     let mut queue = VecDeque::from([(output, false)]);
     let mut seen = BTreeSet::from([output]);
     let mut found: Vec<(usize, bool)> = Vec::new();
@@ -618,6 +700,9 @@ fn sensitise(
             if clock_derived(a, n, &clocks[k]) {
                 probe[n] = clock_nets[n];
             }
+        }
+        for &p in &clocks[k] {
+            probe[p] = Some(open[&p]);
         }
         let opposite = l.nodes.iter().any(|&m| match (eval::next_level(c, m, &probe), levels[m]) {
             (Some(would), Some(now)) => would != now,

@@ -1,5 +1,6 @@
-//! Transistor-level subcircuits read from the kit's SPICE netlist.
+//! Transistor-level subcircuits read from the kit's SPICE and CDL netlists.
 
+pub mod cdl;
 pub mod spice;
 
 use serde::{Deserialize, Serialize};

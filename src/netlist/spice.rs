@@ -34,31 +34,41 @@ struct Element {
     params: Vec<(String, String)>,
 }
 
-struct Block {
-    name: String,
-    ports: Vec<String>,
-    line: usize,
-    text: String,
+pub(crate) struct Block {
+    pub(crate) name: String,
+    pub(crate) ports: Vec<String>,
+    pub(crate) line: usize,
+    pub(crate) text: String,
     elements: Vec<Element>,
 }
 
+/// Element letters of the SPICE netlist, whose transistors are `X` calls of the PSP models.
+const ELEMENTS: &[char] = &['X', 'M'];
+
 pub fn parse_library(text: &str, file: &str) -> Result<Vec<Subckt>> {
-    blocks(text, file)?
+    blocks(text, file, ELEMENTS)?
         .into_iter()
         .map(|block| subckt(block, file))
         .collect()
 }
 
 pub fn read_cell(path: &Path, cell: &str) -> Result<Subckt> {
+    let (file, text) = read_netlist(path)?;
+    let block = find_block(blocks(&text, &file, ELEMENTS)?, cell, &file)?;
+    subckt(block, &file)
+}
+
+/// Reads a netlist file, returning its name for messages and its text.
+pub(crate) fn read_netlist(path: &Path) -> Result<(String, String)> {
     let file = path.display().to_string();
     let text =
         std::fs::read_to_string(path).map_err(|e| Error(format!("cannot read {file}: {e}")))?;
+    Ok((file, text))
+}
 
-    match blocks(&text, &file)?
-        .into_iter()
-        .find(|block| block.name == cell)
-    {
-        Some(block) => subckt(block, &file),
+pub(crate) fn find_block(blocks: Vec<Block>, cell: &str, file: &str) -> Result<Block> {
+    match blocks.into_iter().find(|block| block.name == cell) {
+        Some(block) => Ok(block),
         None => fail!("cell {cell} is not in {file}"),
     }
 }
@@ -119,7 +129,9 @@ fn cards(text: &str, file: &str) -> Result<Vec<Card>> {
     Ok(cards)
 }
 
-fn blocks(text: &str, file: &str) -> Result<Vec<Block>> {
+/// Cuts a netlist into subcircuit blocks, accepting elements whose names start with one of
+/// `letters` (either case).
+pub(crate) fn blocks(text: &str, file: &str, letters: &[char]) -> Result<Vec<Block>> {
     let lines: Vec<&str> = text.lines().collect();
     let mut blocks: Vec<Block> = Vec::new();
     let mut first_seen: HashMap<String, usize> = HashMap::new();
@@ -189,7 +201,7 @@ fn blocks(text: &str, file: &str) -> Result<Vec<Block>> {
         }
 
         match open.as_mut() {
-            Some(block) => block.elements.push(element(&tokens, file, line)?),
+            Some(block) => block.elements.push(element(&tokens, file, line, letters)?),
             None => fail!("{file}:{line}: line outside a subcircuit: {}", card.text),
         }
     }
@@ -205,11 +217,15 @@ fn blocks(text: &str, file: &str) -> Result<Vec<Block>> {
     Ok(blocks)
 }
 
-fn element(tokens: &[&str], file: &str, line: usize) -> Result<Element> {
+fn element(tokens: &[&str], file: &str, line: usize, letters: &[char]) -> Result<Element> {
     let name = tokens[0];
     let kind = name.chars().next().map(|c| c.to_ascii_uppercase());
-    if kind != Some('X') && kind != Some('M') {
-        fail!("{file}:{line}: unknown element {name}, expected an X or M line");
+    if !kind.is_some_and(|k| letters.contains(&k)) {
+        let expected: Vec<String> = letters.iter().map(|c| c.to_string()).collect();
+        fail!(
+            "{file}:{line}: unknown element {name}, expected an {} line",
+            expected.join(" or ")
+        );
     }
 
     let split = tokens
@@ -242,7 +258,7 @@ fn element(tokens: &[&str], file: &str, line: usize) -> Result<Element> {
     })
 }
 
-fn subckt(block: Block, file: &str) -> Result<Subckt> {
+pub(crate) fn subckt(block: Block, file: &str) -> Result<Subckt> {
     let devices = block
         .elements
         .into_iter()

@@ -23,6 +23,17 @@ const EDGE: f64 = 1e-9;
 const RAMP: f64 = 20e-12;
 const STRIKE: f64 = 3e-9;
 
+/// Pin levels by pin name.
+type Pins = BTreeMap<String, u8>;
+
+/// A state deck with the (before, after) pin vectors of each of its pairs.
+type StateDeck = (String, Vec<(Pins, Pins)>);
+
+/// Pairs of input vectors in one state deck. ngspice keeps every plot of a deck in memory, so
+/// the 4096 pairs of a six-input cell in one deck grew past 2 GB; 64 pairs keep a three-input
+/// cell in one deck.
+const PAIRS_PER_DECK: usize = 64;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct State {
     pub before: BTreeMap<String, u8>,
@@ -126,25 +137,34 @@ impl Scan<'_> {
         text + &echo + "\n"
     }
 
-    /// One deck that applies every ordered pair of input vectors and prints the levels at the
-    /// strike instant.
-    pub fn states_deck(&self, found: &Discovery) -> Result<(String, Vec<(BTreeMap<String, u8>, BTreeMap<String, u8>)>)> {
+    /// Decks that apply every ordered pair of input vectors, `PAIRS_PER_DECK` to a deck, and
+    /// print the levels at the strike instant. Each pair keeps its index over the whole set.
+    pub fn states_decks(&self, found: &Discovery) -> Result<Vec<StateDeck>> {
         let vectors = input_vectors(&found.inputs);
+        let all: Vec<(&Pins, &Pins)> =
+            vectors.iter().flat_map(|b| vectors.iter().map(move |a| (b, a))).collect();
+        all.chunks(PAIRS_PER_DECK).enumerate().map(|(i, chunk)| self.states_deck(found, i * PAIRS_PER_DECK, chunk)).collect()
+    }
+
+    fn states_deck(
+        &self,
+        found: &Discovery,
+        first: usize,
+        chunk: &[(&Pins, &Pins)],
+    ) -> Result<StateDeck> {
         let mut pairs = Vec::new();
         let mut body = String::new();
-        for before in &vectors {
-            for after in &vectors {
-                let k = pairs.len();
-                for pin in &found.inputs {
-                    let p = pin.to_lowercase();
-                    body.push_str(&format!("alterparam before_{p} = {}\nalterparam after_{p} = {}\n", before[pin], after[pin]));
-                }
-                body.push_str("reset\n");
-                body.push_str(&self.tran(STRIKE));
-                body.push('\n');
-                body.push_str(&Self::levels_echo(found, &format!("state pair={k}")));
-                pairs.push((before.clone(), after.clone()));
+        for &(before, after) in chunk {
+            let k = first + pairs.len();
+            for pin in &found.inputs {
+                let p = pin.to_lowercase();
+                body.push_str(&format!("alterparam before_{p} = {}\nalterparam after_{p} = {}\n", before[pin], after[pin]));
             }
+            body.push_str("reset\n");
+            body.push_str(&self.tran(STRIKE));
+            body.push('\n');
+            body.push_str(&Self::levels_echo(found, &format!("state pair={k}")));
+            pairs.push((before.clone(), after.clone()));
         }
         let params: Vec<String> = found
             .inputs
@@ -197,17 +217,25 @@ impl Scan<'_> {
 
     /// Runs both stages on the pool and classifies the marks.
     pub fn run(&self, pool: &Pool, cell: &Subckt, found: &Discovery) -> Result<Findings> {
-        let (deck, pairs) = self.states_deck(found)?;
-        let jobs = vec![Job { name: format!("scan/{}/states", found.cell), deck }];
-        let accept = |_: &Job, out: &str| parse_states(out, found).map(|_| ());
-        let stdout = match pool.run_all(&jobs, accept).into_iter().next() {
-            Some(Ok(o)) => o.stdout,
-            Some(Err(e)) => return Err(e),
-            None => fail!("the scan's state deck gave no result"),
-        };
-        let levels = parse_states(&stdout, found)?;
+        let decks = self.states_decks(found)?;
+        let mut jobs = Vec::new();
+        let mut pairs = Vec::new();
+        let mut firsts = Vec::new();
+        for (i, (deck, chunk)) in decks.into_iter().enumerate() {
+            // the first deck keeps the name that a single deck had
+            let name = if i == 0 { format!("scan/{}/states", found.cell) } else { format!("scan/{}/states{i}", found.cell) };
+            jobs.push(Job { name, deck });
+            firsts.push(pairs.len());
+            pairs.extend(chunk);
+        }
+        let first_of = |job: &Job| firsts[jobs.iter().position(|j| j.name == job.name).unwrap()];
+        let accept = |job: &Job, out: &str| parse_states(out, found, first_of(job)).map(|_| ());
+        let mut levels = Vec::new();
+        for (job, result) in jobs.iter().zip(pool.run_all(&jobs, accept)) {
+            levels.extend(parse_states(&result?.stdout, found, first_of(job))?);
+        }
         if levels.len() != pairs.len() {
-            fail!("{}: the state deck printed {} of {} pairs", found.cell, levels.len(), pairs.len());
+            fail!("{}: the state decks printed {} of {} pairs", found.cell, levels.len(), pairs.len());
         }
 
         // Distinct states, by pins and the logic levels of the nets that conduct to a rail. A
@@ -340,13 +368,14 @@ fn ended(out: &str) -> Result<()> {
     }
 }
 
-pub fn parse_states(out: &str, found: &Discovery) -> Result<Vec<BTreeMap<String, f64>>> {
+/// Levels printed by one state deck whose first pair has index `first`.
+pub fn parse_states(out: &str, found: &Discovery, first: usize) -> Result<Vec<BTreeMap<String, f64>>> {
     ended(out)?;
     let mut states = Vec::new();
     for line in out.lines().map(str::trim).filter(|l| l.starts_with("nipcharge state ")) {
         let f = record_fields(line)?;
         let pair: usize = f.get("pair").and_then(|p| p.parse().ok()).ok_or_else(|| crate::Error(format!("no pair in: {line}")))?;
-        if pair != states.len() {
+        if pair != first + states.len() {
             fail!("pair {pair} printed out of order");
         }
         states.push(levels_of(&f, found, line)?);
@@ -633,8 +662,9 @@ mod tests {
     fn garbled_records_fail() {
         let (_, found) = latch();
         assert!(parse_strikes("nipcharge strike net=qint delivered=8e-13 qint=1.2\nnipcharge end\n", &found).is_err());
-        assert!(parse_states("nipcharge state pair=1 Q=1\nnipcharge end\n", &found).is_err());
-        assert!(parse_states("", &found).is_err());
+        assert!(parse_states("nipcharge state pair=1 Q=1\nnipcharge end\n", &found, 0).is_err());
+        assert!(parse_states("nipcharge state pair=64 Q=1\nnipcharge end\n", &found, 65).is_err());
+        assert!(parse_states("", &found, 0).is_err());
         let strikes = vec![Strike { net: "qint".into(), delivered: 808.1, levels: BTreeMap::new() }];
         assert!(check_strikes(&strikes, 1, 800.0).is_err());
         let strikes = vec![Strike { net: "qint".into(), delivered: 807.9, levels: BTreeMap::new() }];

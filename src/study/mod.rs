@@ -1,0 +1,3 @@
+//! Studies over the discovered cells and the Qcrit table.
+
+pub mod findings;

@@ -6,15 +6,16 @@ nipcharge finds the soft-error critical charge (Qcrit) of the SG13G2 flip-flops 
 
 ## What is built
 
-Discovery, the first-event history and the replay sign-off run for sg13g2_dlhrq_1 and sg13g2_dfrbp_1 at `mos_tt`, 27 C and 1.20 V. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
+Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. The first-event history and the replay sign-off run in CI for sg13g2_dlhrq_1 and sg13g2_dfrbp_1 at `mos_tt`, 27 C and 1.20 V, and `make qcrit-cells` gives the first-event rows of the other four cells outside CI. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
 
 | Stage | Command | Writes |
 |---|---|---|
 | discover | `nipcharge discover --cell CELL` | `build/discover/CELL.json`, `build/netlist/CELL.sp` |
 | qcrit | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` |
 | replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2` | `name = number` lines for signoff |
+| findings | `nipcharge findings --cell CELL --table build/qcrit/qcrit.csv --run TEXT` | `reports/findings.md`, `build/findings/CORNER.json` |
 
-Discovery groups the transistors into channel-connected components, enumerates each net's conduction paths to the rails, and finds the even cycles of the resulting net graph. A switch-level evaluator on the same paths then tells which pin opens each loop (clock), which forces it (set or reset), which reaches it as data, and which output follows the data without inversion. For each storage node and stored value it picks the sensitising pin vector: the loop closed, set and reset at rest, and the data pins chosen so that the loop would take the opposite value if the clock opened it. No cell name appears in the code.
+Discovery groups the transistors into channel-connected components, enumerates each net's conduction paths to the rails, and finds the even cycles of the resulting net graph. A switch-level evaluator on the same paths then tells which pin opens each loop (clock), which forces it (set or reset), which reaches it as data or selects between scan and data, and which output follows the data without inversion. From the captured value at a functional clock edge it writes the `ff`, `latch` or clock-gating group and the arcs. For each storage node and stored value it picks the sensitising pin vector: the loop closed, set and reset at rest, and the data pins chosen so that the loop would take the opposite value if the clock opened it. No cell name appears in the code.
 
 The Qcrit deck (`decks/qcrit.sp` with its control blocks) holds the cell at its sensitising state from a seeded DC point, measures when every net has settled within 1 % of VDD, and strikes 200 ps later. The strike is a PWL double exponential (10 ps and 100 ps by default) whose delivered charge is measured in every run. The bisection runs in the deck's control block, from a 0 fC run that must hold, through an upper end of 100 fC that doubles at most three times, down to a 0.1 fC bracket. A run counts as a flip when the struck node and its loop partner have crossed mid-rail for the whole check window and the data output confirms it. The table value is the middle of the last bracket, so the replay bound is 0.2 fC.
 
@@ -24,12 +25,15 @@ Every ngspice run is a job in a pool of workers, one run folder and one thread e
 
 ## Running it
 
-You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on the path and a Rust toolchain. `.ci/run` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`. The kit name is always passed on the command line (default `ihp-sg13g2`), never read from `$PDK`.
+You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on the path, a Rust toolchain and python3, from which `make` creates `build/venv` with the packages of `python/requirements.txt`. `.ci/run` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`. The kit name is always passed on the command line (default `ihp-sg13g2`), never read from `$PDK`.
 
 | Purpose | Command |
 |---|---|
 | The main job: discovery and the Qcrit sample, through the default cache in `build/cache` | `make qcrit` |
 | The tests | `make test` |
+| First-event Qcrit of the other four cells, outside CI | `make qcrit-cells` |
+| The findings file from both tables | `make findings` |
+| The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
 
 `make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it.
 
@@ -46,6 +50,7 @@ The planted faults are `[[fault]]` entries in the same file.
 | master feedback pull-down twice as long | `tests/faults/long_master_pulldown.sh` | `replay_below_holds` |
 | floating-net rule of the switch-level evaluator swapped | `tests/faults/floating_net_rule.patch` | the unit test `enable_off_keeps_the_stored_level` |
 | table units divided instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
+| clear and preset arcs swapped | `tests/faults/clear_preset_swapped.patch` | the discovery test `flip_flop_sg13g2_dfrbp_1` |
 
 What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 
@@ -53,8 +58,11 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `src/netlist/` | the kit's SPICE subcircuits |
-| `src/discover/` | components, conduction paths, loops, pin roles and sensitising states |
+| `src/netlist/` | the kit's SPICE and CDL subcircuits |
+| `src/discover/` | components, conduction paths, loops, pin roles, sensitising states, function and arcs |
+| `src/liberty/` | the Liberty reader and Liberty's Boolean expressions |
+| `src/study/` | the findings against the shipped Liberty |
+| `python/` | the liberty-parser cross-check and its tests |
 | `src/sim/` | deck templates, job pool and cache |
 | `src/qcrit/` | pulse, deck rendering, records, bisection bracket, table, replay and storage scan |
 | `decks/` | ngspice deck templates |

@@ -28,14 +28,41 @@ Pin roles follow from the loop status under every input vector.
 
 | Role | Recognised when |
 |---|---|
-| set or reset | at one level of the pin no loop holds under any vector and some loop is driven to one value by all of them. It is a set when that level forces the data output high, a reset when it forces it low |
-| clock | with set and reset at rest, changing the pin alone turns a holding vector into one where the loop does not hold. Its recorded level is the one that opens the loop |
-| data | any other input in the transitive fan-in of a loop |
-| data output | the nearest output whose shortest path from the first data pin has an even number of inversions |
+| set or reset | at one level of the pin no loop holds under any vector, and some storage node settles to one level under every vector with the pin at that level once the set and reset pins already found rest. It is a set when that level forces the data output high, a reset when it forces it low |
+| clock | with set and reset at rest, changing the pin alone turns a holding vector into one where the loop does not hold. Its recorded level is the one that opens the first loop |
+| data | an input in the transitive fan-in of a loop on which the captured value depends |
+| scan select, scan data | a data pin at each of whose levels the captured value follows one other pin alone, a different one at each level. The pin chosen while the select is high is the scan data |
+| data output | the nearest output whose shortest path from the first data pin has an even number of inversions. With no data pin it is the output that a set pin drives high, else the first output that a storage node drives without inversion |
+
+The set and reset rule is taken again until no pin is added. With SET_B and RESET_B both low in sg13g2_sdfbbp_1, pre_q goes high, so RESET_B alone does not fix any node over all vectors. Once SET_B is found and rests, RESET_B at 0 fixes pre_q low and is a reset as well.
 
 Each output also records the nearest storage node behind it and whether it is inverted from it. For each storage node and stored value we then choose the sensitising state. We try the input vectors in binary order and keep those in which the node's loop holds and set and reset rest. For each we ask what the loop nodes would be driven to if the loop's clocks turned, with every clock buffer (a net whose whole fan-in comes from the clock pins) at its open-clock level. The first vector under which some loop node would take the opposite value is chosen, so that the data pins oppose the stored value. If none does, the first holding vector is kept and the state records `opposite: false`. The state also records the predicted data output and the level of every storage node, which the deck uses as seeds.
 
 Take sg13g2_dlhrq_1 (`tests/cases/discovery/sg13g2_dlhrq_1.json`). GATE drives the inverter GATE_B, which drives the inverter GATE_BB, and D drives the inverter Db. qint sits in one CCC with net60, net61, net89 and net92, and qint_b in another with net116. The pull-up path of net60 through XP4, qint, XP6 and XP5 needs GATE_B low and GATE_BB low, which the inverter from GATE_B to GATE_BB rules out, so it is dropped. qint drives qint_b through XP7 and XN7 and qint_b drives qint through XP5 and XN6, two inversions, so qint_b and qint form the loop. It holds with GATE at 0 and RESET_B at 1 for either D. GATE at 1 opens it, so GATE is the clock. RESET_B at 0 forces qint_b high and Q low, so RESET_B is a reset. D is data, and Q follows D through Db, qint, qint_b and Q with four inversions, so Q is the data output. For qint storing 1 the chosen state is D=0 GATE=0 RESET_B=1, since Db at 1 would pull qint low through XN3 and XN4 once GATE opened.
+
+## Function, state group and arcs
+
+The same evaluator gives the cell's Liberty function (`src/discover/function.rs`). The kind follows from the levels at which the clock opens each loop.
+
+| Kind | Recognised when |
+|---|---|
+| `ff` | the clock opens the loops at both of its levels. The loop that drives the data output is the slave, and `clocked_on` is the clock at the level that opens it |
+| `latch` | every loop opens at one clock level, which gives `enable` |
+| `clock_gate` | a latch whose data output rests at one level, whatever the data pins do, while the clock holds the latch open |
+| `storage` | no pin opens any loop, as in two cross-coupled inverters with no input |
+
+We get the captured value for every vector of the data pins by a functional clock edge. For a flip-flop the cell settles with the master open, the loop levels are kept as seeds, and the cell settles again with the slave open. For a latch the data output is read with the latch open. `next_state` or `data_in` is that truth table written as a least sum of products, so sg13g2_sdfbbp_1 gives `(D*!SCE)+(SCD*SCE)`. `clear` and `preset` are the reset and set pins at their active levels, and with both present `clear_preset_var1` and `clear_preset_var2` are the levels of the data output and of the inverted output with both asserted. Each output's function is `IQ` when it equals the data output in every holding state and `IQN` when it is always the opposite.
+
+A clock gate gets the kind `latch_posedge` when the latch is open while the clock is low and the output rests low, and `latch_negedge` in the mirror case. With two pins in front of the latch it is `_precontrol`. Its `statetable` lists the internal node for every data vector with the latch open and `N` with it closed, and its `state_function` is the output over the clock and the internal node. Of the two pins, the enable is the one whose every transistor touches the output of the gate that joins them, because a cell puts its later signal next to the output. In sg13g2_slgcp_1 GATE's p-channel device XP3 sits next to net1 and SCE's XP2 next to VDD, so GATE is `clock_gate_enable_pin` and SCE `clock_gate_test_pin`. Two pins equally near the output fail discovery.
+
+| Arc | Pin, related pin | Timing type and sense |
+|---|---|---|
+| clock to output | each output, the clock | `rising_edge` or `falling_edge` at the level that opens the slave or the latch, `non_unate`. A clock gate's output is `combinational` with the sense of its state function in the clock |
+| data through the open latch | each output, each data pin | `combinational`, with the unateness of the captured value |
+| clear and preset | each output, each set or reset pin | `clear` when the pin forces the output low, `preset` when high. `positive_unate` when the output moves the way the pin does on asserting |
+| setup and hold | each data pin, the clock | `setup_` and `hold_` at the capturing edge, the `clocked_on` edge of a flip-flop and the closing edge of a latch. `when` is the condition on the other data pins under which the pin changes the captured value, so D of sg13g2_sdfbbp_1 has `!SCE` |
+| recovery and removal | each set or reset pin, the clock | `recovery_` and `removal_` at the capturing edge |
+| minimum pulse width | the clock and each set or reset pin, itself | `min_pulse_width` |
 
 `build/discover/CELL.json` keeps all of this for the later stages.
 
@@ -49,6 +76,15 @@ Take sg13g2_dlhrq_1 (`tests/cases/discovery/sg13g2_dlhrq_1.json`). GATE drives t
 | `polarity` | the storage node behind each output, and whether the output is inverted from it |
 | `data_output` | the output on which a flip is confirmed |
 | `storage` | each storage node with its loop, its partner and its sensitising states (`stored`, `pins`, `opposite`, `output`, `seeds`) |
+| `function` | the kind, output functions, `ff` or `latch` group, statetable, clock-gating kind, internal node, pin attributes and arcs |
+
+The kit ships the cells as SPICE and as CDL. `src/netlist/cdl.rs` reads the CDL with its `*.PININFO` directions, and `tests/cdl.rs` requires both forms of each of the six cells to give the same transistors and the same discovery, and the PININFO directions to equal the derived ones. Simulation always uses the SPICE form, because the CDL instantiates the kit's models as `M` devices, which ngspice does not read as subcircuits.
+
+## Findings
+
+`nipcharge findings` reads the discovery of each cell and the shipped library of each Liberty corner (`src/liberty/`, a nom reader of the header, cells, pins, state groups and timing groups) and writes `reports/findings.md` (`src/study/findings.rs`). Expressions compare by truth table, with the shipped state variables renamed to ours, and statetables compare row by row once every dash is expanded. Arcs match by pin, related pin and timing type, and a matched pair must agree in sense and in `when`. Every difference is listed with both values. The report also lists each cell's pin directions against the CDL, and the least Qcrit of every net that upsets the output and recovers, from the upset rows of the Qcrit tables it is given.
+
+The command also writes what it read of each shipped library as `build/findings/CORNER.json`. `make crosscheck` reads the same library with liberty-parser in `python/liberty_crosscheck.py` and requires it to agree on every attribute in the dump.
 
 ## The Qcrit deck and its windows
 
@@ -144,6 +180,7 @@ The five rows that hold the replay and scan counts at zero are the specification
 | XN6 of sg13g2_dfrbp_1, the master's feedback pull-down, at twice its channel length | `tests/faults/long_master_pulldown.sh`, which edits `build/netlist/sg13g2_dfrbp_1.sp` and reruns nothing | `replay_below_holds` |
 | the evaluator keeping the level of a net that only its pull-up may drive, instead of one that no path can drive | `tests/faults/floating_net_rule.patch` | the unit test `enable_off_keeps_the_stored_level` |
 | a table row's ps and fF divided by the unit instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
+| set and reset arcs given the timing type of the opposite forced level | `tests/faults/clear_preset_swapped.patch` | the discovery test `flip_flop_sg13g2_dfrbp_1` |
 
 The long pull-down fault leaves the clean table in place, so the replay meets a weaker master loop with the values of the strong one.
 
@@ -161,4 +198,4 @@ qint stores 1, so the strike current flows from qint to VSS and pulls it down ag
 
 ## Not built yet
 
-`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the other four cells, the function and timing arcs, the CDL reader, the second-event and steady-state histories, the settling window stretched to the clock-to-Q delay, Liberty and the findings file, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C. The review findings and what answers each of them are in `doc/design_review.rst`.
+`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI and in the replay bench, the arcs that discovery does not derive (listed in the findings), the second-event and steady-state histories, the settling window stretched to the clock-to-Q delay, Liberty, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C. The review findings and what answers each of them are in `doc/design_review.rst`.

@@ -155,10 +155,10 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn entry(result: std::result::Result<Value, String>) -> Entry {
+    pub(crate) fn entry(result: std::result::Result<Value, String>) -> Entry {
         Entry {
             cell: "sg13g2_dlhrq_1".into(),
             node: "qint".into(),

@@ -752,22 +752,10 @@ mod tests {
     }
 
     fn upset(node: &str, charge: f64) -> Entry {
-        Entry {
-            cell: "cell".into(),
-            node: node.into(),
-            kind: "upset".into(),
-            state: 1,
-            pins: String::new(),
-            holds: String::new(),
-            history: "first".into(),
-            corner: "mos_tt".into(),
-            temperature: 27.0,
-            vdd: 1.2,
-            load_ff: 10.0,
-            tau_rise_ps: 10.0,
-            tau_fall_ps: 100.0,
-            result: Ok(Value { charge, step: 0.1, iterations: 12 }),
-        }
+        let mut e = crate::qcrit::table::tests::entry(Ok(Value { charge, step: 0.1, iterations: 12 }));
+        e.node = node.into();
+        e.kind = "upset".into();
+        e
     }
 
     #[test]

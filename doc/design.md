@@ -139,7 +139,7 @@ Both files begin with one comment line. `misses.csv` has the columns of `qcrit.c
 
 ## The storage scan
 
-The scan checks discovery by simulation, so it takes its pin states from the port list alone, never from discovery's sensitising states. `decks/scan.sp` builds one deck that applies every ordered pair of input vectors, one held from the start and the other applied at 1 ns with a 20 ps edge, and records every driven net and input at 3 ns. Pairs that end with the same pins and the same logic levels on every input and every net that conducts to a rail are one state. A floating stack node is left out of that comparison, since it keeps whatever the last edge left on it.
+The scan checks discovery by simulation, so it takes its pin states from the port list alone, never from discovery's sensitising states. `decks/scan.sp` builds decks that apply every ordered pair of input vectors, one held from the start and the other applied at 1 ns with a 20 ps edge, and record every driven net and input at 3 ns. A deck holds at most 64 pairs, because ngspice keeps every run of a deck in memory, and the 4096 pairs of sg13g2_sdfbbp_1's six inputs in one deck grew past 2 GB. A three-input cell still has one deck. Pairs that end with the same pins and the same logic levels on every input and every net that conducts to a rail are one state. A floating stack node is left out of that comparison, since it keeps whatever the last edge left on it.
 
 Each state then gets one deck that reruns its pair and strikes every internal net (every driven net that is not a port) in turn at that same instant with the ceiling charge, in the polarity that pulls it away from its level. The levels at the end of the check window are compared with those at the strike instant, and each strike must pass the delivered-charge check.
 

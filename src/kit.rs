@@ -199,21 +199,17 @@ impl Kit {
     }
 }
 
-/// A Liberty corner of the architecture: the shipped library whose header it follows, and the
-/// process section, supply and temperature that it stands for.
+/// A Liberty corner of the architecture and the shipped library whose header it follows.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct LibertyCorner {
     pub name: &'static str,
     pub library: &'static str,
-    pub process: &'static str,
-    pub vdd: f64,
-    pub temperature: f64,
 }
 
 pub const LIBERTY_CORNERS: [LibertyCorner; 3] = [
-    LibertyCorner { name: "tt", library: "sg13g2_stdcell_typ_1p20V_25C", process: "mos_tt", vdd: 1.2, temperature: 25.0 },
-    LibertyCorner { name: "ss", library: "sg13g2_stdcell_slow_1p08V_125C", process: "mos_ss", vdd: 1.08, temperature: 125.0 },
-    LibertyCorner { name: "ff", library: "sg13g2_stdcell_fast_1p32V_m40C", process: "mos_ff", vdd: 1.32, temperature: -40.0 },
+    LibertyCorner { name: "tt", library: "sg13g2_stdcell_typ_1p20V_25C" },
+    LibertyCorner { name: "ss", library: "sg13g2_stdcell_slow_1p08V_125C" },
+    LibertyCorner { name: "ff", library: "sg13g2_stdcell_fast_1p32V_m40C" },
 ];
 
 /// Process corners of a corner library: its `.LIB` sections less the statistical ones.

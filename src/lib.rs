@@ -6,6 +6,6 @@ pub mod sim;
 pub mod discover;
 pub mod qcrit;
 pub mod liberty;
+pub mod study;
 
 pub use error::{Error, Result};
-pub mod study;

@@ -11,7 +11,7 @@ use serde::{Deserialize, Serialize};
 use super::eval::{settle, vectors, Level};
 use super::paths::Circuit;
 use super::{LoopModel, Role, Status};
-use crate::liberty::expr::sum_of_products;
+use crate::liberty::expr::{self, sum_of_products};
 use crate::{fail, Result};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -149,7 +149,7 @@ impl Context<'_> {
     fn known(&self, levels: &[Level], net: usize, during: &str) -> Result<bool> {
         match levels[net] {
             Some(level) => Ok(level),
-            None => fail!("{}: {} is unknown {during}", self.c.names[0], self.c.name(net)),
+            None => fail!("{}: {} is unknown {during}", self.c.cell, self.c.name(net)),
         }
     }
 
@@ -172,7 +172,7 @@ impl Context<'_> {
             [level] => Ok(*level),
             _ => fail!(
                 "{}: {} does not open the loop through {} at one level",
-                self.c.names[0],
+                self.c.cell,
                 self.c.name(clock),
                 self.c.name(self.loops[k].nodes[0])
             ),
@@ -223,7 +223,7 @@ fn bits(count: usize, code: usize) -> Vec<bool> {
 
 pub(super) fn derive(x: &Context) -> Result<Derived> {
     let c = x.c;
-    let cell = &c.names[0];
+    let cell = &c.cell;
     let clock_pins: BTreeSet<usize> = x.clocks.iter().flatten().copied().collect();
     if clock_pins.len() > 1 {
         let names: Vec<&str> = clock_pins.iter().map(|&p| c.name(p)).collect();
@@ -232,6 +232,9 @@ pub(super) fn derive(x: &Context) -> Result<Derived> {
     let clock = clock_pins.iter().next().copied();
     let output_loop = x.loop_of(x.output_node);
     let n = x.data_pins.len();
+    if n > expr::MAX_WRITTEN {
+        fail!("{cell}: {n} data pins are more than the {} that a written function may take", expr::MAX_WRITTEN);
+    }
     let data_names: Vec<String> = x.data_pins.iter().map(|&p| x.name(p)).collect();
 
     // kind, from the levels at which the clock opens each loop
@@ -607,7 +610,7 @@ pub(super) fn derive(x: &Context) -> Result<Derived> {
 /// component's output. Cells place the later-arriving signal there, which for a clock gate is
 /// the functional enable rather than the test pin.
 fn nearest_output(c: &Circuit, pins: &[usize]) -> Result<usize> {
-    let cell = &c.names[0];
+    let cell = &c.cell;
     let shared = c.cccs.iter().find(|k| pins.iter().all(|p| k.inputs.contains(p)));
     let Some(ccc) = shared else {
         fail!("{cell}: no component is gated by both enable pins");
@@ -691,6 +694,34 @@ mod tests {
         })
         .unwrap_err();
         assert!(err.0.contains("sit equally near the output"), "{err}");
+    }
+
+    /// A latch whose data is the AND of `count` pins.
+    fn wide_latch(count: usize) -> Result<Function> {
+        let pins: Vec<String> = (0..count).map(|i| format!("D{i}")).collect();
+        let mut text = format!(".subckt wide Q {} G VDD VSS\n", pins.join(" "));
+        for (i, pin) in pins.iter().enumerate() {
+            let below = if i + 1 == count { "VSS".to_string() } else { format!("stack{i}") };
+            let above = if i == 0 { "nand".to_string() } else { format!("stack{}", i - 1) };
+            text.push_str(&format!("XN{i} {above} {pin} {below} VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n"));
+            text.push_str(&format!("XP{i} nand {pin} VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n"));
+        }
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery/clocked_inverter_latch.sp");
+        let latch = std::fs::read_to_string(&path).unwrap();
+        text.push_str("XN90 and nand VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1\n");
+        text.push_str("XP90 and nand VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1\n");
+        let body: String = latch.lines().filter(|l| l.starts_with('X')).map(|l| l.replace(" D ", " and ") + "\n").collect();
+        text.push_str(&body);
+        text.push_str(".ends\n");
+        Ok(discover(&parse_library(&text, "wide.sp")?[0])?.function)
+    }
+
+    #[test]
+    fn data_pins_up_to_the_written_limit() {
+        let f = wide_latch(expr::MAX_WRITTEN).unwrap();
+        assert_eq!(f.kind, Kind::Latch);
+        let err = wide_latch(expr::MAX_WRITTEN + 1).unwrap_err();
+        assert!(err.0.contains("wide: 9 data pins are more than the 8"), "{err}");
     }
 
     #[test]

@@ -557,7 +557,7 @@ fn choose_data_output(
         }
         return match best {
             Some((_, o)) => Ok(o),
-            None => fail!("{}: no output follows the data pin without inversion", c.names[0]),
+            None => fail!("{}: no output follows the data pin without inversion", c.cell),
         };
     }
     for &o in &c.outputs {
@@ -570,7 +570,7 @@ fn choose_data_output(
     let plain = c.outputs.iter().zip(polarity).find(|(_, p)| !p.inverted).map(|(&o, _)| o);
     match plain.or(c.outputs.first().copied()) {
         Some(o) => Ok(o),
-        None => fail!("{}: the cell has no output", c.names[0]),
+        None => fail!("{}: the cell has no output", c.cell),
     }
 }
 
@@ -716,7 +716,7 @@ fn sensitise(
         }
     }
     let Some((v, levels, opposite)) = chosen else {
-        fail!("{}: node {} holds under no vector with set and reset at rest", c.names[0], c.name(node))
+        fail!("{}: node {} holds under no vector with set and reset at rest", c.cell, c.name(node))
     };
     let Some(output) = levels[data_output] else {
         fail!("node {}: output {} is unknown in its sensitising state", c.name(node), c.name(data_output))

@@ -32,6 +32,8 @@ pub struct Ccc {
 
 /// The cell as a graph of numbered nets, with the rails found from the bulk connections.
 pub struct Circuit {
+    /// The subcircuit's name, for messages.
+    pub cell: String,
     pub names: Vec<String>,
     pub index: BTreeMap<String, usize>,
     pub vdd: usize,
@@ -119,6 +121,7 @@ impl Circuit {
 
         let n = names.len();
         let mut circuit = Circuit {
+            cell: cell.name.clone(),
             names,
             index,
             vdd,

@@ -368,9 +368,7 @@ mod tests {
     use std::path::PathBuf;
 
     fn kit_cdl() -> PathBuf {
-        let root = std::env::var_os("PDK_ROOT")
-            .expect("PDK_ROOT must name the folder of the process kits");
-        PathBuf::from(root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
+        crate::kit::tests::kit().stdcell_cdl()
     }
 
     fn case(name: &str) -> PathBuf {

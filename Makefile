@@ -5,7 +5,10 @@ WORKERS ?= $(shell nproc)
 BIN := target/release/nipcharge
 CELLS := sg13g2_dlhrq_1 sg13g2_dfrbp_1
 CELL_FLAGS := $(foreach c,$(CELLS),--cell $(c))
-CONDITIONS := --condition mos_tt,27,1.2
+# every history at tt 27 C, and the first-event history at ss 125 C
+TT_SAMPLE := mos_tt,27,1.2:first,second,dss-2,dss-50,dss-98
+SS_SAMPLE := mos_ss,125,1.2:first
+CONDITIONS := --condition $(TT_SAMPLE) --condition $(SS_SAMPLE)
 
 # the other four cells of the specification, run outside CI
 MORE_CELLS := sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1
@@ -36,7 +39,7 @@ discover-all: build
 
 # first-event Qcrit rows of the other four cells at tt 27 C
 qcrit-cells: discover-all
-	$(BIN) qcrit $(MORE_FLAGS) $(CONDITIONS) --workers $(WORKERS) --out build/qcrit-cells
+	$(BIN) qcrit $(MORE_FLAGS) --condition mos_tt,27,1.2:first --workers $(WORKERS) --out build/qcrit-cells
 
 # the committed findings file, from both Qcrit tables
 findings: discover-all

@@ -1,8 +1,9 @@
-* nipcharge Qcrit deck: {{cell}}, {{kind}} net {{node}} at {{level}}, {{history}} history, flip judged on {{watch}}
+* nipcharge Qcrit deck: {{cell}}, {{kind}} net {{node}} at {{level}}, {{histories}}, flip judged on {{watch}}
 {{models}}
 .include "{{netlist}}"
 {{temperature}}
-.param vdd={{vdd}} qamp=0 tstrike={{pre_stop}}
+.param vdd={{vdd}} qamp=0 tstrike={{parked}} edge={{edge}} settle_p={{settling}} dcheck={{dcheck}}
+{{pin_params}}
 {{seed_params}}
 .option {{options}}
 
@@ -19,22 +20,25 @@ Cload {{output}} 0 {{load}}
 
 .control
 set num_threads=1
+* Values that outlive a run are kept as variables, since each run starts a new plot and a
+* vector of the old plot is out of reach.
+set clock_to_q = 0
 
-* history without a strike
-alterparam qamp = 0
-reset
-tran {{tstep}} {{pre_stop}} 0 {{tmax}}
-let settled = 0
-{{settle}}
-let strike = settled + 200p
-let stored = v({{watch}})[length(time)-1]
-echo nipcharge settle settled=$&settled strike=$&strike stored=$&stored
-set tstrike = "$&strike"
-let stop = strike + {{window}}
-set tstop = "$&stop"
-let start = strike + {{settling}}
-set wstart = "$&start"
-alterparam tstrike = $tstrike
+{{clock_to_q}}
+
+* settling window, stretched to the clock-to-Q delay where that is longer
+let settling = {{settling}}
+if $clock_to_q + {{margin}} > settling
+  let settling = $clock_to_q + {{margin}}
+end
+let window = settling + {{check}}
+set settling = "$&settling"
+set window = "$&window"
+alterparam settle_p = $settling
+echo nipcharge window clock_to_q=$clock_to_q settling=$settling window=$window
+destroy all
+
+{{prepare}}
 
 {{search}}
 echo nipcharge end

@@ -9,6 +9,7 @@
   meas tran partner_hi max v({{partner}}) from=$wstart to=$tstop
   meas tran output_lo min v({{output}}) from=$wstart to=$tstop
   meas tran output_hi max v({{output}}) from=$wstart to=$tstop
+{{written}}
   let flipped = {{flipped}}
   let held = {{held}}
-  echo nipcharge run charge=$charge delivered=$&delivered before=$&before watch_lo=$&watch_lo watch_hi=$&watch_hi partner_lo=$&partner_lo partner_hi=$&partner_hi output_lo=$&output_lo output_hi=$&output_hi flipped=$&flipped held=$&held
+  echo nipcharge run history={{history}} charge=$charge delivered=$&delivered before=$&before watch_lo=$&watch_lo watch_hi=$&watch_hi partner_lo=$&partner_lo partner_hi=$&partner_hi output_lo=$&output_lo output_hi=$&output_hi flipped=$&flipped held=$&held{{written_field}}

@@ -12,7 +12,7 @@ while $phase < 3
       set phase = 1
       set charge = $high
     else
-      echo nipcharge stop reason=flips-unstruck
+      echo nipcharge stop history={{history}} reason=flips-unstruck
       set phase = 3
     end
   else
@@ -26,7 +26,7 @@ while $phase < 3
         let more = $doublings + 1
         set doublings = "$&more"
         if $doublings > {{doublings}}
-          echo nipcharge stop reason=no-flip high=$low
+          echo nipcharge stop history={{history}} reason=no-flip high=$low
           set phase = 3
         end
         set charge = $high
@@ -44,9 +44,10 @@ while $phase < 3
         let middle = ($low + $high) / 2
         set charge = "$&middle"
       else
-        echo nipcharge bracket low=$low high=$high
+        echo nipcharge bracket history={{history}} low=$low high=$high
         set phase = 3
       end
     end
   end
+  destroy all
 end

@@ -56,38 +56,52 @@ parts only the planted faults are built yet.
      - medium
      - A strike 200 ps after the master closes lands inside the clock-to-Q transition at
        the slow corner, so a normal write counts as a flip at 0 fC.
-     - The deck measures when every net has settled within 1 % of VDD and strikes 200 ps
-       later; every search starts with a 0 fC run that must hold, and a flip is judged
-       against the output level that discovery predicts, or for an upset row the level
-       that the storage scan saw in that state.
-     - Every row of the CI table has passed its 0 fC run, since ``bracket`` refuses a row
-       whose unstruck run did not hold (unit test ``unstruck_flip_fails``). Only the first
-       history at ``mos_tt`` is built; the slow corner and the clocked histories are
-       pending.
+     - Each history's run without a strike measures when every net has settled within
+       1 % of VDD of its level at the end of the span and strikes 200 ps later; every
+       search starts with a 0 fC run that must hold, and a flip is judged against the
+       output level that discovery predicts, or for an upset row the level that the
+       storage scan saw in that state.
+     - ``bracket`` refuses a row whose unstruck run did not hold (unit test
+       ``unstruck_flip_fails``), so every row of the CI table, all five histories at
+       ``mos_tt`` 27 C and the first at ``mos_ss`` 125 C, has passed its 0 fC run.
+       ``two_percent_strike_lands_in_the_short_high_phase_by_hand`` in
+       ``tests/decks.rs`` checks the strike instant of the master of sg13g2_dfrbp_1 at
+       2 % duty against the clock edges worked out by hand.
    * - DR5
      - high
      - The second history of a slave node can't start from the opposite state under a
        deck-wide ``.nodeset``, so it silently equals the first.
-     - Each history seeds its own DC point through parameters; the second history fails
-       unless the node sits at the opposite rail before the write edge.
-     - Not built yet. The first history already seeds every storage node through its own
-       parameter (``seed_NODE`` on an ``.ic`` line). Pending as ``spec:R2:second``.
+     - Each history sets its own pins and seeds through parameters changed with
+       ``alterparam`` before ``reset``; the second history reads the struck node just
+       before the write edge in every run and fails unless it sits at the opposite rail.
+     - ``second_history_seeded_to_its_target_fails_the_opposite_rail_check`` in
+       ``tests/decks.rs`` seeds the second history of net5 of sg13g2_dfrbp_1 to its target
+       and requires the row to fail that check; the unit test
+       ``second_history_needs_the_opposite_rail_before_the_write`` covers the limit and a
+       missing reading. The twelve second-history rows of the CI table passed the check.
    * - DR6
      - medium
      - At 300 fF and ss 125 C the Q buffer of sg13g2_dlhrq_1 is too slow for a 1.5 ns
        window, so flips count as holds.
      - A flip is judged on the struck loop and confirmed at Q, and the settling window
        stretches to the measured clock-to-Q plus 0.5 ns.
-     - The flip rule on node, partner and output is built. The stretch to clock-to-Q is
-       not, and the load claim rows that test it are not built; pending as
-       ``spec:R3:settling`` and ``spec:R4``.
+     - Every deck writes both levels through the output loop and measures the clock-to-Q
+       delay; ``check_window`` refuses a deck whose window differs from the rule, and
+       the unit test ``settling_window_follows_the_clock_to_q_delay`` covers the rule on
+       both sides of 1.5 ns. At the CI sample's 10 fF the delay stays far below 1 ns, so
+       the window keeps its floor there. The load claim rows at 300 fF on the slow corner
+       are not built; pending as ``spec:R4``.
    * - DR7
      - medium
      - At 2 % duty and a 100 ns period the check window ends after the next pin edge, and
        sg13g2_slgcp_1's GCLK falls with CLK whatever the latch holds.
      - A 200 ns period, a failed row where the window can't end 200 ps before the next
        edge, and sg13g2_slgcp_1 judged on ``int_GATE``.
-     - Not built yet; pending as ``spec:R2:dss`` and ``spec:R1:cells``.
+     - The dss-2 and dss-98 rows of both CI cells fit their 4 ns phases. The unit tests
+       ``window_just_inside_and_past_two_hundred_picoseconds`` and
+       ``running_clock_row_checks_its_period_count_and_edge`` cover the rule. The clocked
+       histories of sg13g2_slgcp_1, and its judgement on ``int_GATE``, are not built;
+       pending as ``spec:R1:cells``.
    * - DR8
      - high
      - A latch has no output edge at its closing edge, so a clock-to-output push-out gives

@@ -67,9 +67,12 @@ struct Strike {
     /// Load on the data output, fF
     #[arg(long, default_value_t = 10.0)]
     load_ff: f64,
-    /// Largest time step, ps
+    /// Largest time step of the first history and the scan, ps
     #[arg(long, default_value_t = 5.0)]
     step_cap_ps: f64,
+    /// Largest time step of the clocked histories, ps
+    #[arg(long, default_value_t = 2000.0)]
+    clocked_step_cap_ps: f64,
     /// Bracket width at which the bisection stops, fC
     #[arg(long, default_value_t = 0.1)]
     step_fc: f64,
@@ -83,6 +86,7 @@ impl Strike {
         let strike = Settings::with_strike(self.tau_rise_ps, self.tau_fall_ps, self.load_ff)?;
         Ok(Settings {
             step_cap: self.step_cap_ps * 1e-12,
+            clocking: qcrit::history::Clocking { step_cap: self.clocked_step_cap_ps * 1e-12, ..strike.clocking.clone() },
             step: self.step_fc,
             options: strike.options.replace("reltol=1e-4", &format!("reltol={}", self.reltol)),
             ..strike
@@ -112,10 +116,11 @@ enum Command {
         /// Cells, already discovered
         #[arg(long = "cell", required = true)]
         cells: Vec<String>,
-        /// PROCESS,TEMPERATURE,VDD, for example mos_tt,27,1.2
+        /// PROCESS,TEMPERATURE,VDD with its own histories after a colon, for example
+        /// mos_tt,27,1.2:first,second,dss-50; without them it takes --history
         #[arg(long = "condition", default_value = "mos_tt,27,1.2")]
         conditions: Vec<String>,
-        /// Histories to run
+        /// Histories of a condition that names none: first, second, dss-DUTY
         #[arg(long = "history", default_value = "first")]
         histories: Vec<String>,
         /// Parallel ngspice runs (default: all cores)
@@ -165,9 +170,10 @@ enum Command {
         /// Qcrit table (default: BUILD/qcrit/qcrit.csv)
         #[arg(long)]
         table: Option<PathBuf>,
-        /// Histories that the table must hold at this condition
-        #[arg(long = "history", default_value = "first")]
-        histories: Vec<String>,
+        /// PROCESS,TEMPERATURE,VDD:HISTORIES of each condition of the sample; the one of this
+        /// condition gives the rows that the table must hold
+        #[arg(long = "sample", required = true)]
+        samples: Vec<String>,
         /// Run folders (default: BUILD/replay)
         #[arg(long)]
         runs: Option<PathBuf>,
@@ -199,14 +205,15 @@ fn run(cli: Cli) -> Result<ExitCode> {
             let kit = common.kit()?;
             let (build, decks) = common.absolute()?;
             let settings = strike.settings()?;
-            let conditions: Vec<Condition> = conditions.iter().map(|c| Condition::parse(c)).collect::<Result<_>>()?;
+            let defaults: Vec<History> = histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
+            let samples: Vec<(Condition, Vec<History>)> =
+                conditions.iter().map(|c| qcrit::parse_sample(c, &defaults)).collect::<Result<_>>()?;
             let corners = kit.process_corners()?;
-            for c in &conditions {
+            for (c, _) in &samples {
                 if !corners.contains(&c.corner) {
                     return Err(Error(format!("process corner {} is not in {}", c.corner, kit.corner_lib().display())));
                 }
             }
-            let histories: Vec<History> = histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
             let found: Vec<discover::Discovery> = cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
             let cache = if no_cache { None } else { Some(build.join("cache")) };
             let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(w))?;
@@ -214,7 +221,7 @@ fn run(cli: Cli) -> Result<ExitCode> {
             // storage scan at each condition, for the nets that upset the output
             let models = Models::Kit { corner_lib: kit.corner_lib() };
             let mut upsets = BTreeMap::new();
-            for (i, condition) in conditions.iter().enumerate() {
+            for (i, (condition, _)) in samples.iter().enumerate() {
                 for f in &found {
                     let netlist = build.join("netlist").join(format!("{}.sp", f.cell));
                     let scan = Scan { decks: &decks, models: &models, netlist: &netlist, condition, settings: &settings };
@@ -233,54 +240,64 @@ fn run(cli: Cli) -> Result<ExitCode> {
                 }
             }
 
-            let rows = qcrit::rows(&found, &conditions, &histories, &upsets);
+            // one deck for every history of a target and condition
+            let groups = qcrit::groups(&found, &samples, &upsets);
             let layout = qcrit::Layout { decks: decks.clone(), build: build.clone() };
-            let jobs: Vec<Job> = rows
+            let jobs: Vec<Job> = groups
                 .iter()
-                .map(|r| {
-                    let deck = qcrit::search_deck(&decks, r, &settings, &kit.corner_lib(), &layout.netlist(&r.found.cell))?;
-                    Ok(Job { name: r.label(), deck })
+                .map(|g| {
+                    let deck = qcrit::search_deck(&decks, g, &settings, &kit.corner_lib(), &layout.netlist(&g.found.cell))?;
+                    Ok(Job { name: g.label(), deck })
                 })
                 .collect::<Result<_>>()?;
             let accept = |job: &Job, stdout: &str| -> Result<()> {
-                let row = rows.iter().find(|r| r.label() == job.name).expect("job of a row");
-                qcrit::judge_search(row, &settings, stdout).map(|_| ()).map_err(Error)
+                let group = groups.iter().find(|g| g.label() == job.name).expect("job of a group");
+                for judged in qcrit::judge_group(group, &settings, stdout) {
+                    judged.map_err(Error)?;
+                }
+                Ok(())
             };
-            let results = pool.run_all(&jobs, accept);
+            let results = pool.run_all_keeping(&jobs, accept);
             let mut entries = Vec::new();
             let mut misses = 0;
-            for (row, result) in rows.iter().zip(results) {
-                let result = match result {
-                    Ok(out) => qcrit::judge_search(row, &settings, &out.stdout).map(|b| table::Value {
-                        charge: b.value(),
-                        step: b.width(),
-                        iterations: b.iterations,
-                    }),
-                    Err(e) => Err(e.0),
+            for (group, result) in groups.iter().zip(results) {
+                let judged = match result {
+                    Ok(out) => qcrit::judge_group(group, &settings, &out.stdout),
+                    Err(e) => group.histories.iter().map(|_| Err(e.0.clone())).collect(),
                 };
-                match &result {
-                    Ok(v) => println!("{}: {:.4} fC", row.label(), v.charge),
-                    Err(reason) => {
-                        misses += 1;
-                        println!("{}: miss, {reason}", row.label());
+                for (row, judged) in group.rows().iter().zip(judged) {
+                    let periods = judged.as_ref().ok().and_then(|j| j.periods);
+                    let result = judged.map(|j| table::Value {
+                        charge: j.bracket.value(),
+                        step: j.bracket.width(),
+                        iterations: j.bracket.iterations,
+                    });
+                    match &result {
+                        Ok(v) => println!("{}: {:.4} fC", row.label(), v.charge),
+                        Err(reason) => {
+                            misses += 1;
+                            println!("{}: miss, {reason}", row.label());
+                        }
                     }
+                    entries.push(table::Entry {
+                        cell: row.found.cell.clone(),
+                        node: row.target.net.clone(),
+                        kind: row.target.kind.name().to_string(),
+                        state: row.target.level,
+                        pins: pins_text(&row.target.pins),
+                        holds: pins_text(&row.target.holds),
+                        history: row.history.name(),
+                        duty: row.history.duty(),
+                        periods,
+                        corner: row.condition.corner.clone(),
+                        temperature: row.condition.temperature,
+                        vdd: row.condition.vdd,
+                        load_ff: settings.load * 1e15,
+                        tau_rise_ps: settings.tau_rise * 1e12,
+                        tau_fall_ps: settings.tau_fall * 1e12,
+                        result,
+                    });
                 }
-                entries.push(table::Entry {
-                    cell: row.found.cell.clone(),
-                    node: row.target.net.clone(),
-                    kind: row.target.kind.name().to_string(),
-                    state: row.target.level,
-                    pins: pins_text(&row.target.pins),
-                    holds: pins_text(&row.target.holds),
-                    history: row.history.name().to_string(),
-                    corner: row.condition.corner.clone(),
-                    temperature: row.condition.temperature,
-                    vdd: row.condition.vdd,
-                    load_ff: settings.load * 1e15,
-                    tau_rise_ps: settings.tau_rise * 1e12,
-                    tau_fall_ps: settings.tau_fall * 1e12,
-                    result,
-                });
             }
             let out = out.unwrap_or_else(|| build.join("qcrit"));
             table::write(&out, &entries)?;
@@ -324,17 +341,30 @@ fn run(cli: Cli) -> Result<ExitCode> {
             println!("wrote {}", out.display());
             Ok(ExitCode::SUCCESS)
         }
-        Command::Replay { common, header, netlist, corner, temperature, vdd, table, histories, runs, workers: w } => {
+        Command::Replay { common, header, netlist, corner, temperature, vdd, table, samples, runs, workers: w } => {
             let kit = common.kit()?;
             let (build, decks) = common.absolute()?;
-            let histories: Vec<History> = histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
+            let condition = Condition { corner, temperature, vdd };
+            let mut histories = None;
+            for text in &samples {
+                let (c, h) = qcrit::parse_sample(text, &[])?;
+                if c == condition {
+                    histories = Some(h);
+                }
+            }
+            let Some(histories) = histories else {
+                return Err(Error(format!(
+                    "no --sample names {} at {} C and {} V",
+                    condition.corner, condition.temperature, condition.vdd
+                )));
+            };
             let replay = Replay {
                 decks,
                 build: build.clone(),
                 header: std::fs::canonicalize(&header).map_err(|e| Error(format!("{}: {e}", header.display())))?,
                 netlist: std::fs::canonicalize(&netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?,
                 table: table.unwrap_or_else(|| default_table(&build)),
-                condition: Condition { corner, temperature, vdd },
+                condition,
                 histories,
             };
             let pool = Pool::new(kit, runs.unwrap_or_else(|| build.join("replay")), None, workers(w))?;

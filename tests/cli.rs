@@ -55,8 +55,8 @@ fn garbled_table_row_fails_the_replay_with_its_line() {
 
     // time constants swapped on the second row
     let table = dir.join("qcrit.csv");
-    let good = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
-    let swapped = "sg13g2_dlhrq_1,qint,storage,0,D=1 GATE=0 RESET_B=1,qint=0 qint_b=1,first,mos_tt,27,1.2,10,100,10,17.7200,0.0977,11";
+    let good = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,,,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
+    let swapped = "sg13g2_dlhrq_1,qint,storage,0,D=1 GATE=0 RESET_B=1,qint=0 qint_b=1,first,,,mos_tt,27,1.2,10,100,10,17.7200,0.0977,11";
     std::fs::write(
         &table,
         format!("{}\n{}\n{good}\n{swapped}\n", nipcharge::qcrit::table::HEADER, nipcharge::qcrit::table::COLUMNS),
@@ -86,12 +86,46 @@ fn garbled_table_row_fails_the_replay_with_its_line() {
             &dir.join("runs").display().to_string(),
             "--workers",
             "1",
+            "--sample",
+            "mos_tt,27,1.2:first",
         ],
         Some(&root),
     );
     let text = failure(&out);
     assert!(text.contains(&format!("{}:4:", table.display())) && text.contains("time constants"), "{text}");
     assert!(out.stdout.is_empty(), "figures printed: {}", String::from_utf8_lossy(&out.stdout));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn replay_without_a_sample_of_its_condition_fails() {
+    let root = common::pdk_root();
+    let dir = scratch("no-sample");
+    let header = dir.join("header.sp");
+    std::fs::write(&header, "* no models: the sample is read before any run\n").unwrap();
+    let text = failure(&nipcharge(
+        &[
+            "replay",
+            "--build",
+            &dir.join("build").display().to_string(),
+            "--header",
+            &header.display().to_string(),
+            "--netlist",
+            &header.display().to_string(),
+            "--corner",
+            "mos_ss",
+            "--temperature",
+            "27",
+            "--vdd",
+            "1.2",
+            "--sample",
+            "mos_ss,125,1.2:first",
+            "--sample",
+            "mos_tt,27,1.2:first",
+        ],
+        Some(&root),
+    ));
+    assert!(text.contains("no --sample names mos_ss at 27 C and 1.2 V"), "{text}");
     std::fs::remove_dir_all(&dir).unwrap();
 }
 

@@ -1,12 +1,12 @@
 //! Qcrit decks in ngspice: step cap, tolerances, the delivered-charge check, a hand value of
-//! the strike, and a warm cache against a cold run.
+//! the strike, the clocked histories, and a warm cache against a cold run.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use nipcharge::discover::{self, Discovery};
 use nipcharge::netlist::spice::read_cell;
-use nipcharge::qcrit::{self, record, Condition, History, Row, Settings, Target};
+use nipcharge::qcrit::{self, record, Condition, Group, History, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
 
 mod common;
@@ -16,13 +16,40 @@ fn scratch(name: &str) -> PathBuf {
     common::scratch(&format!("decks-{name}"))
 }
 
-/// The latch, discovered into a scratch build folder.
-fn latch(dir: &Path) -> Discovery {
+/// A kit cell, discovered into a scratch build folder.
+fn cell(dir: &Path, name: &str) -> Discovery {
     let kit = kit();
-    let cell = read_cell(&kit.stdcell_spice(), "sg13g2_dlhrq_1").unwrap();
+    let cell = read_cell(&kit.stdcell_spice(), name).unwrap();
     let found = discover::discover(&cell).unwrap();
     discover::write(dir, &cell, &found, &kit.stdcell_spice()).unwrap();
     found
+}
+
+fn latch(dir: &Path) -> Discovery {
+    cell(dir, "sg13g2_dlhrq_1")
+}
+
+/// The row of `node` storing `level` under `history`.
+fn row_of<'a>(found: &'a Discovery, node: &str, level: u8, history: History) -> Row<'a> {
+    let storage = found.storage.iter().find(|s| s.node == node).unwrap();
+    let state = storage.states.iter().find(|s| s.stored == level).unwrap();
+    Row { found, target: Target::storage(storage, state), history, condition: tt() }
+}
+
+/// A deck of one row's history, with its steady period count given or detected.
+fn history_deck(dir: &Path, row: &Row, settings: &Settings, periods: Option<usize>, mode: qcrit::deck::Mode) -> String {
+    qcrit::deck::qcrit_deck(
+        &project().join("decks"),
+        row.found,
+        &row.target,
+        &row.condition,
+        settings,
+        &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
+        &dir.join(format!("netlist/{}.sp", row.found.cell)),
+        &[(row.history, periods)],
+        &mode,
+    )
+    .unwrap()
 }
 
 fn tt() -> Condition {
@@ -38,7 +65,8 @@ fn row(found: &Discovery) -> Row<'_> {
 
 fn deck(dir: &Path, row: &Row, settings: &Settings) -> String {
     let netlist = dir.join("netlist/sg13g2_dlhrq_1.sp");
-    qcrit::search_deck(&project().join("decks"), row, settings, &kit().corner_lib(), &netlist).unwrap()
+    let group = Group { found: row.found, target: row.target.clone(), condition: row.condition.clone(), histories: vec![row.history] };
+    qcrit::search_deck(&project().join("decks"), &group, settings, &kit().corner_lib(), &netlist).unwrap()
 }
 
 /// A deck that runs the history and then strikes at fixed charges.
@@ -51,6 +79,7 @@ fn replay_deck(dir: &Path, row: &Row, settings: &Settings, charges: Vec<f64>) ->
         settings,
         &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
         &dir.join("netlist/sg13g2_dlhrq_1.sp"),
+        &[(row.history, None)],
         &qcrit::deck::Mode::Replay(charges),
     )
     .unwrap()
@@ -62,8 +91,12 @@ fn run(dir: &Path, decks: Vec<String>) -> Vec<String> {
     pool.run_all(&jobs, |_, _| Ok(())).into_iter().map(|r| r.unwrap().stdout).collect()
 }
 
+fn judge(row: &Row, settings: &Settings, stdout: &str) -> Result<qcrit::Judged, String> {
+    qcrit::judge_search(row, settings, &record::parse(stdout).map_err(|e| e.0)?)
+}
+
 fn value(row: &Row, settings: &Settings, stdout: &str) -> f64 {
-    qcrit::judge_search(row, settings, stdout).unwrap().value()
+    judge(row, settings, stdout).unwrap().bracket.value()
 }
 
 /// The qint row bisected under two settings, side by side.
@@ -110,7 +143,7 @@ fn strike_two_percent_heavy_fails_the_row() {
     // a copy of the deck whose source carries 2 % more than its nominal charge
     let heavy = deck(&dir, &row, &settings).replace("{qamp*", "{qamp*1.02*");
     let out = run(&dir, vec![heavy]);
-    let err = qcrit::judge_search(&row, &settings, &out[0]).unwrap_err();
+    let err = judge(&row, &settings, &out[0]).unwrap_err();
     assert!(err.contains("delivered") && err.contains("% off"), "{err}");
     std::fs::remove_dir_all(&dir).unwrap();
 }
@@ -132,7 +165,7 @@ fn delivered_charge_and_peak_match_the_hand_value() {
     );
     let out = run(&dir, vec![text]);
     let parsed = record::parse(&out[0]).unwrap();
-    let delivered = parsed.runs[0].delivered;
+    let delivered = parsed.trace("first").unwrap().runs[0].delivered;
     assert!((delivered - 90.0).abs() < 0.9, "delivered {delivered} fC against 90 fC");
     let peak: f64 = out[0].lines().find_map(|l| l.trim().strip_prefix("test-peak ")).unwrap().trim().parse().unwrap();
     assert!((peak - 0.697e-3).abs() < 0.01 * 0.697e-3, "peak {peak} A against 0.697 mA");
@@ -193,9 +226,77 @@ fn other_time_constants_deliver_their_charge() {
     let out = run(&dir, decks);
     for (settings, stdout) in all.iter().zip(&out) {
         let parsed = record::parse(stdout).unwrap();
-        qcrit::check_runs(&row, settings, &parsed).unwrap();
-        assert_eq!(parsed.runs.len(), 2);
-        assert!(parsed.runs[1].flipped && !parsed.runs[0].flipped);
+        let window = qcrit::check_window(&found, settings, &parsed).unwrap();
+        let trace = parsed.trace("first").unwrap();
+        qcrit::check_trace(&row, settings, &window, trace, None).unwrap();
+        assert_eq!(trace.runs.len(), 2);
+        assert!(trace.runs[1].flipped && !trace.runs[0].flipped);
     }
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn second_history_seeded_to_its_target_fails_the_opposite_rail_check() {
+    // review finding DR5: the slave of the flip-flop, which no pin forces before the write
+    let dir = scratch("second");
+    let found = cell(&dir, "sg13g2_dfrbp_1");
+    let settings = Settings::default();
+    let mut row = row_of(&found, "net5", 1, History::Second);
+    let write = row.target.write.as_mut().unwrap();
+    assert_ne!(write.holds, row.target.holds);
+    write.holds = row.target.holds.clone();
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Search)]);
+    let err = judge(&row, &settings, &out[0]).unwrap_err();
+    assert!(err.contains("just before the write edge, not at the opposite rail"), "{err}");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn twice_the_steady_periods_gives_the_same_value() {
+    let dir = scratch("steady");
+    let found = latch(&dir);
+    let settings = Settings::default();
+    let row = row_of(&found, "qint", 1, History::Dss(50));
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Search)]);
+    let detected = judge(&row, &settings, &out[0]).unwrap();
+    let periods = detected.periods.unwrap();
+    assert!((1..=settings.clocking.limit).contains(&periods));
+
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, Some(2 * periods), qcrit::deck::Mode::Search)]);
+    let parsed = record::parse(&out[0]).unwrap();
+    let window = qcrit::check_window(&found, &settings, &parsed).unwrap();
+    let trace = parsed.trace("dss-50").unwrap();
+    assert_eq!(qcrit::check_trace(&row, &settings, &window, trace, Some(2 * periods)), Ok(Some(2 * periods)));
+    let doubled = record::bracket(&trace.runs, settings.step, settings.ceiling()).unwrap();
+    let (a, b) = (detected.bracket.value(), doubled.value());
+    assert!((a - b).abs() <= settings.bound(), "{periods} periods {a} fC, {} periods {b} fC", 2 * periods);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn two_percent_strike_lands_in_the_short_high_phase_by_hand() {
+    // The master of the flip-flop holds while CLK is high. At 2 % duty the first write edge
+    // (CLK falling) is at 2 ns and the low phase lasts 196 ns, so after n steady data periods
+    // of 400 ns CLK rises at 2 + 400 n + 196 ns. D moves 0.5 ns later and CLK starts to fall
+    // 4 ns - 25 ps after the rise, so the strike lies after the D edge and at least the
+    // 1.8 ns window and 200 ps before the fall.
+    let dir = scratch("duty");
+    let found = cell(&dir, "sg13g2_dfrbp_1");
+    let settings = Settings::default();
+    let row = row_of(&found, "net6", 1, History::Dss(2));
+    assert_eq!(row.target.pins["CLK"], 1);
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Replay(vec![0.0]))]);
+    let parsed = record::parse(&out[0]).unwrap();
+    let window = qcrit::check_window(&found, &settings, &parsed).unwrap();
+    let trace = parsed.trace("dss-2").unwrap();
+    let n = qcrit::check_trace(&row, &settings, &window, trace, None).unwrap().unwrap();
+    let settle = trace.settle.as_ref().unwrap();
+    let rise = (2.0 + 400.0 * n as f64 + 196.0) * 1e-9;
+    let strike = settle.strike;
+    assert!(strike > rise + 0.5e-9, "strike {strike:e} s, CLK rises at {rise:e} s and D moves 0.5 ns later");
+    assert!(strike <= rise + 3.975e-9 - 1.8e-9 - 0.2e-9, "strike {strike:e} s, CLK falls from {:e} s", rise + 3.975e-9);
+    // the deck prints six figures, 10 ps near 1 us
+    assert!((settle.next_edge.unwrap() - (rise + 3.975e-9)).abs() < 10e-12);
+    assert!(!trace.runs[0].flipped);
     std::fs::remove_dir_all(&dir).unwrap();
 }

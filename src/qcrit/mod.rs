@@ -2,6 +2,7 @@
 //! here from the runs that the deck prints, and collected into the model file.
 
 pub mod deck;
+pub mod history;
 pub mod pulse;
 pub mod record;
 pub mod replay;
@@ -14,7 +15,9 @@ use std::path::{Path, PathBuf};
 use crate::discover::{Discovery, SensitisingState, StorageNode};
 use crate::{fail, Result};
 use deck::{Mode, Models};
-use record::{bracket, Output};
+pub use history::History;
+use history::{Clocking, Timing};
+use record::{bracket, Output, Trace, Window};
 
 /// Operating point of one table column: process section, temperature and supply.
 #[derive(Debug, Clone, PartialEq)]
@@ -40,6 +43,19 @@ impl Condition {
     }
 }
 
+/// A condition and the histories run there, read from `mos_tt,27,1.2:first,dss-50`. Without
+/// the list the condition takes `default`.
+pub fn parse_sample(text: &str, default: &[History]) -> Result<(Condition, Vec<History>)> {
+    let (condition, histories) = match text.split_once(':') {
+        Some((c, h)) => (c, h.split(',').map(|h| History::parse(h.trim())).collect::<Result<Vec<_>>>()?),
+        None => (text, default.to_vec()),
+    };
+    if histories.is_empty() {
+        fail!("'{text}' names no history");
+    }
+    Ok((Condition::parse(condition)?, histories))
+}
+
 /// Search and window settings. Times in seconds, load in farads, charges in fC.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Settings {
@@ -53,8 +69,15 @@ pub struct Settings {
     pub settling: f64,
     pub check: f64,
     pub pre_stop: f64,
+    /// Added to the measured clock-to-Q delay for the settling window.
+    pub margin: f64,
     pub options: String,
+    pub clocking: Clocking,
 }
+
+/// Delay from the settling of every net to the strike, and from the end of the check window
+/// to the next pin edge.
+pub const STRIKE_DELAY: f64 = 200e-12;
 
 /// The option line of every Qcrit and replay deck, so that the threshold does not move with
 /// step placement (review finding DR2).
@@ -73,7 +96,9 @@ impl Default for Settings {
             settling: 1.5e-9,
             check: 0.3e-9,
             pre_stop: 2e-9,
+            margin: 0.5e-9,
             options: OPTIONS.to_string(),
+            clocking: Clocking::default(),
         }
     }
 }
@@ -114,26 +139,6 @@ impl Settings {
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-pub enum History {
-    First,
-}
-
-impl History {
-    pub fn name(&self) -> &'static str {
-        match self {
-            History::First => "first",
-        }
-    }
-
-    pub fn parse(text: &str) -> Result<History> {
-        match text {
-            "first" => Ok(History::First),
-            _ => fail!("history '{text}' is not built; the built history is 'first'"),
-        }
-    }
-}
-
 /// What a row strikes: a discovered storage node, or a net that the storage scan found to
 /// upset the output while recovering itself.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -166,10 +171,24 @@ pub struct Target {
     pub partner: String,
     /// Predicted level of the data output.
     pub output: u8,
+    /// The opposite state of the same node, from which a clocked history writes this one.
+    pub write: Option<Write>,
+}
+
+/// Pin levels and storage levels of the state before a write.
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Write {
+    pub pins: BTreeMap<String, u8>,
+    pub holds: BTreeMap<String, u8>,
 }
 
 impl Target {
     pub fn storage(node: &StorageNode, state: &SensitisingState) -> Target {
+        let write = node
+            .states
+            .iter()
+            .find(|s| s.stored != state.stored)
+            .map(|s| Write { pins: s.pins.clone(), holds: s.seeds.clone() });
         Target {
             kind: Kind::Storage,
             net: node.node.clone(),
@@ -179,6 +198,7 @@ impl Target {
             watch: node.node.clone(),
             partner: node.partner.clone(),
             output: state.output,
+            write,
         }
     }
 
@@ -187,7 +207,7 @@ impl Target {
     }
 }
 
-/// One row to measure.
+/// One row to measure: a target under one history and condition.
 #[derive(Debug, Clone)]
 pub struct Row<'a> {
     pub found: &'a Discovery,
@@ -198,18 +218,43 @@ pub struct Row<'a> {
 
 impl Row<'_> {
     pub fn label(&self) -> String {
-        let t = &self.target;
-        let mut label = format!("{} {} {}={}", self.found.cell, t.kind.name(), t.net, t.level);
-        if t.kind == Kind::Upset {
-            label.push_str(&format!(" [{}] [{}]", table::pins_text(&t.pins), table::pins_text(&t.holds)));
-        }
-        format!(
-            "{label} {} {} {}C {}V",
-            self.history.name(),
-            self.condition.corner,
-            self.condition.temperature,
-            self.condition.vdd
-        )
+        format!("{} {}", target_label(self.found, &self.target), self.condition_label(self.history))
+    }
+
+    fn condition_label(&self, history: History) -> String {
+        let c = &self.condition;
+        format!("{} {} {}C {}V", history.name(), c.corner, c.temperature, c.vdd)
+    }
+}
+
+fn target_label(found: &Discovery, t: &Target) -> String {
+    let mut label = format!("{} {} {}={}", found.cell, t.kind.name(), t.net, t.level);
+    if t.kind == Kind::Upset {
+        label.push_str(&format!(" [{}] [{}]", table::pins_text(&t.pins), table::pins_text(&t.holds)));
+    }
+    label
+}
+
+/// The rows of one deck: every history of one target under one condition.
+#[derive(Debug, Clone)]
+pub struct Group<'a> {
+    pub found: &'a Discovery,
+    pub target: Target,
+    pub condition: Condition,
+    pub histories: Vec<History>,
+}
+
+impl<'a> Group<'a> {
+    pub fn label(&self) -> String {
+        let c = &self.condition;
+        format!("{} {} {}C {}V", target_label(self.found, &self.target), c.corner, c.temperature, c.vdd)
+    }
+
+    pub fn rows(&self) -> Vec<Row<'a>> {
+        self.histories
+            .iter()
+            .map(|&history| Row { found: self.found, target: self.target.clone(), history, condition: self.condition.clone() })
+            .collect()
     }
 }
 
@@ -224,21 +269,26 @@ pub fn targets(found: &Discovery, upsets: &[Target]) -> Vec<Target> {
     out
 }
 
-/// Every row of the cells under the conditions, in a fixed order. `upsets` holds, per cell and
-/// condition index, the upsetting nets that the scan found there.
-pub fn rows<'a>(
+/// Every deck of the cells, one per target and condition, in a fixed order. `samples` holds
+/// each condition with its histories, and `upsets`, per cell and sample index, the upsetting
+/// nets that the scan found there. Upset rows take the first history alone, since no write
+/// leads into the state where the scan found them.
+pub fn groups<'a>(
     found: &'a [Discovery],
-    conditions: &[Condition],
-    histories: &[History],
+    samples: &[(Condition, Vec<History>)],
     upsets: &BTreeMap<(String, usize), Vec<Target>>,
-) -> Vec<Row<'a>> {
+) -> Vec<Group<'a>> {
     let mut out = Vec::new();
-    for (c, condition) in conditions.iter().enumerate() {
+    for (c, (condition, histories)) in samples.iter().enumerate() {
         for f in found {
             let extra = upsets.get(&(f.cell.clone(), c)).map(Vec::as_slice).unwrap_or(&[]);
             for target in targets(f, extra) {
-                for &history in histories {
-                    out.push(Row { found: f, target: target.clone(), history, condition: condition.clone() });
+                let histories: Vec<History> = match target.kind {
+                    Kind::Storage => histories.clone(),
+                    Kind::Upset => histories.iter().copied().filter(|h| *h == History::First).collect(),
+                };
+                if !histories.is_empty() {
+                    out.push(Group { found: f, target, condition: condition.clone(), histories });
                 }
             }
         }
@@ -246,43 +296,132 @@ pub fn rows<'a>(
     out
 }
 
-pub fn search_deck(decks: &Path, row: &Row, settings: &Settings, kit_corner_lib: &Path, netlist: &Path) -> Result<String> {
+pub fn search_deck(decks: &Path, group: &Group, settings: &Settings, kit_corner_lib: &Path, netlist: &Path) -> Result<String> {
+    let histories: Vec<(History, Option<usize>)> = group.histories.iter().map(|&h| (h, None)).collect();
     deck::qcrit_deck(
         decks,
-        row.found,
-        &row.target,
-        &row.condition,
+        group.found,
+        &group.target,
+        &group.condition,
         settings,
         &Models::Kit { corner_lib: kit_corner_lib.to_path_buf() },
         netlist,
+        &histories,
         &Mode::Search,
     )
 }
 
-/// Checks that hold for every run of a deck: the history settled in time, the node stored the
-/// predicted level before each strike, and each strike delivered its charge within 1 %.
-pub fn check_runs(row: &Row, settings: &Settings, out: &Output) -> std::result::Result<(), String> {
-    let vdd = row.condition.vdd;
-    let rail = if row.target.watch_level() == 1 { vdd } else { 0.0 };
-    let (Some(settled), Some(strike), Some(level)) = (out.settled, out.strike, out.stored) else {
-        return Err("the deck printed no settling record".into());
-    };
-    if strike > settings.pre_stop {
+fn close(a: f64, b: f64) -> bool {
+    // the deck prints six significant figures
+    (a - b).abs() <= 1e-5 * a.abs().max(b.abs()) + 1e-15
+}
+
+/// Checks the settling window that the deck measured against the rule, from the clock-to-Q
+/// delays of its writes.
+pub fn check_window(found: &Discovery, settings: &Settings, out: &Output) -> std::result::Result<Window, String> {
+    let Some(window) = out.window else { return Err("the deck printed no settling window".into()) };
+    let expected = deck::clock_writes(found).len();
+    if out.writes.len() != expected {
+        return Err(format!("the deck printed {} clock-to-Q writes where {expected} were planned", out.writes.len()));
+    }
+    let mut clock_to_q: f64 = 0.0;
+    for &(level, delay) in &out.writes {
+        if !(delay > 0.0 && delay < settings.clocking.write_open) {
+            return Err(format!("the write of {level} took {:.4} ns from the clock edge to the output", delay * 1e9));
+        }
+        clock_to_q = clock_to_q.max(delay);
+    }
+    let settling = history::settling(settings, clock_to_q);
+    if !close(window.clock_to_q, clock_to_q) || !close(window.settling, settling) || !close(window.window, settling + settings.check) {
         return Err(format!(
-            "the history settled at {:.3} ns, too late for a strike 200 ps later within its {:.1} ns",
-            settled * 1e9,
-            settings.pre_stop * 1e9
+            "the deck's window {:.4} ns differs from the rule's {:.4} ns",
+            window.window * 1e9,
+            (settling + settings.check) * 1e9
         ));
     }
-    if (level - rail).abs() > 0.01 * vdd {
-        return Err(format!("{} stores {level:.4} V, not within 1 % of the predicted {rail} V", row.target.watch));
+    Ok(window)
+}
+
+/// Checks that hold for every run of one history: the history settled in time, the node
+/// stored the predicted level before each strike (and the opposite one before the write of
+/// the second history), and each strike delivered its charge within 1 %. Gives the steady
+/// data periods of a running clock, from the samples or, with `fixed`, as given.
+pub fn check_trace(
+    row: &Row,
+    settings: &Settings,
+    window: &Window,
+    trace: &Trace,
+    fixed: Option<usize>,
+) -> std::result::Result<Option<usize>, String> {
+    let vdd = row.condition.vdd;
+    let watched = row.target.watch_level();
+    let rail = if watched == 1 { vdd } else { 0.0 };
+    let opposite = vdd - rail;
+    let stimulus = history::stimulus(row.found, &row.target, row.history, settings, vdd)?;
+    let clocking = &settings.clocking;
+
+    let periods = match (&stimulus.timing, fixed) {
+        (Timing::Running { .. }, Some(n)) => Some(n),
+        (Timing::Running { .. }, None) => Some(history::steady_period(&trace.samples, clocking.tolerance, clocking.limit)?),
+        _ => None,
+    };
+    let Some(settle) = &trace.settle else {
+        return Err(match &trace.stop {
+            Some(reason) => format!("the deck stopped for '{reason}' before the strike was placed"),
+            None => "the deck printed no settling record".into(),
+        });
+    };
+    match stimulus.timing {
+        Timing::Dc { stop: limit } | Timing::Write { span_end: limit, .. } => {
+            if settle.strike > limit + 1e-15 {
+                return Err(format!(
+                    "the history settled at {:.3} ns, too late for a strike 200 ps later within its {:.1} ns",
+                    settle.settled * 1e9,
+                    limit * 1e9
+                ));
+            }
+        }
+        Timing::Running { .. } => {
+            let n = periods.expect("a running clock has a period count");
+            if settle.periods != Some(n) {
+                return Err(format!("the deck struck after {:?} steady data periods, the samples give {n}", settle.periods));
+            }
+            let next_edge = clocking.next_edge(n);
+            if !settle.next_edge.is_some_and(|e| close(e, next_edge)) {
+                return Err(format!("the deck's next pin edge {:?} is not the {next_edge:e} s of the stimulus", settle.next_edge));
+            }
+            if settle.strike < clocking.strike_cycle(n) {
+                return Err(format!("the strike at {:e} s comes before its cycle", settle.strike));
+            }
+            history::fits(settle.strike, window.window, next_edge)?;
+        }
     }
-    for run in &out.runs {
+    if (settle.stored - rail).abs() > 0.01 * vdd {
+        return Err(format!("{} stores {:.4} V, not within 1 % of the predicted {rail} V", row.target.watch, settle.stored));
+    }
+    let written_at = |written: Option<f64>, what: &str| -> std::result::Result<(), String> {
+        match written {
+            Some(w) if (w - opposite).abs() <= 0.01 * vdd => Ok(()),
+            Some(w) => Err(format!(
+                "{what}{} sat at {w:.4} V just before the write edge, not at the opposite rail {opposite} V",
+                row.target.watch
+            )),
+            None => Err(format!("{what}the deck did not read {} before the write edge", row.target.watch)),
+        }
+    };
+    let second = matches!(stimulus.timing, Timing::Write { .. });
+    if second {
+        written_at(settle.written, "")?;
+    }
+    for run in &trace.runs {
         if (run.before - rail).abs() > 0.01 * vdd {
             return Err(format!(
                 "at {} fC {} sat at {:.4} V before the strike, not at {rail} V",
                 run.charge, row.target.watch, run.before
             ));
+        }
+        if second {
+            written_at(run.written, &format!("at {} fC ", run.charge))?;
         }
         let error = (run.delivered - run.charge).abs();
         if run.charge == 0.0 {
@@ -298,19 +437,35 @@ pub fn check_runs(row: &Row, settings: &Settings, out: &Output) -> std::result::
             ));
         }
     }
-    Ok(())
+    Ok(periods)
 }
 
-/// Judges a search deck's output: the table value, or the reason that the row failed.
-pub fn judge_search(row: &Row, settings: &Settings, stdout: &str) -> std::result::Result<record::Bracket, String> {
-    let out = record::parse(stdout).map_err(|e| e.0)?;
-    check_runs(row, settings, &out)?;
-    if let Some(reason) = &out.stop {
+/// A row's table value and steady data periods, or the reason that the row failed.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Judged {
+    pub bracket: record::Bracket,
+    pub periods: Option<usize>,
+}
+
+/// Judges one row of a search deck's output.
+pub fn judge_search(row: &Row, settings: &Settings, out: &Output) -> std::result::Result<Judged, String> {
+    let window = check_window(row.found, settings, out)?;
+    let trace = out.trace(&row.history.name())?;
+    let periods = check_trace(row, settings, &window, trace, None)?;
+    if let Some(reason) = &trace.stop {
         if reason != "no-flip" && reason != "flips-unstruck" {
             return Err(format!("the deck stopped for '{reason}'"));
         }
     }
-    bracket(&out.runs, settings.step, settings.ceiling())
+    Ok(Judged { bracket: bracket(&trace.runs, settings.step, settings.ceiling())?, periods })
+}
+
+/// Judges every row of a search deck from its printed output.
+pub fn judge_group(group: &Group, settings: &Settings, stdout: &str) -> Vec<std::result::Result<Judged, String>> {
+    match record::parse(stdout) {
+        Ok(out) => group.rows().iter().map(|row| judge_search(row, settings, &out)).collect(),
+        Err(e) => group.rows().iter().map(|_| Err(e.0.clone())).collect(),
+    }
 }
 
 /// Locations of the project's inputs and outputs.
@@ -339,45 +494,126 @@ mod tests {
         discover(&read_cell(&kit.stdcell_spice(), "sg13g2_dlhrq_1").unwrap()).unwrap()
     }
 
-    fn output(delivered: f64, before: f64, strike: f64) -> Output {
-        Output {
-            settled: Some(strike - 200e-12),
-            strike: Some(strike),
-            stored: Some(1.2),
+    fn trace(delivered: f64, before: f64, strike: f64) -> Trace {
+        Trace {
+            samples: Vec::new(),
+            settle: Some(record::Settle {
+                settled: strike - 200e-12,
+                strike,
+                stored: 1.2,
+                span_end: 2e-9,
+                written: None,
+                periods: None,
+                next_edge: None,
+            }),
             runs: vec![
-                Run { charge: 0.0, delivered: 0.0, before: 1.2, flipped: false, held: true },
-                Run { charge: 100.0, delivered, before, flipped: true, held: false },
+                Run { charge: 0.0, delivered: 0.0, before: 1.2, written: None, flipped: false, held: true },
+                Run { charge: 100.0, delivered, before, written: None, flipped: true, held: false },
             ],
             stop: None,
-            ended: true,
         }
+    }
+
+    fn window() -> Window {
+        Window { clock_to_q: 0.2e-9, settling: 1.5e-9, window: 1.8e-9 }
+    }
+
+    fn qint_row(found: &Discovery, history: History) -> Row<'_> {
+        let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
+        Row { found, target: Target::storage(node, &node.states[0]), history, condition: Condition::parse("mos_tt,27,1.2").unwrap() }
     }
 
     #[test]
     fn delivered_charge_just_inside_and_past_one_percent() {
         let found = latch();
-        let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
-        let row = Row { found: &found, target: Target::storage(node, &node.states[0]), history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
+        let row = qint_row(&found, History::First);
         assert_eq!(row.target.level, 1);
         let s = Settings::default();
-        assert!(check_runs(&row, &s, &output(100.99, 1.2, 200e-12)).is_ok());
-        assert!(check_runs(&row, &s, &output(99.01, 1.2, 200e-12)).is_ok());
-        assert!(check_runs(&row, &s, &output(101.01, 1.2, 200e-12)).unwrap_err().contains("off"));
-        assert!(check_runs(&row, &s, &output(98.99, 1.2, 200e-12)).unwrap_err().contains("off"));
+        let w = window();
+        assert!(check_trace(&row, &s, &w, &trace(100.99, 1.2, 200e-12), None).is_ok());
+        assert!(check_trace(&row, &s, &w, &trace(99.01, 1.2, 200e-12), None).is_ok());
+        assert!(check_trace(&row, &s, &w, &trace(101.01, 1.2, 200e-12), None).unwrap_err().contains("off"));
+        assert!(check_trace(&row, &s, &w, &trace(98.99, 1.2, 200e-12), None).unwrap_err().contains("off"));
     }
 
     #[test]
     fn wrong_stored_level_or_late_settling_fails() {
         let found = latch();
-        let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
-        let row = Row { found: &found, target: Target::storage(node, &node.states[0]), history: History::First, condition: Condition::parse("mos_tt,27,1.2").unwrap() };
+        let row = qint_row(&found, History::First);
         let s = Settings::default();
-        assert!(check_runs(&row, &s, &output(100.0, 1.189, 200e-12)).is_ok());
-        assert!(check_runs(&row, &s, &output(100.0, 1.187, 200e-12)).unwrap_err().contains("before the strike"));
-        assert!(check_runs(&row, &s, &output(100.0, 1.2, 2.001e-9)).unwrap_err().contains("settled"));
-        let mut unsettled = output(100.0, 1.2, 200e-12);
-        unsettled.settled = None;
-        assert!(check_runs(&row, &s, &unsettled).is_err());
+        let w = window();
+        assert!(check_trace(&row, &s, &w, &trace(100.0, 1.189, 200e-12), None).is_ok());
+        assert!(check_trace(&row, &s, &w, &trace(100.0, 1.187, 200e-12), None).unwrap_err().contains("before the strike"));
+        assert!(check_trace(&row, &s, &w, &trace(100.0, 1.2, 2.001e-9), None).unwrap_err().contains("settled"));
+        let mut unsettled = trace(100.0, 1.2, 200e-12);
+        unsettled.settle = None;
+        assert!(check_trace(&row, &s, &w, &unsettled, None).is_err());
+    }
+
+    #[test]
+    fn second_history_needs_the_opposite_rail_before_the_write() {
+        let found = latch();
+        let row = qint_row(&found, History::Second);
+        let s = Settings::default();
+        let w = window();
+        let mut t = trace(100.0, 1.2, 7e-9);
+        for run in &mut t.runs {
+            run.written = Some(0.011);
+        }
+        t.settle.as_mut().unwrap().written = Some(0.011);
+        assert!(check_trace(&row, &s, &w, &t, None).is_ok());
+        t.runs[1].written = Some(0.013);
+        assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("opposite rail"));
+        t.runs[1].written = Some(0.0);
+        t.settle.as_mut().unwrap().written = Some(1.2);
+        assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("opposite rail"));
+        t.settle.as_mut().unwrap().written = None;
+        assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("did not read"));
+    }
+
+    #[test]
+    fn running_clock_row_checks_its_period_count_and_edge() {
+        let found = latch();
+        let row = qint_row(&found, History::Dss(50));
+        let s = Settings::default();
+        let w = window();
+        let c = &s.clocking;
+        let levels = |b: f64| [("q".to_string(), 1.2), ("xcell.qint".to_string(), b)].into_iter().collect();
+        let samples: Vec<history::Sample> = [0.0, 0.3, 0.3002]
+            .iter()
+            .enumerate()
+            .map(|(period, &b)| history::Sample { period, levels: levels(b) })
+            .collect();
+        let strike = c.strike_cycle(2) + 100e-9 + 1e-9;
+        let mut t = trace(100.0, 1.2, strike);
+        t.samples = samples;
+        let settle = t.settle.as_mut().unwrap();
+        settle.periods = Some(2);
+        settle.next_edge = Some(c.next_edge(2));
+        assert_eq!(check_trace(&row, &s, &w, &t, None), Ok(Some(2)));
+        assert_eq!(check_trace(&row, &s, &w, &t, Some(4)).unwrap_err(), "the deck struck after Some(2) steady data periods, the samples give 4");
+        t.settle.as_mut().unwrap().next_edge = Some(c.next_edge(2) + 1e-9);
+        assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("next pin edge"));
+        let late = c.next_edge(2) - w.window - 199e-12;
+        let settle = t.settle.as_mut().unwrap();
+        settle.next_edge = Some(c.next_edge(2));
+        settle.strike = late;
+        assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("200 ps"));
+        t.samples.truncate(2);
+        assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("end at data period 1"));
+    }
+
+    #[test]
+    fn samples_take_their_own_histories_or_the_default() {
+        let (c, h) = parse_sample("mos_ss,125,1.2:first", &[History::Second]).unwrap();
+        assert_eq!((c.corner.as_str(), h), ("mos_ss", vec![History::First]));
+        let (_, h) = parse_sample("mos_tt,27,1.2", &[History::Second]).unwrap();
+        assert_eq!(h, vec![History::Second]);
+        let (_, h) = parse_sample("mos_tt,27,1.2:first,dss-98", &[]).unwrap();
+        assert_eq!(h, vec![History::First, History::Dss(98)]);
+        assert!(parse_sample("mos_tt,27,1.2:", &[]).is_err());
+        assert!(parse_sample("mos_tt,27,1.2:third", &[]).is_err());
+        assert!(parse_sample("mos_tt,27,1.2", &[]).is_err());
     }
 
     #[test]

@@ -2,6 +2,7 @@
 
 use std::collections::BTreeMap;
 
+use super::history::Sample;
 use crate::{fail, Result};
 
 /// One transient run at one strike charge.
@@ -10,19 +11,58 @@ pub struct Run {
     pub charge: f64,
     pub delivered: f64,
     pub before: f64,
+    /// The struck node just before the write edge, for the second history.
+    pub written: Option<f64>,
     pub flipped: bool,
     pub held: bool,
 }
 
+/// Where the history without a strike put the strike.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Settle {
+    pub settled: f64,
+    pub strike: f64,
+    /// The watched node at the end of the settling span.
+    pub stored: f64,
+    pub span_end: f64,
+    pub written: Option<f64>,
+    /// Steady data periods and the next pin edge, for a running clock.
+    pub periods: Option<usize>,
+    pub next_edge: Option<f64>,
+}
+
 /// What one deck printed for one history.
 #[derive(Debug, Clone, PartialEq, Default)]
-pub struct Output {
-    pub settled: Option<f64>,
-    pub strike: Option<f64>,
-    pub stored: Option<f64>,
+pub struct Trace {
+    /// Steady-state samples of the last detection run.
+    pub samples: Vec<Sample>,
+    pub settle: Option<Settle>,
     pub runs: Vec<Run>,
     pub stop: Option<String>,
+}
+
+/// The settling window that the deck measured, for every history.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Window {
+    pub clock_to_q: f64,
+    pub settling: f64,
+    pub window: f64,
+}
+
+/// What one deck printed.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Output {
+    /// Clock-to-Q delay of each write through the output loop, by the level written.
+    pub writes: Vec<(u8, f64)>,
+    pub window: Option<Window>,
+    pub histories: BTreeMap<String, Trace>,
     pub ended: bool,
+}
+
+impl Output {
+    pub fn trace(&self, history: &str) -> std::result::Result<&Trace, String> {
+        self.histories.get(history).ok_or_else(|| format!("the deck printed nothing for the {history} history"))
+    }
 }
 
 fn fields(line: &str) -> Result<BTreeMap<&str, &str>> {
@@ -39,6 +79,21 @@ fn fields(line: &str) -> Result<BTreeMap<&str, &str>> {
 fn number(map: &BTreeMap<&str, &str>, key: &str, line: &str) -> Result<f64> {
     match map.get(key) {
         Some(v) => v.parse::<f64>().map_err(|_| crate::Error(format!("field {key}={v} is not a number in: {line}"))),
+        None => fail!("field {key} is missing in: {line}"),
+    }
+}
+
+fn optional(map: &BTreeMap<&str, &str>, key: &str, line: &str) -> Result<Option<f64>> {
+    if map.contains_key(key) {
+        number(map, key, line).map(Some)
+    } else {
+        Ok(None)
+    }
+}
+
+fn count(map: &BTreeMap<&str, &str>, key: &str, line: &str) -> Result<usize> {
+    match map.get(key) {
+        Some(v) => v.parse::<usize>().map_err(|_| crate::Error(format!("field {key}={v} is not a count in: {line}"))),
         None => fail!("field {key} is missing in: {line}"),
     }
 }
@@ -60,26 +115,64 @@ pub fn parse(stdout: &str) -> Result<Output> {
     for line in stdout.lines() {
         let Some(rest) = line.trim().strip_prefix("nipcharge ") else { continue };
         let (kind, body) = rest.split_once(' ').unwrap_or((rest, ""));
-        let map = fields(body)?;
+        let mut map = fields(body)?;
+        if kind == "end" {
+            out.ended = true;
+            continue;
+        }
+        if kind == "clock_to_q" {
+            let level = match map.get("level") {
+                Some(&"0") => 0,
+                Some(&"1") => 1,
+                _ => fail!("clock_to_q record without a level of 0 or 1: {line}"),
+            };
+            out.writes.push((level, number(&map, "delay", line)?));
+            continue;
+        }
+        if kind == "window" {
+            out.window = Some(Window {
+                clock_to_q: number(&map, "clock_to_q", line)?,
+                settling: number(&map, "settling", line)?,
+                window: number(&map, "window", line)?,
+            });
+            continue;
+        }
+        let Some(history) = map.remove("history") else { fail!("record without a history: {line}") };
+        let trace = out.histories.entry(history.to_string()).or_default();
         match kind {
-            "settle" => {
-                out.settled = Some(number(&map, "settled", line)?);
-                out.strike = Some(number(&map, "strike", line)?);
-                out.stored = Some(number(&map, "stored", line)?);
+            "detect" => trace.samples.clear(),
+            "sample" => {
+                let period = count(&map, "period", line)?;
+                let mut levels = BTreeMap::new();
+                for (net, _) in map.iter().filter(|(k, _)| **k != "period") {
+                    levels.insert(net.to_string(), number(&map, net, line)?);
+                }
+                trace.samples.push(Sample { period, levels });
             }
-            "run" => out.runs.push(Run {
+            "settle" => {
+                trace.settle = Some(Settle {
+                    settled: number(&map, "settled", line)?,
+                    strike: number(&map, "strike", line)?,
+                    stored: number(&map, "stored", line)?,
+                    span_end: number(&map, "span_end", line)?,
+                    written: optional(&map, "written", line)?,
+                    periods: if map.contains_key("periods") { Some(count(&map, "periods", line)?) } else { None },
+                    next_edge: optional(&map, "next_edge", line)?,
+                })
+            }
+            "run" => trace.runs.push(Run {
                 charge: number(&map, "charge", line)?,
                 delivered: number(&map, "delivered", line)? * 1e15,
                 before: number(&map, "before", line)?,
+                written: optional(&map, "written", line)?,
                 flipped: flag(&map, "flipped", line)?,
                 held: flag(&map, "held", line)?,
             }),
             "stop" => match map.get("reason") {
-                Some(r) => out.stop = Some(r.to_string()),
+                Some(r) => trace.stop = Some(r.to_string()),
                 None => fail!("stop record without a reason: {line}"),
             },
             "bracket" => {}
-            "end" => out.ended = true,
             _ => fail!("unknown record '{kind}' in: {line}"),
         }
     }
@@ -139,7 +232,7 @@ mod tests {
     use super::*;
 
     fn run(charge: f64, flipped: bool) -> Run {
-        Run { charge, delivered: charge, before: 1.2, flipped, held: !flipped }
+        Run { charge, delivered: charge, before: 1.2, written: None, flipped, held: !flipped }
     }
 
     #[test]
@@ -182,16 +275,37 @@ mod tests {
 
     #[test]
     fn parses_records_and_rejects_garble() {
-        let text = "junk\nnipcharge settle settled=0 strike=2e-10 stored=1.2\n\
-                    nipcharge run charge=0 delivered=0 before=1.2 node_lo=1 node_hi=1.2 flipped=0 held=1\n\
+        let text = "junk\nnipcharge window clock_to_q=2.5e-10 settling=1.5e-09 window=1.8e-09\n\
+                    nipcharge clock_to_q level=1 delay=2.5e-10\n\
+                    nipcharge settle history=first settled=0 strike=2e-10 stored=1.2 span_end=2e-9\n\
+                    nipcharge run history=first charge=0 delivered=0 before=1.2 node_lo=1 node_hi=1.2 flipped=0 held=1\n\
+                    nipcharge detect history=dss-2 periods=3\n\
+                    nipcharge sample history=dss-2 period=0 q=1.2 xcell.net6=0\n\
+                    nipcharge detect history=dss-2 periods=20\n\
+                    nipcharge sample history=dss-2 period=0 q=1.1 xcell.net6=0.1\n\
+                    nipcharge settle history=dss-2 settled=1e-6 strike=1.0002e-6 stored=1.2 span_end=1.1e-6 periods=2 next_edge=1.2e-6\n\
                     nipcharge end\n";
         let out = parse(text).unwrap();
-        assert_eq!(out.runs.len(), 1);
-        assert_eq!(out.strike, Some(2e-10));
-        assert!(parse("nipcharge run charge=x delivered=0 before=1 flipped=0 held=1\nnipcharge end\n").is_err());
-        assert!(parse("nipcharge run charge=1 delivered=0 before=1 flipped=2 held=1\nnipcharge end\n").is_err());
-        assert!(parse("nipcharge settle settled=0 strike=1\n").is_err());
-        assert!(parse("nipcharge settle settled=0 strike=2e-10 stored=1.2\n").unwrap_err().0.contains("ended"));
+        let first = out.trace("first").unwrap();
+        assert_eq!(first.runs.len(), 1);
+        assert_eq!(first.settle.as_ref().unwrap().strike, 2e-10);
+        assert_eq!(out.writes, vec![(1, 2.5e-10)]);
+        assert_eq!(out.window.unwrap().window, 1.8e-9);
+        let dss = out.trace("dss-2").unwrap();
+        assert_eq!(dss.samples.len(), 1, "a new detection run starts the samples afresh");
+        assert_eq!(dss.samples[0].levels["xcell.net6"], 0.1);
+        assert_eq!(dss.settle.as_ref().unwrap().periods, Some(2));
+        assert!(out.trace("second").is_err());
+        let end = "nipcharge end\n";
+        assert!(parse(&format!("nipcharge run history=first charge=x delivered=0 before=1 flipped=0 held=1\n{end}")).is_err());
+        assert!(parse(&format!("nipcharge run history=first charge=1 delivered=0 before=1 flipped=2 held=1\n{end}")).is_err());
+        assert!(parse(&format!("nipcharge run charge=1 delivered=0 before=1 flipped=0 held=1\n{end}")).unwrap_err().0.contains("history"));
+        assert!(parse(&format!("nipcharge settle history=first settled=0 strike=1\n{end}")).is_err());
+        assert!(parse(&format!("nipcharge sample history=dss-2 period=1.5 q=1\n{end}")).is_err());
+        assert!(parse(&format!("nipcharge sample history=dss-2 period=1 q=high\n{end}")).is_err());
+        assert!(parse(&format!("nipcharge clock_to_q level=2 delay=1e-10\n{end}")).is_err());
+        assert!(parse(&format!("nipcharge clock_to_q level=1 delay=$&delay\n{end}")).is_err());
+        assert!(parse("nipcharge settle history=first settled=0 strike=2e-10 stored=1.2 span_end=2e-9\n").unwrap_err().0.contains("ended"));
         assert!(parse("").is_err());
     }
 }

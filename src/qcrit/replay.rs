@@ -8,7 +8,7 @@ use super::deck::{qcrit_deck, Mode, Models};
 use super::record;
 use super::scan::{netlist_cells, upset_targets, Findings, Scan};
 use super::table::{self, pins_text};
-use super::{check_runs, Condition, History, Row, Settings};
+use super::{check_trace, check_window, Condition, History, Row, Settings};
 use crate::discover::{self, Discovery};
 use crate::sim::pool::{Job, Pool};
 use crate::{fail, Result};
@@ -99,7 +99,8 @@ impl Replay {
         }
 
         // expected rows against the table
-        let expected = super::rows(&found, std::slice::from_ref(c), &self.histories, &upsets);
+        let groups = super::groups(&found, &[(c.clone(), self.histories.clone())], &upsets);
+        let expected: Vec<Row> = groups.iter().flat_map(|g| g.rows()).collect();
         let matches = |e: &table::Entry, row: &Row| {
             let t = &row.target;
             e.cell == row.found.cell
@@ -117,9 +118,9 @@ impl Replay {
             }
         }
 
-        // one replay deck per table row
+        // one replay deck per table row, with its full history
         let mut jobs = Vec::new();
-        let mut judged: Vec<(&Row, Settings, f64)> = Vec::new();
+        let mut judged: Vec<(&Row, Settings, f64, Option<usize>)> = Vec::new();
         for e in &here {
             let Some(row) = expected.iter().find(|r| matches(e, r)) else {
                 fig.unmatched_rows += 1;
@@ -135,19 +136,24 @@ impl Replay {
                 &settings,
                 &Models::Header(self.header.clone()),
                 &self.netlist,
+                &[(row.history, e.periods)],
                 &Mode::Replay(charges.to_vec()),
             )?;
             jobs.push(Job { name: format!("replay/{}", row.label()), deck });
-            judged.push((row, settings, value));
+            judged.push((row, settings, value, e.periods));
         }
         let results = pool.run_all(&jobs, |_, out| record::parse(out).map(|_| ()));
-        for ((row, settings, value), result) in judged.iter().zip(results) {
+        for ((row, settings, value, periods), result) in judged.iter().zip(results) {
             let out = record::parse(&result?.stdout)?;
-            if let Err(reason) = check_runs(row, settings, &out) {
-                fail!("replay of {} could not be judged: {reason}", row.label());
-            }
-            let [below, above] = out.runs.as_slice() else {
-                fail!("replay of {} printed {} runs, not 2", row.label(), out.runs.len());
+            let checked = check_window(row.found, settings, &out)
+                .and_then(|w| out.trace(&row.history.name()).map(|t| (w, t)))
+                .and_then(|(w, t)| check_trace(row, settings, &w, t, *periods).map(|_| t));
+            let trace = match checked {
+                Ok(t) => t,
+                Err(reason) => fail!("replay of {} could not be judged: {reason}", row.label()),
+            };
+            let [below, above] = trace.runs.as_slice() else {
+                fail!("replay of {} printed {} runs, not 2", row.label(), trace.runs.len());
             };
             if below.flipped {
                 fig.below_flipped += 1;
@@ -200,7 +206,7 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("nipcharge-test-replay-point-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let path = dir.join("qcrit.csv");
-        let row = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
+        let row = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,,,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
         std::fs::write(&path, format!("{}\n{}\n{row}\n", table::HEADER, table::COLUMNS)).unwrap();
         let entries = table::read(&path).unwrap();
         let (settings, value, charges) = replay_point(&entries[0]).unwrap();
@@ -210,6 +216,7 @@ mod tests {
         assert!((settings.tau_fall - 1.0e-10).abs() < 1e-23, "{}", settings.tau_fall);
         assert!((settings.load - 1.0e-14).abs() < 1e-27, "{}", settings.load);
         assert_eq!(Settings { tau_rise: 10e-12, tau_fall: 100e-12, load: 10e-15, ..settings.clone() }, Settings::default());
+        assert_eq!(entries[0].periods, None);
         assert_eq!(value, 11.377);
         assert!((charges[0] - 11.177).abs() < 1e-9 && (charges[1] - 11.577).abs() < 1e-9, "{charges:?}");
         std::fs::remove_dir_all(&dir).unwrap();

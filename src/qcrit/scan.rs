@@ -324,6 +324,7 @@ pub fn upset_targets(found: &Discovery, findings: &Findings, vdd: f64) -> Result
             watch: l.nodes[0].clone(),
             partner: l.nodes[1 % l.nodes.len()].clone(),
             output: (state.levels[&found.data_output] > half) as u8,
+            write: None,
         });
     }
     Ok(out.into_iter().collect())

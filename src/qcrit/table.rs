@@ -7,14 +7,16 @@ use crate::{fail, Result};
 
 pub const HEADER: &str = "# nipcharge qcrit: critical charge per struck net, state and history, written by \
 nipcharge qcrit; kind storage is a discovered storage node, kind upset a net that upsets the output and \
-recovers; state is the struck net's level, holds the storage nodes' levels; charge and step in fC, \
-load in fF, time constants in ps, temperature in C, vdd in V";
-pub const COLUMNS: &str = "cell,node,kind,state,pins,holds,history,corner,temperature,vdd,load,tau_rise,tau_fall,\
-charge,step,iterations";
+recovers; state is the struck net's level, holds the storage nodes' levels; history is first, second \
+or dss-DUTY, duty the running clock's duty cycle in percent and periods its steady data periods before \
+the strike (both empty for the other histories); charge and step in fC, load in fF, time constants in \
+ps, temperature in C, vdd in V";
+pub const COLUMNS: &str = "cell,node,kind,state,pins,holds,history,duty,periods,corner,temperature,vdd,load,\
+tau_rise,tau_fall,charge,step,iterations";
 pub const MISS_HEADER: &str = "# nipcharge qcrit misses: rows that gave no table value, with the reason, \
 written by nipcharge qcrit";
 pub const MISS_COLUMNS: &str =
-    "cell,node,kind,state,pins,holds,history,corner,temperature,vdd,load,tau_rise,tau_fall,reason";
+    "cell,node,kind,state,pins,holds,history,duty,periods,corner,temperature,vdd,load,tau_rise,tau_fall,reason";
 
 /// One row of either file. `charge`, `step` and `iterations` are empty for a miss.
 #[derive(Debug, Clone, PartialEq)]
@@ -26,6 +28,9 @@ pub struct Entry {
     pub pins: String,
     pub holds: String,
     pub history: String,
+    pub duty: Option<u8>,
+    /// Steady data periods before the strike; a miss may lack them.
+    pub periods: Option<usize>,
     pub corner: String,
     pub temperature: f64,
     pub vdd: f64,
@@ -54,9 +59,13 @@ pub fn compact(x: f64) -> String {
     if text == "-0" { "0".into() } else { text.to_string() }
 }
 
+fn optional<T: ToString>(x: Option<T>) -> String {
+    x.map(|v| v.to_string()).unwrap_or_default()
+}
+
 fn common(e: &Entry) -> String {
     format!(
-        "{},{},{},{},{},{},{},{},{},{},{},{},{}",
+        "{},{},{},{},{},{},{},{},{},{},{},{},{},{},{}",
         e.cell,
         e.node,
         e.kind,
@@ -64,6 +73,8 @@ fn common(e: &Entry) -> String {
         e.pins,
         e.holds,
         e.history,
+        optional(e.duty),
+        optional(e.periods),
         e.corner,
         compact(e.temperature),
         compact(e.vdd),
@@ -105,8 +116,8 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
     for (i, line) in lines {
         let at = |what: &str| crate::Error(format!("{}:{}: {what}", path.display(), i + 1));
         let f: Vec<&str> = line.split(',').collect();
-        if f.len() != 16 {
-            return Err(at(&format!("{} fields where 16 are expected", f.len())));
+        if f.len() != 18 {
+            return Err(at(&format!("{} fields where 18 are expected", f.len())));
         }
         let num = |k: usize| f[k].parse::<f64>().map_err(|_| at(&format!("'{}' is not a number", f[k])));
         if f[2] != "storage" && f[2] != "upset" {
@@ -117,9 +128,20 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
             "1" => 1,
             other => return Err(at(&format!("state '{other}' is neither 0 nor 1"))),
         };
-        let (temperature, vdd, load_ff) = (num(8)?, num(9)?, num(10)?);
-        let (tau_rise_ps, tau_fall_ps) = (num(11)?, num(12)?);
-        let (charge, step) = (num(13)?, num(14)?);
+        let history = super::History::parse(f[6]).map_err(|e| at(&e.0))?;
+        let duty = if f[7].is_empty() { None } else { Some(f[7].parse::<u8>().map_err(|_| at(&format!("duty '{}' is not a percentage", f[7])))?) };
+        let periods = if f[8].is_empty() { None } else { Some(f[8].parse::<usize>().map_err(|_| at(&format!("periods '{}' is not a count", f[8])))?) };
+        if duty != history.duty() {
+            return Err(at(&format!("duty '{}' does not belong to the {} history", f[7], f[6])));
+        }
+        match (history.duty(), periods) {
+            (Some(_), Some(n)) if n >= 1 => {}
+            (None, None) => {}
+            _ => return Err(at(&format!("periods '{}' does not belong to the {} history", f[8], f[6]))),
+        }
+        let (temperature, vdd, load_ff) = (num(10)?, num(11)?, num(12)?);
+        let (tau_rise_ps, tau_fall_ps) = (num(13)?, num(14)?);
+        let (charge, step) = (num(15)?, num(16)?);
         if !temperature.is_finite() {
             return Err(at(&format!("temperature {temperature} C is not a figure")));
         }
@@ -138,7 +160,9 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
             pins: f[4].to_string(),
             holds: f[5].to_string(),
             history: f[6].to_string(),
-            corner: f[7].to_string(),
+            duty,
+            periods,
+            corner: f[9].to_string(),
             temperature,
             vdd,
             load_ff,
@@ -147,7 +171,7 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
             result: Ok(Value {
                 charge,
                 step,
-                iterations: f[15].parse().map_err(|_| at(&format!("'{}' is not a count", f[15])))?,
+                iterations: f[17].parse().map_err(|_| at(&format!("'{}' is not a count", f[17])))?,
             }),
         });
     }
@@ -167,6 +191,8 @@ pub(crate) mod tests {
             pins: "D=0 GATE=0 RESET_B=1".into(),
             holds: "qint=1 qint_b=0".into(),
             history: "first".into(),
+            duty: None,
+            periods: None,
             corner: "mos_tt".into(),
             temperature: 27.0,
             vdd: 1.2,
@@ -208,24 +234,36 @@ pub(crate) mod tests {
     fn garbled_table_fails_with_line() {
         let dir = temp("garbled");
         let path = dir.join("qcrit.csv");
-        let good = "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3";
+        let good = "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3";
         std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{good}\n")).unwrap();
         assert_eq!(read(&path).unwrap().len(), 1);
+        let dss = "a,b,storage,1,p,h,dss-2,2,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3";
+        std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{dss}\n")).unwrap();
+        let back = read(&path).unwrap();
+        assert_eq!((back[0].duty, back[0].periods), (Some(2), Some(3)));
         for bad in [
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,x,0.1,3",
-            "a,b,other,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,2,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0.1",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,100,10,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,100,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,0,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,0,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,-10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,0,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,NaN,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,inf,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,-0.5,0.1,3",
-            "a,b,storage,1,p,h,first,mos_tt,27,1.2,10,10,100,11.5,0,3",
+            "a,b,storage,1,p,h,first,2,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,1,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,dss-2,2,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,dss-2,2,0,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,dss-2,50,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,dss-2,,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,dss-2,2,x,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,third,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,x,0.1,3",
+            "a,b,other,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,2,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,100,10,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,100,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,0,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,0,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,-10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,0,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,NaN,1.2,10,10,100,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,inf,11.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,-0.5,0.1,3",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0,3",
         ] {
             std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{good}\n{bad}\n")).unwrap();
             assert!(read(&path).unwrap_err().0.contains(":4:"), "{bad}");

@@ -24,6 +24,8 @@ pub struct Job {
 pub struct Outcome {
     pub stdout: String,
     pub cached: bool,
+    /// Why `accept` refused the output, where the caller asked to keep refused output.
+    pub refused: Option<String>,
 }
 
 pub struct Pool {
@@ -93,10 +95,21 @@ impl Pool {
         F: Fn(&Job, &str) -> Result<()> + Sync,
     {
         self.threads
-            .install(|| jobs.par_iter().map(|job| self.run(job, &accept)).collect())
+            .install(|| jobs.par_iter().map(|job| self.run(job, &accept, false)).collect())
     }
 
-    fn run<F>(&self, job: &Job, accept: &F) -> Result<Outcome>
+    /// Like `run_all`, but output that `accept` refuses comes back with the reason in
+    /// `refused` instead of as an error. It is still not stored. A deck that holds several
+    /// rows uses this, so that one failed row does not take the others with it.
+    pub fn run_all_keeping<F>(&self, jobs: &[Job], accept: F) -> Vec<Result<Outcome>>
+    where
+        F: Fn(&Job, &str) -> Result<()> + Sync,
+    {
+        self.threads
+            .install(|| jobs.par_iter().map(|job| self.run(job, &accept, true)).collect())
+    }
+
+    fn run<F>(&self, job: &Job, accept: &F, keep_refused: bool) -> Result<Outcome>
     where
         F: Fn(&Job, &str) -> Result<()> + Sync,
     {
@@ -122,6 +135,7 @@ impl Pool {
                         return Ok(Outcome {
                             stdout: entry.stdout,
                             cached: true,
+                            refused: None,
                         })
                     }
                     Err(e) => eprintln!(
@@ -145,7 +159,12 @@ impl Pool {
 
         // Fresh run
         let stdout = self.simulate(job, &folder)?;
-        accept(job, &stdout).map_err(|e| Error(format!("job {}: {e}", job.name)))?;
+        if let Err(e) = accept(job, &stdout) {
+            if keep_refused {
+                return Ok(Outcome { stdout, cached: false, refused: Some(e.0) });
+            }
+            fail!("job {}: {e}", job.name);
+        }
 
         if let Some((cache_dir, mut entry)) = pending {
             entry.stdout = stdout.clone();
@@ -154,6 +173,7 @@ impl Pool {
         Ok(Outcome {
             stdout,
             cached: false,
+            refused: None,
         })
     }
 
@@ -319,6 +339,12 @@ mod tests {
             .remove(0)
             .unwrap_err();
         assert_eq!(e.0, "job picky: missing measurement q_min");
+        assert!(entries(&cache_dir).is_empty());
+
+        // kept, the output comes back with the reason and is still not stored
+        let kept = pool.run_all_keeping(&jobs, |_, _| fail!("missing measurement q_min")).remove(0).unwrap();
+        assert_eq!(kept.refused.as_deref(), Some("missing measurement q_min"));
+        assert!(kept.stdout.contains("divider-marker"));
         assert!(entries(&cache_dir).is_empty());
         fs::remove_dir_all(dir).unwrap();
     }

@@ -1,0 +1,411 @@
+//! Preconditioning histories: the pin waveforms and seeds of each, the steady-state test of
+//! the running clock, and the rules that place the strike and its window.
+//!
+//! A clocked history is built from cycles of the row's own loop. The write edge opens the
+//! loop (the clock leaves the level at which the loop holds), the closing edge shuts it
+//! again, and the other pins move to the row's sensitising levels a little after the closing
+//! edge. The strike lands in the hold phase that follows.
+
+use std::collections::BTreeMap;
+
+use super::{Settings, Target};
+use crate::discover::{Discovery, Role};
+use crate::{fail, Result};
+
+/// Delay and width of a pin that never moves; far beyond any run.
+const FAR: f64 = 1.0;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum History {
+    /// DC point with the sensitising state, loop seeded to the target.
+    First,
+    /// DC point seeded to the opposite state, then one functional write of the target.
+    Second,
+    /// Clock running at the given duty cycle in percent, data toggling every cycle.
+    Dss(u8),
+}
+
+impl History {
+    pub fn name(&self) -> String {
+        match self {
+            History::First => "first".into(),
+            History::Second => "second".into(),
+            History::Dss(duty) => format!("dss-{duty}"),
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<History> {
+        match text {
+            "first" => Ok(History::First),
+            "second" => Ok(History::Second),
+            _ => {
+                let duty = text.strip_prefix("dss-").and_then(|d| d.parse::<u8>().ok());
+                match duty {
+                    Some(d) if (1..=99).contains(&d) => Ok(History::Dss(d)),
+                    _ => fail!("history '{text}' is none of first, second and dss-N with N from 1 to 99 %"),
+                }
+            }
+        }
+    }
+
+    /// The duty cycle in percent of a running-clock history.
+    pub fn duty(&self) -> Option<u8> {
+        match self {
+            History::Dss(d) => Some(*d),
+            _ => None,
+        }
+    }
+
+    pub fn clocked(&self) -> bool {
+        !matches!(self, History::First)
+    }
+}
+
+/// Timing of the clocked histories. Times in seconds, the tolerance in volts.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Clocking {
+    pub period: f64,
+    /// Full ramp of every pin edge.
+    pub edge: f64,
+    /// First write edge after the DC point.
+    pub lead: f64,
+    /// Delay from the closing edge to the move of the other pins.
+    pub toggle: f64,
+    /// Open phase of the single write of the second history.
+    pub write_open: f64,
+    /// Steady-state samples are taken this long before a data period's first write edge.
+    pub guard: f64,
+    /// Data periods of the first, short detection run.
+    pub look: usize,
+    /// Data periods after which a history that has not settled fails its row.
+    pub limit: usize,
+    pub tolerance: f64,
+    pub step_cap: f64,
+}
+
+impl Default for Clocking {
+    fn default() -> Self {
+        Clocking {
+            period: 200e-9,
+            edge: 50e-12,
+            lead: 2e-9,
+            toggle: 0.5e-9,
+            write_open: 4e-9,
+            guard: 1e-9,
+            look: 3,
+            limit: 20,
+            tolerance: 1e-3,
+            step_cap: 2e-9,
+        }
+    }
+}
+
+impl Clocking {
+    /// A data period holds two clock cycles, since the data toggles every cycle.
+    pub fn data_period(&self) -> f64 {
+        2.0 * self.period
+    }
+
+    /// Time of steady-state sample `j`, just before the first write edge of data period `j + 1`.
+    pub fn sample_time(&self, j: usize) -> f64 {
+        self.lead + j as f64 * self.data_period() - self.guard
+    }
+
+    /// Write edge of the cycle in which the strike lands after `periods` steady data periods.
+    pub fn strike_cycle(&self, periods: usize) -> f64 {
+        self.lead + periods as f64 * self.data_period()
+    }
+
+    /// Start of the ramp of the first pin edge after the strike cycle's write edge.
+    pub fn next_edge(&self, periods: usize) -> f64 {
+        self.strike_cycle(periods) + self.period - self.edge / 2.0
+    }
+
+    /// Stop time of a run that ends with the strike cycle of `periods` data periods.
+    pub fn through(&self, periods: usize) -> f64 {
+        self.lead + (2 * periods + 1) as f64 * self.period
+    }
+}
+
+/// One pin source: `pulse(v1 v2 delay edge edge width period)`, in volts and seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Wave {
+    pub v1: f64,
+    pub v2: f64,
+    pub delay: f64,
+    pub width: f64,
+    pub period: f64,
+}
+
+impl Wave {
+    pub fn constant(v: f64) -> Wave {
+        Wave { v1: v, v2: v, delay: FAR, width: FAR, period: 2.0 * FAR }
+    }
+}
+
+/// When a history runs and how its strike is placed.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Timing {
+    /// Constant pins; the run stops at `stop` and the nets must settle before it.
+    Dc { stop: f64 },
+    /// One write; the node is read just before `write_edge`, the nets settle before `span_end`.
+    Write { write_edge: f64, closing_edge: f64, span_end: f64 },
+    /// Running clock; `open` is the length of the open phase.
+    Running { open: f64 },
+}
+
+/// The pins, seeds and timing of one history of one row.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Stimulus {
+    pub pins: BTreeMap<String, Wave>,
+    pub seeds: BTreeMap<String, u8>,
+    pub timing: Timing,
+}
+
+/// The clock pin of a cell with exactly one.
+pub fn clock_pin(found: &Discovery) -> std::result::Result<&str, String> {
+    let clocks: Vec<&str> = found.pins.iter().filter(|p| p.role == Role::Clock).map(|p| p.pin.as_str()).collect();
+    match clocks.as_slice() {
+        [one] => Ok(one),
+        [] => Err(format!("{} has no clock pin, so it has no clocked history", found.cell)),
+        _ => Err(format!("{} has clock pins {}; a clocked history drives one", found.cell, clocks.join(" "))),
+    }
+}
+
+/// The stimulus of `history` for `target`. A row that a history can't serve gets the reason.
+pub fn stimulus(
+    found: &Discovery,
+    target: &Target,
+    history: History,
+    settings: &Settings,
+    vdd: f64,
+) -> std::result::Result<Stimulus, String> {
+    let level = |l: u8| f64::from(l) * vdd;
+    if history == History::First {
+        let pins = target.pins.iter().map(|(p, &l)| (p.clone(), Wave::constant(level(l)))).collect();
+        return Ok(Stimulus { pins, seeds: target.holds.clone(), timing: Timing::Dc { stop: settings.pre_stop } });
+    }
+
+    let c = &settings.clocking;
+    let clock = clock_pin(found)?;
+    let Some(write) = &target.write else {
+        return Err(format!("{} {} has no opposite state to write from", target.kind.name(), target.net));
+    };
+    let hold = *target.pins.get(clock).ok_or_else(|| format!("the state of {} sets no level on {clock}", target.net))?;
+    if write.pins.get(clock) != Some(&hold) {
+        return Err(format!("the opposite state of {} holds {clock} at another level", target.net));
+    }
+    let open_level = 1 - hold;
+    let (open, period) = match history {
+        History::Second => (c.write_open, FAR),
+        History::Dss(duty) => {
+            let high = f64::from(duty) / 100.0 * c.period;
+            (if open_level == 1 { high } else { c.period - high }, c.period)
+        }
+        History::First => unreachable!(),
+    };
+    if open <= c.edge || period - open <= c.edge {
+        return Err(format!("a {:.3} ns phase is too short for {:.3} ns edges", open.min(period - open) * 1e9, c.edge * 1e9));
+    }
+
+    // clock: write edge at lead, closing edge one open phase later
+    let closing = c.lead + open;
+    let mut pins = BTreeMap::new();
+    pins.insert(
+        clock.to_string(),
+        Wave { v1: level(hold), v2: level(open_level), delay: c.lead - c.edge / 2.0, width: open - c.edge, period },
+    );
+
+    // other pins: write levels, then the row's levels after the closing edge
+    for (pin, &target_level) in &target.pins {
+        if pin == clock {
+            continue;
+        }
+        let Some(&before) = write.pins.get(pin) else {
+            return Err(format!("the opposite state of {} sets no level on {pin}", target.net));
+        };
+        let wave = if before == target_level {
+            Wave::constant(level(before))
+        } else if history == History::Second {
+            Wave { v1: level(before), v2: level(target_level), delay: closing + c.toggle - c.edge / 2.0, width: FAR, period: 2.0 * FAR }
+        } else {
+            Wave {
+                v1: level(before),
+                v2: level(target_level),
+                delay: closing + c.toggle - c.edge / 2.0,
+                width: c.period - c.edge,
+                period: c.data_period(),
+            }
+        };
+        pins.insert(pin.clone(), wave);
+    }
+
+    let timing = match history {
+        History::Second => Timing::Write {
+            write_edge: c.lead,
+            closing_edge: closing,
+            span_end: closing + c.toggle + settings.pre_stop,
+        },
+        _ => Timing::Running { open },
+    };
+    Ok(Stimulus { pins, seeds: write.holds.clone(), timing })
+}
+
+/// The settling window after the strike: the configured floor, the pulse itself, or the
+/// measured clock-to-Q delay plus the margin, whichever is longest (review finding DR6).
+pub fn settling(settings: &Settings, clock_to_q: f64) -> f64 {
+    settings
+        .settling
+        .max(super::pulse::duration(settings.tau_rise, settings.tau_fall))
+        .max(clock_to_q + settings.margin)
+}
+
+/// Checks that the check window of a running-clock strike ends 200 ps before the next pin edge.
+pub fn fits(strike: f64, window: f64, next_edge: f64) -> std::result::Result<(), String> {
+    let end = strike + window;
+    // 1 fs absorbs rounding in the sum
+    if end + super::STRIKE_DELAY > next_edge + 1e-15 {
+        return Err(format!(
+            "the check window ends at {:.4} ns, less than 200 ps before the next pin edge at {:.4} ns",
+            end * 1e9,
+            next_edge * 1e9
+        ));
+    }
+    Ok(())
+}
+
+/// Every net's level at one steady-state sample.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sample {
+    pub period: usize,
+    pub levels: BTreeMap<String, f64>,
+}
+
+/// The first data period whose sample differs from the one before by less than `tolerance` on
+/// every net. The samples must run from period 0 without a gap and name the same nets, and a
+/// history that has not settled by `limit` fails.
+pub fn steady_period(samples: &[Sample], tolerance: f64, limit: usize) -> std::result::Result<usize, String> {
+    let Some(first) = samples.first() else { return Err("the deck printed no steady-state sample".into()) };
+    if first.levels.is_empty() {
+        return Err("a steady-state sample holds no net".into());
+    }
+    for (i, s) in samples.iter().enumerate() {
+        if s.period != i {
+            return Err(format!("steady-state sample {} where {i} was due", s.period));
+        }
+        if s.levels.keys().ne(first.levels.keys()) {
+            return Err(format!("steady-state sample {i} names other nets than sample 0"));
+        }
+        if let Some((net, v)) = s.levels.iter().find(|(_, v)| !v.is_finite()) {
+            return Err(format!("steady-state sample {i} holds {v} V on {net}"));
+        }
+    }
+    for pair in samples.windows(2) {
+        let period = pair[1].period;
+        if period > limit {
+            break;
+        }
+        let worst = pair[1].levels.iter().map(|(n, v)| (v - pair[0].levels[n]).abs()).fold(0.0, f64::max);
+        if worst < tolerance {
+            return Ok(period);
+        }
+    }
+    let last = samples.last().map(|s| s.period).unwrap_or(0);
+    if last < limit {
+        return Err(format!("the samples end at data period {last}, before the limit of {limit}"));
+    }
+    Err(format!("no steady state within {limit} data periods"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample(period: usize, levels: &[(&str, f64)]) -> Sample {
+        Sample { period, levels: levels.iter().map(|(n, v)| (n.to_string(), *v)).collect() }
+    }
+
+    /// Samples whose net `b` moves by `steps[j]` from period j to j + 1.
+    fn moving(steps: &[f64]) -> Vec<Sample> {
+        let mut b = 0.2;
+        let mut out = vec![sample(0, &[("a", 1.2), ("b", b)])];
+        for (j, step) in steps.iter().enumerate() {
+            b += step;
+            out.push(sample(j + 1, &[("a", 1.2), ("b", b)]));
+        }
+        out
+    }
+
+    #[test]
+    fn histories_parse_and_name() {
+        for name in ["first", "second", "dss-2", "dss-50", "dss-98"] {
+            assert_eq!(History::parse(name).unwrap().name(), name);
+        }
+        assert_eq!(History::parse("dss-2").unwrap().duty(), Some(2));
+        assert_eq!(History::parse("second").unwrap().duty(), None);
+        for bad in ["third", "dss-0", "dss-100", "dss-", "dss-x", "DSS-50", ""] {
+            assert!(History::parse(bad).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn steady_just_inside_and_just_past_a_millivolt() {
+        assert_eq!(steady_period(&moving(&[0.3, 0.000999]), 1e-3, 20), Ok(2));
+        assert_eq!(steady_period(&moving(&[0.3, 0.001001, 0.0002]), 1e-3, 20), Ok(3));
+        // a fall counts as a change as much as a rise
+        assert_eq!(steady_period(&moving(&[0.3, -0.001001, -0.000999]), 1e-3, 20), Ok(3));
+    }
+
+    #[test]
+    fn settling_only_after_the_limit_fails() {
+        let mut steps = vec![0.01; 20];
+        steps.push(0.0);
+        let samples = moving(&steps);
+        assert_eq!(samples.len(), 22);
+        assert_eq!(steady_period(&samples, 1e-3, 20).unwrap_err(), "no steady state within 20 data periods");
+        assert_eq!(steady_period(&samples, 1e-3, 21), Ok(21));
+        // samples that stop short of the limit are a failed detection, not an unsteady row
+        assert!(steady_period(&moving(&[0.01; 5]), 1e-3, 20).unwrap_err().contains("end at data period 5"));
+    }
+
+    #[test]
+    fn garbled_or_empty_samples_fail() {
+        assert!(steady_period(&[], 1e-3, 20).is_err());
+        assert!(steady_period(&[sample(0, &[])], 1e-3, 20).is_err());
+        let mut gap = moving(&[0.3, 0.0]);
+        gap.remove(1);
+        assert!(steady_period(&gap, 1e-3, 20).unwrap_err().contains("where 1 was due"));
+        let mut renamed = moving(&[0.3, 0.0]);
+        renamed[2].levels.insert("c".into(), 0.0);
+        assert!(steady_period(&renamed, 1e-3, 20).unwrap_err().contains("other nets"));
+        let mut nan = moving(&[0.3, 0.0]);
+        nan[1].levels.insert("b".into(), f64::NAN);
+        assert!(steady_period(&nan, 1e-3, 20).unwrap_err().contains("NaN"));
+    }
+
+    #[test]
+    fn settling_window_follows_the_clock_to_q_delay() {
+        let s = Settings::default();
+        assert_eq!(settling(&s, 0.3e-9), 1.5e-9);
+        assert_eq!(settling(&s, 0.999e-9), 1.5e-9);
+        assert!((settling(&s, 1.001e-9) - 1.501e-9).abs() < 1e-18);
+        assert!((settling(&s, 1.2e-9) - 1.7e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn window_just_inside_and_past_two_hundred_picoseconds() {
+        assert!(fits(1.0e-9, 1.8e-9, 3.0e-9).is_ok());
+        assert!(fits(1.0e-9, 1.8e-9, 2.999e-9).unwrap_err().contains("200 ps"));
+    }
+
+    #[test]
+    fn running_clock_edges_by_hand() {
+        let c = Clocking::default();
+        // 2 ns lead, 400 ns data periods, samples 1 ns before each period's first write edge
+        assert!((c.sample_time(0) - 1e-9).abs() < 1e-18);
+        assert!((c.sample_time(3) - 1201e-9).abs() < 1e-15);
+        assert!((c.strike_cycle(2) - 802e-9).abs() < 1e-15);
+        assert!((c.next_edge(2) - 1001.975e-9).abs() < 1e-15);
+        assert!((c.through(2) - 1002e-9).abs() < 1e-15);
+    }
+}

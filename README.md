@@ -6,18 +6,18 @@ nipcharge finds the soft-error critical charge (Qcrit) of the SG13G2 flip-flops 
 
 ## What is built
 
-Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. The first-event history and the replay sign-off run in CI for sg13g2_dlhrq_1 and sg13g2_dfrbp_1 at `mos_tt`, 27 C and 1.20 V, and `make qcrit-cells` gives the first-event rows of the other four cells outside CI. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
+Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-cells` gives the first-event rows of the other four cells outside CI. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
 
 | Stage | Command | Writes |
 |---|---|---|
 | discover | `nipcharge discover --cell CELL` | `build/discover/CELL.json`, `build/netlist/CELL.sp` |
-| qcrit | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` |
-| replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2` | `name = number` lines for signoff |
+| qcrit | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2:first,second,dss-50` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` |
+| replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2 --sample mos_tt,27,1.2:first` | `name = number` lines for signoff |
 | findings | `nipcharge findings --cell CELL --table build/qcrit/qcrit.csv --run TEXT` | `reports/findings.md`, `build/findings/CORNER.json` |
 
 Discovery groups the transistors into channel-connected components, enumerates each net's conduction paths to the rails, and finds the even cycles of the resulting net graph. A switch-level evaluator on the same paths then tells which pin opens each loop (clock), which forces it (set or reset), which reaches it as data or selects between scan and data, and which output follows the data without inversion. From the captured value at a functional clock edge it writes the `ff`, `latch` or clock-gating group and the arcs. For each storage node and stored value it picks the sensitising pin vector: the loop closed, set and reset at rest, and the data pins chosen so that the loop would take the opposite value if the clock opened it. No cell name appears in the code.
 
-The Qcrit deck (`decks/qcrit.sp` with its control blocks) holds the cell at its sensitising state from a seeded DC point, measures when every net has settled within 1 % of VDD, and strikes 200 ps later. The strike is a PWL double exponential (10 ps and 100 ps by default) whose delivered charge is measured in every run. The bisection runs in the deck's control block, from a 0 fC run that must hold, through an upper end of 100 fC that doubles at most three times, down to a 0.1 fC bracket. A run counts as a flip when the struck node and its loop partner have crossed mid-rail for the whole check window and the data output confirms it. The table value is the middle of the last bracket, so the replay bound is 0.2 fC.
+The Qcrit deck (`decks/qcrit.sp` with its control blocks) holds every history of one node and state. The first history holds the cell at its sensitising state from a seeded DC point. The second seeds the opposite state and writes the target with one clock cycle, and the row fails unless the node sat at the opposite rail before the write edge. The steady-state histories run the clock with a 200 ns period and the data toggling every cycle until every net repeats within 1 mV from one data period to the next, for at most 20 data periods. Each history measures when every net has settled within 1 % of VDD and strikes 200 ps later, and a running clock's check window must end 200 ps before the next pin edge. The strike is a PWL double exponential (10 ps and 100 ps by default) whose delivered charge is measured in every run. The bisection runs in the deck's control block, from a 0 fC run that must hold, through an upper end of 100 fC that doubles at most three times, down to a 0.1 fC bracket. A run counts as a flip when the struck node and its loop partner have crossed mid-rail for the whole check window and the data output confirms it. The settling window before the check is 1.5 ns, or the clock-to-Q delay measured in the same deck plus 0.5 ns where that is longer. The table value is the middle of the last bracket, so the replay bound is 0.2 fC.
 
 The storage scan comes first at each condition. It takes its pin states from the port list alone, strikes every internal net with 800 fC, and marks the nets that stay flipped. A net that flips the data output but recovers itself (a clock buffer such as `GATE_B`, say) is a soft-error target too, so it gets rows of kind `upset`: the strike goes on that net and the flip is judged on the loop that holds in that state. The table's `state` column is the struck net's level, `pins` the input levels and `holds` the level of every storage node.
 
@@ -39,7 +39,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 
 ## Sign-off
 
-The project needs the `signoff` tool. Its last line decides, and only `SIGNOFF PASS` is signed off. `signoff run signoff/qcrit.toml` runs the replay bench. It runs its own storage scan, then replays every table row of each corner outside the cache at the table value minus and plus the bound, with the full history. Its spec rows hold at zero the failed replays, the missing table rows, the discovered nodes that the scan did not mark and the marked nets that no discovered node accounts for. The missing rows include the upset rows that the bench's own scan expects. The project adds rows that hold the replayed row count at the sample's size and the unmatched table rows at zero.
+The project needs the `signoff` tool. Its last line decides, and only `SIGNOFF PASS` is signed off. `signoff run signoff/qcrit.toml` runs the replay bench at tt 27 C and ss 125 C. It runs its own storage scan, then replays every table row of each corner outside the cache at the table value minus and plus the bound, with the row's full history and its stored steady period count. Its spec rows hold at zero the failed replays, the missing table rows, the discovered nodes that the scan did not mark and the marked nets that no discovered node accounts for. The missing rows include the upset rows that the bench's own scan expects. The project adds rows that hold the replayed row count at the sample's size and the unmatched table rows at zero.
 
 The planted faults are `[[fault]]` entries in the same file.
 

@@ -88,37 +88,67 @@ The command also writes what it read of each shipped library as `build/findings/
 
 ## The Qcrit deck and its windows
 
-One deck measures one row, that is one struck net, its level and its pin state, under the first-event history. `decks/qcrit.sp` holds the frame, `decks/qcrit_run.ctl` one struck run, `decks/qcrit_search.ctl` the bisection and `decks/qcrit_replay.ctl` the replay at fixed charges. The templates take `{{name}}` fields, and a field without a value or a value without a field is an error.
+One deck measures every history of one struck net, its level and its pin state. `decks/qcrit.sp` holds the frame. `decks/qcrit_clock.ctl` measures the clock-to-Q delay, `decks/qcrit_prepare.ctl` runs a first or second history without a strike, and `decks/qcrit_steady.ctl` with `qcrit_detect.ctl` or `qcrit_fixed.ctl` does the same for a running clock. `decks/qcrit_history.ctl` wraps each history's search, `qcrit_search.ctl` is the bisection, `qcrit_replay.ctl` the replay at fixed charges and `qcrit_run.ctl` one struck run. The templates take `{{name}}` fields, and a field without a value or a value without a field is an error.
 
-The input pins are DC sources at their sensitising levels and the data output carries the load. Each storage node gets its own parameter `seed_NODE`, and an `.ic` line sets the node to it, so ngspice solves the DC point with the loop held at the predicted state and then releases it. The control block first runs the history without a strike. It finds the last time at which any net was outside the settling band of its level at the end of that run, and the strike follows after the delay in the table below. It also prints the watched node's level at the end of the history, which must be at the predicted rail, and so must the level at each strike instant.
+Every input pin is a `pulse` source whose levels, delay, width and period are deck parameters, and each storage node gets its own parameter `seed_NODE` on an `.ic` line. Before each run the control block sets all of them with `alterparam` and calls `reset`, so every history drives its own pins and solves its own DC point with the loops held at its own seeds (review finding DR5). The data output carries the load. Values that must outlive a run, such as the strike instant, are kept in control variables, because each run starts a new plot, and each run's plot is destroyed after its records are printed so that a deck of sixty runs stays near 100 MB.
 
-A node that stores 1 is struck by a current from the node to VSS, and a node that stores 0 by one from VDD into the node. A 0 V source in series carries the current, and every run integrates it from the strike to the end of the run. The current is the double exponential `I0 * (exp(-t/tau_fall) - exp(-t/tau_rise))`, written as a PWL source because ngspice sets no breakpoint inside an `exp` source and a coarse step can jump the whole pulse. The PWL ends at zero once the charge still to come falls below its cut-off, and its values are scaled so that the trapezoids carry exactly the nominal charge. With the default time constants `pulse::duration` gives 0.71 ns, so the settling window keeps its floor.
+The control block starts with the clock-to-Q delay. It writes each level through the loop that drives the data output, with the stimulus of the second history, and takes the longer delay from the write edge to the output's mid-rail crossing. The settling window is then the longest of its floor, the pulse, and that delay plus the margin (DR6). Next, each history runs once without a strike. The deck finds the last time within the history's span at which any net was outside the settling band of its level at the end of the span, and the strike follows 200 ps later. Only then do the searches run, one history after another.
 
-Each run starts again from the DC point and repeats the history. The deck measures the minimum and maximum of the watched node, its loop partner and the data output over the check window. A run is flipped when all three have crossed mid-rail from their predicted levels for the whole window. It is held when all three stay on their own side for the whole window. A run can be neither. For a storage row the watched node is the struck node and its partner is the next node of its loop. The expected output level is the one that discovery predicts.
+A node that stores 1 is struck by a current from the node to VSS, and a node that stores 0 by one from VDD into the node. A 0 V source in series carries the current, and every run integrates it from the strike to the end of the run. The current is the double exponential `I0 * (exp(-t/tau_fall) - exp(-t/tau_rise))`, written as a PWL source because ngspice sets no breakpoint inside an `exp` source and a coarse step can jump the whole pulse. The PWL ends at zero once the charge still to come falls below its cut-off, and its values are scaled so that the trapezoids carry exactly the nominal charge. With the default time constants `pulse::duration` gives 0.71 ns, so the settling window keeps its floor. After the pulse the source carries fifteen zero vertices through the check window. They make ngspice place points there, since with the 2 ns step cap of a clocked history the window would otherwise hold no point between its ends, and a `min` or `max` over an empty window reads 0.
+
+Each run starts again from the DC point and repeats the whole history. The deck measures the minimum and maximum of the watched node, its loop partner and the data output over the check window. A run is flipped when all three have crossed mid-rail from their predicted levels for the whole window. It is held when all three stay on their own side for the whole window. A run can be neither. For a storage row the watched node is the struck node and its partner is the next node of its loop. The expected output level is the one that discovery predicts.
 
 The bisection runs in the control block, so the models load once per deck. The unstruck run comes first and must hold, or the deck stops with `flips-unstruck`. The upper end is tried next and doubles while it does not flip, up to the ceiling, after which the deck stops with `no-flip`. Then the middle of the bracket is struck until the bracket is no wider than the step. Back in Rust, `record::bracket` derives the bracket from the run records alone, as the greatest charge that did not flip and the least that did. It refuses the row when the unstruck run did not hold, when no run flipped, when a holding charge lies above a flipping one or when the bracket is wider than the step. The table value is the middle of the bracket, and the row also keeps the bracket width and the number of struck runs.
 
 | Window or limit | Value | Option |
 |---|---|---|
-| history run without a strike, within which the strike must fall | 2 ns | |
-| settling band, every net against its level at the end of the history | 1 % of VDD | |
-| watched node at the end of the history and at each strike | within 1 % of VDD of its predicted rail | |
+| first history run without a strike, within which the strike must fall | 2 ns | |
+| settling band, every net against its level at the end of the span | 1 % of VDD | |
+| watched node at the end of the span and at each strike | within 1 % of VDD of its predicted rail | |
 | strike time | 200 ps after settling | |
 | pulse time constants | 10 ps rise, 100 ps fall | `--tau-rise-ps`, `--tau-fall-ps` |
 | PWL vertex spacing | tau_rise/5 up to 5 tau_rise, then tau_fall/10 | |
 | PWL cut-off | 0.1 % of the charge still to come | |
 | delivered charge | within 1 % of nominal, and below 1e-6 fC in the unstruck run | |
-| settling window after the strike | the longer of 1.5 ns and the pulse | |
-| check window after the settling window | 0.3 ns | |
+| settling window after the strike | the longest of 1.5 ns, the pulse, and the clock-to-Q delay plus 0.5 ns | |
+| check window after the settling window | 0.3 ns, with 15 points | |
 | data output load | 10 fF | `--load-ff` |
-| time step cap | 5 ps | `--step-cap-ps` |
+| time step cap, first history and scan | 5 ps | `--step-cap-ps` |
+| time step cap, clocked histories and clock-to-Q | 2 ns | `--clocked-step-cap-ps` |
 | unstruck run | 0 fC, must hold | |
 | upper end | 100 fC, doubled at most three times, so the ceiling is 800 fC | |
 | bisection step | bracket of 0.1 fC or less | `--step-fc` |
 | replay bound | twice the step, 0.2 fC | |
 | option line of every Qcrit, scan and replay deck | `reltol=1e-4 chgtol=1e-16 method=gear` | `--reltol` |
 
-The option line is shared so that the threshold does not move with where the time steps fall. A row whose deck fails any of these checks, or whose ngspice run reports an error, becomes a line of `misses.csv` and the other rows go on.
+The option line is shared so that the threshold does not move with where the time steps fall. Rows whose deck fails any of these checks become lines of `misses.csv`. One deck holds several rows, so a failed history takes only its own row there, and the deck's output is then not cached.
+
+## Histories
+
+A clocked history is built from cycles of the row's own loop, read from the sensitising state. The loop holds at the clock level that the state gives. The write edge takes the clock to the other level, which opens the loop, and the closing edge brings it back. Half a nanosecond after the closing edge every other pin moves to the row's sensitising levels, and the strike comes in the hold phase that follows. Before the write the pins stand at the levels of the node's opposite state, whose data value is the one that the write stores. For the master of sg13g2_dfrbp_1, which holds while CLK is high, the write edge is the falling one. For its slave and for the latch, which hold while the clock is low, it is the rising one.
+
+| History | Pins before the strike | Seeds | Strike |
+|---|---|---|---|
+| `first` | constant, at the sensitising levels | the target state | 200 ps after the nets settle, within 2 ns |
+| `second` | opposite state, one write with a 4 ns open phase, then the sensitising levels | the opposite state | 200 ps after the nets settle, within 2 ns of the pin move |
+| `dss-DUTY` | the write cycle repeated every 200 ns at DUTY % high, the other pins toggling every cycle | the opposite state | in the first target cycle after the steady data period |
+
+The second history reads the struck node just before the write edge in every run, and the row fails unless it sits within 1 % of VDD of the opposite rail.
+
+A running clock writes the target in every other cycle, so a data period holds two cycles. The deck samples every net 1 ns before the first write edge of each data period. The steady period is the first whose sample differs from the one before by less than 1 mV on every net. A short run of three data periods looks first, and a run of 20 follows only when the short one finds none. A history that has not settled after 20 data periods fails its row. The deck prints every sample, and `history::steady_period` recomputes the steady period from them and fails the row when the deck's differs. The strike then lands in the hold phase of the target cycle right after the steady period, and the searches and the replay run exactly that many data periods plus that cycle. The check window must end 200 ps before the next pin edge, or the row fails with that reason (DR7). At 2 % and 98 % duty the short phase is 4 ns, which leaves room for the 0.5 ns pin move, the settling, the 200 ps delay, the 1.8 ns window and the 200 ps margin.
+
+| Timing of the clocked histories | Value |
+|---|---|
+| first write edge | 2 ns |
+| clock period | 200 ns |
+| edge ramp, 0 to 100 % | 50 ps |
+| pin move after the closing edge | 0.5 ns |
+| open phase of the second history | 4 ns |
+| steady-state sample | 1 ns before each data period's first write edge |
+| steady-state tolerance | 1 mV on every net |
+| detection runs | 3 data periods, then 20 |
+
+## The model file
 
 Both files begin with one comment line. `misses.csv` has the columns of `qcrit.csv` up to `tau_fall`, then the reason.
 
@@ -127,15 +157,19 @@ Both files begin with one comment line. `misses.csv` has the columns of `qcrit.c
 | `cell`, `node` | the subcircuit and the struck net |
 | `kind` | `storage` for a discovered storage node, `upset` for a net that upsets the output and recovers |
 | `state` | the struck net's level before the strike |
-| `pins` | the input levels, written as `D=0 GATE=0 RESET_B=1` |
-| `holds` | the level of every storage node, which the deck seeds |
-| `history` | `first`, the only history built |
+| `pins` | the input levels at the strike, written as `D=0 GATE=0 RESET_B=1` |
+| `holds` | the level of every storage node at the strike |
+| `history` | `first`, `second` or `dss-DUTY` |
+| `duty` | the running clock's duty cycle in percent, empty for the other histories |
+| `periods` | the steady data periods before the strike, empty for the other histories |
 | `corner`, `temperature`, `vdd` | the condition, in C and V |
 | `load` | the data output load, in fF |
 | `tau_rise`, `tau_fall` | the pulse time constants, in ps |
 | `charge` | the table value, in fC |
 | `step` | the width of the last bracket, in fC |
 | `iterations` | the struck runs of the bisection |
+
+Upset rows take the first history alone, since the scan found them in a state that no write of theirs leads into. The reader checks that `duty` and `periods` belong to the history.
 
 ## The storage scan
 
@@ -155,11 +189,11 @@ A discovered node that no strike marked in any state is unmarked. A net that ups
 
 ## The replay bench
 
-Sign-off runs `nipcharge replay` once per corner of `signoff/qcrit.toml`, with signoff's header for models, temperature and supply and signoff's netlist, which reaches the cells of `build/netlist/CELL.sp`. The bench runs its own storage scan first, then builds the rows it expects, that is every sensitised storage state from discovery and every upset row from its own scan. Each table row of the condition that matches an expected row is struck twice, at the value minus and plus the bound, each time from the DC point with the full history, with the row's time constants and load and outside the cache. The run below must not flip and the run above must flip. The bound, the step cap and the option line are the defaults, whatever options made the table. A replay that fails the settling, level or charge checks stops the bench.
+Sign-off runs `nipcharge replay` once per corner of `signoff/qcrit.toml`, tt at 27 C and ss at 125 C, with signoff's header for models, temperature and supply and signoff's netlist, which reaches the cells of `build/netlist/CELL.sp`. Each `--sample` option names a condition and its histories, as the Makefile's `TT_SAMPLE` and `SS_SAMPLE` do, and the bench takes the one of its own corner. It runs its own storage scan first, then builds the rows it expects, that is every sensitised storage state under each history of the sample and every upset row of its own scan under the first. Each table row of the condition that matches an expected row gets a deck of its own history, struck twice at the value minus and plus the bound, each time from the DC point with the full history, with the row's time constants and load and outside the cache. A running-clock row runs the steady data periods that the table holds and does not detect them again. The run below must not flip and the run above must flip. The bound, the step caps and the option line are the defaults, whatever options made the table. A replay that fails the window, settling, level, opposite-rail or charge checks stops the bench.
 
 | Figure | Counts | Spec row |
 |---|---|---|
-| `rows` | table rows of this condition | `replay_rows`, at least 32 |
+| `rows` | table rows of this condition | `replay_rows`, at least 80 at tt, and `replay_rows_ss`, at least 27 at ss |
 | `below_flipped` | rows that flipped at the value minus the bound | `replay_below_holds`, at most 0 |
 | `above_held` | rows that did not flip at the value plus the bound | `replay_above_flips`, at most 0 |
 | `missing_rows` | expected rows with no table row | `table_rows_missing`, at most 0 |
@@ -171,7 +205,7 @@ Sign-off runs `nipcharge replay` once per corner of `signoff/qcrit.toml`, with s
 | `floating_marks` | marks on floating nets | none |
 | `upset_nets` | distinct nets with upset rows | none |
 
-The five rows that hold the replay and scan counts at zero are the specification's and stand locked in `signoff/qcrit.limits.toml`. The project adds `replay_rows`, so that an empty table cannot pass, and `table_rows_unmatched`, in `signoff/qcrit.toml`. The planted faults are `[[fault]]` entries of the same file, and each must fail what its row names.
+The five rows that hold the replay and scan counts at zero are the specification's and stand locked in `signoff/qcrit.limits.toml`. The project adds `replay_rows` and `replay_rows_ss`, so that an empty table cannot pass, and `table_rows_unmatched`, in `signoff/qcrit.toml`. The planted faults are `[[fault]]` entries of the same file, and each must fail what its row names.
 
 | Fault | Planted by | Must fail |
 |---|---|---|
@@ -198,4 +232,4 @@ qint stores 1, so the strike current flows from qint to VSS and pulls it down ag
 
 ## Not built yet
 
-`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI and in the replay bench, the arcs that discovery does not derive (listed in the findings), the second-event and steady-state histories, the settling window stretched to the clock-to-Q delay, Liberty, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C. The review findings and what answers each of them are in `doc/design_review.rst`.
+`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI and in the replay bench, and their clocked histories, the arcs that discovery does not derive (listed in the findings), Liberty, the load claim study, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.

@@ -112,8 +112,16 @@ parts only the planted faults are built yet.
      - medium
      - A 50-period steady-state limit makes CI take about 75 minutes on two cores.
      - A 20-period limit, the steady count stored and reused, budgets at the limits.
-     - Not built yet (dynamic steady state); pending as ``spec:R2:dss``. ``.ci/run``
-       prints its elapsed time.
+     - The limit is a count of data periods (``Clocking::limit``), the steady count is the
+       ``periods`` column of the table, and the replay runs exactly that many periods.
+       The unit tests ``steady_just_inside_and_just_past_a_millivolt``,
+       ``settling_only_after_the_limit_fails`` and ``garbled_or_empty_samples_fail`` cover
+       the steady-state rule on recorded samples, and
+       ``twice_the_steady_periods_gives_the_same_value`` in ``tests/decks.rs`` re-bisects a
+       dss-50 row of sg13g2_dlhrq_1 after twice its steady periods and requires the value
+       within the 0.2 fC bound. ``.ci/run`` prints its elapsed time, 2496 s on two cores
+       at commit d263f7f with 1349 s of it in the planted faults. ``make bench`` is not
+       built; pending as ``spec:bench``.
    * - DR10
      - medium
      - The load claim over every row and load costs about five times the table.

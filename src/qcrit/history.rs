@@ -354,6 +354,15 @@ mod tests {
         assert_eq!(steady_period(&moving(&[0.3, 0.001001, 0.0002]), 1e-3, 20), Ok(3));
         // a fall counts as a change as much as a rise
         assert_eq!(steady_period(&moving(&[0.3, -0.001001, -0.000999]), 1e-3, 20), Ok(3));
+        // the worst net decides, whichever of the two it is
+        for (a, b) in [(0.002, 0.0005), (0.0005, 0.002)] {
+            let samples = vec![
+                sample(0, &[("a", 0.0), ("b", 0.0)]),
+                sample(1, &[("a", a), ("b", b)]),
+                sample(2, &[("a", a), ("b", b)]),
+            ];
+            assert_eq!(steady_period(&samples, 1e-3, 20), Ok(2), "{a} {b}");
+        }
     }
 
     #[test]

@@ -218,13 +218,12 @@ pub struct Row<'a> {
 
 impl Row<'_> {
     pub fn label(&self) -> String {
-        format!("{} {}", target_label(self.found, &self.target), self.condition_label(self.history))
+        format!("{} {} {}", target_label(self.found, &self.target), self.history.name(), condition_label(&self.condition))
     }
+}
 
-    fn condition_label(&self, history: History) -> String {
-        let c = &self.condition;
-        format!("{} {} {}C {}V", history.name(), c.corner, c.temperature, c.vdd)
-    }
+fn condition_label(c: &Condition) -> String {
+    format!("{} {}C {}V", c.corner, c.temperature, c.vdd)
 }
 
 fn target_label(found: &Discovery, t: &Target) -> String {
@@ -246,8 +245,7 @@ pub struct Group<'a> {
 
 impl<'a> Group<'a> {
     pub fn label(&self) -> String {
-        let c = &self.condition;
-        format!("{} {} {}C {}V", target_label(self.found, &self.target), c.corner, c.temperature, c.vdd)
+        format!("{} {}", target_label(self.found, &self.target), condition_label(&self.condition))
     }
 
     pub fn rows(&self) -> Vec<Row<'a>> {
@@ -601,6 +599,22 @@ mod tests {
         assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("200 ps"));
         t.samples.truncate(2);
         assert!(check_trace(&row, &s, &w, &t, None).unwrap_err().contains("end at data period 1"));
+    }
+
+    #[test]
+    fn window_takes_the_longer_write_in_either_order() {
+        let found = latch();
+        let s = Settings::default();
+        let output = |writes: Vec<(u8, f64)>, window: Option<Window>| Output { writes, window, ..Output::default() };
+        let stretched = Window { clock_to_q: 1.2e-9, settling: 1.7e-9, window: 2.0e-9 };
+        for writes in [vec![(1, 0.2e-9), (0, 1.2e-9)], vec![(1, 1.2e-9), (0, 0.2e-9)]] {
+            assert_eq!(check_window(&found, &s, &output(writes, Some(stretched))), Ok(stretched));
+        }
+        let floor = Window { clock_to_q: 0.2e-9, settling: 1.5e-9, window: 1.8e-9 };
+        assert!(check_window(&found, &s, &output(vec![(1, 0.2e-9), (0, 1.2e-9)], Some(floor))).unwrap_err().contains("differs"));
+        assert!(check_window(&found, &s, &output(vec![(1, 0.2e-9), (0, 0.2e-9)], None)).unwrap_err().contains("no settling window"));
+        assert!(check_window(&found, &s, &output(vec![(1, 0.2e-9)], Some(floor))).unwrap_err().contains("1 clock-to-Q writes where 2"));
+        assert!(check_window(&found, &s, &output(vec![(1, -0.1e-9), (0, 0.2e-9)], Some(floor))).unwrap_err().contains("took"));
     }
 
     #[test]

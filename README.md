@@ -64,7 +64,7 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 | `src/study/` | the findings against the shipped Liberty |
 | `python/` | the liberty-parser cross-check and its tests |
 | `src/sim/` | deck templates, job pool and cache |
-| `src/qcrit/` | pulse, deck rendering, records, bisection bracket, table, replay and storage scan |
+| `src/qcrit/` | pulse, histories and steady state, deck rendering, records, bisection bracket, table, replay and storage scan |
 | `decks/` | ngspice deck templates |
 | `signoff/` | `qcrit.toml`, the locked `qcrit.limits.toml` and `pending` |
 | `tests/cases/` | inputs that the project writes itself |

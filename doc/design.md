@@ -90,7 +90,7 @@ The command also writes what it read of each shipped library as `build/findings/
 
 One deck measures every history of one struck net, its level and its pin state. `decks/qcrit.sp` holds the frame. `decks/qcrit_clock.ctl` measures the clock-to-Q delay, `decks/qcrit_prepare.ctl` runs a first or second history without a strike, and `decks/qcrit_steady.ctl` with `qcrit_detect.ctl` or `qcrit_fixed.ctl` does the same for a running clock. `decks/qcrit_history.ctl` wraps each history's search, `qcrit_search.ctl` is the bisection, `qcrit_replay.ctl` the replay at fixed charges and `qcrit_run.ctl` one struck run. The templates take `{{name}}` fields, and a field without a value or a value without a field is an error.
 
-Every input pin is a `pulse` source whose levels, delay, width and period are deck parameters, and each storage node gets its own parameter `seed_NODE` on an `.ic` line. Before each run the control block sets all of them with `alterparam` and calls `reset`, so every history drives its own pins and solves its own DC point with the loops held at its own seeds (review finding DR5). The data output carries the load. Values that must outlive a run, such as the strike instant, are kept in control variables, because each run starts a new plot, and each run's plot is destroyed after its records are printed so that a deck of sixty runs stays near 100 MB.
+Every input pin is a `pulse` source whose levels, delay, width and period are deck parameters, and each storage node gets its own parameter `seed_NODE` on an `.ic` line. Before each run the control block sets all of them with `alterparam` and calls `reset`, so every history drives its own pins and solves its own DC point with the loops held at its own seeds (review finding DR5). The data output carries the load. Values that must outlive a run, such as the strike instant, are kept in control variables, because each run starts a new plot, and each run's plot is destroyed once its records are printed. The five-history deck of net6 storing 0 of sg13g2_dfrbp_1, sixty runs, took 70 s and 20 MB on one thread at commit d263f7f, while an earlier form of the deck for net6 storing 1, which kept its plots, grew to 157 MB.
 
 The control block starts with the clock-to-Q delay. It writes each level through the loop that drives the data output, with the stimulus of the second history, and takes the longer delay from the write edge to the output's mid-rail crossing. The settling window is then the longest of its floor, the pulse, and that delay plus the margin (DR6). Next, each history runs once without a strike. The deck finds the last time within the history's span at which any net was outside the settling band of its level at the end of the span, and the strike follows 200 ps later. Only then do the searches run, one history after another.
 

@@ -58,9 +58,7 @@ fn tt() -> Condition {
 
 /// The row of qint storing 1, the node of the plan's probe.
 fn row(found: &Discovery) -> Row<'_> {
-    let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
-    let state = node.states.iter().find(|s| s.stored == 1).unwrap();
-    Row { found, target: Target::storage(node, state), history: History::First, condition: tt() }
+    row_of(found, "qint", 1, History::First)
 }
 
 fn deck(dir: &Path, row: &Row, settings: &Settings) -> String {
@@ -71,18 +69,7 @@ fn deck(dir: &Path, row: &Row, settings: &Settings) -> String {
 
 /// A deck that runs the history and then strikes at fixed charges.
 fn replay_deck(dir: &Path, row: &Row, settings: &Settings, charges: Vec<f64>) -> String {
-    qcrit::deck::qcrit_deck(
-        &project().join("decks"),
-        row.found,
-        &row.target,
-        &row.condition,
-        settings,
-        &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
-        &dir.join("netlist/sg13g2_dlhrq_1.sp"),
-        &[(row.history, None)],
-        &qcrit::deck::Mode::Replay(charges),
-    )
-    .unwrap()
+    history_deck(dir, row, settings, None, qcrit::deck::Mode::Replay(charges))
 }
 
 fn run(dir: &Path, decks: Vec<String>) -> Vec<String> {

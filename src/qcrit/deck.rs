@@ -222,7 +222,7 @@ pub fn qcrit_deck(
     let mut clock_to_q = String::new();
     for write in clock_writes(found) {
         let stimulus = history::stimulus(found, &write, History::Second, settings, vdd).map_err(crate::Error)?;
-        let Timing::Write { write_edge, span_end, .. } = stimulus.timing else { unreachable!() };
+        let Timing::Write { write_edge, span_end } = stimulus.timing else { unreachable!() };
         let (tstep, tmax) = coarse.clone();
         let v = values([
             ("level", write.output.to_string()),
@@ -304,8 +304,7 @@ pub fn qcrit_deck(
                         &load(decks, "qcrit_fixed.ctl")?,
                         &values([
                             ("periods", periods.to_string()),
-                            ("lead", number(clocking.lead)),
-                            ("period", number(clocking.period)),
+                            ("stop", number(clocking.through(periods))),
                             ("tstep", tstep.clone()),
                             ("tmax", tmax.clone()),
                         ]),

@@ -149,7 +149,7 @@ pub enum Timing {
     /// Constant pins; the run stops at `stop` and the nets must settle before it.
     Dc { stop: f64 },
     /// One write; the node is read just before `write_edge`, the nets settle before `span_end`.
-    Write { write_edge: f64, closing_edge: f64, span_end: f64 },
+    Write { write_edge: f64, span_end: f64 },
     /// Running clock; `open` is the length of the open phase.
     Running { open: f64 },
 }
@@ -216,7 +216,8 @@ pub fn stimulus(
         Wave { v1: level(hold), v2: level(open_level), delay: c.lead - c.edge / 2.0, width: open - c.edge, period },
     );
 
-    // other pins: write levels, then the row's levels after the closing edge
+    // other pins: write levels, then the row's levels after the closing edge, once or every cycle
+    let (width, repeat) = if history == History::Second { (FAR, 2.0 * FAR) } else { (c.period - c.edge, c.data_period()) };
     for (pin, &target_level) in &target.pins {
         if pin == clock {
             continue;
@@ -226,26 +227,14 @@ pub fn stimulus(
         };
         let wave = if before == target_level {
             Wave::constant(level(before))
-        } else if history == History::Second {
-            Wave { v1: level(before), v2: level(target_level), delay: closing + c.toggle - c.edge / 2.0, width: FAR, period: 2.0 * FAR }
         } else {
-            Wave {
-                v1: level(before),
-                v2: level(target_level),
-                delay: closing + c.toggle - c.edge / 2.0,
-                width: c.period - c.edge,
-                period: c.data_period(),
-            }
+            Wave { v1: level(before), v2: level(target_level), delay: closing + c.toggle - c.edge / 2.0, width, period: repeat }
         };
         pins.insert(pin.clone(), wave);
     }
 
     let timing = match history {
-        History::Second => Timing::Write {
-            write_edge: c.lead,
-            closing_edge: closing,
-            span_end: closing + c.toggle + settings.pre_stop,
-        },
+        History::Second => Timing::Write { write_edge: c.lead, span_end: closing + c.toggle + settings.pre_stop },
         _ => Timing::Running { open },
     };
     Ok(Stimulus { pins, seeds: write.holds.clone(), timing })

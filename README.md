@@ -46,7 +46,7 @@ The planted faults are `[[fault]]` entries in the same file.
 | Fault | Planted by | Must fail |
 |---|---|---|
 | a storage node dropped from discovery | `tests/faults/dropped_storage_node.patch` | `storage_unlisted` |
-| inverted strike polarity | `tests/faults/inverted_polarity.patch` | `table_rows_missing`, and the unit test of the rule |
+| inverted strike polarity | `tests/faults/inverted_polarity.patch` | `replay_above_flips`, and the unit test of the rule |
 | master feedback pull-down twice as long | `tests/faults/long_master_pulldown.sh` | `replay_below_holds` |
 | floating-net rule of the switch-level evaluator swapped | `tests/faults/floating_net_rule.patch` | the unit test `enable_off_keeps_the_stored_level` |
 | table units divided instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |

@@ -210,13 +210,13 @@ The five rows that hold the replay and scan counts at zero are the specification
 | Fault | Planted by | Must fail |
 |---|---|---|
 | the second node of each cell's first loop left out of discovery, qint of sg13g2_dlhrq_1 and net5 of sg13g2_dfrbp_1 | `tests/faults/dropped_storage_node.patch`, then `make discover` | `storage_unlisted` |
-| the strike polarity rule inverted, so every strike pushes its node towards the level it stores | `tests/faults/inverted_polarity.patch`, then `make qcrit` | `table_rows_missing`, and the unit test `strike_pulls_away_from_the_stored_level` |
+| the strike polarity rule inverted, so every strike pushes its node towards the level it stores | `tests/faults/inverted_polarity.patch`, then `cargo build --release`, which keeps the clean table | `replay_above_flips`, and the unit test `strike_pulls_away_from_the_stored_level` |
 | XN6 of sg13g2_dfrbp_1, the master's feedback pull-down, at twice its channel length | `tests/faults/long_master_pulldown.sh`, which edits `build/netlist/sg13g2_dfrbp_1.sp` and reruns nothing | `replay_below_holds` |
 | the evaluator keeping the level of a net that only its pull-up may drive, instead of one that no path can drive | `tests/faults/floating_net_rule.patch` | the unit test `enable_off_keeps_the_stored_level` |
 | a table row's ps and fF divided by the unit instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
 | set and reset arcs given the timing type of the opposite forced level | `tests/faults/clear_preset_swapped.patch` | the discovery test `flip_flop_sg13g2_dfrbp_1` |
 
-The long pull-down fault leaves the clean table in place, so the replay meets a weaker master loop with the values of the strong one.
+The long pull-down and inverted-polarity faults leave the clean table in place. The first makes the replay meet a weaker master loop with the values of the strong one, and the second makes the replay strike each row the wrong way, so that no row flips at its value plus the bound.
 
 ## Pool and cache
 

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 use std::io::Write;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
@@ -16,7 +16,7 @@ use nipcharge::qcrit::deck::Models;
 use nipcharge::qcrit::replay::{default_table, Replay};
 use nipcharge::qcrit::scan::{upset_targets, Scan};
 use nipcharge::qcrit::table::{self, pins_text};
-use nipcharge::qcrit::{self, Condition, History, Settings};
+use nipcharge::qcrit::{self, Condition, History, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
 use nipcharge::{Error, Result};
 
@@ -97,289 +97,319 @@ impl Strike {
 #[derive(Subcommand)]
 enum Command {
     /// Find storage loops, pin roles and sensitising states; write build/discover and build/netlist
-    Discover {
-        #[command(flatten)]
-        common: Common,
-        /// Cells to discover
-        #[arg(long = "cell", required = true)]
-        cells: Vec<String>,
-        /// SPICE netlist to read (default: the kit's standard-cell netlist)
-        #[arg(long)]
-        netlist: Option<PathBuf>,
-    },
+    Discover(DiscoverArgs),
     /// Bisect the critical charge of every sensitised node and state; write build/qcrit
-    Qcrit {
-        #[command(flatten)]
-        common: Common,
-        #[command(flatten)]
-        strike: Strike,
-        /// Cells, already discovered
-        #[arg(long = "cell", required = true)]
-        cells: Vec<String>,
-        /// PROCESS,TEMPERATURE,VDD with its own histories after a colon, for example
-        /// mos_tt,27,1.2:first,second,dss-50; without them it takes --history
-        #[arg(long = "condition", default_value = "mos_tt,27,1.2")]
-        conditions: Vec<String>,
-        /// Histories of a condition that names none: first, second, dss-DUTY
-        #[arg(long = "history", default_value = "first")]
-        histories: Vec<String>,
-        /// Parallel ngspice runs (default: all cores)
-        #[arg(long)]
-        workers: Option<usize>,
-        /// Run every deck afresh, reading and writing no cache entry
-        #[arg(long)]
-        no_cache: bool,
-        /// Output folder (default: BUILD/qcrit)
-        #[arg(long)]
-        out: Option<PathBuf>,
-    },
+    Qcrit(QcritArgs),
     /// Compare the discovered function and arcs with the shipped Liberty; write the findings file
-    Findings {
-        #[command(flatten)]
-        common: Common,
-        /// Cells, already discovered
-        #[arg(long = "cell", required = true)]
-        cells: Vec<String>,
-        /// Qcrit tables whose upset rows are listed
-        #[arg(long = "table")]
-        tables: Vec<PathBuf>,
-        /// Report to write
-        #[arg(long, default_value = "reports/findings.md")]
-        out: PathBuf,
-        /// The run that the report names, for example the make target and commit
-        #[arg(long)]
-        run: String,
-    },
+    Findings(FindingsArgs),
     /// Replay every table row of one condition and run the storage scan; print signoff figures
-    Replay {
-        #[command(flatten)]
-        common: Common,
-        /// Models, temperature and supply to include ($SIGNOFF_HEADER)
-        #[arg(long)]
-        header: PathBuf,
-        /// Netlist of the cells to replay ($SIGNOFF_NETLIST)
-        #[arg(long)]
-        netlist: PathBuf,
-        /// Process section, for example mos_tt
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        temperature: f64,
-        #[arg(long)]
-        vdd: f64,
-        /// Qcrit table (default: BUILD/qcrit/qcrit.csv)
-        #[arg(long)]
-        table: Option<PathBuf>,
-        /// PROCESS,TEMPERATURE,VDD:HISTORIES of each condition of the sample; the one of this
-        /// condition gives the rows that the table must hold
-        #[arg(long = "sample", required = true)]
-        samples: Vec<String>,
-        /// Run folders (default: BUILD/replay)
-        #[arg(long)]
-        runs: Option<PathBuf>,
-        #[arg(long)]
-        workers: Option<usize>,
-    },
+    Replay(ReplayArgs),
+}
+
+#[derive(Args)]
+struct DiscoverArgs {
+    #[command(flatten)]
+    common: Common,
+    /// Cells to discover
+    #[arg(long = "cell", required = true)]
+    cells: Vec<String>,
+    /// SPICE netlist to read (default: the kit's standard-cell netlist)
+    #[arg(long)]
+    netlist: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct QcritArgs {
+    #[command(flatten)]
+    common: Common,
+    #[command(flatten)]
+    strike: Strike,
+    /// Cells, already discovered
+    #[arg(long = "cell", required = true)]
+    cells: Vec<String>,
+    /// PROCESS,TEMPERATURE,VDD with its own histories after a colon, for example
+    /// mos_tt,27,1.2:first,second,dss-50; without them it takes --history
+    #[arg(long = "condition", default_value = "mos_tt,27,1.2")]
+    conditions: Vec<String>,
+    /// Histories of a condition that names none: first, second, dss-DUTY
+    #[arg(long = "history", default_value = "first")]
+    histories: Vec<String>,
+    /// Parallel ngspice runs (default: all cores)
+    #[arg(long)]
+    workers: Option<usize>,
+    /// Run every deck afresh, reading and writing no cache entry
+    #[arg(long)]
+    no_cache: bool,
+    /// Output folder (default: BUILD/qcrit)
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct FindingsArgs {
+    #[command(flatten)]
+    common: Common,
+    /// Cells, already discovered
+    #[arg(long = "cell", required = true)]
+    cells: Vec<String>,
+    /// Qcrit tables whose upset rows are listed
+    #[arg(long = "table")]
+    tables: Vec<PathBuf>,
+    /// Report to write
+    #[arg(long, default_value = "reports/findings.md")]
+    out: PathBuf,
+    /// The run that the report names, for example the make target and commit
+    #[arg(long)]
+    run: String,
+}
+
+#[derive(Args)]
+struct ReplayArgs {
+    #[command(flatten)]
+    common: Common,
+    /// Models, temperature and supply to include ($SIGNOFF_HEADER)
+    #[arg(long)]
+    header: PathBuf,
+    /// Netlist of the cells to replay ($SIGNOFF_NETLIST)
+    #[arg(long)]
+    netlist: PathBuf,
+    /// Process section, for example mos_tt
+    #[arg(long)]
+    corner: String,
+    #[arg(long)]
+    temperature: f64,
+    #[arg(long)]
+    vdd: f64,
+    /// Qcrit table (default: BUILD/qcrit/qcrit.csv)
+    #[arg(long)]
+    table: Option<PathBuf>,
+    /// PROCESS,TEMPERATURE,VDD:HISTORIES of each condition of the sample; the one of this
+    /// condition gives the rows that the table must hold
+    #[arg(long = "sample", required = true)]
+    samples: Vec<String>,
+    /// Run folders (default: BUILD/replay)
+    #[arg(long)]
+    runs: Option<PathBuf>,
+    #[arg(long)]
+    workers: Option<usize>,
 }
 
 fn workers(n: Option<usize>) -> usize {
     n.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).max(1)
 }
 
-fn run(cli: Cli) -> Result<ExitCode> {
-    match cli.command {
-        Command::Discover { common, cells, netlist } => {
-            let kit = common.kit()?;
-            let (build, _) = common.absolute()?;
-            let source = netlist.unwrap_or_else(|| kit.stdcell_spice());
-            for name in &cells {
-                let cell = read_cell(&source, name)?;
-                let found = discover::discover(&cell)?;
-                discover::write(&build, &cell, &found, &source)?;
-                let nodes: Vec<&str> = found.storage.iter().map(|s| s.node.as_str()).collect();
-                println!("{name}: {} loops, storage nodes {}", found.loops.len(), nodes.join(" "));
-            }
-            Ok(ExitCode::SUCCESS)
+fn discover_cells(args: DiscoverArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, _) = args.common.absolute()?;
+    let source = args.netlist.unwrap_or_else(|| kit.stdcell_spice());
+    for name in &args.cells {
+        let cell = read_cell(&source, name)?;
+        let found = discover::discover(&cell)?;
+        discover::write(&build, &cell, &found, &source)?;
+        let nodes: Vec<&str> = found.storage.iter().map(|s| s.node.as_str()).collect();
+        println!("{name}: {} loops, storage nodes {}", found.loops.len(), nodes.join(" "));
+    }
+    Ok(())
+}
+
+/// The storage scan of every cell at each condition, for the nets that upset the output.
+fn upset_rows(
+    pool: &Pool,
+    kit: &Kit,
+    build: &Path,
+    decks: &Path,
+    found: &[discover::Discovery],
+    samples: &[(Condition, Vec<History>)],
+    settings: &Settings,
+) -> Result<BTreeMap<(String, usize), Vec<Target>>> {
+    let models = Models::Kit { corner_lib: kit.corner_lib() };
+    let mut upsets = BTreeMap::new();
+    for (i, (condition, _)) in samples.iter().enumerate() {
+        for f in found {
+            let netlist = build.join("netlist").join(format!("{}.sp", f.cell));
+            let scan = Scan { decks, models: &models, netlist: &netlist, condition, settings };
+            let cell = read_cell(&netlist, &f.cell)?;
+            let findings = scan.run(pool, &cell, f)?;
+            let targets = upset_targets(f, &findings, condition.vdd)?;
+            println!(
+                "{} {}: scan of {} states marked {} strikes; {} upset rows",
+                f.cell,
+                condition.corner,
+                findings.states.len(),
+                findings.marked.len(),
+                targets.len()
+            );
+            upsets.insert((f.cell.clone(), i), targets);
         }
-        Command::Qcrit { common, strike, cells, conditions, histories, workers: w, no_cache, out } => {
-            let kit = common.kit()?;
-            let (build, decks) = common.absolute()?;
-            let settings = strike.settings()?;
-            let defaults: Vec<History> = histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
-            let samples: Vec<(Condition, Vec<History>)> =
-                conditions.iter().map(|c| qcrit::parse_sample(c, &defaults)).collect::<Result<_>>()?;
-            let corners = kit.process_corners()?;
-            for (c, _) in &samples {
-                if !corners.contains(&c.corner) {
-                    return Err(Error(format!("process corner {} is not in {}", c.corner, kit.corner_lib().display())));
-                }
-            }
-            let found: Vec<discover::Discovery> = cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
-            let cache = if no_cache { None } else { Some(build.join("cache")) };
-            let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(w))?;
+    }
+    Ok(upsets)
+}
 
-            // storage scan at each condition, for the nets that upset the output
-            let models = Models::Kit { corner_lib: kit.corner_lib() };
-            let mut upsets = BTreeMap::new();
-            for (i, (condition, _)) in samples.iter().enumerate() {
-                for f in &found {
-                    let netlist = build.join("netlist").join(format!("{}.sp", f.cell));
-                    let scan = Scan { decks: &decks, models: &models, netlist: &netlist, condition, settings: &settings };
-                    let cell = read_cell(&netlist, &f.cell)?;
-                    let findings = scan.run(&pool, &cell, f)?;
-                    let targets = upset_targets(f, &findings, condition.vdd)?;
-                    println!(
-                        "{} {}: scan of {} states marked {} strikes; {} upset rows",
-                        f.cell,
-                        condition.corner,
-                        findings.states.len(),
-                        findings.marked.len(),
-                        targets.len()
-                    );
-                    upsets.insert((f.cell.clone(), i), targets);
-                }
-            }
-
-            // one deck for every history of a target and condition
-            let groups = qcrit::groups(&found, &samples, &upsets);
-            let layout = qcrit::Layout { decks: decks.clone(), build: build.clone() };
-            let jobs: Vec<Job> = groups
-                .iter()
-                .map(|g| {
-                    let deck = qcrit::search_deck(&decks, g, &settings, &kit.corner_lib(), &layout.netlist(&g.found.cell))?;
-                    Ok(Job { name: g.label(), deck })
-                })
-                .collect::<Result<_>>()?;
-            let accept = |job: &Job, stdout: &str| -> Result<()> {
-                let group = groups.iter().find(|g| g.label() == job.name).expect("job of a group");
-                for judged in qcrit::judge_group(group, &settings, stdout) {
-                    judged.map_err(Error)?;
-                }
-                Ok(())
-            };
-            let results = pool.run_all_keeping(&jobs, accept);
-            let mut entries = Vec::new();
-            let mut misses = 0;
-            for (group, result) in groups.iter().zip(results) {
-                let judged = match result {
-                    Ok(out) => qcrit::judge_group(group, &settings, &out.stdout),
-                    Err(e) => group.histories.iter().map(|_| Err(e.0.clone())).collect(),
-                };
-                for (row, judged) in group.rows().iter().zip(judged) {
-                    let periods = judged.as_ref().ok().and_then(|j| j.periods);
-                    let result = judged.map(|j| table::Value {
-                        charge: j.bracket.value(),
-                        step: j.bracket.width(),
-                        iterations: j.bracket.iterations,
-                    });
-                    match &result {
-                        Ok(v) => println!("{}: {:.4} fC", row.label(), v.charge),
-                        Err(reason) => {
-                            misses += 1;
-                            println!("{}: miss, {reason}", row.label());
-                        }
-                    }
-                    entries.push(table::Entry {
-                        cell: row.found.cell.clone(),
-                        node: row.target.net.clone(),
-                        kind: row.target.kind.name().to_string(),
-                        state: row.target.level,
-                        pins: pins_text(&row.target.pins),
-                        holds: pins_text(&row.target.holds),
-                        history: row.history.name(),
-                        duty: row.history.duty(),
-                        periods,
-                        corner: row.condition.corner.clone(),
-                        temperature: row.condition.temperature,
-                        vdd: row.condition.vdd,
-                        load_ff: settings.load * 1e15,
-                        tau_rise_ps: settings.tau_rise * 1e12,
-                        tau_fall_ps: settings.tau_fall * 1e12,
-                        result,
-                    });
-                }
-            }
-            let out = out.unwrap_or_else(|| build.join("qcrit"));
-            table::write(&out, &entries)?;
-            println!("{} rows, {} misses; wrote {}", entries.len() - misses, misses, out.join("qcrit.csv").display());
-            Ok(ExitCode::SUCCESS)
-        }
-        Command::Findings { common, cells, tables, out, run } => {
-            let kit = common.kit()?;
-            let (build, _) = common.absolute()?;
-            let found: Vec<discover::Discovery> = cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
-
-            // shipped libraries, each dumped for the Python cross-check
-            let dump_dir = build.join("findings");
-            std::fs::create_dir_all(&dump_dir)?;
-            let mut corners = Vec::new();
-            for corner in LIBERTY_CORNERS {
-                let library = Library::read(&kit.stdcell_liberty(corner.library))?;
-                let mut shipped = BTreeMap::new();
-                for f in &found {
-                    shipped.insert(f.cell.clone(), findings::shipped(library.cell(&f.cell)?));
-                }
-                let dump = serde_json::to_string_pretty(&liberty::dump(&library, &cells))? + "\n";
-                files::write_atomic(&dump_dir.join(format!("{}.json", corner.name)), dump.as_bytes())?;
-                corners.push((corner, shipped));
-            }
-
-            // directions from the CDL
-            let mut pininfo = BTreeMap::new();
-            for f in &found {
-                let (_, info) = cdl::read_cell(&kit.stdcell_cdl(), &f.cell)?;
-                let rails = [f.vdd.clone(), f.vss.clone()];
-                pininfo.insert(f.cell.clone(), cdl::direction_mismatches(&info, &f.inputs, &f.outputs, &rails));
-            }
-
-            let mut read_tables = Vec::new();
-            for path in &tables {
-                read_tables.push((path.display().to_string(), table::read(path)?));
-            }
-            let text = findings::report(&findings::Sources { run: &run, cells: &found, corners, pininfo, tables: read_tables })?;
-            files::write_atomic(&out, text.as_bytes())?;
-            println!("wrote {}", out.display());
-            Ok(ExitCode::SUCCESS)
-        }
-        Command::Replay { common, header, netlist, corner, temperature, vdd, table, samples, runs, workers: w } => {
-            let kit = common.kit()?;
-            let (build, decks) = common.absolute()?;
-            let condition = Condition { corner, temperature, vdd };
-            let mut histories = None;
-            for text in &samples {
-                let (c, h) = qcrit::parse_sample(text, &[])?;
-                if c == condition {
-                    histories = Some(h);
-                }
-            }
-            let Some(histories) = histories else {
-                return Err(Error(format!(
-                    "no --sample names {} at {} C and {} V",
-                    condition.corner, condition.temperature, condition.vdd
-                )));
-            };
-            let replay = Replay {
-                decks,
-                build: build.clone(),
-                header: std::fs::canonicalize(&header).map_err(|e| Error(format!("{}: {e}", header.display())))?,
-                netlist: std::fs::canonicalize(&netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?,
-                table: table.unwrap_or_else(|| default_table(&build)),
-                condition,
-                histories,
-            };
-            let pool = Pool::new(kit, runs.unwrap_or_else(|| build.join("replay")), None, workers(w))?;
-            let mut log = std::io::stderr();
-            let figures = replay.run(&pool, &mut log)?;
-            log.flush()?;
-            print!("{}", figures.print());
-            Ok(ExitCode::SUCCESS)
-        }
+/// The model file's line of one row.
+fn entry(row: &Row, settings: &Settings, periods: Option<usize>, result: std::result::Result<table::Value, String>) -> table::Entry {
+    table::Entry {
+        cell: row.found.cell.clone(),
+        node: row.target.net.clone(),
+        kind: row.target.kind.name().to_string(),
+        state: row.target.level,
+        pins: pins_text(&row.target.pins),
+        holds: pins_text(&row.target.holds),
+        history: row.history.name(),
+        duty: row.history.duty(),
+        periods,
+        corner: row.condition.corner.clone(),
+        temperature: row.condition.temperature,
+        vdd: row.condition.vdd,
+        load_ff: settings.load * 1e15,
+        tau_rise_ps: settings.tau_rise * 1e12,
+        tau_fall_ps: settings.tau_fall * 1e12,
+        result,
     }
 }
 
+fn qcrit_table(args: QcritArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, decks) = args.common.absolute()?;
+    let settings = args.strike.settings()?;
+    let defaults: Vec<History> = args.histories.iter().map(|h| History::parse(h)).collect::<Result<_>>()?;
+    let samples: Vec<(Condition, Vec<History>)> =
+        args.conditions.iter().map(|c| qcrit::parse_sample(c, &defaults)).collect::<Result<_>>()?;
+    let corners = kit.process_corners()?;
+    for (c, _) in &samples {
+        if !corners.contains(&c.corner) {
+            return Err(Error(format!("process corner {} is not in {}", c.corner, kit.corner_lib().display())));
+        }
+    }
+    let found: Vec<discover::Discovery> = args.cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
+    let cache = if args.no_cache { None } else { Some(build.join("cache")) };
+    let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(args.workers))?.reporting("qcrit");
+    let upsets = upset_rows(&pool, &kit, &build, &decks, &found, &samples, &settings)?;
+
+    // one deck for every history of a target and condition
+    let groups = qcrit::groups(&found, &samples, &upsets);
+    let layout = qcrit::Layout { decks: decks.clone(), build: build.clone() };
+    let jobs: Vec<Job> = groups
+        .iter()
+        .map(|g| {
+            let deck = qcrit::search_deck(&decks, g, &settings, &kit.corner_lib(), &layout.netlist(&g.found.cell))?;
+            Ok(Job { name: g.label(), deck })
+        })
+        .collect::<Result<_>>()?;
+    let accept = |job: &Job, stdout: &str| -> Result<()> {
+        let group = groups.iter().find(|g| g.label() == job.name).expect("job of a group");
+        for judged in qcrit::judge_group(group, &settings, stdout) {
+            judged.map_err(Error)?;
+        }
+        Ok(())
+    };
+    let results = pool.run_all_keeping(&jobs, accept);
+
+    // rows and misses
+    let mut entries = Vec::new();
+    let mut misses = 0;
+    for (group, result) in groups.iter().zip(results) {
+        let judged = match result {
+            Ok(out) => qcrit::judge_group(group, &settings, &out.stdout),
+            Err(e) => group.histories.iter().map(|_| Err(e.0.clone())).collect(),
+        };
+        for (row, judged) in group.rows().iter().zip(judged) {
+            let periods = judged.as_ref().ok().and_then(|j| j.periods);
+            let result = judged.map(|j| table::Value { charge: j.bracket.value(), step: j.bracket.width(), iterations: j.bracket.iterations });
+            match &result {
+                Ok(v) => println!("{}: {:.4} fC", row.label(), v.charge),
+                Err(reason) => {
+                    misses += 1;
+                    println!("{}: miss, {reason}", row.label());
+                }
+            }
+            entries.push(entry(row, &settings, periods, result));
+        }
+    }
+    let out = args.out.unwrap_or_else(|| build.join("qcrit"));
+    table::write(&out, &entries)?;
+    println!("{} rows, {} misses; wrote {}", entries.len() - misses, misses, out.join("qcrit.csv").display());
+    Ok(())
+}
+
+fn findings_report(args: FindingsArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, _) = args.common.absolute()?;
+    let found: Vec<discover::Discovery> = args.cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
+
+    // shipped libraries, each dumped for the Python cross-check
+    let dump_dir = build.join("findings");
+    std::fs::create_dir_all(&dump_dir)?;
+    let mut corners = Vec::new();
+    for corner in LIBERTY_CORNERS {
+        let library = Library::read(&kit.stdcell_liberty(corner.library))?;
+        let mut shipped = BTreeMap::new();
+        for f in &found {
+            shipped.insert(f.cell.clone(), findings::shipped(library.cell(&f.cell)?));
+        }
+        let dump = serde_json::to_string_pretty(&liberty::dump(&library, &args.cells))? + "\n";
+        files::write_atomic(&dump_dir.join(format!("{}.json", corner.name)), dump.as_bytes())?;
+        corners.push((corner, shipped));
+    }
+
+    // directions from the CDL
+    let mut pininfo = BTreeMap::new();
+    for f in &found {
+        let (_, info) = cdl::read_cell(&kit.stdcell_cdl(), &f.cell)?;
+        let rails = [f.vdd.clone(), f.vss.clone()];
+        pininfo.insert(f.cell.clone(), cdl::direction_mismatches(&info, &f.inputs, &f.outputs, &rails));
+    }
+
+    let mut tables = Vec::new();
+    for path in &args.tables {
+        tables.push((path.display().to_string(), table::read(path)?));
+    }
+    let text = findings::report(&findings::Sources { run: &args.run, cells: &found, corners, pininfo, tables })?;
+    files::write_atomic(&args.out, text.as_bytes())?;
+    println!("wrote {}", args.out.display());
+    Ok(())
+}
+
+fn replay(args: ReplayArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, decks) = args.common.absolute()?;
+    let condition = Condition { corner: args.corner, temperature: args.temperature, vdd: args.vdd };
+    let mut histories = None;
+    for text in &args.samples {
+        let (c, h) = qcrit::parse_sample(text, &[])?;
+        if c == condition {
+            histories = Some(h);
+        }
+    }
+    let Some(histories) = histories else {
+        return Err(Error(format!("no --sample names {} at {} C and {} V", condition.corner, condition.temperature, condition.vdd)));
+    };
+    let canonical = |path: &Path| std::fs::canonicalize(path).map_err(|e| Error(format!("{}: {e}", path.display())));
+    let replay = Replay {
+        decks,
+        build: build.clone(),
+        header: canonical(&args.header)?,
+        netlist: canonical(&args.netlist)?,
+        table: args.table.unwrap_or_else(|| default_table(&build)),
+        condition,
+        histories,
+    };
+    let pool = Pool::new(kit, args.runs.unwrap_or_else(|| build.join("replay")), None, workers(args.workers))?.reporting("replay");
+    let mut log = std::io::stderr();
+    let figures = replay.run(&pool, &mut log)?;
+    log.flush()?;
+    print!("{}", figures.print());
+    Ok(())
+}
+
 fn main() -> ExitCode {
-    match run(Cli::parse()) {
-        Ok(code) => code,
+    let done = match Cli::parse().command {
+        Command::Discover(args) => discover_cells(args),
+        Command::Qcrit(args) => qcrit_table(args),
+        Command::Findings(args) => findings_report(args),
+        Command::Replay(args) => replay(args),
+    };
+    match done {
+        Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
             eprintln!("nipcharge: {e}");
             ExitCode::FAILURE

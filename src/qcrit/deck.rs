@@ -146,6 +146,250 @@ fn keep(index: usize) -> String {
     )
 }
 
+/// What every part of one deck shares: the cell, the row and the supply.
+struct Frame<'a> {
+    decks: &'a Path,
+    found: &'a Discovery,
+    target: &'a Target,
+    settings: &'a Settings,
+    vdd: f64,
+    output: String,
+    watch: String,
+}
+
+impl Frame<'_> {
+    /// Pin sources, each a pulse whose shape every history sets, and their parameters.
+    fn pins(&self) -> Result<(String, Vec<String>)> {
+        let mut pins = String::new();
+        let mut params = Vec::new();
+        for pin in &self.found.inputs {
+            let Some(&level) = self.target.pins.get(pin) else {
+                crate::fail!("pin {pin} has no level in the state of {}", self.target.net)
+            };
+            let p = pin.to_lowercase();
+            let still = history::Wave::constant(f64::from(level) * self.vdd);
+            for (field, value) in [("v1", still.v1), ("v2", still.v2), ("td", still.delay), ("pw", still.width), ("per", still.period)] {
+                params.push(format!("{p}_{field}={}", number(value)));
+            }
+            pins.push_str(&format!(
+                "Vpin_{p} {} 0 pulse({{{p}_v1}} {{{p}_v2}} {{{p}_td}} {{edge}} {{edge}} {{{p}_pw}} {{{p}_per}})\n",
+                port_net(self.found, pin)
+            ));
+        }
+        Ok((pins.trim_end().to_string(), params))
+    }
+
+    /// The strike source and a few words on its direction.
+    fn strike(&self) -> (&'static str, String) {
+        let struck = probe(self.found, &self.target.net);
+        let pwl = pulse::pwl_text(self.settings.tau_rise, self.settings.tau_fall, "qamp");
+        // Zero vertices through the check window make ngspice place a point every CHECK_POINTS-th
+        // of it; with a coarse step cap the window would otherwise hold no point to measure.
+        let comb: String = (1..=CHECK_POINTS).map(|k| format!("\n+ {{tstrike+settle_p+{k}*dcheck}} 0")).collect();
+        match polarity(self.target.level == 1) {
+            Polarity::NodeToVss => ("node to VSS", format!("Vsense sense vss 0\nIstrike {struck} sense pwl(\n+ {pwl}{comb})")),
+            Polarity::VddToNode => ("VDD to node", format!("Vsense vdd sense 0\nIstrike sense {struck} pwl(\n+ {pwl}{comb})")),
+        }
+    }
+
+    /// Storage seeds, each its own parameter that every history sets, and the `.ic` terms.
+    fn seeds(&self) -> (Vec<String>, Vec<String>) {
+        let mut params = Vec::new();
+        let mut initial = Vec::new();
+        let mut seeded: Vec<&String> = self.target.holds.keys().collect();
+        if let Some(write) = &self.target.write {
+            seeded.extend(write.holds.keys());
+        }
+        seeded.sort();
+        seeded.dedup();
+        for net in seeded {
+            let param = format!("seed_{}", net.to_lowercase());
+            let level = self.target.holds.get(net).copied().unwrap_or(0);
+            params.push(format!("{param}={}", number(f64::from(level) * self.vdd)));
+            initial.push(format!("v({})={{{param}}}", probe(self.found, net)));
+        }
+        (params, initial)
+    }
+
+    /// Time step and step cap of a history's runs; the writes take the clocked cap.
+    fn steps(&self, clocked: bool) -> (String, String) {
+        let cap = if clocked { self.settings.clocking.step_cap } else { self.settings.step_cap };
+        (number(cap.min(1e-12)), number(cap))
+    }
+
+    /// Runs that measure the clock-to-Q delay of both writes through the output loop.
+    fn clock_to_q(&self) -> Result<String> {
+        let clocking = &self.settings.clocking;
+        let mut text = String::new();
+        for write in clock_writes(self.found) {
+            let stimulus = history::stimulus(self.found, &write, History::Second, self.settings, self.vdd).map_err(crate::Error)?;
+            let Timing::Write { write_edge, span_end } = stimulus.timing else { unreachable!() };
+            let (tstep, tmax) = self.steps(true);
+            let v = values([
+                ("level", write.output.to_string()),
+                ("apply", apply(self.found, &stimulus, self.vdd)?),
+                ("stop", number(span_end)),
+                ("tstep", tstep),
+                ("tmax", tmax),
+                ("output", self.output.clone()),
+                ("half", number(self.vdd / 2.0)),
+                ("from", number(write_edge - clocking.edge)),
+                ("edge_time", number(write_edge)),
+            ]);
+            text.push_str(&render(&load(self.decks, "qcrit_clock.ctl")?, &v)?);
+            text.push('\n');
+        }
+        Ok(text.trim_end().to_string())
+    }
+
+    /// The flip and hold tests on the check window.
+    fn tests(&self) -> (String, String) {
+        let half = number(self.vdd / 2.0);
+        let watched = self.target.watch_level() == 1;
+        let partner_stored = self.target.holds.get(&self.target.partner).copied().map(|l| l == 1).unwrap_or(!watched);
+        let output_level = self.target.output == 1;
+        let side = |name: &str, level: bool, crossed: bool| -> String {
+            // a node that stored 1 has crossed when its maximum is below mid-rail
+            match (level, crossed) {
+                (true, true) | (false, false) => format!("({name}_hi lt {half})"),
+                (true, false) | (false, true) => format!("({name}_lo gt {half})"),
+            }
+        };
+        let test = |crossed: bool| {
+            format!(
+                "{} and {} and {}",
+                side("watch", watched, crossed),
+                side("partner", partner_stored, crossed),
+                side("output", output_level, crossed)
+            )
+        };
+        (test(true), test(false))
+    }
+
+    /// The run of one history without a strike, which places its strike and window.
+    fn prepare(&self, index: usize, name: &str, stimulus: &Stimulus, fixed: Option<usize>, probes: &Probes) -> Result<String> {
+        let clocking = &self.settings.clocking;
+        let band = 0.01 * self.vdd;
+        let applied = apply(self.found, stimulus, self.vdd)?;
+        let (tstep, tmax) = &probes.steps;
+        match &stimulus.timing {
+            Timing::Dc { stop } | Timing::Write { span_end: stop, .. } => render(
+                &load(self.decks, "qcrit_prepare.ctl")?,
+                &values([
+                    ("history", name.to_string()),
+                    ("apply", applied),
+                    ("stop", number(*stop)),
+                    // the run goes a little past the span, since ngspice reads no level at its last point
+                    ("run_stop", number(*stop + 10e-12)),
+                    ("tstep", tstep.clone()),
+                    ("tmax", tmax.clone()),
+                    ("settle", settle(self.found, &self.watch, band)),
+                    ("written", probes.written.trim_start().to_string()),
+                    ("written_field", probes.written_field.clone()),
+                    ("keep", keep(index)),
+                    ("index", index.to_string()),
+                ]),
+            ),
+            Timing::Running { open } => {
+                let detect = match fixed {
+                    Some(periods) => render(
+                        &load(self.decks, "qcrit_fixed.ctl")?,
+                        &values([
+                            ("periods", periods.to_string()),
+                            ("stop", number(clocking.through(periods))),
+                            ("tstep", tstep.clone()),
+                            ("tmax", tmax.clone()),
+                        ]),
+                    )?,
+                    None => detect(self.decks, self.found, clocking, name, tstep, tmax)?,
+                };
+                let indent = |text: String| text.lines().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n");
+                render(
+                    &load(self.decks, "qcrit_steady.ctl")?,
+                    &values([
+                        ("history", name.to_string()),
+                        ("apply", applied),
+                        ("detect", detect.trim_end().to_string()),
+                        ("index", index.to_string()),
+                        ("lead", number(clocking.lead)),
+                        ("data_period", number(clocking.data_period())),
+                        ("period", number(clocking.period)),
+                        ("edge", number(clocking.edge)),
+                        ("open", number(*open)),
+                        ("toggle", number(clocking.toggle)),
+                        ("span", number(self.settings.pre_stop)),
+                        ("settle", indent(settle(self.found, &self.watch, band))),
+                        ("keep", indent(keep(index))),
+                        ("delay", number(super::STRIKE_DELAY)),
+                    ]),
+                )
+            }
+        }
+    }
+
+    /// The struck runs of one history: its bisection or its replay at fixed charges.
+    fn strikes(&self, index: usize, name: &str, stimulus: &Stimulus, mode: &Mode, probes: Probes) -> Result<String> {
+        let (flipped, held) = self.tests();
+        let (tstep, tmax) = probes.steps;
+        let run = render(
+            &load(self.decks, "qcrit_run.ctl")?,
+            &values([
+                ("tstep", tstep),
+                ("tmax", tmax),
+                ("watch", self.watch.clone()),
+                ("partner", probe(self.found, &self.target.partner)),
+                ("output", self.output.clone()),
+                ("flipped", flipped),
+                ("held", held),
+                ("history", name.to_string()),
+                ("written", probes.written),
+                ("written_field", probes.written_field),
+            ]),
+        )?;
+        let (purpose, body) = match mode {
+            Mode::Search => ("bisection", search(self.decks, self.settings, name, run)?),
+            Mode::Replay(charges) => (
+                "replay",
+                render(
+                    &load(self.decks, "qcrit_replay.ctl")?,
+                    &values([("run", run), ("charges", charges.iter().map(|c| format!("{c:.4}")).collect::<Vec<_>>().join(" "))]),
+                )?,
+            ),
+        };
+        render(
+            &load(self.decks, "qcrit_history.ctl")?,
+            &values([
+                ("history", name.to_string()),
+                ("purpose", purpose.to_string()),
+                ("index", index.to_string()),
+                ("apply", apply(self.found, stimulus, self.vdd)?),
+                ("body", body.trim_end().to_string()),
+            ]),
+        )
+    }
+}
+
+/// Step settings and the read of the node before a write, shared by a history's runs.
+struct Probes {
+    steps: (String, String),
+    written: String,
+    written_field: String,
+}
+
+/// The bisection of one history, around the run text of one strike.
+fn search(decks: &Path, settings: &Settings, name: &str, run: String) -> Result<String> {
+    render(
+        &load(decks, "qcrit_search.ctl")?,
+        &values([
+            ("run", run),
+            ("upper", format!("{}", settings.upper)),
+            ("doublings", format!("{}", settings.doublings)),
+            ("step", format!("{}", settings.step)),
+            ("history", name.to_string()),
+        ]),
+    )
+}
+
 /// Deck text for every history of one target. A history given with a period count runs that
 /// many steady data periods instead of detecting them.
 #[allow(clippy::too_many_arguments)]
@@ -160,262 +404,74 @@ pub fn qcrit_deck(
     histories: &[(History, Option<usize>)],
     mode: &Mode,
 ) -> Result<String> {
-    let vdd = condition.vdd;
-    let half = vdd / 2.0;
-    let band = 0.01 * vdd;
-    let output = port_net(found, &found.data_output);
-    let clocking = &settings.clocking;
-    let (models_text, temperature) = models.lines(condition);
-    let connections: Vec<String> = found.ports.iter().map(|p| port_net(found, p)).collect();
-    let watch = probe(found, &target.watch);
-
-    // pin sources, each a pulse whose shape every history sets
-    let mut pins = String::new();
-    let mut pin_params = Vec::new();
-    for pin in &found.inputs {
-        let Some(&level) = target.pins.get(pin) else {
-            crate::fail!("pin {pin} has no level in the state of {}", target.net)
-        };
-        let p = pin.to_lowercase();
-        let still = history::Wave::constant(f64::from(level) * vdd);
-        for (field, value) in [("v1", still.v1), ("v2", still.v2), ("td", still.delay), ("pw", still.width), ("per", still.period)] {
-            pin_params.push(format!("{p}_{field}={}", number(value)));
-        }
-        pins.push_str(&format!(
-            "Vpin_{p} {} 0 pulse({{{p}_v1}} {{{p}_v2}} {{{p}_td}} {{edge}} {{edge}} {{{p}_pw}} {{{p}_per}})\n",
-            port_net(found, pin)
-        ));
-    }
-
-    // strike source
-    let struck = probe(found, &target.net);
-    let pwl = pulse::pwl_text(settings.tau_rise, settings.tau_fall, "qamp");
-    // Zero vertices through the check window make ngspice place a point every CHECK_POINTS-th
-    // of it; with a coarse step cap the window would otherwise hold no point to measure.
-    let comb: String = (1..=CHECK_POINTS).map(|k| format!("\n+ {{tstrike+settle_p+{k}*dcheck}} 0")).collect();
-    let (polarity_text, strike) = match polarity(target.level == 1) {
-        Polarity::NodeToVss => ("node to VSS", format!("Vsense sense vss 0\nIstrike {struck} sense pwl(\n+ {pwl}{comb})")),
-        Polarity::VddToNode => ("VDD to node", format!("Vsense vdd sense 0\nIstrike sense {struck} pwl(\n+ {pwl}{comb})")),
+    let frame = Frame {
+        decks,
+        found,
+        target,
+        settings,
+        vdd: condition.vdd,
+        output: port_net(found, &found.data_output),
+        watch: probe(found, &target.watch),
     };
-
-    // storage seeds, each its own parameter that every history sets
-    let mut seed_params = Vec::new();
-    let mut initial = Vec::new();
-    let mut seeded: Vec<&String> = target.holds.keys().collect();
-    if let Some(write) = &target.write {
-        seeded.extend(write.holds.keys());
-    }
-    seeded.sort();
-    seeded.dedup();
-    for net in seeded {
-        let param = format!("seed_{}", net.to_lowercase());
-        let level = target.holds.get(net).copied().unwrap_or(0);
-        seed_params.push(format!("{param}={}", number(f64::from(level) * vdd)));
-        initial.push(format!("v({})={{{param}}}", probe(found, net)));
-    }
-
-    let fine = (number(settings.step_cap.min(1e-12)), number(settings.step_cap));
-    let coarse = (number(clocking.step_cap.min(1e-12)), number(clocking.step_cap));
-    let steps = |h: History| if h.clocked() { coarse.clone() } else { fine.clone() };
-
-    // clock-to-Q of both writes through the output loop
-    let mut clock_to_q = String::new();
-    for write in clock_writes(found) {
-        let stimulus = history::stimulus(found, &write, History::Second, settings, vdd).map_err(crate::Error)?;
-        let Timing::Write { write_edge, span_end } = stimulus.timing else { unreachable!() };
-        let (tstep, tmax) = coarse.clone();
-        let v = values([
-            ("level", write.output.to_string()),
-            ("apply", apply(found, &stimulus, vdd)?),
-            ("stop", number(span_end)),
-            ("tstep", tstep),
-            ("tmax", tmax),
-            ("output", output.clone()),
-            ("half", number(half)),
-            ("from", number(write_edge - clocking.edge)),
-            ("edge_time", number(write_edge)),
-        ]);
-        clock_to_q.push_str(&render(&load(decks, "qcrit_clock.ctl")?, &v)?);
-        clock_to_q.push('\n');
-    }
-
-    // flip and hold tests on the check window
-    let watched = target.watch_level() == 1;
-    let partner_stored = target.holds.get(&target.partner).copied().map(|l| l == 1).unwrap_or(!watched);
-    let output_level = target.output == 1;
-    let side = |name: &str, level: bool, crossed: bool| -> String {
-        // a node that stored 1 has crossed when its maximum is below mid-rail
-        match (level, crossed) {
-            (true, true) | (false, false) => format!("({name}_hi lt {})", number(half)),
-            (true, false) | (false, true) => format!("({name}_lo gt {})", number(half)),
-        }
-    };
-    let flipped = format!(
-        "{} and {} and {}",
-        side("watch", watched, true),
-        side("partner", partner_stored, true),
-        side("output", output_level, true)
-    );
-    let held = format!(
-        "{} and {} and {}",
-        side("watch", watched, false),
-        side("partner", partner_stored, false),
-        side("output", output_level, false)
-    );
+    let (pins, pin_params) = frame.pins()?;
+    let (polarity_text, strike) = frame.strike();
+    let (seed_params, initial) = frame.seeds();
+    let clock_to_q = frame.clock_to_q()?;
 
     // each history: its run without a strike, then its search or replay
     let mut prepare = String::new();
-    let mut search = String::new();
+    let mut strikes = String::new();
     let mut names = Vec::new();
     for (index, &(history, fixed)) in histories.iter().enumerate() {
         let name = history.name();
         names.push(name.clone());
-        let stimulus = history::stimulus(found, target, history, settings, vdd).map_err(|e| crate::Error(format!("{name}: {e}")))?;
-        let applied = apply(found, &stimulus, vdd)?;
-        let (tstep, tmax) = steps(history);
+        let stimulus = history::stimulus(found, target, history, settings, condition.vdd).map_err(|e| crate::Error(format!("{name}: {e}")))?;
         let (written, written_field) = match stimulus.timing {
             Timing::Write { write_edge, .. } => (
-                format!("  meas tran written find v({watch}) at={}", number(write_edge - clocking.edge)),
+                format!("  meas tran written find v({}) at={}", frame.watch, number(write_edge - settings.clocking.edge)),
                 " written=$&written".to_string(),
             ),
             _ => (String::new(), String::new()),
         };
-        let section = match &stimulus.timing {
-            Timing::Dc { stop } | Timing::Write { span_end: stop, .. } => render(
-                &load(decks, "qcrit_prepare.ctl")?,
-                &values([
-                    ("history", name.clone()),
-                    ("apply", applied.clone()),
-                    ("stop", number(*stop)),
-                    // the run goes a little past the span, since ngspice reads no level at its last point
-                    ("run_stop", number(*stop + 10e-12)),
-                    ("tstep", tstep.clone()),
-                    ("tmax", tmax.clone()),
-                    ("settle", settle(found, &watch, band)),
-                    ("written", written.trim_start().to_string()),
-                    ("written_field", written_field.clone()),
-                    ("keep", keep(index)),
-                    ("index", index.to_string()),
-                ]),
-            )?,
-            Timing::Running { open } => {
-                let detect = match fixed {
-                    Some(periods) => render(
-                        &load(decks, "qcrit_fixed.ctl")?,
-                        &values([
-                            ("periods", periods.to_string()),
-                            ("stop", number(clocking.through(periods))),
-                            ("tstep", tstep.clone()),
-                            ("tmax", tmax.clone()),
-                        ]),
-                    )?,
-                    None => detect(decks, found, clocking, &name, &tstep, &tmax)?,
-                };
-                let indent = |text: String| text.lines().map(|l| format!("  {l}")).collect::<Vec<_>>().join("\n");
-                render(
-                    &load(decks, "qcrit_steady.ctl")?,
-                    &values([
-                        ("history", name.clone()),
-                        ("apply", applied.clone()),
-                        ("detect", detect.trim_end().to_string()),
-                        ("index", index.to_string()),
-                        ("lead", number(clocking.lead)),
-                        ("data_period", number(clocking.data_period())),
-                        ("period", number(clocking.period)),
-                        ("edge", number(clocking.edge)),
-                        ("open", number(*open)),
-                        ("toggle", number(clocking.toggle)),
-                        ("span", number(settings.pre_stop)),
-                        ("settle", indent(settle(found, &watch, band))),
-                        ("keep", indent(keep(index))),
-                        ("delay", number(super::STRIKE_DELAY)),
-                    ]),
-                )?
-            }
-        };
-        prepare.push_str(&section);
+        let probes = Probes { steps: frame.steps(history.clocked()), written, written_field };
+        prepare.push_str(&frame.prepare(index, &name, &stimulus, fixed, &probes)?);
         prepare.push('\n');
-
-        let run = render(
-            &load(decks, "qcrit_run.ctl")?,
-            &values([
-                ("tstep", tstep.clone()),
-                ("tmax", tmax.clone()),
-                ("watch", watch.clone()),
-                ("partner", probe(found, &target.partner)),
-                ("output", output.clone()),
-                ("flipped", flipped.clone()),
-                ("held", held.clone()),
-                ("history", name.clone()),
-                ("written", written),
-                ("written_field", written_field),
-            ]),
-        )?;
-        let (purpose, body) = match mode {
-            Mode::Search => (
-                "bisection",
-                render(
-                    &load(decks, "qcrit_search.ctl")?,
-                    &values([
-                        ("run", run),
-                        ("upper", format!("{}", settings.upper)),
-                        ("doublings", format!("{}", settings.doublings)),
-                        ("step", format!("{}", settings.step)),
-                        ("history", name.clone()),
-                    ]),
-                )?,
-            ),
-            Mode::Replay(charges) => (
-                "replay",
-                render(
-                    &load(decks, "qcrit_replay.ctl")?,
-                    &values([("run", run), ("charges", charges.iter().map(|c| format!("{c:.4}")).collect::<Vec<_>>().join(" "))]),
-                )?,
-            ),
-        };
-        search.push_str(&render(
-            &load(decks, "qcrit_history.ctl")?,
-            &values([
-                ("history", name.clone()),
-                ("purpose", purpose.to_string()),
-                ("index", index.to_string()),
-                ("apply", applied),
-                ("body", body.trim_end().to_string()),
-            ]),
-        )?);
-        search.push('\n');
+        strikes.push_str(&frame.strikes(index, &name, &stimulus, mode, probes)?);
+        strikes.push('\n');
     }
 
+    let (models_text, temperature) = models.lines(condition);
+    let connections: Vec<String> = found.ports.iter().map(|p| port_net(found, p)).collect();
     let v = values([
         ("cell", found.cell.clone()),
         ("kind", target.kind.name().to_string()),
         ("node", target.net.clone()),
         ("level", target.level.to_string()),
         ("histories", format!("histories {}", names.join(" "))),
-        ("watch", watch),
+        ("watch", frame.watch.clone()),
         ("models", models_text),
         ("netlist", netlist.display().to_string()),
         ("temperature", temperature),
-        ("vdd", format!("{vdd}")),
+        ("vdd", format!("{}", condition.vdd)),
         ("parked", number(settings.pre_stop)),
         ("dcheck", number(settings.check / CHECK_POINTS as f64)),
-        ("edge", number(clocking.edge)),
+        ("edge", number(settings.clocking.edge)),
         ("pin_params", format!(".param {}", pin_params.join(" "))),
         ("seed_params", format!(".param {}", seed_params.join(" "))),
         ("options", settings.options.clone()),
-        ("pins", pins.trim_end().to_string()),
+        ("pins", pins),
         ("connections", connections.join(" ")),
-        ("output", output),
+        ("output", frame.output.clone()),
         ("load", number(settings.load)),
         ("polarity", polarity_text.to_string()),
         ("strike", strike),
         ("initial", format!(".ic {}", initial.join(" "))),
-        ("clock_to_q", clock_to_q.trim_end().to_string()),
+        ("clock_to_q", clock_to_q),
         ("settling", number(history::settling(settings, 0.0))),
         ("margin", number(settings.margin)),
         ("check", number(settings.check)),
         ("prepare", prepare.trim_end().to_string()),
-        ("search", search.trim_end().to_string()),
+        ("search", strikes.trim_end().to_string()),
     ]);
     render(&load(decks, "qcrit.sp")?, &v)
 }

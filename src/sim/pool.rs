@@ -6,6 +6,8 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
 
 use rayon::prelude::*;
 
@@ -35,6 +37,19 @@ pub struct Pool {
     ngspice: String,
     spiceinit: Vec<u8>,
     threads: rayon::ThreadPool,
+    progress: Option<String>,
+}
+
+/// Finished decks of one batch, counted as they finish.
+struct Tally {
+    total: usize,
+    done: AtomicUsize,
+    start: Instant,
+}
+
+/// One progress line: finished decks against the batch and the seconds since it started.
+pub fn progress_line(label: &str, done: usize, total: usize, seconds: f64) -> String {
+    format!("{label}: {done} of {total} decks done, {seconds:.0} s")
 }
 
 impl Pool {
@@ -80,7 +95,15 @@ impl Pool {
             ngspice,
             spiceinit,
             threads,
+            progress: None,
         })
+    }
+
+    /// Prints a line on standard error as each deck of a batch finishes, so that a long run
+    /// shows how far it has come.
+    pub fn reporting(mut self, label: &str) -> Pool {
+        self.progress = Some(label.to_string());
+        self
     }
 
     /// The ngspice version line read when the pool started.
@@ -94,8 +117,7 @@ impl Pool {
     where
         F: Fn(&Job, &str) -> Result<()> + Sync,
     {
-        self.threads
-            .install(|| jobs.par_iter().map(|job| self.run(job, &accept, false)).collect())
+        self.batch(jobs, &accept, false)
     }
 
     /// Like `run_all`, but output that `accept` refuses comes back with the reason in
@@ -105,8 +127,26 @@ impl Pool {
     where
         F: Fn(&Job, &str) -> Result<()> + Sync,
     {
-        self.threads
-            .install(|| jobs.par_iter().map(|job| self.run(job, &accept, true)).collect())
+        self.batch(jobs, &accept, true)
+    }
+
+    fn batch<F>(&self, jobs: &[Job], accept: &F, keep_refused: bool) -> Vec<Result<Outcome>>
+    where
+        F: Fn(&Job, &str) -> Result<()> + Sync,
+    {
+        let tally = Tally { total: jobs.len(), done: AtomicUsize::new(0), start: Instant::now() };
+        self.threads.install(|| {
+            jobs.par_iter()
+                .map(|job| {
+                    let result = self.run(job, accept, keep_refused);
+                    if let Some(label) = &self.progress {
+                        let done = tally.done.fetch_add(1, Ordering::SeqCst) + 1;
+                        eprintln!("{}", progress_line(label, done, tally.total, tally.start.elapsed().as_secs_f64()));
+                    }
+                    result
+                })
+                .collect()
+        })
     }
 
     fn run<F>(&self, job: &Job, accept: &F, keep_refused: bool) -> Result<Outcome>
@@ -455,6 +495,12 @@ mod tests {
             .unwrap();
         assert!(e.0.contains(&bare.spiceinit().display().to_string()), "{e}");
         fs::remove_dir_all(dir).unwrap();
+    }
+
+    #[test]
+    fn progress_counts_decks_and_seconds() {
+        assert_eq!(progress_line("qcrit", 12, 53, 94.6), "qcrit: 12 of 53 decks done, 95 s");
+        assert_eq!(progress_line("qcrit", 53, 53, 0.4), "qcrit: 53 of 53 decks done, 0 s");
     }
 
     #[test]

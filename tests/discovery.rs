@@ -266,3 +266,10 @@ fn written_result_reads_back() {
     std::fs::remove_dir_all(&dir).unwrap();
     assert!(nipcharge::discover::read(&dir, "sg13g2_dlhrq_1").is_err());
 }
+
+#[test]
+fn output_driven_from_two_loops_at_the_same_depth_fails() {
+    let cell = read_cell(&cases().join("two_loops_one_nand.sp"), "two_loops_one_nand").unwrap();
+    let err = discover(&cell).unwrap_err();
+    assert!(err.0.contains("output Z is driven from several storage nodes at the same depth"), "{err}");
+}

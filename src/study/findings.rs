@@ -785,4 +785,22 @@ mod tests {
         let err = report(&Sources { run: "", cells: &cells, corners: corners(), pininfo: BTreeMap::new(), tables: Vec::new() }).unwrap_err();
         assert!(err.0.contains("no *.PININFO comparison"), "{err}");
     }
+
+    #[test]
+    fn report_names_the_kind_of_a_clock_gate() {
+        let kit = kit();
+        let cell = "sg13g2_slgcp_1";
+        let found = discover(&read_cell(&kit.stdcell_spice(), cell).unwrap()).unwrap();
+        let library = Library::read(&kit.stdcell_liberty("sg13g2_stdcell_typ_1p20V_25C")).unwrap();
+        let corner = crate::kit::LIBERTY_CORNERS[0];
+        let corners = vec![(corner, BTreeMap::from([(cell.to_string(), shipped(library.cell(cell).unwrap()))]))];
+        let (_, info) = crate::netlist::cdl::read_cell(&kit.stdcell_cdl(), cell).unwrap();
+        let rails = [found.vdd.clone(), found.vss.clone()];
+        let pininfo =
+            BTreeMap::from([(cell.to_string(), crate::netlist::cdl::direction_mismatches(&info, &found.inputs, &found.outputs, &rails))]);
+        let cells = [found];
+
+        let text = report(&Sources { run: "a unit test", cells: &cells, corners, pininfo, tables: Vec::new() }).unwrap();
+        assert!(text.contains("Discovery gives a clock gate with pins CLK clock, GATE data, SCE data."), "{text}");
+    }
 }

@@ -150,3 +150,19 @@ fn ci_script_stops_without_a_kit_root() {
     assert!(text.contains(&format!("PDK_ROOT={} holds no ihp-sg13g2", dir.display())), "{text}");
     std::fs::remove_dir_all(&dir).unwrap();
 }
+
+#[test]
+fn qcrit_of_a_cell_not_yet_discovered_names_the_discover_command() {
+    let dir = scratch("not-discovered");
+    let build = dir.display().to_string();
+    let text = failure(&nipcharge(&["qcrit", "--cell", "nokit_cell", "--build", &build], Some(&common::pdk_root())));
+    let json = std::fs::canonicalize(&dir).unwrap().join("discover/nokit_cell.json");
+    assert!(
+        text.contains(&format!(
+            "nokit_cell has not been discovered: run `nipcharge discover --cell nokit_cell` first (no {})",
+            json.display()
+        )),
+        "{text}"
+    );
+    std::fs::remove_dir_all(&dir).unwrap();
+}

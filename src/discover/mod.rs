@@ -777,6 +777,54 @@ pub fn write(build: &Path, cell: &Subckt, found: &Discovery, source: &Path) -> R
 /// Reads a discovery result written by `write`.
 pub fn read(build: &Path, cell: &str) -> Result<Discovery> {
     let path = build.join("discover").join(format!("{cell}.json"));
-    let text = std::fs::read_to_string(&path).map_err(|e| crate::Error(format!("{}: {e}", path.display())))?;
+    let text = match std::fs::read_to_string(&path) {
+        Ok(text) => text,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => fail!(
+            "{cell} has not been discovered: run `nipcharge discover --cell {cell}` first (no {})",
+            path.display()
+        ),
+        Err(e) => fail!("{}: {e}", path.display()),
+    };
     serde_json::from_str(&text).map_err(|e| crate::Error(format!("{}: {e}", path.display())))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::tests::scratch;
+
+    #[test]
+    fn missing_discovery_names_the_command_that_writes_it() {
+        let build = scratch("discovery-missing");
+        let err = read(&build, "nokit_cell").unwrap_err();
+        let path = build.join("discover/nokit_cell.json");
+        assert_eq!(
+            err.0,
+            format!("nokit_cell has not been discovered: run `nipcharge discover --cell nokit_cell` first (no {})", path.display())
+        );
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn garbled_discovery_fails_with_its_file() {
+        let build = scratch("discovery-garbled");
+        let path = build.join("discover/nokit_cell.json");
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, "{\"cell\": \"nokit_cell\", \"ports\": [\n").unwrap();
+        let err = read(&build, "nokit_cell").unwrap_err();
+        assert!(err.0.starts_with(&format!("{}: ", path.display())), "{err}");
+        assert!(!err.0.contains("has not been discovered"), "{err}");
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn unreadable_discovery_fails_with_its_file() {
+        let build = scratch("discovery-folder");
+        let path = build.join("discover/nokit_cell.json");
+        std::fs::create_dir_all(&path).unwrap();
+        let err = read(&build, "nokit_cell").unwrap_err();
+        assert!(err.0.starts_with(&format!("{}: ", path.display())), "{err}");
+        assert!(!err.0.contains("has not been discovered"), "{err}");
+        std::fs::remove_dir_all(&build).unwrap();
+    }
 }

@@ -1,6 +1,8 @@
 //! Qcrit decks in ngspice: step cap, tolerances, the delivered-charge check, a hand value of
-//! the strike, the clocked histories, and a warm cache against a cold run.
+//! the strike, the clocked histories, a warm cache against a cold run, and a reset released
+//! into an open latch.
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -285,5 +287,75 @@ fn two_percent_strike_lands_in_the_short_high_phase_by_hand() {
     // the deck prints six figures, 10 ps near 1 us
     assert!((settle.next_edge.unwrap() - (rise + 3.975e-9)).abs() < 10e-12);
     assert!(!trace.runs[0].flipped);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// A latch held open by its clock pin at `open` volts with D high, while RESET_B rises in
+/// 50 ps from 1 ns on.
+fn release_deck(dir: &Path, found: &Discovery, clock: &str, open: f64) -> String {
+    let cell = &found.cell;
+    let lib = kit().corner_lib();
+    let netlist = dir.join(format!("netlist/{cell}.sp"));
+    let ports = found.ports.join(" ");
+    let options = qcrit::OPTIONS;
+    format!(
+        "* {cell}: RESET_B released with {clock} holding the latch open and D high
+.lib \"{}\" mos_tt
+.include \"{}\"
+.temp 27
+.option {options}
+
+Vsupply VDD 0 1.2
+Vground VSS 0 0
+Vdata D 0 1.2
+Vclock {clock} 0 {open}
+Vreset RESET_B 0 pwl(0 0 1n 0 1.05n 1.2)
+Xcell {ports} {cell}
+Cload Q 0 5f
+
+.control
+set num_threads=1
+tran 1p 3n 0 5p
+meas tran reset_mid when v(RESET_B)=0.6 rise=1
+meas tran q_mid when v(Q)=0.6 rise=1
+meas tran q_before find v(Q) at=1n
+meas tran q_after find v(Q) at=3n
+echo release reset_mid=$&reset_mid q_mid=$&q_mid q_before=$&q_before q_after=$&q_after
+.endc
+.end
+",
+        lib.display(),
+        netlist.display()
+    )
+}
+
+/// The named values of the deck's `release` line.
+fn release_values(stdout: &str) -> BTreeMap<String, f64> {
+    let line = stdout.lines().find_map(|l| l.trim().strip_prefix("release ")).unwrap_or_else(|| panic!("no release line in\n{stdout}"));
+    line.split_whitespace()
+        .map(|field| {
+            let (name, value) = field.split_once('=').unwrap_or_else(|| panic!("garbled field {field:?} in\n{stdout}"));
+            let value: f64 = value.parse().unwrap_or_else(|_| panic!("{name} is not a number in\n{stdout}"));
+            (name.to_string(), value)
+        })
+        .collect()
+}
+
+#[test]
+fn reset_released_into_an_open_latch_lifts_q() {
+    let dir = scratch("release");
+    let latches = [("sg13g2_dllrq_1", "GATE_N", 0.0), ("sg13g2_dlhrq_1", "GATE", 1.2)];
+    let found: Vec<Discovery> = latches.iter().map(|&(name, _, _)| cell(&dir, name)).collect();
+    let decks = found.iter().zip(&latches).map(|(f, &(_, clock, open))| release_deck(&dir, f, clock, open)).collect();
+    let out = run(&dir, decks);
+    for ((name, _, _), stdout) in latches.iter().zip(&out) {
+        let v = release_values(stdout);
+        assert!(v["q_before"] < 0.12, "{name}: Q at {} V before the release", v["q_before"]);
+        assert!(v["q_after"] > 1.08, "{name}: Q at {} V 1.95 ns after the release", v["q_after"]);
+
+        // Both cells gave 99.6 ps here, so a delay of half or twice that falls outside.
+        let delay = v["q_mid"] - v["reset_mid"];
+        assert!(delay > 60e-12 && delay < 180e-12, "{name}: Q crosses mid-rail {delay:e} s after RESET_B");
+    }
     std::fs::remove_dir_all(&dir).unwrap();
 }

@@ -597,6 +597,17 @@ pub(super) fn derive(x: &Context) -> Result<Derived> {
         }
         arc(x.name(p), x.name(p), "min_pulse_width".into(), None, None);
     }
+
+    // set and reset released into an open loop
+    for &(p, level) in x.asynchronous {
+        for &o in &c.outputs {
+            if let Some(value) = released(x, p, level, o)? {
+                let timing_type = if value { "preset" } else { "clear" };
+                let s = if value == level { "negative_unate" } else { "positive_unate" };
+                arc(x.name(o), x.name(p), timing_type.into(), Some(s), None);
+            }
+        }
+    }
     arcs.sort();
     attributes.sort();
 
@@ -604,6 +615,31 @@ pub(super) fn derive(x: &Context) -> Result<Derived> {
         function: Function { kind, outputs, group, statetable, clock_gating, internal_node, attributes, arcs },
         roles,
     })
+}
+
+/// The level that output `o` leaves its forced level for when `pin` is released from `level`,
+/// the other set and reset pins resting, or None when no pin vector moves it. A latch held
+/// open with its data at the other level passes that level on at once. A flip-flop does not,
+/// because at either clock level one of its loops is closed and keeps the level that the pin
+/// forced on it.
+///
+/// The arc takes no `when`, like the data arc through the open latch, although it needs the
+/// loop open and the data at the released level.
+fn released(x: &Context, pin: usize, level: bool, o: usize) -> Result<Option<bool>> {
+    for v in vectors(&x.c.inputs) {
+        if x.asynchronous.iter().any(|&(q, active)| v[&q] == active) {
+            continue;
+        }
+        let mut asserted = v.clone();
+        asserted.insert(pin, level);
+        let during = settle(x.c, &asserted, &x.unknown())?;
+        let after = settle(x.c, &v, &during)?;
+        match (during[o], after[o]) {
+            (Some(forced), Some(free)) if forced != free => return Ok(Some(free)),
+            _ => {}
+        }
+    }
+    Ok(None)
 }
 
 /// Of two pins that gate one component, the one whose every transistor touches the
@@ -655,7 +691,7 @@ fn nearest_output(c: &Circuit, pins: &[usize]) -> Result<usize> {
 mod tests {
     use super::*;
     use crate::discover::discover;
-    use crate::netlist::spice::parse_library;
+    use crate::netlist::spice::{parse_library, read_cell};
 
     fn clock_gate(edit: impl Fn(String) -> String) -> Result<Function> {
         let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery/clock_gate.sp");
@@ -722,6 +758,50 @@ mod tests {
         assert_eq!(f.kind, Kind::Latch);
         let err = wide_latch(expr::MAX_WRITTEN + 1).unwrap_err();
         assert!(err.0.contains("wide: 9 data pins are more than the 8"), "{err}");
+    }
+
+    fn case(name: &str) -> Function {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/discovery/{name}.sp"));
+        discover(&read_cell(&path, name).unwrap()).unwrap().function
+    }
+
+    /// Timing type and sense of every arc of `pin` from `related`.
+    fn arcs_between(f: &Function, pin: &str, related: &str) -> Vec<(String, String)> {
+        f.arcs
+            .iter()
+            .filter(|a| a.pin == pin && a.related_pin == related)
+            .map(|a| (a.timing_type.clone(), a.timing_sense.clone().unwrap_or_default()))
+            .collect()
+    }
+
+    fn pairs(list: &[(&str, &str)]) -> Vec<(String, String)> {
+        list.iter().map(|&(t, s)| (t.to_string(), s.to_string())).collect()
+    }
+
+    #[test]
+    fn set_and_reset_released_into_an_open_latch_move_the_outputs() {
+        // Released with G high, RESET_B lets D at 1 through and SET_B lets D at 0 through.
+        let f = case("reset_dominant_pair");
+        assert_eq!(f.kind, Kind::Latch);
+        let positive = [("clear", "positive_unate"), ("preset", "positive_unate")];
+        let negative = [("clear", "negative_unate"), ("preset", "negative_unate")];
+        assert_eq!(arcs_between(&f, "Q", "RESET_B"), pairs(&positive));
+        assert_eq!(arcs_between(&f, "Q", "SET_B"), pairs(&negative));
+        assert_eq!(arcs_between(&f, "QN", "RESET_B"), pairs(&negative));
+        assert_eq!(arcs_between(&f, "QN", "SET_B"), pairs(&positive));
+
+        // none of the eight with a `when`
+        let forced: Vec<&Arc> = f.arcs.iter().filter(|a| a.pin.starts_with('Q') && a.related_pin.ends_with("_B")).collect();
+        assert_eq!(forced.len(), 8);
+        assert!(forced.iter().all(|a| a.when.is_none()));
+    }
+
+    #[test]
+    fn reset_released_in_a_flip_flop_leaves_the_output() {
+        let f = case("reset_flop");
+        assert_eq!(f.kind, Kind::Ff);
+        assert_eq!(f.group.as_ref().unwrap().clear.as_deref(), Some("!RESET_B"));
+        assert_eq!(arcs_between(&f, "Q", "RESET_B"), pairs(&[("clear", "positive_unate")]));
     }
 
     #[test]

@@ -64,6 +64,8 @@ A clock gate gets the kind `latch_posedge` when the latch is open while the cloc
 | recovery and removal | each set or reset pin, the clock | `recovery_` and `removal_` at the capturing edge |
 | minimum pulse width | the clock and each set or reset pin, itself | `min_pulse_width` |
 
+A set or reset pin released into an open loop gives a second arc to each output that it moves off its forced level under some vector with the other set and reset pins at rest, the `clear` or `preset` of the level that the output goes to, with the same sense and, like the data arc through the open latch, no `when`. So Q of sg13g2_dllrq_1 gets `preset` from RESET_B, because a RESET_B rise with GATE_N low and D high lifts Q, while a flip-flop gets none, since at either clock level one of its loops is closed and keeps the forced level.
+
 `build/discover/CELL.json` keeps all of this for the later stages.
 
 | Field | Holds |

@@ -273,3 +273,8 @@ fn output_driven_from_two_loops_at_the_same_depth_fails() {
     let err = discover(&cell).unwrap_err();
     assert!(err.0.contains("output Z is driven from several storage nodes at the same depth"), "{err}");
 }
+
+#[test]
+fn output_takes_the_nearest_storage_node() {
+    check_case("nearest_storage_node");
+}

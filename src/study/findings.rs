@@ -786,21 +786,43 @@ mod tests {
         assert!(err.0.contains("no *.PININFO comparison"), "{err}");
     }
 
+    /// The report on kit cells against the typical library, with the CDL's pin directions.
+    fn kit_report(names: &[&str]) -> String {
+        let kit = kit();
+        let library = Library::read(&kit.stdcell_liberty("sg13g2_stdcell_typ_1p20V_25C")).unwrap();
+        let mut cells = Vec::new();
+        let mut shipped_cells = BTreeMap::new();
+        let mut pininfo = BTreeMap::new();
+        for &cell in names {
+            let found = discover(&read_cell(&kit.stdcell_spice(), cell).unwrap()).unwrap();
+            shipped_cells.insert(cell.to_string(), shipped(library.cell(cell).unwrap()));
+            let (_, info) = crate::netlist::cdl::read_cell(&kit.stdcell_cdl(), cell).unwrap();
+            let rails = [found.vdd.clone(), found.vss.clone()];
+            pininfo.insert(cell.to_string(), crate::netlist::cdl::direction_mismatches(&info, &found.inputs, &found.outputs, &rails));
+            cells.push(found);
+        }
+        let corners = vec![(crate::kit::LIBERTY_CORNERS[0], shipped_cells)];
+        report(&Sources { run: "a unit test", cells: &cells, corners, pininfo, tables: Vec::new() }).unwrap()
+    }
+
     #[test]
     fn report_names_the_kind_of_a_clock_gate() {
-        let kit = kit();
-        let cell = "sg13g2_slgcp_1";
-        let found = discover(&read_cell(&kit.stdcell_spice(), cell).unwrap()).unwrap();
-        let library = Library::read(&kit.stdcell_liberty("sg13g2_stdcell_typ_1p20V_25C")).unwrap();
-        let corner = crate::kit::LIBERTY_CORNERS[0];
-        let corners = vec![(corner, BTreeMap::from([(cell.to_string(), shipped(library.cell(cell).unwrap()))]))];
-        let (_, info) = crate::netlist::cdl::read_cell(&kit.stdcell_cdl(), cell).unwrap();
-        let rails = [found.vdd.clone(), found.vss.clone()];
-        let pininfo =
-            BTreeMap::from([(cell.to_string(), crate::netlist::cdl::direction_mismatches(&info, &found.inputs, &found.outputs, &rails))]);
-        let cells = [found];
-
-        let text = report(&Sources { run: "a unit test", cells: &cells, corners, pininfo, tables: Vec::new() }).unwrap();
+        let text = kit_report(&["sg13g2_slgcp_1"]);
         assert!(text.contains("Discovery gives a clock gate with pins CLK clock, GATE data, SCE data."), "{text}");
+    }
+
+    #[test]
+    fn report_names_the_kind_of_a_flip_flop_a_latch_and_a_bare_loop() {
+        let text = kit_report(&["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]);
+        assert!(text.contains("Discovery gives a flip-flop with pins CLK clock, D data, RESET_B reset."), "{text}");
+        assert!(text.contains("Discovery gives a latch with pins D data, GATE clock, RESET_B reset."), "{text}");
+
+        // a hand netlist has no shipped cell, so an empty one stands in for it
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery/cross_coupled.sp");
+        let cells = [discover(&read_cell(&path, "cross_coupled").unwrap()).unwrap()];
+        let corners = vec![(crate::kit::LIBERTY_CORNERS[0], BTreeMap::from([("cross_coupled".to_string(), Shipped::default())]))];
+        let pininfo = BTreeMap::from([("cross_coupled".to_string(), Vec::new())]);
+        let text = report(&Sources { run: "a unit test", cells: &cells, corners, pininfo, tables: Vec::new() }).unwrap();
+        assert!(text.contains("Discovery gives a storage loop with no clock pin with pins ."), "{text}");
     }
 }

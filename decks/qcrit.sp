@@ -23,6 +23,8 @@ set num_threads=1
 * Values that outlive a run are kept as variables, since each run starts a new plot and a
 * vector of the old plot is out of reach.
 set clock_to_q = 0
+* the first history's Qcrit, from which the later histories start
+set reference = 0
 
 {{clock_to_q}}
 

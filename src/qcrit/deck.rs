@@ -328,7 +328,8 @@ impl Frame<'_> {
     }
 
     /// The struck runs of one history: its bisection or its replay at fixed charges.
-    fn strikes(&self, index: usize, name: &str, stimulus: &Stimulus, mode: &Mode, probes: Probes) -> Result<String> {
+    fn strikes(&self, index: usize, history: History, stimulus: &Stimulus, mode: &Mode, probes: Probes) -> Result<String> {
+        let name = &history.name();
         let (flipped, held) = self.tests();
         let (tstep, tmax) = probes.steps;
         let run = render(
@@ -347,7 +348,7 @@ impl Frame<'_> {
             ]),
         )?;
         let (purpose, body) = match mode {
-            Mode::Search => ("bisection", search(self.decks, self.settings, name, run)?),
+            Mode::Search => ("bisection", search(self.decks, self.settings, name, run, Start::of(history))?),
             Mode::Replay(charges) => (
                 "replay",
                 render(
@@ -376,8 +377,31 @@ struct Probes {
     written_field: String,
 }
 
+/// Where a bisection starts. The first history searches the full bracket and leaves its
+/// value for the others, which start from a narrow bracket around it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Start {
+    Full,
+    Narrow,
+}
+
+impl Start {
+    pub fn of(history: History) -> Start {
+        if history == History::First {
+            Start::Full
+        } else {
+            Start::Narrow
+        }
+    }
+}
+
 /// The bisection of one history, around the run text of one strike.
-fn search(decks: &Path, settings: &Settings, name: &str, run: String) -> Result<String> {
+pub fn search(decks: &Path, settings: &Settings, name: &str, run: String, start: Start) -> Result<String> {
+    // the first history's value, as the deck variable that later histories read
+    let publish = match start {
+        Start::Full => "        let middle = ($low + $high) / 2\n        set reference = \"$&middle\"",
+        Start::Narrow => "",
+    };
     render(
         &load(decks, "qcrit_search.ctl")?,
         &values([
@@ -385,6 +409,11 @@ fn search(decks: &Path, settings: &Settings, name: &str, run: String) -> Result<
             ("upper", format!("{}", settings.upper)),
             ("doublings", format!("{}", settings.doublings)),
             ("step", format!("{}", settings.step)),
+            ("below", format!("{}", settings.narrow_below)),
+            ("above", format!("{}", settings.narrow_above)),
+            ("moves", format!("{}", settings.narrow_moves)),
+            ("narrow", if start == Start::Narrow { "1" } else { "0" }.to_string()),
+            ("publish", publish.to_string()),
             ("history", name.to_string()),
         ]),
     )
@@ -436,7 +465,7 @@ pub fn qcrit_deck(
         let probes = Probes { steps: frame.steps(history.clocked()), written, written_field };
         prepare.push_str(&frame.prepare(index, &name, &stimulus, fixed, &probes)?);
         prepare.push('\n');
-        strikes.push_str(&frame.strikes(index, &name, &stimulus, mode, probes)?);
+        strikes.push_str(&frame.strikes(index, history, &stimulus, mode, probes)?);
         strikes.push('\n');
     }
 
@@ -516,6 +545,103 @@ fn detect(decks: &Path, found: &Discovery, clocking: &history::Clocking, name: &
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::qcrit::record;
+
+    /// Runs the bisection template in ngspice around a stand-in strike that flips every charge
+    /// above `threshold`, with `reference` as the first history's value. Gives the runs and the
+    /// value that the search leaves for later histories.
+    fn searched(reference: f64, threshold: f64, start: Start) -> (Vec<record::Run>, f64) {
+        let run = format!(
+            "  let flipped = $charge gt {threshold}\n  let held = flipped eq 0\n  let delivered = $charge * 1e-15\n  \
+             echo nipcharge run history=dss-50 charge=$charge delivered=$&delivered before=1.2 flipped=$&flipped held=$&held"
+        );
+        let decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        let body = search(&decks, &Settings::default(), "dss-50", run, start).unwrap();
+        let deck = format!(
+            "* bisection template\nV1 1 0 1\nR1 1 0 1k\n.control\nset reference = {reference}\n{body}\n\
+             echo nipcharge end\necho published $reference\n.endc\n.end\n"
+        );
+        let dir = std::env::temp_dir().join(format!("nipcharge-test-search-{}-{threshold}-{reference}-{start:?}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("search.sp"), deck).unwrap();
+        let output = std::process::Command::new("ngspice").arg("-b").arg("search.sp").current_dir(&dir).output().unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        let published = stdout.lines().find_map(|l| l.trim().strip_prefix("published ")).unwrap().parse().unwrap();
+        let out = record::parse(&stdout).unwrap();
+        (out.trace("dss-50").unwrap().runs.clone(), published)
+    }
+
+    fn charges(runs: &[record::Run]) -> Vec<f64> {
+        runs.iter().map(|r| r.charge).collect()
+    }
+
+    /// The bracket that the judge takes from the runs, which must hold the threshold.
+    fn judged(runs: &[record::Run], threshold: f64) -> record::Bracket {
+        let b = record::bracket(runs, 0.1, 800.0).unwrap();
+        assert!(b.low <= threshold && threshold < b.high, "{b:?} misses {threshold}");
+        b
+    }
+
+    #[test]
+    fn narrow_start_checks_both_ends_first() {
+        let (runs, _) = searched(11.3, 11.1, Start::Narrow);
+        assert_eq!(charges(&runs)[..3], [0.0, 10.17, 11.5]);
+        judged(&runs, 11.1);
+        assert!(runs.len() <= 8, "{} runs", runs.len());
+    }
+
+    #[test]
+    fn lower_end_that_flips_moves_down_and_bounds_the_search() {
+        let (runs, _) = searched(11.3, 9.9, Start::Narrow);
+        assert_eq!(charges(&runs)[..3], [0.0, 10.17, 9.04]);
+        assert!(!charges(&runs).contains(&11.5), "the flip at 10.17 fC already bounds the search");
+        judged(&runs, 9.9);
+    }
+
+    #[test]
+    fn history_above_the_first_event_moves_the_upper_end_up() {
+        let (runs, _) = searched(11.3, 11.6, Start::Narrow);
+        assert_eq!(charges(&runs)[..4], [0.0, 10.17, 11.5, 11.7]);
+        judged(&runs, 11.6);
+    }
+
+    #[test]
+    fn three_moves_then_the_full_bracket_in_each_direction() {
+        // the third move up, 1.6 fC above, just flips and just holds
+        let (runs, _) = searched(11.3, 12.85, Start::Narrow);
+        assert_eq!(charges(&runs)[..6], [0.0, 10.17, 11.5, 11.7, 12.1, 12.9]);
+        assert!(!charges(&runs).contains(&100.0));
+        judged(&runs, 12.85);
+        let (runs, _) = searched(11.3, 12.95, Start::Narrow);
+        assert_eq!(charges(&runs)[..7], [0.0, 10.17, 11.5, 11.7, 12.1, 12.9, 100.0]);
+        judged(&runs, 12.95);
+
+        // the third move down, 80 % below, just holds and just flips
+        let (runs, _) = searched(11.3, 2.3, Start::Narrow);
+        assert_eq!(charges(&runs)[..5], [0.0, 10.17, 9.04, 6.78, 2.26]);
+        assert!(!charges(&runs).contains(&100.0));
+        judged(&runs, 2.3);
+        let (runs, _) = searched(11.3, 2.2, Start::Narrow);
+        assert_eq!(charges(&runs)[..6], [0.0, 10.17, 9.04, 6.78, 2.26, 100.0]);
+        judged(&runs, 2.2);
+    }
+
+    #[test]
+    fn first_history_searches_the_full_bracket_and_leaves_its_value() {
+        let (runs, published) = searched(11.3, 11.1, Start::Full);
+        assert_eq!(charges(&runs)[..3], [0.0, 100.0, 50.0]);
+        let b = judged(&runs, 11.1);
+        assert!((published - b.value()).abs() < 1e-4, "{published} against {}", b.value());
+    }
+
+    #[test]
+    fn later_history_without_a_first_value_searches_the_full_bracket() {
+        let (runs, published) = searched(0.0, 11.1, Start::Narrow);
+        assert_eq!(charges(&runs)[..3], [0.0, 100.0, 50.0]);
+        judged(&runs, 11.1);
+        assert_eq!(published, 0.0);
+    }
 
     #[test]
     fn strike_pulls_away_from_the_stored_level() {

@@ -66,6 +66,11 @@ pub struct Settings {
     pub step: f64,
     pub upper: f64,
     pub doublings: u32,
+    /// Narrow start of a later history: the share of the first history's value below it, the
+    /// charge above it, and the moves out that each end may make.
+    pub narrow_below: f64,
+    pub narrow_above: f64,
+    pub narrow_moves: u32,
     pub settling: f64,
     pub check: f64,
     pub pre_stop: f64,
@@ -93,6 +98,9 @@ impl Default for Settings {
             step: 0.1,
             upper: 100.0,
             doublings: 3,
+            narrow_below: 0.1,
+            narrow_above: 0.2,
+            narrow_moves: 3,
             settling: 1.5e-9,
             check: 0.3e-9,
             pre_stop: 2e-9,

@@ -100,7 +100,11 @@ A node that stores 1 is struck by a current from the node to VSS, and a node tha
 
 Each run starts again from the DC point and repeats the whole history. The deck measures the minimum and maximum of the watched node, its loop partner and the data output over the check window. A run is flipped when all three have crossed mid-rail from their predicted levels for the whole window. It is held when all three stay on their own side for the whole window. A run can be neither. For a storage row the watched node is the struck node and its partner is the next node of its loop. The expected output level is the one that discovery predicts.
 
-The bisection runs in the control block, so the models load once per deck. The unstruck run comes first and must hold, or the deck stops with `flips-unstruck`. The upper end is tried next and doubles while it does not flip, up to the ceiling, after which the deck stops with `no-flip`. Then the middle of the bracket is struck until the bracket is no wider than the step. Back in Rust, `record::bracket` derives the bracket from the run records alone, as the greatest charge that did not flip and the least that did. It refuses the row when the unstruck run did not hold, when no run flipped, when a holding charge lies above a flipping one or when the bracket is wider than the step. The table value is the middle of the bracket, and the row also keeps the bracket width and the number of struck runs.
+The bisection runs in the control block, so the models load once per deck. The unstruck run comes first and must hold, or the deck stops with `flips-unstruck`. The upper end is tried next and doubles while it does not flip, up to the ceiling, after which the deck stops with `no-flip`. Then the middle of the bracket is struck until the bracket is no wider than the step.
+
+The histories after the first start from a narrow bracket around the first history's value instead, since `reports/histories.md` puts them within 2 % of it. The first history leaves its value in the deck variable `reference`. A later history still runs 0 fC first, then checks 90 % of that value, which must hold, and 0.2 fC above it, which must flip. An end that fails its check moves out to twice its distance from the value, at most three times, and after that the search falls back to the full bracket. The failed run still counts: a lower end that flipped becomes the upper end, so the upper check is skipped, and an upper end that held becomes the lower end. For a first value of 11.3 fC the ends are 10.17 and 11.5 fC, and a row takes about seven runs instead of twelve. A deck whose first history failed, or that has none, leaves `reference` at zero, and its other histories search the full bracket.
+
+Back in Rust, `record::bracket` derives the bracket from the run records alone, as the greatest charge that did not flip and the least that did. It refuses the row when the unstruck run did not hold, when no run flipped, when a holding charge lies above a flipping one or when the bracket is wider than the step. The table value is the middle of the bracket, and the row also keeps the bracket width and the number of struck runs.
 
 | Window or limit | Value | Option |
 |---|---|---|
@@ -119,6 +123,7 @@ The bisection runs in the control block, so the models load once per deck. The u
 | time step cap, clocked histories and clock-to-Q | 2 ns | `--clocked-step-cap-ps` |
 | unstruck run | 0 fC, must hold | |
 | upper end | 100 fC, doubled at most three times, so the ceiling is 800 fC | |
+| narrow start of a later history | 90 % of the first history's value and 0.2 fC above it, each moved out at most three times | |
 | bisection step | bracket of 0.1 fC or less | `--step-fc` |
 | replay bound | twice the step, 0.2 fC | |
 | option line of every Qcrit, scan and replay deck | `reltol=1e-4 chgtol=1e-16 method=gear` | `--reltol` |

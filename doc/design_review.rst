@@ -9,7 +9,10 @@ The first review (DR1 to DR11) was made on the plan before any design work. The 
 (DR12 to DR17) was made later by reading the plan and the specification, and each of its cases
 was checked against what is built here. The third (DR18 to DR22) covered the Liberty, load
 claim and budget parts of the plan, with short ngspice runs at tt and one Yosys run. Of its
-parts only the planted faults are built yet.
+parts only the planted faults are built yet. The fourth (DR23 to DR27) covered the histories
+of the other four cells, the worst case and full table, the narrow history bracket and the CI
+budget, by reading the kit netlists, the deck templates and the measured CI run of commit
+7046a77.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +257,58 @@ parts only the planted faults are built yet.
        ``tests/faults/long_master_pulldown.sh``, which doubles ``l`` of XN6 in
        ``build/netlist/sg13g2_dfrbp_1.sp`` and nothing else, and must fail
        ``replay_below_holds``. Its build must keep editing the netlist alone.
+   * - DR23
+     - medium
+     - sg13g2_slgcp_1 with CLK at 1 and ``int_GATE`` at 1: an 800 fC strike on net5 pulls
+       GCLK low while the pulse lasts, and GCLK is high again before the window ends. The
+       scan reads levels only at the end of the window, so the net gets no row.
+     - The clock gate's output gets a glitch rule. The scan, the search and the replay record
+       GCLK's minimum and maximum from the strike to the end of the window at both CLK
+       levels, and a strike that takes GCLK across mid-rail at any instant gives a row of kind
+       ``glitch``.
+     - Not built yet; pending as ``spec:R1:cells``. The histories issue of the other four
+       cells (issue 17) builds it, with a scan case in which net5 at 800 fC gives a glitch
+       row and the replay of the glitch rows in ``signoff/qcrit-27c.toml``.
+   * - DR24
+     - high
+     - On two cores the three faults that need a replay figure each run the whole replay
+       bench, about 300 s each, so CI would take about 32 minutes before the Liberty and 52
+       to 61 minutes with it.
+     - The inverted-polarity fault rebuilds the program alone and keeps the clean table, the
+       replay is grouped per node and state, and the Liberty enters CI only with its measured
+       time on two cores.
+     - Partly built. The ``inverted_polarity`` fault of ``signoff/qcrit.toml`` builds with
+       ``cargo build --release`` and must fail ``replay_above_flips``, and ``.ci/run`` prints
+       the time of each step. The grouped replay comes with issue 17 and the Liberty with
+       issue 10.
+   * - DR25
+     - medium
+     - The full table can't come under 8 CPU-hours, because the narrow bracket and state
+       reuse shorten only the history searches, while the replay, the scans and the upset
+       rows stay. One sign-off over 15 pairs would take about 3.8 hours on two cores.
+     - Table and replay are budgeted apart, with 10 and 5 CPU-hours as goals, and the sign-off
+       is split by temperature into three configurations of five corners each.
+     - Not built yet; pending as ``spec:R6``, ``spec:corners`` and ``spec:full-table``. The
+       worst-case issue (issue 18) builds it and reports the CPU-hours of each pair and each
+       configuration.
+   * - DR26
+     - low
+     - With the narrow bracket, net6 of sg13g2_dfrbp_1 storing 1 at dss-50 would be struck
+       only near its first-event value and never at 0 fC, so DR4's test could not run for most
+       storage rows, and the bracket reader rejects a first run that is not at 0 fC.
+     - Every row still runs 0 fC first, and the narrow bracket replaces only the start of the
+       bisection.
+     - Built. The unit tests of ``qcrit::deck`` run the bisection template in ngspice around
+       a stand-in strike, with a first run at 0 fC in every case: both ends inside, a lower
+       end that flips, a history above the first event, three moves in each direction just
+       inside and just past the limit, and the first history and a history with no first
+       value on the full bracket. ``record::bracket`` judges every row of ``make qcrit`` and
+       refuses a first run that is not at 0 fC.
+   * - DR27
+     - low
+     - The strike-time sweep's last instant at the end of a 100 ns hold phase puts the 1.8 ns
+       window past the next pin edge, which the 200 ps rule fails.
+     - The sweep's last instant is the latest whose window ends 200 ps before the next pin
+       edge.
+     - Not built yet; pending as ``spec:R6``. The worst-case issue (issue 18) builds the
+       sweep, with a test of the last instant just inside and just past the limit.

@@ -1,12 +1,8 @@
 """Compare nipcharge's reading of a Liberty file with liberty-parser's.
 
-The JSON comes from `liberty::dump` and holds the header and some cells. Every attribute in
-it is looked up in liberty-parser's tree of the same file and compared, and so is every
-attribute that the dump marks as absent (null). The script prints one line per disagreement,
-then `crosscheck: N attributes compared, M disagree`, and exits 1 on any disagreement or
-unreadable input.
-
-Usage: python liberty_crosscheck.py LIBERTY JSON
+Every attribute of the dump that `liberty::dump` writes, the ones it marks absent included,
+is looked up in liberty-parser's tree of the same file, and any disagreement or unreadable
+input fails the run.
 """
 
 import json

@@ -1,8 +1,6 @@
-//! The cell's function as Liberty states it: the ff, latch or clock-gating group, the output
-//! functions, pin attributes and timing arcs. Everything here comes from switch-level runs of
-//! the discovered loops: a functional clock edge gives the next state, set and reset asserted
-//! give clear and preset, and the pin levels that change the captured value give the `when`
-//! of each constraint.
+//! The cell's function as Liberty states it, from switch-level runs of the discovered loops. A
+//! functional clock edge gives the next state, asserted set and reset give clear and preset,
+//! and the pin levels that change the captured value give the `when` of each constraint.
 
 use std::collections::{BTreeMap, BTreeSet};
 

@@ -1,9 +1,7 @@
-//! Liberty Boolean expressions: parse, evaluate, compare and write.
-//!
-//! Inversion binds tightest, then XOR, then AND, then OR, as in the Liberty Reference
-//! Manual's section on pin functions. Two expressions are compared by their truth tables over
-//! the union of their variables, and a truth table is written back as a minimal sum of products
-//! found by Quine-McCluskey, in the form the kit uses (`(SCE*SCD)+(!SCE*D)`).
+//! Liberty Boolean expressions. Inversion binds tightest, then XOR, then AND, then OR, as in
+//! the Liberty Reference Manual's section on pin functions. Two expressions are compared by
+//! their truth tables over the union of their variables, and a truth table is written back as
+//! a minimal sum of products in the form the kit uses (`(SCE*SCD)+(!SCE*D)`).
 
 use std::borrow::Cow;
 use std::collections::{BTreeMap, BTreeSet};

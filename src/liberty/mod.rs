@@ -1,9 +1,5 @@
-//! Liberty files: the shipped library's header and cells, and Boolean expressions.
-//!
-//! `read` turns a file into a generic tree of groups and attributes, and this module takes
-//! from it the header that our own Liberty repeats and the cell facts that findings compare
-//! with discovery. Every value keeps the line it came from, so a missing or garbled one fails
-//! with the file and line.
+//! The shipped Liberty's header and cells, taken from the generic tree that `read` builds. Every
+//! value keeps the line it came from, so a missing or garbled one fails with the file and line.
 
 pub mod expr;
 pub mod read;

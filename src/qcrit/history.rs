@@ -1,10 +1,6 @@
-//! Preconditioning histories: the pin waveforms and seeds of each, the steady-state test of
-//! the running clock, and the rules that place the strike and its window.
-//!
-//! A clocked history is built from cycles of the row's own loop. The write edge opens the
-//! loop (the clock leaves the level at which the loop holds), the closing edge shuts it
-//! again, and the other pins move to the row's sensitising levels a little after the closing
-//! edge. The strike lands in the hold phase that follows.
+//! Preconditioning histories and the rules that place the strike and its window. A clocked
+//! history is built from cycles of the row's own loop, where the write edge opens the loop and
+//! the closing edge shuts it again, and the strike lands in the hold phase that follows.
 
 use std::collections::BTreeMap;
 

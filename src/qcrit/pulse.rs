@@ -1,9 +1,6 @@
-//! The double-exponential strike current written as a piecewise-linear source.
-//!
-//! ngspice sets no breakpoint inside an `exp` source, so a large step cap can step over the
-//! whole pulse. A PWL source gets a breakpoint at every vertex instead. Vertices are at most
-//! tau_rise/5 apart up to 5*tau_rise and tau_fall/10 apart after that, and the pulse runs on
-//! until the charge still to come is below 0.1 % of the total.
+//! The double-exponential strike current written as a piecewise-linear source. ngspice sets no
+//! breakpoint inside an `exp` source, so a large step cap can step over the whole pulse, while
+//! a PWL source gets a breakpoint at every vertex.
 
 /// Charge of `i0 * (exp(-t/tau_fall) - exp(-t/tau_rise))`, in the units of `i0` times seconds.
 pub fn nominal_charge(i0: f64, tau_rise: f64, tau_fall: f64) -> f64 {

@@ -1,11 +1,7 @@
-//! The storage scan: an independent check of discovery by simulation.
-//!
-//! The scan takes its pin states from the port list alone. Every ordered pair of input
-//! vectors (one held, then the other applied) is simulated once, and each distinct state
-//! that results has every internal net struck with the top of the search bracket. A net that
-//! is still on the far side of mid-rail at the end of the check window is marked as storage.
-//! Each marked net must be a discovered storage node, or be joined through conducting
-//! transistors to one whose loop holds in that pin state, or float with no path to a rail.
+//! The storage scan, an independent check of discovery by simulation. It takes its pin states
+//! from the port list alone and strikes every internal net of each state with the top of the
+//! search bracket. A net still on the far side of mid-rail at the end of the check window is
+//! marked, and must be a discovered storage node or be joined to one whose loop holds there.
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};

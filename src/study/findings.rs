@@ -1,7 +1,6 @@
 //! Findings: the discovered function, state group, pin attributes and arcs of each cell set
-//! against the shipped Liberty of each corner. Every disagreement is listed with both values;
-//! nothing on either side is adjusted to make them meet. The report also lists the pin
-//! directions against the CDL and the nets that upset the output and recover.
+//! against the shipped Liberty of each corner, with the pin directions of the CDL and the nets
+//! that upset the output and recover. Every disagreement is listed with both values.
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
@@ -478,7 +477,11 @@ pub fn report(sources: &Sources) -> Result<String> {
         let f = &found.function;
         writeln!(r, "## {}\n", found.cell).unwrap();
         let roles: Vec<String> = found.pins.iter().map(|p| format!("{} {}", p.pin, role_text(p.role))).collect();
-        writeln!(r, "Discovery gives a {} with pins {}.", kind_text(f.kind), roles.join(", ")).unwrap();
+        if roles.is_empty() {
+            writeln!(r, "Discovery gives a {} and no input pins.", kind_text(f.kind)).unwrap();
+        } else {
+            writeln!(r, "Discovery gives a {} with pins {}.", kind_text(f.kind), roles.join(", ")).unwrap();
+        }
         let mut facts = Vec::new();
         for o in &f.outputs {
             facts.push(format!("{} of {} is {}", o.attribute, o.pin, cell_text(&o.value)));
@@ -823,6 +826,6 @@ mod tests {
         let corners = vec![(crate::kit::LIBERTY_CORNERS[0], BTreeMap::from([("cross_coupled".to_string(), Shipped::default())]))];
         let pininfo = BTreeMap::from([("cross_coupled".to_string(), Vec::new())]);
         let text = report(&Sources { run: "a unit test", cells: &cells, corners, pininfo, tables: Vec::new() }).unwrap();
-        assert!(text.contains("Discovery gives a storage loop with no clock pin with pins ."), "{text}");
+        assert!(text.contains("Discovery gives a storage loop with no clock pin and no input pins."), "{text}");
     }
 }

@@ -2,7 +2,7 @@
 
 nipcharge finds the soft-error critical charge (Qcrit) of the SG13G2 flip-flops and latches from the kit's transistor netlist alone. It reads a cell's subcircuit, works out which nets store state and under which pin values they hold it, and then bisects, in ngspice, the smallest double-exponential strike at each storage node that flips the cell. The result is a per-node, per-state Qcrit table that a reliability engineer can use before any Liberty file exists.
 
-`doc/design.md` describes the design for a new colleague: the data flow, discovery, the Qcrit deck and its windows, the storage scan and the replay, with a worked example. This README covers what is built today and how to run it.
+This README says what is built, how to set it up and run it, and what sign-off it needs. `doc/design.md` describes the design for a new colleague: the data flow, discovery, the Qcrit deck with its windows and bisection, the histories, the storage scan, the replay, and the job pool and cache, with a worked example.
 
 ## What is built
 
@@ -14,14 +14,6 @@ Discovery, with the function, state group and timing arcs, runs for all six cell
 | qcrit | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2:first,second,dss-50` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` |
 | replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2 --sample mos_tt,27,1.2:first` | `name = number` lines for signoff |
 | findings | `nipcharge findings --cell CELL --table build/qcrit/qcrit.csv --run TEXT` | `reports/findings.md`, `build/findings/CORNER.json` |
-
-Discovery groups the transistors into channel-connected components, enumerates each net's conduction paths to the rails, and finds the even cycles of the resulting net graph. A switch-level evaluator on the same paths then tells which pin opens each loop (clock), which forces it (set or reset), which reaches it as data or selects between scan and data, and which output follows the data without inversion. From the captured value at a functional clock edge it writes the `ff`, `latch` or clock-gating group and the arcs. For each storage node and stored value it picks the sensitising pin vector: the loop closed, set and reset at rest, and the data pins chosen so that the loop would take the opposite value if the clock opened it. No cell name appears in the code.
-
-The Qcrit deck (`decks/qcrit.sp` with its control blocks) holds every history of one node and state. The first history holds the cell at its sensitising state from a seeded DC point. The second seeds the opposite state and writes the target with one clock cycle, and the row fails unless the node sat at the opposite rail before the write edge. The steady-state histories run the clock with a 200 ns period and the data toggling every cycle until every net repeats within 1 mV from one data period to the next, for at most 20 data periods. Each history measures when every net has settled within 1 % of VDD and strikes 200 ps later, and a running clock's check window must end 200 ps before the next pin edge. The strike is a PWL double exponential (10 ps and 100 ps by default) whose delivered charge is measured in every run. The bisection runs in the deck's control block, from a 0 fC run that must hold, through an upper end of 100 fC that doubles at most three times, down to a 0.1 fC bracket. A run counts as a flip when the struck node and its loop partner have crossed mid-rail for the whole check window and the data output confirms it. The settling window before the check is 1.5 ns, or the clock-to-Q delay measured in the same deck plus 0.5 ns where that is longer. The table value is the middle of the last bracket, so the replay bound is 0.2 fC.
-
-The storage scan comes first at each condition. It takes its pin states from the port list alone, strikes every internal net with 800 fC, and marks the nets that stay flipped. A net that flips the data output but recovers itself (a clock buffer such as `GATE_B`, say) is a soft-error target too, so it gets rows of kind `upset`: the strike goes on that net and the flip is judged on the loop that holds in that state. The table's `state` column is the struck net's level, `pins` the input levels and `holds` the level of every storage node.
-
-Every ngspice run is a job in a pool of workers, one run folder and one thread each, and its result is cached under a SHA-256 key of the deck, the `.spiceinit`, every model file that the deck reaches, the OSDI files and the ngspice version line. A cache entry recorded on another host with other file hashes is refused and run again.
 
 ## Running it
 
@@ -35,7 +27,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 | The findings file from both tables | `make findings` |
 | The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
 
-`make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it.
+`make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it. The qcrit and replay commands print a line on standard error as each deck finishes, with the count of finished decks against the batch and the seconds since the batch began. `.ci/run` installs what it uses, runs the tests, the Qcrit sample, the findings and the sign-off, and prints the time of each step.
 
 ## Sign-off
 
@@ -66,7 +58,7 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 | `src/sim/` | deck templates, job pool and cache |
 | `src/qcrit/` | pulse, histories and steady state, deck rendering, records, bisection bracket, table, replay and storage scan |
 | `decks/` | ngspice deck templates |
-| `signoff/` | `qcrit.toml`, the locked `qcrit.limits.toml` and `pending` |
+| `signoff/` | `qcrit.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml`, the second waiting for the Liberty |
 | `tests/cases/` | inputs that the project writes itself |
 | `tests/faults/` | planted faults |
 | `doc/` | `design.md` and `design_review.rst` |

@@ -102,7 +102,7 @@ Each run starts again from the DC point and repeats the whole history. The deck 
 
 The bisection runs in the control block, so the models load once per deck. The unstruck run comes first and must hold, or the deck stops with `flips-unstruck`. The upper end is tried next and doubles while it does not flip, up to the ceiling, after which the deck stops with `no-flip`. Then the middle of the bracket is struck until the bracket is no wider than the step.
 
-The histories after the first start from a narrow bracket around the first history's value instead, since `reports/histories.md` puts them within 2 % of it. The first history leaves its value in the deck variable `reference`. A later history still runs 0 fC first, then checks 90 % of that value, which must hold, and 0.2 fC above it, which must flip. An end that fails its check moves out to twice its distance from the value, at most three times, and after that the search falls back to the full bracket. The failed run still counts: a lower end that flipped becomes the upper end, so the upper check is skipped, and an upper end that held becomes the lower end. For a first value of 11.3 fC the ends are 10.17 and 11.5 fC, and a row takes about seven runs instead of twelve. A deck whose first history failed, or that has none, leaves `reference` at zero, and its other histories search the full bracket.
+The histories after the first start from a narrow bracket around the first history's value instead, since `reports/histories.md` puts them within 2 % of it. The first history leaves its value in the deck variable `reference`. A later history still runs 0 fC first, then checks 90 % of that value, which must hold, and 0.2 fC above it, which must flip. An end that fails its check moves out to twice its distance from the value, at most three times, and after that the search falls back to the full bracket. The failed run still counts: a lower end that flipped becomes the upper end, so the upper check is skipped, and an upper end that held becomes the lower end. For a first value of 11.3 fC the ends are 10.17 and 11.5 fC. In `make qcrit` on the sources of commit 47af63c, on four cores, the 48 later-history rows of the CI sample took 7.25 struck runs a row against 11 with the full bracket, and the whole target took 16.2 CPU-minutes against 18.4, since the first histories and the scans are unchanged. Every row moved by less than one step, at most 0.08 fC. A deck whose first history failed, or that has none, leaves `reference` at zero, and its other histories search the full bracket.
 
 Back in Rust, `record::bracket` derives the bracket from the run records alone, as the greatest charge that did not flip and the least that did. It refuses the row when the unstruck run did not hold, when no run flipped, when a holding charge lies above a flipping one or when the bracket is wider than the step. The table value is the middle of the bracket, and the row also keeps the bracket width and the number of struck runs.
 

@@ -1,6 +1,4 @@
-//! Qcrit decks in ngspice: step cap, tolerances, the delivered-charge check, a hand value of
-//! the strike, the clocked histories, a warm cache against a cold run, and a reset released
-//! into an open latch.
+//! Qcrit and reset-release decks in ngspice, against hand values and against each other.
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};

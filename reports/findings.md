@@ -1,6 +1,6 @@
 # Findings against the shipped Liberty
 
-This file is written by `nipcharge findings` (make findings at commit 7e83d7f). It sets the function, state group, pin attributes and timing arcs that discovery derives from the kit's SPICE netlist against the shipped library of each Liberty corner: tt (`sg13g2_stdcell_typ_1p20V_25C`), ss (`sg13g2_stdcell_slow_1p08V_125C`), ff (`sg13g2_stdcell_fast_1p32V_m40C`). Expressions are compared by their truth tables, so `(SCE*SCD)+(!SCE*D)` and `D*!SCE+SCD*SCE` agree. Arcs are matched by pin, related pin and timing type; a shipped arc without a timing type is combinational. Every disagreement is listed with both values, and neither side is changed to meet the other.
+This file is written by `nipcharge findings` (make findings at commit b1581aa). It sets the function, state group, pin attributes and timing arcs that discovery derives from the kit's SPICE netlist against the shipped library of each Liberty corner: tt (`sg13g2_stdcell_typ_1p20V_25C`), ss (`sg13g2_stdcell_slow_1p08V_125C`), ff (`sg13g2_stdcell_fast_1p32V_m40C`). Expressions are compared by their truth tables, so `(SCE*SCD)+(!SCE*D)` and `D*!SCE+SCD*SCE` agree. Arcs are matched by pin, related pin and timing type; a shipped arc without a timing type is combinational. Every disagreement is listed with both values, and neither side is changed to meet the other.
 
 ## Summary
 
@@ -9,8 +9,8 @@ This file is written by `nipcharge findings` (make findings at commit 7e83d7f). 
 | sg13g2_dfrbp_1 | ff | 10 | 0 | 0 | 0 |
 | sg13g2_dfrbp_2 | ff | 10 | 0 | 0 | 0 |
 | sg13g2_sdfbbp_1 | ff | 19 | 10 | 10 | 10 |
-| sg13g2_dlhrq_1 | latch | 9 | 0 | 0 | 0 |
-| sg13g2_dllrq_1 | latch | 9 | 1 | 1 | 1 |
+| sg13g2_dlhrq_1 | latch | 10 | 1 | 1 | 1 |
+| sg13g2_dllrq_1 | latch | 10 | 0 | 0 | 0 |
 | sg13g2_slgcp_1 | clock_gate | 6 | 4 | 4 | 4 |
 
 ## sg13g2_dfrbp_1
@@ -106,11 +106,14 @@ The function of Q is `IQ`, the enable is `GATE`, the data_in is `D`, the clear i
 | Q | D | combinational | positive_unate |  | agrees | agrees | agrees |
 | Q | GATE | rising_edge | non_unate |  | agrees | agrees | agrees |
 | Q | RESET_B | clear | positive_unate |  | agrees | agrees | agrees |
+| Q | RESET_B | preset | positive_unate |  | differs | differs | differs |
 | RESET_B | GATE | recovery_falling |  |  | agrees | agrees | agrees |
 | RESET_B | GATE | removal_falling |  |  | agrees | agrees | agrees |
 | RESET_B | RESET_B | min_pulse_width |  |  | agrees | agrees | agrees |
 
-Discovery and the shipped libraries agree at every corner.
+| Item | Discovered | Shipped | Corners |
+|---|---|---|---|
+| arc Q from RESET_B preset | `preset, positive_unate` | `none` | tt ss ff |
 
 ## sg13g2_dllrq_1
 
@@ -125,13 +128,12 @@ The function of Q is `IQ`, the enable is `!GATE_N`, the data_in is `D`, the clea
 | Q | D | combinational | positive_unate |  | agrees | agrees | agrees |
 | Q | GATE_N | falling_edge | non_unate |  | agrees | agrees | agrees |
 | Q | RESET_B | clear | positive_unate |  | agrees | agrees | agrees |
+| Q | RESET_B | preset | positive_unate |  | agrees | agrees | agrees |
 | RESET_B | GATE_N | recovery_rising |  |  | agrees | agrees | agrees |
 | RESET_B | GATE_N | removal_rising |  |  | agrees | agrees | agrees |
 | RESET_B | RESET_B | min_pulse_width |  |  | agrees | agrees | agrees |
 
-| Item | Discovered | Shipped | Corners |
-|---|---|---|---|
-| arc Q from RESET_B preset | `none` | `preset, positive_unate` | tt ss ff |
+Discovery and the shipped libraries agree at every corner.
 
 ## sg13g2_slgcp_1
 
@@ -174,8 +176,8 @@ The storage scan strikes every internal net. A net that upsets the output but is
 | Cell | Net | Level | Pins | History | Corner | Least Qcrit (fC) |
 |---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | clkneg | 1 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 42.04 |
+| sg13g2_dfrbp_1 | clkpos | 1 | CLK=1 D=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 42.33 |
 | sg13g2_dfrbp_1 | Db | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 46.24 |
-| sg13g2_dfrbp_1 | clkpos | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 48.39 |
 | sg13g2_dfrbp_1 | net4 | 1 | CLK=0 D=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 89.80 |
 | sg13g2_dfrbp_1 | net11 | 0 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 164.79 |
 | sg13g2_dfrbp_2 | clkneg | 1 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 42.63 |
@@ -196,16 +198,14 @@ The storage scan strikes every internal net. A net that upsets the output but is
 | sg13g2_sdfbbp_1 | net3 | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 388.23 |
 | sg13g2_sdfbbp_1 | net2 | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 473.10 |
 | sg13g2_sdfbbp_1 | net1 | 1 | CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 555.32 |
-| sg13g2_dlhrq_1 | GATE_B | 1 | D=0 GATE=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 31.49 |
-| sg13g2_dlhrq_1 | GATE_BB | 0 | D=0 GATE=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 46.73 |
-| sg13g2_dlhrq_1 | net116 | 0 | D=0 GATE=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 70.07 |
+| sg13g2_dlhrq_1 | GATE_B | 1 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 26.81 |
+| sg13g2_dlhrq_1 | GATE_BB | 0 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 36.67 |
+| sg13g2_dlhrq_1 | net116 | 0 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 57.96 |
 | sg13g2_dlhrq_1 | net60 | 1 | D=1 GATE=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 398.19 |
 | sg13g2_dllrq_1 | gnbb | 1 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 31.20 |
 | sg13g2_dllrq_1 | gnb | 0 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 48.29 |
 | sg13g2_dllrq_1 | net116 | 0 | D=0 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 70.07 |
 | sg13g2_dllrq_1 | net59 | 1 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 357.76 |
-| sg13g2_slgcp_1 | CLKbb | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 33.25 |
-| sg13g2_slgcp_1 | CLKb | 0 | CLK=1 GATE=1 SCE=1 | first | mos_tt 27 C 1.2 V | 49.85 |
-| sg13g2_slgcp_1 | net1 | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 53.37 |
-| sg13g2_slgcp_1 | net3 | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 528.57 |
+
+No table given holds sg13g2_slgcp_1, so their upsetting nets are not listed here.
 

@@ -2,6 +2,8 @@
 
 These figures are copied from `build/qcrit-cells/qcrit.csv` of `make qcrit-cells`, run on the sources of commit 7e83d7f outside CI. The table has 153 rows and its misses file none. The strike is the default 10 ps and 100 ps double exponential, the data output carries 10 fF, and every row is the first-event history. Every final bracket is 0.098 fC wide or less, so the replay bound is 0.2 fC as in the CI sample. signoff's replay bench does not replay these rows yet; `signoff/pending` says so.
 
+`make qcrit-cells` run again on the sources of commit b1581aa gave the same storage values for sg13g2_dfrbp_2, sg13g2_sdfbbp_1 and sg13g2_dllrq_1 to two decimals, with 136 rows in all. Every row of sg13g2_slgcp_1 missed there, because the settling window, which since commit d263f7f takes the clock-to-Q delay of the writes through the output loop, found GCLK rising 4.1 ns after the write edge, at the next rising CLK edge. The sg13g2_slgcp_1 figures below are those of commit 7e83d7f, and `signoff/pending` lists the misses under `spec:R1:cells`.
+
 ## Storage nodes
 
 | Cell | Node | Stores | Pins | Qcrit (fC) |

@@ -6,7 +6,7 @@ This README says what is built, how to set it up and run it, and what sign-off i
 
 ## What is built
 
-Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-cells` gives the first-event rows of the other four cells outside CI. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
+Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-cells` gives the first-event rows of the other four cells outside CI, where every row of sg13g2_slgcp_1 misses today. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
 
 | Stage | Command | Writes |
 |---|---|---|

@@ -69,7 +69,7 @@ fn deck(dir: &Path, row: &Row, settings: &Settings) -> String {
 
 /// A deck that runs the history and then strikes at fixed charges.
 fn replay_deck(dir: &Path, row: &Row, settings: &Settings, charges: Vec<f64>) -> String {
-    history_deck(dir, row, settings, None, qcrit::deck::Mode::Replay(charges))
+    history_deck(dir, row, settings, None, qcrit::deck::Mode::Replay(vec![charges]))
 }
 
 fn run(dir: &Path, decks: Vec<String>) -> Vec<String> {
@@ -272,7 +272,7 @@ fn two_percent_strike_lands_in_the_short_high_phase_by_hand() {
     let settings = Settings::default();
     let row = row_of(&found, "net6", 1, History::Dss(2));
     assert_eq!(row.target.pins["CLK"], 1);
-    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Replay(vec![0.0]))]);
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Replay(vec![vec![0.0]]))]);
     let parsed = record::parse(&out[0]).unwrap();
     let window = qcrit::check_window(&found, &settings, &parsed).unwrap();
     let trace = parsed.trace("dss-2").unwrap();

@@ -32,11 +32,12 @@ impl Models {
     }
 }
 
-/// What the control block does after the history.
+/// What the control block does after each history: a bisection, or strikes at fixed charges
+/// in fC, one list for each history in the deck's order.
 #[derive(Debug, Clone)]
 pub enum Mode {
     Search,
-    Replay(Vec<f64>),
+    Replay(Vec<Vec<f64>>),
 }
 
 /// Which way the strike current flows.
@@ -349,13 +350,13 @@ impl Frame<'_> {
         )?;
         let (purpose, body) = match mode {
             Mode::Search => ("bisection", search(self.decks, self.settings, name, run, Start::of(history))?),
-            Mode::Replay(charges) => (
-                "replay",
-                render(
-                    &load(self.decks, "qcrit_replay.ctl")?,
-                    &values([("run", run), ("charges", charges.iter().map(|c| format!("{c:.4}")).collect::<Vec<_>>().join(" "))]),
-                )?,
-            ),
+            Mode::Replay(lists) => {
+                let Some(charges) = lists.get(index) else {
+                    crate::fail!("the replay gives charges for {} histories, and {name} is number {}", lists.len(), index + 1)
+                };
+                let charges = charges.iter().map(|c| format!("{c:.4}")).collect::<Vec<_>>().join(" ");
+                ("replay", render(&load(self.decks, "qcrit_replay.ctl")?, &values([("run", run), ("charges", charges)]))?)
+            }
         };
         render(
             &load(self.decks, "qcrit_history.ctl")?,

@@ -137,7 +137,7 @@ impl Replay {
                 &Models::Header(self.header.clone()),
                 &self.netlist,
                 &[(row.history, e.periods)],
-                &Mode::Replay(charges.to_vec()),
+                &Mode::Replay(vec![charges.to_vec()]),
             )?;
             jobs.push(Job { name: format!("replay/{}", row.label()), deck });
             judged.push((row, settings, value, e.periods));

@@ -7,8 +7,8 @@
   meas tran watch_hi max v({{watch}}) from=$wstart to=$tstop
   meas tran partner_lo min v({{partner}}) from=$wstart to=$tstop
   meas tran partner_hi max v({{partner}}) from=$wstart to=$tstop
-  meas tran output_lo min v({{output}}) from=$wstart to=$tstop
-  meas tran output_hi max v({{output}}) from=$wstart to=$tstop
+  meas tran output_lo min v({{output}}) from={{output_from}} to=$tstop
+  meas tran output_hi max v({{output}}) from={{output_from}} to=$tstop
 {{written}}
   let flipped = {{flipped}}
   let held = {{held}}

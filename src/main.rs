@@ -14,9 +14,9 @@ use nipcharge::study::findings;
 use nipcharge::netlist::spice::read_cell;
 use nipcharge::qcrit::deck::Models;
 use nipcharge::qcrit::replay::{default_table, Replay};
-use nipcharge::qcrit::scan::{upset_targets, Scan};
+use nipcharge::qcrit::scan::{scan_targets, Scan};
 use nipcharge::qcrit::table::{self, pins_text};
-use nipcharge::qcrit::{self, Condition, History, Row, Settings, Target};
+use nipcharge::qcrit::{self, Condition, History, Kind, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
 use nipcharge::{Error, Result};
 
@@ -230,14 +230,15 @@ fn upset_rows(
             let scan = Scan { decks, models: &models, netlist: &netlist, condition, settings };
             let cell = read_cell(&netlist, &f.cell)?;
             let findings = scan.run(pool, &cell, f)?;
-            let targets = upset_targets(f, &findings, condition.vdd)?;
+            let targets = scan_targets(f, &findings, condition.vdd)?;
+            let glitches = targets.iter().filter(|t| t.kind == Kind::Glitch).count();
             println!(
-                "{} {}: scan of {} states marked {} strikes; {} upset rows",
+                "{} {}: scan of {} states marked {} strikes; {} upset and {glitches} glitch rows",
                 f.cell,
                 condition.corner,
                 findings.states.len(),
                 findings.marked.len(),
-                targets.len()
+                targets.len() - glitches
             );
             upsets.insert((f.cell.clone(), i), targets);
         }

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use super::history::{self, History, Stimulus, Timing};
 use super::pulse;
-use super::{Condition, Settings, Target};
+use super::{Condition, Kind, Settings, Target};
 use crate::discover::Discovery;
 use crate::sim::template::{load, render};
 use crate::Result;
@@ -236,6 +236,7 @@ impl Frame<'_> {
                 ("half", number(self.vdd / 2.0)),
                 ("from", number(write_edge - clocking.edge)),
                 ("edge_time", number(write_edge)),
+                ("closing_time", number(write_edge + clocking.write_open)),
             ]);
             text.push_str(&render(&load(self.decks, "qcrit_clock.ctl")?, &v)?);
             text.push('\n');
@@ -256,6 +257,11 @@ impl Frame<'_> {
                 (true, false) | (false, true) => format!("({name}_lo gt {half})"),
             }
         };
+        if self.target.kind == Kind::Glitch {
+            // the output measured from the strike on, where one instant across mid-rail counts
+            let held = side("output", output_level, false);
+            return (format!("not {held}"), held);
+        }
         let test = |crossed: bool| {
             format!(
                 "{} and {} and {}",
@@ -341,6 +347,7 @@ impl Frame<'_> {
                 ("watch", self.watch.clone()),
                 ("partner", probe(self.found, &self.target.partner)),
                 ("output", self.output.clone()),
+                ("output_from", if self.target.kind == Kind::Glitch { "$tstrike" } else { "$wstart" }.to_string()),
                 ("flipped", flipped),
                 ("held", held),
                 ("history", name.to_string()),
@@ -642,6 +649,30 @@ mod tests {
         assert_eq!(charges(&runs)[..3], [0.0, 100.0, 50.0]);
         judged(&runs, 11.1);
         assert_eq!(published, 0.0);
+    }
+
+    #[test]
+    fn glitch_counts_one_instant_of_the_output_across_mid_rail() {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(Path::new(&root), "ihp-sg13g2").unwrap();
+        let found = crate::discover::discover(&crate::netlist::spice::read_cell(&kit.stdcell_spice(), "sg13g2_slgcp_1").unwrap()).unwrap();
+        let node = &found.storage[0];
+        let settings = Settings::default();
+        let tests = |output: u8| {
+            let target = Target { kind: Kind::Glitch, watch: "GCLK".into(), partner: "GCLK".into(), output, ..Target::storage(node, &node.states[0]) };
+            let frame = Frame {
+                decks: Path::new("decks"),
+                found: &found,
+                target: &target,
+                settings: &settings,
+                vdd: 1.2,
+                output: "gclk".into(),
+                watch: "gclk".into(),
+            };
+            frame.tests()
+        };
+        assert_eq!(tests(1), ("not (output_lo gt 6.000000e-1)".into(), "(output_lo gt 6.000000e-1)".into()));
+        assert_eq!(tests(0), ("not (output_hi lt 6.000000e-1)".into(), "(output_hi lt 6.000000e-1)".into()));
     }
 
     #[test]

@@ -147,12 +147,14 @@ impl Settings {
     }
 }
 
-/// What a row strikes: a discovered storage node, or a net that the storage scan found to
-/// upset the output while recovering itself.
+/// What a row strikes: a discovered storage node, a net that the storage scan found to upset
+/// the output while recovering itself, or one whose strike takes a clock gate's output across
+/// mid-rail for a moment.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Kind {
     Storage,
     Upset,
+    Glitch,
 }
 
 impl Kind {
@@ -160,6 +162,7 @@ impl Kind {
         match self {
             Kind::Storage => "storage",
             Kind::Upset => "upset",
+            Kind::Glitch => "glitch",
         }
     }
 }
@@ -211,7 +214,10 @@ impl Target {
     }
 
     pub fn watch_level(&self) -> u8 {
-        self.holds.get(&self.watch).copied().unwrap_or(self.level)
+        match self.kind {
+            Kind::Glitch => self.output,
+            _ => self.holds.get(&self.watch).copied().unwrap_or(self.level),
+        }
     }
 }
 
@@ -236,7 +242,7 @@ fn condition_label(c: &Condition) -> String {
 
 fn target_label(found: &Discovery, t: &Target) -> String {
     let mut label = format!("{} {} {}={}", found.cell, t.kind.name(), t.net, t.level);
-    if t.kind == Kind::Upset {
+    if t.kind != Kind::Storage {
         label.push_str(&format!(" [{}] [{}]", table::pins_text(&t.pins), table::pins_text(&t.holds)));
     }
     label
@@ -277,8 +283,8 @@ pub fn targets(found: &Discovery, upsets: &[Target]) -> Vec<Target> {
 
 /// Every deck of the cells, one per target and condition, in a fixed order. `samples` holds
 /// each condition with its histories, and `upsets`, per cell and sample index, the upsetting
-/// nets that the scan found there. Upset rows take the first history alone, since no write
-/// leads into the state where the scan found them.
+/// and glitching nets that the scan found there. Their rows take the first history alone,
+/// since no write leads into the state where the scan found them.
 pub fn groups<'a>(
     found: &'a [Discovery],
     samples: &[(Condition, Vec<History>)],
@@ -291,7 +297,7 @@ pub fn groups<'a>(
             for target in targets(f, extra) {
                 let histories: Vec<History> = match target.kind {
                     Kind::Storage => histories.clone(),
-                    Kind::Upset => histories.iter().copied().filter(|h| *h == History::First).collect(),
+                    Kind::Upset | Kind::Glitch => histories.iter().copied().filter(|h| *h == History::First).collect(),
                 };
                 if !histories.is_empty() {
                     out.push(Group { found: f, target, condition: condition.clone(), histories });

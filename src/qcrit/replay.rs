@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use super::deck::{qcrit_deck, Mode, Models};
 use super::record;
-use super::scan::{netlist_cells, upset_targets, Findings, Scan};
+use super::scan::{netlist_cells, scan_targets, Findings, Scan};
 use super::table::{self, pins_text};
 use super::{check_trace, check_window, Condition, History, Row, Settings};
 use crate::discover::{self, Discovery};
@@ -93,7 +93,7 @@ impl Replay {
             fig.unmarked_storage += findings.unmarked.len();
             fig.unlisted_storage += findings.unlisted.len();
             fig.floating_marks += findings.floating.len();
-            let targets = upset_targets(f, &findings, c.vdd)?;
+            let targets = scan_targets(f, &findings, c.vdd)?;
             fig.upset_nets += targets.iter().map(|t| &t.net).collect::<BTreeSet<_>>().len();
             upsets.insert((f.cell.clone(), 0), targets);
         }

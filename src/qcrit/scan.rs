@@ -44,6 +44,9 @@ pub struct Strike {
     pub delivered: f64,
     /// Every net's level at the end of the check window, in volts.
     pub levels: BTreeMap<String, f64>,
+    /// The data output's least and greatest level from the strike to the end of the window.
+    pub output_low: f64,
+    pub output_high: f64,
 }
 
 #[derive(Debug, Clone, Default, PartialEq)]
@@ -57,6 +60,8 @@ pub struct Findings {
     pub floating: Vec<(String, usize)>,
     /// Nets whose strike flipped the data output while the net itself recovered.
     pub upsets: Vec<(String, usize)>,
+    /// Nets whose strike took a clock gate's output across mid-rail for a moment only.
+    pub glitches: Vec<(String, usize)>,
 }
 
 pub struct Scan<'a> {
@@ -205,7 +210,14 @@ impl Scan<'_> {
                 number(STRIKE),
                 number(stop)
             ));
-            body.push_str(&Self::levels_echo(found, &format!("strike net={net} delivered=$&delivered")));
+            let output = port_net(found, &found.data_output);
+            for (name, function) in [("output_low", "min"), ("output_high", "max")] {
+                body.push_str(&format!("meas tran {name} {function} v({output}) from={} to={}\n", number(STRIKE), number(stop)));
+            }
+            body.push_str(&Self::levels_echo(
+                found,
+                &format!("strike net={net} delivered=$&delivered output_low=$&output_low output_high=$&output_high"),
+            ));
             body.push_str(&format!("alterparam {amplitude} = 0\n"));
         }
         self.frame(found, "strikes", params, strikes.trim_end().to_string(), body)
@@ -285,14 +297,16 @@ fn check_strikes(strikes: &[Strike], expected: usize, charge: f64) -> Result<()>
     Ok(())
 }
 
-/// Rows for the nets that upset the data output and recovered, one per net, level, pins and
-/// stored state. The flip is judged on a loop that holds in that state, the one that drives
-/// the output where it holds, since the struck net itself recovers.
-pub fn upset_targets(found: &Discovery, findings: &Findings, vdd: f64) -> Result<Vec<Target>> {
+/// Rows for the nets that upset the data output and recovered, and for those that glitch a
+/// clock gate's output, one per net, level, pins and stored state. The flip is judged on a
+/// loop that holds in that state, the one that drives the output where it holds, since the
+/// struck net itself recovers.
+pub fn scan_targets(found: &Discovery, findings: &Findings, vdd: f64) -> Result<Vec<Target>> {
     let half = vdd / 2.0;
     let output_source = found.polarity.iter().find(|p| p.port == found.data_output).map(|p| p.node.clone());
     let mut out = BTreeSet::new();
-    for (net, i) in &findings.upsets {
+    let struck = findings.upsets.iter().map(|u| (Kind::Upset, u)).chain(findings.glitches.iter().map(|g| (Kind::Glitch, g)));
+    for (kind, (net, i)) in struck {
         let state = &findings.states[*i];
         let mut holds = BTreeMap::new();
         for s in &found.storage {
@@ -304,21 +318,26 @@ pub fn upset_targets(found: &Discovery, findings: &Findings, vdd: f64) -> Result
             .iter()
             .find(|l| output_source.as_ref().is_some_and(|o| l.nodes.contains(o)))
             .or(holding.first());
-        let Some(l) = chosen else {
-            fail!(
+
+        // A glitch is judged on the output alone, so its row watches the output, which may
+        // follow no holding loop.
+        let (watch, partner) = match (kind, chosen) {
+            (Kind::Glitch, _) => (found.data_output.clone(), found.data_output.clone()),
+            (_, Some(l)) => (l.nodes[0].clone(), l.nodes[1 % l.nodes.len()].clone()),
+            (_, None) => fail!(
                 "{}: {net} upset the output under {} where no discovered loop holds",
                 found.cell,
                 super::table::pins_text(&state.pins)
-            )
+            ),
         };
         out.insert(Target {
-            kind: Kind::Upset,
+            kind,
             net: net.clone(),
             level: (state.levels[net] > half) as u8,
             pins: state.pins.clone(),
             holds,
-            watch: l.nodes[0].clone(),
-            partner: l.nodes[1 % l.nodes.len()].clone(),
+            watch,
+            partner,
             output: (state.levels[&found.data_output] > half) as u8,
             write: None,
         });
@@ -390,7 +409,16 @@ pub fn parse_strikes(out: &str, found: &Discovery) -> Result<Vec<Strike>> {
             .get("delivered")
             .and_then(|d| d.parse().ok())
             .ok_or_else(|| crate::Error(format!("no delivered charge in: {line}")))?;
-        strikes.push(Strike { net: net.to_string(), delivered: delivered * 1e15, levels: levels_of(&f, found, line)? });
+        let output = |name: &str| -> Result<f64> {
+            f.get(name).and_then(|v| v.parse().ok()).ok_or_else(|| crate::Error(format!("no {name} in: {line}")))
+        };
+        strikes.push(Strike {
+            net: net.to_string(),
+            delivered: delivered * 1e15,
+            levels: levels_of(&f, found, line)?,
+            output_low: output("output_low")?,
+            output_high: output("output_high")?,
+        });
     }
     Ok(strikes)
 }
@@ -448,6 +476,9 @@ pub fn classify(cell: &Subckt, found: &Discovery, vdd: f64, states: &[State], st
     let mut f = Findings { states: states.to_vec(), ..Default::default() };
     let storage: BTreeMap<&str, usize> = found.storage.iter().map(|s| (s.node.as_str(), s.loop_index)).collect();
     let mut marked_nets = BTreeSet::new();
+
+    // A clock gate's output that crosses mid-rail for a moment clocks every register behind it.
+    let gate = found.function.kind == crate::discover::function::Kind::ClockGate;
     for (i, (state, list)) in states.iter().zip(strikes).enumerate() {
         for s in list {
             f.strikes += 1;
@@ -456,8 +487,15 @@ pub fn classify(cell: &Subckt, found: &Discovery, vdd: f64, states: &[State], st
             if before == after {
                 let out_before = state.levels.get(&found.data_output).map(|&v| v > half);
                 let out_after = s.levels.get(&found.data_output).map(|&v| v > half);
+                let crossed = match out_before {
+                    Some(true) => s.output_low < half,
+                    Some(false) => s.output_high > half,
+                    None => false,
+                };
                 if out_before != out_after {
                     f.upsets.push((s.net.clone(), i));
+                } else if crossed && gate {
+                    f.glitches.push((s.net.clone(), i));
                 }
                 continue;
             }
@@ -557,11 +595,84 @@ mod tests {
         for (n, v) in changes {
             levels.insert(n.to_string(), *v);
         }
-        Strike { net: net.to_string(), delivered: 800.0, levels }
+        // Q, the data output, moves straight from its level to the one at the end of the window
+        let (start, end) = (state.levels["Q"], levels["Q"]);
+        Strike { net: net.to_string(), delivered: 800.0, levels, output_low: start.min(end), output_high: start.max(end) }
     }
 
     fn flipped(state: &State, net: &str) -> Strike {
         struck(state, net, &[(net, 1.2 - state.levels[net]), ("qint", 0.0), ("qint_b", 1.2), ("Q", 0.0)])
+    }
+
+    fn clock_gate() -> (Subckt, Discovery) {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(Path::new(&root), "ihp-sg13g2").unwrap();
+        let cell = read_cell(&kit.stdcell_spice(), "sg13g2_slgcp_1").unwrap();
+        let found = discover(&cell).unwrap();
+        (cell, found)
+    }
+
+    /// CLK high with int_GATE at 1, so GCLK is high; net5 and net2 sit low, as the scan of
+    /// `make qcrit` printed them.
+    fn gate_passing_clock() -> State {
+        let pins: BTreeMap<String, u8> = [("CLK", 1), ("GATE", 0), ("SCE", 0)].iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        let levels = [("GCLK", 1.2), ("net5", 0.0), ("net2", 0.0)].iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        State { before: pins.clone(), pins, levels }
+    }
+
+    /// A strike after which every net is back, while GCLK dipped to `low` on the way.
+    fn dip(state: &State, net: &str, low: f64) -> Strike {
+        Strike { net: net.to_string(), delivered: 800.0, levels: state.levels.clone(), output_low: low, output_high: 1.2 }
+    }
+
+    #[test]
+    fn clock_gate_output_across_mid_rail_for_a_moment_is_a_glitch() {
+        let (cell, found) = clock_gate();
+        let s = gate_passing_clock();
+        let deep = dip(&s, "net5", 0.3);
+        let shallow = dip(&s, "net2", 0.7);
+        for strikes in [vec![deep.clone(), shallow.clone()], vec![shallow, deep]] {
+            let f = classify(&cell, &found, 1.2, &[s.clone()], &[strikes]).unwrap();
+            assert_eq!(f.glitches, vec![("net5".to_string(), 0)]);
+            assert!(f.upsets.is_empty() && f.marked.is_empty());
+        }
+    }
+
+    #[test]
+    fn glitch_just_past_and_just_short_of_mid_rail() {
+        let (cell, found) = clock_gate();
+        let s = gate_passing_clock();
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![dip(&s, "net5", 0.5999)]]).unwrap();
+        assert_eq!(f.glitches.len(), 1);
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![dip(&s, "net5", 0.6001)]]).unwrap();
+        assert!(f.glitches.is_empty());
+    }
+
+    #[test]
+    fn latch_output_dip_is_no_glitch() {
+        let (cell, found) = latch();
+        let s = closed_high();
+        let dipped = Strike { output_low: 0.3, ..struck(&s, "GATE_B", &[]) };
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![dipped]]).unwrap();
+        assert!(f.glitches.is_empty() && f.upsets.is_empty());
+    }
+
+    #[test]
+    fn glitch_rows_watch_the_output_in_any_state() {
+        let (cell, found) = clock_gate();
+        let mut s = gate_passing_clock();
+        // CLK low opens the loop of int_GATE, so no loop holds
+        s.pins.insert("CLK".into(), 0);
+        s.levels.insert("GCLK".into(), 0.0);
+        for node in &found.storage {
+            s.levels.insert(node.node.clone(), 0.0);
+        }
+        let raised = Strike { output_high: 0.9, ..dip(&s, "net5", 0.0) };
+        let f = classify(&cell, &found, 1.2, &[s.clone()], &[vec![raised]]).unwrap();
+        let targets = scan_targets(&found, &f, 1.2).unwrap();
+        assert_eq!(targets.len(), 1);
+        let t = &targets[0];
+        assert_eq!((t.kind, t.watch.as_str(), t.output, t.watch_level()), (Kind::Glitch, "GCLK", 0, 0));
     }
 
     #[test]
@@ -637,7 +748,7 @@ mod tests {
         let s = closed_high();
         let upset = struck(&s, "GATE_B", &[("qint", 0.0), ("qint_b", 1.2), ("Q", 0.0)]);
         let f = classify(&cell, &found, 1.2, &[s.clone(), s.clone()], &[vec![upset.clone()], vec![upset]]).unwrap();
-        let targets = upset_targets(&found, &f, 1.2).unwrap();
+        let targets = scan_targets(&found, &f, 1.2).unwrap();
         assert_eq!(targets.len(), 1, "the same net, level, pins and holds make one row");
         let t = &targets[0];
         assert_eq!((t.kind, t.net.as_str(), t.level, t.output), (Kind::Upset, "GATE_B", 1, 1));
@@ -652,7 +763,7 @@ mod tests {
         s.pins.insert("GATE".into(), 1);
         let upset = struck(&s, "GATE_B", &[("Q", 0.0)]);
         let f = classify(&cell, &found, 1.2, &[s], &[vec![upset]]).unwrap();
-        assert!(upset_targets(&found, &f, 1.2).unwrap_err().0.contains("no discovered loop holds"));
+        assert!(scan_targets(&found, &f, 1.2).unwrap_err().0.contains("no discovered loop holds"));
     }
 
     #[test]
@@ -662,9 +773,15 @@ mod tests {
         assert!(parse_states("nipcharge state pair=1 Q=1\nnipcharge end\n", &found, 0).is_err());
         assert!(parse_states("nipcharge state pair=64 Q=1\nnipcharge end\n", &found, 65).is_err());
         assert!(parse_states("", &found, 0).is_err());
-        let strikes = vec![Strike { net: "qint".into(), delivered: 808.1, levels: BTreeMap::new() }];
+        let levels: String = closed_high().levels.iter().map(|(n, v)| format!(" {n}={v}")).collect();
+        let line = format!("nipcharge strike net=qint delivered=8e-13{levels}");
+        assert!(parse_strikes(&format!("{line} output_low=0 output_high=1.2\nnipcharge end\n"), &found).is_ok());
+        let missing = parse_strikes(&format!("{line} output_high=1.2\nnipcharge end\n"), &found).unwrap_err();
+        assert!(missing.0.contains("no output_low"), "{missing}");
+        assert!(parse_strikes(&format!("{line} output_low=low output_high=1.2\nnipcharge end\n"), &found).is_err());
+        let strikes = vec![Strike { net: "qint".into(), delivered: 808.1, levels: BTreeMap::new(), output_low: 0.0, output_high: 0.0 }];
         assert!(check_strikes(&strikes, 1, 800.0).is_err());
-        let strikes = vec![Strike { net: "qint".into(), delivered: 807.9, levels: BTreeMap::new() }];
+        let strikes = vec![Strike { net: "qint".into(), delivered: 807.9, levels: BTreeMap::new(), output_low: 0.0, output_high: 0.0 }];
         assert!(check_strikes(&strikes, 1, 800.0).is_ok());
         assert!(check_strikes(&strikes, 2, 800.0).is_err());
     }

@@ -7,7 +7,7 @@ use crate::{fail, Result};
 
 pub const HEADER: &str = "# nipcharge qcrit: critical charge per struck net, state and history, written by \
 nipcharge qcrit; kind storage is a discovered storage node, kind upset a net that upsets the output and \
-recovers; state is the struck net's level, holds the storage nodes' levels; history is first, second \
+recovers, kind glitch a net that takes a clock gate's output across mid-rail for a moment; state is the struck net's level, holds the storage nodes' levels; history is first, second \
 or dss-DUTY, duty the running clock's duty cycle in percent and periods its steady data periods before \
 the strike (both empty for the other histories); charge and step in fC, load in fF, time constants in \
 ps, temperature in C, vdd in V";
@@ -120,8 +120,8 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
             return Err(at(&format!("{} fields where 18 are expected", f.len())));
         }
         let num = |k: usize| f[k].parse::<f64>().map_err(|_| at(&format!("'{}' is not a number", f[k])));
-        if f[2] != "storage" && f[2] != "upset" {
-            return Err(at(&format!("kind '{}' is neither storage nor upset", f[2])));
+        if !["storage", "upset", "glitch"].contains(&f[2]) {
+            return Err(at(&format!("kind '{}' is none of storage, upset and glitch", f[2])));
         }
         let state: u8 = match f[3] {
             "0" => 0,

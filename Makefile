@@ -20,7 +20,7 @@ LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-cells findings findings-ci crosscheck test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-cells qcrit-all findings findings-ci crosscheck test signoff clean
 
 all: qcrit
 
@@ -40,6 +40,11 @@ discover-all: build
 # first-event Qcrit rows of the other four cells at tt 27 C
 qcrit-cells: discover-all
 	$(BIN) qcrit $(MORE_FLAGS) --condition mos_tt,27,1.2:first --workers $(WORKERS) --out build/qcrit-cells
+
+# every history of all six cells at tt 27 C, signed off outside CI
+qcrit-all: discover-all
+	$(BIN) qcrit $(ALL_FLAGS) --condition $(TT_SAMPLE) --workers $(WORKERS) --out build/qcrit-all
+	signoff run signoff/qcrit-27c.toml
 
 # the committed findings file, from both Qcrit tables
 findings: discover-all

@@ -212,8 +212,8 @@ fn discover_cells(args: DiscoverArgs) -> Result<()> {
     Ok(())
 }
 
-/// The storage scan of every cell at each condition, for the nets that upset the output.
-fn upset_rows(
+/// The storage scan of every cell at each condition, for the nets that upset or glitch the output.
+fn scan_rows(
     pool: &Pool,
     kit: &Kit,
     build: &Path,
@@ -284,7 +284,7 @@ fn qcrit_table(args: QcritArgs) -> Result<()> {
     let found: Vec<discover::Discovery> = args.cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
     let cache = if args.no_cache { None } else { Some(build.join("cache")) };
     let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(args.workers))?.reporting("qcrit");
-    let upsets = upset_rows(&pool, &kit, &build, &decks, &found, &samples, &settings)?;
+    let upsets = scan_rows(&pool, &kit, &build, &decks, &found, &samples, &settings)?;
 
     // one deck for every history of a target and condition
     let groups = qcrit::groups(&found, &samples, &upsets);

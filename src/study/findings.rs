@@ -385,9 +385,9 @@ fn expand_statetable(inputs: &[String], rows: &[String]) -> Result<BTreeMap<Vec<
     Ok(out)
 }
 
-/// Rows of the Qcrit tables for nets that upset the output and recover.
-pub fn upset_rows<'a>(tables: &'a [Entry], cell: &str) -> Vec<&'a Entry> {
-    tables.iter().filter(|e| e.cell == cell && e.kind == "upset").collect()
+/// Rows of the Qcrit tables of one kind, upset or glitch, for nets that recover.
+pub fn struck_rows<'a>(tables: &'a [Entry], cell: &str, kind: &str) -> Vec<&'a Entry> {
+    tables.iter().filter(|e| e.cell == cell && e.kind == kind).collect()
 }
 
 /// The least Qcrit of each upsetting net of one cell, with the row that gives it; ties keep
@@ -576,25 +576,28 @@ pub fn report(sources: &Sources) -> Result<String> {
         r,
         "The storage scan strikes every internal net. A net that upsets the output but is driven back by its own \
          gate is no storage node, but it is a soft-error target, so it has rows of kind upset in the Qcrit table. \
-         Below is the least Qcrit of each such net, from {}.\n",
+         A net whose strike takes a clock gate's output across mid-rail for a moment has rows of kind glitch, \
+         since that spurious edge clocks every register behind the gate. Below is the least Qcrit of each such \
+         net and kind, from {}.\n",
         names.join(" and ")
     )
     .unwrap();
-    writeln!(r, "| Cell | Net | Level | Pins | History | Corner | Least Qcrit (fC) |\n|---|---|---|---|---|---|---|").unwrap();
+    writeln!(r, "| Cell | Net | Kind | Level | Pins | History | Corner | Least Qcrit (fC) |\n|---|---|---|---|---|---|---|---|").unwrap();
     let all: Vec<Entry> = sources.tables.iter().flat_map(|(_, t)| t.iter().cloned()).collect();
     let mut without = Vec::new();
     for found in sources.cells {
-        let rows = upset_rows(&all, &found.cell);
         if all.iter().all(|e| e.cell != found.cell) {
             without.push(found.cell.clone());
             continue;
         }
-        for (e, q) in least_per_net(&rows) {
+        let least = ["upset", "glitch"].iter().flat_map(|kind| least_per_net(&struck_rows(&all, &found.cell, kind)));
+        for (e, q) in least {
             writeln!(
                 r,
-                "| {} | {} | {} | {} | {} | {} {} C {} V | {:.2} |",
+                "| {} | {} | {} | {} | {} | {} | {} {} C {} V | {:.2} |",
                 e.cell,
                 e.node,
+                e.kind,
                 e.state,
                 e.pins,
                 e.history,
@@ -759,6 +762,18 @@ mod tests {
         e.node = node.into();
         e.kind = "upset".into();
         e
+    }
+
+    #[test]
+    fn upset_and_glitch_rows_of_one_net_stay_apart() {
+        let mut glitch = upset("a", 10.0);
+        glitch.kind = "glitch".into();
+        let rows = vec![upset("a", 30.0), glitch];
+        let cell = rows[0].cell.clone();
+        let least = |kind: &str| least_per_net(&struck_rows(&rows, &cell, kind)).iter().map(|(_, q)| *q).collect::<Vec<_>>();
+        assert_eq!(least("upset"), [30.0]);
+        assert_eq!(least("glitch"), [10.0]);
+        assert!(struck_rows(&rows, "nokit_cell", "upset").is_empty());
     }
 
     #[test]

@@ -1,0 +1,62 @@
+"""Tests for histories_table.py on small tables written here."""
+
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import histories_table  # noqa: E402
+
+COLUMNS = "cell,node,kind,state,pins,holds,history,duty,periods,corner,temperature,vdd,load,tau_rise,tau_fall,charge,step,iterations"
+
+
+def row(node, history, charge, kind="storage"):
+    return f"sg13g2_dlhrq_1,{node},{kind},1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,{history},,,mos_tt,27,1.2,10,10,100,{charge},0.0977,7"
+
+
+class HistoriesTable(unittest.TestCase):
+    def setUp(self):
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.dir = Path(scratch.name)
+
+    def write(self, lines):
+        path = self.dir / "qcrit.csv"
+        path.write_text("# header\n" + COLUMNS + "\n" + "\n".join(lines) + "\n")
+        return path
+
+    def test_spread_in_either_order(self):
+        for charges in ([11.38, 11.20, 11.29], [11.29, 11.20, 11.38]):
+            lines = [row("qint", h, c) for h, c in zip(("first", "second", "dss-50"), charges)]
+            ((_, got),) = histories_table.read(self.write(lines))
+            self.assertAlmostEqual(histories_table.spread(got), 0.18)
+
+    def test_missing_history_and_other_kinds(self):
+        lines = [row("qint", "first", 11.38), row("GATE_B", "first", 31.49, kind="upset")]
+        text = histories_table.table(histories_table.read(self.write(lines)))
+        self.assertIn("| sg13g2_dlhrq_1 | qint | 1 | 11.38 | miss | miss | miss | miss |  |", text)
+        self.assertNotIn("GATE_B", text)
+
+    def test_garbled_line_fails_with_its_number(self):
+        path = self.write([row("qint", "first", 11.38), row("qint", "second", "many")])
+        with self.assertRaisesRegex(histories_table.Garbled, r"qcrit.csv:4: charge 'many'"):
+            histories_table.read(path)
+        path = self.write([row("qint", "first", 11.38) + ",extra"])
+        with self.assertRaisesRegex(histories_table.Garbled, r"qcrit.csv:3: 19 fields"):
+            histories_table.read(path)
+
+    def test_missing_file_fails(self):
+        run = subprocess.run(
+            [sys.executable, str(Path(histories_table.__file__)), str(self.dir / "none.csv")],
+            capture_output=True,
+            text=True,
+            timeout=60,
+        )
+        self.assertEqual(run.returncode, 1)
+        self.assertIn("none.csv", run.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -134,6 +134,8 @@ The option line is shared so that the threshold does not move with where the tim
 
 A clocked history is built from cycles of the row's own loop, read from the sensitising state. The loop holds at the clock level that the state gives. The write edge takes the clock to the other level, which opens the loop, and the closing edge brings it back. Half a nanosecond after the closing edge every other pin moves to the row's sensitising levels, and the strike comes in the hold phase that follows. Before the write the pins stand at the levels of the node's opposite state, whose data value is the one that the write stores. For the master of sg13g2_dfrbp_1, which holds while CLK is high, the write edge is the falling one. For its slave and for the latch, which hold while the clock is low, it is the rising one.
 
+The same rule serves the other four cells. sg13g2_dllrq_1 holds while GATE_N is high and is written on its falling edge. A row of sg13g2_sdfbbp_1 is written through the data path that its pins select, so a row with SCE at 1 toggles SCD, and SET_B and RESET_B stay at rest. The clock gate sg13g2_slgcp_1 holds its enable in the loop of `int_GATE` while CLK is high, so its write edge is the falling CLK edge and the strike lands in the high phase, where GCLK follows `int_GATE`. GCLK shows a write only when CLK rises again, so the clock-to-output delay that stretches the settling window is measured from the closing edge wherever the output crosses after it.
+
 | History | Pins before the strike | Seeds | Strike |
 |---|---|---|---|
 | `first` | constant, at the sensitising levels | the target state | 200 ps after the nets settle, within 2 ns |
@@ -191,8 +193,11 @@ Each state then gets one deck that reruns its pair and strikes every internal ne
 | marked, joined to no such node, but reaching a rail | unlisted |
 | marked, reaching no rail through conducting transistors | floating |
 | the struck net recovered but the data output changed side | upset |
+| the struck net and a clock gate's output recovered, but the output crossed mid-rail between the strike and the end of the window | glitch |
 
 A discovered node that no strike marked in any state is unmarked. A net that upsets the output and recovers, such as a clock buffer, is a soft-error target too, so it gets table rows of kind `upset`, one per net, level, pins and stored state. The strike goes on that net, and the flip is judged on a discovered loop that holds in that state, the one behind the data output if it holds and otherwise the first that does. Its first node is watched, and the expected output level is the one the scan saw. A net that upsets the output where no discovered loop holds stops the run. `nipcharge qcrit` runs the scan at each condition before the search, which is how the table gets its upset rows.
+
+A clock gate's output needs one more rule, because a glitch that GCLK recovers from leaves every net where it was and yet clocks every register behind the gate. The scan therefore records the data output's least and greatest level from the strike to the end of the window, and for a clock gate a strike that takes it across mid-rail at any instant, while the struck net and the output end where they started, gives rows of kind `glitch`, at either CLK level. A glitch row watches the output itself, which must sit at its rail before the strike, and its runs measure the output from the strike on. A run flips when the output crosses mid-rail at any instant, so the row's Qcrit is the least charge that makes a glitch, and the replay must keep the output on its side at the value minus the bound and take it across at the value plus it. For sg13g2_slgcp_1 with CLK and `int_GATE` high, a strike on net5 pulls GCLK low for a moment, which is the case of review finding DR23.
 
 ## The replay bench
 

@@ -357,3 +357,198 @@ fn reset_released_into_an_open_latch_lifts_q() {
     }
     std::fs::remove_dir_all(&dir).unwrap();
 }
+
+/// The clock gate's row of int_GATE storing 1, whose enable a CLK fall writes.
+fn clock_gate_row(found: &Discovery, history: History) -> Row<'_> {
+    let row = row_of(found, "int_GATE", 1, history);
+    assert_eq!((row.target.pins["CLK"], row.target.pins["GATE"], row.target.pins["SCE"]), (1, 0, 0));
+    row
+}
+
+#[test]
+fn clock_gate_strike_at_two_percent_lands_in_the_short_high_phase_by_hand() {
+    // int_GATE holds while CLK is high. At 2 % duty CLK falls at 2 ns, stays low for 196 ns,
+    // and after n steady data periods of 400 ns rises at 198 + 400 n ns. SCE moves from 1 to 0
+    // 0.5 ns later, and CLK starts to fall 3.975 ns after the rise, so the strike lies after
+    // the SCE edge and at least the window and 200 ps before the fall.
+    let dir = scratch("gate-duty");
+    let found = cell(&dir, "sg13g2_slgcp_1");
+    let settings = Settings::default();
+    let row = clock_gate_row(&found, History::Dss(2));
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Replay(vec![vec![0.0]]))]);
+    let parsed = record::parse(&out[0]).unwrap();
+    let window = qcrit::check_window(&found, &settings, &parsed).unwrap();
+    let trace = parsed.trace("dss-2").unwrap();
+    let n = qcrit::check_trace(&row, &settings, &window, trace, None).unwrap().unwrap();
+    let settle = trace.settle.as_ref().unwrap();
+    let rise = (198.0 + 400.0 * n as f64) * 1e-9;
+    let fall = rise + 3.975e-9;
+    let strike = settle.strike;
+    eprintln!("dss-2: {n} periods, CLK rises at {rise:e} s, strike at {strike:e} s, window {:e} s, falls at {fall:e} s", window.window);
+    assert!(strike > rise + 0.5e-9, "strike {strike:e} s, CLK rises at {rise:e} s and SCE moves 0.5 ns later");
+    assert!(strike + window.window <= fall - 0.2e-9, "strike {strike:e} s and a {:e} s window, CLK falls from {fall:e} s", window.window);
+    // the deck prints six figures, 10 ps near 1 us
+    assert!((settle.next_edge.unwrap() - fall).abs() < 10e-12);
+    assert!(!trace.runs[0].flipped && trace.runs[0].held);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// A deck apart from the templates: the clock gate's dss-50 history of int_GATE storing 1 for
+/// `periods` data periods, then the strike on int_GATE at `strike` seconds with `charge` fC.
+/// With `crossing` the deck also finds GCLK's fall through mid-rail and its greatest level
+/// from one step cap after it.
+fn plain_gate_deck(dir: &Path, found: &Discovery, periods: usize, strike: f64, charge: f64, crossing: bool) -> String {
+    let cell = &found.cell;
+    let lib = kit().corner_lib();
+    let netlist = dir.join(format!("netlist/{cell}.sp"));
+    let ports = found.ports.join(" ");
+    let options = qcrit::OPTIONS;
+    let pwl = qcrit::pulse::pwl_text(10e-12, 100e-12, "qamp");
+    let comb: String = (0..=500).map(|k| format!("\n+ {:.6e} 0", strike + k as f64 * 5e-12)).collect();
+    let end = (201.975 + 400.0 * periods as f64) * 1e-9;
+    let stop = end + 25e-12;
+    let mut measures = format!(
+        "meas tran delivered integ i(vsense) from={strike:.6e} to={stop:.6e}
+meas tran before find v(xcell.int_gate) at={strike:.6e}
+meas tran gclk_lo min v(gclk) from={strike:.6e} to={end:.6e}
+meas tran gclk_hi max v(gclk) from={strike:.6e} to={end:.6e}
+meas tran check_lo min v(gclk) from={:.6e} to={:.6e}
+meas tran gclk_end find v(gclk) at={end:.6e}
+meas tran gate_end find v(xcell.int_gate) at={end:.6e}
+echo plain delivered=$&delivered before=$&before gclk_lo=$&gclk_lo gclk_hi=$&gclk_hi check_lo=$&check_lo gclk_end=$&gclk_end gate_end=$&gate_end
+",
+        strike + 1.5e-9,
+        strike + 1.8e-9
+    );
+    if crossing {
+        measures.push_str(&format!(
+            "meas tran cross when v(gclk)=0.6 fall=1 td={strike:.6e}
+let from = cross + 5e-12
+meas tran after_hi max v(gclk) from=$&from to={end:.6e}
+echo plain cross=$&cross after_hi=$&after_hi
+"
+        ));
+    }
+    format!(
+        "* {cell}: int_GATE storing 1 struck at {charge} fC in the CLK high phase after {periods} dss-50 data periods
+.lib \"{}\" mos_tt
+.include \"{}\"
+.temp 27
+.param tstrike={strike:.6e} qamp={charge}
+.option {options}
+
+Vsupply VDD 0 1.2
+Vground VSS 0 0
+* CLK high at rest, falling at 2 ns and rising at 102 ns, every 200 ns
+Vclock CLK 0 pulse(1.2 0 1.975n 50p 50p 99.95n 200n)
+Vgate GATE 0 0
+* SCE at 1 while the first low phase writes the enable, at 0 from 102.5 ns, toggling every 200 ns
+Vscan SCE 0 pulse(1.2 0 102.475n 50p 50p 199.95n 400n)
+Xcell {ports} {cell}
+Cload GCLK 0 10f
+
+Vsense sense VSS 0
+Istrike xcell.int_gate sense pwl(
++ {pwl})
+* Zero vertices every 5 ps for 2.5 ns from the strike cap the time step there.
+Icomb xcell.int_gate sense pwl({comb})
+
+.ic v(xcell.int_gate)=0 v(xcell.net6)=1.2
+
+.control
+set num_threads=1
+tran 1p {stop:.6e} 0 2n
+{measures}.endc
+.end
+",
+        lib.display(),
+        netlist.display()
+    )
+}
+
+/// The named values of a plain deck's `plain` lines.
+fn plain_values(stdout: &str) -> BTreeMap<String, f64> {
+    let mut values = BTreeMap::new();
+    for line in stdout.lines().filter_map(|l| l.trim().strip_prefix("plain ")) {
+        for field in line.split_whitespace() {
+            let (name, value) = field.split_once('=').unwrap_or_else(|| panic!("garbled field {field:?} in\n{stdout}"));
+            let value: f64 = value.parse().unwrap_or_else(|_| panic!("{name} is not a number in\n{stdout}"));
+            values.insert(name.to_string(), value);
+        }
+    }
+    values
+}
+
+#[test]
+fn clock_gate_table_value_holds_and_flips_gclk_in_a_plain_deck() {
+    // The search places the strike about 1 ns after CLK rises at 102 + 400 n ns, and the high
+    // phase lasts until CLK starts to fall at 201.975 + 400 n ns. The plain deck drives SCE as
+    // the stimulus does rather than holding it, so that its state is the one the search met.
+    let dir = scratch("gate-plain");
+    let found = cell(&dir, "sg13g2_slgcp_1");
+    let settings = Settings::default();
+    let row = clock_gate_row(&found, History::Dss(50));
+    let group = Group { found: &found, target: row.target.clone(), condition: tt(), histories: vec![History::Dss(50)] };
+    let netlist = dir.join("netlist/sg13g2_slgcp_1.sp");
+    let search = qcrit::search_deck(&project().join("decks"), &group, &settings, &kit().corner_lib(), &netlist).unwrap();
+    let out = run(&dir, vec![search]);
+    let judged = qcrit::judge_group(&group, &settings, &out[0]).remove(0).unwrap();
+    let value = judged.bracket.value();
+    let periods = judged.periods.unwrap();
+    let parsed = record::parse(&out[0]).unwrap();
+    let strike = parsed.trace("dss-50").unwrap().settle.as_ref().unwrap().strike;
+    let rise = (102.0 + 400.0 * periods as f64) * 1e-9;
+    let end = (201.975 + 400.0 * periods as f64) * 1e-9;
+    assert!(strike > rise + 0.5e-9 && strike + 1.8e-9 < end, "strike {strike:e} s outside the high phase from {rise:e} s");
+
+    let (below, above) = (value - settings.bound(), value + settings.bound());
+    let out = run(
+        &dir,
+        vec![plain_gate_deck(&dir, &found, periods, strike, below, false), plain_gate_deck(&dir, &found, periods, strike, above, true)],
+    );
+    let (held, flipped) = (plain_values(&out[0]), plain_values(&out[1]));
+    eprintln!("table value {value} fC after {periods} periods, strike {strike:e} s");
+    eprintln!("{below:.4} fC: {held:?}");
+    eprintln!("{above:.4} fC: {flipped:?}");
+    for (charge, v) in [(below, &held), (above, &flipped)] {
+        assert!((v["delivered"] * 1e15 - charge).abs() < 0.01 * charge, "{charge} fC: delivered {} C", v["delivered"]);
+        assert!(v["before"] > 1.188, "{charge} fC: int_GATE at {} V before the strike", v["before"]);
+    }
+    assert!(flipped["gclk_lo"] < 0.6, "{above} fC: GCLK stayed at {} V or above", flipped["gclk_lo"]);
+    assert!(flipped["cross"] > strike && flipped["cross"] < end);
+    assert!(flipped["after_hi"] < 0.6, "{above} fC: GCLK back at {} V after its fall at {:e} s", flipped["after_hi"], flipped["cross"]);
+    // GCLK is read from the strike on, as the glitch rule reads it
+    assert!(held["gclk_lo"] > 0.6, "{below} fC: GCLK fell to {} V within the high phase", held["gclk_lo"]);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn net5_struck_with_clock_and_enable_high_gives_a_glitch_row() {
+    // review finding DR23: 800 fC on net5 pulls GCLK low while the pulse lasts, and net5
+    // recovers before the window ends
+    let dir = scratch("glitch");
+    let found = cell(&dir, "sg13g2_slgcp_1");
+    let settings = Settings::default();
+    assert_eq!(settings.ceiling(), 800.0);
+    let condition = tt();
+    let netlist = dir.join("netlist/sg13g2_slgcp_1.sp");
+    let subckt = read_cell(&netlist, "sg13g2_slgcp_1").unwrap();
+    let models = qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() };
+    let decks = project().join("decks");
+    let scan = qcrit::scan::Scan { decks: &decks, models: &models, netlist: &netlist, condition: &condition, settings: &settings };
+    let pool = Pool::new(kit(), dir.join("runs"), None, 2).unwrap();
+    let findings = scan.run(&pool, &subckt, &found).unwrap();
+    eprintln!("glitches {:?}", findings.glitches);
+
+    let glitch = findings.glitches.iter().find(|(net, i)| {
+        let state = &findings.states[*i];
+        net == "net5" && state.pins["CLK"] == 1 && state.levels["int_GATE"] > 0.6
+    });
+    assert!(glitch.is_some(), "no glitch row of net5 with CLK=1 and int_GATE high in {:?}", findings.glitches);
+
+    let targets = qcrit::scan::scan_targets(&found, &findings, condition.vdd).unwrap();
+    let row = targets.iter().find(|t| t.kind == qcrit::Kind::Glitch && t.net == "net5" && t.pins["CLK"] == 1 && t.holds["int_GATE"] == 1);
+    let row = row.unwrap_or_else(|| panic!("no glitch target of net5 with CLK=1 and int_GATE at 1 in {targets:?}"));
+    assert_eq!((row.output, row.watch.as_str(), row.level), (1, "GCLK", 0));
+    std::fs::remove_dir_all(&dir).unwrap();
+}

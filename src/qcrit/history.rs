@@ -402,4 +402,170 @@ mod tests {
         assert!((c.next_edge(2) - 1001.975e-9).abs() < 1e-15);
         assert!((c.through(2) - 1002e-9).abs() < 1e-15);
     }
+
+    fn discovered(cell: &str) -> Discovery {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(std::path::Path::new(&root), "ihp-sg13g2").unwrap();
+        crate::discover::discover(&crate::netlist::spice::read_cell(&kit.stdcell_spice(), cell).unwrap()).unwrap()
+    }
+
+    fn target_of(found: &Discovery, node: &str, stored: u8) -> Target {
+        let storage = found.storage.iter().find(|s| s.node == node).unwrap();
+        let state = storage.states.iter().find(|s| s.stored == stored).unwrap();
+        Target::storage(storage, state)
+    }
+
+    /// A pulse wave against hand values in volts and nanoseconds, to 1 fs.
+    fn assert_wave(pin: &str, wave: &Wave, v1: f64, v2: f64, delay: f64, width: f64, period: f64) {
+        let close = |a: f64, ns: f64| (a - ns * 1e-9).abs() < 1e-15;
+        assert!(
+            wave.v1 == v1 && wave.v2 == v2 && close(wave.delay, delay) && close(wave.width, width) && close(wave.period, period),
+            "{pin}: {wave:?}, by hand pulse({v1} {v2} {delay}n 50p 50p {width}n {period}n)"
+        );
+    }
+
+    fn open_phase(stimulus: &Stimulus) -> f64 {
+        match stimulus.timing {
+            Timing::Running { open } => open,
+            ref other => panic!("a running clock, not {other:?}"),
+        }
+    }
+
+    #[test]
+    fn negative_latch_edges_by_hand() {
+        // qint of sg13g2_dllrq_1 holds while GATE_N is high. At 50 % duty GATE_N falls at 2 ns
+        // (ramp 1.975 to 2.025 ns), stays low for 100 ns and rises at 102 ns. D goes from the
+        // written 1 to the row's 0 at 102 + 0.5 ns and back 200 ns later, so its ramp starts at
+        // 102.475 ns, lasts 199.95 ns and repeats every 400 ns. After n steady data periods the
+        // strike cycle's write edge is at 2 + 400 n ns, D moves at 102.5 + 400 n ns and the next
+        // GATE_N edge starts at 201.975 + 400 n ns.
+        let found = discovered("sg13g2_dllrq_1");
+        let target = target_of(&found, "qint", 1);
+        assert_eq!(target.pins, [("D", 0), ("GATE_N", 1), ("RESET_B", 1)].map(|(p, l)| (p.to_string(), l)).into());
+        let s = Settings::default();
+        let stimulus = super::stimulus(&found, &target, History::Dss(50), &s, 1.2).unwrap();
+        assert_eq!(stimulus.pins.len(), 3);
+        assert_wave("GATE_N", &stimulus.pins["GATE_N"], 1.2, 0.0, 1.975, 99.95, 200.0);
+        assert_wave("D", &stimulus.pins["D"], 1.2, 0.0, 102.475, 199.95, 400.0);
+        assert_eq!(stimulus.pins["RESET_B"], Wave::constant(1.2));
+        assert_eq!(stimulus.seeds, [("qint", 0), ("qint_b", 1)].map(|(n, l)| (n.to_string(), l)).into());
+
+        let open = open_phase(&stimulus);
+        assert!((open - 100e-9).abs() < 1e-15);
+        let c = &s.clocking;
+        assert!((c.strike_cycle(3) - 1202e-9).abs() < 1e-15);
+        assert!((c.strike_cycle(3) + open + c.toggle - 1302.5e-9).abs() < 1e-15);
+        assert!((c.next_edge(3) - 1401.975e-9).abs() < 1e-15);
+    }
+
+    #[test]
+    fn scan_flip_flop_edges_by_hand() {
+        // pre_q, the slave of sg13g2_sdfbbp_1, holds while CLK is low. At 50 % duty CLK rises
+        // at 2 ns (ramp from 1.975 ns), stays high for 100 ns and falls at 102 ns; the other pins
+        // move at 102.5 ns, ramp from 102.475 ns, and repeat every 400 ns.
+        let found = discovered("sg13g2_sdfbbp_1");
+        let s = Settings::default();
+        let c = &s.clocking;
+        let constants = [("D", 0.0), ("RESET_B", 1.2), ("SET_B", 1.2)];
+
+        // The row storing 0 has SCE at 1. Its pins before the write are those of the state
+        // storing 1, with SCE and SCD at 0, so the target is written through D at 0 and the pin
+        // move then selects SCD at 1, which the next cycle writes.
+        let target = target_of(&found, "pre_q", 0);
+        assert_eq!((target.pins["SCE"], target.pins["SCD"]), (1, 1));
+        let stimulus = super::stimulus(&found, &target, History::Dss(50), &s, 1.2).unwrap();
+        assert_eq!(stimulus.pins.len(), 6);
+        assert_wave("CLK", &stimulus.pins["CLK"], 0.0, 1.2, 1.975, 99.95, 200.0);
+        assert_wave("SCD", &stimulus.pins["SCD"], 0.0, 1.2, 102.475, 199.95, 400.0);
+        assert_wave("SCE", &stimulus.pins["SCE"], 0.0, 1.2, 102.475, 199.95, 400.0);
+        for (pin, v) in constants {
+            assert_eq!(stimulus.pins[pin], Wave::constant(v), "{pin}");
+        }
+        assert!((open_phase(&stimulus) - 100e-9).abs() < 1e-15);
+
+        // The row storing 1 has SCE at 0 and is written through SCD at 1 with SCE at 1.
+        let target = target_of(&found, "pre_q", 1);
+        assert_eq!((target.pins["SCE"], target.pins["SCD"]), (0, 0));
+        let stimulus = super::stimulus(&found, &target, History::Dss(50), &s, 1.2).unwrap();
+        assert_wave("CLK", &stimulus.pins["CLK"], 0.0, 1.2, 1.975, 99.95, 200.0);
+        assert_wave("SCD", &stimulus.pins["SCD"], 1.2, 0.0, 102.475, 199.95, 400.0);
+        assert_wave("SCE", &stimulus.pins["SCE"], 1.2, 0.0, 102.475, 199.95, 400.0);
+        for (pin, v) in constants {
+            assert_eq!(stimulus.pins[pin], Wave::constant(v), "{pin}");
+        }
+        assert_eq!(stimulus.seeds, target.write.as_ref().unwrap().holds);
+        assert!((c.strike_cycle(1) + open_phase(&stimulus) + c.toggle - 502.5e-9).abs() < 1e-15);
+    }
+
+    #[test]
+    fn clock_gate_edges_at_two_percent_by_hand() {
+        // int_GATE of sg13g2_slgcp_1 holds while CLK is high. At 2 % duty CLK is high for 4 ns
+        // of the 200 ns period, so it falls at 2 ns (ramp from 1.975 ns), stays low for 196 ns
+        // (195.95 ns between the ramps) and rises at 198 ns. SCE moves at 198.5 ns, its ramp
+        // starting at 198.475 ns, and GATE stays at 0. After n steady data periods CLK rises at
+        // 198 + 400 n ns and starts to fall at 201.975 + 400 n ns.
+        let found = discovered("sg13g2_slgcp_1");
+        let s = Settings::default();
+        let c = &s.clocking;
+        for (stored, before, after) in [(1, 1.2, 0.0), (0, 0.0, 1.2)] {
+            let target = target_of(&found, "int_GATE", stored);
+            assert_eq!((target.pins["CLK"], target.pins["GATE"]), (1, 0));
+            let stimulus = super::stimulus(&found, &target, History::Dss(2), &s, 1.2).unwrap();
+            assert_eq!(stimulus.pins.len(), 3);
+            assert_wave("CLK", &stimulus.pins["CLK"], 1.2, 0.0, 1.975, 195.95, 200.0);
+            assert_wave("SCE", &stimulus.pins["SCE"], before, after, 198.475, 199.95, 400.0);
+            assert_eq!(stimulus.pins["GATE"], Wave::constant(0.0));
+            let open = open_phase(&stimulus);
+            assert!((open - 196e-9).abs() < 1e-15);
+            assert!((c.strike_cycle(2) + open - 998e-9).abs() < 1e-15);
+            assert!((c.strike_cycle(2) + open + c.toggle - 998.5e-9).abs() < 1e-15);
+            assert!((c.next_edge(2) - 1001.975e-9).abs() < 1e-15);
+        }
+    }
+
+    #[test]
+    fn clock_gate_window_just_inside_and_past_the_falling_edge() {
+        // int_GATE storing 1 at 2 %, two steady data periods: CLK starts to fall at 1001.975 ns,
+        // so a 1.8 ns window ending 200 ps before it allows a strike up to 999.975 ns.
+        let found = discovered("sg13g2_slgcp_1");
+        let s = Settings::default();
+        let row = crate::qcrit::Row {
+            found: &found,
+            target: target_of(&found, "int_GATE", 1),
+            history: History::Dss(2),
+            condition: crate::qcrit::Condition::parse("mos_tt,27,1.2").unwrap(),
+        };
+        let next = s.clocking.next_edge(2);
+        assert!(fits(999.974e-9, 1.8e-9, next).is_ok());
+        assert_eq!(
+            fits(999.976e-9, 1.8e-9, next).unwrap_err(),
+            "the check window ends at 1001.7760 ns, less than 200 ps before the next pin edge at 1001.9750 ns"
+        );
+
+        let window = crate::qcrit::record::Window { clock_to_q: 0.2e-9, settling: 1.5e-9, window: 1.8e-9 };
+        let trace = |strike: f64| crate::qcrit::record::Trace {
+            samples: Vec::new(),
+            settle: Some(crate::qcrit::record::Settle {
+                settled: strike - 200e-12,
+                strike,
+                stored: 1.2,
+                span_end: 1000.5e-9,
+                written: None,
+                periods: Some(2),
+                next_edge: Some(next),
+            }),
+            runs: vec![crate::qcrit::record::Run {
+                charge: 0.0,
+                delivered: 0.0,
+                before: 1.2,
+                written: None,
+                flipped: false,
+                held: true,
+            }],
+            stop: None,
+        };
+        assert_eq!(crate::qcrit::check_trace(&row, &s, &window, &trace(999.974e-9), Some(2)), Ok(Some(2)));
+        let err = crate::qcrit::check_trace(&row, &s, &window, &trace(999.976e-9), Some(2)).unwrap_err();
+        assert!(err.contains("less than 200 ps before the next pin edge at 1001.9750 ns"), "{err}");
+    }
 }

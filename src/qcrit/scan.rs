@@ -60,7 +60,8 @@ pub struct Findings {
     pub floating: Vec<(String, usize)>,
     /// Nets whose strike flipped the data output while the net itself recovered.
     pub upsets: Vec<(String, usize)>,
-    /// Nets whose strike took a clock gate's output across mid-rail for a moment only.
+    /// Nets whose strike took a clock gate's output across mid-rail at any instant, whether
+    /// or not the net or the output recovered.
     pub glitches: Vec<(String, usize)>,
 }
 
@@ -477,25 +478,27 @@ pub fn classify(cell: &Subckt, found: &Discovery, vdd: f64, states: &[State], st
     let storage: BTreeMap<&str, usize> = found.storage.iter().map(|s| (s.node.as_str(), s.loop_index)).collect();
     let mut marked_nets = BTreeSet::new();
 
-    // A clock gate's output that crosses mid-rail for a moment clocks every register behind it.
+    // A clock gate's output that crosses mid-rail at any instant clocks every register behind
+    // it, so such a strike gives a glitch row beside any mark or upset.
     let gate = found.function.kind == crate::discover::function::Kind::ClockGate;
     for (i, (state, list)) in states.iter().zip(strikes).enumerate() {
         for s in list {
             f.strikes += 1;
             let before = state.levels[&s.net] > half;
             let after = s.levels[&s.net] > half;
+            let out_before = state.levels.get(&found.data_output).map(|&v| v > half);
+            let crossed = match out_before {
+                Some(true) => s.output_low < half,
+                Some(false) => s.output_high > half,
+                None => false,
+            };
+            if crossed && gate {
+                f.glitches.push((s.net.clone(), i));
+            }
             if before == after {
-                let out_before = state.levels.get(&found.data_output).map(|&v| v > half);
                 let out_after = s.levels.get(&found.data_output).map(|&v| v > half);
-                let crossed = match out_before {
-                    Some(true) => s.output_low < half,
-                    Some(false) => s.output_high > half,
-                    None => false,
-                };
                 if out_before != out_after {
                     f.upsets.push((s.net.clone(), i));
-                } else if crossed && gate {
-                    f.glitches.push((s.net.clone(), i));
                 }
                 continue;
             }
@@ -636,6 +639,40 @@ mod tests {
             assert_eq!(f.glitches, vec![("net5".to_string(), 0)]);
             assert!(f.upsets.is_empty() && f.marked.is_empty());
         }
+    }
+
+    #[test]
+    fn clock_gate_node_that_flips_gives_a_glitch_row_too() {
+        // CLK high with int_GATE low, every net as the scan of make qcrit-all printed it
+        let (cell, found) = clock_gate();
+        let pins: BTreeMap<String, u8> = [("CLK", 1), ("GATE", 0), ("SCE", 0)].iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        let levels: BTreeMap<String, f64> = [
+            ("GCLK", 0.0),
+            ("net5", 1.2),
+            ("net1", 1.2),
+            ("CLKbb", 1.2),
+            ("net6", 1.2),
+            ("CLKb", 0.0),
+            ("int_GATE", 0.0),
+            ("net3", 1.2),
+            ("net4", 1.2),
+            ("net2", 0.0),
+            ("net7", 0.83),
+            ("CLK", 1.2),
+            ("GATE", 0.0),
+            ("SCE", 0.0),
+        ]
+        .iter()
+        .map(|(k, v)| (k.to_string(), *v))
+        .collect();
+        let s = State { before: pins.clone(), pins, levels };
+        let mut after = s.levels.clone();
+        after.extend([("int_GATE", 1.2), ("net6", 0.0), ("net5", 0.0), ("GCLK", 1.2)].map(|(k, v)| (k.to_string(), v)));
+        let flipped = Strike { net: "int_GATE".into(), delivered: 800.0, levels: after, output_low: 0.0, output_high: 1.2 };
+        let f = classify(&cell, &found, 1.2, &[s], &[vec![flipped]]).unwrap();
+        assert_eq!(f.marked, vec![("int_GATE".to_string(), 0)]);
+        assert_eq!(f.glitches, vec![("int_GATE".to_string(), 0)]);
+        assert!(f.unlisted.is_empty());
     }
 
     #[test]

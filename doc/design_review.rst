@@ -102,9 +102,12 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        edge, and sg13g2_slgcp_1 judged on ``int_GATE``.
      - The dss-2 and dss-98 rows of both CI cells fit their 4 ns phases. The unit tests
        ``window_just_inside_and_past_two_hundred_picoseconds`` and
-       ``running_clock_row_checks_its_period_count_and_edge`` cover the rule. The clocked
-       histories of sg13g2_slgcp_1, and its judgement on ``int_GATE``, are not built;
-       pending as ``spec:R1:cells``.
+       ``running_clock_row_checks_its_period_count_and_edge`` cover the rule. sg13g2_slgcp_1
+       is struck in its CLK high phase and judged on ``int_GATE``, confirmed at GCLK.
+       ``clock_gate_window_just_inside_and_past_the_falling_edge`` puts a dss-2 strike 1 ps
+       inside and 1 ps past the limit, and
+       ``clock_gate_strike_at_two_percent_lands_in_the_short_high_phase_by_hand`` runs a
+       dss-2 row in ngspice against the edges worked out by hand.
    * - DR8
      - high
      - A latch has no output edge at its closing edge, so a clock-to-output push-out gives
@@ -266,9 +269,15 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        GCLK's minimum and maximum from the strike to the end of the window at both CLK
        levels, and a strike that takes GCLK across mid-rail at any instant gives a row of kind
        ``glitch``.
-     - Not built yet; pending as ``spec:R1:cells``. The histories issue of the other four
-       cells (issue 17) builds it, with a scan case in which net5 at 800 fC gives a glitch
-       row and the replay of the glitch rows in ``signoff/qcrit-27c.toml``.
+     - Built. ``net5_struck_with_clock_and_enable_high_gives_a_glitch_row`` runs the scan of
+       sg13g2_slgcp_1 in ngspice and finds the glitch row of net5 with CLK and ``int_GATE``
+       high. The unit tests of ``qcrit::scan`` take GCLK just past and just short of mid-rail,
+       a deep and a shallow dip in both orders, a flipped ``int_GATE`` that gives a glitch row
+       beside its mark, and a latch whose output dip is no glitch, and
+       ``glitch_counts_one_instant_of_the_output_across_mid_rail`` checks the deck's test.
+       ``signoff/qcrit-27c.toml`` replays the glitch rows. A plain deck found GCLK dipping at
+       the ``int_GATE`` storage value minus the bound, listed as
+       ``spec:R2:clock-gate-gclk``.
    * - DR24
      - high
      - On two cores the three faults that need a replay figure each run the whole replay

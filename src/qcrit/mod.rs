@@ -494,13 +494,13 @@ mod tests {
     use crate::netlist::spice::read_cell;
     use record::Run;
 
-    fn latch() -> Discovery {
+    pub(super) fn latch() -> Discovery {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
         let kit = crate::kit::Kit::open(Path::new(&root), "ihp-sg13g2").unwrap();
         discover(&read_cell(&kit.stdcell_spice(), "sg13g2_dlhrq_1").unwrap()).unwrap()
     }
 
-    fn trace(delivered: f64, before: f64, strike: f64) -> Trace {
+    pub(super) fn trace(delivered: f64, before: f64, strike: f64) -> Trace {
         Trace {
             samples: Vec::new(),
             settle: Some(record::Settle {
@@ -520,11 +520,11 @@ mod tests {
         }
     }
 
-    fn window() -> Window {
+    pub(super) fn window() -> Window {
         Window { clock_to_q: 0.2e-9, settling: 1.5e-9, window: 1.8e-9 }
     }
 
-    fn qint_row(found: &Discovery, history: History) -> Row<'_> {
+    pub(super) fn qint_row(found: &Discovery, history: History) -> Row<'_> {
         let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
         Row { found, target: Target::storage(node, &node.states[0]), history, condition: Condition::parse("mos_tt,27,1.2").unwrap() }
     }

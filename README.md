@@ -6,7 +6,7 @@ This README says what is built, how to set it up and run it, and what sign-off i
 
 ## What is built
 
-Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-cells` gives the first-event rows of the other four cells outside CI, where every row of sg13g2_slgcp_1 misses today. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
+Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-all` runs every history of all six cells at `mos_tt`, 27 C and 1.20 V outside CI, with the clock gate's glitch rows, and signs the table off with `signoff/qcrit-27c.toml`. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
 
 | Stage | Command | Writes |
 |---|---|---|
@@ -24,6 +24,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 | The main job: discovery and the Qcrit sample, through the default cache in `build/cache` | `make qcrit` |
 | The tests | `make test` |
 | First-event Qcrit of the other four cells, outside CI | `make qcrit-cells` |
+| Every history of all six cells at tt 27 C and its sign-off, outside CI | `make qcrit-all` |
 | The findings file from both tables | `make findings` |
 | The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
 
@@ -58,7 +59,7 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 | `src/sim/` | deck templates, job pool and cache |
 | `src/qcrit/` | pulse, histories and steady state, deck rendering, records, bisection bracket, table, replay and storage scan |
 | `decks/` | ngspice deck templates |
-| `signoff/` | `qcrit.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml`, the second waiting for the Liberty |
+| `signoff/` | `qcrit.toml`, `qcrit-27c.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml`, the second waiting for the Liberty |
 | `tests/cases/` | inputs that the project writes itself |
 | `tests/faults/` | planted faults |
 | `doc/` | `design.md` and `design_review.rst` |

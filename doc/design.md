@@ -217,7 +217,9 @@ Sign-off runs `nipcharge replay` once per corner of `signoff/qcrit.toml`, tt at 
 | `floating_marks` | marks on floating nets | none |
 | `upset_nets` | distinct nets with upset rows | none |
 
-The five rows that hold the replay and scan counts at zero are the specification's and stand locked in `signoff/qcrit.limits.toml`. The project adds `replay_rows` and `replay_rows_ss`, so that an empty table cannot pass, and `table_rows_unmatched`, in `signoff/qcrit.toml`. The planted faults are `[[fault]]` entries of the same file, and each must fail what its row names.
+The five rows that hold the replay and scan counts at zero are the specification's and stand locked in `signoff/qcrit.limits.toml`. The project adds `replay_rows` and `replay_rows_ss`, so that an empty table cannot pass, and `table_rows_unmatched`, in `signoff/qcrit.toml`. `signoff/qcrit-27c.toml` runs the same bench over `build/qcrit-all/qcrit.csv`, the table of `make qcrit-all` with every history of all six cells at tt 27 C, outside CI. Its project row holds the replayed rows at 393, the 180 storage rows, 149 upset rows and 64 glitch rows that discovery and the scan expect there.
+
+The planted faults are `[[fault]]` entries of `signoff/qcrit.toml`, and each must fail what its row names.
 
 | Fault | Planted by | Must fail |
 |---|---|---|
@@ -244,4 +246,4 @@ qint stores 1, so the strike current flows from qint to VSS and pulls it down ag
 
 ## Not built yet
 
-`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI and in the replay bench, and their clocked histories, the arcs that discovery does not derive (listed in the findings), Liberty, the load claim study, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.
+`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI, six dss rows of sg13g2_sdfbbp_1 whose window does not fit the short phase, the arcs that discovery does not derive (listed in the findings), Liberty, the load claim study, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.

@@ -10,17 +10,15 @@ TT_SAMPLE := mos_tt,27,1.2:first,second,dss-2,dss-50,dss-98
 SS_SAMPLE := mos_ss,125,1.2:first
 CONDITIONS := --condition $(TT_SAMPLE) --condition $(SS_SAMPLE)
 
-# the other four cells of the specification, run outside CI
-MORE_CELLS := sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1
+# all six cells of the specification, run outside CI
 ALL_FLAGS := $(foreach c,sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhrq_1 sg13g2_dllrq_1 sg13g2_slgcp_1,--cell $(c))
-MORE_FLAGS := $(foreach c,$(MORE_CELLS),--cell $(c))
 
 VENV := build/venv
 LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-cells qcrit-all findings findings-ci crosscheck test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-all findings findings-ci crosscheck test signoff clean
 
 all: qcrit
 
@@ -37,10 +35,6 @@ qcrit: discover
 discover-all: build
 	$(BIN) discover $(ALL_FLAGS)
 
-# first-event Qcrit rows of the other four cells at tt 27 C
-qcrit-cells: discover-all
-	$(BIN) qcrit $(MORE_FLAGS) --condition mos_tt,27,1.2:first --workers $(WORKERS) --out build/qcrit-cells
-
 # every history of all six cells at tt 27 C, signed off outside CI
 qcrit-all: discover-all
 	$(BIN) qcrit $(ALL_FLAGS) --condition $(TT_SAMPLE) --workers $(WORKERS) --out build/qcrit-all
@@ -48,7 +42,7 @@ qcrit-all: discover-all
 
 # the committed findings file, from both Qcrit tables
 findings: discover-all
-	$(BIN) findings $(ALL_FLAGS) --table build/qcrit/qcrit.csv --table build/qcrit-cells/qcrit.csv \
+	$(BIN) findings $(ALL_FLAGS) --table build/qcrit/qcrit.csv --table build/qcrit-all/qcrit.csv \
 		--out reports/findings.md --run "make findings at commit $$(git rev-parse --short HEAD)"
 
 # the same comparison in CI, with the CI table only

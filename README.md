@@ -23,9 +23,8 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 |---|---|
 | The main job: discovery and the Qcrit sample, through the default cache in `build/cache` | `make qcrit` |
 | The tests | `make test` |
-| First-event Qcrit of the other four cells, outside CI | `make qcrit-cells` |
 | Every history of all six cells at tt 27 C and its sign-off, outside CI | `make qcrit-all` |
-| The findings file from both tables | `make findings` |
+| The findings file from the tables of `make qcrit` and `make qcrit-all` | `make findings` |
 | The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
 
 `make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it. The qcrit and replay commands print a line on standard error as each deck finishes, with the count of finished decks against the batch and the seconds since the batch began. `.ci/run` installs what it uses, runs the tests, the Qcrit sample, the findings and the sign-off, and prints the time of each step.

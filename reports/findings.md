@@ -1,6 +1,6 @@
 # Findings against the shipped Liberty
 
-This file is written by `nipcharge findings` (make findings at commit b1581aa). It sets the function, state group, pin attributes and timing arcs that discovery derives from the kit's SPICE netlist against the shipped library of each Liberty corner: tt (`sg13g2_stdcell_typ_1p20V_25C`), ss (`sg13g2_stdcell_slow_1p08V_125C`), ff (`sg13g2_stdcell_fast_1p32V_m40C`). Expressions are compared by their truth tables, so `(SCE*SCD)+(!SCE*D)` and `D*!SCE+SCD*SCE` agree. Arcs are matched by pin, related pin and timing type; a shipped arc without a timing type is combinational. Every disagreement is listed with both values, and neither side is changed to meet the other.
+This file is written by `nipcharge findings` (the findings command of make findings, at commit 1a98885, on build/qcrit/qcrit.csv of make qcrit at commit 47af63c and build/qcrit-all/qcrit.csv of make qcrit-all at commit 1963188). It sets the function, state group, pin attributes and timing arcs that discovery derives from the kit's SPICE netlist against the shipped library of each Liberty corner: tt (`sg13g2_stdcell_typ_1p20V_25C`), ss (`sg13g2_stdcell_slow_1p08V_125C`), ff (`sg13g2_stdcell_fast_1p32V_m40C`). Expressions are compared by their truth tables, so `(SCE*SCD)+(!SCE*D)` and `D*!SCE+SCD*SCE` agree. Arcs are matched by pin, related pin and timing type; a shipped arc without a timing type is combinational. Every disagreement is listed with both values, and neither side is changed to meet the other.
 
 ## Summary
 
@@ -171,41 +171,53 @@ The CDL netlist gives each port's direction on its `*.PININFO` line. Discovery d
 
 ## Nets that upset the output and recover
 
-The storage scan strikes every internal net. A net that upsets the output but is driven back by its own gate is no storage node, but it is a soft-error target, so it has rows of kind upset in the Qcrit table. Below is the least Qcrit of each such net, from `build/qcrit/qcrit.csv` and `build/qcrit-cells/qcrit.csv`.
+The storage scan strikes every internal net. A net that upsets the output but is driven back by its own gate is no storage node, but it is a soft-error target, so it has rows of kind upset in the Qcrit table. A net whose strike takes a clock gate's output across mid-rail for a moment has rows of kind glitch, since that spurious edge clocks every register behind the gate. Below is the least Qcrit of each such net and kind, from `build/qcrit/qcrit.csv` and `build/qcrit-all/qcrit.csv`.
 
-| Cell | Net | Level | Pins | History | Corner | Least Qcrit (fC) |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | clkneg | 1 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 42.04 |
-| sg13g2_dfrbp_1 | clkpos | 1 | CLK=1 D=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 42.33 |
-| sg13g2_dfrbp_1 | Db | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 46.24 |
-| sg13g2_dfrbp_1 | net4 | 1 | CLK=0 D=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 89.80 |
-| sg13g2_dfrbp_1 | net11 | 0 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 164.79 |
-| sg13g2_dfrbp_2 | clkneg | 1 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 42.63 |
-| sg13g2_dfrbp_2 | Db | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 46.73 |
-| sg13g2_dfrbp_2 | clkpos | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 48.58 |
-| sg13g2_dfrbp_2 | net4 | 1 | CLK=0 D=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 96.34 |
-| sg13g2_dfrbp_2 | net11 | 0 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 260.30 |
-| sg13g2_sdfbbp_1 | resetbb | 0 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 34.72 |
-| sg13g2_sdfbbp_1 | CLKb | 1 | CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 42.33 |
-| sg13g2_sdfbbp_1 | Db | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 45.26 |
-| sg13g2_sdfbbp_1 | CLKbb | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 46.05 |
-| sg13g2_sdfbbp_1 | net7 | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 52.78 |
-| sg13g2_sdfbbp_1 | net12 | 0 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 55.42 |
-| sg13g2_sdfbbp_1 | net8 | 1 | CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 72.70 |
-| sg13g2_sdfbbp_1 | net5 | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 81.98 |
-| sg13g2_sdfbbp_1 | net11 | 0 | CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 86.57 |
-| sg13g2_sdfbbp_1 | net4 | 1 | CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 93.31 |
-| sg13g2_sdfbbp_1 | net3 | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 388.23 |
-| sg13g2_sdfbbp_1 | net2 | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 473.10 |
-| sg13g2_sdfbbp_1 | net1 | 1 | CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 555.32 |
-| sg13g2_dlhrq_1 | GATE_B | 1 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 26.81 |
-| sg13g2_dlhrq_1 | GATE_BB | 0 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 36.67 |
-| sg13g2_dlhrq_1 | net116 | 0 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 57.96 |
-| sg13g2_dlhrq_1 | net60 | 1 | D=1 GATE=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 398.19 |
-| sg13g2_dllrq_1 | gnbb | 1 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 31.20 |
-| sg13g2_dllrq_1 | gnb | 0 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 48.29 |
-| sg13g2_dllrq_1 | net116 | 0 | D=0 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 70.07 |
-| sg13g2_dllrq_1 | net59 | 1 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 357.76 |
-
-No table given holds sg13g2_slgcp_1, so their upsetting nets are not listed here.
+| Cell | Net | Kind | Level | Pins | History | Corner | Least Qcrit (fC) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | clkneg | upset | 1 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 42.04 |
+| sg13g2_dfrbp_1 | clkpos | upset | 1 | CLK=1 D=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 42.33 |
+| sg13g2_dfrbp_1 | Db | upset | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 46.24 |
+| sg13g2_dfrbp_1 | net4 | upset | 1 | CLK=0 D=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 89.80 |
+| sg13g2_dfrbp_1 | net11 | upset | 0 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 164.79 |
+| sg13g2_dfrbp_2 | clkneg | upset | 1 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 42.63 |
+| sg13g2_dfrbp_2 | Db | upset | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 46.73 |
+| sg13g2_dfrbp_2 | clkpos | upset | 1 | CLK=1 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 48.58 |
+| sg13g2_dfrbp_2 | net4 | upset | 1 | CLK=0 D=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 96.34 |
+| sg13g2_dfrbp_2 | net11 | upset | 0 | CLK=0 D=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 260.30 |
+| sg13g2_sdfbbp_1 | resetbb | upset | 0 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 34.72 |
+| sg13g2_sdfbbp_1 | CLKb | upset | 1 | CLK=0 D=0 RESET_B=1 SCD=1 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 42.33 |
+| sg13g2_sdfbbp_1 | Db | upset | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 45.26 |
+| sg13g2_sdfbbp_1 | CLKbb | upset | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 46.05 |
+| sg13g2_sdfbbp_1 | net7 | upset | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 52.78 |
+| sg13g2_sdfbbp_1 | net12 | upset | 0 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 55.42 |
+| sg13g2_sdfbbp_1 | net8 | upset | 1 | CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 72.70 |
+| sg13g2_sdfbbp_1 | net5 | upset | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 81.98 |
+| sg13g2_sdfbbp_1 | net11 | upset | 0 | CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 86.57 |
+| sg13g2_sdfbbp_1 | net4 | upset | 1 | CLK=1 D=1 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 93.31 |
+| sg13g2_sdfbbp_1 | net3 | upset | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 388.23 |
+| sg13g2_sdfbbp_1 | net2 | upset | 1 | CLK=1 D=0 RESET_B=1 SCD=0 SCE=1 SET_B=1 | first | mos_tt 27 C 1.2 V | 473.10 |
+| sg13g2_sdfbbp_1 | net1 | upset | 1 | CLK=0 D=0 RESET_B=1 SCD=0 SCE=0 SET_B=1 | first | mos_tt 27 C 1.2 V | 555.32 |
+| sg13g2_dlhrq_1 | GATE_B | upset | 1 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 26.81 |
+| sg13g2_dlhrq_1 | GATE_BB | upset | 0 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 36.67 |
+| sg13g2_dlhrq_1 | net116 | upset | 0 | D=0 GATE=0 RESET_B=1 | first | mos_ss 125 C 1.2 V | 57.96 |
+| sg13g2_dlhrq_1 | net60 | upset | 1 | D=1 GATE=0 RESET_B=1 | first | mos_tt 27 C 1.2 V | 398.19 |
+| sg13g2_dllrq_1 | gnbb | upset | 1 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 31.20 |
+| sg13g2_dllrq_1 | gnb | upset | 0 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 48.29 |
+| sg13g2_dllrq_1 | net116 | upset | 0 | D=0 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 70.07 |
+| sg13g2_dllrq_1 | net59 | upset | 1 | D=1 GATE_N=1 RESET_B=1 | first | mos_tt 27 C 1.2 V | 357.76 |
+| sg13g2_slgcp_1 | CLKbb | upset | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 33.25 |
+| sg13g2_slgcp_1 | CLKb | upset | 0 | CLK=1 GATE=1 SCE=1 | first | mos_tt 27 C 1.2 V | 49.85 |
+| sg13g2_slgcp_1 | net1 | upset | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 53.37 |
+| sg13g2_slgcp_1 | net3 | upset | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 528.57 |
+| sg13g2_slgcp_1 | net6 | glitch | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 10.89 |
+| sg13g2_slgcp_1 | net7 | glitch | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 11.08 |
+| sg13g2_slgcp_1 | net4 | glitch | 0 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 17.33 |
+| sg13g2_slgcp_1 | net5 | glitch | 0 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 26.71 |
+| sg13g2_slgcp_1 | net2 | glitch | 1 | CLK=0 GATE=0 SCE=1 | first | mos_tt 27 C 1.2 V | 32.47 |
+| sg13g2_slgcp_1 | CLKbb | glitch | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 33.25 |
+| sg13g2_slgcp_1 | int_GATE | glitch | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 46.24 |
+| sg13g2_slgcp_1 | CLKb | glitch | 0 | CLK=1 GATE=1 SCE=1 | first | mos_tt 27 C 1.2 V | 49.85 |
+| sg13g2_slgcp_1 | net1 | glitch | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 53.37 |
+| sg13g2_slgcp_1 | net3 | glitch | 1 | CLK=1 GATE=0 SCE=0 | first | mos_tt 27 C 1.2 V | 528.57 |
 

@@ -201,7 +201,7 @@ A clock gate's output needs one more rule, because a glitch that GCLK recovers f
 
 ## The replay bench
 
-Sign-off runs `nipcharge replay` once per corner of `signoff/qcrit.toml`, tt at 27 C and ss at 125 C, with signoff's header for models, temperature and supply and signoff's netlist, which reaches the cells of `build/netlist/CELL.sp`. Each `--sample` option names a condition and its histories, as the Makefile's `TT_SAMPLE` and `SS_SAMPLE` do, and the bench takes the one of its own corner. It runs its own storage scan first, then builds the rows it expects, that is every sensitised storage state under each history of the sample and every upset row of its own scan under the first. The table rows of the condition that match an expected row share one deck per target, that is per cell, struck net, level, pins and holds, and the deck runs outside the cache. It loads the models and measures the clock-to-Q delay once, then replays each row's history in turn, struck twice at the value minus and plus the bound, each time from that history's own DC point with the full history. A deck has one strike shape and load, so a row whose time constants or load differ from the others of its target gets a deck of its own. At tt the CI sample's 80 rows take 32 decks, one for each of the 12 storage states with its five histories and one for each of the 20 upset rows. A running-clock row runs the steady data periods that the table holds and does not detect them again. The run below must not flip and the run above must flip. The bound, the step caps and the option line are the defaults, whatever options made the table. A replay that fails the window, settling, level, opposite-rail or charge checks stops the bench.
+Sign-off runs `nipcharge replay` once per corner of `signoff/qcrit.toml`, tt at 27 C and ss at 125 C, with signoff's header for models, temperature and supply and signoff's netlist, which reaches the cells of `build/netlist/CELL.sp`. Each `--sample` option names a condition and its histories, as the Makefile's `TT_SAMPLE` and `SS_SAMPLE` do, and the bench takes the one of its own corner. It runs its own storage scan first, then builds the rows it expects, that is every sensitised storage state under each history of the sample and every upset or glitch row of its own scan under the first. The table rows of the condition that match an expected row share one deck per target, that is per cell, struck net, level, pins and holds, and the deck runs outside the cache. It loads the models and measures the clock-to-Q delay once, then replays each row's history in turn, struck twice at the value minus and plus the bound, each time from that history's own DC point with the full history. A deck has one strike shape and load, so a row whose time constants or load differ from the others of its target gets a deck of its own. At tt the CI sample's 80 rows take 32 decks, one for each of the 12 storage states with its five histories and one for each of the 20 upset rows. A running-clock row runs the steady data periods that the table holds and does not detect them again. The run below must not flip and the run above must flip. The bound, the step caps and the option line are the defaults, whatever options made the table. A replay that fails the window, settling, level, opposite-rail or charge checks stops the bench.
 
 | Figure | Counts | Spec row |
 |---|---|---|

@@ -1,3 +1,4 @@
 //! Studies over the discovered cells and the Qcrit table.
 
 pub mod findings;
+pub mod loadclaim;

@@ -18,7 +18,7 @@ LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-all findings findings-ci crosscheck test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck test signoff clean
 
 all: qcrit
 
@@ -39,6 +39,13 @@ discover-all: build
 qcrit-all: discover-all
 	$(BIN) qcrit $(ALL_FLAGS) --condition $(TT_SAMPLE) --workers $(WORKERS) --out build/qcrit-all
 	signoff run signoff/qcrit-27c.toml
+
+# the load claim study, outside CI and outside the cache, so that its CPU-minutes are those of
+# a cold run
+loadclaim: discover-all $(VENV)/.installed
+	$(BIN) loadclaim $(ALL_FLAGS) --workers $(WORKERS) --no-cache --run "make loadclaim at commit $$(git rev-parse --short HEAD)"
+	mkdir -p build/plots
+	$(VENV)/bin/python python/loadclaim_plot.py build/loadclaim/loadclaim.csv build/plots/loadclaim.png
 
 # the committed findings file, from both Qcrit tables
 findings: discover-all

@@ -10,7 +10,7 @@ use nipcharge::files;
 use nipcharge::kit::{Kit, LIBERTY_CORNERS};
 use nipcharge::liberty::{self, Library};
 use nipcharge::netlist::cdl;
-use nipcharge::study::findings;
+use nipcharge::study::{findings, loadclaim};
 use nipcharge::netlist::spice::read_cell;
 use nipcharge::qcrit::deck::Models;
 use nipcharge::qcrit::replay::{default_table, Replay};
@@ -104,6 +104,9 @@ enum Command {
     Findings(FindingsArgs),
     /// Replay every table row of one condition and run the storage scan; print signoff figures
     Replay(ReplayArgs),
+    /// Test the load claim: Qcrit and clock-to-Q from a state saved at the smallest Q load
+    /// against full histories over the load axis; write build/loadclaim and the report
+    Loadclaim(LoadclaimArgs),
 }
 
 #[derive(Args)]
@@ -143,6 +146,13 @@ struct QcritArgs {
     /// Output folder (default: BUILD/qcrit)
     #[arg(long)]
     out: Option<PathBuf>,
+    /// Run each history once and bisect from the state saved before its strike, for the
+    /// cells whose load claim verdict holds
+    #[arg(long)]
+    reuse_state: bool,
+    /// Load claim verdicts that --reuse-state reads (default: BUILD/loadclaim/verdict.txt)
+    #[arg(long)]
+    verdicts: Option<PathBuf>,
 }
 
 #[derive(Args)]
@@ -192,6 +202,34 @@ struct ReplayArgs {
     runs: Option<PathBuf>,
     #[arg(long)]
     workers: Option<usize>,
+}
+
+#[derive(Args)]
+struct LoadclaimArgs {
+    #[command(flatten)]
+    common: Common,
+    #[command(flatten)]
+    strike: Strike,
+    /// Cells, already discovered
+    #[arg(long = "cell", required = true)]
+    cells: Vec<String>,
+    /// PROCESS,TEMPERATURE,VDD of the study
+    #[arg(long, default_value = "mos_tt,27,1.2")]
+    condition: String,
+    #[arg(long)]
+    workers: Option<usize>,
+    /// Run every deck afresh, reading and writing no cache entry
+    #[arg(long)]
+    no_cache: bool,
+    /// Output folder (default: BUILD/loadclaim)
+    #[arg(long)]
+    out: Option<PathBuf>,
+    /// Report to write
+    #[arg(long, default_value = "reports/loadclaim.md")]
+    report: PathBuf,
+    /// The run that the report names, for example the make target and commit
+    #[arg(long)]
+    run: String,
 }
 
 fn workers(n: Option<usize>) -> usize {
@@ -268,6 +306,97 @@ fn entry(row: &Row, settings: &Settings, periods: Option<usize>, result: std::re
     }
 }
 
+/// Rows of the cells that reuse their saved states: one deck runs each history of a target
+/// once and saves its state, then one deck a row bisects from that state.
+fn reused_rows(
+    pool: &Pool,
+    kit: &Kit,
+    layout: &qcrit::Layout,
+    groups: &[qcrit::Group],
+    settings: &Settings,
+    states: &Path,
+) -> Result<Vec<table::Entry>> {
+    let models = Models::Kit { corner_lib: kit.corner_lib() };
+    let save = |g: &qcrit::Group| -> Result<Job> {
+        let histories: Vec<(History, Option<usize>)> = g.histories.iter().map(|&h| (h, None)).collect();
+        let deck = qcrit::deck::qcrit_deck(
+            &layout.decks,
+            g.found,
+            &g.target,
+            &g.condition,
+            settings,
+            &models,
+            &layout.netlist(&g.found.cell),
+            &histories,
+            &qcrit::deck::Mode::Save { search: false },
+        )?;
+        Ok(Job { name: format!("save {}", g.label()), deck })
+    };
+    let jobs: Vec<Job> = groups.iter().map(save).collect::<Result<_>>()?;
+    let judge = |g: &qcrit::Group, stdout: &str| -> Vec<std::result::Result<qcrit::Saved, String>> {
+        match qcrit::record::parse(stdout) {
+            Ok(out) => g.rows().iter().map(|row| qcrit::judge_saved(row, settings, &out, false)).collect(),
+            Err(e) => g.rows().iter().map(|_| Err(e.0.clone())).collect(),
+        }
+    };
+    let accept = |job: &Job, stdout: &str| -> Result<()> {
+        let g = groups.iter().find(|g| format!("save {}", g.label()) == job.name).expect("job of a group");
+        judge(g, stdout).into_iter().try_for_each(|s| s.map(|_| ()).map_err(Error))
+    };
+
+    // the restarts of every row whose history saved its state
+    let mut rows = Vec::new();
+    let mut restarts = Vec::new();
+    let mut entries = Vec::new();
+    for (g, result) in groups.iter().zip(pool.run_all_keeping(&jobs, accept)) {
+        let saved = match result {
+            Ok(out) => judge(g, &out.stdout),
+            Err(e) => g.histories.iter().map(|_| Err(e.0.clone())).collect(),
+        };
+        for (row, saved) in g.rows().into_iter().zip(saved) {
+            match saved {
+                Ok(saved) => {
+                    let name: String = row.label().chars().map(|c| if c.is_ascii_alphanumeric() || c == '.' { c } else { '-' }).collect();
+                    let file = states.join(format!("{name}.ic"));
+                    files::write_atomic(&file, saved.state.text().as_bytes())?;
+                    let restart = qcrit::deck::Restart { state: &saved.state, file: &file, window: saved.window };
+                    let deck = qcrit::deck::restart_deck(
+                        &layout.decks,
+                        row.found,
+                        &row.target,
+                        &row.condition,
+                        settings,
+                        &models,
+                        &layout.netlist(&row.found.cell),
+                        row.history,
+                        &restart,
+                    )?;
+                    restarts.push(Job { name: format!("restart {}", row.label()), deck });
+                    rows.push((row, saved.periods));
+                }
+                Err(reason) => {
+                    println!("{}: miss, {reason}", row.label());
+                    entries.push(entry(&row, settings, None, Err(reason)));
+                }
+            }
+        }
+    }
+    let accept = |job: &Job, stdout: &str| -> Result<()> {
+        let (row, _) = rows.iter().find(|(r, _)| format!("restart {}", r.label()) == job.name).expect("restart of a row");
+        qcrit::judge_restart(row, settings, stdout).map(|_| ()).map_err(Error)
+    };
+    for ((row, periods), result) in rows.iter().zip(pool.run_all_keeping(&restarts, accept)) {
+        let judged = result.map_err(|e| e.0).and_then(|out| qcrit::judge_restart(row, settings, &out.stdout));
+        let result = judged.map(|(b, _)| table::Value { charge: b.value(), step: b.width(), iterations: b.iterations });
+        match &result {
+            Ok(v) => println!("{}: {:.4} fC from the saved state", row.label(), v.charge),
+            Err(reason) => println!("{}: miss, {reason}", row.label()),
+        }
+        entries.push(entry(row, settings, *periods, result));
+    }
+    Ok(entries)
+}
+
 fn qcrit_table(args: QcritArgs) -> Result<()> {
     let kit = args.common.kit()?;
     let (build, decks) = args.common.absolute()?;
@@ -282,13 +411,31 @@ fn qcrit_table(args: QcritArgs) -> Result<()> {
         }
     }
     let found: Vec<discover::Discovery> = args.cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
+
+    // the cells that reuse their saved states
+    let reusing = if args.reuse_state {
+        let path = args.verdicts.clone().unwrap_or_else(|| build.join("loadclaim").join("verdict.txt"));
+        let text = std::fs::read_to_string(&path).map_err(|e| Error(format!("{}: {e}; make loadclaim writes it", path.display())))?;
+        let holding = loadclaim::holding_cells(&text, &path.display().to_string())?;
+        for f in &found {
+            if !holding.contains(&f.cell) {
+                println!("{}: the load claim does not hold, so every step runs the full history", f.cell);
+            }
+        }
+        holding
+    } else {
+        Vec::new()
+    };
     let cache = if args.no_cache { None } else { Some(build.join("cache")) };
     let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(args.workers))?.reporting("qcrit");
     let upsets = scan_rows(&pool, &kit, &build, &decks, &found, &samples, &settings)?;
 
     // one deck for every history of a target and condition
-    let groups = qcrit::groups(&found, &samples, &upsets);
+    let out = args.out.unwrap_or_else(|| build.join("qcrit"));
+    let (saved_groups, groups): (Vec<_>, Vec<_>) =
+        qcrit::groups(&found, &samples, &upsets).into_iter().partition(|g| reusing.contains(&g.found.cell));
     let layout = qcrit::Layout { decks: decks.clone(), build: build.clone() };
+    let mut entries = reused_rows(&pool, &kit, &layout, &saved_groups, &settings, &out.join("states"))?;
     let jobs: Vec<Job> = groups
         .iter()
         .map(|g| {
@@ -306,8 +453,7 @@ fn qcrit_table(args: QcritArgs) -> Result<()> {
     let results = pool.run_all_keeping(&jobs, accept);
 
     // rows and misses
-    let mut entries = Vec::new();
-    let mut misses = 0;
+    let mut misses = entries.iter().filter(|e| e.result.is_err()).count();
     for (group, result) in groups.iter().zip(results) {
         let judged = match result {
             Ok(out) => qcrit::judge_group(group, &settings, &out.stdout),
@@ -326,7 +472,6 @@ fn qcrit_table(args: QcritArgs) -> Result<()> {
             entries.push(entry(row, &settings, periods, result));
         }
     }
-    let out = args.out.unwrap_or_else(|| build.join("qcrit"));
     table::write(&out, &entries)?;
     println!("{} rows, {} misses; wrote {}", entries.len() - misses, misses, out.join("qcrit.csv").display());
     Ok(())
@@ -402,12 +547,88 @@ fn replay(args: ReplayArgs) -> Result<()> {
     Ok(())
 }
 
+fn load_claim(args: LoadclaimArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, decks) = args.common.absolute()?;
+    let settings = args.strike.settings()?;
+    let condition = Condition::parse(&args.condition)?;
+    if !kit.process_corners()?.contains(&condition.corner) {
+        return Err(Error(format!("process corner {} is not in {}", condition.corner, kit.corner_lib().display())));
+    }
+    let found: Vec<discover::Discovery> = args.cells.iter().map(|c| discover::read(&build, c)).collect::<Result<_>>()?;
+    let tt = LIBERTY_CORNERS.iter().find(|c| c.name == "tt").expect("the tt Liberty corner");
+    let loads = loadclaim::load_axis(&Library::read(&kit.stdcell_liberty(tt.library))?)?;
+    let out = args.out.unwrap_or_else(|| build.join("loadclaim"));
+    let models = Models::Kit { corner_lib: kit.corner_lib() };
+    let start = nipcharge::sim::cpu::own_and_children()?;
+
+    // the sample at every load
+    let cache = if args.no_cache { None } else { Some(build.join("cache")) };
+    let pool = Pool::new(kit.clone(), build.join("runs"), cache, workers(args.workers))?.reporting("loadclaim");
+    let states = out.join("states");
+    let netlists = build.join("netlist");
+    let runs = loadclaim::Runs {
+        pool: &pool,
+        decks: &decks,
+        models: &models,
+        netlists: &netlists,
+        states: &states,
+        condition: &condition,
+        settings: &settings,
+    };
+    let measured = runs.measure(&found, loads)?;
+    for p in &measured.points {
+        println!(
+            "{} {} storing {} at {:.0} fF: Qcrit {:.4} fC full, {:.4} fC reused; clock-to-Q {:.2} ps full, {:.2} ps reused",
+            p.cell,
+            p.node,
+            p.state,
+            p.load * 1e15,
+            p.qcrit_full,
+            p.qcrit_reused,
+            p.delay_full * 1e12,
+            p.delay_reused * 1e12
+        );
+    }
+    for (_, reason) in &measured.misses {
+        println!("miss: {reason}");
+    }
+    loadclaim::write_csv(&out.join("loadclaim.csv"), &measured.points)?;
+
+    // verdicts, with every cell that has no point at all
+    let mut verdicts = loadclaim::verdicts(&measured.points)?;
+    loadclaim::mark(&mut verdicts, &measured.points, &measured.misses, loads[0]);
+    let mut verdict = loadclaim::verdict_text(&verdicts);
+    for f in &found {
+        if !verdicts.iter().any(|v| v.cell == f.cell) {
+            verdict.push_str(&format!("{} fails: no point of the cell was measured\n", f.cell));
+        }
+    }
+    print!("{verdict}");
+    files::write_atomic(&out.join("verdict.txt"), verdict.as_bytes())?;
+
+    // cost of one DSS row with and without the saved state, alone and outside the cache
+    let single = Pool::new(kit, build.join("runs-cost"), None, 1)?;
+    let (i, target) = loadclaim::sample(&found).into_iter().next().expect("a sample row, since the study measured one");
+    let cost = loadclaim::Runs { pool: &single, ..runs };
+    let (with, without) = cost.reuse_cost(&found[i], &target)?;
+    println!("one DSS row: {with:.1} CPU-seconds with the saved state, {without:.1} from the full history");
+
+    let cpu_minutes = (nipcharge::sim::cpu::own_and_children()? - start) / 60.0;
+    let figures = loadclaim::ReportFigures { cpu_minutes, reuse: Some((with, without)) };
+    let text = loadclaim::report(&measured.points, &verdicts, &args.run, &figures)?;
+    files::write_atomic(&args.report, text.as_bytes())?;
+    println!("{} points, {} misses, {cpu_minutes:.1} CPU-minutes; wrote {} and {}", measured.points.len(), measured.misses.len(), out.join("loadclaim.csv").display(), args.report.display());
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let done = match Cli::parse().command {
         Command::Discover(args) => discover_cells(args),
         Command::Qcrit(args) => qcrit_table(args),
         Command::Findings(args) => findings_report(args),
         Command::Replay(args) => replay(args),
+        Command::Loadclaim(args) => load_claim(args),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,

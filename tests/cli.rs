@@ -166,3 +166,25 @@ fn qcrit_of_a_cell_not_yet_discovered_names_the_discover_command() {
     );
     std::fs::remove_dir_all(&dir).unwrap();
 }
+
+#[test]
+fn reuse_state_without_or_with_garbled_verdicts_fails_before_any_run() {
+    let root = common::pdk_root();
+    let dir = scratch("reuse-state");
+    let build = dir.join("build");
+    let build_text = build.display().to_string();
+    let found = nipcharge(&["discover", "--cell", "sg13g2_dlhrq_1", "--build", &build_text], Some(&root));
+    assert!(found.status.success(), "{}", String::from_utf8_lossy(&found.stderr));
+
+    let args = ["qcrit", "--cell", "sg13g2_dlhrq_1", "--build", &build_text, "--reuse-state"];
+    let text = failure(&nipcharge(&args, Some(&root)));
+    assert!(text.contains("loadclaim/verdict.txt: No such file") && text.contains("make loadclaim writes it"), "{text}");
+
+    let verdicts = dir.join("verdict.txt");
+    std::fs::write(&verdicts, "sg13g2_dlhrq_1 holds: worst Qcrit difference +0.000 fC\nsg13g2_dlhrq_1 perhaps\n").unwrap();
+    let verdicts_text = verdicts.display().to_string();
+    let text = failure(&nipcharge(&[&args[..], &["--verdicts", &verdicts_text]].concat(), Some(&root)));
+    assert!(text.contains("verdict.txt:2: not a verdict line: sg13g2_dlhrq_1 perhaps"), "{text}");
+    assert!(!build.join("runs").exists(), "a run folder was made before the verdicts were read");
+    std::fs::remove_dir_all(&dir).unwrap();
+}

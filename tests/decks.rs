@@ -368,9 +368,9 @@ fn clock_gate_row(found: &Discovery, history: History) -> Row<'_> {
 #[test]
 fn clock_gate_strike_at_two_percent_lands_in_the_short_high_phase_by_hand() {
     // int_GATE holds while CLK is high. At 2 % duty CLK falls at 2 ns, stays low for 196 ns,
-    // and after n steady data periods of 400 ns rises at 198 + 400 n ns. SCE moves from 1 to 0
+    // and after n steady data periods of 400 ns rises at 198 + 400 n ns. GATE moves from 1 to 0
     // 0.5 ns later, and CLK starts to fall 3.975 ns after the rise, so the strike lies after
-    // the SCE edge and at least the window and 200 ps before the fall.
+    // the GATE edge and at least the window and 200 ps before the fall.
     let dir = scratch("gate-duty");
     let found = cell(&dir, "sg13g2_slgcp_1");
     let settings = Settings::default();
@@ -385,7 +385,7 @@ fn clock_gate_strike_at_two_percent_lands_in_the_short_high_phase_by_hand() {
     let fall = rise + 3.975e-9;
     let strike = settle.strike;
     eprintln!("dss-2: {n} periods, CLK rises at {rise:e} s, strike at {strike:e} s, window {:e} s, falls at {fall:e} s", window.window);
-    assert!(strike > rise + 0.5e-9, "strike {strike:e} s, CLK rises at {rise:e} s and SCE moves 0.5 ns later");
+    assert!(strike > rise + 0.5e-9, "strike {strike:e} s, CLK rises at {rise:e} s and GATE moves 0.5 ns later");
     assert!(strike + window.window <= fall - 0.2e-9, "strike {strike:e} s and a {:e} s window, CLK falls from {fall:e} s", window.window);
     // the deck prints six figures, 10 ps near 1 us
     assert!((settle.next_edge.unwrap() - fall).abs() < 10e-12);
@@ -441,9 +441,9 @@ Vsupply VDD 0 1.2
 Vground VSS 0 0
 * CLK high at rest, falling at 2 ns and rising at 102 ns, every 200 ns
 Vclock CLK 0 pulse(1.2 0 1.975n 50p 50p 99.95n 200n)
-Vgate GATE 0 0
-* SCE at 1 while the first low phase writes the enable, at 0 from 102.5 ns, toggling every 200 ns
-Vscan SCE 0 pulse(1.2 0 102.475n 50p 50p 199.95n 400n)
+* GATE at 1 while the first low phase writes the enable, at 0 from 102.5 ns, toggling every 200 ns
+Vgate GATE 0 pulse(1.2 0 102.475n 50p 50p 199.95n 400n)
+Vscan SCE 0 0
 Xcell {ports} {cell}
 Cload GCLK 0 10f
 
@@ -483,7 +483,7 @@ fn plain_values(stdout: &str) -> BTreeMap<String, f64> {
 #[ignore = "listed miss spec:R2:clock-gate-gclk of signoff/pending: at the value minus the bound GCLK dips below mid-rail and recovers"]
 fn clock_gate_table_value_holds_and_flips_gclk_in_a_plain_deck() {
     // The search places the strike about 1 ns after CLK rises at 102 + 400 n ns, and the high
-    // phase lasts until CLK starts to fall at 201.975 + 400 n ns. The plain deck drives SCE as
+    // phase lasts until CLK starts to fall at 201.975 + 400 n ns. The plain deck drives GATE as
     // the stimulus does rather than holding it, so that its state is the one the search met.
     let dir = scratch("gate-plain");
     let found = cell(&dir, "sg13g2_slgcp_1");
@@ -551,5 +551,58 @@ fn net5_struck_with_clock_and_enable_high_gives_a_glitch_row() {
     let row = targets.iter().find(|t| t.kind == qcrit::Kind::Glitch && t.net == "net5" && t.pins["CLK"] == 1 && t.holds["int_GATE"] == 1);
     let row = row.unwrap_or_else(|| panic!("no glitch target of net5 with CLK=1 and int_GATE at 1 in {targets:?}"));
     assert_eq!((row.output, row.watch.as_str(), row.level), (1, "GCLK", 0));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// A restart deck of `row` from `saved`, written beside its state file.
+fn restart_deck(dir: &Path, row: &Row, settings: &Settings, saved: &qcrit::Saved, name: &str) -> String {
+    let file = dir.join(format!("{name}.ic"));
+    std::fs::write(&file, saved.state.text()).unwrap();
+    let restart = qcrit::deck::Restart { state: &saved.state, file: &file, window: saved.window };
+    qcrit::deck::restart_deck(
+        &project().join("decks"),
+        row.found,
+        &row.target,
+        &row.condition,
+        settings,
+        &qcrit::deck::Models::Kit { corner_lib: kit().corner_lib() },
+        &dir.join(format!("netlist/{}.sp", row.found.cell)),
+        row.history,
+        &restart,
+    )
+    .unwrap()
+}
+
+#[test]
+fn restart_at_the_same_load_reproduces_the_full_history_and_one_with_uic_does_not() {
+    // Review finding DR21. Both bisections close to 0.02 fC, so that two runs of the same
+    // threshold land within 0.05 fC of each other.
+    let dir = scratch("restart");
+    let found = latch(&dir);
+    let settings = Settings { step: 0.02, ..Settings::default() };
+    let row = row_of(&found, "qint", 1, History::Dss(50));
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Save { search: true })]);
+    let saved = qcrit::judge_saved(&row, &settings, &record::parse(&out[0]).unwrap(), true).unwrap();
+    let full = saved.judged.unwrap().bracket.value();
+    let full_delay = saved.delay.unwrap();
+
+    // the uic copy differs in the tran lines alone
+    let deck = restart_deck(&dir, &row, &settings, &saved, "qint");
+    let uic: String = deck
+        .lines()
+        .map(|l| if l.trim_start().starts_with("tran ") { format!("{l} uic\n") } else { format!("{l}\n") })
+        .collect();
+    assert_eq!(uic.matches(" uic\n").count(), 2, "{uic}");
+    let out = run(&dir, vec![deck, uic]);
+    let (restarted, restarted_delay) = qcrit::judge_restart(&row, &settings, &out[0]).unwrap();
+    let with_uic = qcrit::judge_restart(&row, &settings, &out[1]);
+    eprintln!("full history {full} fC, {full_delay:e} s; restart {} fC, {restarted_delay:?} s; with uic {with_uic:?}", restarted.value());
+
+    assert!((restarted.value() - full).abs() <= 0.05, "restart {} fC against {full} fC", restarted.value());
+    let delay = restarted_delay.unwrap();
+    assert!((delay - full_delay).abs() <= 0.02 * full_delay, "restart clock-to-Q {delay:e} s against {full_delay:e} s");
+    if let Ok((bracket, _)) = with_uic {
+        assert!((bracket.value() - full).abs() > 0.05, "with uic {} fC against {full} fC", bracket.value());
+    }
     std::fs::remove_dir_all(&dir).unwrap();
 }

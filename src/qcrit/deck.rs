@@ -5,6 +5,8 @@ use std::path::{Path, PathBuf};
 
 use super::history::{self, History, Stimulus, Timing};
 use super::pulse;
+use super::record::Window;
+use super::state::{self, SavedState};
 use super::{Condition, Kind, Settings, Target};
 use crate::discover::Discovery;
 use crate::sim::template::{load, render};
@@ -38,6 +40,9 @@ impl Models {
 pub enum Mode {
     Search,
     Replay(Vec<Vec<f64>>),
+    /// A run of each history without a strike on to its next launching edge, which prints
+    /// every net at the strike instant, with or without the bisection after it.
+    Save { search: bool },
 }
 
 /// Which way the strike current flows.
@@ -334,6 +339,51 @@ impl Frame<'_> {
         }
     }
 
+    /// The next launching edge after `after` and the output's crossing that it causes.
+    fn launch(&self, name: &str, after: &str) -> Result<String> {
+        let clock = history::clock_pin(self.found).map_err(crate::Error)?;
+        render(
+            &load(self.decks, "qcrit_launch.ctl")?,
+            &values([
+                ("output", self.output.clone()),
+                ("clock", port_net(self.found, clock)),
+                ("half", number(self.vdd / 2.0)),
+                ("after", after.to_string()),
+                ("history", name.to_string()),
+            ]),
+        )
+    }
+
+    /// The run of one history without a strike that prints its state at the strike instant
+    /// and, with a running clock, the clock-to-Q delay at its next launching edge.
+    fn save(&self, index: usize, name: &str, stimulus: &Stimulus, probes: &Probes) -> Result<String> {
+        let mut state = String::new();
+        for (k, net) in state::nets(self.found).iter().enumerate() {
+            state.push_str(&format!(
+                "meas tran state_{k} find v({net}) at=$saved_at\necho nipcharge state history={name} net={net} v=$&state_{k}\n"
+            ));
+        }
+        let (launch, horizon) = match stimulus.timing {
+            Timing::Running { .. } => (self.launch(name, &format!("$tstop_{index}"))?, number(self.settings.clocking.data_period())),
+            _ => (String::new(), "$window".to_string()),
+        };
+        let (tstep, tmax) = &probes.steps;
+        render(
+            &load(self.decks, "qcrit_save.ctl")?,
+            &values([
+                ("history", name.to_string()),
+                ("index", index.to_string()),
+                ("apply", apply(self.found, stimulus, self.vdd)?),
+                ("horizon", horizon),
+                ("lead", number(state::LEAD)),
+                ("tstep", tstep.clone()),
+                ("tmax", tmax.clone()),
+                ("state", state.trim_end().to_string()),
+                ("launch", launch.trim_end().to_string()),
+            ]),
+        )
+    }
+
     /// The struck runs of one history: its bisection or its replay at fixed charges.
     fn strikes(&self, index: usize, history: History, stimulus: &Stimulus, mode: &Mode, probes: Probes) -> Result<String> {
         let name = &history.name();
@@ -356,7 +406,8 @@ impl Frame<'_> {
             ]),
         )?;
         let (purpose, body) = match mode {
-            Mode::Search => ("bisection", search(self.decks, self.settings, name, run, Start::of(history))?),
+            Mode::Search | Mode::Save { search: true } => ("bisection", search(self.decks, self.settings, name, run, Start::of(history))?),
+            Mode::Save { search: false } => return Ok(String::new()),
             Mode::Replay(lists) => {
                 let Some(charges) = lists.get(index) else {
                     crate::fail!("the replay gives charges for {} histories, and {name} is number {}", lists.len(), index + 1)
@@ -473,6 +524,10 @@ pub fn qcrit_deck(
         let probes = Probes { steps: frame.steps(history.clocked()), written, written_field };
         prepare.push_str(&frame.prepare(index, &name, &stimulus, fixed, &probes)?);
         prepare.push('\n');
+        if let Mode::Save { .. } = mode {
+            prepare.push_str(&frame.save(index, &name, &stimulus, &probes)?);
+            prepare.push('\n');
+        }
         strikes.push_str(&frame.strikes(index, history, &stimulus, mode, probes)?);
         strikes.push('\n');
     }
@@ -511,6 +566,115 @@ pub fn qcrit_deck(
         ("search", strikes.trim_end().to_string()),
     ]);
     render(&load(decks, "qcrit.sp")?, &v)
+}
+
+/// What a restart deck starts from: the saved state, the file that holds it, and the window
+/// of a full-history deck at the restart's own load.
+pub struct Restart<'a> {
+    pub state: &'a SavedState,
+    pub file: &'a Path,
+    pub window: Window,
+}
+
+/// A bisection of one history from a saved state instead of the whole history. Its pins are
+/// the history's waves from the saved instant on, and it first runs on without a strike to
+/// the next launching edge to measure clock-to-Q there.
+#[allow(clippy::too_many_arguments)]
+pub fn restart_deck(
+    decks: &Path,
+    found: &Discovery,
+    target: &Target,
+    condition: &Condition,
+    settings: &Settings,
+    models: &Models,
+    netlist: &Path,
+    history: History,
+    restart: &Restart,
+) -> Result<String> {
+    let frame = Frame {
+        decks,
+        found,
+        target,
+        settings,
+        vdd: condition.vdd,
+        output: port_net(found, &found.data_output),
+        watch: probe(found, &target.watch),
+    };
+    let name = history.name();
+    let stimulus = history::stimulus(found, target, history, settings, condition.vdd).map_err(|e| crate::Error(format!("{name}: {e}")))?;
+    let clocked = matches!(stimulus.timing, Timing::Running { .. });
+    let horizon = if clocked { settings.clocking.data_period() } else { restart.window.window } + state::LEAD;
+
+    // pins from the saved instant on
+    let from = restart.state.time;
+    let strike_at = restart.state.strike - from;
+    if !(strike_at > 0.0) {
+        crate::fail!("the saved state at {from:e} s does not come before its strike at {:e} s", restart.state.strike);
+    }
+    let mut pins = String::new();
+    for pin in &found.inputs {
+        let Some(wave) = stimulus.pins.get(pin) else { crate::fail!("pin {pin} has no waveform") };
+        let points: Vec<String> =
+            wave.shifted(settings.clocking.edge, from, from + horizon).iter().map(|(t, v)| format!("{} {}", number(*t), number(*v))).collect();
+        pins.push_str(&format!("Vpin_{} {} 0 pwl({})\n", pin.to_lowercase(), port_net(found, pin), points.join(" ")));
+    }
+
+    let (flipped, held) = frame.tests();
+    let (tstep, tmax) = frame.steps(history.clocked());
+    let run = render(
+        &load(decks, "qcrit_run.ctl")?,
+        &values([
+            ("tstep", tstep.clone()),
+            ("tmax", tmax.clone()),
+            ("watch", frame.watch.clone()),
+            ("partner", probe(found, &target.partner)),
+            ("output", frame.output.clone()),
+            ("output_from", if target.kind == Kind::Glitch { "$tstrike" } else { "$wstart" }.to_string()),
+            ("flipped", flipped),
+            ("held", held),
+            ("history", name.clone()),
+            ("written", String::new()),
+            ("written_field", String::new()),
+        ]),
+    )?;
+    let launch = if clocked { frame.launch(&name, &number(strike_at + restart.window.window))? } else { String::new() };
+    let (polarity_text, strike) = frame.strike();
+    let (models_text, temperature) = models.lines(condition);
+    let connections: Vec<String> = found.ports.iter().map(|p| port_net(found, p)).collect();
+    let v = values([
+        ("cell", found.cell.clone()),
+        ("kind", target.kind.name().to_string()),
+        ("node", target.net.clone()),
+        ("level", target.level.to_string()),
+        ("history", name.clone()),
+        ("state_label", restart.state.label.clone()),
+        ("models", models_text),
+        ("netlist", netlist.display().to_string()),
+        ("temperature", temperature),
+        ("vdd", format!("{}", condition.vdd)),
+        ("edge", number(settings.clocking.edge)),
+        ("dcheck", number(settings.check / CHECK_POINTS as f64)),
+        ("options", settings.options.clone()),
+        ("pins", pins.trim_end().to_string()),
+        ("connections", connections.join(" ")),
+        ("output", frame.output.clone()),
+        ("load", number(settings.load)),
+        ("polarity", polarity_text.to_string()),
+        ("strike", strike),
+        ("state", restart.file.display().to_string()),
+        ("clock_to_q", number(restart.window.clock_to_q)),
+        ("settling", number(restart.window.settling)),
+        ("window", number(restart.window.window)),
+        ("strike_at", number(strike_at)),
+        ("stop", number(strike_at + restart.window.window)),
+        ("window_start", number(strike_at + restart.window.settling)),
+        ("tstep", tstep),
+        ("tmax", tmax),
+        ("horizon", number(horizon)),
+        ("launch", launch.trim_end().to_string()),
+        ("search", search(decks, settings, &name, run, Start::Full)?.trim_end().to_string()),
+    ]);
+    render(&load(decks, "qcrit_restart.sp")?, &v)
 }
 
 /// The detection runs of a running-clock history, which print every net at each sample.

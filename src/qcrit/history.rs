@@ -137,6 +137,48 @@ impl Wave {
     pub fn constant(v: f64) -> Wave {
         Wave { v1: v, v2: v, delay: FAR, width: FAR, period: 2.0 * FAR }
     }
+
+    /// Level at time `t`, with ramps of `edge` as the deck's pulse source has them.
+    pub fn at(&self, t: f64, edge: f64) -> f64 {
+        if t <= self.delay {
+            return self.v1;
+        }
+        let s = (t - self.delay) % self.period;
+        let step = self.v2 - self.v1;
+        if s < edge {
+            self.v1 + step * s / edge
+        } else if s <= edge + self.width {
+            self.v2
+        } else if s < 2.0 * edge + self.width {
+            self.v2 - step * (s - edge - self.width) / edge
+        } else {
+            self.v1
+        }
+    }
+
+    /// The wave from `from` to `to` as PWL vertices on a time axis that starts at `from`, so
+    /// that a deck restarted from a state saved at `from` sees every later edge where the
+    /// history had it.
+    pub fn shifted(&self, edge: f64, from: f64, to: f64) -> Vec<(f64, f64)> {
+        let mut times = vec![from];
+        if self.v1 != self.v2 {
+            let first = ((from - self.delay) / self.period).floor().max(0.0) as u64;
+            for k in first.. {
+                let start = self.delay + k as f64 * self.period;
+                if start >= to {
+                    break;
+                }
+                for corner in [0.0, edge, edge + self.width, 2.0 * edge + self.width] {
+                    let t = start + corner;
+                    if t > from && t < to {
+                        times.push(t);
+                    }
+                }
+            }
+        }
+        times.push(to);
+        times.into_iter().map(|t| (t - from, self.at(t, edge))).collect()
+    }
 }
 
 /// When a history runs and how its strike is placed.
@@ -188,9 +230,7 @@ pub fn stimulus(
         return Err(format!("{} {} has no opposite state to write from", target.kind.name(), target.net));
     };
     let hold = *target.pins.get(clock).ok_or_else(|| format!("the state of {} sets no level on {clock}", target.net))?;
-    if write.pins.get(clock) != Some(&hold) {
-        return Err(format!("the opposite state of {} holds {clock} at another level", target.net));
-    }
+    let writer = writing_pin(found, &target.pins)?;
     let open_level = 1 - hold;
     let (open, period) = match history {
         History::Second => (c.write_open, FAR),
@@ -212,19 +252,17 @@ pub fn stimulus(
         Wave { v1: level(hold), v2: level(open_level), delay: c.lead - c.edge / 2.0, width: open - c.edge, period },
     );
 
-    // other pins: write levels, then the row's levels after the closing edge, once or every cycle
+    // the writing pin: its other level, then the row's after the closing edge, once or every cycle
     let (width, repeat) = if history == History::Second { (FAR, 2.0 * FAR) } else { (c.period - c.edge, c.data_period()) };
     for (pin, &target_level) in &target.pins {
         if pin == clock {
             continue;
         }
-        let Some(&before) = write.pins.get(pin) else {
-            return Err(format!("the opposite state of {} sets no level on {pin}", target.net));
-        };
-        let wave = if before == target_level {
-            Wave::constant(level(before))
-        } else {
+        let wave = if pin == writer {
+            let before = 1 - target_level;
             Wave { v1: level(before), v2: level(target_level), delay: closing + c.toggle - c.edge / 2.0, width, period: repeat }
+        } else {
+            Wave::constant(level(target_level))
         };
         pins.insert(pin.clone(), wave);
     }
@@ -234,6 +272,32 @@ pub fn stimulus(
         _ => Timing::Running { open },
     };
     Ok(Stimulus { pins, seeds: write.holds.clone(), timing })
+}
+
+/// The data pin that writes a row through the path its other pins select: the first data pin,
+/// then the first scan data pin, whose setup arc applies at the row's levels. A select pin
+/// never moves, so a scan row with its select at 1 is written through its scan data pin.
+pub fn writing_pin<'a>(found: &'a Discovery, pins: &BTreeMap<String, u8>) -> std::result::Result<&'a str, String> {
+    let levels: BTreeMap<String, bool> = pins.iter().map(|(p, &l)| (p.clone(), l == 1)).collect();
+    for role in [Role::Data, Role::ScanData] {
+        for pin in found.pins.iter().filter(|p| p.role == role) {
+            let setups: Vec<_> =
+                found.function.arcs.iter().filter(|a| a.pin == pin.pin && a.timing_type.starts_with("setup_")).collect();
+            for arc in setups {
+                let applies = match &arc.when {
+                    None => true,
+                    Some(when) => crate::liberty::expr::parse(when)
+                        .and_then(|e| e.eval(&levels))
+                        .map_err(|e| format!("the setup arc of {} has when \"{when}\": {e}", pin.pin))?,
+                };
+                if applies {
+                    return Ok(&pin.pin);
+                }
+            }
+        }
+    }
+    let at: Vec<String> = pins.iter().map(|(p, l)| format!("{p}={l}")).collect();
+    Err(format!("no data pin has a setup arc that applies at {}", at.join(" ")))
 }
 
 /// The settling window after the strike: the configured floor, the pulse itself, or the
@@ -461,36 +525,32 @@ mod tests {
     #[test]
     fn scan_flip_flop_edges_by_hand() {
         // pre_q, the slave of sg13g2_sdfbbp_1, holds while CLK is low. At 50 % duty CLK rises
-        // at 2 ns (ramp from 1.975 ns), stays high for 100 ns and falls at 102 ns; the other pins
-        // move at 102.5 ns, ramp from 102.475 ns, and repeat every 400 ns.
+        // at 2 ns (ramp from 1.975 ns), stays high for 100 ns and falls at 102 ns; the writing
+        // pin moves at 102.5 ns, ramps from 102.475 ns, and repeats every 400 ns.
         let found = discovered("sg13g2_sdfbbp_1");
         let s = Settings::default();
         let c = &s.clocking;
-        let constants = [("D", 0.0), ("RESET_B", 1.2), ("SET_B", 1.2)];
 
-        // The row storing 0 has SCE at 1. Its pins before the write are those of the state
-        // storing 1, with SCE and SCD at 0, so the target is written through D at 0 and the pin
-        // move then selects SCD at 1, which the next cycle writes.
+        // The row storing 0 has SCE at 1, so SCD writes it: 0 through the open phase, then the
+        // row's 1. D, SCE, SET_B and RESET_B stay at the row's levels.
         let target = target_of(&found, "pre_q", 0);
-        assert_eq!((target.pins["SCE"], target.pins["SCD"]), (1, 1));
+        assert_eq!((target.pins["SCE"], target.pins["SCD"], target.pins["D"]), (1, 1, 0));
         let stimulus = super::stimulus(&found, &target, History::Dss(50), &s, 1.2).unwrap();
         assert_eq!(stimulus.pins.len(), 6);
         assert_wave("CLK", &stimulus.pins["CLK"], 0.0, 1.2, 1.975, 99.95, 200.0);
         assert_wave("SCD", &stimulus.pins["SCD"], 0.0, 1.2, 102.475, 199.95, 400.0);
-        assert_wave("SCE", &stimulus.pins["SCE"], 0.0, 1.2, 102.475, 199.95, 400.0);
-        for (pin, v) in constants {
+        for (pin, v) in [("D", 0.0), ("SCE", 1.2), ("RESET_B", 1.2), ("SET_B", 1.2)] {
             assert_eq!(stimulus.pins[pin], Wave::constant(v), "{pin}");
         }
         assert!((open_phase(&stimulus) - 100e-9).abs() < 1e-15);
 
-        // The row storing 1 has SCE at 0 and is written through SCD at 1 with SCE at 1.
+        // The row storing 1 has SCE at 0, so D writes it, 1 and then the row's 0.
         let target = target_of(&found, "pre_q", 1);
-        assert_eq!((target.pins["SCE"], target.pins["SCD"]), (0, 0));
+        assert_eq!((target.pins["SCE"], target.pins["SCD"], target.pins["D"]), (0, 0, 0));
         let stimulus = super::stimulus(&found, &target, History::Dss(50), &s, 1.2).unwrap();
         assert_wave("CLK", &stimulus.pins["CLK"], 0.0, 1.2, 1.975, 99.95, 200.0);
-        assert_wave("SCD", &stimulus.pins["SCD"], 1.2, 0.0, 102.475, 199.95, 400.0);
-        assert_wave("SCE", &stimulus.pins["SCE"], 1.2, 0.0, 102.475, 199.95, 400.0);
-        for (pin, v) in constants {
+        assert_wave("D", &stimulus.pins["D"], 1.2, 0.0, 102.475, 199.95, 400.0);
+        for (pin, v) in [("SCD", 0.0), ("SCE", 0.0), ("RESET_B", 1.2), ("SET_B", 1.2)] {
             assert_eq!(stimulus.pins[pin], Wave::constant(v), "{pin}");
         }
         assert_eq!(stimulus.seeds, target.write.as_ref().unwrap().holds);
@@ -498,23 +558,81 @@ mod tests {
     }
 
     #[test]
+    fn shifted_wave_by_hand() {
+        // pulse(0 1.2 10n 50p 50p 99.95n 200n) from 205 ns to 420 ns: the edge at 210 ns rises
+        // to 210.05 ns, falls from 310 ns to 310.05 ns, and the next rise starts at 410 ns.
+        let wave = Wave { v1: 0.0, v2: 1.2, delay: 10e-9, width: 99.95e-9, period: 200e-9 };
+        let edge = 50e-12;
+        let pwl = wave.shifted(edge, 205e-9, 420e-9);
+        let hand = [(0.0, 0.0), (5e-9, 0.0), (5.05e-9, 1.2), (105e-9, 1.2), (105.05e-9, 0.0), (205e-9, 0.0), (205.05e-9, 1.2), (215e-9, 1.2)];
+        assert_eq!(pwl.len(), hand.len(), "{pwl:?}");
+        for ((t, v), (th, vh)) in pwl.iter().zip(hand) {
+            assert!((t - th).abs() < 1e-15 && (v - vh).abs() < 1e-9, "{pwl:?}");
+        }
+
+        // mid-ramp at both ends, and a constant pin
+        let pwl = wave.shifted(edge, 210.025e-9, 310.025e-9);
+        assert!((pwl[0].1 - 0.6).abs() < 1e-9 && (pwl.last().unwrap().1 - 0.6).abs() < 1e-9, "{pwl:?}");
+        assert_eq!(Wave::constant(1.2).shifted(edge, 1e-6, 2e-6), vec![(0.0, 1.2), (1e-6, 1.2)]);
+    }
+
+    #[test]
+    fn writing_pin_follows_the_select_in_both_orders() {
+        let found = discovered("sg13g2_sdfbbp_1");
+        let levels = |sce: u8, scd: u8, d: u8| -> BTreeMap<String, u8> {
+            [("CLK", 0), ("D", d), ("RESET_B", 1), ("SCD", scd), ("SCE", sce), ("SET_B", 1)]
+                .map(|(p, l)| (p.to_string(), l))
+                .into()
+        };
+        assert_eq!(writing_pin(&found, &levels(0, 1, 0)), Ok("D"));
+        assert_eq!(writing_pin(&found, &levels(1, 0, 1)), Ok("SCD"));
+
+        // clock gate: GATE while SCE is 0, SCE while GATE holds the latch input at 1
+        let gate = discovered("sg13g2_slgcp_1");
+        let pins = |g: u8, sce: u8| -> BTreeMap<String, u8> {
+            [("CLK", 1), ("GATE", g), ("SCE", sce)].map(|(p, l)| (p.to_string(), l)).into()
+        };
+        assert_eq!(writing_pin(&gate, &pins(0, 0)), Ok("GATE"));
+        assert_eq!(writing_pin(&gate, &pins(0, 1)), Ok("SCE"));
+        assert_eq!(writing_pin(&gate, &pins(1, 0)), Ok("GATE"));
+    }
+
+    #[test]
+    fn writing_pin_fails_without_an_applying_arc_or_with_a_garbled_when() {
+        let mut found = discovered("sg13g2_slgcp_1");
+        let pins: BTreeMap<String, u8> = [("CLK", 1), ("GATE", 1), ("SCE", 1)].map(|(p, l)| (p.to_string(), l)).into();
+        let err = writing_pin(&found, &pins).unwrap_err();
+        assert_eq!(err, "no data pin has a setup arc that applies at CLK=1 GATE=1 SCE=1");
+
+        for arc in found.function.arcs.iter_mut().filter(|a| a.pin == "GATE") {
+            arc.when = Some("!SCE*".into());
+        }
+        let err = writing_pin(&found, &pins).unwrap_err();
+        assert!(err.starts_with("the setup arc of GATE has when \"!SCE*\""), "{err}");
+    }
+
+    #[test]
     fn clock_gate_edges_at_two_percent_by_hand() {
         // int_GATE of sg13g2_slgcp_1 holds while CLK is high. At 2 % duty CLK is high for 4 ns
         // of the 200 ns period, so it falls at 2 ns (ramp from 1.975 ns), stays low for 196 ns
-        // (195.95 ns between the ramps) and rises at 198 ns. SCE moves at 198.5 ns, its ramp
-        // starting at 198.475 ns, and GATE stays at 0. After n steady data periods CLK rises at
+        // (195.95 ns between the ramps) and rises at 198 ns. The writing pin moves at 198.5 ns,
+        // its ramp starting at 198.475 ns. After n steady data periods CLK rises at
         // 198 + 400 n ns and starts to fall at 201.975 + 400 n ns.
         let found = discovered("sg13g2_slgcp_1");
         let s = Settings::default();
         let c = &s.clocking;
-        for (stored, before, after) in [(1, 1.2, 0.0), (0, 0.0, 1.2)] {
+
+        // storing 1 with GATE and SCE at 0: GATE writes it; storing 0 with SCE at 1: SCE does
+        for (stored, writer, before, after, still, level) in
+            [(1, "GATE", 1.2, 0.0, "SCE", 0.0), (0, "SCE", 0.0, 1.2, "GATE", 0.0)]
+        {
             let target = target_of(&found, "int_GATE", stored);
             assert_eq!((target.pins["CLK"], target.pins["GATE"]), (1, 0));
             let stimulus = super::stimulus(&found, &target, History::Dss(2), &s, 1.2).unwrap();
             assert_eq!(stimulus.pins.len(), 3);
             assert_wave("CLK", &stimulus.pins["CLK"], 1.2, 0.0, 1.975, 195.95, 200.0);
-            assert_wave("SCE", &stimulus.pins["SCE"], before, after, 198.475, 199.95, 400.0);
-            assert_eq!(stimulus.pins["GATE"], Wave::constant(0.0));
+            assert_wave(writer, &stimulus.pins[writer], before, after, 198.475, 199.95, 400.0);
+            assert_eq!(stimulus.pins[still], Wave::constant(level), "{still}");
             let open = open_phase(&stimulus);
             assert!((open - 196e-9).abs() < 1e-15);
             assert!((c.strike_cycle(2) + open - 998e-9).abs() < 1e-15);
@@ -562,7 +680,7 @@ mod tests {
                 flipped: false,
                 held: true,
             }],
-            stop: None,
+            ..Default::default()
         };
         assert_eq!(crate::qcrit::check_trace(&row, &s, &window, &trace(999.974e-9), Some(2)), Ok(Some(2)));
         let err = crate::qcrit::check_trace(&row, &s, &window, &trace(999.976e-9), Some(2)).unwrap_err();

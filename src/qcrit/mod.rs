@@ -7,6 +7,7 @@ pub mod pulse;
 pub mod record;
 pub mod replay;
 pub mod scan;
+pub mod state;
 pub mod table;
 
 use std::collections::BTreeMap;
@@ -182,14 +183,13 @@ pub struct Target {
     pub partner: String,
     /// Predicted level of the data output.
     pub output: u8,
-    /// The opposite state of the same node, from which a clocked history writes this one.
+    /// The storage levels of the opposite state, from which a clocked history writes this one.
     pub write: Option<Write>,
 }
 
-/// Pin levels and storage levels of the state before a write.
+/// Storage levels of the state before a write.
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Write {
-    pub pins: BTreeMap<String, u8>,
     pub holds: BTreeMap<String, u8>,
 }
 
@@ -199,7 +199,7 @@ impl Target {
             .states
             .iter()
             .find(|s| s.stored != state.stored)
-            .map(|s| Write { pins: s.pins.clone(), holds: s.seeds.clone() });
+            .map(|s| Write { holds: s.seeds.clone() });
         Target {
             kind: Kind::Storage,
             net: node.node.clone(),
@@ -426,14 +426,24 @@ pub fn check_trace(
         written_at(settle.written, "")?;
     }
     for run in &trace.runs {
+        if second {
+            written_at(run.written, &format!("at {} fC ", run.charge))?;
+        }
+    }
+    check_runs(row, &trace.runs)?;
+    Ok(periods)
+}
+
+/// The level before each strike and the charge that each strike delivered.
+fn check_runs(row: &Row, runs: &[record::Run]) -> std::result::Result<(), String> {
+    let vdd = row.condition.vdd;
+    let rail = if row.target.watch_level() == 1 { vdd } else { 0.0 };
+    for run in runs {
         if (run.before - rail).abs() > 0.01 * vdd {
             return Err(format!(
                 "at {} fC {} sat at {:.4} V before the strike, not at {rail} V",
                 run.charge, row.target.watch, run.before
             ));
-        }
-        if second {
-            written_at(run.written, &format!("at {} fC ", run.charge))?;
         }
         let error = (run.delivered - run.charge).abs();
         if run.charge == 0.0 {
@@ -449,7 +459,7 @@ pub fn check_trace(
             ));
         }
     }
-    Ok(periods)
+    Ok(())
 }
 
 /// A row's table value and steady data periods, or the reason that the row failed.
@@ -470,6 +480,78 @@ pub fn judge_search(row: &Row, settings: &Settings, out: &Output) -> std::result
         }
     }
     Ok(Judged { bracket: bracket(&trace.runs, settings.step, settings.ceiling())?, periods })
+}
+
+/// The clock-to-Q delay at the next launching edge, which must come after the check window
+/// and within one data period of it.
+fn check_launch(trace: &Trace, after: f64, data_period: f64) -> std::result::Result<f64, String> {
+    let Some(launch) = trace.launch else { return Err("the deck printed no launching edge".into()) };
+    if !(launch.clock >= after && launch.output > launch.clock && launch.output < after + data_period) {
+        return Err(format!(
+            "the launching edge at {:e} s and the output's crossing at {:e} s do not follow the window end at {after:e} s",
+            launch.clock, launch.output
+        ));
+    }
+    // the deck prints six figures, 10 ps near 1 us
+    if (launch.output - launch.clock - launch.delay).abs() > 1e-5 * launch.output.abs() {
+        return Err(format!("the launch delay {:e} s is not the difference of its edges", launch.delay));
+    }
+    Ok(launch.delay)
+}
+
+/// What a save deck gives for one row: the state at the strike instant, the window, and the
+/// clock-to-Q delay at the next launching edge for a running clock, with the bisection if it ran.
+#[derive(Debug, Clone)]
+pub struct Saved {
+    pub state: state::SavedState,
+    pub window: Window,
+    pub periods: Option<usize>,
+    pub delay: Option<f64>,
+    pub judged: Option<Judged>,
+}
+
+/// Judges one row of a save deck.
+pub fn judge_saved(row: &Row, settings: &Settings, out: &Output, search: bool) -> std::result::Result<Saved, String> {
+    let window = check_window(row.found, settings, out)?;
+    let trace = out.trace(&row.history.name())?;
+    let (judged, periods) = if search {
+        let judged = judge_search(row, settings, out)?;
+        (Some(judged), judged.periods)
+    } else {
+        (None, check_trace(row, settings, &window, trace, None)?)
+    };
+    let settle = trace.settle.as_ref().ok_or("the deck printed no settling record")?;
+    let stimulus = history::stimulus(row.found, &row.target, row.history, settings, row.condition.vdd)?;
+    let delay = match stimulus.timing {
+        Timing::Running { .. } => Some(check_launch(trace, settle.strike + window.window, settings.clocking.data_period())?),
+        _ => None,
+    };
+    let label = format!("{}, {:.6e} F on {}", row.label(), settings.load, row.found.data_output);
+    let time = trace.saved_at.ok_or("the deck printed no instant of its saved state")?;
+    let state = state::SavedState { label, time, strike: settle.strike, load: settings.load, voltages: trace.state.clone() };
+    let text = state.text();
+    let state = state::SavedState::parse(&text, "the deck's state records", row.found).map_err(|e| e.0)?;
+    Ok(Saved { state, window, periods, delay, judged })
+}
+
+/// Judges a restart deck: its bisection from the saved state and, for a running clock, the
+/// clock-to-Q delay at the next launching edge.
+pub fn judge_restart(row: &Row, settings: &Settings, stdout: &str) -> std::result::Result<(record::Bracket, Option<f64>), String> {
+    let out = record::parse(stdout).map_err(|e| e.0)?;
+    let window = out.window.ok_or("the deck printed no window")?;
+    let trace = out.trace(&row.history.name())?;
+    if let Some(reason) = &trace.stop {
+        if reason != "no-flip" && reason != "flips-unstruck" {
+            return Err(format!("the deck stopped for '{reason}'"));
+        }
+    }
+    check_runs(row, &trace.runs)?;
+    let delay = if matches!(row.history, History::Dss(_)) {
+        Some(check_launch(trace, window.window, settings.clocking.data_period())?)
+    } else {
+        None
+    };
+    Ok((bracket(&trace.runs, settings.step, settings.ceiling())?, delay))
 }
 
 /// Judges every row of a search deck from its printed output.
@@ -522,7 +604,7 @@ mod tests {
                 Run { charge: 0.0, delivered: 0.0, before: 1.2, written: None, flipped: false, held: true },
                 Run { charge: 100.0, delivered, before, written: None, flipped: true, held: false },
             ],
-            stop: None,
+            ..Default::default()
         }
     }
 

@@ -31,6 +31,15 @@ pub struct Settle {
     pub next_edge: Option<f64>,
 }
 
+/// The clock edge that next launches the data output after the strike, and the output's
+/// mid-rail crossing, in a run without a strike.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Launch {
+    pub clock: f64,
+    pub output: f64,
+    pub delay: f64,
+}
+
 /// What one deck printed for one history.
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct Trace {
@@ -39,6 +48,10 @@ pub struct Trace {
     pub settle: Option<Settle>,
     pub runs: Vec<Run>,
     pub stop: Option<String>,
+    /// Every net's voltage at the instant `saved_at`, by its name from the deck's top level.
+    pub state: BTreeMap<String, f64>,
+    pub saved_at: Option<f64>,
+    pub launch: Option<Launch>,
 }
 
 /// The settling window that the deck measured, for every history.
@@ -172,6 +185,21 @@ pub fn parse(stdout: &str) -> Result<Output> {
                 Some(r) => trace.stop = Some(r.to_string()),
                 None => fail!("stop record without a reason: {line}"),
             },
+            "state" => {
+                let Some(net) = map.get("net") else { fail!("state record without a net: {line}") };
+                let v = number(&map, "v", line)?;
+                if trace.state.insert(net.to_string(), v).is_some() {
+                    fail!("net {net} is printed twice in the state of one history: {line}");
+                }
+            }
+            "saved" => trace.saved_at = Some(number(&map, "time", line)?),
+            "launch" => {
+                trace.launch = Some(Launch {
+                    clock: number(&map, "clock", line)?,
+                    output: number(&map, "output", line)?,
+                    delay: number(&map, "delay", line)?,
+                })
+            }
             "bracket" => {}
             _ => fail!("unknown record '{kind}' in: {line}"),
         }

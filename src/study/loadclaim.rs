@@ -5,8 +5,12 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
+use crate::discover::Discovery;
 use crate::files::write_atomic;
 use crate::liberty::Library;
+use crate::qcrit::deck::{Mode, Models};
+use crate::qcrit::{self, Condition, History, Row, Settings, Target};
+use crate::sim::pool::{Job, Pool};
 use crate::{fail, Result};
 
 /// Replay bound of the Qcrit table, in fC
@@ -215,6 +219,34 @@ pub struct Verdict {
     pub worst_qcrit: Point,
     /// Row with the largest absolute delay error
     pub worst_delay: Point,
+    /// Why the cell fails besides its worst rows: points that could not be measured, or a
+    /// restart at the first load that misses the full history by more than 0.05 fC
+    pub reasons: Vec<String>,
+}
+
+/// Largest difference between a restart at the load where its state was saved and the full
+/// history there, in fC (review finding DR21)
+pub const SAME_LOAD_BOUND_FC: f64 = 0.05;
+
+/// Fails each cell with a point that could not be measured, and each cell whose restart at
+/// the first load misses the full history by more than `SAME_LOAD_BOUND_FC`.
+pub fn mark(verdicts: &mut [Verdict], points: &[Point], misses: &[(String, String)], first_load: f64) {
+    for v in verdicts.iter_mut() {
+        for (_, reason) in misses.iter().filter(|(c, _)| *c == v.cell) {
+            v.holds = false;
+            v.reasons.push(reason.clone());
+        }
+        for p in points.iter().filter(|p| p.cell == v.cell && p.load == first_load) {
+            if !within(p.qcrit_difference(), SAME_LOAD_BOUND_FC) {
+                v.holds = false;
+                v.reasons.push(format!(
+                    "the restart of {} misses the full history by {:+.3} fC, beyond {SAME_LOAD_BOUND_FC} fC",
+                    p.place(),
+                    p.qcrit_difference()
+                ));
+            }
+        }
+    }
 }
 
 /// The row with the largest size; the first such row on a tie.
@@ -265,6 +297,7 @@ pub fn verdicts(points: &[Point]) -> Result<Vec<Verdict>> {
                 && within(worst_delay.delay_error(), DELAY_BOUND),
             worst_qcrit: worst_qcrit.clone(),
             worst_delay: worst_delay.clone(),
+            reasons: Vec::new(),
         });
     }
     Ok(out)
@@ -284,8 +317,30 @@ pub fn verdict_text(verdicts: &[Verdict]) -> String {
             v.worst_delay.delay_error() * 100.0,
             v.worst_delay.place()
         );
+        for reason in &v.reasons {
+            let _ = writeln!(out, "{} fails: {reason}", v.cell);
+        }
     }
     out
+}
+
+/// The cells that `verdict.txt` lets reuse their saved states: those with a line that holds
+/// and none that fails. A line of any other form fails with its number.
+pub fn holding_cells(text: &str, file: &str) -> Result<Vec<String>> {
+    let mut holds = Vec::new();
+    let mut fails = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        match line.split_once(' ') {
+            Some((cell, rest)) if rest.starts_with("holds: ") && !cell.is_empty() => holds.push(cell.to_string()),
+            Some((cell, rest)) if rest.starts_with("fails: ") && !cell.is_empty() => fails.push(cell.to_string()),
+            _ => fail!("{file}:{}: not a verdict line: {line}", n + 1),
+        }
+    }
+    if holds.is_empty() && fails.is_empty() {
+        fail!("{file}: no verdict line");
+    }
+    holds.retain(|c| !fails.contains(c));
+    Ok(holds)
 }
 
 /// Values from `low` up to but not including `high`.
@@ -433,7 +488,7 @@ pub fn load_axis(lib: &Library) -> Result<[f64; 3]> {
 #[derive(Debug, Clone, PartialEq)]
 pub struct ReportFigures {
     pub cpu_minutes: f64,
-    /// Decks per CPU-minute for one DSS row, with and without the saved state
+    /// CPU seconds of one DSS row's Qcrit with the saved state and with the full history
     pub reuse: Option<(f64, f64)>,
 }
 
@@ -511,6 +566,11 @@ pub fn report(points: &[Point], verdicts: &[Verdict], run: &str, figures: &Repor
             v.worst_delay.place()
         );
     }
+    for v in verdicts {
+        for reason in &v.reasons {
+            let _ = writeln!(out, "\n{} fails because {reason}.", v.cell);
+        }
+    }
     let _ = writeln!(
         out,
         "\nThe Qcrit difference is the value from the saved state less the value from the full \
@@ -540,16 +600,18 @@ pub fn report(points: &[Point], verdicts: &[Verdict], run: &str, figures: &Repor
     let _ = writeln!(out, "## Cost\n");
     let _ = write!(out, "The study took {:.1} CPU-minutes. ", figures.cpu_minutes);
     match figures.reuse {
-        Some((with, without)) if with > 0.0 && without > 0.0 && (with / without).is_finite() => {
+        Some((with, without)) if with > 0.0 && without > 0.0 && (without / with).is_finite() => {
             let _ = writeln!(
                 out,
-                "For one DSS row, the saved state gave {with:.2} decks per CPU-minute against \
-                 {without:.2} with the full history, {:.2} times as many.\n",
-                with / without
+                "One DSS row took {with:.1} CPU-seconds with the saved state, in two decks that run \
+                 the history once and then bisect from its state, and {without:.1} CPU-seconds in \
+                 one deck that repeats the history before every step. The saved state thus gives \
+                 {:.2} times as many rows per CPU-minute, measured outside the cache in the same run.\n",
+                without / with
             );
         }
         Some((with, without)) => fail!(
-            "decks per CPU-minute are {with} with the saved state and {without} without, so no ratio can be given"
+            "one row took {with} CPU-seconds with the saved state and {without} without, so no ratio can be given"
         ),
         None => {
             let _ = writeln!(out, "The gain in decks per CPU-minute from the saved state was not measured.\n");
@@ -557,6 +619,237 @@ pub fn report(points: &[Point], verdicts: &[Verdict], run: &str, figures: &Repor
     }
     let _ = writeln!(out, "This report was made by {run}.");
     Ok(out)
+}
+
+/// The sample: the first storage node of each loop of each cell, in both stored states, as
+/// (index of the cell, target).
+pub fn sample(found: &[Discovery]) -> Vec<(usize, Target)> {
+    let mut rows = Vec::new();
+    for (i, f) in found.iter().enumerate() {
+        for k in 0..f.loops.len() {
+            if let Some(node) = f.storage.iter().find(|s| s.loop_index == k) {
+                rows.extend(node.states.iter().map(|state| (i, Target::storage(node, state))));
+            }
+        }
+    }
+    rows
+}
+
+/// What the study's decks share.
+pub struct Runs<'a> {
+    pub pool: &'a Pool,
+    pub decks: &'a Path,
+    pub models: &'a Models,
+    pub netlists: &'a Path,
+    /// Folder of the saved states
+    pub states: &'a Path,
+    pub condition: &'a Condition,
+    pub settings: &'a Settings,
+}
+
+/// The points of the sample, and each point that could not be measured with its cell and reason.
+pub struct Measured {
+    pub points: Vec<Point>,
+    pub misses: Vec<(String, String)>,
+}
+
+/// The history of the study.
+pub const HISTORY: History = History::Dss(50);
+
+impl Runs<'_> {
+    fn netlist(&self, cell: &str) -> std::path::PathBuf {
+        self.netlists.join(format!("{cell}.sp"))
+    }
+
+    fn loaded(&self, load: f64) -> Settings {
+        Settings { load, ..self.settings.clone() }
+    }
+
+    fn full_deck(&self, found: &Discovery, target: &Target, load: f64, search: bool) -> Result<String> {
+        qcrit::deck::qcrit_deck(
+            self.decks,
+            found,
+            target,
+            self.condition,
+            &self.loaded(load),
+            self.models,
+            &self.netlist(&found.cell),
+            &[(HISTORY, None)],
+            &Mode::Save { search },
+        )
+    }
+
+    fn restart(&self, found: &Discovery, target: &Target, load: f64, saved: &qcrit::Saved, file: &Path) -> Result<String> {
+        let restart = qcrit::deck::Restart { state: &saved.state, file, window: saved.window };
+        qcrit::deck::restart_deck(
+            self.decks,
+            found,
+            target,
+            self.condition,
+            &self.loaded(load),
+            self.models,
+            &self.netlist(&found.cell),
+            HISTORY,
+            &restart,
+        )
+    }
+
+    fn row<'f>(&self, found: &'f Discovery, target: &Target) -> Row<'f> {
+        Row { found, target: target.clone(), history: HISTORY, condition: self.condition.clone() }
+    }
+
+    /// The state file of one sample row.
+    pub fn state_file(&self, found: &Discovery, target: &Target) -> std::path::PathBuf {
+        self.states.join(format!("{}-{}-{}.ic", found.cell, target.net, target.level))
+    }
+
+    /// Bisects every sample row at every load from the full history, then from the state
+    /// saved at the first load, and measures clock-to-Q at the next launching edge in both.
+    pub fn measure(&self, found: &[Discovery], loads: [f64; 3]) -> Result<Measured> {
+        let rows = sample(found);
+        if rows.is_empty() {
+            fail!("the load claim sample is empty");
+        }
+        std::fs::create_dir_all(self.states)?;
+
+        // full histories, each saving its state
+        let mut jobs = Vec::new();
+        for (i, target) in &rows {
+            for &load in &loads {
+                let f = &found[*i];
+                let name = format!("{} at {} fF", self.row(f, target).label(), load * 1e15);
+                jobs.push(Job { name, deck: self.full_deck(f, target, load, true)? });
+            }
+        }
+        let mut accepted = Vec::new();
+        {
+            let judge = |k: usize, stdout: &str| -> std::result::Result<qcrit::Saved, String> {
+                let (i, target) = &rows[k / loads.len()];
+                let settings = self.loaded(loads[k % loads.len()]);
+                let out = qcrit::record::parse(stdout).map_err(|e| e.0)?;
+                let saved = qcrit::judge_saved(&self.row(&found[*i], target), &settings, &out, true)?;
+                if saved.delay.is_none() {
+                    return Err("the full history gave no clock-to-Q at the next launching edge".into());
+                }
+                Ok(saved)
+            };
+            let accept = |job: &Job, stdout: &str| -> Result<()> {
+                let k = jobs.iter().position(|j| j.name == job.name).expect("job of the study");
+                judge(k, stdout).map(|_| ()).map_err(crate::Error)
+            };
+            for (k, result) in self.pool.run_all_keeping(&jobs, accept).into_iter().enumerate() {
+                accepted.push(match result {
+                    Ok(out) => judge(k, &out.stdout),
+                    Err(e) => Err(e.0),
+                });
+            }
+        }
+
+        // restarts from the state saved at the first load
+        let mut misses = Vec::new();
+        let mut restarts = Vec::new();
+        let mut places = Vec::new();
+        for (r, (i, target)) in rows.iter().enumerate() {
+            let f = &found[*i];
+            let saved_first = &accepted[r * loads.len()];
+            let file = self.state_file(f, target);
+            if let Ok(saved) = saved_first {
+                crate::files::write_atomic(&file, saved.state.text().as_bytes())?;
+            }
+            for (l, &load) in loads.iter().enumerate() {
+                let k = r * loads.len() + l;
+                let label = &jobs[k].name;
+                match (saved_first, &accepted[k]) {
+                    (Ok(first), Ok(full)) => {
+                        let saved = qcrit::Saved { window: full.window, ..first.clone() };
+                        restarts.push(Job { name: format!("restart {label}"), deck: self.restart(f, target, load, &saved, &file)? });
+                        places.push(k);
+                    }
+                    (_, Err(reason)) => misses.push((f.cell.clone(), format!("{label}: full history: {reason}"))),
+                    (Err(reason), Ok(_)) => misses.push((f.cell.clone(), format!("{label}: no saved state at the first load: {reason}"))),
+                }
+            }
+        }
+        let judge = |k: usize, stdout: &str| {
+            let (i, target) = &rows[k / loads.len()];
+            qcrit::judge_restart(&self.row(&found[*i], target), &self.loaded(loads[k % loads.len()]), stdout)
+        };
+        let accept = |job: &Job, stdout: &str| -> Result<()> {
+            let n = restarts.iter().position(|j| j.name == job.name).expect("restart of the study");
+            judge(places[n], stdout).map(|_| ()).map_err(crate::Error)
+        };
+        let mut points = Vec::new();
+        for (n, result) in self.pool.run_all_keeping(&restarts, accept).into_iter().enumerate() {
+            let k = places[n];
+            let (i, target) = &rows[k / loads.len()];
+            let outcome = result.map_err(|e| e.0).and_then(|out| judge(k, &out.stdout));
+            match (outcome, &accepted[k]) {
+                (Ok((bracket, Some(delay))), Ok(full)) => points.push(Point {
+                    cell: found[*i].cell.clone(),
+                    node: target.net.clone(),
+                    state: target.level,
+                    load: loads[k % loads.len()],
+                    qcrit_full: full.judged.expect("a searched full history").bracket.value(),
+                    qcrit_reused: bracket.value(),
+                    delay_full: full.delay.expect("a checked delay"),
+                    delay_reused: delay,
+                }),
+                (Ok((_, None)), _) => misses.push((found[*i].cell.clone(), format!("{}: the restart gave no clock-to-Q", restarts[n].name))),
+                (Err(reason), _) => misses.push((found[*i].cell.clone(), format!("{}: {reason}", restarts[n].name))),
+                (_, Err(_)) => unreachable!("a restart runs only after its full history"),
+            }
+        }
+        Ok(Measured { points, misses })
+    }
+
+    /// CPU seconds of one DSS row's Qcrit with the full history before every step, and with
+    /// the history once and every step from its saved state. Each batch runs alone and
+    /// outside the cache, so the CPU time of the finished runs is the row's.
+    pub fn reuse_cost(&self, found: &Discovery, target: &Target) -> Result<(f64, f64)> {
+        let row = self.row(found, target);
+        let load = self.settings.load;
+
+        let before = crate::sim::cpu::children()?;
+        let history = Job { name: format!("cost of {}, the history once", row.label()), deck: self.full_deck(found, target, load, false)? };
+        let deck = qcrit::deck::qcrit_deck(
+            self.decks,
+            found,
+            target,
+            self.condition,
+            self.settings,
+            self.models,
+            &self.netlist(&found.cell),
+            &[(HISTORY, None)],
+            &Mode::Search,
+        )?;
+        let search = Job { name: format!("cost of {} from the full history", row.label()), deck };
+        let out = self.pool.run_all(&[search], |_, _| Ok(())).remove(0)?;
+        let judged = qcrit::judge_search(&row, self.settings, &qcrit::record::parse(&out.stdout)?).map_err(crate::Error)?;
+        let without = crate::sim::cpu::children()? - before;
+
+        let before = crate::sim::cpu::children()?;
+        let out = self.pool.run_all(&[history], |_, _| Ok(())).remove(0)?;
+        let saved = qcrit::judge_saved(&row, self.settings, &qcrit::record::parse(&out.stdout)?, false).map_err(crate::Error)?;
+        let file = self.states.join(format!("cost-{}-{}-{}.ic", found.cell, target.net, target.level));
+        crate::files::write_atomic(&file, saved.state.text().as_bytes())?;
+        let restart = Job { name: format!("cost of {} from its saved state", row.label()), deck: self.restart(found, target, load, &saved, &file)? };
+        let out = self.pool.run_all(&[restart], |_, _| Ok(())).remove(0)?;
+        let (bracket, _) = qcrit::judge_restart(&row, self.settings, &out.stdout).map_err(crate::Error)?;
+        let with = crate::sim::cpu::children()? - before;
+
+        if (bracket.value() - judged.bracket.value()).abs() > QCRIT_BOUND_FC {
+            fail!(
+                "{}: the saved state gives {:.4} fC against {:.4} fC from the full history, so its cost is not comparable",
+                row.label(),
+                bracket.value(),
+                judged.bracket.value()
+            );
+        }
+        if !(with > 0.0 && without > 0.0) {
+            fail!("the cost runs took {with} s and {without} s of CPU time, which no ratio can use");
+        }
+        Ok((with, without))
+    }
 }
 
 #[cfg(test)]
@@ -918,15 +1211,44 @@ mod tests {
         assert!(text.contains("was not measured"));
         assert!(text.ends_with("This report was made by make loadclaim at commit 0000000.\n"));
 
-        let figures = ReportFigures { cpu_minutes: 6.2, reuse: Some((12.0, 4.0)) };
+        let figures = ReportFigures { cpu_minutes: 6.2, reuse: Some((4.0, 12.0)) };
         let text = report(&points, &v, "a run", &figures).unwrap();
-        assert!(text.contains("12.00 decks per CPU-minute against 4.00 with the full history, 3.00 times as many"), "{text}");
+        assert!(text.contains("One DSS row took 4.0 CPU-seconds with the saved state"), "{text}");
+        assert!(text.contains("and 12.0 CPU-seconds in one deck"), "{text}");
+        assert!(text.contains("3.00 times as many rows per CPU-minute"), "{text}");
 
         for reuse in [(12.0, 0.0), (0.0, 4.0), (f64::NAN, 4.0)] {
             let figures = ReportFigures { cpu_minutes: 6.2, reuse: Some(reuse) };
             assert!(failure(report(&points, &v, "a run", &figures)).contains("no ratio can be given"));
         }
         assert!(failure(report(&[], &v, "a run", &figures)).contains("given none"));
+    }
+
+    #[test]
+    fn holding_cells_read_from_the_verdicts() {
+        let points = sample();
+        let text = verdict_text(&verdicts(&points).unwrap());
+        assert_eq!(holding_cells(&text, "v.txt").unwrap(), vec!["sg13g2_dlhrq_1".to_string(), "sg13g2_dfrbp_1".to_string()]);
+
+        // the restart at the first load: 0.04 fC off holds, 0.06 fC off fails
+        let first = points[0].load;
+        for (off, holding) in [(0.04, vec!["sg13g2_dlhrq_1".to_string(), "sg13g2_dfrbp_1".to_string()]), (0.06, vec!["sg13g2_dfrbp_1".to_string()])] {
+            let mut shifted = sample();
+            shifted[0].qcrit_reused = shifted[0].qcrit_full + off;
+            let mut v = verdicts(&shifted).unwrap();
+            mark(&mut v, &shifted, &[], first);
+            assert_eq!(holding_cells(&verdict_text(&v), "v.txt").unwrap(), holding, "{off} fC off");
+        }
+
+        // a point that could not be measured takes its cell out
+        let mut v = verdicts(&points).unwrap();
+        mark(&mut v, &points, &[("sg13g2_dfrbp_1".into(), "net6 at 300 fF: the deck stopped".into())], first);
+        let text = verdict_text(&v);
+        assert!(text.contains("sg13g2_dfrbp_1 fails: net6 at 300 fF: the deck stopped"), "{text}");
+        assert_eq!(holding_cells(&text, "v.txt").unwrap(), vec!["sg13g2_dlhrq_1".to_string()]);
+
+        assert_eq!(holding_cells("sg13g2_dfrbp_1 holds: x\ngarbled\n", "v.txt").unwrap_err().0, "v.txt:2: not a verdict line: garbled");
+        assert_eq!(holding_cells("", "v.txt").unwrap_err().0, "v.txt: no verdict line");
     }
 
     #[test]

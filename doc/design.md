@@ -132,15 +132,15 @@ The option line is shared so that the threshold does not move with where the tim
 
 ## Histories
 
-A clocked history is built from cycles of the row's own loop, read from the sensitising state. The loop holds at the clock level that the state gives. The write edge takes the clock to the other level, which opens the loop, and the closing edge brings it back. Half a nanosecond after the closing edge every other pin moves to the row's sensitising levels, and the strike comes in the hold phase that follows. Before the write the pins stand at the levels of the node's opposite state, whose data value is the one that the write stores. For the master of sg13g2_dfrbp_1, which holds while CLK is high, the write edge is the falling one. For its slave and for the latch, which hold while the clock is low, it is the rising one.
+A clocked history is built from cycles of the row's own loop, read from the sensitising state. The loop holds at the clock level that the state gives. The write edge takes the clock to the other level, which opens the loop, and the closing edge brings it back. One data pin writes the row, and every other pin stands at the row's sensitising levels throughout. The writing pin is the first data pin, or failing that the first scan data pin, whose setup arc applies at those levels, so a select pin never moves. Before the write it stands at its other level, which presents the value that the write stores, and half a nanosecond after the closing edge it moves to the row's level. The strike comes in the hold phase that follows. For the master of sg13g2_dfrbp_1, which holds while CLK is high, the write edge is the falling one. For its slave and for the latch, which hold while the clock is low, it is the rising one.
 
-The same rule serves the other four cells. sg13g2_dllrq_1 holds while GATE_N is high and is written on its falling edge. A row of sg13g2_sdfbbp_1 is written through the data path that its pins select, so a row with SCE at 1 toggles SCD, and SET_B and RESET_B stay at rest. The clock gate sg13g2_slgcp_1 holds its enable in the loop of `int_GATE` while CLK is high, so its write edge is the falling CLK edge and the strike lands in the high phase, where GCLK follows `int_GATE`. GCLK shows a write only when CLK rises again, so the clock-to-output delay that stretches the settling window is measured from the closing edge wherever the output crosses after it.
+The same rule serves the other four cells. sg13g2_dllrq_1 holds while GATE_N is high and is written on its falling edge. A row of sg13g2_sdfbbp_1 is written through the data path that its pins select, so a row with SCE at 1 toggles SCD and one with SCE at 0 toggles D, and SET_B and RESET_B stay at rest. In the clock gate, GATE writes a row whose sensitising state has SCE at 0, and SCE writes one that has SCE at 1. The clock gate sg13g2_slgcp_1 holds its enable in the loop of `int_GATE` while CLK is high, so its write edge is the falling CLK edge and the strike lands in the high phase, where GCLK follows `int_GATE`. GCLK shows a write only when CLK rises again, so the clock-to-output delay that stretches the settling window is measured from the closing edge wherever the output crosses after it.
 
 | History | Pins before the strike | Seeds | Strike |
 |---|---|---|---|
 | `first` | constant, at the sensitising levels | the target state | 200 ps after the nets settle, within 2 ns |
-| `second` | opposite state, one write with a 4 ns open phase, then the sensitising levels | the opposite state | 200 ps after the nets settle, within 2 ns of the pin move |
-| `dss-DUTY` | the write cycle repeated every 200 ns at DUTY % high, the other pins toggling every cycle | the opposite state | in the first target cycle after the steady data period |
+| `second` | the writing pin at its other level, one write with a 4 ns open phase, then the sensitising levels | the opposite state | 200 ps after the nets settle, within 2 ns of the pin move |
+| `dss-DUTY` | the write cycle repeated every 200 ns at DUTY % high, the writing pin toggling every cycle | the opposite state | in the first target cycle after the steady data period |
 
 The second history reads the struck node just before the write edge in every run, and the row fails unless it sits within 1 % of VDD of the opposite rail.
 

@@ -247,7 +247,15 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
      - A saved state is restarted through ``.ic`` without ``uic``, so that the DC solve starts
        from the saved voltages. Before any load is compared, the restart at 1 fF must give the
        full-history Qcrit within 0.05 fC.
-     - Not built yet; pending as ``spec:state-reuse`` and ``spec:R4``.
+     - ``restart_at_the_same_load_reproduces_the_full_history_and_one_with_uic_does_not`` in
+       ``tests/decks.rs`` bisects qint of sg13g2_dlhrq_1 storing 1 under dss-50 to 0.02 fC
+       from the full history and from its state restarted at the same load, and requires
+       the two within 0.05 fC and the clock-to-Q delays within 2 %. A copy of the restart
+       deck with ``uic`` added to its ``tran`` lines must miss, and in the test run it
+       failed its row with qint at 1.2349 V before the strike. The unit tests of
+       ``qcrit::state`` fail a state without a net, naming it, and a garbled line, naming
+       its number. ``nipcharge loadclaim`` fails a cell whose restart at 1 fF misses the
+       full history by more than 0.05 fC (``holding_cells_read_from_the_verdicts``).
    * - DR22
      - medium
      - A fault build that reruns the Qcrit rows of the cell that it touches recomputes

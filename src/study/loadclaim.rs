@@ -526,7 +526,7 @@ pub fn report(points: &[Point], verdicts: &[Verdict], run: &str, figures: &Repor
     let _ = writeln!(
         out,
         "A Qcrit bisection under a running clock repeats the whole history before every strike. \
-         It could restart each step from the node voltages saved at the strike instant instead, \
+         It could restart each step from the node voltages saved 100 ps before the strike instead, \
          and \"Steady-state characterization of partially depleted SOI CMOS Gates\" (section IV) \
          claims that a steady state taken at one small load serves the whole load range. We test \
          that claim on the Q load axis of the delay template in the shipped tt library. At each \
@@ -574,8 +574,9 @@ pub fn report(points: &[Point], verdicts: &[Verdict], run: &str, figures: &Repor
     let _ = writeln!(
         out,
         "\nThe Qcrit difference is the value from the saved state less the value from the full \
-         history. The delay error is the same difference of clock-to-Q delays, divided by the \
-         full-history delay. The histograms below count all rows, and `build/plots/loadclaim.png` \
+         history. Both bisections close to the same step, so two runs of one threshold can end a \
+         step apart when it lies near the edge of a bracket. The delay error is the same \
+         difference of clock-to-Q delays, divided by the full-history delay. The histograms below count all rows, and `build/plots/loadclaim.png` \
          draws the same two.\n"
     );
     let _ = writeln!(out, "### Qcrit difference\n\n```text\n{}```\n", text_histogram(&qcrit_bins, "fC"));

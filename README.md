@@ -2,11 +2,11 @@
 
 nipcharge finds the soft-error critical charge (Qcrit) of the SG13G2 flip-flops and latches from the kit's transistor netlist alone. It reads a cell's subcircuit, works out which nets store state and under which pin values they hold it, and then bisects, in ngspice, the smallest double-exponential strike at each storage node that flips the cell. The result is a per-node, per-state Qcrit table that a reliability engineer can use before any Liberty file exists.
 
-This README says what is built, how to set it up and run it, and what sign-off it needs. `doc/design.md` describes the design for a new colleague: the data flow, discovery, the Qcrit deck with its windows and bisection, the histories, the storage scan, the replay, and the job pool and cache, with a worked example.
+This README says what is built, how to set it up and run it, and what sign-off it needs. `doc/design.md` describes the design for a new colleague: the data flow, discovery, the Qcrit deck with its windows and bisection, the histories, the storage scan, the replay, saved states and the load claim study, and the job pool and cache, with a worked example.
 
 ## What is built
 
-Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-all` runs every history of all six cells at `mos_tt`, 27 C and 1.20 V outside CI, with the clock gate's glitch rows, and signs the table off with `signoff/qcrit-27c.toml`. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
+Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-all` runs every history of all six cells at `mos_tt`, 27 C and 1.20 V outside CI, with the clock gate's glitch rows, and signs the table off with `signoff/qcrit-27c.toml`. `make loadclaim` tests, outside CI, whether a state saved at 1 fF on Q serves the whole Q load axis, and `nipcharge qcrit --reuse-state` then bisects from saved states for the cells where it does. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
 
 | Stage | Command | Writes |
 |---|---|---|
@@ -14,6 +14,7 @@ Discovery, with the function, state group and timing arcs, runs for all six cell
 | qcrit | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2:first,second,dss-50` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` |
 | replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2 --sample mos_tt,27,1.2:first` | `name = number` lines for signoff |
 | findings | `nipcharge findings --cell CELL --table build/qcrit/qcrit.csv --run TEXT` | `reports/findings.md`, `build/findings/CORNER.json` |
+| loadclaim | `nipcharge loadclaim --cell CELL --run TEXT` | `build/loadclaim/loadclaim.csv`, `build/loadclaim/verdict.txt`, `reports/loadclaim.md` |
 
 ## Running it
 
@@ -25,6 +26,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 | The tests | `make test` |
 | Every history of all six cells at tt 27 C and its sign-off, outside CI | `make qcrit-all` |
 | The findings file from the tables of `make qcrit` and `make qcrit-all` | `make findings` |
+| The load claim study, its report and `build/plots/loadclaim.png`, outside CI | `make loadclaim` |
 | The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
 
 `make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it. The qcrit and replay commands print a line on standard error as each deck finishes, with the count of finished decks against the batch and the seconds since the batch began. `.ci/run` installs what it uses, runs the tests, the Qcrit sample, the findings and the sign-off, and prints the time of each step.
@@ -53,10 +55,10 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 | `src/netlist/` | the kit's SPICE and CDL subcircuits |
 | `src/discover/` | components, conduction paths, loops, pin roles, sensitising states, function and arcs |
 | `src/liberty/` | the Liberty reader and Liberty's Boolean expressions |
-| `src/study/` | the findings against the shipped Liberty |
-| `python/` | the liberty-parser cross-check and its tests |
+| `src/study/` | the findings against the shipped Liberty and the load claim study |
+| `python/` | the liberty-parser cross-check, the tables and plots of the reports, and their tests |
 | `src/sim/` | deck templates, job pool and cache |
-| `src/qcrit/` | pulse, histories and steady state, deck rendering, records, bisection bracket, table, replay and storage scan |
+| `src/qcrit/` | pulse, histories and steady state, deck rendering, saved states, records, bisection bracket, table, replay and storage scan |
 | `decks/` | ngspice deck templates |
 | `signoff/` | `qcrit.toml`, `qcrit-27c.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml`, the second waiting for the Liberty |
 | `tests/cases/` | inputs that the project writes itself |

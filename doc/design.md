@@ -10,6 +10,7 @@ nipcharge starts from one thing, the kit's SPICE subcircuit of a flip-flop or la
 | scan, inside qcrit | discovery, `build/netlist/CELL.sp`, `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` | the upset rows, in memory | part of `nipcharge qcrit` |
 | qcrit | discovery, netlist, corner library, upset rows, `decks/` | `build/qcrit/qcrit.csv`, `build/qcrit/misses.csv` | `nipcharge qcrit --cell CELL --condition mos_tt,27,1.2` (`make qcrit`) |
 | pool and cache | rendered decks, the kit's `.spiceinit` | `build/runs/wN/`, `build/cache/` | every stage that simulates |
+| loadclaim | discovery, netlist, corner library, the shipped tt Liberty's delay template | `build/loadclaim/loadclaim.csv`, `verdict.txt`, `states/`, `reports/loadclaim.md`, and through Python `build/plots/loadclaim.png` | `nipcharge loadclaim --cell CELL --run TEXT` (`make loadclaim`) |
 | replay | signoff's header and netlist, discovery, `build/qcrit/qcrit.csv` | `name = number` lines on stdout, one line per finding on stderr | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2`, run by `signoff run signoff/qcrit.toml` (`make signoff`) |
 
 A condition is `PROCESS,TEMPERATURE,VDD`. The process must be a section of `cornerMOSlv.lib`, and we read the list of sections from that file, leaving out the statistical ones, so a corner that the kit adds needs no code change. The kit is looked for under `--pdk-root` where given, else under `$PDK_ROOT`, and its name comes from `--kit` (default `ihp-sg13g2`), never from `$PDK`.
@@ -232,6 +233,34 @@ The planted faults are `[[fault]]` entries of `signoff/qcrit.toml`, and each mus
 
 The long pull-down and inverted-polarity faults leave the clean table in place. The first makes the replay meet a weaker master loop with the values of the strong one, and the second makes the replay strike each row the wrong way, so that no row flips at its value plus the bound.
 
+## Saved states and the load claim study
+
+A bisection under a running clock repeats the whole history before every strike, so most of its time goes into cycles that end in the same state. A saved state lets the steps start at the strike instead. The deck runs the history once more without a strike, past the strike to the next launching edge, and prints every driven net of the cell and every input 100 ps before the strike. We take the state that early so that the restart takes steps of its own before the pulse, as the full history does. `SavedState` writes it as `.ic` lines under two comment lines that name the row and give the saved instant, the strike instant and the load.
+
+```
+* nipcharge saved state: sg13g2_dlhrq_1 storage qint_b=1 dss-50 mos_tt 27C 1.2V, 1.000000e-15 F on Q
+* time 9.035480e-7 strike 9.036480e-7 load 1.000000e-15
+.ic v(d)=1.200000e0
+.ic v(xcell.qint_b)=1.199990e0
+```
+
+The reader refuses a file that lacks a net of the cell, naming the net, and a garbled line, naming its number. The restart deck `decks/qcrit_restart.sp` includes the file and drives every pin with a PWL copy of the history's wave from the saved instant on, so that each later edge comes where the full history has it. It loads the state through `.ic` without `uic`. With `uic` the PSP devices' internal nodes are not set, and in our test the struck node of sg13g2_dlhrq_1 sat at 1.235 V instead of 1.2 V before the strike (DR21). The restart takes its settling window from a full-history deck at its own load, runs once without a strike to the next launching edge, and then bisects over the full bracket.
+
+The clock-to-Q delay at the next launching edge is measured from the last clock crossing before the output's first mid-rail crossing after the check window. ngspice keeps seven figures of a `meas` result, which near 1 µs is 1 ps, so the delay itself is one trig-targ measure that starts 20 ps before that clock crossing.
+
+`nipcharge loadclaim` tests the claim of "Steady-state characterization of partially depleted SOI CMOS Gates" (section IV) that a steady state taken at one small load serves the whole load range. Its sample is the first storage node of each loop of every cell, in both states, under the dss-50 history at `mos_tt`, 27 C and 1.20 V. The loads are the smallest, third and largest of `index_2` of the shipped tt library's template whose second variable is `total_output_net_capacitance`, which gives 1, 39 and 300 fF. Every sample row first gets a full-history deck at each load, which bisects, measures the delay and saves its state. Then a restart deck at each load starts from the state saved at 1 fF. The table below gives the verdict rules.
+
+| Rule | Bound |
+|---|---|
+| Qcrit from the saved state against the full history, at every load | within 0.2 fC, the replay bound |
+| clock-to-Q delay, at every load | within 2 % |
+| restart at 1 fF, where the state was taken, against the full history there | within 0.05 fC (DR21) |
+| a point that could not be measured | fails its cell |
+
+The command writes `build/loadclaim/loadclaim.csv`, one line per cell in `verdict.txt`, the states under `build/loadclaim/states/` and `reports/loadclaim.md`, and `make loadclaim` draws `build/plots/loadclaim.png` with matplotlib from the CSV. It also times one DSS row outside the cache with one worker, once as a plain bisection deck and once as a history deck with a restart deck, by the CPU time of the finished ngspice runs from `/proc/self/stat`.
+
+`nipcharge qcrit --reuse-state` uses the same restart at the row's own load for the cells that `verdict.txt` lets through, and runs every other cell as before. It reads the verdicts before any run and fails on a missing or garbled file. One deck runs each history of a target once and saves its state, and one restart deck per row then bisects. The replay never reuses a state.
+
 ## Pool and cache
 
 Every ngspice run is a job on a rayon pool. Each worker has its own run folder (`build/runs/wN` for qcrit), where it writes the deck beside a copy of the kit's `.spiceinit`, and each run uses one thread. The cache key is a SHA-256 over the deck text, the `.spiceinit`, every file that the deck reaches through `.include` and `.lib`, cell netlist and model files alike, found the way ngspice finds them, the OSDI files that the `.spiceinit` loads and the ngspice version line. An entry records those inputs as well, and an entry whose recorded inputs differ from this host's, as one filled on another host would, is refused and run again. Cached output is judged again like fresh output, only accepted output is stored, and entries are written through a temporary file and a rename. ngspice can report a control error or an aborted analysis and still exit with 0, so the pool also fails a run whose output shows one. The replay and its scan run with no cache at all.
@@ -246,4 +275,4 @@ qint stores 1, so the strike current flows from qint to VSS and pulls it down ag
 
 ## Not built yet
 
-`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI, six dss rows of sg13g2_sdfbbp_1 whose window does not fit the short phase, the arcs that discovery does not derive (listed in the findings), Liberty, the load claim study, the worst case, bisection from a saved state, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.
+`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI, four dss rows of sg13g2_sdfbbp_1 whose window does not fit the short phase, the arcs that discovery does not derive (listed in the findings), Liberty, the worst case, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.

@@ -1,6 +1,6 @@
 # Findings against the shipped Liberty
 
-This file is written by `nipcharge findings` (the findings command of make findings, at commit 1a98885, on build/qcrit/qcrit.csv of make qcrit at commit 47af63c and build/qcrit-all/qcrit.csv of make qcrit-all at commit 1963188). It sets the function, state group, pin attributes and timing arcs that discovery derives from the kit's SPICE netlist against the shipped library of each Liberty corner: tt (`sg13g2_stdcell_typ_1p20V_25C`), ss (`sg13g2_stdcell_slow_1p08V_125C`), ff (`sg13g2_stdcell_fast_1p32V_m40C`). Expressions are compared by their truth tables, so `(SCE*SCD)+(!SCE*D)` and `D*!SCE+SCD*SCE` agree. Arcs are matched by pin, related pin and timing type; a shipped arc without a timing type is combinational. Every disagreement is listed with both values, and neither side is changed to meet the other.
+This file is written by `nipcharge findings` (make findings at commit 2f85c9c). It sets the function, state group, pin attributes and timing arcs that discovery derives from the kit's SPICE netlist against the shipped library of each Liberty corner: tt (`sg13g2_stdcell_typ_1p20V_25C`), ss (`sg13g2_stdcell_slow_1p08V_125C`), ff (`sg13g2_stdcell_fast_1p32V_m40C`). Expressions are compared by their truth tables, so `(SCE*SCD)+(!SCE*D)` and `D*!SCE+SCD*SCE` agree. Arcs are matched by pin, related pin and timing type; a shipped arc without a timing type is combinational. Every disagreement is listed with both values, and neither side is changed to meet the other.
 
 ## Summary
 

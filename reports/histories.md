@@ -1,6 +1,6 @@
 # Qcrit under the five histories at mos_tt, 27 C, 1.20 V
 
-The table below is printed by `python/histories_table.py` from `build/qcrit-all/qcrit.csv` of `make qcrit-all`, run on the sources of commit 1963188 on four cores. The strike is the default 10 ps and 100 ps double exponential and the data output carries 10 fF. Each value is the middle of a final bracket of 0.1 fC or less, so the replay bound is 0.2 fC. Every running-clock row reached steady state after two data periods. A `miss` is a row in `build/qcrit-all/misses.csv`. The six misses of sg13g2_sdfbbp_1 are dss rows whose check window would end less than 200 ps before the next pin edge of the 4 ns short phase, and `signoff/pending` lists them.
+The table below is printed by `python/histories_table.py` from `build/qcrit-all/qcrit.csv` of `make qcrit-all`, run on six cores on the working tree of commit 2f85c9c while its saved-state parts, which `make qcrit-all` does not use, were still being written. In that code each clocked history writes the row through the data pin that the row's own pins select. The strike is the default 10 ps and 100 ps double exponential and the data output carries 10 fF. Each value is the middle of a final bracket of 0.1 fC or less, so the replay bound is 0.2 fC. Most running-clock rows reached steady state after two data periods. The rows of sg13g2_sdfbbp_1 with SCE at 0, which D writes, took seven or eight, and we have not traced which net sets that count. A `miss` is a row in `build/qcrit-all/misses.csv`. The four misses of sg13g2_sdfbbp_1 are dss rows whose check window would end less than 200 ps before the next pin edge of the 4 ns short phase, and `signoff/pending` lists them.
 
 | Cell | Node | Stores | first | second | dss-2 | dss-50 | dss-98 | Spread |
 |---|---|---|---|---|---|---|---|---|
@@ -23,11 +23,11 @@ The table below is printed by `python/histories_table.py` from `build/qcrit-all/
 | sg13g2_sdfbbp_1 | pre_q | 1 | 30.32 | 29.99 | 29.99 | 29.99 | 29.99 | 0.33 |
 | sg13g2_sdfbbp_1 | pre_q | 0 | 38.92 | 38.38 | 38.38 | 38.38 | miss | 0.54 |
 | sg13g2_sdfbbp_1 | DbbLatch2 | 1 | 12.16 | 11.96 | 11.96 | 11.96 | miss | 0.20 |
-| sg13g2_sdfbbp_1 | DbbLatch2 | 0 | 18.21 | 18.07 | 18.07 | 18.07 | 18.07 | 0.15 |
-| sg13g2_sdfbbp_1 | DbbTG | 1 | 10.99 | 10.74 | miss | 10.74 | 10.74 | 0.25 |
+| sg13g2_sdfbbp_1 | DbbLatch2 | 0 | 18.21 | 18.07 | 18.07 | 18.00 | 18.00 | 0.21 |
+| sg13g2_sdfbbp_1 | DbbTG | 1 | 10.99 | 10.74 | 10.74 | 10.74 | 10.74 | 0.25 |
 | sg13g2_sdfbbp_1 | DbbTG | 0 | 17.24 | 17.05 | miss | 17.05 | 17.05 | 0.19 |
 | sg13g2_sdfbbp_1 | DbLatchM | 1 | 21.44 | 21.09 | miss | 21.09 | 21.09 | 0.35 |
-| sg13g2_sdfbbp_1 | DbLatchM | 0 | 25.34 | 24.90 | miss | 24.90 | 24.90 | 0.44 |
+| sg13g2_sdfbbp_1 | DbLatchM | 0 | 25.34 | 24.90 | 24.90 | 24.90 | 24.90 | 0.44 |
 | sg13g2_dlhrq_1 | qint_b | 1 | 43.70 | 42.94 | 42.94 | 42.94 | 42.94 | 0.76 |
 | sg13g2_dlhrq_1 | qint_b | 0 | 33.84 | 33.39 | 33.45 | 33.45 | 33.39 | 0.44 |
 | sg13g2_dlhrq_1 | qint | 1 | 11.38 | 11.20 | 11.20 | 11.20 | 11.20 | 0.18 |
@@ -45,7 +45,7 @@ All values are in fC, and the spread is the greatest less the least value of the
 
 ## How much the histories differ, and why
 
-In this bulk process the history moves Qcrit by at most 1.33 fC, or 2 % of the node's value, over all six cells. The second event and the three steady-state histories agree with one another within one bisection step of the narrow bracket, and each lies 0.07 to 1.33 fC below the first event. There is no floating body here to carry a charge from one cycle to the next, which is the history effect behind the body potentials that "Steady-state characterization of partially depleted SOI CMOS Gates" tabulates against duty cycle (section III).
+In this bulk process the history moves Qcrit by at most 1.33 fC, or 2.2 % of the node's value, over all six cells. The second event and the three steady-state histories agree with one another within one bisection step of the narrow bracket, and each lies 0.07 to 1.33 fC below the first event. There is no floating body here to carry a charge from one cycle to the next, which is the history effect behind the body potentials that "Steady-state characterization of partially depleted SOI CMOS Gates" tabulates against duty cycle (section III).
 
 The small offset comes from the internal nodes of the clocked stacks, which a DC point and a clock edge leave at different voltages. For net4 of sg13g2_dfrbp_1 storing 0, we ran a copy of its deck, at commit d263f7f, that prints every net at each history's strike instant. net9, the middle of the master's feedback pull-down XN5 and XN6, sits at 1.03 V after the DC point and at 0.81 V after a write. net3, the middle of the slave's feedback pull-up XP10 and XP11, sits at 1.16 V after the DC point and at 1.39 V, above VDD, after a write, which fits charge coupled in through XP11 from the clock edge while net3 floats. One write already leaves these nodes where the running clock keeps them, so the second event stands for the steady state at every duty cycle in this table.
 

@@ -92,8 +92,11 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        delay; ``check_window`` refuses a deck whose window differs from the rule, and
        the unit test ``settling_window_follows_the_clock_to_q_delay`` covers the rule on
        both sides of 1.5 ns. At the CI sample's 10 fF the delay stays far below 1 ns, so
-       the window keeps its floor there. The load claim rows at 300 fF on the slow corner
-       are not built; pending as ``spec:R4``.
+       the window keeps its floor there. ``make loadclaim`` runs its full-history and
+       restart decks at 1, 39 and 300 fF at tt 27 C, where clock-to-Q at the next launching
+       edge reaches 1.12 ns at 300 fF (``reports/loadclaim.md``), and every one of its 54
+       points gave a value. The rows at 300 fF on the slow corner are not run; pending as
+       ``spec:R4:slow-corner``.
    * - DR7
      - medium
      - At 2 % duty and a 100 ns period the check window ends after the next pin edge, and
@@ -132,7 +135,11 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
      - medium
      - The load claim over every row and load costs about five times the table.
      - A stated sample.
-     - Not built yet; pending as ``spec:R4``.
+     - ``nipcharge loadclaim`` takes one storage node per loop of all six cells, both
+       states, dss-50, at the loads read from the shipped tt library, and
+       ``reports/loadclaim.md`` names its sample, its CPU-minutes and the run that made it.
+       The unit test ``load_axis_of_the_shipped_tt_library`` in ``study::loadclaim`` reads
+       1, 39 and 300 fF from the file.
    * - DR11
      - medium
      - A cache filled on another host with another ngspice or kit is accepted under local

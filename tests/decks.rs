@@ -586,6 +586,11 @@ fn restart_at_the_same_load_reproduces_the_full_history_and_one_with_uic_does_no
     let full = saved.judged.unwrap().bracket.value();
     let full_delay = saved.delay.unwrap();
 
+    // The next launching edge writes the output loop as the deck's own clock-to-Q runs do,
+    // from a DC point, so the two delays must agree; an edge a phase away would be 100 ns off.
+    let written = saved.window.clock_to_q;
+    assert!((full_delay - written).abs() < 0.05 * written, "launch {full_delay:e} s against a single write {written:e} s");
+
     // the uic copy differs in the tran lines alone
     let deck = restart_deck(&dir, &row, &settings, &saved, "qint");
     let uic: String = deck

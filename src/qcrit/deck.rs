@@ -163,7 +163,41 @@ struct Frame<'a> {
     watch: String,
 }
 
-impl Frame<'_> {
+impl<'a> Frame<'a> {
+    fn new(decks: &'a Path, found: &'a Discovery, target: &'a Target, settings: &'a Settings, condition: &Condition) -> Frame<'a> {
+        Frame {
+            decks,
+            found,
+            target,
+            settings,
+            vdd: condition.vdd,
+            output: port_net(found, &found.data_output),
+            watch: probe(found, &target.watch),
+        }
+    }
+
+    /// One struck run of a history with its measures and its flip and hold tests.
+    fn run(&self, name: &str, probes: Probes) -> Result<String> {
+        let (flipped, held) = self.tests();
+        let (tstep, tmax) = probes.steps;
+        render(
+            &load(self.decks, "qcrit_run.ctl")?,
+            &values([
+                ("tstep", tstep),
+                ("tmax", tmax),
+                ("watch", self.watch.clone()),
+                ("partner", probe(self.found, &self.target.partner)),
+                ("output", self.output.clone()),
+                ("output_from", if self.target.kind == Kind::Glitch { "$tstrike" } else { "$wstart" }.to_string()),
+                ("flipped", flipped),
+                ("held", held),
+                ("history", name.to_string()),
+                ("written", probes.written),
+                ("written_field", probes.written_field),
+            ]),
+        )
+    }
+
     /// Pin sources, each a pulse whose shape every history sets, and their parameters.
     fn pins(&self) -> Result<(String, Vec<String>)> {
         let mut pins = String::new();
@@ -387,24 +421,7 @@ impl Frame<'_> {
     /// The struck runs of one history: its bisection or its replay at fixed charges.
     fn strikes(&self, index: usize, history: History, stimulus: &Stimulus, mode: &Mode, probes: Probes) -> Result<String> {
         let name = &history.name();
-        let (flipped, held) = self.tests();
-        let (tstep, tmax) = probes.steps;
-        let run = render(
-            &load(self.decks, "qcrit_run.ctl")?,
-            &values([
-                ("tstep", tstep),
-                ("tmax", tmax),
-                ("watch", self.watch.clone()),
-                ("partner", probe(self.found, &self.target.partner)),
-                ("output", self.output.clone()),
-                ("output_from", if self.target.kind == Kind::Glitch { "$tstrike" } else { "$wstart" }.to_string()),
-                ("flipped", flipped),
-                ("held", held),
-                ("history", name.to_string()),
-                ("written", probes.written),
-                ("written_field", probes.written_field),
-            ]),
-        )?;
+        let run = self.run(name, probes)?;
         let (purpose, body) = match mode {
             Mode::Search | Mode::Save { search: true } => ("bisection", search(self.decks, self.settings, name, run, Start::of(history))?),
             Mode::Save { search: false } => return Ok(String::new()),
@@ -492,15 +509,7 @@ pub fn qcrit_deck(
     histories: &[(History, Option<usize>)],
     mode: &Mode,
 ) -> Result<String> {
-    let frame = Frame {
-        decks,
-        found,
-        target,
-        settings,
-        vdd: condition.vdd,
-        output: port_net(found, &found.data_output),
-        watch: probe(found, &target.watch),
-    };
+    let frame = Frame::new(decks, found, target, settings, condition);
     let (pins, pin_params) = frame.pins()?;
     let (polarity_text, strike) = frame.strike();
     let (seed_params, initial) = frame.seeds();
@@ -591,15 +600,7 @@ pub fn restart_deck(
     history: History,
     restart: &Restart,
 ) -> Result<String> {
-    let frame = Frame {
-        decks,
-        found,
-        target,
-        settings,
-        vdd: condition.vdd,
-        output: port_net(found, &found.data_output),
-        watch: probe(found, &target.watch),
-    };
+    let frame = Frame::new(decks, found, target, settings, condition);
     let name = history.name();
     let stimulus = history::stimulus(found, target, history, settings, condition.vdd).map_err(|e| crate::Error(format!("{name}: {e}")))?;
     let clocked = matches!(stimulus.timing, Timing::Running { .. });
@@ -619,24 +620,9 @@ pub fn restart_deck(
         pins.push_str(&format!("Vpin_{} {} 0 pwl({})\n", pin.to_lowercase(), port_net(found, pin), points.join(" ")));
     }
 
-    let (flipped, held) = frame.tests();
     let (tstep, tmax) = frame.steps(history.clocked());
-    let run = render(
-        &load(decks, "qcrit_run.ctl")?,
-        &values([
-            ("tstep", tstep.clone()),
-            ("tmax", tmax.clone()),
-            ("watch", frame.watch.clone()),
-            ("partner", probe(found, &target.partner)),
-            ("output", frame.output.clone()),
-            ("output_from", if target.kind == Kind::Glitch { "$tstrike" } else { "$wstart" }.to_string()),
-            ("flipped", flipped),
-            ("held", held),
-            ("history", name.clone()),
-            ("written", String::new()),
-            ("written_field", String::new()),
-        ]),
-    )?;
+    let probes = Probes { steps: (tstep.clone(), tmax.clone()), written: String::new(), written_field: String::new() };
+    let run = frame.run(&name, probes)?;
     let launch = if clocked { frame.launch(&name, &number(strike_at + restart.window.window))? } else { String::new() };
     let (polarity_text, strike) = frame.strike();
     let (models_text, temperature) = models.lines(condition);

@@ -615,7 +615,12 @@ fn load_claim(args: LoadclaimArgs) -> Result<()> {
     println!("one DSS row: {with:.1} CPU-seconds with the saved state, {without:.1} from the full history");
 
     let cpu_minutes = (nipcharge::sim::cpu::own_and_children()? - start) / 60.0;
-    let figures = loadclaim::ReportFigures { cpu_minutes, reuse: Some((with, without)) };
+    let figures = loadclaim::ReportFigures {
+        history: loadclaim::HISTORY.name(),
+        condition: format!("{} at {} C and {} V", condition.corner, condition.temperature, condition.vdd),
+        cpu_minutes,
+        reuse: Some((with, without)),
+    };
     let text = loadclaim::report(&measured.points, &verdicts, &args.run, &figures)?;
     files::write_atomic(&args.report, text.as_bytes())?;
     println!("{} points, {} misses, {cpu_minutes:.1} CPU-minutes; wrote {} and {}", measured.points.len(), measured.misses.len(), out.join("loadclaim.csv").display(), args.report.display());

@@ -470,9 +470,9 @@ pub fn load_axis(lib: &Library) -> Result<[f64; 3]> {
             lib.file
         );
     }
-    if index.len() < 3 {
+    if index.len() < 4 {
         fail!(
-            "{}: template {name} has {} loads in index_2, but the study takes the third",
+            "{}: template {name} has {} loads in index_2, but the study takes the third and the largest as two loads",
             lib.file,
             index.len()
         );
@@ -487,6 +487,9 @@ pub fn load_axis(lib: &Library) -> Result<[f64; 3]> {
 /// Figures of the run that the rows do not hold
 #[derive(Debug, Clone, PartialEq)]
 pub struct ReportFigures {
+    /// The history and the condition of the sample, as `dss-50` and `mos_tt at 27 C and 1.2 V`
+    pub history: String,
+    pub condition: String,
     pub cpu_minutes: f64,
     /// CPU seconds of one DSS row's Qcrit with the saved state and with the full history
     pub reuse: Option<(f64, f64)>,
@@ -530,20 +533,22 @@ pub fn report(points: &[Point], verdicts: &[Verdict], run: &str, figures: &Repor
          and \"Steady-state characterization of partially depleted SOI CMOS Gates\" (section IV) \
          claims that a steady state taken at one small load serves the whole load range. We test \
          that claim on the Q load axis of the delay template in the shipped tt library. At each \
-         load, Qcrit is bisected once after the full dss-50 history and once from the state saved \
+         load, Qcrit is bisected once after the full {} history and once from the state saved \
          at {} fF and restarted at that load. Both runs also measure clock-to-Q at the next \
          launching edge, without a strike.\n",
+        figures.history,
         load_list[0]
     );
     let cells = verdicts.len();
     let _ = writeln!(
         out,
         "The sample holds one storage node per loop of each cell, in both stored states, at {} fF, \
-         with mos_tt at 27 C and 1.20 V. That gives {} rows over {cells} {}. A cell may reuse the \
+         with {}. That gives {} rows over {cells} {}. A cell may reuse the \
          saved state when every Qcrit from it lies within the replay bound of {QCRIT_BOUND_FC} fC \
          of the full history and every clock-to-Q delay within {} % of it. A value exactly at a \
          bound holds.\n",
         listed(&load_list),
+        figures.condition,
         points.len(),
         if cells == 1 { "cell" } else { "cells" },
         DELAY_BOUND * 100.0
@@ -1147,22 +1152,27 @@ mod tests {
         std::fs::read_to_string(path).unwrap()
     }
 
-    /// good_header.lib with one line replaced
+    /// good_header.lib with its delay template at four loads and one more line replaced
     fn header_with(from: &str, to: &str) -> Result<Library> {
-        let text = good_header();
+        let text = good_header().replacen(THREE_LOADS, FOUR_LOADS, 1);
         assert!(text.contains(from), "good_header.lib has no {from}");
         Library::parse(&text.replacen(from, to, 1), "edited.lib")
     }
+
+    const THREE_LOADS: &str = "index_2 (\"0.001, 0.01, 0.1\")";
+    const FOUR_LOADS: &str = "index_2 (\"0.001, 0.01, 0.05, 0.1\")";
 
     const DELAY_TEMPLATE: &str = "  lu_table_template (delay_3x3) {";
 
     #[test]
     fn load_axis_of_small_libraries() {
-        // good_header.lib gives three loads, so the third is the largest
-        let axis = load_axis(&Library::parse(&good_header(), "good.lib").unwrap()).unwrap();
-        for (got, expected) in axis.iter().zip([1e-15, 100e-15, 100e-15]) {
+        // four loads give three, while the three of good_header.lib would take the largest twice
+        let axis = load_axis(&header_with("time_unit", "time_unit").unwrap()).unwrap();
+        for (got, expected) in axis.iter().zip([1e-15, 50e-15, 100e-15]) {
             assert!((got - expected).abs() < 1e-9 * expected, "{got} against {expected}");
         }
+        let message = failure(load_axis(&Library::parse(&good_header(), "good.lib").unwrap()));
+        assert!(message.contains("template delay_3x3 has 3 loads in index_2"), "{message}");
 
         let femto = header_with("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,ff)").unwrap();
         let axis = load_axis(&femto).unwrap();
@@ -1173,7 +1183,7 @@ mod tests {
         ));
         assert!(message.starts_with("edited.lib: no lu_table_template has variable_2"), "{message}");
 
-        let message = failure(load_axis(&header_with("index_2 (\"0.001, 0.01, 0.1\")", "index_2 (\"0.001, 0.01\")").unwrap()));
+        let message = failure(load_axis(&header_with(FOUR_LOADS, "index_2 (\"0.001, 0.01\")").unwrap()));
         assert!(message.contains("template delay_3x3 has 2 loads in index_2"), "{message}");
     }
 
@@ -1186,9 +1196,9 @@ mod tests {
                  index_2 (\"{index}\");\n  }}\n{DELAY_TEMPLATE}"
             )
         };
-        let same = header_with(DELAY_TEMPLATE, &second("0.001, 0.01, 0.1")).unwrap();
+        let same = header_with(DELAY_TEMPLATE, &second("0.001, 0.01, 0.05, 0.1")).unwrap();
         assert!(load_axis(&same).is_ok());
-        let other = header_with(DELAY_TEMPLATE, &second("0.001, 0.02, 0.1")).unwrap();
+        let other = header_with(DELAY_TEMPLATE, &second("0.001, 0.02, 0.05, 0.1")).unwrap();
         let message = failure(load_axis(&other));
         assert!(message.contains("templates delay_wide and delay_3x3 give different index_2"), "{message}");
     }
@@ -1197,7 +1207,7 @@ mod tests {
     fn report_names_the_worst_case_and_the_run() {
         let points = sample();
         let v = verdicts(&points).unwrap();
-        let figures = ReportFigures { cpu_minutes: 6.2, reuse: None };
+        let figures = ReportFigures { history: "dss-50".into(), condition: "mos_tt at 27 C and 1.2 V".into(), cpu_minutes: 6.2, reuse: None };
         let text = report(&points, &v, "make loadclaim at commit 0000000", &figures).unwrap();
         assert!(text.starts_with("# Load claim study\n\n## Design\n"), "{text}");
         assert!(text.contains("saved at 1 fF"), "{text}");
@@ -1212,14 +1222,14 @@ mod tests {
         assert!(text.contains("was not measured"));
         assert!(text.ends_with("This report was made by make loadclaim at commit 0000000.\n"));
 
-        let figures = ReportFigures { cpu_minutes: 6.2, reuse: Some((4.0, 12.0)) };
+        let figures = ReportFigures { history: "dss-50".into(), condition: "mos_tt at 27 C and 1.2 V".into(), cpu_minutes: 6.2, reuse: Some((4.0, 12.0)) };
         let text = report(&points, &v, "a run", &figures).unwrap();
         assert!(text.contains("One DSS row took 4.0 CPU-seconds with the saved state"), "{text}");
         assert!(text.contains("and 12.0 CPU-seconds in one deck"), "{text}");
         assert!(text.contains("3.00 times as many rows per CPU-minute"), "{text}");
 
         for reuse in [(12.0, 0.0), (0.0, 4.0), (f64::NAN, 4.0)] {
-            let figures = ReportFigures { cpu_minutes: 6.2, reuse: Some(reuse) };
+            let figures = ReportFigures { history: "dss-50".into(), condition: "mos_tt at 27 C and 1.2 V".into(), cpu_minutes: 6.2, reuse: Some(reuse) };
             assert!(failure(report(&points, &v, "a run", &figures)).contains("no ratio can be given"));
         }
         assert!(failure(report(&[], &v, "a run", &figures)).contains("given none"));
@@ -1257,7 +1267,7 @@ mod tests {
         let mut points = sample();
         points[1].qcrit_reused = 11.5;
         let v = verdicts(&points).unwrap();
-        let figures = ReportFigures { cpu_minutes: 6.2, reuse: None };
+        let figures = ReportFigures { history: "dss-50".into(), condition: "mos_tt at 27 C and 1.2 V".into(), cpu_minutes: 6.2, reuse: None };
         let text = report(&points, &v, "a run", &figures).unwrap();
         assert!(text.contains("| sg13g2_dlhrq_1 | fails | +0.238 fC | qint storing 1 at 39 fF |"), "{text}");
     }

@@ -1236,6 +1236,23 @@ mod tests {
     }
 
     #[test]
+    fn sample_takes_the_first_node_of_each_loop_in_both_states() {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(Path::new(&root), "ihp-sg13g2").unwrap();
+        let found: Vec<Discovery> = ["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]
+            .iter()
+            .map(|c| crate::discover::discover(&crate::netlist::spice::read_cell(&kit.stdcell_spice(), c).unwrap()).unwrap())
+            .collect();
+        let rows: Vec<(usize, String, u8)> = super::sample(&found).into_iter().map(|(i, t)| (i, t.net, t.level)).collect();
+        let expected: Vec<(usize, String, u8)> =
+            [(0, "net2", 1), (0, "net2", 0), (0, "net6", 1), (0, "net6", 0), (1, "qint_b", 1), (1, "qint_b", 0)]
+                .iter()
+                .map(|&(i, n, l)| (i, n.to_string(), l))
+                .collect();
+        assert_eq!(rows, expected);
+    }
+
+    #[test]
     fn holding_cells_read_from_the_verdicts() {
         let points = sample();
         let text = verdict_text(&verdicts(&points).unwrap());

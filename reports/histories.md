@@ -1,6 +1,6 @@
 # Qcrit under the five histories at mos_tt, 27 C, 1.20 V
 
-The table below is printed by `python/histories_table.py` from `build/qcrit-all/qcrit.csv` of `make qcrit-all`, run on six cores on the working tree of commit 2f85c9c while its saved-state parts, which `make qcrit-all` does not use, were still being written. In that code each clocked history writes the row through the data pin that the row's own pins select. The strike is the default 10 ps and 100 ps double exponential and the data output carries 10 fF. Each value is the middle of a final bracket of 0.1 fC or less, so the replay bound is 0.2 fC. Most running-clock rows reached steady state after two data periods. The rows of sg13g2_sdfbbp_1 with SCE at 0, which D writes, took seven or eight, and we have not traced which net sets that count. A `miss` is a row in `build/qcrit-all/misses.csv`. The four misses of sg13g2_sdfbbp_1 are dss rows whose check window would end less than 200 ps before the next pin edge of the 4 ns short phase, and `signoff/pending` lists them.
+The table below is printed by `python/histories_table.py` from `build/qcrit-all/qcrit.csv` of `make qcrit-all`, run on six cores on the working tree of commit 2f85c9c while its saved-state parts, which `make qcrit-all` does not use, were still being written. In that code each clocked history writes the row through the data pin that the row's own pins select. The strike is the default 10 ps and 100 ps double exponential and the data output carries 10 fF. Each value is the middle of a final bracket of 0.1 fC or less, so the replay bound is 0.2 fC. Most running-clock rows reached steady state after two data periods. The rows of sg13g2_sdfbbp_1 with SCE at 0, which D writes, took seven or eight. There net5, the node between XN4 and XN5 of the scan mux, floats with SCE and SCD at 0. In the deck of pre_q storing 1 its sample moved by 1.59 mV from the first to the second data period and by less each period after, and the move first fell below the 1 mV tolerance at the seventh. A `miss` is a row in `build/qcrit-all/misses.csv`. The four misses of sg13g2_sdfbbp_1 are dss rows whose check window would end less than 200 ps before the next pin edge of the 4 ns short phase, and `signoff/pending` lists them.
 
 | Cell | Node | Stores | first | second | dss-2 | dss-50 | dss-98 | Spread |
 |---|---|---|---|---|---|---|---|---|

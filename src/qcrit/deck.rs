@@ -41,7 +41,7 @@ pub enum Mode {
     Search,
     Replay(Vec<Vec<f64>>),
     /// A run of each history without a strike on to its next launching edge, which prints
-    /// every net at the strike instant, with or without the bisection after it.
+    /// every net 100 ps before the strike, with or without the bisection after it.
     Save { search: bool },
 }
 
@@ -388,7 +388,7 @@ impl<'a> Frame<'a> {
         )
     }
 
-    /// The run of one history without a strike that prints its state at the strike instant
+    /// The run of one history without a strike that prints its state just before the strike
     /// and, with a running clock, the clock-to-Q delay at its next launching edge.
     fn save(&self, index: usize, name: &str, stimulus: &Stimulus, probes: &Probes) -> Result<String> {
         let mut state = String::new();

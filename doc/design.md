@@ -257,7 +257,7 @@ The clock-to-Q delay at the next launching edge is measured from the last clock 
 | restart at 1 fF, where the state was taken, against the full history there | within 0.05 fC (DR21) |
 | a point that could not be measured | fails its cell |
 
-The command writes `build/loadclaim/loadclaim.csv`, one line per cell in `verdict.txt`, the states under `build/loadclaim/states/` and `reports/loadclaim.md`, and `make loadclaim` draws `build/plots/loadclaim.png` with matplotlib from the CSV. It also times one DSS row outside the cache with one worker, once as a plain bisection deck and once as a history deck with a restart deck, by the CPU time of the finished ngspice runs from `/proc/self/stat`.
+The command writes `build/loadclaim/loadclaim.csv`, one line per cell in `verdict.txt`, the states under `build/loadclaim/states/` and `reports/loadclaim.md`, and `make loadclaim` draws `build/plots/loadclaim.png` with matplotlib from the CSV. It also times one DSS row outside the cache with one worker, once as a plain bisection deck and once as a history deck with a restart deck, by the CPU time of the finished ngspice runs from `/proc/self/stat`. Three runs of `make loadclaim`, at commits 2f85c9c, 40ce3ff and cad21c5 with other jobs on the machine's remaining cores, put the saved state's gain at 1.96, 2.25 and 2.61 times as many rows per CPU-minute, so we take it as about two.
 
 `nipcharge qcrit --reuse-state` uses the same restart at the row's own load for the cells that `verdict.txt` lets through, and runs every other cell as before. It reads the verdicts before any run and fails on a missing or garbled file. One deck runs each history of a target once and saves its state, and one restart deck per row then bisects. The replay never reuses a state. We ran it at commit 40ce3ff on sg13g2_dlhrq_1 with all five histories at tt 27 C, outside the cache on two cores. Its 26 rows lay within 0.081 fC of the CI table, since the restart searches the full bracket where the table's later histories start from the narrow one, and the run took 3.0 CPU-minutes.
 

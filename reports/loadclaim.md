@@ -4,7 +4,7 @@
 
 A Qcrit bisection under a running clock repeats the whole history before every strike. It could restart each step from the node voltages saved 100 ps before the strike instead, and "Steady-state characterization of partially depleted SOI CMOS Gates" (section IV) claims that a steady state taken at one small load serves the whole load range. We test that claim on the Q load axis of the delay template in the shipped tt library. At each load, Qcrit is bisected once after the full dss-50 history and once from the state saved at 1 fF and restarted at that load. Both runs also measure clock-to-Q at the next launching edge, without a strike.
 
-The sample holds one storage node per loop of each cell, in both stored states, at 1, 39 and 300 fF, with mos_tt at 27 C and 1.20 V. That gives 54 rows over 6 cells. A cell may reuse the saved state when every Qcrit from it lies within the replay bound of 0.2 fC of the full history and every clock-to-Q delay within 2 % of it. A value exactly at a bound holds.
+The sample holds one storage node per loop of each cell, in both stored states, at 1, 39 and 300 fF, with mos_tt at 27 C and 1.2 V. That gives 54 rows over 6 cells. A cell may reuse the saved state when every Qcrit from it lies within the replay bound of 0.2 fC of the full history and every clock-to-Q delay within 2 % of it. A value exactly at a bound holds.
 
 ## Results
 
@@ -51,6 +51,6 @@ The largest Qcrit difference is -0.098 fC, for qint of sg13g2_dllrq_1 storing 0 
 
 ## Cost
 
-The study took 30.4 CPU-minutes. One DSS row took 7.1 CPU-seconds with the saved state, in two decks that run the history once and then bisect from its state, and 16.0 CPU-seconds in one deck that repeats the history before every step. The saved state thus gives 2.26 times as many rows per CPU-minute, measured outside the cache in the same run.
+The study took 30.4 CPU-minutes. One DSS row took 7.8 CPU-seconds with the saved state, in two decks that run the history once and then bisect from its state, and 20.4 CPU-seconds in one deck that repeats the history before every step. The saved state thus gives 2.61 times as many rows per CPU-minute, measured outside the cache in the same run.
 
-This report was made by make loadclaim at commit 40ce3ff.
+This report was made by make loadclaim at commit cad21c5.

@@ -128,8 +128,8 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        the steady-state rule on recorded samples, and
        ``twice_the_steady_periods_gives_the_same_value`` in ``tests/decks.rs`` re-bisects a
        dss-50 row of sg13g2_dlhrq_1 after twice its steady periods and requires the value
-       within the 0.2 fC bound. ``.ci/run`` prints its elapsed time, 2496 s on two cores
-       at commit d263f7f with 1349 s of it in the planted faults. ``make bench`` is not
+       within the 0.2 fC bound. ``.ci/run`` prints its elapsed time, 2268 s on two cores
+       on a clean clone of commit a078454 with 1129 s of it in the planted faults. ``make bench`` is not
        built; pending as ``spec:bench``.
    * - DR10
      - medium
@@ -301,10 +301,16 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
      - The inverted-polarity fault rebuilds the program alone and keeps the clean table, the
        replay is grouped per node and state, and the Liberty enters CI only with its measured
        time on two cores.
-     - Partly built. The ``inverted_polarity`` fault of ``signoff/qcrit.toml`` builds with
-       ``cargo build --release`` and must fail ``replay_above_flips``, and ``.ci/run`` prints
-       the time of each step. The grouped replay comes with issue 17 and the Liberty with
-       issue 10.
+     - Built but for the Liberty. The ``inverted_polarity`` fault of ``signoff/qcrit.toml``
+       builds with ``cargo build --release`` and must fail ``replay_above_flips``, and
+       ``.ci/run`` prints the time of each step. The replay runs one deck per target with
+       each of its histories in turn (``shared_decks`` in ``qcrit::replay``). On a clean
+       clone of commit a078454 on two cores, ``signoff run signoff/qcrit.toml --only faults``
+       took 1569 s against 1561 s at commit 7046a77. The inverted-polarity fault itself
+       fell from 1260 s to 651 s, but signoff runs two faults at a time, so the group now
+       waits on the three faults that replay, 507 to 592 s each, and on the clean baseline
+       that ``--only`` adds, 456 s. Within the whole run of ``.ci/run`` the faults took
+       1129 s. The Liberty is not built; pending as ``spec:R5:liberty``.
    * - DR25
      - medium
      - The full table can't come under 8 CPU-hours, because the narrow bracket and state

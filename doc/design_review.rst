@@ -96,7 +96,7 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        restart decks at 1, 39 and 300 fF at tt 27 C, where clock-to-Q at the next launching
        edge reaches 1.12 ns at 300 fF (``reports/loadclaim.md``), and every one of its 54
        points gave a value. The rows at 300 fF on the slow corner are not run; pending as
-       ``spec:R4:slow-corner``.
+       ``spec:DR6:slow-corner``.
    * - DR7
      - medium
      - At 2 % duty and a 100 ns period the check window ends after the next pin edge, and

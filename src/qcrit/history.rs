@@ -587,7 +587,7 @@ mod tests {
         assert_eq!(writing_pin(&found, &levels(0, 1, 0)), Ok("D"));
         assert_eq!(writing_pin(&found, &levels(1, 0, 1)), Ok("SCD"));
 
-        // clock gate: GATE while SCE is 0, SCE while GATE holds the latch input at 1
+        // clock gate: GATE writes while SCE is 0, and SCE while GATE is 0
         let gate = discovered("sg13g2_slgcp_1");
         let pins = |g: u8, sce: u8| -> BTreeMap<String, u8> {
             [("CLK", 1), ("GATE", g), ("SCE", sce)].map(|(p, l)| (p.to_string(), l)).into()

@@ -499,7 +499,7 @@ fn check_launch(trace: &Trace, after: f64, data_period: f64) -> std::result::Res
     Ok(launch.delay)
 }
 
-/// What a save deck gives for one row: the state at the strike instant, the window, and the
+/// What a save deck gives for one row: the state just before the strike, the window, and the
 /// clock-to-Q delay at the next launching edge for a running clock, with the bisection if it ran.
 #[derive(Debug, Clone)]
 pub struct Saved {

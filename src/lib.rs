@@ -7,5 +7,6 @@ pub mod discover;
 pub mod qcrit;
 pub mod liberty;
 pub mod study;
+pub mod timing;
 
 pub use error::{Error, Result};

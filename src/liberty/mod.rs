@@ -2,6 +2,7 @@
 //! value keeps the line it came from, so a missing or garbled one fails with the file and line.
 
 pub mod expr;
+pub mod model;
 pub mod read;
 
 use std::path::Path;

@@ -8,5 +8,6 @@ pub mod qcrit;
 pub mod liberty;
 pub mod study;
 pub mod timing;
+pub mod bench;
 
 pub use error::{Error, Result};

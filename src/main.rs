@@ -5,6 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
+use nipcharge::bench::{self, sta::Constraints, yosys::Script, Design};
 use nipcharge::discover;
 use nipcharge::files;
 use nipcharge::kit::{Kit, LIBERTY_CORNERS};
@@ -107,6 +108,10 @@ enum Command {
     /// Test the load claim: Qcrit and clock-to-Q from a state saved at the smallest Q load
     /// against full histories over the load axis; write build/loadclaim and the report
     Loadclaim(LoadclaimArgs),
+    /// Map the test design with each library; print the mapping bench's figures
+    Mapping(MappingArgs),
+    /// Time the mapped test design in OpenSTA and in ngspice; print the paths bench's figures
+    Paths(PathsArgs),
 }
 
 #[derive(Args)]
@@ -230,6 +235,111 @@ struct LoadclaimArgs {
     /// The run that the report names, for example the make target and commit
     #[arg(long)]
     run: String,
+}
+
+#[derive(Args, Clone)]
+struct Mapper {
+    /// Yosys script
+    #[arg(long, default_value = "synth/map.tcl")]
+    script: PathBuf,
+    /// Cell name pattern that Yosys must not pick, for a library with more cells than ours
+    #[arg(long = "dont-use")]
+    dont_use: Vec<String>,
+}
+
+impl Mapper {
+    fn script(&self) -> Script {
+        Script { path: self.script.clone(), dont_use: self.dont_use.clone() }
+    }
+}
+
+#[derive(Args)]
+struct MappingArgs {
+    #[command(flatten)]
+    common: Common,
+    #[command(flatten)]
+    mapper: Mapper,
+    /// Liberty files, each mapped on its own
+    #[arg(long = "lib", required = true)]
+    libs: Vec<PathBuf>,
+    /// Work folder (default: BUILD/mapping)
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct PathsArgs {
+    #[command(flatten)]
+    common: Common,
+    #[command(flatten)]
+    mapper: Mapper,
+    /// Liberty file to map with and to time
+    #[arg(long)]
+    lib: PathBuf,
+    /// Models and temperature to include ($SIGNOFF_HEADER)
+    #[arg(long)]
+    header: PathBuf,
+    /// Subcircuits of the mapped cells ($SIGNOFF_NETLIST)
+    #[arg(long)]
+    netlist: PathBuf,
+    #[arg(long)]
+    vdd: f64,
+    /// OpenSTA script
+    #[arg(long, default_value = "tcl/paths.tcl")]
+    tcl: PathBuf,
+    /// Clock period, ps
+    #[arg(long, default_value_t = 4000.0)]
+    period_ps: f64,
+    /// Table slew of the clock and the other inputs, ps
+    #[arg(long, default_value_t = 100.0)]
+    slew_ps: f64,
+    /// Load on every output, fF
+    #[arg(long, default_value_t = 10.0)]
+    load_ff: f64,
+    /// Work folder (default: BUILD/paths)
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+fn mapping(args: MappingArgs) -> Result<()> {
+    let (build, _) = args.common.absolute()?;
+    let dir = args.out.unwrap_or_else(|| build.join("mapping"));
+    let start = nipcharge::sim::cpu::own_and_children()?;
+    let mut log = std::io::stderr();
+    let figures = bench::paths::mapping(&args.mapper.script(), &Design::shift(Path::new(".")), &args.libs, &dir, &mut log)?;
+    eprintln!("mapping: {:.1} CPU-seconds", nipcharge::sim::cpu::own_and_children()? - start);
+    print!("{figures}");
+    Ok(())
+}
+
+fn paths(args: PathsArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, _) = args.common.absolute()?;
+    let dir = args.out.unwrap_or_else(|| build.join("paths"));
+    std::fs::create_dir_all(&dir)?;
+    let canonical = |path: &Path| std::fs::canonicalize(path).map_err(|e| Error(format!("{}: {e}", path.display())));
+    let constraints = Constraints { period: args.period_ps * 1e-12, slew: args.slew_ps * 1e-12, load: args.load_ff * 1e-15 };
+    if !(constraints.period > 0.0 && constraints.slew > 0.0 && constraints.load >= 0.0) {
+        return Err(Error("the period and slew must be positive and the load not negative".to_string()));
+    }
+    let start = nipcharge::sim::cpu::own_and_children()?;
+    let run = bench::paths::Bench {
+        design: Design::shift(Path::new(".")),
+        script: args.mapper.script(),
+        tcl: canonical(&args.tcl)?,
+        liberty: args.lib.clone(),
+        header: canonical(&args.header)?,
+        netlist: canonical(&args.netlist)?,
+        vdd: args.vdd,
+        constraints,
+        dir: dir.clone(),
+    };
+    let pool = Pool::new(kit, dir.join("runs"), None, 1)?;
+    let mut log = std::io::stderr();
+    let compared = run.run(&pool, &mut log)?;
+    eprintln!("paths: {:.1} CPU-seconds", nipcharge::sim::cpu::own_and_children()? - start);
+    print!("{}", bench::paths::figures(&compared)?);
+    Ok(())
 }
 
 fn workers(n: Option<usize>) -> usize {
@@ -634,6 +744,8 @@ fn main() -> ExitCode {
         Command::Findings(args) => findings_report(args),
         Command::Replay(args) => replay(args),
         Command::Loadclaim(args) => load_claim(args),
+        Command::Mapping(args) => mapping(args),
+        Command::Paths(args) => paths(args),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,

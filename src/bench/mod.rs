@@ -1,0 +1,39 @@
+//! The mapping and paths benches of the Liberty sign-off. Both map the small test design of
+//! `synth/` with Yosys. The mapping bench counts what Yosys could not map; the paths bench
+//! times the mapped netlist in OpenSTA and in ngspice from the kit's subcircuits, and compares
+//! the arrival of every output.
+
+pub mod deck;
+pub mod paths;
+pub mod sta;
+pub mod verilog;
+pub mod yosys;
+
+use std::path::{Path, PathBuf};
+
+/// The test design and the ports that the ngspice deck drives.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Design {
+    pub verilog: PathBuf,
+    pub top: String,
+    pub clock: String,
+    /// Active-low asynchronous reset of every register.
+    pub reset: String,
+    pub data: String,
+    /// Signals whose latch the design means, so that Yosys's warning on them is expected.
+    pub latches: Vec<String>,
+}
+
+impl Design {
+    /// The three-stage shift register with its output latch, under the project's root.
+    pub fn shift(root: &Path) -> Design {
+        Design {
+            verilog: root.join("synth/shift.v"),
+            top: "shift".to_string(),
+            clock: "clk".to_string(),
+            reset: "reset_n".to_string(),
+            data: "d".to_string(),
+            latches: vec!["q".to_string()],
+        }
+    }
+}

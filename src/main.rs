@@ -49,6 +49,11 @@ impl Common {
         Kit::locate(self.pdk_root.as_deref(), std::env::var_os("PDK_ROOT"), &self.kit)
     }
 
+    fn build_dir(&self) -> Result<PathBuf> {
+        std::fs::create_dir_all(&self.build)?;
+        Ok(std::fs::canonicalize(&self.build)?)
+    }
+
     fn absolute(&self) -> Result<(PathBuf, PathBuf)> {
         std::fs::create_dir_all(&self.build)?;
         let build = std::fs::canonicalize(&self.build)?;
@@ -262,6 +267,9 @@ struct MappingArgs {
     /// Liberty files, each mapped on its own
     #[arg(long = "lib", required = true)]
     libs: Vec<PathBuf>,
+    /// Subcircuits that every mapped cell must have ($SIGNOFF_NETLIST)
+    #[arg(long)]
+    netlist: Option<PathBuf>,
     /// Work folder (default: BUILD/mapping)
     #[arg(long)]
     out: Option<PathBuf>,
@@ -284,6 +292,9 @@ struct PathsArgs {
     netlist: PathBuf,
     #[arg(long)]
     vdd: f64,
+    /// Temperature of the header, C, which must be the library's
+    #[arg(long)]
+    temperature: f64,
     /// OpenSTA script
     #[arg(long, default_value = "tcl/paths.tcl")]
     tcl: PathBuf,
@@ -302,11 +313,11 @@ struct PathsArgs {
 }
 
 fn mapping(args: MappingArgs) -> Result<()> {
-    let (build, _) = args.common.absolute()?;
+    let build = args.common.build_dir()?;
     let dir = args.out.unwrap_or_else(|| build.join("mapping"));
     let start = nipcharge::sim::cpu::own_and_children()?;
     let mut log = std::io::stderr();
-    let figures = bench::paths::mapping(&args.mapper.script(), &Design::shift(Path::new(".")), &args.libs, &dir, &mut log)?;
+    let figures = bench::paths::mapping(&args.mapper.script(), &Design::shift(Path::new(".")), &args.libs, args.netlist.as_deref(), &dir, &mut log)?;
     eprintln!("mapping: {:.1} CPU-seconds", nipcharge::sim::cpu::own_and_children()? - start);
     print!("{figures}");
     Ok(())
@@ -314,7 +325,7 @@ fn mapping(args: MappingArgs) -> Result<()> {
 
 fn paths(args: PathsArgs) -> Result<()> {
     let kit = args.common.kit()?;
-    let (build, _) = args.common.absolute()?;
+    let build = args.common.build_dir()?;
     let dir = args.out.unwrap_or_else(|| build.join("paths"));
     std::fs::create_dir_all(&dir)?;
     let canonical = |path: &Path| std::fs::canonicalize(path).map_err(|e| Error(format!("{}: {e}", path.display())));
@@ -331,6 +342,7 @@ fn paths(args: PathsArgs) -> Result<()> {
         header: canonical(&args.header)?,
         netlist: canonical(&args.netlist)?,
         vdd: args.vdd,
+        temperature: args.temperature,
         constraints,
         dir: dir.clone(),
     };

@@ -1,5 +1,4 @@
-# Maps the test design with one Liberty file. The bench sets DESIGN, TOP, LIBERTY, DONT_USE
-# (cell name patterns, space-separated, may be empty), GENERIC and MAPPED in the environment.
+# Maps the test design with one Liberty file; the bench names the files in the environment.
 yosys -import
 
 read_verilog $::env(DESIGN)

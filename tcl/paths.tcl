@@ -1,5 +1,4 @@
-# Times every output of the mapped test design from the rising clock edge. The bench sets
-# LIBERTY, NETLIST, TOP, CLOCK, and PERIOD, SLEW and LOAD in the library's units.
+# Times every output of the mapped test design from the rising clock edge, in the library's units.
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)

@@ -54,6 +54,26 @@ fn mapping_with_the_two_storage_cells_is_clean() {
     assert_eq!((figure(&f, "errors"), figure(&f, "flip_flops"), figure(&f, "latches")), (0.0, 3.0, 1.0));
 }
 
+#[test]
+fn a_mapped_cell_without_a_subcircuit_is_a_mapping_error() {
+    let dir = scratch("subcircuits");
+    let (_, netlist) = signoff_inputs(&dir);
+    let lib = project().join("tests/cases/bench/storage_only.lib");
+    let run = |netlist: &Path| {
+        nipcharge(&["mapping", "--lib", &lib.display().to_string(), "--netlist", &netlist.display().to_string(), "--out", &dir.join("out").display().to_string()])
+    };
+    assert_eq!(figure(&figures(&run(&netlist)), "errors"), 0.0);
+
+    // the flip-flop alone: the latch has no subcircuit
+    let flops = dir.join("flops.spice");
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    std::fs::write(&flops, text.lines().filter(|l| !l.contains("dlhrq")).collect::<Vec<_>>().join("\n")).unwrap();
+    let out = run(&flops);
+    assert_eq!(figure(&figures(&out), "errors"), 1.0);
+    assert!(String::from_utf8_lossy(&out.stderr).contains("sg13g2_dlhrq_1, which has no subcircuit"));
+    assert!(failure(&run(&dir.join("nowhere.spice"))).contains("nowhere.spice"));
+}
+
 /// Review finding DR20: Yosys stops on the latch when the library has none.
 #[test]
 fn a_library_without_a_latch_gives_mapping_errors() {
@@ -117,6 +137,8 @@ fn paths(lib: &Path, header: &Path, netlist: &Path, dir: &Path) -> Output {
         &netlist.display().to_string(),
         "--vdd",
         "1.2",
+        "--temperature",
+        "25",
         "--build",
         &dir.join("build").display().to_string(),
         "--out",

@@ -478,4 +478,55 @@ mod tests {
         assert_eq!(p.reset()[1], (0.5e-9, 0.0));
         assert!((p.stop() - 18e-9).abs() < 1e-18);
     }
+
+    fn subckt(name: &str, ports: &[&str]) -> Subckt {
+        Subckt { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), devices: vec![], text: String::new(), line: 1 }
+    }
+
+    const SHIFT_ONE: &str = "module shift(clk, reset_n, d, q);\ninput clk;\ninput reset_n;\ninput d;\noutput q;\nwire [1:0] s;\n\
+        sg13g2_dfrbp_1 _4_ (.CLK(clk), .D(d), .Q(s[0]), .Q_N(), .RESET_B(reset_n));\n\
+        sg13g2_dlhrq_1 _3_ (.D(s[0]), .GATE(clk), .Q(q), .RESET_B(reset_n));\nendmodule\n";
+
+    fn render_shift(text: &str, cells: &[Subckt]) -> Result<String> {
+        let library = Library::parse(include_str!("../../tests/cases/bench/storage_only.lib"), "storage_only.lib").unwrap();
+        let plan = Plan::new(Constraints { period: 4e-9, slew: 60e-12, load: 10e-15 }, 1.2, thresholds());
+        let module = parse(text, "shift.v").unwrap();
+        render(&module, &Design::shift(Path::new(".")), &library, cells, Path::new("/h.spice"), Path::new("/n.spice"), &plan, Path::new("/w.txt"))
+    }
+
+    fn kit_order() -> Vec<Subckt> {
+        vec![
+            subckt("sg13g2_dfrbp_1", &["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]),
+            subckt("sg13g2_dlhrq_1", &["Q", "D", "GATE", "RESET_B", "VDD", "VSS"]),
+        ]
+    }
+
+    #[test]
+    fn cells_follow_the_subcircuit_port_order() {
+        let deck = render_shift(SHIFT_ONE, &kit_order()).unwrap();
+        assert!(deck.contains("\nX_4_ s_0_ open__4__Q_N clk d reset_n vdd vss sg13g2_dfrbp_1\n"), "{deck}");
+        assert!(deck.contains("\nX_3_ q s_0_ clk reset_n vdd vss sg13g2_dlhrq_1\n"), "{deck}");
+        assert!(deck.contains("\nCload_q q 0 1.000000e-14\n"), "{deck}");
+        assert!(deck.contains("wrdata /w.txt v(clk) v(q)\n"), "{deck}");
+        assert!(deck.contains("set num_threads=1"));
+    }
+
+    #[test]
+    fn a_deck_that_cannot_stand_for_the_netlist_fails() {
+        let cases = [
+            (SHIFT_ONE.replace(".D(d), ", ".D(), "), kit_order(), "input pin D is not connected"),
+            (SHIFT_ONE.to_string(), kit_order()[..1].to_vec(), "which the netlist lacks"),
+            (SHIFT_ONE.replace(".GATE(clk)", ".GATE(clk), .SCE(d)"), kit_order(), "has no port SCE"),
+            (SHIFT_ONE.replace("input d;", "input d;\ninput e;").replace("shift(clk,", "shift(e, clk,"), kit_order(), "does not drive input e"),
+            (SHIFT_ONE.replace("reset_n", "rst"), kit_order(), "no input reset_n"),
+            (SHIFT_ONE.replace("s[0]", "VDD"), kit_order(), "supply node"),
+        ];
+        for (text, cells, says) in cases {
+            let e = render_shift(&text, &cells).unwrap_err();
+            assert!(e.0.contains(says), "{says}: {e}");
+        }
+        let mut odd = kit_order();
+        odd[1].ports.insert(0, "NOTAPIN".into());
+        assert!(render_shift(SHIFT_ONE, &odd).unwrap_err().0.contains("not a pin of sg13g2_dlhrq_1"));
+    }
 }

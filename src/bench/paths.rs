@@ -65,7 +65,7 @@ pub fn compare(sta: &[Arrival], spice: &[Measured]) -> Result<Vec<Compared>> {
                 other.clock_edge
             );
         }
-        if !(first.arrival > 0.0) {
+        if first.arrival.is_nan() || first.arrival <= 0.0 {
             fail!("output {} {}s {:e} s from the clock edge in ngspice", a.output, a.edge.name(), first.arrival);
         }
         out.push(Compared { output: a.output.clone(), edge: a.edge, sta: a.arrival, spice: first.arrival, startpoint: a.startpoint.clone() });
@@ -107,6 +107,7 @@ pub struct Bench {
     /// The cells' subcircuits ($SIGNOFF_NETLIST).
     pub netlist: PathBuf,
     pub vdd: f64,
+    pub temperature: f64,
     /// Clock period, input slew and output load, in seconds and farads.
     pub constraints: Constraints,
     /// Work folder: the Yosys and OpenSTA logs, the deck's run folder and its waveforms.
@@ -115,11 +116,14 @@ pub struct Bench {
 
 impl Bench {
     /// Maps, times and simulates, and pairs the paths. The library must be mapped without an
-    /// error, and its nominal supply must be the corner's.
+    /// error, and its nominal supply and temperature must be the corner's.
     pub fn run(&self, pool: &Pool, log: &mut dyn std::io::Write) -> Result<Vec<Compared>> {
         let library = Library::read(&self.liberty)?;
         if (library.header.nom_voltage - self.vdd).abs() > 1e-6 {
             fail!("library {} is for {} V and the corner for {} V", self.liberty.display(), library.header.nom_voltage, self.vdd);
+        }
+        if (library.header.nom_temperature - self.temperature).abs() > 1e-6 {
+            fail!("library {} is for {} C and the corner for {} C", self.liberty.display(), library.header.nom_temperature, self.temperature);
         }
         let thresholds = Thresholds::of(&library.header)?;
 
@@ -132,7 +136,7 @@ impl Bench {
         writeln!(log, "mapped {} flip-flops and {} latches with {}", count.flip_flops, count.latches, self.liberty.display())?;
 
         let sta_log = self.dir.join("sta.log");
-        let timed = sta::run(&self.tcl, &self.liberty, &mapped.netlist_file, &self.design.top, &self.design.clock, &self.constraints, &library.header, &sta_log)?;
+        let timed = sta::run(&self.tcl, &self.liberty, &mapped.netlist_file, &self.design, &self.constraints, &library.header, &sta_log)?;
 
         // the same netlist in ngspice
         let cells = netlist_cells(&self.netlist)?;
@@ -162,13 +166,21 @@ impl Bench {
     }
 }
 
-/// The mapping bench over several libraries, with one line a library on `log`.
-pub fn mapping(script: &Script, design: &Design, libraries: &[PathBuf], dir: &Path, log: &mut dyn std::io::Write) -> Result<String> {
+/// The mapping bench over several libraries, with one line a library on `log`. With a
+/// netlist, a mapped cell that it lacks counts as an error.
+pub fn mapping(script: &Script, design: &Design, libraries: &[PathBuf], netlist: Option<&Path>, dir: &Path, log: &mut dyn std::io::Write) -> Result<String> {
+    let cells = match netlist {
+        Some(path) => netlist_cells(path)?,
+        None => Vec::new(),
+    };
     let mut counts = Vec::new();
     for (i, liberty) in libraries.iter().enumerate() {
         let mapped = yosys::map(script, design, liberty, &dir.join(format!("lib{i}")))?;
         let library = Library::read(liberty)?;
-        let count = yosys::count(&mapped, &library);
+        let mut count = yosys::count(&mapped, &library);
+        if netlist.is_some() {
+            count.errors.extend(yosys::missing_subcircuits(&mapped, &cells));
+        }
         writeln!(log, "{}: {} flip-flops, {} latches, {} errors", liberty.display(), count.flip_flops, count.latches, count.errors.len())?;
         for e in &count.errors {
             writeln!(log, "  {e}")?;

@@ -3,6 +3,7 @@
 use std::path::Path;
 use std::process::Command;
 
+use super::Design;
 use crate::liberty::Header;
 use crate::timing::Edge;
 use crate::{fail, Error, Result};
@@ -32,7 +33,7 @@ pub struct Arrival {
 
 /// Runs OpenSTA on the script with the library, the mapped netlist and the constraints
 /// converted to the library's units. A non-zero exit or any line we cannot read fails.
-pub fn run(tcl: &Path, liberty: &Path, netlist: &Path, top: &str, clock: &str, constraints: &Constraints, header: &Header, log: &Path) -> Result<Vec<Arrival>> {
+pub fn run(tcl: &Path, liberty: &Path, netlist: &Path, design: &Design, constraints: &Constraints, header: &Header, log: &Path) -> Result<Vec<Arrival>> {
     if !liberty.is_file() {
         fail!("library {} is not there", liberty.display());
     }
@@ -43,8 +44,8 @@ pub fn run(tcl: &Path, liberty: &Path, netlist: &Path, top: &str, clock: &str, c
         .arg(tcl)
         .env("LIBERTY", liberty)
         .env("NETLIST", netlist)
-        .env("TOP", top)
-        .env("CLOCK", clock)
+        .env("TOP", &design.top)
+        .env("CLOCK", &design.clock)
         .env("PERIOD", format!("{}", constraints.period / time))
         .env("SLEW", format!("{}", constraints.slew / time))
         .env("LOAD", format!("{}", constraints.load / capacitance))
@@ -56,7 +57,7 @@ pub fn run(tcl: &Path, liberty: &Path, netlist: &Path, top: &str, clock: &str, c
     if !output.status.success() {
         fail!("sta ended with {} on {}; see {}", output.status, liberty.display(), log.display());
     }
-    let arrivals = parse(&stdout, &stderr, clock)?;
+    let arrivals = parse(&stdout, &stderr, &design.clock)?;
     for a in &arrivals {
         check_slew(a, constraints)?;
     }

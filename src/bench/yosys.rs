@@ -6,6 +6,7 @@ use std::process::Command;
 use super::verilog::{self, Module};
 use super::Design;
 use crate::liberty::Library;
+use crate::netlist::Subckt;
 use crate::{fail, Error, Result};
 
 /// The Yosys script and the cells it must not pick.
@@ -208,6 +209,18 @@ pub fn count(mapped: &Mapped, library: &Library) -> Count {
         count.errors.push(format!("{} of {} latches did not reach a library latch", inferred.1 - count.latches, inferred.1));
     }
     count
+}
+
+/// Instances of the mapped netlist whose cell has no subcircuit among `cells`, so that the
+/// mapped design could not be simulated from the transistor netlist.
+pub fn missing_subcircuits(mapped: &Mapped, cells: &[Subckt]) -> Vec<String> {
+    let Some(netlist) = &mapped.netlist else { return Vec::new() };
+    netlist
+        .instances
+        .iter()
+        .filter(|i| !i.cell.starts_with('$') && !cells.iter().any(|c| c.name.eq_ignore_ascii_case(&i.cell)))
+        .map(|i| format!("{} is a {}, which has no subcircuit in the netlist", i.name, i.cell))
+        .collect()
 }
 
 /// The mapping bench's figures over several libraries: every error of each, and the fewest

@@ -21,7 +21,7 @@ library (flops_only) {
   nom_temperature : 25;
   nom_voltage : 1.2;
   cell (sg13g2_dfrbp_1) {
-    area : 50;
+    area : 40;
     ff (IQ, IQN) {
       clocked_on : "CLK";
       next_state : "D";

@@ -21,7 +21,7 @@ library (storage_only) {
   nom_temperature : 25;
   nom_voltage : 1.2;
   cell (sg13g2_dfrbp_1) {
-    area : 50;
+    area : 40;
     ff (IQ, IQN) {
       clocked_on : "CLK";
       next_state : "D";
@@ -50,7 +50,7 @@ library (storage_only) {
     }
   }
   cell (sg13g2_dlhrq_1) {
-    area : 27;
+    area : 20;
     latch (IQ, IQN) {
       enable : "GATE";
       data_in : "D";

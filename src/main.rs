@@ -317,7 +317,7 @@ fn mapping(args: MappingArgs) -> Result<()> {
     let dir = args.out.unwrap_or_else(|| build.join("mapping"));
     let start = nipcharge::sim::cpu::own_and_children()?;
     let mut log = std::io::stderr();
-    let figures = bench::paths::mapping(&args.mapper.script(), &Design::shift(Path::new(".")), &args.libs, args.netlist.as_deref(), &dir, &mut log)?;
+    let figures = bench::mapping(&args.mapper.script(), &Design::shift(Path::new(".")), &args.libs, args.netlist.as_deref(), &dir, &mut log)?;
     eprintln!("mapping: {:.1} CPU-seconds", nipcharge::sim::cpu::own_and_children()? - start);
     print!("{figures}");
     Ok(())

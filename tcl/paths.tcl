@@ -15,7 +15,7 @@ foreach object [all_outputs] {
     set port [get_full_name $object]
     foreach edge {rise fall} {
         puts "nipcharge path $port $edge"
-        report_checks -${edge}_to [get_ports $port] -unconstrained -path_delay max -format json -digits 6
+        report_checks -${edge}_to [get_ports $port] -unconstrained -path_delay max -format json
         incr count
     }
 }

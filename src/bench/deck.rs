@@ -206,7 +206,7 @@ pub fn render(
                 fail!("instance {}: the subcircuit {} has no port {pin}", instance.name, subckt.name);
             }
         }
-        let mut line = format!("X{}", nodes_name(&instance.name));
+        let mut line = format!("X{}", spice_name(&instance.name));
         for port in &subckt.ports {
             let node = match port.to_ascii_uppercase().as_str() {
                 "VDD" => "vdd".to_string(),
@@ -214,7 +214,7 @@ pub fn render(
                 _ => match instance.pins.iter().find(|(p, _)| p.eq_ignore_ascii_case(port)).and_then(|(_, s)| s.as_ref()) {
                     Some(signal) => node_of(signal, &nodes),
                     None => match cell.pin(port).map(|p| p.direction.as_str()) {
-                        Some("output") => format!("open_{}_{port}", nodes_name(&instance.name)),
+                        Some("output") => format!("open_{}_{port}", spice_name(&instance.name)),
                         Some(direction) => fail!("instance {}: {direction} pin {port} is not connected", instance.name),
                         None => fail!("instance {}: port {port} of the subcircuit is not a pin of {} in the library", instance.name, cell.name),
                     },
@@ -240,7 +240,7 @@ pub fn render(
     Ok(deck)
 }
 
-fn nodes_name(instance: &str) -> String {
+fn spice_name(instance: &str) -> String {
     instance.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' }).collect()
 }
 
@@ -509,6 +509,15 @@ mod tests {
         assert!(deck.contains("\nCload_q q 0 1.000000e-14\n"), "{deck}");
         assert!(deck.contains("wrdata /w.txt v(clk) v(q)\n"), "{deck}");
         assert!(deck.contains("set num_threads=1"));
+    }
+
+    #[test]
+    fn an_assign_joins_a_net_to_its_port() {
+        let text = SHIFT_ONE.replace(".Q(q)", ".Q(s[1])").replace("endmodule", "assign q = s[1];\nendmodule");
+        let deck = render_shift(&text, &kit_order()).unwrap();
+        assert!(deck.contains("\nX_3_ q s_0_ clk reset_n vdd vss sg13g2_dlhrq_1\n"), "{deck}");
+        let tied = SHIFT_ONE.replace("endmodule", "assign q = 1'h0;\nendmodule");
+        assert!(render_shift(&tied, &kit_order()).unwrap_err().0.contains("tied to a constant"));
     }
 
     #[test]

@@ -1,7 +1,7 @@
 //! The paths bench: each output's arrival from the rising clock edge in OpenSTA against the
 //! same path in ngspice, and the figures that sign-off reads.
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use super::deck::{self, Measured, Plan};
 use super::sta::{self, Arrival, Constraints};
@@ -164,30 +164,6 @@ impl Bench {
         }
         Ok(paths)
     }
-}
-
-/// The mapping bench over several libraries, with one line a library on `log`. With a
-/// netlist, a mapped cell that it lacks counts as an error.
-pub fn mapping(script: &Script, design: &Design, libraries: &[PathBuf], netlist: Option<&Path>, dir: &Path, log: &mut dyn std::io::Write) -> Result<String> {
-    let cells = match netlist {
-        Some(path) => netlist_cells(path)?,
-        None => Vec::new(),
-    };
-    let mut counts = Vec::new();
-    for (i, liberty) in libraries.iter().enumerate() {
-        let mapped = yosys::map(script, design, liberty, &dir.join(format!("lib{i}")))?;
-        let library = Library::read(liberty)?;
-        let mut count = yosys::count(&mapped, &library);
-        if netlist.is_some() {
-            count.errors.extend(yosys::missing_subcircuits(&mapped, &cells));
-        }
-        writeln!(log, "{}: {} flip-flops, {} latches, {} errors", liberty.display(), count.flip_flops, count.latches, count.errors.len())?;
-        for e in &count.errors {
-            writeln!(log, "  {e}")?;
-        }
-        counts.push(count);
-    }
-    yosys::figures(&counts)
 }
 
 #[cfg(test)]

@@ -1,4 +1,4 @@
-# Maps the test design with one Liberty file; the bench names the files in the environment.
+# Maps the test design with one Liberty file, named with the other files in the environment.
 yosys -import
 
 read_verilog $::env(DESIGN)

@@ -20,13 +20,13 @@ pub struct Plan {
     pub constraints: Constraints,
     pub vdd: f64,
     pub thresholds: Thresholds,
-    /// Start of the reset's rising ramp; the reset is low before it.
+    /// Start of the reset's rising ramp, with the reset low before it.
     pub release: f64,
     /// Start of the first rising clock ramp.
     pub first_edge: f64,
-    /// Rising clock edges in all; the data for edge k is 1 when k is even.
+    /// Rising clock edges in all. The data for edge k is 1 when k is even.
     pub edges: usize,
-    /// Edges, counted from 0, at which arrivals are taken; the earlier ones fill the chain.
+    /// Edges, counted from 0, at which arrivals are taken. The earlier ones fill the chain.
     pub measured: Vec<usize>,
     /// Largest time step of the transient.
     pub step_cap: f64,
@@ -87,7 +87,7 @@ fn pwl(points: &[(f64, f64)]) -> Result<String> {
     Ok(format!("PWL({})", text.join(" ")))
 }
 
-/// The SPICE node of each net of the module: assigns join nets, with a port's name kept over
+/// The SPICE node of each net of the module. Assigns join nets, with a port's name kept over
 /// an internal one, and constants go to the rails.
 fn nodes(module: &Module) -> Result<BTreeMap<String, String>> {
     let mut name: BTreeMap<String, String> = BTreeMap::new();
@@ -404,7 +404,7 @@ mod tests {
         parse("module m(clk, reset_n, d, q);\ninput clk;\ninput reset_n;\ninput d;\noutput q;\nendmodule\n", "m.v").unwrap()
     }
 
-    /// Waves on the plan's time points: the clock ramp of edge 1 spans 6.0 to 6.1 ns, so it is
+    /// Waves on a 0.1 ns grid. The clock ramp of edge 1 spans 6.0 to 6.1 ns, so it is
     /// at 0.5 V at 6.05 ns.
     fn waves(q: &[(f64, f64)]) -> Waves {
         let times: Vec<f64> = (0..=100).map(|i| i as f64 * 0.1e-9).collect();
@@ -428,7 +428,7 @@ mod tests {
 
     #[test]
     fn an_output_that_rises_once_gives_its_arrival() {
-        // q ramps from 0 at 6.2 ns to 1 at 6.4 ns, so it crosses 0.5 V at 6.3 ns: 250 ps
+        // q crosses 0.5 V at 6.3 ns, 250 ps after the clock
         let w = waves(&[(0.0, 0.0), (6.2e-9, 0.0), (6.4e-9, 1.0), (10e-9, 1.0)]);
         let m = arrivals(&w, &module(), &Design::shift(Path::new(".")), &plan()).unwrap();
         assert_eq!(m.len(), 1);
@@ -470,7 +470,7 @@ mod tests {
     #[test]
     fn data_alternates_after_the_reset() {
         let p = Plan::new(Constraints { period: 4e-9, slew: 60e-12, load: 10e-15 }, 1.2, thresholds());
-        // a 60 ps slew is a 100 ps ramp; data rises before edges 0 and 2 and falls before 1 and 3
+        // a 60 ps slew is a 100 ps ramp, and data rises before edges 0 and 2
         let d = p.data();
         assert_eq!(d[1], (1e-9, 0.0));
         assert!((d[2].0 - 1.1e-9).abs() < 1e-18 && d[2].1 == 1.2);

@@ -1,5 +1,5 @@
 //! The mapping and paths benches of the Liberty sign-off. Both map the small test design of
-//! `synth/` with Yosys. The mapping bench counts what Yosys could not map; the paths bench
+//! `synth/` with Yosys. The mapping bench counts what Yosys could not map, and the paths bench
 //! times the mapped netlist in OpenSTA and in ngspice from the kit's subcircuits, and compares
 //! the arrival of every output.
 

@@ -1,5 +1,5 @@
-//! The paths bench: each output's arrival from the rising clock edge in OpenSTA against the
-//! same path in ngspice, and the figures that sign-off reads.
+//! The paths bench compares each output's arrival from the rising clock edge in OpenSTA with the
+//! same path in ngspice, and prints the figures that sign-off reads.
 
 use std::path::PathBuf;
 
@@ -27,7 +27,7 @@ pub struct Compared {
 }
 
 impl Compared {
-    /// Error of the OpenSTA arrival against ngspice, in percent; positive when OpenSTA is later.
+    /// Error of the OpenSTA arrival against ngspice in percent, positive when OpenSTA is later.
     pub fn error_pct(&self) -> f64 {
         (self.sta - self.spice) / self.spice * 100.0
     }
@@ -73,7 +73,7 @@ pub fn compare(sta: &[Arrival], spice: &[Measured]) -> Result<Vec<Compared>> {
     Ok(out)
 }
 
-/// The path of the largest error in size; the first of equal ones.
+/// The path of the largest error in size, the first of equal ones.
 pub fn worst(paths: &[Compared]) -> Option<&Compared> {
     paths.iter().fold(None, |worst: Option<&Compared>, p| match worst {
         Some(w) if w.error_pct().abs() >= p.error_pct().abs() => Some(w),
@@ -110,7 +110,7 @@ pub struct Bench {
     pub temperature: f64,
     /// Clock period, input slew and output load, in seconds and farads.
     pub constraints: Constraints,
-    /// Work folder: the Yosys and OpenSTA logs, the deck's run folder and its waveforms.
+    /// Work folder of the Yosys and OpenSTA logs, the deck's run folder and its waveforms.
     pub dir: PathBuf,
 }
 

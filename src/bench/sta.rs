@@ -68,7 +68,7 @@ pub fn run(tcl: &Path, liberty: &Path, netlist: &Path, design: &Design, constrai
 const MARK: &str = "nipcharge path ";
 const DONE: &str = "nipcharge paths done ";
 
-/// Reads the script's output: a marker line and one JSON report for each output and edge,
+/// Reads the script's output of a marker line and one JSON report for each output and edge,
 /// then a closing count. Any other line, a second path or none, or a path that starts
 /// anywhere but at the rising edge of `clock` fails.
 pub fn parse(stdout: &str, stderr: &str, clock: &str) -> Result<Vec<Arrival>> {

@@ -1,4 +1,4 @@
-//! Reader of the structural Verilog that Yosys writes with `-noexpr`: one module of ports,
+//! Reader of the structural Verilog that Yosys writes with `-noexpr`, one module of ports,
 //! wires, `assign` aliases and cell instances with named connections. Anything else is an
 //! error, so that a netlist we cannot read is never taken as a smaller one.
 
@@ -19,11 +19,11 @@ pub struct Instance {
     /// The cell type, without the escape of `\$_DFF_P_`.
     pub cell: String,
     pub name: String,
-    /// Pin and signal in the order written; an empty `.Q_N()` has no signal.
+    /// Pin and signal in the order written. An empty `.Q_N()` has no signal.
     pub pins: Vec<(String, Option<Signal>)>,
 }
 
-/// One bit: a net such as `q1` or `stage[2]`, or a constant.
+/// One bit, a net such as `q1` or `stage[2]` or a constant.
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Signal {
     Net(String),
@@ -186,7 +186,7 @@ impl Parser<'_> {
     }
 }
 
-/// Reads the one module of a netlist. Buses are declared by range and read bit by bit; a
+/// Reads the one module of a netlist. Buses are declared by range and read bit by bit, and a
 /// port bus is an error, since each bench drives its ports one by one.
 pub fn parse(text: &str, file: &str) -> Result<Module> {
     let mut p = Parser { tokens: tokens(text, file)?, at: 0, file };

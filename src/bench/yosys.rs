@@ -24,7 +24,7 @@ pub struct Log {
     pub warnings: Vec<String>,
 }
 
-/// One Yosys run: its judged log, the design before any library cell was chosen, and the
+/// One Yosys run with its judged log, the design before any library cell was chosen, and the
 /// mapped netlist, each present only where Yosys wrote it.
 #[derive(Debug, Clone)]
 pub struct Mapped {
@@ -54,7 +54,7 @@ pub enum Kind {
 }
 
 /// Sorts every line of a Yosys run. Errors and warnings count, except the warning that the
-/// design's own latches were inferred; any other line that mentions an error or a warning
+/// design's own latches were inferred. Any other line that mentions an error or a warning
 /// counts as an error, since we cannot tell what it means.
 pub fn judge_log(stdout: &str, stderr: &str, design: &Design) -> Log {
     let expected: Vec<String> = design

@@ -221,3 +221,29 @@ fn the_paths_bench_fails_on_a_missing_garbled_or_latchless_library() {
     let text = failure(&paths(&project().join("tests/cases/bench/storage_only.lib"), &header, &netlist, &dir));
     assert!(text.contains("report of q1 rise"), "{text}");
 }
+
+#[test]
+fn a_missing_tool_fails_the_bench() {
+    let dir = scratch("tools");
+    let lib = project().join("tests/cases/bench/storage_only.lib").display().to_string();
+    let out = dir.join("out").display().to_string();
+    let run = |args: &[&str], path: &Path| Command::new(env!("CARGO_BIN_EXE_nipcharge")).args(args).current_dir(project()).env("PATH", path).output().unwrap();
+
+    let text = failure(&run(&["mapping", "--lib", &lib, "--out", &out], &dir.join("nothing")));
+    assert!(text.contains("cannot run yosys"), "{text}");
+
+    // Yosys and ngspice alone on the path, so that the mapping runs and OpenSTA is missing
+    let bin = dir.join("bin");
+    std::fs::create_dir_all(&bin).unwrap();
+    for tool in ["yosys", "ngspice"] {
+        let found = ["/usr/local/bin", "/usr/bin"].into_iter().map(|d| Path::new(d).join(tool)).find(|p| p.is_file()).expect(tool);
+        std::os::unix::fs::symlink(found, bin.join(tool)).unwrap();
+    }
+    let (header, netlist) = (dir.join("header.spice"), dir.join("cells.spice"));
+    std::fs::write(&header, "* not read\n").unwrap();
+    std::fs::write(&netlist, "* not read\n").unwrap();
+    let (header, netlist) = (header.display().to_string(), netlist.display().to_string());
+    let args = ["paths", "--lib", &lib, "--header", &header, "--netlist", &netlist, "--vdd", "1.2", "--temperature", "25", "--out", &out];
+    let text = failure(&run(&args, &bin));
+    assert!(text.contains("cannot run sta"), "{text}");
+}

@@ -186,27 +186,37 @@ pub fn count(mapped: &Mapped, library: &Library) -> Count {
         None => count.errors.push("Yosys stopped before the design was synthesised".to_string()),
     }
 
-    if let Some(netlist) = &mapped.netlist {
-        for instance in &netlist.instances {
-            if instance.cell.starts_with('$') {
-                count.errors.push(format!("{} of type {} is left unmapped", instance.name, instance.cell));
-                continue;
+    let Some(netlist) = &mapped.netlist else {
+        count.errors.push("Yosys wrote no mapped netlist".to_string());
+        return count;
+    };
+    let mut left = (0, 0);
+    for instance in &netlist.instances {
+        if instance.cell.starts_with('$') {
+            count.errors.push(format!("{} of type {} is left unmapped", instance.name, instance.cell));
+            match generic_kind(&instance.cell) {
+                Some(Kind::FlipFlop) => left.0 += 1,
+                Some(Kind::Latch) => left.1 += 1,
+                None => {}
             }
-            match library.cells.iter().find(|c| c.name == instance.cell) {
-                Some(cell) => match cell.storage.as_ref().map(|s| s.group.as_str()) {
-                    Some("ff") => count.flip_flops += 1,
-                    Some("latch") => count.latches += 1,
-                    _ => {}
-                },
-                None => count.errors.push(format!("{} is a {}, which the library lacks", instance.name, instance.cell)),
-            }
+            continue;
+        }
+        match library.cells.iter().find(|c| c.name == instance.cell) {
+            Some(cell) => match cell.storage.as_ref().map(|s| s.group.as_str()) {
+                Some("ff") => count.flip_flops += 1,
+                Some("latch") => count.latches += 1,
+                _ => {}
+            },
+            None => count.errors.push(format!("{} is a {}, which the library lacks", instance.name, instance.cell)),
         }
     }
-    if inferred.0 > count.flip_flops {
-        count.errors.push(format!("{} of {} flip-flops did not reach a library flip-flop", inferred.0 - count.flip_flops, inferred.0));
+
+    // storage that vanished, or became a cell of another kind
+    if inferred.0 > count.flip_flops + left.0 {
+        count.errors.push(format!("{} of {} flip-flops are missing from the mapped netlist", inferred.0 - count.flip_flops - left.0, inferred.0));
     }
-    if inferred.1 > count.latches {
-        count.errors.push(format!("{} of {} latches did not reach a library latch", inferred.1 - count.latches, inferred.1));
+    if inferred.1 > count.latches + left.1 {
+        count.errors.push(format!("{} of {} latches are missing from the mapped netlist", inferred.1 - count.latches - left.1, inferred.1));
     }
     count
 }
@@ -280,6 +290,38 @@ mod tests {
         assert_eq!(log.errors.len(), 1);
         let log = judge_log(&CLEAN.replace("1 total", "2 total"), "", &design());
         assert_eq!(log.errors, ["Yosys counts 2 warnings and the log holds 1"]);
+    }
+
+    const GENERIC: &str = "module shift(clk, d, q);\ninput clk;\ninput d;\noutput q;\nwire s;\n\
+        \\$_DFF_PN0_ a (.C(clk), .D(d), .Q(s), .R(d));\n\\$_DLATCH_PN0_ b (.D(s), .E(clk), .Q(q), .R(d));\nendmodule\n";
+
+    fn counted(mapped: &str) -> Count {
+        let library = Library::parse(include_str!("../../tests/cases/bench/storage_only.lib"), "storage_only.lib").unwrap();
+        let mapped = Mapped {
+            liberty: PathBuf::from("storage_only.lib"),
+            log: Log::default(),
+            generic: Some(verilog::parse(GENERIC, "generic.v").unwrap()),
+            netlist: Some(verilog::parse(mapped, "mapped.v").unwrap()),
+            netlist_file: PathBuf::from("mapped.v"),
+        };
+        count(&mapped, &library)
+    }
+
+    #[test]
+    fn each_storage_element_that_is_not_mapped_counts_once() {
+        let mapped = GENERIC.replace("\\$_DFF_PN0_ a (.C(clk)", "sg13g2_dfrbp_1 a (.CLK(clk)").replace("\\$_DLATCH_PN0_ b (.D(s), .E(clk)", "sg13g2_dlhrq_1 b (.D(s), .GATE(clk)");
+        assert_eq!(counted(&mapped), Count { flip_flops: 1, latches: 1, errors: vec![] });
+
+        // the latch left as Yosys inferred it
+        let left = GENERIC.replace("\\$_DFF_PN0_ a (.C(clk)", "sg13g2_dfrbp_1 a (.CLK(clk)");
+        let c = counted(&left);
+        assert_eq!((c.flip_flops, c.latches), (1, 0));
+        assert_eq!(c.errors, ["b of type $_DLATCH_PN0_ is left unmapped"]);
+
+        // the flip-flop gone, and a cell that the library lacks
+        let gone = mapped.replace("sg13g2_dfrbp_1 a (.CLK(clk), .D(d), .Q(s), .R(d));", "sg13g2_buf_1 a (.A(d), .X(s));");
+        let c = counted(&gone);
+        assert_eq!(c.errors, ["a is a sg13g2_buf_1, which the library lacks", "1 of 1 flip-flops are missing from the mapped netlist"]);
     }
 
     #[test]

@@ -18,7 +18,7 @@
 
 `nipcharge mapping --lib LIB... --netlist $SIGNOFF_NETLIST` maps the design with each library and prints `errors`, `flip_flops` and `latches`. Every Yosys error and warning counts as an error, and so does any other line that mentions an error or a warning. The one exception is the warning that Yosys infers a latch for `q`, which the design means. A flip-flop or latch of the design that does not reach a library cell of its kind counts too, and so does a mapped cell without a subcircuit in the netlist. The flip-flop and latch counts are the fewest that any one library gave.
 
-For example, a library with the flip-flop and no latch (`tests/cases/bench/flops_only.lib`) stops Yosys with `$_DLATCH_PN0_ ... cannot be legalized`, which gives three errors, as review finding DR20 expects. A missing library file, a library that our Liberty reader cannot read, and a Yosys that ends without an error line fail the bench.
+For example, a library with the flip-flop and no latch (`tests/cases/bench/flops_only.lib`) stops Yosys with `$_DLATCH_PN0_ ... cannot be legalized` before it writes a netlist, which gives two errors, as review finding DR20 expects. A missing library file, a library that our Liberty reader cannot read, and a Yosys that ends without an error line fail the bench.
 
 ## Paths bench
 

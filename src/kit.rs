@@ -76,6 +76,11 @@ impl Kit {
             .join("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
     }
 
+    pub fn stdcell_lef(&self) -> PathBuf {
+        self.dir()
+            .join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+    }
+
     /// Shipped Liberty file, named without `.lib` (`sg13g2_stdcell_typ_1p20V_25C`).
     pub fn stdcell_liberty(&self, name: &str) -> PathBuf {
         self.dir()

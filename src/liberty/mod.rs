@@ -2,13 +2,16 @@
 //! value keeps the line it came from, so a missing or garbled one fails with the file and line.
 
 pub mod expr;
+pub mod lef;
 pub mod model;
 pub mod read;
+pub mod write;
 
 use std::path::Path;
 
 use serde::Serialize;
 
+use crate::timing::Table;
 use crate::{fail, Result};
 use read::{Attribute, Group, Value};
 
@@ -43,6 +46,7 @@ pub struct Header {
     pub operating_conditions: Vec<OperatingConditions>,
     pub default_operating_conditions: Option<String>,
     pub lu_table_template: Vec<Template>,
+    pub power_lut_template: Vec<Template>,
 }
 
 /// A unit as the header writes it: `1ns` is 1 of `ns`, `(1,pf)` is 1 of `pf`.
@@ -73,6 +77,9 @@ pub struct Template {
 pub struct Cell {
     pub name: String,
     pub area: Option<f64>,
+    pub cell_leakage_power: Option<f64>,
+    #[serde(skip)]
+    pub leakage_power: Vec<LeakagePower>,
     pub clock_gating_integrated_cell: Option<String>,
     pub dont_use: Option<bool>,
     pub pins: Vec<Pin>,
@@ -106,7 +113,14 @@ pub struct Pin {
     pub nextstate_type: Option<String>,
     pub signal_type: Option<String>,
     pub capacitance: Option<f64>,
+    pub rise_capacitance: Option<f64>,
+    pub fall_capacitance: Option<f64>,
+    pub max_transition: Option<f64>,
+    pub min_capacitance: Option<f64>,
+    pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,
+    #[serde(skip)]
+    pub internal_power: Vec<InternalPower>,
     #[serde(skip)]
     pub line: usize,
 }
@@ -120,9 +134,67 @@ pub struct Timing {
     pub sdf_cond: Option<String>,
     /// Kinds of the table groups inside, in file order (`cell_rise`, `rise_transition`, ...).
     pub tables: Vec<String>,
+    /// The same tables with their indices and values.
+    #[serde(skip)]
+    pub lookups: Vec<Lookup>,
     #[serde(skip)]
     pub line: usize,
 }
+
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct InternalPower {
+    pub related_pin: Option<String>,
+    pub when: Option<String>,
+    pub lookups: Vec<Lookup>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct LeakagePower {
+    pub when: Option<String>,
+    /// In the header's leakage power unit, as written.
+    pub value: f64,
+    pub line: usize,
+}
+
+/// One table group, such as `cell_rise (TIMING_DELAY_7x7ds1) { ... }`, in SI units: seconds,
+/// farads and joules.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Lookup {
+    pub kind: String,
+    pub template: String,
+    /// The template's variables; none for `scalar`.
+    pub variable_1: Option<String>,
+    pub variable_2: Option<String>,
+    pub values: Values,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub enum Values {
+    /// A `scalar` table's one value.
+    Scalar(f64),
+    Table(Table),
+}
+
+/// Factors from the header's units to SI units.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Scales {
+    pub time: f64,
+    pub capacitance: f64,
+    pub leakage: f64,
+    /// Liberty has no energy unit. Internal power tables are read in the voltage unit times
+    /// the capacitive load unit, which is picojoules for volts and picofarads.
+    pub energy: f64,
+}
+
+/// Square metres in the unit of Liberty's `area`, the square micrometre of the kit's libraries.
+pub const AREA_UNIT: f64 = 1e-12;
+
+/// Table kinds of a timing group and of an internal_power group.
+pub const TIMING_TABLES: [&str; 6] =
+    ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_constraint", "fall_constraint"];
+pub const POWER_TABLES: [&str; 2] = ["rise_power", "fall_power"];
 
 /// The `ff` or `latch` group.
 #[derive(Debug, Clone, PartialEq, Serialize)]
@@ -161,6 +233,53 @@ pub struct StateRow {
 
 const DIRECTIONS: [&str; 4] = ["input", "output", "inout", "internal"];
 
+impl Header {
+    /// The header of a library tree, whose cells are not read.
+    pub fn from_tree(tree: &Group, file: &str) -> Result<Header> {
+        if tree.kind != "library" {
+            fail!("{file}:{}: expected a library group, found {}", tree.line, tree.title());
+        }
+        header(tree, &Place { file })
+    }
+
+    pub fn scales(&self) -> Result<Scales> {
+        let capacitance = self.capacitive_load_unit.si()?;
+        Ok(Scales {
+            time: self.time_unit.si()?,
+            capacitance,
+            leakage: self.leakage_power_unit.si()?,
+            energy: self.voltage_unit.si()? * capacitance,
+        })
+    }
+
+    pub fn template(&self, name: &str) -> Option<&Template> {
+        self.lu_table_template.iter().chain(&self.power_lut_template).find(|t| t.name == name)
+    }
+}
+
+impl Scales {
+    /// SI units of one table axis.
+    pub fn of_variable(&self, variable: &str) -> Result<f64> {
+        match variable {
+            "input_net_transition" | "input_transition_time" | "constrained_pin_transition"
+            | "related_pin_transition" => Ok(self.time),
+            "total_output_net_capacitance" => Ok(self.capacitance),
+            other => fail!("table variable {other} has no known unit"),
+        }
+    }
+
+    /// SI units of one table kind's values.
+    pub fn of_table(&self, kind: &str) -> Result<f64> {
+        if TIMING_TABLES.contains(&kind) {
+            Ok(self.time)
+        } else if POWER_TABLES.contains(&kind) {
+            Ok(self.energy)
+        } else {
+            fail!("table kind {kind} has no known unit")
+        }
+    }
+}
+
 impl Library {
     pub fn read(path: &Path) -> Result<Library> {
         let file = path.display().to_string();
@@ -175,13 +294,11 @@ impl Library {
 
     pub fn from_tree(tree: &Group, file: &str) -> Result<Library> {
         let at = Place { file };
-        if tree.kind != "library" {
-            fail!("{file}:{}: expected a library group, found {}", tree.line, tree.title());
-        }
-        let header = header(tree, &at)?;
+        let header = Header::from_tree(tree, file)?;
+        let context = Context { header: &header, scales: header.scales()? };
         let cells = tree
             .groups_of("cell")
-            .map(|g| cell(g, &at))
+            .map(|g| cell(g, &at, &context))
             .collect::<Result<Vec<_>>>()?;
         Ok(Library {
             file: file.to_string(),
@@ -249,6 +366,12 @@ pub fn dump(lib: &Library, cells: &[String]) -> serde_json::Value {
 
 struct Place<'a> {
     file: &'a str,
+}
+
+/// What reading a table needs from the header.
+struct Context<'a> {
+    header: &'a Header,
+    scales: Scales,
 }
 
 impl Place<'_> {
@@ -412,6 +535,10 @@ fn header(tree: &Group, at: &Place) -> Result<Header> {
             .groups_of("lu_table_template")
             .map(|g| template(g, at))
             .collect::<Result<Vec<_>>>()?,
+        power_lut_template: tree
+            .groups_of("power_lut_template")
+            .map(|g| template(g, at))
+            .collect::<Result<Vec<_>>>()?,
         name,
     };
 
@@ -491,28 +618,30 @@ fn load_unit(tree: &Group, at: &Place) -> Result<Unit> {
     }
 }
 
-fn template(group: &Group, at: &Place) -> Result<Template> {
-    let index = |name: &str| -> Result<Option<Vec<f64>>> {
-        let Some(attribute) = at.only(group, name)? else {
-            return Ok(None);
-        };
-        let Value::Complex(args) = &attribute.value else {
-            fail!("{}:{}: {name} must be a complex attribute", at.file, attribute.line);
-        };
-        let values = args
-            .iter()
-            .flat_map(|a| a.split(','))
-            .map(|v| at.parse_number(v, name, attribute.line))
-            .collect::<Result<Vec<f64>>>()?;
-        if values.is_empty() {
-            fail!("{}:{}: {name} holds no value", at.file, attribute.line);
-        }
-        if values.windows(2).any(|w| w[0] >= w[1]) {
-            fail!("{}:{}: {name} does not increase", at.file, attribute.line);
-        }
-        Ok(Some(values))
+/// An `index_1 ("...")` or `index_2` attribute, which must rise strictly.
+fn index(group: &Group, name: &str, at: &Place) -> Result<Option<Vec<f64>>> {
+    let Some(attribute) = at.only(group, name)? else {
+        return Ok(None);
     };
+    let Value::Complex(args) = &attribute.value else {
+        fail!("{}:{}: {name} must be a complex attribute", at.file, attribute.line);
+    };
+    let values = args
+        .iter()
+        .flat_map(|a| a.split(','))
+        .map(|v| at.parse_number(v, name, attribute.line))
+        .collect::<Result<Vec<f64>>>()?;
+    if values.is_empty() {
+        fail!("{}:{}: {name} holds no value", at.file, attribute.line);
+    }
+    if values.windows(2).any(|w| w[0] >= w[1]) {
+        fail!("{}:{}: {name} does not increase", at.file, attribute.line);
+    }
+    Ok(Some(values))
+}
 
+fn template(group: &Group, at: &Place) -> Result<Template> {
+    let index = |name: &str| index(group, name, at);
     let name = at.name(group)?;
     let variable_2 = at.text(group, "variable_2")?;
     let index_2 = index("index_2")?;
@@ -536,11 +665,11 @@ fn template(group: &Group, at: &Place) -> Result<Template> {
     })
 }
 
-fn cell(group: &Group, at: &Place) -> Result<Cell> {
+fn cell(group: &Group, at: &Place, context: &Context) -> Result<Cell> {
     let test_cell = match at.one_group(group, &["test_cell"])? {
         None => None,
         Some(g) => Some(TestCell {
-            pins: pins(g, at)?,
+            pins: pins(g, at, context)?,
             storage: storage(g, at)?,
             statetable: statetable(g, at)?,
         }),
@@ -548,9 +677,20 @@ fn cell(group: &Group, at: &Place) -> Result<Cell> {
     Ok(Cell {
         name: at.name(group)?,
         area: at.number(group, "area")?,
+        cell_leakage_power: at.number(group, "cell_leakage_power")?,
+        leakage_power: group
+            .groups_of("leakage_power")
+            .map(|g| {
+                Ok(LeakagePower {
+                    when: at.text(g, "when")?,
+                    value: at.needed_number(g, "value")?,
+                    line: g.line,
+                })
+            })
+            .collect::<Result<Vec<_>>>()?,
         clock_gating_integrated_cell: at.text(group, "clock_gating_integrated_cell")?,
         dont_use: at.flag(group, "dont_use")?,
-        pins: pins(group, at)?,
+        pins: pins(group, at, context)?,
         storage: storage(group, at)?,
         statetable: statetable(group, at)?,
         test_cell,
@@ -558,10 +698,10 @@ fn cell(group: &Group, at: &Place) -> Result<Cell> {
     })
 }
 
-fn pins(group: &Group, at: &Place) -> Result<Vec<Pin>> {
+fn pins(group: &Group, at: &Place, context: &Context) -> Result<Vec<Pin>> {
     let mut pins: Vec<Pin> = Vec::new();
     for g in group.groups_of("pin") {
-        let pin = pin(g, at)?;
+        let pin = pin(g, at, context)?;
         if let Some(first) = pins.iter().find(|p| p.name == pin.name) {
             fail!(
                 "{}:{}: pin {} is defined twice in {}; the first is at line {}",
@@ -577,7 +717,7 @@ fn pins(group: &Group, at: &Place) -> Result<Vec<Pin>> {
     Ok(pins)
 }
 
-fn pin(group: &Group, at: &Place) -> Result<Pin> {
+fn pin(group: &Group, at: &Place, context: &Context) -> Result<Pin> {
     let direction = at.needed_text(group, "direction")?;
     if !DIRECTIONS.contains(&direction.as_str()) {
         fail!(
@@ -601,6 +741,11 @@ fn pin(group: &Group, at: &Place) -> Result<Pin> {
         nextstate_type: at.text(group, "nextstate_type")?,
         signal_type: at.text(group, "signal_type")?,
         capacitance: at.number(group, "capacitance")?,
+        rise_capacitance: at.number(group, "rise_capacitance")?,
+        fall_capacitance: at.number(group, "fall_capacitance")?,
+        max_transition: at.number(group, "max_transition")?,
+        min_capacitance: at.number(group, "min_capacitance")?,
+        max_capacitance: at.number(group, "max_capacitance")?,
         timing: group
             .groups_of("timing")
             .map(|g| {
@@ -611,12 +756,102 @@ fn pin(group: &Group, at: &Place) -> Result<Pin> {
                     when: at.text(g, "when")?,
                     sdf_cond: at.text(g, "sdf_cond")?,
                     tables: g.groups.iter().map(|t| t.kind.clone()).collect(),
+                    lookups: lookups(g, &TIMING_TABLES, &context.header.lu_table_template, at, context)?,
+                    line: g.line,
+                })
+            })
+            .collect::<Result<Vec<_>>>()?,
+        internal_power: group
+            .groups_of("internal_power")
+            .map(|g| {
+                Ok(InternalPower {
+                    related_pin: at.text(g, "related_pin")?,
+                    when: at.text(g, "when")?,
+                    lookups: lookups(g, &POWER_TABLES, &context.header.power_lut_template, at, context)?,
                     line: g.line,
                 })
             })
             .collect::<Result<Vec<_>>>()?,
         line: group.line,
     })
+}
+
+/// The table groups of a timing or internal_power group. Each names a template of `templates`
+/// or `scalar`, and its own indices replace the template's.
+fn lookups(group: &Group, kinds: &[&str], templates: &[Template], at: &Place, context: &Context) -> Result<Vec<Lookup>> {
+    let mut found = Vec::new();
+    for table in &group.groups {
+        let here = format!("{}:{}: {}", at.file, table.line, table.title());
+        if !kinds.contains(&table.kind.as_str()) {
+            fail!("{here} is none of the tables {} of {}", kinds.join(", "), group.title());
+        }
+        let template = at.name(table)?;
+        let scale = context.scales.of_table(&table.kind)?;
+        let Some(attribute) = at.only(table, "values")? else {
+            fail!("{here} has no values");
+        };
+        let Value::Complex(rows) = &attribute.value else {
+            fail!("{}:{}: values must be a complex attribute", at.file, attribute.line);
+        };
+        let rows = rows
+            .iter()
+            .map(|row| {
+                row.split(',')
+                    .map(|v| Ok(at.parse_number(v, "values", attribute.line)? * scale))
+                    .collect::<Result<Vec<f64>>>()
+            })
+            .collect::<Result<Vec<_>>>()?;
+
+        if template == "scalar" {
+            let [row] = rows.as_slice() else {
+                fail!("{here} has {} rows of values, but a scalar table holds one value", rows.len());
+            };
+            let [value] = row.as_slice() else {
+                fail!("{here} has {} values, but a scalar table holds one", row.len());
+            };
+            found.push(Lookup {
+                kind: table.kind.clone(),
+                template,
+                variable_1: None,
+                variable_2: None,
+                values: Values::Scalar(*value),
+                line: table.line,
+            });
+            continue;
+        }
+
+        let Some(shape) = templates.iter().find(|t| t.name == template) else {
+            fail!("{here} names template {template}, which the header does not define for this table");
+        };
+        let own_1 = index(table, "index_1", at)?;
+        let own_2 = index(table, "index_2", at)?;
+        if shape.variable_2.is_none() && own_2.is_some() {
+            fail!("{here} has index_2, but template {template} has one variable");
+        }
+        let axis = |values: Vec<f64>, variable: &str| -> Result<Vec<f64>> {
+            let scale = context.scales.of_variable(variable).map_err(|e| crate::Error(format!("{here}: {e}")))?;
+            Ok(values.into_iter().map(|v| v * scale).collect())
+        };
+        let index_1 = axis(own_1.unwrap_or_else(|| shape.index_1.clone()), &shape.variable_1)?;
+        let (index_2, values) = match (&shape.variable_2, own_2.or_else(|| shape.index_2.clone())) {
+            (Some(variable), Some(index_2)) => (axis(index_2, variable)?, rows),
+            // one row on a one-axis table, one value per point of index_1
+            _ => match rows.as_slice() {
+                [row] => (Vec::new(), row.iter().map(|&v| vec![v]).collect()),
+                _ => fail!("{here} has {} rows of values, but its template has one variable", rows.len()),
+            },
+        };
+        let table_values = Table::new(index_1, index_2, values).map_err(|e| crate::Error(format!("{here}: {e}")))?;
+        found.push(Lookup {
+            kind: table.kind.clone(),
+            template,
+            variable_1: Some(shape.variable_1.clone()),
+            variable_2: shape.variable_2.clone(),
+            values: Values::Table(table_values),
+            line: table.line,
+        });
+    }
+    Ok(found)
 }
 
 fn storage(group: &Group, at: &Place) -> Result<Option<Storage>> {

@@ -1,0 +1,485 @@
+//! Liberty text from the characterised cell models, and the per-corner library that `make` merges
+//! from the per-cell files under the header of the shipped library.
+//!
+//! Each table names a template of its variables and sizes. A shipped template is taken where one
+//! fits, and otherwise a template of our own, named after its family and sizes
+//! (`nipcharge_delay_8x7`), which the merger defines in the header from the first table that
+//! names it. Every table writes its own indices, so a template's indices are only its shape.
+
+use std::collections::BTreeSet;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use super::model::{CellModel, NamedTable, PinModel, PowerModel, TimingModel};
+use super::read::{self, Group, Value};
+use super::{Header, Library, Scales, AREA_UNIT, POWER_TABLES, TIMING_TABLES};
+use crate::{fail, Error, Result};
+
+/// A template family of our own: its name part, whether it is a power template, and its
+/// variables.
+struct Family {
+    name: &'static str,
+    power: bool,
+    variable_1: &'static str,
+    variable_2: Option<&'static str>,
+}
+
+const FAMILIES: [Family; 5] = [
+    Family { name: "delay", power: false, variable_1: "input_net_transition", variable_2: Some("total_output_net_capacitance") },
+    Family { name: "constraint", power: false, variable_1: "constrained_pin_transition", variable_2: Some("related_pin_transition") },
+    Family { name: "pulse", power: false, variable_1: "constrained_pin_transition", variable_2: None },
+    Family { name: "power", power: true, variable_1: "input_transition_time", variable_2: Some("total_output_net_capacitance") },
+    Family { name: "passive", power: true, variable_1: "input_transition_time", variable_2: None },
+];
+
+const PREFIX: &str = "nipcharge_";
+
+/// Header attributes that describe the shipped file rather than ours.
+const DROPPED: [&str; 3] = ["comment", "date", "revision"];
+
+/// One `cell (NAME) { ... }` group in the header's units, indented as inside a library.
+pub fn write_cell(model: &CellModel, header: &Header) -> Result<String> {
+    let scales = header.scales()?;
+    let within = |e: Error| Error(format!("cell {}: {e}", model.cell));
+    let mut out = String::new();
+    let _ = writeln!(out, "  cell ({}) {{", model.cell);
+
+    positive("area", model.area).map_err(within)?;
+    let _ = writeln!(out, "    area : {};", number(model.area / AREA_UNIT));
+
+    // leakage, the cell's mean first
+    let means: Vec<_> = model.leakage.iter().filter(|l| l.when.is_none()).collect();
+    match means.as_slice() {
+        [] => {}
+        [mean] => {
+            let _ = writeln!(out, "    cell_leakage_power : {};", number(finite("leakage", mean.watts).map_err(within)? / scales.leakage));
+        }
+        _ => return Err(within(Error(format!("{} leakage values have no when", means.len())))),
+    }
+    for state in model.leakage.iter().filter(|l| l.when.is_some()) {
+        let watts = finite("leakage", state.watts).map_err(within)?;
+        let _ = writeln!(out, "    leakage_power () {{");
+        let _ = writeln!(out, "      value : {};", number(watts / scales.leakage));
+        let _ = writeln!(out, "      when : {};", quoted(state.when.as_deref().unwrap_or_default()));
+        let _ = writeln!(out, "    }}");
+    }
+
+    if let Some(group) = &model.group {
+        if !["ff", "latch"].contains(&group.kind.as_str()) {
+            return Err(within(Error(format!("storage group {} is neither ff nor latch", group.kind))));
+        }
+        let _ = writeln!(out, "    {} ({}, {}) {{", group.kind, group.variables[0], group.variables[1]);
+        for (name, value) in group.fields() {
+            if let Some(value) = value {
+                let _ = writeln!(out, "      {name} : {};", quoted(value));
+            }
+        }
+        let _ = writeln!(out, "    }}");
+    }
+
+    for pin in &model.pins {
+        write_pin(&mut out, pin, header, &scales).map_err(|e| within(Error(format!("pin {}: {e}", pin.name))))?;
+    }
+    out.push_str("  }\n");
+    Ok(out)
+}
+
+fn write_pin(out: &mut String, pin: &PinModel, header: &Header, scales: &Scales) -> Result<()> {
+    if !["input", "output"].contains(&pin.direction.as_str()) {
+        fail!("direction {} is neither input nor output", pin.direction)
+    }
+    let _ = writeln!(out, "    pin ({}) {{", pin.name);
+    let _ = writeln!(out, "      direction : {};", pin.direction);
+    if let Some(function) = &pin.function {
+        let _ = writeln!(out, "      function : {};", quoted(function));
+    }
+    if pin.clock {
+        let _ = writeln!(out, "      clock : true;");
+    }
+    if let Some(kind) = &pin.nextstate_type {
+        let _ = writeln!(out, "      nextstate_type : {kind};");
+    }
+    let scalars = [
+        ("capacitance", pin.capacitance, scales.capacitance),
+        ("rise_capacitance", pin.rise_capacitance, scales.capacitance),
+        ("fall_capacitance", pin.fall_capacitance, scales.capacitance),
+        ("max_transition", pin.max_transition, scales.time),
+        ("min_capacitance", pin.min_capacitance, scales.capacitance),
+        ("max_capacitance", pin.max_capacitance, scales.capacitance),
+    ];
+    for (name, value, scale) in scalars {
+        if let Some(value) = value {
+            let _ = writeln!(out, "      {name} : {};", number(positive(name, value)? / scale));
+        }
+    }
+    for timing in &pin.timing {
+        write_timing(out, timing, header, scales)?;
+    }
+    for power in &pin.internal_power {
+        write_power(out, power, header, scales)?;
+    }
+    out.push_str("    }\n");
+    Ok(())
+}
+
+fn write_timing(out: &mut String, timing: &TimingModel, header: &Header, scales: &Scales) -> Result<()> {
+    let place = format!("timing {} from {}", timing.timing_type, timing.related_pin);
+    let _ = writeln!(out, "      timing () {{");
+    let _ = writeln!(out, "        related_pin : {};", quoted(&timing.related_pin));
+    if let Some(sense) = &timing.timing_sense {
+        let _ = writeln!(out, "        timing_sense : {sense};");
+    }
+    let _ = writeln!(out, "        timing_type : {};", timing.timing_type);
+    if let Some(when) = &timing.when {
+        let _ = writeln!(out, "        when : {};", quoted(when));
+    }
+    write_tables(out, &timing.tables, &TIMING_TABLES, false, header, scales).map_err(|e| Error(format!("{place}: {e}")))?;
+    out.push_str("      }\n");
+    Ok(())
+}
+
+// Energy is written in the voltage unit times the capacitive load unit, which Liberty implies
+// for internal power and which is pJ for the kit's volts and picofarads.
+fn write_power(out: &mut String, power: &PowerModel, header: &Header, scales: &Scales) -> Result<()> {
+    let place = format!("internal_power from {}", power.related_pin.as_deref().unwrap_or("no pin"));
+    let _ = writeln!(out, "      internal_power () {{");
+    if let Some(pin) = &power.related_pin {
+        let _ = writeln!(out, "        related_pin : {};", quoted(pin));
+    }
+    if let Some(when) = &power.when {
+        let _ = writeln!(out, "        when : {};", quoted(when));
+    }
+    write_tables(out, &power.tables, &POWER_TABLES, true, header, scales).map_err(|e| Error(format!("{place}: {e}")))?;
+    out.push_str("      }\n");
+    Ok(())
+}
+
+fn write_tables(out: &mut String, tables: &[NamedTable], kinds: &[&str], power: bool, header: &Header, scales: &Scales) -> Result<()> {
+    if tables.is_empty() {
+        fail!("holds no table")
+    }
+    let mut seen = BTreeSet::new();
+    for named in tables {
+        if !kinds.contains(&named.kind.as_str()) {
+            fail!("table {} is none of {}", named.kind, kinds.join(", "))
+        }
+        if !seen.insert(named.kind.as_str()) {
+            fail!("table {} is given twice", named.kind)
+        }
+        let t = &named.table;
+        t.check().map_err(|e| Error(format!("{}: {e}", named.kind)))?;
+        if named.variable_2.is_some() == t.index_2.is_empty() {
+            fail!("{}: variable_2 and index_2 must come together", named.kind)
+        }
+        let template = template_for(header, power, named)?;
+        let value_scale = scales.of_table(&named.kind)?;
+
+        let _ = writeln!(out, "        {} ({template}) {{", named.kind);
+        let axis = |values: &[f64], variable: &str| -> Result<String> {
+            let scale = scales.of_variable(variable)?;
+            Ok(values.iter().map(|v| number(v / scale)).collect::<Vec<_>>().join(", "))
+        };
+        let _ = writeln!(out, "          index_1 (\"{}\");", axis(&t.index_1, &named.variable_1)?);
+        if let Some(variable) = &named.variable_2 {
+            let _ = writeln!(out, "          index_2 (\"{}\");", axis(&t.index_2, variable)?);
+        }
+        let rows: Vec<String> = if named.variable_2.is_some() {
+            t.values
+                .iter()
+                .map(|row| row.iter().map(|v| number(v / value_scale)).collect::<Vec<_>>().join(", "))
+                .collect()
+        } else {
+            vec![t.values.iter().map(|row| number(row[0] / value_scale)).collect::<Vec<_>>().join(", ")]
+        };
+        let _ = writeln!(out, "          values ( \\");
+        for (i, row) in rows.iter().enumerate() {
+            let comma = if i + 1 < rows.len() { "," } else { "" };
+            let _ = writeln!(out, "            \"{row}\"{comma} \\");
+        }
+        let _ = writeln!(out, "          );");
+        out.push_str("        }\n");
+    }
+    Ok(())
+}
+
+/// The shipped template of the table's variables and sizes, else one of our families.
+fn template_for(header: &Header, power: bool, named: &NamedTable) -> Result<String> {
+    let shipped = if power { &header.power_lut_template } else { &header.lu_table_template };
+    let (n1, n2) = (named.table.index_1.len(), named.table.index_2.len());
+    let fits = shipped.iter().find(|t| {
+        t.variable_1 == named.variable_1
+            && t.variable_2 == named.variable_2
+            && t.index_1.len() == n1
+            && t.index_2.as_ref().map_or(0, |i| i.len()) == n2
+    });
+    if let Some(t) = fits {
+        return Ok(t.name.clone());
+    }
+    let family = FAMILIES.iter().find(|f| {
+        f.power == power && f.variable_1 == named.variable_1 && f.variable_2 == named.variable_2.as_deref()
+    });
+    match family {
+        Some(f) if f.variable_2.is_some() => Ok(format!("{PREFIX}{}_{n1}x{n2}", f.name)),
+        Some(f) => Ok(format!("{PREFIX}{}_{n1}", f.name)),
+        None => fail!(
+            "{}: no template has variables {} and {}",
+            named.kind,
+            named.variable_1,
+            named.variable_2.as_deref().unwrap_or("none")
+        ),
+    }
+}
+
+/// A template of our own that a cell's table names, in the header's units as written.
+struct Defined {
+    name: String,
+    family: &'static Family,
+    index_1: String,
+    index_2: Option<String>,
+}
+
+/// The family and sizes that a template name of ours gives: `nipcharge_delay_8x7`.
+fn family_of(name: &str) -> Option<(&'static Family, usize, Option<usize>)> {
+    let rest = name.strip_prefix(PREFIX)?;
+    let (family, sizes) = rest.rsplit_once('_')?;
+    let family = FAMILIES.iter().find(|f| f.name == family)?;
+    let size = |s: &str| s.parse::<usize>().ok().filter(|&n| n >= 2);
+    match (family.variable_2, sizes.split_once('x')) {
+        (Some(_), Some((a, b))) => Some((family, size(a)?, Some(size(b)?))),
+        (None, None) => Some((family, size(sizes)?, None)),
+        _ => None,
+    }
+}
+
+/// The whole library `name`: the shipped header, the templates of ours that the cells name, and
+/// the cells.
+pub fn merge(shipped: &Path, name: &str, cells: &[String]) -> Result<String> {
+    let sources: Vec<(String, String)> =
+        cells.iter().enumerate().map(|(i, text)| (format!("cell text {}", i + 1), text.clone())).collect();
+    merge_sources(shipped, name, &sources)
+}
+
+/// As `merge`, with each cell's text after the name that its messages give, such as its file.
+pub fn merge_sources(shipped: &Path, name: &str, cells: &[(String, String)]) -> Result<String> {
+    let file = shipped.display().to_string();
+    let tree = read::read(shipped)?;
+    // the shipped cells are read too, so that a garbled one fails here with its line
+    let header = Library::from_tree(&tree, &file)?.header;
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        fail!("library name '{name}' must be letters, digits and underscores")
+    }
+    if cells.is_empty() {
+        fail!("library {name} would hold no cell")
+    }
+
+    // cells and the templates of ours that they name
+    let mut names: Vec<(String, String, usize)> = Vec::new();
+    let mut defined: Vec<Defined> = Vec::new();
+    for (source, text) in cells {
+        let cell = read::parse(text, source)?;
+        if cell.kind != "cell" || cell.args.len() != 1 {
+            fail!("{source}:{}: holds {}, but must hold one cell group", cell.line, cell.title());
+        }
+        let cell_name = cell.args[0].clone();
+        if let Some((first, _, line)) = names.iter().find(|(n, _, _)| *n == cell_name) {
+            fail!("{source}:{}: cell {cell_name} is given twice; the first is in {first}:{line}", cell.line);
+        }
+        collect_templates(&cell, source, &header, &file, &mut defined)?;
+        names.push((cell_name, source.clone(), cell.line));
+    }
+
+    let mut out = String::new();
+    let _ = writeln!(out, "library ({name}) {{");
+    let _ = writeln!(out, "  comment : {};", quoted(&format!("nipcharge characterisation under the header of {}", header.name)));
+    let (volts, farads) = (&header.voltage_unit, &header.capacitive_load_unit);
+    let _ = writeln!(
+        out,
+        "  /* internal power: energy per transition in {}{} x {}{} = {} J */",
+        number(volts.value),
+        volts.unit,
+        number(farads.value),
+        farads.unit,
+        number(header.scales()?.energy)
+    );
+    let mut items: Vec<(usize, Item)> = Vec::new();
+    for a in &tree.attributes {
+        if !DROPPED.contains(&a.name.as_str()) {
+            items.push((a.line, Item::Attribute(a)));
+        }
+    }
+    for g in tree.groups.iter().filter(|g| g.kind != "cell") {
+        items.push((g.line, Item::Group(g)));
+    }
+    items.sort_by_key(|(line, _)| *line);
+    for (_, item) in items {
+        match item {
+            Item::Attribute(a) => print_attribute(&mut out, &a.name, &a.value, 1),
+            Item::Group(g) => print_group(&mut out, g, 1),
+        }
+    }
+    for d in &defined {
+        let kind = if d.family.power { "power_lut_template" } else { "lu_table_template" };
+        let _ = writeln!(out, "  {kind} ({}) {{", d.name);
+        let _ = writeln!(out, "    variable_1 : {};", d.family.variable_1);
+        if let Some(variable) = d.family.variable_2 {
+            let _ = writeln!(out, "    variable_2 : {variable};");
+        }
+        let _ = writeln!(out, "    index_1 (\"{}\");", d.index_1);
+        if let Some(index) = &d.index_2 {
+            let _ = writeln!(out, "    index_2 (\"{index}\");");
+        }
+        out.push_str("  }\n");
+    }
+    for (_, text) in cells {
+        out.push_str(text.trim_end_matches('\n'));
+        out.push('\n');
+    }
+    out.push_str("}\n");
+
+    // the merged text read back, templates and tables included
+    let merged = format!("merged library {name}");
+    let lib = Library::parse(&out, &merged)?;
+    if lib.cells.len() != cells.len() {
+        fail!("{merged}: holds {} cells, but {} were merged", lib.cells.len(), cells.len());
+    }
+    Ok(out)
+}
+
+enum Item<'a> {
+    Attribute(&'a read::Attribute),
+    Group(&'a Group),
+}
+
+/// Finds the templates of ours that the tables of a cell name and checks the rest are shipped.
+fn collect_templates(cell: &Group, source: &str, header: &Header, file: &str, defined: &mut Vec<Defined>) -> Result<()> {
+    for pin in cell.groups_of("pin") {
+        for parent in pin.groups.iter().filter(|g| g.kind == "timing" || g.kind == "internal_power") {
+            for table in &parent.groups {
+                let here = format!("{source}:{}: {}", table.line, table.title());
+                let [template] = table.args.as_slice() else {
+                    fail!("{here} must name one template");
+                };
+                if template == "scalar" || header.template(template).is_some() {
+                    continue;
+                }
+                let Some((family, n1, n2)) = family_of(template) else {
+                    fail!("{here} names template {template}, which neither {file} nor nipcharge defines");
+                };
+                if family.power != POWER_TABLES.contains(&table.kind.as_str()) {
+                    fail!("{here} names template {template} of the wrong kind for this table");
+                }
+                let index_1 = own_index(table, "index_1", n1, &here)?;
+                let index_2 = match n2 {
+                    Some(n) => Some(own_index(table, "index_2", n, &here)?),
+                    None => None,
+                };
+                if !defined.iter().any(|d| d.name == *template) {
+                    defined.push(Defined { name: template.clone(), family, index_1, index_2 });
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// A table's own index, which a template of ours takes as its shape.
+fn own_index(table: &Group, name: &str, size: usize, here: &str) -> Result<String> {
+    let found: Vec<_> = table.attributes_of(name).collect();
+    let [attribute] = found.as_slice() else {
+        fail!("{here} must give its own {name} once, since its template is one of ours");
+    };
+    let Value::Complex(args) = &attribute.value else {
+        fail!("{here}: {name} must be a complex attribute");
+    };
+    let text = args.join(", ");
+    let points = text.split(',').count();
+    if points != size {
+        fail!("{here}: {name} has {points} points, but its template name says {size}");
+    }
+    Ok(text)
+}
+
+fn print_group(out: &mut String, group: &Group, depth: usize) {
+    let pad = "  ".repeat(depth);
+    let args: Vec<String> = group.args.iter().map(|a| word(a)).collect();
+    let _ = writeln!(out, "{pad}{} ({}) {{", group.kind, args.join(", "));
+    let mut items: Vec<(usize, Item)> = group.attributes.iter().map(|a| (a.line, Item::Attribute(a))).collect();
+    items.extend(group.groups.iter().map(|g| (g.line, Item::Group(g))));
+    items.sort_by_key(|(line, _)| *line);
+    for (_, item) in items {
+        match item {
+            Item::Attribute(a) => print_attribute(out, &a.name, &a.value, depth + 1),
+            Item::Group(g) => print_group(out, g, depth + 1),
+        }
+    }
+    let _ = writeln!(out, "{pad}}}");
+}
+
+fn print_attribute(out: &mut String, name: &str, value: &Value, depth: usize) {
+    let pad = "  ".repeat(depth);
+    match value {
+        Value::Simple(text) => {
+            let _ = writeln!(out, "{pad}{name} : {};", word(text));
+        }
+        Value::Complex(args) => {
+            let args: Vec<String> = args.iter().map(|a| word(a)).collect();
+            let _ = writeln!(out, "{pad}{name} ({});", args.join(", "));
+        }
+    }
+}
+
+/// A value bare where it is a name or a number, else quoted.
+fn word(text: &str) -> String {
+    let name = text.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    let numeric = !text.is_empty()
+        && text.chars().all(|c| c.is_ascii_digit() || "+-.eE".contains(c))
+        && text.parse::<f64>().is_ok();
+    if name || numeric {
+        text.to_string()
+    } else {
+        quoted(text)
+    }
+}
+
+fn quoted(text: &str) -> String {
+    format!("\"{}\"", text.replace('"', "\\\""))
+}
+
+/// Ten significant digits, plain where that is short, so a value read back is within 1e-9.
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let scientific = format!("{value:.9e}");
+    let (mantissa, exponent) = scientific.split_once('e').expect("an exponent in {:e}");
+    let exponent: i32 = exponent.parse().expect("a whole exponent");
+    if (-4..=6).contains(&exponent) {
+        let decimals = (9 - exponent) as usize;
+        trim(&format!("{value:.decimals$}")).to_string()
+    } else {
+        format!("{}e{exponent}", trim(mantissa))
+    }
+}
+
+fn trim(text: &str) -> &str {
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.')
+    } else {
+        text
+    }
+}
+
+fn finite(name: &str, value: f64) -> Result<f64> {
+    if !value.is_finite() {
+        fail!("{name} is {value}")
+    }
+    Ok(value)
+}
+
+fn positive(name: &str, value: f64) -> Result<f64> {
+    if !(value > 0.0 && value.is_finite()) {
+        fail!("{name} is {value}, but must be positive")
+    }
+    Ok(value)
+}

@@ -11,7 +11,7 @@ import sys
 from liberty.parser import LibertyParser
 from liberty.types import EscapedString, Group, WithUnit
 
-HEADER_GROUPS = ("operating_conditions", "lu_table_template")
+HEADER_GROUPS = ("operating_conditions", "lu_table_template", "power_lut_template")
 STORAGE_GROUPS = ("ff", "latch")
 
 

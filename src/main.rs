@@ -107,6 +107,23 @@ enum Command {
     /// Test the load claim: Qcrit and clock-to-Q from a state saved at the smallest Q load
     /// against full histories over the load axis; write build/loadclaim and the report
     Loadclaim(LoadclaimArgs),
+    /// Merge the per-cell Liberty files of one corner under the header of its shipped library
+    Merge(MergeArgs),
+}
+
+#[derive(Args)]
+struct MergeArgs {
+    #[command(flatten)]
+    common: Common,
+    /// Liberty corner: tt, ss or ff
+    #[arg(long)]
+    corner: String,
+    /// Folder of the per-cell files, each CELL.lib (default: BUILD/lib/CORNER/cells)
+    #[arg(long)]
+    cells_dir: Option<PathBuf>,
+    /// Library to write (default: BUILD/lib/CORNER/nipcharge_CORNER.lib)
+    #[arg(long)]
+    out: Option<PathBuf>,
 }
 
 #[derive(Args)]
@@ -627,6 +644,42 @@ fn load_claim(args: LoadclaimArgs) -> Result<()> {
     Ok(())
 }
 
+fn merge_corner(args: MergeArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let Some(corner) = LIBERTY_CORNERS.iter().find(|c| c.name == args.corner) else {
+        let names: Vec<&str> = LIBERTY_CORNERS.iter().map(|c| c.name).collect();
+        return Err(Error(format!("Liberty corner {} is none of {}", args.corner, names.join(", "))));
+    };
+    let folder = args.common.build.join("lib").join(corner.name);
+    let cells_dir = args.cells_dir.unwrap_or_else(|| folder.join("cells"));
+    let out = args.out.unwrap_or_else(|| folder.join(format!("nipcharge_{}.lib", corner.name)));
+
+    // every CELL.lib of the folder, in name order
+    let listing = std::fs::read_dir(&cells_dir).map_err(|e| Error(format!("{}: {e}", cells_dir.display())))?;
+    let mut paths = Vec::new();
+    for entry in listing {
+        let path = entry?.path();
+        if path.extension().is_some_and(|e| e == "lib") && path.is_file() {
+            paths.push(path);
+        }
+    }
+    paths.sort();
+    if paths.is_empty() {
+        return Err(Error(format!("{} holds no cell file (CELL.lib)", cells_dir.display())));
+    }
+    let mut cells = Vec::new();
+    for path in &paths {
+        let text = std::fs::read_to_string(path).map_err(|e| Error(format!("cannot read {}: {e}", path.display())))?;
+        cells.push((path.display().to_string(), text));
+    }
+
+    let name = format!("nipcharge_{}", corner.name);
+    let text = liberty::write::merge_sources(&kit.stdcell_liberty(corner.library), &name, &cells)?;
+    files::write_atomic(&out, text.as_bytes())?;
+    println!("{name}: {} cells under the header of {}; wrote {}", cells.len(), corner.library, out.display());
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let done = match Cli::parse().command {
         Command::Discover(args) => discover_cells(args),
@@ -634,6 +687,7 @@ fn main() -> ExitCode {
         Command::Findings(args) => findings_report(args),
         Command::Replay(args) => replay(args),
         Command::Loadclaim(args) => load_claim(args),
+        Command::Merge(args) => merge_corner(args),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,

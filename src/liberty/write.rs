@@ -10,6 +10,7 @@ use std::collections::BTreeSet;
 use std::fmt::Write as _;
 use std::path::Path;
 
+use super::expr;
 use super::model::{CellModel, NamedTable, PinModel, PowerModel, TimingModel};
 use super::read::{self, Group, Value};
 use super::{Header, Library, Scales, AREA_UNIT, POWER_TABLES, TIMING_TABLES};
@@ -41,6 +42,7 @@ const DROPPED: [&str; 3] = ["comment", "date", "revision"];
 pub fn write_cell(model: &CellModel, header: &Header) -> Result<String> {
     let scales = header.scales()?;
     let within = |e: Error| Error(format!("cell {}: {e}", model.cell));
+    names_known(model).map_err(within)?;
     let mut out = String::new();
     let _ = writeln!(out, "  cell ({}) {{", model.cell);
 
@@ -82,6 +84,48 @@ pub fn write_cell(model: &CellModel, header: &Header) -> Result<String> {
     }
     out.push_str("  }\n");
     Ok(out)
+}
+
+/// Every expression names only the cell's pins, and a function its state variables too, since
+/// readers warn of an unknown port and drop the condition.
+fn names_known(model: &CellModel) -> Result<()> {
+    let pins: Vec<&str> = model.pins.iter().map(|p| p.name.as_str()).collect();
+    let variables: Vec<&str> = model.group.iter().flat_map(|g| g.variables.iter().map(String::as_str)).collect();
+    let check = |what: &str, text: &str, state: bool| -> Result<()> {
+        for name in expr::parse(text).map_err(|e| Error(format!("{what} {text}: {e}")))?.variables() {
+            if !pins.contains(&name.as_str()) && !(state && variables.contains(&name.as_str())) {
+                fail!("{what} {text} names {name}, which is no pin of the cell")
+            }
+        }
+        Ok(())
+    };
+    for leakage in &model.leakage {
+        if let Some(when) = &leakage.when {
+            check("leakage when", when, false)?;
+        }
+    }
+    if let Some(group) = &model.group {
+        for (name, value) in group.fields() {
+            if let Some(value) = value.filter(|_| !name.starts_with("clear_preset")) {
+                check(name, value, false)?;
+            }
+        }
+    }
+    for pin in &model.pins {
+        if let Some(function) = &pin.function {
+            check(&format!("function of {}", pin.name), function, true)?;
+        }
+        let related = pin.timing.iter().map(|t| (Some(&t.related_pin), &t.when));
+        for (related_pin, when) in related.chain(pin.internal_power.iter().map(|p| (p.related_pin.as_ref(), &p.when))) {
+            if let Some(related_pin) = related_pin.filter(|r| !pins.contains(&r.as_str())) {
+                fail!("pin {} has an arc from {related_pin}, which is no pin of the cell", pin.name)
+            }
+            if let Some(when) = when {
+                check(&format!("when of pin {}", pin.name), when, false)?;
+            }
+        }
+    }
+    Ok(())
 }
 
 fn write_pin(out: &mut String, pin: &PinModel, header: &Header, scales: &Scales) -> Result<()> {

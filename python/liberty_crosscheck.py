@@ -215,7 +215,8 @@ def statetable(check, group, ours, where):
         check.record(f"{place} row {index} fields", fields, their["fields"], fields == their["fields"])
 
 
-CELL_KEYS = ("name", "area", "clock_gating_integrated_cell", "dont_use", "pins", "storage", "statetable", "test_cell")
+CELL_KEYS = ("name", "area", "cell_leakage_power", "clock_gating_integrated_cell", "dont_use", "pins", "storage", "statetable",
+             "test_cell")
 
 
 def cell(check, lib, name, ours):
@@ -230,7 +231,7 @@ def cell(check, lib, name, ours):
     theirs = found[0]
     expect_keys(check, ours, CELL_KEYS, where)
     check.record(f"{where} name", ours["name"], name_of(theirs), ours["name"] == name_of(theirs))
-    for key in ("area", "clock_gating_integrated_cell", "dont_use"):
+    for key in ("area", "cell_leakage_power", "clock_gating_integrated_cell", "dont_use"):
         attribute(check, theirs, key, ours[key], f"{where} {key}")
     pins(check, theirs, ours["pins"], where)
     storage(check, theirs, ours["storage"], where)

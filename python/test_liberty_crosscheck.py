@@ -46,7 +46,7 @@ class Crosscheck(unittest.TestCase):
     def test_matching_pair_passes(self):
         result = crosscheck(LIBERTY, DUMP)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertEqual(result.stdout, "crosscheck: 182 attributes compared, 0 disagree\n")
+        self.assertEqual(result.stdout, "crosscheck: 220 attributes compared, 0 disagree\n")
 
     def test_numeric_difference_fails(self):
         def area(cells):

@@ -18,7 +18,7 @@ LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-cells liberty liberty-check test signoff clean
 
 all: qcrit
 
@@ -70,6 +70,18 @@ build/findings/%.crosscheck: build/findings/%.json $(VENV)/.installed
 
 crosscheck: build/findings/tt.crosscheck build/findings/ss.crosscheck build/findings/ff.crosscheck
 	$(VENV)/bin/python -m unittest discover -s python -p 'test_*.py'
+
+# per-cell Liberty files of the CI cells at tt, build/lib/tt/cells/CELL.lib, each with its cell
+# model CELL.json beside it
+liberty-cells: discover
+
+# the per-cell files merged under the header of the shipped tt library
+liberty: liberty-cells
+	$(BIN) merge --corner tt
+
+# liberty-parser's reading of the merged library against the cell models
+liberty-check: liberty $(VENV)/.installed
+	$(VENV)/bin/python python/liberty_written_check.py build/lib/tt/nipcharge_tt.lib build/lib/tt/cells/*.json
 
 test:
 	$(CARGO) test --release --quiet -- --test-threads=$(WORKERS)

@@ -1168,6 +1168,64 @@ mod tests {
         assert_eq!(missing, "cells.lib: library casework_cells has no cell nokit_dff");
     }
 
+    /// The good header with a power template and one cell whose tables are `tables`.
+    fn with_tables(tables: &str) -> Result<Library> {
+        let text = good_header();
+        let power = "  power_lut_template (energy_3) {\n    variable_1 : input_transition_time;\n    index_1 (\"0.02, 0.1, 0.5\");\n  }\n";
+        let cell = format!("  cell (casework_buf) {{\n    pin (A) {{\n      direction : input;\n    }}\n    pin (Y) {{\n      direction : output;\n      function : \"A\";\n{tables}    }}\n  }}\n");
+        let at = text.rfind('}').unwrap();
+        Library::parse(&format!("{}{power}{cell}}}\n", &text[..at]), "tables.lib")
+    }
+
+    const ARC: &str = "      timing () {\n        related_pin : \"A\";\n        cell_rise (delay_3x3) {\n          values (\"0.1, 0.2, 0.3\", \"0.4, 0.5, 0.6\", \"0.7, 0.8, 0.95\");\n        }\n        rise_transition (delay_3x3) {\n          index_1 (\"0.01, 0.2, 1.5\");\n          values (\"1, 2, 3\", \"4, 5, 6\", \"7, 8, 9\");\n        }\n      }\n";
+    const POWER: &str = "      internal_power () {\n        related_pin : \"A\";\n        rise_power (energy_3) {\n          values (\"0.002, 0.003, 0.005\");\n        }\n        fall_power (scalar) {\n          values (\"0.25\");\n        }\n      }\n";
+
+    #[test]
+    fn tables_read_in_si_units_with_the_template_indices() {
+        let lib = with_tables(&format!("{ARC}{POWER}")).unwrap();
+        let y = lib.cell("casework_buf").unwrap().pin("Y").unwrap();
+        let [rise, transition] = y.timing[0].lookups.as_slice() else { panic!("{:?}", y.timing[0].lookups) };
+        assert_eq!((rise.kind.as_str(), rise.template.as_str(), rise.line), ("cell_rise", "delay_3x3", 58));
+        assert_eq!(rise.variable_2.as_deref(), Some("total_output_net_capacitance"));
+        let Values::Table(table) = &rise.values else { panic!("scalar") };
+        let close = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-12 * y.abs());
+        assert!(close(&table.index_1, &[0.02e-9, 0.1e-9, 0.5e-9]), "{:?}", table.index_1);
+        assert!(close(&table.index_2, &[1e-15, 1e-14, 1e-13]), "{:?}", table.index_2);
+        assert!(close(&table.values[2], &[0.7e-9, 0.8e-9, 0.95e-9]), "{:?}", table.values);
+        let Values::Table(own) = &transition.values else { panic!("scalar") };
+        assert!(close(&own.index_1, &[0.01e-9, 0.2e-9, 1.5e-9]), "{:?}", own.index_1);
+
+        // energy in V x pF, a one-axis table row by row, and a scalar
+        let power = &y.internal_power[0];
+        assert_eq!(power.related_pin.as_deref(), Some("A"));
+        let Values::Table(energy) = &power.lookups[0].values else { panic!("scalar") };
+        assert!(close(&energy.values.concat(), &[0.002e-12, 0.003e-12, 0.005e-12]), "{:?}", energy.values);
+        assert!(energy.index_2.is_empty());
+        assert_eq!(power.lookups[1].values, Values::Scalar(0.25e-12));
+        assert_eq!(power.lookups[1].variable_1, None);
+    }
+
+    #[test]
+    fn garbled_tables_fail_at_their_line() {
+        let cases = [
+            ("cell_rise (delay_3x3)", "cell_rise (nokit_3x3)", "tables.lib:58: cell_rise (nokit_3x3) names template nokit_3x3, which the header does not define"),
+            ("\"0.7, 0.8, 0.95\"", "\"0.7, 0.8\"", "tables.lib:58: cell_rise (delay_3x3): table row 2 has 2 values for 3 points of index_2"),
+            ("\"0.7, 0.8, 0.95\"", "\"0.7, 0.8, x\"", "tables.lib:59: values value x is not a number"),
+            ("cell_rise (delay_3x3)", "rise_power (delay_3x3)", "tables.lib:58: rise_power (delay_3x3) is none of the tables"),
+            ("index_1 (\"0.01, 0.2, 1.5\")", "index_1 (\"0.01, 0.2, 0.2\")", "tables.lib:62: index_1 does not increase"),
+            ("rise_power (energy_3)", "rise_power (delay_3x3)", "tables.lib:68: rise_power (delay_3x3) names template delay_3x3, which the header does not define for this table"),
+            ("\"0.002, 0.003, 0.005\"", "\"0.002, 0.003, 0.005\", \"0.1, 0.2, 0.3\"", "tables.lib:68: rise_power (energy_3) has 2 rows of values, but its template has one variable"),
+            ("\"0.25\"", "\"0.25, 0.5\"", "tables.lib:71: fall_power (scalar) has 2 values, but a scalar table holds one"),
+            ("          values (\"0.25\");\n", "", "tables.lib:71: fall_power (scalar) has no values"),
+        ];
+        let text = format!("{ARC}{POWER}");
+        for (from, to, expected) in cases {
+            assert!(text.contains(from), "{from}");
+            let message = failure(with_tables(&text.replacen(from, to, 1)));
+            assert!(message.starts_with(expected), "{to}: {message}");
+        }
+    }
+
     #[test]
     fn units_scale_to_si() {
         let unit = |value: f64, unit: &str| Unit { value, unit: unit.to_string() };

@@ -325,7 +325,7 @@ pub fn merge_sources(shipped: &Path, name: &str, cells: &[(String, String)]) -> 
             fail!("{source}:{}: holds {}, but must hold one cell group", cell.line, cell.title());
         }
         let cell_name = cell.args[0].clone();
-        if let Some((first, _, line)) = names.iter().find(|(n, _, _)| *n == cell_name) {
+        if let Some((_, first, line)) = names.iter().find(|(n, _, _)| *n == cell_name) {
             fail!("{source}:{}: cell {cell_name} is given twice; the first is in {first}:{line}", cell.line);
         }
         collect_templates(&cell, source, &header, &file, &mut defined)?;
@@ -516,14 +516,262 @@ fn trim(text: &str) -> &str {
 
 fn finite(name: &str, value: f64) -> Result<f64> {
     if !value.is_finite() {
-        fail!("{name} is {value}")
+        fail!("{name} is {value:e}")
     }
     Ok(value)
 }
 
 fn positive(name: &str, value: f64) -> Result<f64> {
     if !(value > 0.0 && value.is_finite()) {
-        fail!("{name} is {value}, but must be positive")
+        fail!("{name} is {value:e}, but must be positive")
     }
     Ok(value)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::discover::function::Group as Storage;
+    use crate::liberty::model::{Leakage, PinModel};
+    use crate::timing::Table;
+    use std::path::PathBuf;
+
+    fn case(name: &str) -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
+    }
+
+    fn header() -> Header {
+        Library::read(&case("good_header.lib")).unwrap().header
+    }
+
+    fn delay(kind: &str, rows: usize) -> NamedTable {
+        let index_1: Vec<f64> = (0..rows).map(|i| 2e-11 * (i + 1) as f64).collect();
+        let index_2 = vec![1e-15, 1e-14, 1e-13];
+        let values = index_1.iter().map(|s| index_2.iter().map(|c| 5e-11 + 0.1 * s + 4e3 * c).collect()).collect();
+        NamedTable {
+            kind: kind.to_string(),
+            variable_1: "input_net_transition".to_string(),
+            variable_2: Some("total_output_net_capacitance".to_string()),
+            table: Table::new(index_1, index_2, values).unwrap(),
+        }
+    }
+
+    fn input(name: &str) -> PinModel {
+        PinModel {
+            name: name.to_string(),
+            direction: "input".to_string(),
+            function: None,
+            clock: false,
+            nextstate_type: None,
+            capacitance: Some(1.5e-15),
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            min_capacitance: None,
+            timing: Vec::new(),
+            internal_power: Vec::new(),
+        }
+    }
+
+    /// A latch whose Q arcs use the header's 3x3 template and a 2x3 one of ours.
+    fn latch() -> CellModel {
+        let arc = |related: &str, kind: &str, sense: &str, rows: usize| TimingModel {
+            related_pin: related.to_string(),
+            timing_type: kind.to_string(),
+            timing_sense: Some(sense.to_string()),
+            when: None,
+            tables: vec![delay("cell_rise", rows), delay("cell_fall", rows)],
+        };
+        let q = PinModel {
+            name: "Q".to_string(),
+            direction: "output".to_string(),
+            function: Some("IQ".to_string()),
+            capacitance: None,
+            timing: vec![arc("GATE", "rising_edge", "non_unate", 3), arc("D", "combinational", "positive_unate", 2)],
+            ..input("Q")
+        };
+        CellModel {
+            cell: "casework_dlhq".to_string(),
+            corner: "tt".to_string(),
+            area: 2.5e-11,
+            group: Some(Storage {
+                kind: "latch".to_string(),
+                variables: ["IQ".to_string(), "IQN".to_string()],
+                clocked_on: None,
+                next_state: None,
+                enable: Some("GATE".to_string()),
+                data_in: Some("D".to_string()),
+                clear: None,
+                preset: None,
+                clear_preset_var1: None,
+                clear_preset_var2: None,
+            }),
+            leakage: vec![Leakage { when: None, watts: 3e-10 }, Leakage { when: Some("D&!GATE".to_string()), watts: 2.9e-10 }],
+            pins: vec![input("D"), PinModel { clock: true, ..input("GATE") }, q],
+            added_points: Vec::new(),
+        }
+    }
+
+    fn write_error(change: impl Fn(&mut CellModel)) -> String {
+        let mut model = latch();
+        change(&mut model);
+        match write_cell(&model, &header()) {
+            Ok(text) => panic!("wrote a faulty model:\n{text}"),
+            Err(e) => e.0,
+        }
+    }
+
+    #[test]
+    fn numbers_keep_ten_digits_and_read_back_within_1e_9() {
+        let cases = [
+            (0.0, "0"),
+            (-0.0, "0"),
+            (0.0186, "0.0186"),
+            (52.6176, "52.6176"),
+            (2.5074, "2.5074"),
+            (-31.9, "-31.9"),
+            (1234567.891, "1234567.891"),
+            (12345678.0, "1.2345678e7"),
+            (0.00012345, "0.00012345"),
+            (1.5e-5, "1.5e-5"),
+            (9.99999999996, "10"),
+            (1.0 / 3.0, "0.3333333333"),
+        ];
+        for (value, text) in cases {
+            assert_eq!(number(value), text, "{value}");
+        }
+        for exponent in -20..20 {
+            for mantissa in [1.0, -1.234567890123, 9.87654321987, std::f64::consts::PI] {
+                let value = mantissa * 10f64.powi(exponent);
+                let back: f64 = number(value).parse().unwrap();
+                assert!((back - value).abs() <= 1e-9 * value.abs(), "{value} came back as {back}");
+            }
+        }
+    }
+
+    #[test]
+    fn header_words_are_quoted_unless_names_or_numbers() {
+        assert_eq!(word("top"), "top");
+        assert_eq!(word("table_lookup"), "table_lookup");
+        assert_eq!(word("1ns"), "\"1ns\"");
+        assert_eq!(word("0_1k"), "\"0_1k\"");
+        assert_eq!(word("1.27008e+06"), "1.27008e+06");
+        assert_eq!(word("-40"), "-40");
+        assert_eq!(word(""), "\"\"");
+        assert_eq!(word("0.1, 0.2"), "\"0.1, 0.2\"");
+        assert_eq!(word("say \"hi\""), "\"say \\\"hi\\\"\"");
+        assert_eq!(word("e"), "e");
+        assert_eq!(word("+"), "\"+\"");
+    }
+
+    #[test]
+    fn template_names_of_ours_give_family_and_sizes() {
+        let (family, n1, n2) = family_of("nipcharge_delay_8x7").unwrap();
+        assert_eq!((family.name, n1, n2), ("delay", 8, Some(7)));
+        let (family, n1, n2) = family_of("nipcharge_pulse_4").unwrap();
+        assert_eq!((family.name, n1, n2, family.variable_2), ("pulse", 4, None, None));
+        for name in ["nipcharge_delay_8", "nipcharge_pulse_4x4", "nipcharge_delay_1x7", "nipcharge_delay_8x", "nipcharge_other_3x3", "delay_3x3", "nipcharge_power_x7"] {
+            assert!(family_of(name).is_none(), "{name}");
+        }
+    }
+
+    #[test]
+    fn shipped_template_where_variables_and_sizes_fit() {
+        let text = write_cell(&latch(), &header()).unwrap();
+        assert!(text.contains("cell_rise (delay_3x3) {"), "{text}");
+        assert!(text.contains("cell_rise (nipcharge_delay_2x3) {"), "{text}");
+
+        // a constraint on one axis of three points fits width_3, one of four does not
+        let pulse = |points: usize| NamedTable {
+            kind: "rise_constraint".to_string(),
+            variable_1: "constrained_pin_transition".to_string(),
+            variable_2: None,
+            table: Table::new((1..=points).map(|i| i as f64 * 1e-11).collect(), vec![], (1..=points).map(|i| vec![i as f64 * 1e-11]).collect()).unwrap(),
+        };
+        assert_eq!(template_for(&header(), false, &pulse(3)).unwrap(), "width_3");
+        assert_eq!(template_for(&header(), false, &pulse(4)).unwrap(), "nipcharge_pulse_4");
+        let mut odd = pulse(3);
+        odd.variable_1 = "related_pin_transition".to_string();
+        let message = template_for(&header(), false, &odd).unwrap_err().0;
+        assert!(message.contains("no template has variables related_pin_transition and none"), "{message}");
+        let mut timing = pulse(3);
+        timing.kind = "rise_power".to_string();
+        assert!(template_for(&header(), true, &timing).is_err());
+    }
+
+    #[test]
+    fn faulty_models_are_not_written() {
+        let cases: [(&str, Box<dyn Fn(&mut CellModel)>); 10] = [
+            ("table rise_power is none of", Box::new(|m| m.pins[2].timing[0].tables[0].kind = "rise_power".into())),
+            ("table cell_rise is given twice", Box::new(|m| m.pins[2].timing[0].tables[1].kind = "cell_rise".into())),
+            ("variable_2 and index_2 must come together", Box::new(|m| m.pins[2].timing[0].tables[0].variable_2 = None)),
+            ("capacitance is -1e-15, but must be positive", Box::new(|m| m.pins[0].capacitance = Some(-1e-15))),
+            ("direction inout is neither input nor output", Box::new(|m| m.pins[0].direction = "inout".into())),
+            ("leakage when D&!SET_B names SET_B, which is no pin", Box::new(|m| m.leakage[1].when = Some("D&!SET_B".into()))),
+            ("has an arc from CLK, which is no pin", Box::new(|m| m.pins[2].timing[0].related_pin = "CLK".into())),
+            ("2 leakage values have no when", Box::new(|m| m.leakage[1].when = None)),
+            ("storage group statetable is neither ff nor latch", Box::new(|m| m.group.as_mut().unwrap().kind = "statetable".into())),
+            ("area is 0e0, but must be positive", Box::new(|m| m.area = 0.0)),
+        ];
+        for (expected, change) in cases {
+            let message = write_error(change);
+            assert!(message.starts_with("cell casework_dlhq: ") && message.contains(expected), "{expected}: {message}");
+        }
+        // a function may name the state variables, a when may not
+        let message = write_error(|m| m.pins[2].timing[0].when = Some("IQ".into()));
+        assert!(message.contains("when of pin Q IQ names IQ"), "{message}");
+    }
+
+    #[test]
+    fn merged_library_defines_our_templates_once() {
+        let cells = [write_cell(&latch(), &header()).unwrap()];
+        let text = merge(&case("good_header.lib"), "casework_merged", &cells).unwrap();
+        assert_eq!(text.matches("lu_table_template (nipcharge_delay_2x3) {").count(), 1, "{text}");
+        let lib = Library::parse(&text, "merged.lib").unwrap();
+        let ours = lib.header.template("nipcharge_delay_2x3").unwrap();
+        assert_eq!(ours.index_1, [0.02, 0.04]);
+        assert_eq!(ours.index_2.as_deref(), Some(&[0.001, 0.01, 0.1][..]));
+        assert_eq!(lib.header.operating_conditions.len(), 2);
+        assert!(!text.contains("/* Header for the reader's tests"));
+    }
+
+    #[test]
+    fn faulty_cell_texts_are_not_merged() {
+        let good = write_cell(&latch(), &header()).unwrap();
+        let merged = |cells: &[&str]| -> String {
+            let cells: Vec<String> = cells.iter().map(|c| c.to_string()).collect();
+            merge(&case("good_header.lib"), "casework_merged", &cells).unwrap_err().0
+        };
+        let line_of = |text: &str, needle: &str| text.lines().position(|l| l.contains(needle)).unwrap() + 1;
+
+        let unknown = good.replacen("cell_rise (delay_3x3)", "cell_rise (nokit_delay_3x3)", 1);
+        let message = merged(&[&unknown]);
+        let line = line_of(&unknown, "nokit_delay_3x3");
+        assert!(message.starts_with(&format!("cell text 1:{line}: cell_rise (nokit_delay_3x3) names template nokit_delay_3x3, which neither")), "{message}");
+
+        let wrong_size = good.replacen("(nipcharge_delay_2x3)", "(nipcharge_delay_3x3)", 1);
+        let message = merged(&[&wrong_size]);
+        assert!(message.contains("index_1 has 2 points, but its template name says 3"), "{message}");
+
+        let wrong_kind = good.replacen("(nipcharge_delay_2x3)", "(nipcharge_power_2x3)", 1);
+        assert!(merged(&[&wrong_kind]).contains("of the wrong kind for this table"));
+
+        let message = merged(&[&good, &good]);
+        assert!(message.starts_with("cell text 2:1: cell casework_dlhq is given twice; the first is in cell text 1:1"), "{message}");
+
+        let pin = "pin (D) {\n  direction : input;\n}\n";
+        assert!(merged(&[pin]).contains("cell text 1:1: holds pin (D), but must hold one cell group"));
+        assert!(merged(&[&format!("{good}{good}")]).contains("text follows the end of cell (casework_dlhq)"));
+        assert!(merged(&[]).contains("would hold no cell"));
+
+        let garbled = good.replacen("      direction : output;\n", "      direction : output\n", 1);
+        let message = merged(&[&garbled]);
+        let line = line_of(&good, "direction : output;");
+        assert!(message.starts_with(&format!("cell text 1:{line}: attribute direction has no ';'")), "{message}");
+
+        let cells = vec![good.clone()];
+        let message = merge(&case("good_header.lib"), "nokit lib", &cells).unwrap_err().0;
+        assert!(message.contains("must be letters, digits and underscores"), "{message}");
+    }
 }

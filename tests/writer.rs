@@ -1,5 +1,5 @@
-//! The Liberty writer and merger: a round trip through our reader, OpenSTA and Yosys on the
-//! merged library, and cell areas from the kit's LEF.
+//! Round trips of the Liberty writer and merger through our reader, OpenSTA and Yosys, and cell
+//! areas from the kit's LEF.
 
 mod common;
 
@@ -36,7 +36,7 @@ fn header_of(path: &Path) -> Header {
     Library::read(path).unwrap().header
 }
 
-/// Both models written and merged under the header of `shipped`.
+/// The models written and merged under the header of `shipped`.
 fn merged(shipped: &Path, name: &str, models: &[CellModel]) -> String {
     let header = header_of(shipped);
     let cells: Vec<String> = models.iter().map(|m| write_cell(m, &header).unwrap()).collect();
@@ -273,16 +273,20 @@ fn written_case_is_what_the_writer_writes() {
     // The Python check's tests read this pair, so it must follow the writer.
     let text = merged(&case("good_header.lib"), "casework_written", &models());
     let committed = std::fs::read_to_string(case("casework_written.lib")).unwrap();
-    let first = text.lines().zip(committed.lines()).position(|(a, b)| a != b);
-    assert!(
-        text == committed,
-        "tests/cases/liberty/casework_written.lib differs from the writer's output at line {:?}",
-        first.map(|i| i + 1)
-    );
+    if text != committed {
+        let dir = common::scratch("writer-case");
+        let written = dir.join("casework_written.lib");
+        std::fs::write(&written, &text).unwrap();
+        let first = text.lines().zip(committed.lines()).position(|(a, b)| a != b).map_or(0, |i| i + 1);
+        panic!(
+            "tests/cases/liberty/casework_written.lib differs from the writer's output, first at line {first}; the output is in {}",
+            written.display()
+        );
+    }
 }
 
-/// Output lines of a tool run that are warnings or errors, or why the run itself failed.
-fn complaints(output: &std::process::Output, last: &str) -> Vec<String> {
+/// Output lines of a tool run that are warnings or errors, and a failed exit.
+fn complaints(output: &std::process::Output) -> Vec<String> {
     let stdout = String::from_utf8_lossy(&output.stdout);
     let stderr = String::from_utf8_lossy(&output.stderr);
     let mut found: Vec<String> = stdout
@@ -296,9 +300,6 @@ fn complaints(output: &std::process::Output, last: &str) -> Vec<String> {
         .collect();
     if !output.status.success() {
         found.push(format!("exit status {}", output.status));
-    }
-    if !stdout.lines().any(|l| l == last) {
-        found.push(format!("no line '{last}' in: {stdout}"));
     }
     found
 }
@@ -326,18 +327,21 @@ fn writer_opensta_reads_the_merged_library_with_no_warning() {
     let path = dir.join("nipcharge_tt.lib");
     let text = merged(&shipped_tt(), "nipcharge_tt", &models());
     std::fs::write(&path, &text).unwrap();
-    let found = complaints(&opensta(&path), "read_liberty: done");
+    let output = opensta(&path);
+    let found = complaints(&output);
     assert!(found.is_empty(), "{found:#?}");
-    let out = String::from_utf8_lossy(&opensta(&path).stdout).to_string();
-    assert!(out.contains("library nipcharge_tt: 2 cells"), "{out}");
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(stdout.lines().any(|l| l == "library nipcharge_tt: 2 cells"), "{stdout}");
+    assert_eq!(stdout.lines().last(), Some("read_liberty: done"), "{stdout}");
 
     // the same check on a planted fault and on a missing file
     let planted = dir.join("planted.lib");
     std::fs::write(&planted, text.replacen("direction : input;", "direction : sideways;", 1)).unwrap();
-    let found = complaints(&opensta(&planted), "read_liberty: done");
+    let found = complaints(&opensta(&planted));
     assert!(found.iter().any(|l| l.contains("unknown port direction")), "{found:#?}");
-    let found = complaints(&opensta(&dir.join("absent.lib")), "read_liberty: done");
-    assert!(!found.is_empty());
+    let absent = opensta(&dir.join("absent.lib"));
+    assert!(!complaints(&absent).is_empty());
+    assert!(!String::from_utf8_lossy(&absent.stdout).contains("read_liberty: done"));
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -347,18 +351,16 @@ fn writer_yosys_reads_the_merged_library() {
     let path = dir.join("nipcharge_tt.lib");
     let text = merged(&shipped_tt(), "nipcharge_tt", &models());
     std::fs::write(&path, &text).unwrap();
-    let done = "End of script.";
     let output = yosys(&path);
-    let found = complaints(&output, "");
+    let found = complaints(&output);
+    assert!(found.is_empty(), "{found:#?}");
     let stdout = String::from_utf8_lossy(&output.stdout);
-    assert!(found.iter().all(|l| l.starts_with("no line")), "{found:#?}");
-    assert!(stdout.lines().any(|l| l.starts_with(done)), "{stdout}");
+    assert!(stdout.lines().any(|l| l.starts_with("End of script.")), "{stdout}");
 
     // a brace short fails
     let planted = dir.join("planted.lib");
     std::fs::write(&planted, text.trim_end().trim_end_matches('}')).unwrap();
-    let output = yosys(&planted);
-    assert!(!output.status.success());
+    assert!(!complaints(&yosys(&planted)).is_empty());
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -370,6 +372,14 @@ fn merge_fails_on_a_missing_threshold_or_garbled_group_with_the_line() {
     assert!(message.ends_with("missing_threshold.lib:4: library (casework_typ) has no slew_upper_threshold_pct_rise"), "{message}");
     let message = merge(&case("garbled_group.lib"), "casework_written", &cells).unwrap_err().0;
     assert!(message.contains("garbled_group.lib:37: a brace is likely missing or extra in pin (Q)"), "{message}");
+
+    let dir = common::scratch("writer-missing-unit");
+    let unitless = dir.join("unitless.lib");
+    let text = std::fs::read_to_string(case("good_header.lib")).unwrap();
+    std::fs::write(&unitless, text.replace("  leakage_power_unit : \"1pW\";\n", "")).unwrap();
+    let message = merge(&unitless, "casework_written", &cells).unwrap_err().0;
+    assert!(message.ends_with("unitless.lib:4: library (casework_typ) has no leakage_power_unit"), "{message}");
+    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]

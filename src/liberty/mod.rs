@@ -157,13 +157,13 @@ pub struct LeakagePower {
     pub line: usize,
 }
 
-/// One table group, such as `cell_rise (TIMING_DELAY_7x7ds1) { ... }`, in SI units: seconds,
-/// farads and joules.
+/// One table group, such as `cell_rise (TIMING_DELAY_7x7ds1) { ... }`, in SI units (seconds,
+/// farads and joules).
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct Lookup {
     pub kind: String,
     pub template: String,
-    /// The template's variables; none for `scalar`.
+    /// The template's variables, which a `scalar` table lacks.
     pub variable_1: Option<String>,
     pub variable_2: Option<String>,
     pub values: Values,

@@ -1,10 +1,9 @@
-//! Liberty text from the characterised cell models, and the per-corner library that `make` merges
-//! from the per-cell files under the header of the shipped library.
-//!
-//! Each table names a template of its variables and sizes. A shipped template is taken where one
-//! fits, and otherwise a template of our own, named after its family and sizes
-//! (`nipcharge_delay_8x7`), which the merger defines in the header from the first table that
-//! names it. Every table writes its own indices, so a template's indices are only its shape.
+//! The writer turns a characterised cell model into a Liberty cell group in the header's units,
+//! and the merger puts the per-cell groups of one corner under the header of the shipped library.
+//! Each table names the shipped template of its variables and sizes where one exists, and
+//! otherwise one of ours named after its family and sizes (`nipcharge_delay_8x7`), which the
+//! merger defines from the first table that names it. Every table writes its own indices, so a
+//! template only gives the shape.
 
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
@@ -307,7 +306,7 @@ pub fn merge(shipped: &Path, name: &str, cells: &[String]) -> Result<String> {
 pub fn merge_sources(shipped: &Path, name: &str, cells: &[(String, String)]) -> Result<String> {
     let file = shipped.display().to_string();
     let tree = read::read(shipped)?;
-    // the shipped cells are read too, so that a garbled one fails here with its line
+    // Read the shipped cells too, so that a garbled one fails here with its line.
     let header = Library::from_tree(&tree, &file)?.header;
     if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
         fail!("library name '{name}' must be letters, digits and underscores")
@@ -338,7 +337,7 @@ pub fn merge_sources(shipped: &Path, name: &str, cells: &[(String, String)]) -> 
     let (volts, farads) = (&header.voltage_unit, &header.capacitive_load_unit);
     let _ = writeln!(
         out,
-        "  /* internal power: energy per transition in {}{} x {}{} = {} J */",
+        "  /* Internal power tables hold energy per transition in {}{} x {}{}, that is {} J. */",
         number(volts.value),
         volts.unit,
         number(farads.value),

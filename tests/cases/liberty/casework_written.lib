@@ -1,6 +1,6 @@
 library (casework_written) {
   comment : "nipcharge characterisation under the header of casework_typ";
-  /* internal power: energy per transition in 1V x 1pf = 1e-12 J */
+  /* Internal power tables hold energy per transition in 1V x 1pf, that is 1e-12 J. */
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";

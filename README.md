@@ -15,6 +15,7 @@ Discovery, with the function, state group and timing arcs, runs for all six cell
 | replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2 --sample mos_tt,27,1.2:first` | `name = number` lines for signoff |
 | findings | `nipcharge findings --cell CELL --table build/qcrit/qcrit.csv --run TEXT` | `reports/findings.md`, `build/findings/CORNER.json` |
 | loadclaim | `nipcharge loadclaim --cell CELL --run TEXT` | `build/loadclaim/loadclaim.csv`, `build/loadclaim/verdict.txt`, `reports/loadclaim.md` |
+| merge | `nipcharge merge --corner tt` | `build/lib/tt/nipcharge_tt.lib` from every `build/lib/tt/cells/CELL.lib`, under the shipped tt header |
 
 ## Running it
 
@@ -28,6 +29,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 | The findings file from the tables of `make qcrit` and `make qcrit-all` | `make findings` |
 | The load claim study, its report and `build/plots/loadclaim.png`, outside CI | `make loadclaim` |
 | The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
+| The merged tt library, and liberty-parser's reading of it against the cell models `build/lib/tt/cells/CELL.json` | `make liberty liberty-check` |
 
 `make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it. The qcrit and replay commands print a line on standard error as each deck finishes, with the count of finished decks against the batch and the seconds since the batch began. `.ci/run` installs what it uses, runs the tests, the Qcrit sample, the findings and the sign-off, and prints the time of each step.
 

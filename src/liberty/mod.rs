@@ -1,5 +1,7 @@
 //! The shipped Liberty's header and cells, taken from the generic tree that `read` builds. Every
 //! value keeps the line it came from, so a missing or garbled one fails with the file and line.
+//! Scalar attributes stay in the header's units as written, while every timing and power table is
+//! converted to SI units.
 
 pub mod expr;
 pub mod lef;

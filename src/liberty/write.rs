@@ -92,7 +92,8 @@ fn names_known(model: &CellModel) -> Result<()> {
     let variables: Vec<&str> = model.group.iter().flat_map(|g| g.variables.iter().map(String::as_str)).collect();
     let check = |what: &str, text: &str, state: bool| -> Result<()> {
         for name in expr::parse(text).map_err(|e| Error(format!("{what} {text}: {e}")))?.variables() {
-            if !pins.contains(&name.as_str()) && !(state && variables.contains(&name.as_str())) {
+            let known = pins.contains(&name.as_str()) || (state && variables.contains(&name.as_str()));
+            if !known {
                 fail!("{what} {text} names {name}, which is no pin of the cell")
             }
         }
@@ -701,7 +702,8 @@ mod tests {
 
     #[test]
     fn faulty_models_are_not_written() {
-        let cases: [(&str, Box<dyn Fn(&mut CellModel)>); 10] = [
+        type Change = Box<dyn Fn(&mut CellModel)>;
+        let cases: [(&str, Change); 10] = [
             ("table rise_power is none of", Box::new(|m| m.pins[2].timing[0].tables[0].kind = "rise_power".into())),
             ("table cell_rise is given twice", Box::new(|m| m.pins[2].timing[0].tables[1].kind = "cell_rise".into())),
             ("variable_2 and index_2 must come together", Box::new(|m| m.pins[2].timing[0].tables[0].variable_2 = None)),

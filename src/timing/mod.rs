@@ -2,6 +2,8 @@
 //! capacitance, leakage and energy. Every value is held in SI units (seconds, farads, joules,
 //! watts) until the writer converts it to the header's units.
 
+pub mod constraint;
+pub mod race;
 pub mod table;
 
 pub use table::Table;

@@ -1,0 +1,800 @@
+//! Setup, hold, recovery, removal and minimum pulse width, each point bisected in one ngspice
+//! deck. A deck writes the start value, runs a reference race with a long offset, and then
+//! bisects the offset in its control block from the caller's bracket or a wide one. Rust then
+//! judges every run again from the records that the deck prints, and a point's value is the
+//! least offset that was seen to work, the greatest over the side states that put a value at
+//! stake.
+
+use std::collections::BTreeMap;
+
+use super::race::{Behaviour, Criterion, Event, Kind, Levels, Race, Slew};
+use super::{Bench, Edge, Table};
+use crate::discover::function::Arc;
+use crate::liberty::model::{NamedTable, TimingModel};
+use crate::qcrit::deck::port_net;
+use crate::sim::template::{load, render};
+use crate::sim::{Job, Pool};
+use crate::{fail, Error, Result};
+
+/// One point of a constraint arc. The bracket, in seconds, is where the search starts (the
+/// neighbouring point's value and its margins); None starts from the wide bracket.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintPoint {
+    /// The constrained pin's edge; for a pulse, the edge that starts it.
+    pub edge: Edge,
+    pub constrained_slew: f64,
+    pub related_slew: f64,
+    pub bracket: Option<(f64, f64)>,
+}
+
+/// Width of the last bracket in ps. Half of it is an eighth of the 2 ps floor of the accuracy
+/// bound, which leaves the rest of the bound to interpolation between grid points.
+pub const RESOLUTION_PS: f64 = 0.5;
+
+/// Push-out of the output edge over the reference run that still counts as working.
+pub const PUSH_OUT: f64 = 0.10;
+
+/// Glitch, and distance from the rail at the end, as shares of VDD.
+pub const BAND: f64 = 0.10;
+
+/// Every output carries the lightest load of the delay grid.
+pub const OUTPUT_LOAD: f64 = 1e-15;
+
+/// Moves out of each end of the caller's bracket before the wide bracket takes over.
+const MOVES: u32 = 3;
+
+/// Most runs in one deck, reference included.
+const RUN_LIMIT: u32 = 40;
+
+/// Table slew of the edges that only lead up to the race.
+const QUICK_SLEW: f64 = 20e-12;
+
+/// Margin of a neighbour's bracket on either side of its value: a share of it, and at least
+/// this many seconds.
+const NEIGHBOUR_SHARE: f64 = 0.15;
+const NEIGHBOUR_FLOOR: f64 = 10e-12;
+
+/// Times of the write ahead of the race: the storing edge, the clock's return, the clock's
+/// move to its race level, the other pins' moves, and the instant the race may begin.
+const WRITE_EDGE: f64 = 0.5e-9;
+const WRITE_BACK: f64 = 1.3e-9;
+const CLOCK_MOVE: f64 = 2.1e-9;
+const PINS_MOVE: f64 = 2.9e-9;
+const READY_AFTER_WRITE: f64 = 3.7e-9;
+const READY_FORCED: f64 = 1.0e-9;
+
+/// Time from the later event's ramp to the end of a run, and the check window at its end.
+const SETTLE: f64 = 2e-9;
+const CHECK: f64 = 0.3e-9;
+
+/// Time step and step cap. A 20 ps cap moved clock-to-Q by under 0.01 ps against a 5 ps cap
+/// on the setup race of a flip-flop, at half the run time.
+const TSTEP: f64 = 1e-12;
+const TMAX: f64 = 20e-12;
+
+const OPTIONS: &str = crate::qcrit::OPTIONS;
+
+fn number(x: f64) -> String {
+    format!("{x:.6e}")
+}
+
+fn ps(x: f64) -> String {
+    format!("{:.4}", x * 1e12)
+}
+
+/// One rendered deck and what the judge needs to know about it.
+struct Planned {
+    job: Job,
+    expect: Expect,
+    side: String,
+}
+
+/// What the judge of a deck's records checks against.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Expect {
+    pub start: u8,
+    pub expected: u8,
+    pub criterion: Criterion,
+    pub vdd: f64,
+    /// The wide bracket in ps.
+    pub wide: (f64, f64),
+}
+
+/// The wide bracket of a race in seconds: a second event 1 ns clear of both ramps either way,
+/// or a pulse from nothing to 1 ns more than both its ramps.
+fn wide(kind: Kind, constrained_ramp: f64, related_ramp: f64) -> (f64, f64) {
+    match kind {
+        Kind::Pulse => (0.0, 1e-9 + 2.0 * related_ramp),
+        _ => {
+            let w = 1e-9 + constrained_ramp + related_ramp;
+            (-w, w)
+        }
+    }
+}
+
+/// A series chain of sources that drives one pin: a level, then one ramp for each edge, so that
+/// overlapping ramps add as the pin's waveform would.
+fn pin_sources(pin: &str, net: &str, start: u8, edges: &[(String, f64, f64)], vdd: f64) -> String {
+    let p = pin.to_lowercase();
+    let mut text = String::new();
+    let mut level = start;
+    let mut from = net.to_string();
+    for (k, (at, ramp, share)) in edges.iter().enumerate() {
+        let to = format!("{p}_{k}");
+        let sign = if level == 0 { 1.0 } else { -1.0 };
+        level = 1 - level;
+        text.push_str(&format!(
+            "V{p}_{k} {from} {to} pwl(0 0 {{{at}-{}}} 0 {{{at}+{}}} {})\n",
+            number(share * ramp),
+            number((1.0 - share) * ramp),
+            number(sign * vdd)
+        ));
+        from = to;
+    }
+    text.push_str(&format!("V{p} {from} 0 {}", number(f64::from(start) * vdd)));
+    text
+}
+
+fn values<const N: usize>(pairs: [(&'static str, String); N]) -> BTreeMap<&'static str, String> {
+    pairs.into_iter().collect()
+}
+
+/// The deck of one race at one point.
+fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoint, fixed: Option<&[f64]>) -> Result<(String, Expect)> {
+    let found = bench.found;
+    let e = bench.electrical;
+    let t = &e.thresholds;
+    let vdd = e.vdd;
+    let ramp = |slew: f64, edge: Edge| t.full_ramp(slew, edge == Edge::Rise);
+    let share = |edge: Edge| if edge == Edge::Rise { t.input_rise } else { 1.0 - t.input_fall };
+    let slew_of = |event: &Event| match event.slew {
+        Slew::Constrained => point.constrained_slew,
+        Slew::Related => point.related_slew,
+    };
+    for slew in [point.constrained_slew, point.related_slew] {
+        if !(slew > 0.0 && slew.is_finite()) {
+            fail!("slew {slew:e} s is no positive figure")
+        }
+    }
+    let first_ramp = ramp(slew_of(&race.first), race.first.edge);
+    let second_ramp = ramp(slew_of(&race.second), race.second.edge);
+    let longest = first_ramp.max(second_ramp);
+    let constrained_ramp = ramp(point.constrained_slew, point.edge);
+    let related_ramp = ramp(point.related_slew, race.second.edge);
+    let (wide_low, wide_high) = wide(kind, constrained_ramp, related_ramp);
+
+    // the write, then the race
+    let mut edges: BTreeMap<String, Vec<(String, f64, f64)>> = BTreeMap::new();
+    let quick = |edge: Edge| (ramp(QUICK_SLEW, edge), share(edge));
+    let (initial, ready) = match &race.write {
+        None => (race.levels.clone(), READY_FORCED),
+        Some(write) => {
+            let clock = race.clock.clone();
+            let mut now: Levels = write.clone();
+            let mut push = |pin: &str, to: u8, at: f64, now: &mut Levels| {
+                if now[pin] != to {
+                    let edge = super::race::edge_to(to);
+                    let (r, s) = quick(edge);
+                    edges.entry(pin.to_string()).or_default().push((number(at), r, s));
+                    now.insert(pin.to_string(), to);
+                }
+            };
+            let open = write[&clock];
+            push(&clock, 1 - open, WRITE_EDGE, &mut now);
+            if !race.latch {
+                push(&clock, open, WRITE_BACK, &mut now);
+            }
+            push(&clock, race.levels[&clock], CLOCK_MOVE, &mut now);
+            for pin in &found.inputs {
+                push(pin, race.levels[pin], PINS_MOVE, &mut now);
+            }
+            (write.clone(), READY_AFTER_WRITE)
+        }
+    };
+    let lead = ready + longest;
+    for (event, at) in [(&race.first, "ta"), (&race.second, "tb")] {
+        let r = ramp(slew_of(event), event.edge);
+        edges.entry(event.pin.clone()).or_default().push((at.to_string(), r, share(event.edge)));
+    }
+    let mut pins = String::new();
+    for pin in &found.inputs {
+        let Some(&level) = initial.get(pin) else { fail!("pin {pin} has no level ahead of the race") };
+        pins.push_str(&pin_sources(pin, &port_net(found, pin), level, edges.get(pin).map(|v| v.as_slice()).unwrap_or(&[]), vdd));
+        pins.push('\n');
+    }
+
+    // tests on the data output
+    let output = port_net(found, &found.data_output);
+    let high = number((1.0 - BAND) * vdd);
+    let low = number(BAND * vdd);
+    let at_rail = |level: u8, lo: &str, hi: &str| if level == 1 { format!("({lo} gt {high})") } else { format!("({hi} lt {low})") };
+    let ready_test = if race.start == 1 { format!("(before gt {high})") } else { format!("(before lt {low})") };
+    let final_test = at_rail(race.expected, "final_lo", "final_hi");
+    let (delay, works) = match race.criterion {
+        Criterion::PushOut { from_first } => {
+            let threshold = if race.expected == 1 { t.output_rise } else { t.output_fall };
+            let direction = if race.expected == 1 { "rise" } else { "fall" };
+            let delay = format!(
+                "  if final_ok * ready\n    meas tran crossing when v({output})={} {direction}=last from={}\n    let delay = (crossing - {}) * 1e12\n  end",
+                number(threshold * vdd),
+                number(ready),
+                if from_first { "ta" } else { "tb" }
+            );
+            (delay, "final_ok * ready * (delay le $limit)".to_string())
+        }
+        Criterion::Glitch => (String::new(), format!("ready * {}", at_rail(race.start, "swing_lo", "swing_hi"))),
+        Criterion::Ends => (String::new(), "final_ok * ready".to_string()),
+    };
+    let run = |record: &str| -> Result<String> {
+        render(
+            &load(bench.decks, "timing_constraint_run.ctl")?,
+            &values([
+                ("lead", number(lead)),
+                ("tail", number(longest + SETTLE)),
+                ("check", number(CHECK)),
+                ("tstep", number(TSTEP)),
+                ("tmax", number(TMAX)),
+                ("output", output.clone()),
+                ("ready", number(ready)),
+                ("ready_test", ready_test.clone()),
+                ("final_test", final_test.clone()),
+                ("delay", delay.clone()),
+                ("works", works.clone()),
+                ("record", record.to_string()),
+            ]),
+        )
+    };
+
+    // the caller's bracket, in ps
+    let (first_phase, middle, below, above) = match point.bracket {
+        Some((a, b)) => {
+            if !(a.is_finite() && b.is_finite() && a < b) {
+                fail!("bracket {a:e} to {b:e} s does not rise")
+            }
+            let m = (a + b) / 2.0;
+            ("1", m, m - a, b - m)
+        }
+        None => ("3", 0.0, 0.0, 0.0),
+    };
+    let search = match fixed {
+        None => render(
+            &load(bench.decks, "timing_constraint_search.ctl")?,
+            &values([
+                ("moves", MOVES.to_string()),
+                ("wide_low", ps(wide_low)),
+                ("wide_high", ps(wide_high)),
+                ("reference", run("reference")?),
+                ("run", run("run")?),
+                ("push", format!("{}", 1.0 + PUSH_OUT)),
+                ("first_phase", first_phase.to_string()),
+                ("middle", ps(middle)),
+                ("below", ps(below)),
+                ("above", ps(above)),
+                ("resolution", format!("{RESOLUTION_PS}")),
+                ("run_limit", RUN_LIMIT.to_string()),
+            ]),
+        )?,
+        Some(offsets) => render(
+            &load(bench.decks, "timing_constraint_fixed.ctl")?,
+            &values([
+                ("wide_high", ps(wide_high)),
+                ("reference", run("reference")?),
+                ("run", run("run")?),
+                ("push", format!("{}", 1.0 + PUSH_OUT)),
+                ("offsets", offsets.iter().map(|&o| ps(o)).collect::<Vec<_>>().join(" ")),
+            ]),
+        )?,
+    };
+
+    let (models, temperature) = bench.models.lines(&e.condition());
+    let connections: Vec<String> = found.ports.iter().map(|p| port_net(found, p)).collect();
+    let loads: Vec<String> = found.outputs.iter().map(|o| format!("Cload_{} {} 0 {}", o.to_lowercase(), port_net(found, o), number(OUTPUT_LOAD))).collect();
+    let text = render(
+        &load(bench.decks, "timing_constraint.sp")?,
+        &values([
+            ("cell", found.cell.clone()),
+            ("timing_type", arc.timing_type.clone()),
+            ("pin", arc.pin.clone()),
+            ("related", arc.related_pin.clone()),
+            ("edge", point.edge.name().to_string()),
+            ("side", format!("side state {}, slews {} and {} ps", race.side_name(), ps(point.constrained_slew), ps(point.related_slew))),
+            ("models", models),
+            ("netlist", bench.netlist.display().to_string()),
+            ("temperature", temperature),
+            ("vdd", format!("{vdd}")),
+            ("lead", number(lead)),
+            ("options", OPTIONS.to_string()),
+            ("pins", pins.trim_end().to_string()),
+            ("connections", connections.join(" ")),
+            ("loads", loads.join("\n")),
+            ("search", search),
+        ]),
+    )?;
+    let expect = Expect { start: race.start, expected: race.expected, criterion: race.criterion, vdd, wide: (wide_low * 1e12, wide_high * 1e12) };
+    Ok((text, expect))
+}
+
+/// One run as the deck prints it; offsets and delays in ps, levels in volts.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Run {
+    pub offset: f64,
+    pub before: f64,
+    pub final_lo: f64,
+    pub final_hi: f64,
+    pub swing_lo: f64,
+    pub swing_hi: f64,
+    pub delay: f64,
+    pub works: bool,
+}
+
+/// Everything that one deck printed.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Search {
+    pub reference: Option<Run>,
+    pub runs: Vec<Run>,
+    pub stop: Option<String>,
+    pub bracket: Option<(f64, f64)>,
+}
+
+impl Search {
+    /// Runs of the deck, the reference included.
+    pub fn count(&self) -> usize {
+        self.runs.len() + usize::from(self.reference.is_some())
+    }
+}
+
+fn fields(line: &str) -> Result<BTreeMap<&str, &str>> {
+    let mut map = BTreeMap::new();
+    for word in line.split_whitespace() {
+        let Some((k, v)) = word.split_once('=') else { fail!("record word '{word}' is no name=value pair in: {line}") };
+        map.insert(k, v);
+    }
+    Ok(map)
+}
+
+fn figure(map: &BTreeMap<&str, &str>, name: &str, line: &str) -> Result<f64> {
+    let Some(text) = map.get(name) else { fail!("record lacks {name}: {line}") };
+    match text.parse::<f64>() {
+        Ok(v) if v.is_finite() => Ok(v),
+        _ => fail!("record field {name}={text} is no number: {line}"),
+    }
+}
+
+/// Reads the `nipcharge` records of one deck. A record of unknown kind, a missing field, an
+/// unreadable number or a missing end is an error.
+pub fn parse(stdout: &str) -> Result<Search> {
+    let mut search = Search::default();
+    let mut ended = false;
+    for line in stdout.lines().map(str::trim) {
+        let Some(rest) = line.strip_prefix("nipcharge ") else { continue };
+        let (kind, tail) = rest.split_once(' ').unwrap_or((rest, ""));
+        if ended {
+            fail!("record after the end: {line}")
+        }
+        let map = fields(tail)?;
+        match kind {
+            "reference" | "run" => {
+                let works = match map.get("works") {
+                    Some(&"1") => true,
+                    Some(&"0") => false,
+                    _ => fail!("record works is neither 0 nor 1: {line}"),
+                };
+                let run = Run {
+                    offset: figure(&map, "offset", line)?,
+                    before: figure(&map, "before", line)?,
+                    final_lo: figure(&map, "final_lo", line)?,
+                    final_hi: figure(&map, "final_hi", line)?,
+                    swing_lo: figure(&map, "swing_lo", line)?,
+                    swing_hi: figure(&map, "swing_hi", line)?,
+                    delay: figure(&map, "delay", line)?,
+                    works,
+                };
+                if kind == "reference" {
+                    if search.reference.is_some() || !search.runs.is_empty() {
+                        fail!("a second reference record: {line}")
+                    }
+                    search.reference = Some(run);
+                } else {
+                    search.runs.push(run);
+                }
+            }
+            "stop" => search.stop = Some(tail.to_string()),
+            "bracket" => search.bracket = Some((figure(&map, "low", line)?, figure(&map, "high", line)?)),
+            "end" => ended = true,
+            _ => fail!("unknown record: {line}"),
+        }
+    }
+    if !ended {
+        fail!("the deck printed no end record")
+    }
+    if search.reference.is_none() {
+        fail!("the deck printed no reference run")
+    }
+    Ok(search)
+}
+
+/// Whether a run works by the criterion, judged again from its printed figures.
+fn works(run: &Run, expect: &Expect, limit: f64) -> Result<bool> {
+    let high = (1.0 - BAND) * expect.vdd;
+    let low = BAND * expect.vdd;
+    let ready = if expect.start == 1 { run.before > high } else { run.before < low };
+    if !ready {
+        fail!("the output was at {} V before the race at {} ps, not at its start level {}", run.before, run.offset, expect.start)
+    }
+    let ends = if expect.expected == 1 { run.final_lo > high } else { run.final_hi < low };
+    Ok(match expect.criterion {
+        Criterion::PushOut { .. } => ends && run.delay <= limit,
+        Criterion::Glitch => if expect.start == 1 { run.swing_lo > high } else { run.swing_hi < low },
+        Criterion::Ends => ends,
+    })
+}
+
+/// The least working offset in seconds, from one deck's records. The runs must agree with the
+/// deck's own verdicts, every failing offset must lie below every working one, and the last
+/// bracket must be no wider than the resolution.
+pub fn judge(search: &Search, expect: &Expect) -> Result<f64> {
+    if let Some(reason) = &search.stop {
+        fail!("no value: {reason}")
+    }
+    let Some(reference) = &search.reference else { fail!("no reference run") };
+    if !works(reference, expect, f64::INFINITY)? || !reference.works {
+        fail!("the reference run at {} ps fails", reference.offset)
+    }
+    let limit = reference.delay * (1.0 + PUSH_OUT);
+    if matches!(expect.criterion, Criterion::PushOut { .. }) && !(reference.delay > 0.0) {
+        fail!("the reference run's delay is {} ps", reference.delay)
+    }
+    for run in &search.runs {
+        let judged = works(run, expect, limit)?;
+        // the deck compares the unrounded delay, so a verdict within print rounding stands
+        let close = matches!(expect.criterion, Criterion::PushOut { .. }) && (run.delay - limit).abs() < 1e-3 * limit.abs().max(1.0);
+        if judged != run.works && !close {
+            fail!("the deck judged the run at {} ps {}, and its figures say {}", run.offset, run.works, judged)
+        }
+    }
+    let all = std::iter::once(reference).chain(&search.runs);
+    let failing = all.clone().filter(|r| !r.works).map(|r| r.offset).fold(f64::NEG_INFINITY, f64::max);
+    let working = all.filter(|r| r.works).map(|r| r.offset).fold(f64::INFINITY, f64::min);
+    if failing == f64::NEG_INFINITY {
+        fail!("no run failed down to {} ps", expect.wide.0)
+    }
+    if failing >= working {
+        fail!("a run fails at {failing} ps above one that works at {working} ps")
+    }
+    if working - failing > RESOLUTION_PS * (1.0 + 1e-6) {
+        fail!("the last bracket from {failing} to {working} ps is wider than {RESOLUTION_PS} ps")
+    }
+    match search.bracket {
+        Some((low, high)) if (low - failing).abs() < 1e-3 && (high - working).abs() < 1e-3 => Ok(working * 1e-12),
+        Some((low, high)) => fail!("the deck's bracket {low} to {high} ps is not that of its runs, {failing} to {working} ps"),
+        None => fail!("the deck printed no bracket"),
+    }
+}
+
+/// A bracket around a neighbour's value.
+pub fn neighbour_bracket(value: f64) -> (f64, f64) {
+    let margin = (NEIGHBOUR_SHARE * value.abs()).max(NEIGHBOUR_FLOOR);
+    (value - margin, value + margin)
+}
+
+/// The worst of the values over the side states: the greatest, and the index of its state.
+/// Any failed state fails the point, since a worst over what happens to be there is no worst.
+pub fn greatest(values: &[Result<f64>]) -> Result<(usize, f64)> {
+    let mut best: Option<(usize, f64)> = None;
+    for (k, v) in values.iter().enumerate() {
+        match v {
+            Err(e) => fail!("{e}"),
+            Ok(v) if best.map(|(_, b)| *v > b).unwrap_or(true) => best = Some((k, *v)),
+            Ok(_) => {}
+        }
+    }
+    best.ok_or_else(|| Error("no side state puts a value at stake".into()))
+}
+
+/// One point's value with the side state that sets it and the runs that it took.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measured {
+    pub value: f64,
+    pub side: String,
+    /// Runs over all side states, references included.
+    pub runs: usize,
+}
+
+fn plan(bench: &Bench, arc: &Arc, points: &[ConstraintPoint]) -> Result<(Kind, Vec<Vec<Planned>>)> {
+    let (kind, _) = Kind::of(&arc.timing_type)?;
+    let behaviour = Behaviour::of(bench.found)?;
+    let mut planned = Vec::new();
+    for (k, point) in points.iter().enumerate() {
+        let races = behaviour.races(arc, point.edge)?;
+        if races.is_empty() {
+            fail!("{} of {}: no side state gives its {} edge a job", arc.timing_type, arc.pin, point.edge.name())
+        }
+        let mut decks = Vec::new();
+        for race in &races {
+            let (text, expect) = deck(bench, arc, kind, race, point, None)?;
+            let name = format!(
+                "{} {} {} {} {} point {k} {}",
+                bench.found.cell,
+                arc.pin,
+                arc.timing_type,
+                arc.related_pin,
+                point.edge.name(),
+                race.side_name()
+            );
+            decks.push(Planned { job: Job { name, deck: text }, expect, side: race.side_name() });
+        }
+        planned.push(decks);
+    }
+    Ok((kind, planned))
+}
+
+/// Bisections at arbitrary points, with their side states and run counts.
+pub fn measure_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Vec<Result<Measured>> {
+    let planned = match plan(bench, arc, points) {
+        Ok((_, p)) => p,
+        Err(e) => return points.iter().map(|_| Err(e.clone())).collect(),
+    };
+    let flat: Vec<&Planned> = planned.iter().flatten().collect();
+    let jobs: Vec<Job> = flat.iter().map(|p| p.job.clone()).collect();
+    let outcomes = pool.run_all(&jobs, |job, stdout| {
+        let p = flat.iter().find(|p| p.job.name == job.name).expect("job of this batch");
+        judge(&parse(stdout)?, &p.expect).map(|_| ())
+    });
+    let mut outcomes = outcomes.into_iter();
+    planned
+        .iter()
+        .map(|decks| {
+            let mut values = Vec::new();
+            let mut runs = 0;
+            for p in decks {
+                let outcome = outcomes.next().expect("one outcome a deck");
+                values.push(outcome.and_then(|o| {
+                    let search = parse(&o.stdout)?;
+                    runs += search.count();
+                    judge(&search, &p.expect)
+                }).map_err(|e| Error(format!("{}: {e}", p.job.name))));
+            }
+            let (k, value) = greatest(&values)?;
+            Ok(Measured { value, side: decks[k].side.clone(), runs })
+        })
+        .collect()
+}
+
+/// Decks that run each side state's race at fixed offsets in seconds, after the reference run,
+/// with no bisection: the plain check of a table value.
+pub fn fixed_decks(bench: &Bench, arc: &Arc, point: &ConstraintPoint, offsets: &[f64]) -> Result<Vec<(Job, Expect)>> {
+    let (kind, _) = Kind::of(&arc.timing_type)?;
+    let races = Behaviour::of(bench.found)?.races(arc, point.edge)?;
+    races
+        .iter()
+        .map(|race| {
+            let (deck, expect) = deck(bench, arc, kind, race, point, Some(offsets))?;
+            Ok((Job { name: format!("{} {} {} fixed {}", bench.found.cell, arc.pin, arc.timing_type, race.side_name()), deck }, expect))
+        })
+        .collect()
+}
+
+/// The verdict of each run of a fixed deck, judged from its figures: offset in seconds and
+/// whether the cell worked.
+pub fn verdicts(stdout: &str, expect: &Expect) -> Result<Vec<(f64, bool)>> {
+    let search = parse(stdout)?;
+    let Some(reference) = &search.reference else { fail!("no reference run") };
+    if !works(reference, expect, f64::INFINITY)? {
+        fail!("the reference run at {} ps fails", reference.offset)
+    }
+    let limit = reference.delay * (1.0 + PUSH_OUT);
+    search.runs.iter().map(|r| Ok((r.offset * 1e-12, works(r, expect, limit)?))).collect()
+}
+
+/// Direct bisections at arbitrary points of one constraint arc (timing_type setup_*, hold_*,
+/// recovery_*, removal_*, min_pulse_width).
+pub fn measure_constraints(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Vec<Result<f64>> {
+    measure_points(bench, pool, arc, points).into_iter().map(|m| m.map(|m| m.value)).collect()
+}
+
+/// The constrained edges that a constraint arc's tables hold: both data edges for setup and
+/// hold, the release for recovery and removal, and each pulse that gives the cell a job.
+pub fn edges(bench: &Bench, arc: &Arc) -> Result<Vec<Edge>> {
+    let behaviour = Behaviour::of(bench.found)?;
+    let mut found = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        match behaviour.races(arc, edge) {
+            Ok(races) if !races.is_empty() => found.push(edge),
+            Ok(_) => {}
+            Err(e) if matches!(Kind::of(&arc.timing_type)?.0, Kind::Recovery | Kind::Removal) && e.0.contains("releases") => {}
+            Err(e) => return Err(e),
+        }
+    }
+    if found.is_empty() {
+        fail!("{} of {}: no edge has a job", arc.timing_type, arc.pin)
+    }
+    Ok(found)
+}
+
+/// A table of one arc and edge as the neighbour searches fill it, with the worst side state
+/// of each point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Filled {
+    pub edge: Edge,
+    pub table: Table,
+    /// `sides[i][j]` names the side state that sets `values[i][j]`.
+    pub sides: Vec<Vec<String>>,
+    pub runs: usize,
+}
+
+/// Fills the tables of every edge of one arc. Points run in waves along the anti-diagonals,
+/// each starting from the bracket of its neighbour one step back along the second axis, or
+/// along the first at the start of a row.
+pub fn fill(bench: &Bench, pool: &Pool, arc: &Arc, constrained: &[f64], related: &[f64]) -> Result<Vec<Filled>> {
+    let (kind, _) = Kind::of(&arc.timing_type)?;
+    let pulse = kind == Kind::Pulse;
+    let rows: Vec<f64> = if pulse { related.to_vec() } else { constrained.to_vec() };
+    let columns: Vec<f64> = if pulse { vec![0.0] } else { related.to_vec() };
+    if rows.is_empty() || columns.is_empty() {
+        fail!("an empty constraint grid")
+    }
+    let edges = edges(bench, arc)?;
+    let mut values = vec![vec![vec![None::<Measured>; columns.len()]; rows.len()]; edges.len()];
+    for wave in 0..rows.len() + columns.len() - 1 {
+        let mut points = Vec::new();
+        let mut places = Vec::new();
+        for (e, &edge) in edges.iter().enumerate() {
+            for i in 0..rows.len() {
+                let Some(j) = wave.checked_sub(i) else { continue };
+                if j >= columns.len() {
+                    continue;
+                }
+                let neighbour = if j > 0 { values[e][i][j - 1].as_ref() } else if i > 0 { values[e][i - 1][j].as_ref() } else { None };
+                let (constrained_slew, related_slew) = if pulse { (rows[i], rows[i]) } else { (rows[i], columns[j]) };
+                points.push(ConstraintPoint { edge, constrained_slew, related_slew, bracket: neighbour.map(|m| neighbour_bracket(m.value)) });
+                places.push((e, i, j));
+            }
+        }
+        for (result, (e, i, j)) in measure_points(bench, pool, arc, &points).into_iter().zip(places) {
+            let m = result.map_err(|err| {
+                Error(format!("{} of {} {} at slews {} and {} ps: {err}", arc.timing_type, arc.pin, edges[e].name(), ps(rows[i]), ps(if pulse { rows[i] } else { columns[j] })))
+            })?;
+            values[e][i][j] = Some(m);
+        }
+    }
+    edges
+        .iter()
+        .enumerate()
+        .map(|(e, &edge)| {
+            let grid: Vec<Vec<Measured>> = values[e].iter().map(|row| row.iter().map(|m| m.clone().expect("every point measured")).collect()).collect();
+            let table = Table::new(rows.clone(), if pulse { vec![] } else { columns.clone() }, grid.iter().map(|row| row.iter().map(|m| m.value).collect()).collect())?;
+            Ok(Filled {
+                edge,
+                table,
+                sides: grid.iter().map(|row| row.iter().map(|m| m.side.clone()).collect()).collect(),
+                runs: grid.iter().flatten().map(|m| m.runs).sum(),
+            })
+        })
+        .collect()
+}
+
+/// The timing group of one constraint arc on a grid, neighbour brackets included.
+pub fn constraint_tables(bench: &Bench, pool: &Pool, arc: &Arc, constrained: &[f64], related: &[f64]) -> Result<TimingModel> {
+    let (kind, _) = Kind::of(&arc.timing_type)?;
+    let filled = fill(bench, pool, arc, constrained, related)?;
+    let tables = filled
+        .into_iter()
+        .map(|f| NamedTable {
+            kind: format!("{}_constraint", f.edge.name()),
+            variable_1: "constrained_pin_transition".into(),
+            variable_2: (kind != Kind::Pulse).then(|| "related_pin_transition".into()),
+            table: f.table,
+        })
+        .collect();
+    Ok(TimingModel { related_pin: arc.related_pin.clone(), timing_type: arc.timing_type.clone(), timing_sense: None, when: arc.when.clone(), tables })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn record(kind: &str, offset: f64, delay: f64, works: bool) -> String {
+        let (lo, hi) = if works { (1.19, 1.2) } else { (0.0, 0.01) };
+        format!(
+            "nipcharge {kind} offset={offset} before=0.001 final_lo={lo} final_hi={hi} swing_lo=0 swing_hi=1.2 delay={delay} works={}",
+            u8::from(works)
+        )
+    }
+
+    fn setup() -> Expect {
+        Expect { start: 0, expected: 1, criterion: Criterion::PushOut { from_first: false }, vdd: 1.2, wide: (-1062.0, 1062.0) }
+    }
+
+    fn deck_output(runs: &[(f64, f64, bool)], tail: &str) -> String {
+        let mut text = record("reference", 1062.0, 178.9, true) + "\n";
+        for &(offset, delay, works) in runs {
+            text.push_str(&record("run", offset, delay, works));
+            text.push('\n');
+        }
+        text + tail
+    }
+
+    #[test]
+    fn records_parse() {
+        let out = deck_output(&[(100.0, 0.0, false), (130.0, 190.0, true)], "nipcharge bracket low=100 high=130\nnipcharge end\n");
+        let s = parse(&out).unwrap();
+        assert_eq!(s.count(), 3);
+        assert_eq!(s.runs[1].delay, 190.0);
+        assert_eq!(s.bracket, Some((100.0, 130.0)));
+    }
+
+    #[test]
+    fn missing_or_garbled_records_fail() {
+        let good = deck_output(&[(100.0, 0.0, false)], "nipcharge end\n");
+        assert!(parse(&good.replace("nipcharge end\n", "")).is_err(), "no end");
+        assert!(parse(&good.replace("delay=0 ", "")).is_err(), "no delay");
+        assert!(parse(&good.replace("delay=0 ", "delay=abc ")).is_err(), "garbled delay");
+        assert!(parse(&good.replace("works=0", "works=2")).is_err(), "garbled verdict");
+        assert!(parse(&good.replace("nipcharge run", "nipcharge rum")).is_err(), "unknown record");
+        assert!(parse(&good.replace("offset=100 ", "offset 100 ")).is_err(), "no pair");
+        assert!(parse("nipcharge end\n").is_err(), "no reference");
+        assert!(parse(&format!("{good}nipcharge run offset=1\n")).is_err(), "after the end");
+    }
+
+    #[test]
+    fn a_bisection_that_ends_just_past_its_step_is_refused() {
+        // 0.5 ps wide: taken; 0.51 ps wide: the deck stopped too early
+        let limit = 178.9 * 1.1;
+        let runs = [(100.0, 0.0, false), (120.0, limit - 1.0, true), (119.5, limit + 1.0, false)];
+        let out = deck_output(&runs, "nipcharge bracket low=119.5 high=120\nnipcharge end\n");
+        assert!((judge(&parse(&out).unwrap(), &setup()).unwrap() - 120e-12).abs() < 1e-18);
+        let runs = [(100.0, 0.0, false), (120.0, limit - 1.0, true), (119.49, limit + 1.0, false)];
+        let out = deck_output(&runs, "nipcharge bracket low=119.49 high=120\nnipcharge end\n");
+        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("wider"));
+    }
+
+    #[test]
+    fn a_search_whose_upper_end_never_fails_is_an_error() {
+        // hold-like: every run works, down to the wide lower end
+        let out = deck_output(&[(10.0, 180.0, true), (-1062.0, 180.0, true)], "nipcharge stop reason=wide-low-works offset=-1062\nnipcharge end\n");
+        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("wide-low-works"));
+        // the same runs with no stop record still give no value
+        let out = deck_output(&[(10.0, 180.0, true), (9.6, 180.0, true)], "nipcharge bracket low=9.6 high=10\nnipcharge end\n");
+        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("no run failed"));
+    }
+
+    #[test]
+    fn verdicts_that_disagree_with_the_figures_fail() {
+        let limit = 178.9 * 1.1;
+        let out = deck_output(&[(100.0, limit + 20.0, true), (99.6, 0.0, false)], "nipcharge bracket low=99.6 high=100\nnipcharge end\n");
+        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("judged"));
+        // a failure above a working offset
+        let out = deck_output(&[(100.0, 0.0, false), (90.0, 180.0, true)], "nipcharge bracket low=100 high=90\nnipcharge end\n");
+        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("above"));
+        // the output not at its start level
+        let out = deck_output(&[(100.0, 0.0, false)], "nipcharge end\n").replace("before=0.001", "before=0.6");
+        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("start level"));
+    }
+
+    #[test]
+    fn the_greatest_side_state_is_taken_in_either_order() {
+        assert_eq!(greatest(&[Ok(3e-11), Ok(5e-11)]).unwrap(), (1, 5e-11));
+        assert_eq!(greatest(&[Ok(5e-11), Ok(3e-11)]).unwrap(), (0, 5e-11));
+        assert_eq!(greatest(&[Ok(-5e-11), Ok(-3e-11)]).unwrap(), (1, -3e-11));
+        assert!(greatest(&[Ok(5e-11), Err(Error("no value".into()))]).is_err());
+        assert!(greatest(&[]).is_err());
+    }
+
+    #[test]
+    fn neighbour_brackets_keep_a_floor() {
+        assert_eq!(neighbour_bracket(100e-12), (85e-12, 115e-12));
+        let (a, b) = neighbour_bracket(-20e-12);
+        assert!((a + 30e-12).abs() < 1e-24 && (b - -10e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn pins_are_chains_of_ramps() {
+        let text = pin_sources("CLK", "clk", 0, &[("5.0e-10".into(), 40e-12, 0.5), ("tb".into(), 40e-12, 0.5)], 1.2);
+        assert_eq!(
+            text,
+            "Vclk_0 clk clk_0 pwl(0 0 {5.0e-10-2.000000e-11} 0 {5.0e-10+2.000000e-11} 1.200000e0)\n\
+             Vclk_1 clk_0 clk_1 pwl(0 0 {tb-2.000000e-11} 0 {tb+2.000000e-11} -1.200000e0)\n\
+             Vclk clk_1 0 0.000000e0"
+        );
+    }
+}

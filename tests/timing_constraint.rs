@@ -93,13 +93,136 @@ fn setup_value_works_and_thirty_percent_short_of_it_fails() {
 }
 
 
-#[test]
-#[ignore = "prints one deck for a look"]
-fn print_one_deck() {
-    let cell = cell("sg13g2_dfrbp_1");
-    let arc = cell.arc("D", "setup_rising");
+/// Every constraint arc and edge of a cell at the grid's first point, from the wide bracket,
+/// and then plain runs of every side state at the value, which must all work, and 30 % short
+/// of it (at least 2 ps), where the worst state must fail.
+fn every_arc(name: &str) {
+    let cell = cell(name);
+    let pool = cell.pool(false);
     let slew = grid()[0];
-    let decks = constraint::fixed_decks(&cell.bench(), &arc, &point(Edge::Rise, slew, slew), &[120e-12]).unwrap();
-    std::fs::write("/tmp/proto/rendered.sp", &decks[0].0.deck).unwrap();
-    let _ = cpu::children;
+    let mut misses = Vec::new();
+    for arc in cell.found.function.arcs.iter().filter(|a| constraint::is_constraint(&a.timing_type)) {
+        for edge in constraint::edges(&cell.bench(), arc).unwrap() {
+            let at = point(edge, slew, slew);
+            let m = constraint::measure_points(&cell.bench(), &pool, arc, std::slice::from_ref(&at)).remove(0).unwrap();
+            let short = m.value - (0.3 * m.value.abs()).max(2e-12);
+            let mut text = format!("{name} {} {} {}: {:.2} ps, worst side state {}, {} runs;", arc.pin, arc.timing_type, edge.name(), m.value * 1e12, m.side, m.runs);
+            for (job, expect) in constraint::fixed_decks(&cell.bench(), arc, &at, &[m.value, short]).unwrap() {
+                let out = pool.run_all(std::slice::from_ref(&job), |_, _| Ok(())).remove(0).unwrap();
+                let v = constraint::verdicts(&out.stdout, &expect).unwrap();
+                let worst = job.name.ends_with(&m.side);
+                text.push_str(&format!(" {}: {} at the value, {} at {:.2} ps", job.name.rsplit(" fixed ").next().unwrap(), works(v[0].1), works(v[1].1), short * 1e12));
+                if !v[0].1 || (worst && v[1].1) {
+                    misses.push(job.name.clone());
+                }
+            }
+            eprintln!("{text}");
+        }
+    }
+    assert!(misses.is_empty(), "plain runs disagree with the table value: {misses:?}");
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+fn works(ok: bool) -> &'static str {
+    if ok {
+        "works"
+    } else {
+        "fails"
+    }
+}
+
+#[test]
+#[ignore = "about a minute on two cores"]
+fn every_arc_of_the_flip_flop() {
+    every_arc("sg13g2_dfrbp_1");
+}
+
+#[test]
+#[ignore = "about a minute on two cores"]
+fn every_arc_of_the_latch() {
+    every_arc("sg13g2_dlhrq_1");
+}
+
+/// Review finding DR18: setup of D rising at D slew 18.6 ps over the first CLK-slew interval,
+/// with the midpoint's error against the interpolation of its two ends.
+#[test]
+fn setup_over_the_first_clock_slew_interval() {
+    let cell = cell("sg13g2_dfrbp_1");
+    let pool = cell.pool(false);
+    let index = grid();
+    let middle = (index[0] + index[1]) / 2.0;
+    let arc = cell.arc("D", "setup_rising");
+    let points: Vec<ConstraintPoint> = [index[0], middle, index[1]].iter().map(|&clock| point(Edge::Rise, index[0], clock)).collect();
+    let values: Vec<f64> = measured(&cell, &pool, &arc, &points).iter().map(|m| m.value).collect();
+    let interpolated = (values[0] + values[2]) / 2.0;
+    let bound = (0.05 * values[1].abs()).max(2e-12);
+    eprintln!(
+        "setup D rise at D slew {:.1} ps, CLK slew {:.1}, {:.1} and {:.1} ps: {:.2}, {:.2} and {:.2} ps; the midpoint interpolates to {:.2} ps, {:.1} % off, bound {:.2} ps",
+        index[0] * 1e12,
+        index[0] * 1e12,
+        middle * 1e12,
+        index[1] * 1e12,
+        values[0] * 1e12,
+        values[1] * 1e12,
+        values[2] * 1e12,
+        interpolated * 1e12,
+        100.0 * (interpolated / values[1] - 1.0),
+        bound * 1e12
+    );
+    assert!(values.iter().all(|v| v.is_finite()));
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+/// One bisection's cost from the wide bracket and from a neighbour's bracket, on one worker.
+#[test]
+fn one_bisection_costs() {
+    let cell = cell("sg13g2_dfrbp_1");
+    let pool = Pool::new(common::kit(), cell.build.join("runs"), None, 1).unwrap();
+    let slew = grid()[0];
+    let arc = cell.arc("D", "setup_rising");
+    let before = cpu::children().unwrap();
+    let wide = measured(&cell, &pool, &arc, &[point(Edge::Rise, slew, slew)]).remove(0);
+    let middle = cpu::children().unwrap();
+    let near = ConstraintPoint { bracket: Some(constraint::neighbour_bracket(wide.value * 1.2)), ..point(Edge::Rise, slew, slew) };
+    let narrow = measured(&cell, &pool, &arc, &[near]).remove(0);
+    let after = cpu::children().unwrap();
+    eprintln!(
+        "setup bisection: wide bracket {} runs, {:.1} CPU s; neighbour bracket 20 % off, {} runs, {:.1} CPU s; values {:.2} and {:.2} ps",
+        wide.runs,
+        middle - before,
+        narrow.runs,
+        after - middle,
+        wide.value * 1e12,
+        narrow.value * 1e12
+    );
+    assert!((wide.value - narrow.value).abs() <= constraint::RESOLUTION_PS * 1e-12 * 1.001);
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+/// Every constraint table of sg13g2_dfrbp_1 on the shipped 4×4 grid, on two workers, with the
+/// CPU time that they take.
+#[test]
+#[ignore = "about ten minutes on two cores"]
+fn flip_flop_tables_on_the_shipped_grid() {
+    let cell = cell("sg13g2_dfrbp_1");
+    let pool = cell.pool(true);
+    let index = grid();
+    let start = Instant::now();
+    let before = cpu::children().unwrap();
+    let mut runs = 0;
+    for arc in cell.found.function.arcs.iter().filter(|a| constraint::is_constraint(&a.timing_type)) {
+        let begun = Instant::now();
+        let filled = constraint::fill(&cell.bench(), &pool, arc, &index, &index).unwrap();
+        for f in &filled {
+            runs += f.runs;
+            let rows: Vec<String> = f.table.values.iter().map(|row| row.iter().map(|v| format!("{:8.2}", v * 1e12)).collect::<Vec<_>>().join(" ")).collect();
+            let sides: Vec<&String> = f.sides.iter().flatten().collect();
+            eprintln!("{} {} {} ({} runs, {:.0} s):\n  {}\n  worst side states {:?}", arc.pin, arc.timing_type, f.edge.name(), f.runs, begun.elapsed().as_secs_f64(), rows.join("\n  "), sides);
+        }
+        let model = constraint::constraint_tables(&cell.bench(), &pool, arc, &index, &index).unwrap();
+        assert_eq!(model.tables.len(), filled.len(), "the cached tables come back whole");
+    }
+    let cpu = cpu::children().unwrap() - before;
+    eprintln!("all constraint tables: {runs} runs, {:.1} CPU-minutes, {:.1} minutes on two workers", cpu / 60.0, start.elapsed().as_secs_f64() / 60.0);
+    std::fs::remove_dir_all(&cell.build).ok();
 }

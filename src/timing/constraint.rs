@@ -159,8 +159,8 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     let first_ramp = ramp(slew_of(&race.first), race.first.edge);
     let second_ramp = ramp(slew_of(&race.second), race.second.edge);
     let longest = first_ramp.max(second_ramp);
-    let constrained_ramp = ramp(point.constrained_slew, point.edge);
-    let related_ramp = ramp(point.related_slew, race.second.edge);
+    let role = |slew: Slew| [&race.first, &race.second].into_iter().find(|e| e.slew == slew).map(|e| ramp(slew_of(e), e.edge)).unwrap_or(0.0);
+    let (constrained_ramp, related_ramp) = (role(Slew::Constrained), role(Slew::Related));
     let (wide_low, wide_high) = wide(kind, constrained_ramp, related_ramp);
 
     // the write, then the race
@@ -592,17 +592,26 @@ pub fn measure_constraints(bench: &Bench, pool: &Pool, arc: &Arc, points: &[Cons
     measure_points(bench, pool, arc, points).into_iter().map(|m| m.map(|m| m.value)).collect()
 }
 
+/// Whether a timing type is one of the constraints that this module measures.
+pub fn is_constraint(timing_type: &str) -> bool {
+    Kind::of(timing_type).is_ok()
+}
+
 /// The constrained edges that a constraint arc's tables hold: both data edges for setup and
 /// hold, the release for recovery and removal, and each pulse that gives the cell a job.
 pub fn edges(bench: &Bench, arc: &Arc) -> Result<Vec<Edge>> {
     let behaviour = Behaviour::of(bench.found)?;
+    let candidates = match Kind::of(&arc.timing_type)?.0 {
+        Kind::Recovery | Kind::Removal => match behaviour.release(&arc.pin) {
+            Some(edge) => vec![edge],
+            None => fail!("{} of {}, which is no set or reset pin", arc.timing_type, arc.pin),
+        },
+        _ => vec![Edge::Rise, Edge::Fall],
+    };
     let mut found = Vec::new();
-    for edge in [Edge::Rise, Edge::Fall] {
-        match behaviour.races(arc, edge) {
-            Ok(races) if !races.is_empty() => found.push(edge),
-            Ok(_) => {}
-            Err(e) if matches!(Kind::of(&arc.timing_type)?.0, Kind::Recovery | Kind::Removal) && e.0.contains("releases") => {}
-            Err(e) => return Err(e),
+    for edge in candidates {
+        if !behaviour.races(arc, edge)?.is_empty() {
+            found.push(edge);
         }
     }
     if found.is_empty() {

@@ -179,6 +179,11 @@ impl Behaviour {
         self.asynchronous.iter().find(|a| a.pin == pin)
     }
 
+    /// The edge on which a set or reset pin lets go, or None for another pin.
+    pub fn release(&self, pin: &str) -> Option<Edge> {
+        self.asynchronous(pin).map(|a| edge_to(1 - a.active))
+    }
+
     /// The clock edge at which a flip-flop writes or a latch closes.
     fn storing_edge(&self) -> Edge {
         if self.latch {
@@ -432,6 +437,8 @@ mod tests {
         let r = &b.races(&arc("RESET_B", "CLK", "removal_rising"), Edge::Rise).unwrap()[0];
         assert_eq!((r.start, r.expected, r.criterion), (0, 0, Criterion::Glitch));
         assert!(b.races(&arc("RESET_B", "CLK", "recovery_rising"), Edge::Fall).is_err());
+        assert_eq!(b.release("RESET_B"), Some(Edge::Rise));
+        assert_eq!(b.release("D"), None);
     }
 
     #[test]

@@ -10,11 +10,12 @@ use nipcharge::discover::{self, Discovery};
 use nipcharge::liberty::Library;
 use nipcharge::netlist::spice;
 use nipcharge::qcrit::deck::Models;
-use nipcharge::sim::{cpu, Pool};
+use nipcharge::sim::{cpu, Job, Pool};
 use nipcharge::timing::constraint::{self, ConstraintPoint, Measured};
 use nipcharge::timing::{Bench, Edge, Electrical};
 
 struct Cell {
+    decks: PathBuf,
     found: Discovery,
     netlist: PathBuf,
     models: Models,
@@ -24,7 +25,7 @@ struct Cell {
 
 impl Cell {
     fn bench(&self) -> Bench<'_> {
-        Bench { decks: Box::leak(common::project().join("decks").into_boxed_path()), found: &self.found, netlist: &self.netlist, models: &self.models, electrical: &self.electrical }
+        Bench { decks: &self.decks, found: &self.found, netlist: &self.netlist, models: &self.models, electrical: &self.electrical }
     }
 
     /// A pool of two workers; `cached` keeps the test's own cache.
@@ -47,7 +48,7 @@ fn cell(name: &str) -> Cell {
     discover::write(&build, &subckt, &found, &kit.stdcell_spice()).unwrap();
     let library = Library::read(&kit.stdcell_liberty("sg13g2_stdcell_typ_1p20V_25C")).unwrap();
     let electrical = Electrical::of("tt", &library.header).unwrap();
-    Cell { netlist: build.join(format!("netlist/{name}.sp")), found, models: Models::Kit { corner_lib: kit.corner_lib() }, electrical, build }
+    Cell { decks: common::project().join("decks"), netlist: build.join(format!("netlist/{name}.sp")), found, models: Models::Kit { corner_lib: kit.corner_lib() }, electrical, build }
 }
 
 /// The shipped constraint grid's index, from the header's template.
@@ -67,13 +68,50 @@ fn measured(cell: &Cell, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> 
     constraint::measure_points(&cell.bench(), pool, arc, points).into_iter().map(|m| m.unwrap()).collect()
 }
 
-/// Plain runs of one arc's race at fixed offsets, outside the cache, with the verdict of each.
-fn plain(cell: &Cell, pool: &Pool, arc: &Arc, point: &ConstraintPoint, offsets: &[f64]) -> Vec<(f64, bool)> {
-    let decks = constraint::fixed_decks(&cell.bench(), arc, point, offsets).unwrap();
-    assert_eq!(decks.len(), 1, "one side state");
-    let (job, expect) = &decks[0];
-    let out = pool.run_all(std::slice::from_ref(job), |_, _| Ok(())).remove(0).unwrap();
-    constraint::verdicts(&out.stdout, expect).unwrap()
+/// A hand-written deck apart from the templates: sg13g2_dfrbp_1 stores 0, then D rises
+/// `offset` before the next CLK edge, both ramps of `slew` between 20 and 80 %. It prints
+/// clock-to-Q of a 1.5 ns setup and of each offset, and Q's lowest level at the end.
+fn plain_setup_deck(cell: &Cell, slew: f64, offsets: &[f64]) -> String {
+    let ramp = slew / 0.6;
+    let edge = 5e-9;
+    let kit = common::kit();
+    let mut runs = String::new();
+    for (k, offset) in std::iter::once(1.5e-9).chain(offsets.iter().copied()).enumerate() {
+        runs.push_str(&format!(
+            "alterparam dstart = {:e}\nreset\ntran 1p 8n 0 5p\nmeas tran end_{k} min v(q) from=7.7n to=8n\nlet delay = -1\n\
+             if end_{k} > 0.6\n  meas tran q_{k} when v(q)=0.6 rise=last from=4n\n  let delay = (q_{k} - {edge:e}) * 1e12\nend\n\
+             echo plain run={k} delay=$&delay end=$&end_{k}\ndestroy all\n",
+            edge - offset - ramp / 2.0
+        ));
+    }
+    format!(
+        "* plain setup runs\n.lib \"{}\" mos_tt\n.include \"{}\"\n.temp 25\n.param dstart=0\n.option reltol=1e-4 method=gear\n\
+         Vdd vdd 0 1.2\nVss vss 0 0\nVrb reset_b 0 1.2\n\
+         Vclk clk 0 pwl(0 0 1n 0 {r1:e} 1.2 2n 1.2 {r2:e} 0 {c0:e} 0 {c1:e} 1.2)\n\
+         Vd d 0 pwl(0 0 {{dstart}} 0 {{dstart+{ramp:e}}} 1.2)\n\
+         Xcell q q_n clk d reset_b vdd vss sg13g2_dfrbp_1\nCq q 0 1f\nCqn q_n 0 1f\n\
+         .control\nset num_threads=1\n{runs}.endc\n.end\n",
+        kit.corner_lib().display(),
+        cell.netlist.display(),
+        r1 = 1e-9 + ramp,
+        r2 = 2e-9 + ramp,
+        c0 = edge - ramp / 2.0,
+        c1 = edge + ramp / 2.0,
+    )
+}
+
+/// The plain deck's clock-to-Q of each run (-1 where Q stays low) and Q's lowest level at
+/// the end of it.
+fn plain_runs(stdout: &str) -> Vec<(f64, f64)> {
+    stdout
+        .lines()
+        .filter_map(|l| l.trim().strip_prefix("plain run="))
+        .map(|l| {
+            let words: Vec<&str> = l.split_whitespace().collect();
+            let value = |name: &str| words.iter().find_map(|w| w.strip_prefix(name)).unwrap().parse::<f64>().unwrap();
+            (value("delay="), value("end="))
+        })
+        .collect()
 }
 
 #[test]
@@ -86,9 +124,16 @@ fn setup_value_works_and_thirty_percent_short_of_it_fails() {
     let m = measured(&cell, &pool, &arc, &[point(Edge::Rise, slew, slew)]).remove(0);
     eprintln!("setup D rise at {:.1} ps slews: {:.2} ps, {} runs, {:.1} s", slew * 1e12, m.value * 1e12, m.runs, start.elapsed().as_secs_f64());
 
-    let verdicts = plain(&cell, &cell.pool(false), &arc, &point(Edge::Rise, slew, slew), &[m.value, 0.7 * m.value]);
-    assert!(verdicts[0].1, "the cell must work at the table value {:e}", m.value);
-    assert!(!verdicts[1].1, "the cell must be disturbed 30 % short of {:e}", m.value);
+    let deck = plain_setup_deck(&cell, slew, &[m.value, 0.7 * m.value]);
+    let out = pool.run_all(&[Job { name: "plain setup".into(), deck }], |_, _| Ok(())).remove(0).unwrap();
+    let runs = plain_runs(&out.stdout);
+    assert_eq!(runs.len(), 3, "{}", out.stdout);
+    let (reference, _) = runs[0];
+    let works = |(delay, end): (f64, f64)| end > 1.08 && delay <= 1.1 * reference;
+    eprintln!("plain runs: clock-to-Q {:.2} ps at 1.5 ns, {:.2} ps at the value, {:.2} ps (Q ends at {:.2} V) 30 % short", reference, runs[1].0, runs[2].0, runs[2].1);
+    assert!(works(runs[0]), "the long setup must store 1");
+    assert!(works(runs[1]), "the cell must work at the table value {:e}", m.value);
+    assert!(!works(runs[2]), "the cell must be disturbed 30 % short of {:e}", m.value);
     std::fs::remove_dir_all(&cell.build).ok();
 }
 

@@ -112,27 +112,42 @@ fn wide(kind: Kind, constrained_ramp: f64, related_ramp: f64) -> (f64, f64) {
     }
 }
 
+/// One ramp of a pin: the time expression at which it crosses its delay threshold, its edge,
+/// its rail-to-rail time and the share of the swing made at the threshold.
+#[derive(Debug, Clone, PartialEq)]
+struct Ramp {
+    at: String,
+    edge: Edge,
+    time: f64,
+    share: f64,
+}
+
 /// A series chain of sources that drives one pin: a level, then one ramp for each edge, so that
-/// overlapping ramps add as the pin's waveform would.
-fn pin_sources(pin: &str, net: &str, start: u8, edges: &[(String, f64, f64)], vdd: f64) -> String {
+/// overlapping ramps add as the pin's waveform would. The edges must alternate from the level.
+fn pin_sources(pin: &str, net: &str, start: u8, ramps: &[Ramp], vdd: f64) -> Result<String> {
     let p = pin.to_lowercase();
     let mut text = String::new();
     let mut level = start;
     let mut from = net.to_string();
-    for (k, (at, ramp, share)) in edges.iter().enumerate() {
+    for (k, r) in ramps.iter().enumerate() {
+        if super::race::edge_to(1 - level) != r.edge {
+            fail!("pin {pin} is at {level} before its {} edge at {}", r.edge.name(), r.at)
+        }
         let to = format!("{p}_{k}");
         let sign = if level == 0 { 1.0 } else { -1.0 };
         level = 1 - level;
         text.push_str(&format!(
-            "V{p}_{k} {from} {to} pwl(0 0 {{{at}-{}}} 0 {{{at}+{}}} {})\n",
-            number(share * ramp),
-            number((1.0 - share) * ramp),
+            "V{p}_{k} {from} {to} pwl(0 0 {{{}-{}}} 0 {{{}+{}}} {})\n",
+            r.at,
+            number(r.share * r.time),
+            r.at,
+            number((1.0 - r.share) * r.time),
             number(sign * vdd)
         ));
         from = to;
     }
     text.push_str(&format!("V{p} {from} 0 {}", number(f64::from(start) * vdd)));
-    text
+    Ok(text)
 }
 
 fn values<const N: usize>(pairs: [(&'static str, String); N]) -> BTreeMap<&'static str, String> {
@@ -159,13 +174,12 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     let first_ramp = ramp(slew_of(&race.first), race.first.edge);
     let second_ramp = ramp(slew_of(&race.second), race.second.edge);
     let longest = first_ramp.max(second_ramp);
-    let role = |slew: Slew| [&race.first, &race.second].into_iter().find(|e| e.slew == slew).map(|e| ramp(slew_of(e), e.edge)).unwrap_or(0.0);
+    let role = |slew: Slew| [&race.first, &race.second].into_iter().find(|event| event.slew == slew).map(|event| ramp(slew_of(event), event.edge)).unwrap_or(0.0);
     let (constrained_ramp, related_ramp) = (role(Slew::Constrained), role(Slew::Related));
     let (wide_low, wide_high) = wide(kind, constrained_ramp, related_ramp);
 
     // the write, then the race
-    let mut edges: BTreeMap<String, Vec<(String, f64, f64)>> = BTreeMap::new();
-    let quick = |edge: Edge| (ramp(QUICK_SLEW, edge), share(edge));
+    let mut edges: BTreeMap<String, Vec<Ramp>> = BTreeMap::new();
     let (initial, ready) = match &race.write {
         None => (race.levels.clone(), READY_FORCED),
         Some(write) => {
@@ -174,15 +188,14 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
             let mut push = |pin: &str, to: u8, at: f64, now: &mut Levels| {
                 if now[pin] != to {
                     let edge = super::race::edge_to(to);
-                    let (r, s) = quick(edge);
-                    edges.entry(pin.to_string()).or_default().push((number(at), r, s));
+                    edges.entry(pin.to_string()).or_default().push(Ramp { at: number(at), edge, time: ramp(QUICK_SLEW, edge), share: share(edge) });
                     now.insert(pin.to_string(), to);
                 }
             };
-            let open = write[&clock];
-            push(&clock, 1 - open, WRITE_EDGE, &mut now);
+            let writing = write[&clock];
+            push(&clock, 1 - writing, WRITE_EDGE, &mut now);
             if !race.latch {
-                push(&clock, open, WRITE_BACK, &mut now);
+                push(&clock, writing, WRITE_BACK, &mut now);
             }
             push(&clock, race.levels[&clock], CLOCK_MOVE, &mut now);
             for pin in &found.inputs {
@@ -193,13 +206,12 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     };
     let lead = ready + longest;
     for (event, at) in [(&race.first, "ta"), (&race.second, "tb")] {
-        let r = ramp(slew_of(event), event.edge);
-        edges.entry(event.pin.clone()).or_default().push((at.to_string(), r, share(event.edge)));
+        edges.entry(event.pin.clone()).or_default().push(Ramp { at: at.to_string(), edge: event.edge, time: ramp(slew_of(event), event.edge), share: share(event.edge) });
     }
     let mut pins = String::new();
     for pin in &found.inputs {
         let Some(&level) = initial.get(pin) else { fail!("pin {pin} has no level ahead of the race") };
-        pins.push_str(&pin_sources(pin, &port_net(found, pin), level, edges.get(pin).map(|v| v.as_slice()).unwrap_or(&[]), vdd));
+        pins.push_str(&pin_sources(pin, &port_net(found, pin), level, edges.get(pin).map(|v| v.as_slice()).unwrap_or(&[]), vdd)?);
         pins.push('\n');
     }
 
@@ -798,12 +810,16 @@ mod tests {
 
     #[test]
     fn pins_are_chains_of_ramps() {
-        let text = pin_sources("CLK", "clk", 0, &[("5.0e-10".into(), 40e-12, 0.5), ("tb".into(), 40e-12, 0.5)], 1.2);
+        let ramp = |at: &str, edge| Ramp { at: at.into(), edge, time: 40e-12, share: 0.5 };
+        let text = pin_sources("CLK", "clk", 0, &[ramp("5.0e-10", Edge::Rise), ramp("tb", Edge::Fall)], 1.2).unwrap();
         assert_eq!(
             text,
             "Vclk_0 clk clk_0 pwl(0 0 {5.0e-10-2.000000e-11} 0 {5.0e-10+2.000000e-11} 1.200000e0)\n\
              Vclk_1 clk_0 clk_1 pwl(0 0 {tb-2.000000e-11} 0 {tb+2.000000e-11} -1.200000e0)\n\
              Vclk clk_1 0 0.000000e0"
         );
+        // a second rise from the high level is a planning fault
+        assert!(pin_sources("CLK", "clk", 0, &[ramp("5.0e-10", Edge::Rise), ramp("tb", Edge::Rise)], 1.2).is_err());
+        assert!(pin_sources("CLK", "clk", 1, &[ramp("5.0e-10", Edge::Rise)], 1.2).is_err());
     }
 }

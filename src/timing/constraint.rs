@@ -257,35 +257,8 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
         )
     };
 
-    // the caller's bracket, in ps
-    let (first_phase, middle, below, above) = match point.bracket {
-        Some((a, b)) => {
-            if !(a.is_finite() && b.is_finite() && a < b) {
-                fail!("bracket {a:e} to {b:e} s does not rise")
-            }
-            let m = (a + b) / 2.0;
-            ("1", m, m - a, b - m)
-        }
-        None => ("3", 0.0, 0.0, 0.0),
-    };
     let search = match fixed {
-        None => render(
-            &load(bench.decks, "timing_constraint_search.ctl")?,
-            &values([
-                ("moves", MOVES.to_string()),
-                ("wide_low", ps(wide_low)),
-                ("wide_high", ps(wide_high)),
-                ("reference", run("reference")?),
-                ("run", run("run")?),
-                ("push", format!("{}", 1.0 + PUSH_OUT)),
-                ("first_phase", first_phase.to_string()),
-                ("middle", ps(middle)),
-                ("below", ps(below)),
-                ("above", ps(above)),
-                ("resolution", format!("{RESOLUTION_PS}")),
-                ("run_limit", RUN_LIMIT.to_string()),
-            ]),
-        )?,
+        None => search(bench.decks, (wide_low, wide_high), point.bracket, run("reference")?, run("run")?)?,
         Some(offsets) => render(
             &load(bench.decks, "timing_constraint_fixed.ctl")?,
             &values([
@@ -324,6 +297,38 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     )?;
     let expect = Expect { start: race.start, expected: race.expected, criterion: race.criterion, vdd, wide: (wide_low * 1e12, wide_high * 1e12) };
     Ok((text, expect))
+}
+
+/// The control lines of one bisection around the text of a run, with the wide bracket and the
+/// caller's bracket in seconds.
+fn search(decks: &std::path::Path, wide: (f64, f64), bracket: Option<(f64, f64)>, reference: String, run: String) -> Result<String> {
+    let (first_phase, middle, below, above) = match bracket {
+        Some((a, b)) => {
+            if !(a.is_finite() && b.is_finite() && a < b) {
+                fail!("bracket {a:e} to {b:e} s does not rise")
+            }
+            let m = (a + b) / 2.0;
+            ("1", m, m - a, b - m)
+        }
+        None => ("3", 0.0, 0.0, 0.0),
+    };
+    render(
+        &load(decks, "timing_constraint_search.ctl")?,
+        &values([
+            ("moves", MOVES.to_string()),
+            ("wide_low", ps(wide.0)),
+            ("wide_high", ps(wide.1)),
+            ("reference", reference),
+            ("run", run),
+            ("push", format!("{}", 1.0 + PUSH_OUT)),
+            ("first_phase", first_phase.to_string()),
+            ("middle", ps(middle)),
+            ("below", ps(below)),
+            ("above", ps(above)),
+            ("resolution", format!("{RESOLUTION_PS}")),
+            ("run_limit", RUN_LIMIT.to_string()),
+        ]),
+    )
 }
 
 /// One run as the deck prints it; offsets and delays in ps, levels in volts.
@@ -453,7 +458,7 @@ pub fn judge(search: &Search, expect: &Expect) -> Result<f64> {
         fail!("the reference run at {} ps fails", reference.offset)
     }
     let limit = reference.delay * (1.0 + PUSH_OUT);
-    if matches!(expect.criterion, Criterion::PushOut { .. }) && !(reference.delay > 0.0) {
+    if matches!(expect.criterion, Criterion::PushOut { .. }) && reference.delay <= 0.0 {
         fail!("the reference run's delay is {} ps", reference.delay)
     }
     for run in &search.runs {
@@ -473,14 +478,17 @@ pub fn judge(search: &Search, expect: &Expect) -> Result<f64> {
     if failing >= working {
         fail!("a run fails at {failing} ps above one that works at {working} ps")
     }
-    if working - failing > RESOLUTION_PS * (1.0 + 1e-6) {
-        fail!("the last bracket from {failing} to {working} ps is wider than {RESOLUTION_PS} ps")
+    // The wide bracket drops what the caller's ends found, so the deck's own bracket may lie
+    // below a failure that they saw; it must still be two of its runs and no wider than the step.
+    let Some((low, high)) = search.bracket else { fail!("the deck printed no bracket") };
+    let ran = |offset: f64, worked: bool| std::iter::once(reference).chain(&search.runs).any(|r| r.works == worked && (r.offset - offset).abs() < 1e-3);
+    if !ran(low, false) || !ran(high, true) || (high - working).abs() >= 1e-3 {
+        fail!("the deck's bracket {low} to {high} ps is not that of its runs, which work from {working} ps")
     }
-    match search.bracket {
-        Some((low, high)) if (low - failing).abs() < 1e-3 && (high - working).abs() < 1e-3 => Ok(working * 1e-12),
-        Some((low, high)) => fail!("the deck's bracket {low} to {high} ps is not that of its runs, {failing} to {working} ps"),
-        None => fail!("the deck printed no bracket"),
+    if high - low > RESOLUTION_PS * (1.0 + 1e-6) {
+        fail!("the last bracket from {low} to {high} ps is wider than {RESOLUTION_PS} ps")
     }
+    Ok(working * 1e-12)
 }
 
 /// A bracket around a neighbour's value.
@@ -735,6 +743,75 @@ mod tests {
         text + tail
     }
 
+    /// Runs the search template in ngspice around a stand-in run that works at every offset
+    /// from `threshold` ps up, on a wide bracket of -1000 to 1000 ps. Gives the offsets run
+    /// and the judged value or its error.
+    fn searched(threshold: f64, bracket: Option<(f64, f64)>) -> (Vec<f64>, Result<f64>) {
+        let run = |record: &str| {
+            format!(
+                "  let works = $offset ge {threshold}\n  let level = works * 1.2\n  \
+                 echo nipcharge {record} offset=$offset before=0 final_lo=$&level final_hi=$&level swing_lo=0 swing_hi=$&level delay=0 works=$&works"
+            )
+        };
+        let decks = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        let body = search(&decks, (-1000e-12, 1000e-12), bracket, run("reference"), run("run")).unwrap();
+        let deck = format!("* search template\nV1 1 0 1\nR1 1 0 1k\n.control\n{body}\necho nipcharge end\n.endc\n.end\n");
+        let dir = std::env::temp_dir().join(format!("nipcharge-test-constraint-search-{}-{threshold}-{bracket:?}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("search.sp"), deck).unwrap();
+        let output = std::process::Command::new("ngspice").arg("-b").arg("search.sp").current_dir(&dir).output().unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        let found = parse(&stdout).unwrap();
+        let expect = Expect { start: 0, expected: 1, criterion: Criterion::Ends, vdd: 1.2, wide: (-1000.0, 1000.0) };
+        (found.runs.iter().map(|r| r.offset).collect(), judge(&found, &expect))
+    }
+
+    fn close_above(value: f64, threshold: f64) {
+        assert!(value * 1e12 >= threshold && value * 1e12 - threshold <= RESOLUTION_PS, "{value:e} against {threshold} ps");
+    }
+
+    #[test]
+    fn a_caller_bracket_that_holds_the_edge_checks_both_ends_and_halves() {
+        let (offsets, value) = searched(117.3, Some((100e-12, 140e-12)));
+        assert_eq!(offsets[..2], [100.0, 140.0]);
+        assert_eq!(offsets.len(), 2 + 7, "{offsets:?}");
+        close_above(value.unwrap(), 117.3);
+    }
+
+    #[test]
+    fn a_lower_end_that_works_moves_out_and_bounds_the_search() {
+        // the lower end works twice, so 100 ps bounds the search and 140 ps is never run
+        let (offsets, value) = searched(75.0, Some((100e-12, 140e-12)));
+        assert_eq!(offsets[..3], [100.0, 80.0, 40.0]);
+        assert!(!offsets.contains(&140.0));
+        close_above(value.unwrap(), 75.0);
+    }
+
+    #[test]
+    fn three_moves_then_the_wide_bracket() {
+        // the third move up, 160 ps above the middle, just works; one more edge and the wide
+        // bracket takes over
+        let (offsets, value) = searched(279.9, Some((100e-12, 140e-12)));
+        assert_eq!(offsets[..5], [100.0, 140.0, 160.0, 200.0, 280.0]);
+        assert!(!offsets.contains(&-1000.0));
+        close_above(value.unwrap(), 279.9);
+        let (offsets, value) = searched(280.1, Some((100e-12, 140e-12)));
+        assert_eq!(offsets[..6], [100.0, 140.0, 160.0, 200.0, 280.0, -1000.0]);
+        close_above(value.unwrap(), 280.1);
+    }
+
+    #[test]
+    fn no_bracket_starts_wide_and_a_cell_that_never_fails_is_an_error() {
+        let (offsets, value) = searched(-12.0, None);
+        assert_eq!(offsets[0], -1000.0);
+        close_above(value.unwrap(), -12.0);
+        let (_, value) = searched(-1200.0, Some((100e-12, 140e-12)));
+        assert!(value.unwrap_err().0.contains("wide-low-works"));
+        let (_, value) = searched(1200.0, None);
+        assert!(value.unwrap_err().0.contains("reference-fails"));
+    }
+
     #[test]
     fn records_parse() {
         let out = deck_output(&[(100.0, 0.0, false), (130.0, 190.0, true)], "nipcharge bracket low=100 high=130\nnipcharge end\n");
@@ -767,6 +844,9 @@ mod tests {
         let runs = [(100.0, 0.0, false), (120.0, limit - 1.0, true), (119.49, limit + 1.0, false)];
         let out = deck_output(&runs, "nipcharge bracket low=119.49 high=120\nnipcharge end\n");
         assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("wider"));
+        // a bracket end that no run gave
+        let out = deck_output(&runs, "nipcharge bracket low=119.6 high=120\nnipcharge end\n");
+        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("not that of its runs"));
     }
 
     #[test]

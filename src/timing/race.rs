@@ -93,12 +93,12 @@ pub struct Race {
 }
 
 impl Race {
-    /// The side state as `D=1 CLK=0`, or `none`.
+    /// The side state as `CLK=0 D=1`, or `none`.
     pub fn side_name(&self) -> String {
         if self.side.is_empty() {
             return "none".into();
         }
-        self.side.iter().map(|(pin, level)| format!("{pin}={level}")).collect::<Vec<_>>().join(" ")
+        named(&self.side)
     }
 }
 
@@ -207,7 +207,7 @@ impl Behaviour {
     /// needed one other pin changed.
     fn write(&self, levels: &Levels, start: u8) -> Result<Option<Levels>> {
         let mut base = levels.clone();
-        base.insert(self.clock.clone(), if self.latch { self.active } else { 1 - self.active });
+        base.insert(self.clock.clone(), self.before_storing());
         for a in &self.asynchronous {
             base.insert(a.pin.clone(), 1 - a.active);
         }
@@ -333,15 +333,15 @@ impl Behaviour {
         } else {
             match self.write(&levels, start)? {
                 Some(w) => Some(w),
-                None => fail!("no write stores {start} ahead of the race with {}", side_text(&side)),
+                None => fail!("no write stores {start} ahead of the race with {}", named(&side)),
             }
         };
         Ok(Some(Race { clock: self.clock.clone(), latch: self.latch, side, levels, write, first, second, start, expected, criterion }))
     }
 }
 
-fn side_text(side: &Levels) -> String {
-    side.iter().map(|(p, l)| format!("{p}={l}")).collect::<Vec<_>>().join(" ")
+fn named(levels: &Levels) -> String {
+    levels.iter().map(|(pin, level)| format!("{pin}={level}")).collect::<Vec<_>>().join(" ")
 }
 
 #[cfg(test)]
@@ -393,6 +393,19 @@ mod tests {
 
     fn arc(pin: &str, related: &str, timing_type: &str) -> Arc {
         Arc { pin: pin.into(), related_pin: related.into(), timing_type: timing_type.into(), timing_sense: None, when: None }
+    }
+
+    #[test]
+    fn a_missing_or_garbled_group_fails() {
+        let mut found = cell(false);
+        found.function.group.as_mut().unwrap().clocked_on = Some("CLK*RESET_B".into());
+        assert!(Behaviour::of(&found).unwrap_err().0.contains("more than one pin"));
+        found.function.group.as_mut().unwrap().clocked_on = Some("CLK+".into());
+        assert!(Behaviour::of(&found).is_err());
+        found.function.group.as_mut().unwrap().clocked_on = None;
+        assert!(Behaviour::of(&found).unwrap_err().0.contains("lacks"));
+        found.function.group = None;
+        assert!(Behaviour::of(&found).unwrap_err().0.contains("no ff or latch"));
     }
 
     #[test]

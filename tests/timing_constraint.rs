@@ -1,0 +1,273 @@
+//! Constraint bisections of sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at tt, in ngspice.
+
+mod common;
+
+use std::path::PathBuf;
+use std::time::Instant;
+
+use nipcharge::discover::function::Arc;
+use nipcharge::discover::{self, Discovery};
+use nipcharge::liberty::Library;
+use nipcharge::netlist::spice;
+use nipcharge::qcrit::deck::Models;
+use nipcharge::sim::{cpu, Job, Pool};
+use nipcharge::timing::constraint::{self, ConstraintPoint, Measured};
+use nipcharge::timing::{Bench, Edge, Electrical};
+
+struct Cell {
+    decks: PathBuf,
+    found: Discovery,
+    netlist: PathBuf,
+    models: Models,
+    electrical: Electrical,
+    build: PathBuf,
+}
+
+impl Cell {
+    fn bench(&self) -> Bench<'_> {
+        Bench { decks: &self.decks, found: &self.found, netlist: &self.netlist, models: &self.models, electrical: &self.electrical }
+    }
+
+    /// A pool of two workers; `cached` keeps the test's own cache.
+    fn pool(&self, cached: bool) -> Pool {
+        Pool::new(common::kit(), self.build.join("runs"), cached.then(|| self.build.join("cache")), 2).unwrap()
+    }
+
+    fn arc(&self, pin: &str, timing_type: &str) -> Arc {
+        self.found.function.arcs.iter().find(|a| a.pin == pin && a.timing_type == timing_type).unwrap_or_else(|| panic!("no {timing_type} arc of {pin}")).clone()
+    }
+}
+
+/// Discovery of one cell from the kit, its netlist written as discovery writes it, and the tt
+/// corner from the shipped header.
+fn cell(name: &str) -> Cell {
+    let kit = common::kit();
+    let build = common::scratch(&format!("constraint-{name}"));
+    let subckt = spice::read_cell(&kit.stdcell_spice(), name).unwrap();
+    let found = discover::discover(&subckt).unwrap();
+    discover::write(&build, &subckt, &found, &kit.stdcell_spice()).unwrap();
+    let library = Library::read(&kit.stdcell_liberty("sg13g2_stdcell_typ_1p20V_25C")).unwrap();
+    let electrical = Electrical::of("tt", &library.header).unwrap();
+    Cell { decks: common::project().join("decks"), netlist: build.join(format!("netlist/{name}.sp")), found, models: Models::Kit { corner_lib: kit.corner_lib() }, electrical, build }
+}
+
+/// The shipped constraint grid's index, from the header's template.
+fn grid() -> Vec<f64> {
+    let kit = common::kit();
+    let library = Library::read(&kit.stdcell_liberty("sg13g2_stdcell_typ_1p20V_25C")).unwrap();
+    let template = library.header.lu_table_template.iter().find(|t| t.name == "CONSTRAINT_4x4").unwrap();
+    let unit = library.header.time_unit.si().unwrap();
+    template.index_1.iter().map(|x| x * unit).collect()
+}
+
+fn point(edge: Edge, constrained: f64, related: f64) -> ConstraintPoint {
+    ConstraintPoint { edge, constrained_slew: constrained, related_slew: related, bracket: None }
+}
+
+fn measured(cell: &Cell, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Vec<Measured> {
+    constraint::measure_points(&cell.bench(), pool, arc, points).into_iter().map(|m| m.unwrap()).collect()
+}
+
+/// A hand-written deck apart from the templates: sg13g2_dfrbp_1 stores 0, then D rises
+/// `offset` before the next CLK edge, both ramps of `slew` between 20 and 80 %. It prints
+/// clock-to-Q of a 1.5 ns setup and of each offset, and Q's lowest level at the end.
+fn plain_setup_deck(cell: &Cell, slew: f64, offsets: &[f64]) -> String {
+    let ramp = slew / 0.6;
+    let edge = 5e-9;
+    let kit = common::kit();
+    let mut runs = String::new();
+    for (k, offset) in std::iter::once(1.5e-9).chain(offsets.iter().copied()).enumerate() {
+        runs.push_str(&format!(
+            "alterparam dstart = {:e}\nreset\ntran 1p 8n 0 5p\nmeas tran end_{k} min v(q) from=7.7n to=8n\nlet delay = -1\n\
+             if end_{k} > 0.6\n  meas tran q_{k} when v(q)=0.6 rise=last from=4n\n  let delay = (q_{k} - {edge:e}) * 1e12\nend\n\
+             echo plain run={k} delay=$&delay end=$&end_{k}\ndestroy all\n",
+            edge - offset - ramp / 2.0
+        ));
+    }
+    format!(
+        "* plain setup runs\n.lib \"{}\" mos_tt\n.include \"{}\"\n.temp 25\n.param dstart=0\n.option reltol=1e-4 method=gear\n\
+         Vdd vdd 0 1.2\nVss vss 0 0\nVrb reset_b 0 1.2\n\
+         Vclk clk 0 pwl(0 0 1n 0 {r1:e} 1.2 2n 1.2 {r2:e} 0 {c0:e} 0 {c1:e} 1.2)\n\
+         Vd d 0 pwl(0 0 {{dstart}} 0 {{dstart+{ramp:e}}} 1.2)\n\
+         Xcell q q_n clk d reset_b vdd vss sg13g2_dfrbp_1\nCq q 0 1f\nCqn q_n 0 1f\n\
+         .control\nset num_threads=1\n{runs}.endc\n.end\n",
+        kit.corner_lib().display(),
+        cell.netlist.display(),
+        r1 = 1e-9 + ramp,
+        r2 = 2e-9 + ramp,
+        c0 = edge - ramp / 2.0,
+        c1 = edge + ramp / 2.0,
+    )
+}
+
+/// The plain deck's clock-to-Q of each run (-1 where Q stays low) and Q's lowest level at
+/// the end of it.
+fn plain_runs(stdout: &str) -> Vec<(f64, f64)> {
+    stdout
+        .lines()
+        .filter_map(|l| l.trim().strip_prefix("plain run="))
+        .map(|l| {
+            let words: Vec<&str> = l.split_whitespace().collect();
+            let value = |name: &str| words.iter().find_map(|w| w.strip_prefix(name)).unwrap().parse::<f64>().unwrap();
+            (value("delay="), value("end="))
+        })
+        .collect()
+}
+
+#[test]
+fn setup_value_works_and_thirty_percent_short_of_it_fails() {
+    let cell = cell("sg13g2_dfrbp_1");
+    let pool = cell.pool(false);
+    let slew = grid()[0];
+    let arc = cell.arc("D", "setup_rising");
+    let start = Instant::now();
+    let m = measured(&cell, &pool, &arc, &[point(Edge::Rise, slew, slew)]).remove(0);
+    eprintln!("setup D rise at {:.1} ps slews: {:.2} ps, {} runs, {:.1} s", slew * 1e12, m.value * 1e12, m.runs, start.elapsed().as_secs_f64());
+
+    let deck = plain_setup_deck(&cell, slew, &[m.value, 0.7 * m.value]);
+    let out = pool.run_all(&[Job { name: "plain setup".into(), deck }], |_, _| Ok(())).remove(0).unwrap();
+    let runs = plain_runs(&out.stdout);
+    assert_eq!(runs.len(), 3, "{}", out.stdout);
+    let (reference, _) = runs[0];
+    let works = |(delay, end): (f64, f64)| end > 1.08 && delay <= 1.1 * reference;
+    eprintln!("plain runs: clock-to-Q {:.2} ps at 1.5 ns, {:.2} ps at the value, {:.2} ps (Q ends at {:.2} V) 30 % short", reference, runs[1].0, runs[2].0, runs[2].1);
+    assert!(works(runs[0]), "the long setup must store 1");
+    assert!(works(runs[1]), "the cell must work at the table value {:e}", m.value);
+    assert!(!works(runs[2]), "the cell must be disturbed 30 % short of {:e}", m.value);
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+
+/// Every constraint arc and edge of a cell at the grid's first point, from the wide bracket,
+/// and then plain runs of every side state at the value, which must all work, and 30 % short
+/// of it (at least 2 ps), where the worst state must fail.
+fn every_arc(name: &str) {
+    let cell = cell(name);
+    let pool = cell.pool(false);
+    let slew = grid()[0];
+    let mut misses = Vec::new();
+    for arc in cell.found.function.arcs.iter().filter(|a| constraint::is_constraint(&a.timing_type)) {
+        for edge in constraint::edges(&cell.bench(), arc).unwrap() {
+            let at = point(edge, slew, slew);
+            let m = constraint::measure_points(&cell.bench(), &pool, arc, std::slice::from_ref(&at)).remove(0).unwrap();
+            let short = m.value - (0.3 * m.value.abs()).max(2e-12);
+            let mut text = format!("{name} {} {} {}: {:.2} ps, worst side state {}, {} runs;", arc.pin, arc.timing_type, edge.name(), m.value * 1e12, m.side, m.runs);
+            for (job, expect) in constraint::fixed_decks(&cell.bench(), arc, &at, &[m.value, short]).unwrap() {
+                let out = pool.run_all(std::slice::from_ref(&job), |_, _| Ok(())).remove(0).unwrap();
+                let v = constraint::verdicts(&out.stdout, &expect).unwrap();
+                let worst = job.name.ends_with(&m.side);
+                text.push_str(&format!(" {}: {} at the value, {} at {:.2} ps", job.name.rsplit(" fixed ").next().unwrap(), works(v[0].1), works(v[1].1), short * 1e12));
+                if !v[0].1 || (worst && v[1].1) {
+                    misses.push(job.name.clone());
+                }
+            }
+            eprintln!("{text}");
+        }
+    }
+    assert!(misses.is_empty(), "plain runs disagree with the table value: {misses:?}");
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+fn works(ok: bool) -> &'static str {
+    if ok {
+        "works"
+    } else {
+        "fails"
+    }
+}
+
+#[test]
+#[ignore = "about a minute on two cores"]
+fn every_arc_of_the_flip_flop() {
+    every_arc("sg13g2_dfrbp_1");
+}
+
+#[test]
+#[ignore = "about a minute on two cores"]
+fn every_arc_of_the_latch() {
+    every_arc("sg13g2_dlhrq_1");
+}
+
+/// Review finding DR18: setup of D rising at D slew 18.6 ps over the first CLK-slew interval,
+/// with the midpoint's error against the interpolation of its two ends.
+#[test]
+fn setup_over_the_first_clock_slew_interval() {
+    let cell = cell("sg13g2_dfrbp_1");
+    let pool = cell.pool(false);
+    let index = grid();
+    let middle = (index[0] + index[1]) / 2.0;
+    let arc = cell.arc("D", "setup_rising");
+    let points: Vec<ConstraintPoint> = [index[0], middle, index[1]].iter().map(|&clock| point(Edge::Rise, index[0], clock)).collect();
+    let values: Vec<f64> = measured(&cell, &pool, &arc, &points).iter().map(|m| m.value).collect();
+    let interpolated = (values[0] + values[2]) / 2.0;
+    let bound = (0.05 * values[1].abs()).max(2e-12);
+    eprintln!(
+        "setup D rise at D slew {:.1} ps, CLK slew {:.1}, {:.1} and {:.1} ps: {:.2}, {:.2} and {:.2} ps; the midpoint interpolates to {:.2} ps, {:.1} % off, bound {:.2} ps",
+        index[0] * 1e12,
+        index[0] * 1e12,
+        middle * 1e12,
+        index[1] * 1e12,
+        values[0] * 1e12,
+        values[1] * 1e12,
+        values[2] * 1e12,
+        interpolated * 1e12,
+        100.0 * (interpolated / values[1] - 1.0),
+        bound * 1e12
+    );
+    assert!(values.iter().all(|v| v.is_finite()));
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+/// One bisection's cost from the wide bracket and from a neighbour's bracket, on one worker.
+#[test]
+fn one_bisection_costs() {
+    let cell = cell("sg13g2_dfrbp_1");
+    let pool = Pool::new(common::kit(), cell.build.join("runs"), None, 1).unwrap();
+    let slew = grid()[0];
+    let arc = cell.arc("D", "setup_rising");
+    let before = cpu::children().unwrap();
+    let wide = measured(&cell, &pool, &arc, &[point(Edge::Rise, slew, slew)]).remove(0);
+    let middle = cpu::children().unwrap();
+    let near = ConstraintPoint { bracket: Some(constraint::neighbour_bracket(wide.value * 1.2)), ..point(Edge::Rise, slew, slew) };
+    let narrow = measured(&cell, &pool, &arc, &[near]).remove(0);
+    let after = cpu::children().unwrap();
+    eprintln!(
+        "setup bisection: wide bracket {} runs, {:.1} CPU s; neighbour bracket 20 % off, {} runs, {:.1} CPU s; values {:.2} and {:.2} ps",
+        wide.runs,
+        middle - before,
+        narrow.runs,
+        after - middle,
+        wide.value * 1e12,
+        narrow.value * 1e12
+    );
+    assert!((wide.value - narrow.value).abs() <= constraint::RESOLUTION_PS * 1e-12 * 1.001);
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+/// Every constraint table of sg13g2_dfrbp_1 on the shipped 4×4 grid, on two workers, with the
+/// CPU time that they take.
+#[test]
+#[ignore = "about ten minutes on two cores"]
+fn flip_flop_tables_on_the_shipped_grid() {
+    let cell = cell("sg13g2_dfrbp_1");
+    let pool = cell.pool(true);
+    let index = grid();
+    let start = Instant::now();
+    let before = cpu::children().unwrap();
+    let mut runs = 0;
+    for arc in cell.found.function.arcs.iter().filter(|a| constraint::is_constraint(&a.timing_type)) {
+        let begun = Instant::now();
+        let filled = constraint::fill(&cell.bench(), &pool, arc, &index, &index).unwrap();
+        for f in &filled {
+            runs += f.runs;
+            let rows: Vec<String> = f.table.values.iter().map(|row| row.iter().map(|v| format!("{:8.2}", v * 1e12)).collect::<Vec<_>>().join(" ")).collect();
+            let sides: Vec<&String> = f.sides.iter().flatten().collect();
+            eprintln!("{} {} {} ({} runs, {:.0} s):\n  {}\n  worst side states {:?}", arc.pin, arc.timing_type, f.edge.name(), f.runs, begun.elapsed().as_secs_f64(), rows.join("\n  "), sides);
+        }
+        let model = constraint::constraint_tables(&cell.bench(), &pool, arc, &index, &index).unwrap();
+        assert_eq!(model.tables.len(), filled.len(), "the cached tables come back whole");
+    }
+    let cpu = cpu::children().unwrap() - before;
+    eprintln!("all constraint tables: {runs} runs, {:.1} CPU-minutes, {:.1} minutes on two workers", cpu / 60.0, start.elapsed().as_secs_f64() / 60.0);
+    std::fs::remove_dir_all(&cell.build).ok();
+}

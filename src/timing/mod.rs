@@ -2,8 +2,15 @@
 //! capacitance, leakage and energy. Every value is held in SI units (seconds, farads, joules,
 //! watts) until the writer converts it to the header's units.
 
+pub mod deck;
+pub mod delay;
+pub mod power;
+pub mod record;
+pub mod stimulus;
 pub mod table;
 
+pub use delay::{delay_tables, measure_arc, DelayMeasurement};
+pub use power::{input_power, leakage, pin_capacitance};
 pub use table::Table;
 
 use std::path::Path;

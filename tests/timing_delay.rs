@@ -10,7 +10,10 @@ use nipcharge::liberty::Library;
 use nipcharge::netlist::spice::read_cell;
 use nipcharge::qcrit::deck::Models;
 use nipcharge::sim::Pool;
-use nipcharge::timing::{deck, delay, Bench, Electrical};
+use nipcharge::sim::cpu;
+use nipcharge::timing::deck::Deck;
+use nipcharge::timing::stimulus::{arc_segments, Storage};
+use nipcharge::timing::{delay, power, Bench, Edge, Electrical};
 
 mod common;
 use common::{kit, project};
@@ -85,14 +88,195 @@ fn flop() -> Setup {
     Setup::new("flop", "sg13g2_dfrbp_1")
 }
 
-#[test]
-fn clock_to_q_at_one_point() {
-    let s = flop();
+fn latch() -> Setup {
+    Setup::new("latch", "sg13g2_dlhrq_1")
+}
+
+/// Runs a deck outside the pool in `dir`, beside the kit's `.spiceinit`.
+fn ngspice(dir: &Path, name: &str, text: &str) -> String {
+    let kit = kit();
+    let folder = dir.join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::copy(kit.spiceinit(), folder.join(".spiceinit")).unwrap();
+    std::fs::write(folder.join("deck.sp"), text).unwrap();
+    let out = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).envs(kit.env()).output().unwrap();
+    let stdout = String::from_utf8_lossy(&out.stdout).into_owned();
+    assert!(out.status.success(), "{stdout}{}", String::from_utf8_lossy(&out.stderr));
+    stdout
+}
+
+/// The circuit of a one-load deck, with a control block that writes `vectors` of the same
+/// transient to `wave.txt` instead of measuring.
+fn waveform_deck(deck: &Deck, vectors: &str) -> String {
+    assert_eq!(deck.loads.len(), 1);
+    let text = &deck.job.deck;
+    let circuit = &text[..text.find(".control").unwrap()];
+    let tran = text.lines().find(|l| l.starts_with("tran ")).unwrap();
+    format!("{circuit}.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n{tran}\nwrdata wave.txt {vectors}\n.endc\n.end\n")
+}
+
+/// Columns of a `wrdata` file by vector name.
+fn columns(path: &Path) -> std::collections::BTreeMap<String, Vec<f64>> {
+    let text = std::fs::read_to_string(path).unwrap();
+    let mut lines = text.lines();
+    let names: Vec<String> = lines.next().unwrap().split_whitespace().map(str::to_string).collect();
+    let mut out: std::collections::BTreeMap<String, Vec<f64>> = names.iter().map(|n| (n.clone(), Vec::new())).collect();
+    for line in lines {
+        let fields: Vec<f64> = line.split_whitespace().map(|f| f.parse().unwrap()).collect();
+        assert_eq!(fields.len(), names.len(), "{line}");
+        for (n, v) in names.iter().zip(fields) {
+            out.get_mut(n).unwrap().push(v);
+        }
+    }
+    out
+}
+
+/// The last instant in (from, to) at which `v` crosses `level` in the given direction.
+fn crossing(t: &[f64], v: &[f64], level: f64, rising: bool, from: f64, to: f64) -> f64 {
+    let mut found = None;
+    for i in 1..t.len() {
+        if t[i] <= from || t[i - 1] >= to {
+            continue;
+        }
+        let (a, b) = (v[i - 1] - level, v[i] - level);
+        if (rising && a < 0.0 && b >= 0.0) || (!rising && a > 0.0 && b <= 0.0) {
+            found = Some(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b));
+        }
+    }
+    found.unwrap_or_else(|| panic!("no crossing of {level} V between {from:e} and {to:e}"))
+}
+
+fn value_at(t: &[f64], v: &[f64], at: f64) -> f64 {
+    let i = t.iter().position(|&x| x >= at).unwrap();
+    if i == 0 {
+        return v[0];
+    }
+    v[i - 1] + (v[i] - v[i - 1]) * (at - t[i - 1]) / (t[i] - t[i - 1])
+}
+
+/// One point of CLK to Q, measured by the deck and rerun as a waveform, with the segment of
+/// each output edge.
+struct Waveform {
+    setup: Setup,
+    measured: Vec<delay::DelayMeasurement>,
+    deck: Deck,
+    segments: Vec<(usize, Edge)>,
+    wave: std::collections::BTreeMap<String, Vec<f64>>,
+}
+
+fn clock_to_q_waveform(name: &str) -> Waveform {
+    let s = Setup::new(name, "sg13g2_dfrbp_1");
     let arc = s.arc("Q", "CLK", "rising_edge");
-    let pool = s.pool(false);
-    let m = delay::measure_arc(&s.bench(), &pool, &arc, &[(s.slews[0], s.loads[1])]).unwrap();
-    eprintln!("{m:#?}");
-    let (decks, _) = delay::arc_decks(&s.bench(), &arc, &[(s.slews[0], s.loads[1])]).unwrap();
-    std::fs::write("/tmp/deck.sp", &decks[0].job.deck).unwrap();
-    let _ = (Path::new("."), Command::new("true"), deck::STEP_CAP);
+    let point = (s.slews[2], s.loads[3]);
+    let measured = delay::measure_arc(&s.bench(), &s.pool(false), &arc, &[point]).unwrap().remove(0);
+    let (mut decks, _) = delay::arc_decks(&s.bench(), &arc, &[point]).unwrap();
+    let deck = decks.remove(0);
+    let storage = Storage::of(&s.found).unwrap();
+    let timed = arc_segments(&storage, &arc).unwrap();
+    let segments = measured
+        .iter()
+        .map(|m| (timed.iter().position(|(seg, e)| seg.label == m.side && *e == m.edge).unwrap(), m.edge))
+        .collect();
+    ngspice(&s.dir, "wave", &waveform_deck(&deck, "v(q) v(q_n) v(clk) i(vdd)"));
+    let wave = columns(&s.dir.join("wave").join("wave.txt"));
+    Waveform { setup: s, measured, deck, segments, wave }
+}
+
+#[test]
+fn clock_to_q_delay_and_transition_match_the_waveform() {
+    let w = clock_to_q_waveform("wave-delay");
+    let settle = w.deck.settles[0];
+    let (t, q, clk) = (&w.wave["time"], &w.wave["v(q)"], &w.wave["v(clk)"]);
+    assert_eq!(w.measured.len(), 2);
+    for (m, &(k, edge)) in w.measured.iter().zip(&w.segments) {
+        let (from, to) = (w.deck.layout.edge(k).at(settle), w.deck.layout.end(k).at(settle));
+        // the output really moves the way the measurement says
+        let rising = edge == Edge::Rise;
+        assert_eq!(value_at(t, q, from) < 0.6, rising, "{m:?}");
+        assert_eq!(value_at(t, q, to) > 0.6, rising, "{m:?}");
+
+        let input = crossing(t, clk, 0.6, true, from, to);
+        let output = crossing(t, q, 0.6, rising, from, to);
+        let (low, high) = (crossing(t, q, 0.24, rising, from, to), crossing(t, q, 0.96, rising, from, to));
+        let delay = output - input;
+        let transition = (high - low).abs();
+        eprintln!("{}: deck {:.4} ps / {:.4} ps, waveform {:.4} ps / {:.4} ps", edge.name(), m.delay * 1e12, m.transition * 1e12, delay * 1e12, transition * 1e12);
+        // within 0.5 % or 0.3 ps: six printed digits and linear interpolation between points
+        assert!((m.delay - delay).abs() <= (0.005 * delay).max(0.3e-12), "{m:?} against {delay:e}");
+        assert!((m.transition - transition).abs() <= (0.005 * transition).max(0.3e-12), "{m:?} against {transition:e}");
+    }
+}
+
+#[test]
+fn clock_to_q_energy_matches_the_supply_integral_in_python() {
+    let w = clock_to_q_waveform("wave-energy");
+    let settle = w.deck.settles[0];
+    let load = w.deck.loads[0];
+    let t = &w.wave["time"];
+    for (m, &(k, _)) in w.measured.iter().zip(&w.segments) {
+        let (start, end) = (w.deck.layout.edge(k).at(settle), w.deck.layout.end(k).at(settle));
+        let quiet = w.deck.layout.quiet(k).at(settle);
+        let rising = ["v(q)", "v(q_n)"].iter().filter(|o| value_at(t, &w.wave[**o], start) < 0.6 && value_at(t, &w.wave[**o], end) > 0.6).count();
+        assert_eq!(rising, 1, "one of Q and Q_N rises on each clock edge");
+        let out = Command::new("python3")
+            .arg(project().join("python").join("supply_energy.py"))
+            .arg(w.setup.dir.join("wave").join("wave.txt"))
+            .args(["--vdd", "1.2", "--start", &start.to_string(), "--end", &end.to_string(), "--quiet", &quiet.to_string()])
+            .args(["--load", &load.to_string(), "--rising", &rising.to_string()])
+            .output()
+            .unwrap();
+        assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+        let python: f64 = String::from_utf8_lossy(&out.stdout).trim().parse().unwrap();
+        eprintln!("{}: deck {:.5} fJ, python {:.5} fJ", m.edge.name(), m.energy * 1e15, python * 1e15);
+        assert!((m.energy / python - 1.0).abs() < 0.01, "{m:?} against {python:e}");
+    }
+}
+
+/// The delay arcs of a cell: every arc of a delay timing type.
+fn delay_arcs(s: &Setup) -> Vec<Arc> {
+    let kinds = ["rising_edge", "falling_edge", "combinational", "clear", "preset"];
+    s.found.function.arcs.iter().filter(|a| kinds.contains(&a.timing_type.as_str())).cloned().collect()
+}
+
+// Cost runs, outside the cache; run each on its own under `taskset` and read the seconds.
+
+#[test]
+#[ignore = "cost run: about 1 CPU-minute or more on one core"]
+fn cost_of_clock_to_q_on_the_grid_on_one_worker() {
+    let s = flop();
+    let pool = Pool::new(kit(), s.dir.join("runs"), None, 1).unwrap();
+    let before = cpu::children().unwrap();
+    let (timing, power) = delay::delay_tables(&s.bench(), &pool, &s.arc("Q", "CLK", "rising_edge"), &s.slews, &s.loads).unwrap();
+    let seconds = cpu::children().unwrap() - before;
+    eprintln!("delay_tables Q from CLK of sg13g2_dfrbp_1, 7x7, one worker: {seconds:.1} CPU seconds");
+    for t in timing.tables.iter().chain(&power.tables) {
+        eprintln!("{} {:?}", t.kind, t.table.values);
+    }
+}
+
+#[test]
+#[ignore = "cost run: several CPU-minutes on two workers"]
+fn cost_of_every_delay_and_power_measurement_of_both_cells() {
+    for s in [flop(), latch()] {
+        let pool = s.pool(false);
+        let before = cpu::children().unwrap();
+        for arc in delay_arcs(&s) {
+            let (timing, power) = delay::delay_tables(&s.bench(), &pool, &arc, &s.slews, &s.loads).unwrap();
+            eprintln!("{} {} from {} {}: {} tables", s.found.cell, arc.pin, arc.related_pin, arc.timing_type, timing.tables.len() + power.tables.len());
+            for t in timing.tables.iter().chain(&power.tables) {
+                eprintln!("  {} first row {:?}", t.kind, t.table.values[0]);
+            }
+        }
+        for (pin, model) in power::input_power(&s.bench(), &pool, &s.slews).unwrap() {
+            eprintln!("{} {pin} input energy {:?}", s.found.cell, model.tables.iter().map(|t| (t.kind.clone(), t.table.values[0][0])).collect::<Vec<_>>());
+        }
+        for (pin, rise, fall) in power::pin_capacitance(&s.bench(), &pool).unwrap() {
+            eprintln!("{} {pin} capacitance rise {:.4} fF fall {:.4} fF", s.found.cell, rise * 1e15, fall * 1e15);
+        }
+        for l in power::leakage(&s.bench(), &pool).unwrap() {
+            eprintln!("{} leakage {:?} {:.4} pW", s.found.cell, l.when, l.watts * 1e12);
+        }
+        let seconds = cpu::children().unwrap() - before;
+        eprintln!("{}: every delay arc, input energy, capacitance and leakage: {seconds:.1} CPU seconds", s.found.cell);
+    }
 }

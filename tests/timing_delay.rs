@@ -280,3 +280,91 @@ fn cost_of_every_delay_and_power_measurement_of_both_cells() {
         eprintln!("{}: every delay arc, input energy, capacitance and leakage: {seconds:.1} CPU seconds", s.found.cell);
     }
 }
+
+/// Small-signal capacitance of `pin` at each bias in `biases`, the other inputs held at
+/// `levels`, from the imaginary part of the pin source's current at 100 MHz.
+fn ac_capacitance(s: &Setup, pin: &str, levels: &[(&str, bool)], biases: &[f64]) -> Vec<f64> {
+    let found = &s.found;
+    let (models, temperature) = s.models.lines(&s.electrical.condition());
+    let net = |p: &str| nipcharge::qcrit::deck::port_net(found, p);
+    let mut text = format!("* {} capacitance of {pin} by AC\n{models}\n.include \"{}\"\n{temperature}\n", found.cell, s.netlist.display());
+    text += ".param vdd=1.2 bias=0\nVdd vdd 0 {vdd}\nVss vss 0 0\n";
+    for (other, level) in levels {
+        text += &format!("Vpin_{} {} 0 {}\n", other.to_lowercase(), net(other), if *level { "{vdd}" } else { "0" });
+    }
+    text += &format!("Vpin_{} {} 0 dc {{bias}} ac 1\n", pin.to_lowercase(), net(pin));
+    let ports: Vec<String> = found.ports.iter().map(|p| net(p)).collect();
+    text += &format!("Xcell {} {}\n", ports.join(" "), found.cell);
+    for o in &found.outputs {
+        text += &format!("Cload_{} {} 0 {:e}\n", o.to_lowercase(), net(o), power::QUIET_LOAD);
+    }
+    text += ".control\nset num_threads=1\n";
+    for b in biases {
+        text += &format!(
+            "alterparam bias = {b:.6e}\nreset\nac lin 1 1e8 1e8\nlet c = -imag(i(vpin_{p})) / (2 * pi * 1e8)\necho nipcharge ac bias={b:.6e} c=$&c\ndestroy all\n",
+            p = pin.to_lowercase()
+        );
+    }
+    text += ".endc\n.end\n";
+    let stdout = ngspice(&s.dir, "ac", &text);
+    let values: Vec<f64> = stdout
+        .lines()
+        .filter_map(|l| l.trim().strip_prefix("nipcharge ac "))
+        .map(|l| l.split_whitespace().find_map(|w| w.strip_prefix("c=")).unwrap().parse().unwrap())
+        .collect();
+    assert_eq!(values.len(), biases.len(), "{stdout}");
+    values
+}
+
+#[test]
+fn data_pin_capacitance_matches_the_ac_current() {
+    // CLK low opens the master, so every net behind D follows it without hysteresis and the
+    // charge over the swing equals the integral of the small-signal capacitance over it.
+    let s = flop();
+    let pool = s.pool(false);
+    let storage = Storage::of(&s.found).unwrap();
+    let deck = power::pin_deck(&s.bench(), &storage, "D", power::CAPACITANCE_SLEW).unwrap();
+    let records = nipcharge::timing::deck::run(&s.bench(), &pool, std::slice::from_ref(&deck)).unwrap().remove(0).remove(0);
+    let vdd = s.electrical.vdd;
+    let swing = |edge: Edge| -> f64 {
+        let k = deck
+            .segments
+            .iter()
+            .position(|seg| seg.label == "CLK=0 RESET_B=1 stored=0" && seg.moving.as_ref().unwrap().1 == edge)
+            .unwrap();
+        records[k].pin.abs() / vdd
+    };
+
+    let steps = 96;
+    let biases: Vec<f64> = (0..=steps).map(|i| vdd * i as f64 / steps as f64).collect();
+    let c = ac_capacitance(&s, "D", &[("CLK", false), ("RESET_B", true)], &biases);
+    let mean = c.windows(2).map(|w| (w[0] + w[1]) / 2.0).sum::<f64>() / steps as f64;
+
+    let (rise, fall) = (swing(Edge::Rise), swing(Edge::Fall));
+    eprintln!("D: charge over swing rise {:.4} fF, fall {:.4} fF; AC mean {:.4} fF, from {:.4} to {:.4} fF", rise * 1e15, fall * 1e15, mean * 1e15, c.iter().cloned().fold(f64::MAX, f64::min) * 1e15, c.iter().cloned().fold(0.0, f64::max) * 1e15);
+    // within 3 %: the AC sweep takes 12.5 mV steps across the input inverter's peak
+    for value in [rise, fall] {
+        assert!((value / mean - 1.0).abs() < 0.03, "{value:e} against {mean:e}");
+    }
+
+    let all = power::pin_capacitance(&s.bench(), &pool).unwrap();
+    let (_, d_rise, d_fall) = all.iter().find(|(p, _, _)| p == "D").unwrap();
+    eprintln!("D over every quiet state: rise {:.4} fF, fall {:.4} fF", d_rise * 1e15, d_fall * 1e15);
+}
+
+#[test]
+fn leakage_does_not_move_with_the_transient_that_reaches_it() {
+    let s = latch();
+    let pool = s.pool(false);
+    let taken = power::leakage(&s.bench(), &pool).unwrap();
+    let later = power::leakage_after(&s.bench(), &pool, 4.0 * power::LEAKAGE_SETTLE).unwrap();
+    assert_eq!(taken.len(), later.len());
+    // every input vector with each stored value it holds, and the mean
+    assert_eq!(taken.len(), 11);
+    assert_eq!(taken.last().unwrap().when, None);
+    for (a, b) in taken.iter().zip(&later) {
+        assert_eq!(a.when, b.when);
+        eprintln!("{:?}: {:.2} pW, four times later {:.2} pW", a.when, a.watts * 1e12, b.watts * 1e12);
+        assert!((a.watts / b.watts - 1.0).abs() < 0.02, "{a:?} against {b:?}");
+    }
+}

@@ -1,11 +1,11 @@
-//! Renders and runs the timing decks: one transient per load over a run of segments.
+//! Renders and runs the timing decks, one transient per load over a run of segments.
 
 use std::collections::BTreeMap;
 
 use super::record::{self, SegmentRecord};
 use super::stimulus::{input_offset, pwl, waves, Layout, Segment, Storage};
 use super::{Bench, Edge};
-use crate::qcrit::deck::port_net;
+use crate::qcrit::deck::{port_net, probe};
 use crate::sim::template::{load, render};
 use crate::sim::{Job, Pool};
 use crate::{fail, Error, Result};
@@ -50,8 +50,18 @@ pub fn settle(load: f64, floor: f64) -> f64 {
     (SETTLE + SETTLE_PER_FARAD * load).max(floor)
 }
 
+/// What a deck prints beyond each segment's supply, pin charge and output levels.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Extra<'a> {
+    None,
+    /// Threshold crossings of one output.
+    Crossings(&'a str),
+    /// Every net's voltage at the start of each edge.
+    Nets,
+}
+
 /// A deck that runs `segments` once for each load, every output loaded alike, with the
-/// measured edges at table slew `slew`. A watched output gets its threshold crossings.
+/// measured edges at table slew `slew`, and settling at least `floor` before and after each.
 #[allow(clippy::too_many_arguments)]
 pub fn deck(
     bench: &Bench,
@@ -60,7 +70,7 @@ pub fn deck(
     segments: Vec<Segment>,
     slew: f64,
     loads: &[f64],
-    watched: Option<&str>,
+    extra: Extra,
     floor: f64,
 ) -> Result<Deck> {
     let found = bench.found;
@@ -101,8 +111,8 @@ pub fn deck(
                 levels.push(format!("meas tran after_{k}_{j} find v({net}) at={end}"));
                 fields.push_str(&format!(" before_{output}=$&before_{k}_{j} after_{output}=$&after_{k}_{j}"));
             }
-            let crossing = match watched {
-                Some(output) => {
+            let crossing = match extra {
+                Extra::Crossings(output) => {
                     let Some(j) = found.outputs.iter().position(|o| o == output) else { fail!("{name}: {output} is not an output") };
                     render(
                         &crossing_template,
@@ -123,7 +133,17 @@ pub fn deck(
                         ]),
                     )?
                 }
-                None => String::new(),
+                Extra::Nets => {
+                    let mut lines = Vec::new();
+                    let mut words = Vec::new();
+                    for (i, net) in found.nets.iter().enumerate() {
+                        let probe = probe(found, net);
+                        lines.push(format!("meas tran net_{k}_{i} find v({probe}) at={edge}"));
+                        words.push(format!("{probe}=$&net_{k}_{i}"));
+                    }
+                    format!("{}\necho nipcharge nets load={index} segment={k} {}", lines.join("\n"), words.join(" "))
+                }
+                Extra::None => String::new(),
             };
             let pin = segment.moving.as_ref().map(|(p, _)| p.as_str()).unwrap_or(&storage.clock).to_lowercase();
             text.push(render(

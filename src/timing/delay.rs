@@ -66,7 +66,7 @@ pub fn arc_decks(bench: &Bench, arc: &Arc, points: &[(f64, f64)]) -> Result<(Vec
     let name = format!("arc {}", arc_name(arc));
     let mut decks = Vec::new();
     for (slew, loads) in by_slew(points) {
-        decks.push(deck::deck(bench, &storage, &name, segments.clone(), slew, &loads, Some(&arc.pin), 0.0)?);
+        decks.push(deck::deck(bench, &storage, &name, segments.clone(), slew, &loads, deck::Extra::Crossings(&arc.pin), 0.0)?);
     }
     Ok((decks, outputs))
 }

@@ -5,11 +5,13 @@
 use std::collections::BTreeMap;
 
 use super::deck::{self, Deck};
-use super::record::SegmentRecord;
+use super::record::{parse_held, SegmentRecord};
 use super::stimulus::{leakage_segments, pin_segments, Segment, Storage};
 use super::{Bench, Edge, Table};
 use crate::liberty::model::{Leakage, NamedTable, PowerModel};
-use crate::sim::Pool;
+use crate::qcrit::deck::port_net;
+use crate::sim::template::{load, render};
+use crate::sim::{Job, Pool};
 use crate::{fail, Result};
 
 /// Load on every output while an input moves alone.
@@ -32,8 +34,9 @@ struct PinEdges {
     charge: BTreeMap<Edge, Vec<f64>>,
 }
 
-fn pin_deck(bench: &Bench, storage: &Storage, pin: &str, slew: f64) -> Result<Deck> {
-    deck::deck(bench, storage, &format!("input {pin}"), pin_segments(storage, pin)?, slew, &[QUIET_LOAD], None, 0.0)
+/// The deck that moves `pin` alone from every side state and stored value, at `slew`.
+pub fn pin_deck(bench: &Bench, storage: &Storage, pin: &str, slew: f64) -> Result<Deck> {
+    deck::deck(bench, storage, &format!("input {pin}"), pin_segments(storage, pin)?, slew, &[QUIET_LOAD], deck::Extra::None, 0.0)
 }
 
 fn pin_edges(bench: &Bench, deck: &Deck, records: &[Vec<SegmentRecord>], pin: &str) -> Result<PinEdges> {
@@ -118,27 +121,95 @@ pub fn state_when(inputs: &[(String, bool)], outputs: &[(String, bool)]) -> Stri
 /// mean as the cell's figure. A vector that cannot hold both values gives one state; both of
 /// its runs are averaged.
 pub fn leakage(bench: &Bench, pool: &Pool) -> Result<Vec<Leakage>> {
-    let storage = Storage::of(bench.found)?;
+    leakage_after(bench, pool, LEAKAGE_SETTLE)
+}
+
+/// Leakage states as `leakage` gives them, each seeded from the transient `settle` after its
+/// pins last moved.
+///
+/// A transient leaves stack nodes charging through subthreshold current for far longer than
+/// any window we could afford, so the supply current there is several times the leakage. The
+/// transient only reaches each state; a DC operating point of every state, seeded with
+/// `.nodeset` from the transient's nets, gives the power.
+pub fn leakage_after(bench: &Bench, pool: &Pool, settle: f64) -> Result<Vec<Leakage>> {
+    let found = bench.found;
+    let storage = Storage::of(found)?;
     let segments: Vec<Segment> = leakage_segments(&storage)?;
-    let deck = deck::deck(bench, &storage, "leakage", segments, CAPACITANCE_SLEW, &[QUIET_LOAD], None, LEAKAGE_SETTLE)?;
+    let deck = deck::deck(bench, &storage, "leakage", segments, CAPACITANCE_SLEW, &[QUIET_LOAD], deck::Extra::Nets, settle)?;
     let records = deck::run(bench, pool, std::slice::from_ref(&deck))?.remove(0).remove(0);
     let vdd = bench.electrical.vdd;
 
-    let mut states: Vec<(String, Vec<f64>)> = Vec::new();
-    for (segment, r) in deck.segments.iter().zip(&records) {
-        let watts = -vdd * r.quiet;
+    // One copy of the cell per state, all solved in one operating point
+    let mut states = String::new();
+    let mut prints = String::new();
+    for (k, (segment, r)) in deck.segments.iter().zip(&records).enumerate() {
+        let net = |n: &str| format!("{}_{k}", port_net(found, n));
+        states.push_str(&format!("* state {k}: {}\nVdd_{k} {} 0 {{vdd}}\nVss_{k} {} 0 0\n", segment.label, net(&found.vdd), net(&found.vss)));
+        for pin in &storage.inputs {
+            states.push_str(&format!("Vpin_{k}_{} {} 0 {}\n", pin.to_lowercase(), net(pin), if segment.side[pin] { "{vdd}" } else { "0" }));
+        }
+        let ports: Vec<String> = found.ports.iter().map(|p| net(p)).collect();
+        states.push_str(&format!("Xcell_{k} {} {}\n", ports.join(" "), found.cell));
+        let seeds: Vec<String> = r
+            .nets
+            .iter()
+            .map(|(probe, v)| match probe.strip_prefix("xcell.") {
+                Some(inner) => format!("v(xcell_{k}.{inner})={v:.6e}"),
+                None => format!("v({probe}_{k})={v:.6e}"),
+            })
+            .collect();
+        if seeds.is_empty() {
+            fail!("{}: leakage state {} has no net voltages to seed", found.cell, segment.label)
+        }
+        states.push_str(&format!(".nodeset {}\n", seeds.join(" ")));
+        let mut words = format!("let supply_{k} = i(vdd_{k})\n");
+        let mut fields = format!("state={k} supply=$&supply_{k}");
+        for (j, output) in storage.outputs.iter().enumerate() {
+            words.push_str(&format!("let out_{k}_{j} = v({})\n", net(output)));
+            fields.push_str(&format!(" out_{output}=$&out_{k}_{j}"));
+        }
+        prints.push_str(&format!("{words}echo nipcharge held {fields}\n"));
+    }
+    let (models, temperature) = bench.models.lines(&bench.electrical.condition());
+    let pairs: [(&'static str, String); 9] = [
+        ("cell", found.cell.clone()),
+        ("count", deck.segments.len().to_string()),
+        ("models", models),
+        ("netlist", bench.netlist.display().to_string()),
+        ("temperature", temperature),
+        ("vdd", format!("{vdd}")),
+        ("options", crate::qcrit::OPTIONS.to_string()),
+        ("states", states.trim_end().to_string()),
+        ("prints", prints.trim_end().to_string()),
+    ];
+    let text = render(&load(bench.decks, "timing_leakage.sp")?, &pairs.into_iter().collect())?;
+    let job = Job { name: format!("{} leakage operating points", found.cell), deck: text };
+    let outputs = &storage.outputs;
+    let count = deck.segments.len();
+    let outcome = pool.run_all(std::slice::from_ref(&job), |_, stdout| parse_held(stdout, outputs, count).map(|_| ())).remove(0)?;
+    let held = parse_held(&outcome.stdout, outputs, count)?;
+
+    let mut found_states: Vec<(String, Vec<f64>)> = Vec::new();
+    for ((segment, r), h) in deck.segments.iter().zip(&records).zip(&held) {
+        for output in outputs {
+            let (before, after) = (r.before[output] > vdd / 2.0, h.outputs[output] > vdd / 2.0);
+            if before != after {
+                fail!("{}: the operating point of leakage state {} loses {output}, which the transient held at {:.3} V", found.cell, segment.label, r.before[output])
+            }
+        }
+        let watts = -vdd * h.supply;
         if !(watts > 0.0) {
-            fail!("{}: leakage state {} draws {watts:e} W from the supply", bench.found.cell, segment.label)
+            fail!("{}: leakage state {} draws {watts:e} W from the supply", found.cell, segment.label)
         }
         let inputs: Vec<(String, bool)> = storage.inputs.iter().map(|p| (p.clone(), segment.side[p])).collect();
-        let outputs: Vec<(String, bool)> = storage.outputs.iter().map(|o| (o.clone(), r.before[o] > vdd / 2.0)).collect();
-        let when = state_when(&inputs, &outputs);
-        match states.iter_mut().find(|(w, _)| *w == when) {
+        let levels: Vec<(String, bool)> = outputs.iter().map(|o| (o.clone(), h.outputs[o] > vdd / 2.0)).collect();
+        let when = state_when(&inputs, &levels);
+        match found_states.iter_mut().find(|(w, _)| *w == when) {
             Some((_, list)) => list.push(watts),
-            None => states.push((when, vec![watts])),
+            None => found_states.push((when, vec![watts])),
         }
     }
-    let mut out: Vec<Leakage> = states.iter().map(|(w, list)| Leakage { when: Some(w.clone()), watts: mean(list) }).collect();
+    let mut out: Vec<Leakage> = found_states.iter().map(|(w, list)| Leakage { when: Some(w.clone()), watts: mean(list) }).collect();
     let average = mean(&out.iter().map(|l| l.watts).collect::<Vec<_>>());
     out.push(Leakage { when: None, watts: average });
     Ok(out)
@@ -164,6 +235,7 @@ mod tests {
             before: [("Q".to_string(), before)].into(),
             after: [("Q".to_string(), after)].into(),
             crossing: None,
+            nets: BTreeMap::new(),
         };
         assert!(quiet(&record(0.0, 0.01), 1.2));
         assert!(quiet(&record(1.2, 1.19), 1.2));

@@ -18,6 +18,8 @@ pub struct SegmentRecord {
     pub before: BTreeMap<String, f64>,
     pub after: BTreeMap<String, f64>,
     pub crossing: Option<Crossing>,
+    /// Every net's voltage at the start of the edge, where the deck prints them.
+    pub nets: BTreeMap<String, f64>,
 }
 
 /// Instants at which the watched output crossed its delay and slew thresholds, from the start
@@ -67,6 +69,7 @@ fn index<'a>(map: &mut BTreeMap<&'a str, &'a str>, key: &str, line: &str) -> Res
 pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) -> Result<Vec<Vec<SegmentRecord>>> {
     let mut found: Vec<Vec<Option<SegmentRecord>>> = vec![vec![None; segments]; loads];
     let mut crossings: BTreeMap<(usize, usize), Crossing> = BTreeMap::new();
+    let mut nets: BTreeMap<(usize, usize), BTreeMap<String, f64>> = BTreeMap::new();
     let mut ended = false;
     for line in stdout.lines().map(str::trim) {
         let Some(rest) = line.strip_prefix("nipcharge ") else { continue };
@@ -77,13 +80,21 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
         let mut map = fields(line, rest)?;
         match kind {
             "end" if map.is_empty() => ended = true,
-            "segment" | "crossing" => {
+            "segment" | "crossing" | "nets" => {
                 let load = index(&mut map, "load", line)?;
                 let segment = index(&mut map, "segment", line)?;
                 if load >= loads || segment >= segments {
                     fail!("record for load {load}, segment {segment} in a deck of {loads} loads and {segments} segments: {line}")
                 }
-                if kind == "crossing" {
+                if kind == "nets" {
+                    let mut levels = BTreeMap::new();
+                    for key in map.keys().cloned().collect::<Vec<_>>() {
+                        levels.insert(key.to_string(), number(&mut map, key, line)?);
+                    }
+                    if levels.is_empty() || nets.insert((load, segment), levels).is_some() {
+                        fail!("nets record for load {load}, segment {segment} is empty or repeated: {line}")
+                    }
+                } else if kind == "crossing" {
                     let edge = match take(&mut map, "edge", line)? {
                         "rise" => Edge::Rise,
                         "fall" => Edge::Fall,
@@ -106,6 +117,7 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
                         before: BTreeMap::new(),
                         after: BTreeMap::new(),
                         crossing: None,
+                        nets: BTreeMap::new(),
                     };
                     for output in outputs {
                         record.before.insert(output.clone(), number(&mut map, &format!("before_{output}"), line)?);
@@ -131,6 +143,7 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
         for (segment, record) in row.into_iter().enumerate() {
             let Some(mut record) = record else { fail!("no record for load {load}, segment {segment}") };
             record.crossing = crossings.remove(&(load, segment));
+            record.nets = nets.remove(&(load, segment)).unwrap_or_default();
             records.push(record);
         }
         out.push(records);
@@ -139,6 +152,51 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
         fail!("crossing for load {load}, segment {segment} has no segment record")
     }
     Ok(out)
+}
+
+/// One held state's operating point: the current through its VDD source and its outputs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Held {
+    pub supply: f64,
+    pub outputs: BTreeMap<String, f64>,
+}
+
+/// The `nipcharge held` records of a leakage deck with `states` states, in state order.
+pub fn parse_held(stdout: &str, outputs: &[String], states: usize) -> Result<Vec<Held>> {
+    let mut found: Vec<Option<Held>> = vec![None; states];
+    let mut ended = false;
+    for line in stdout.lines().map(str::trim) {
+        let Some(rest) = line.strip_prefix("nipcharge ") else { continue };
+        if ended {
+            fail!("record after the end: {line}")
+        }
+        let (kind, rest) = rest.split_once(' ').unwrap_or((rest, ""));
+        let mut map = fields(line, rest)?;
+        match kind {
+            "end" if map.is_empty() => ended = true,
+            "held" => {
+                let state = index(&mut map, "state", line)?;
+                if state >= states {
+                    fail!("record for state {state} in a deck of {states}: {line}")
+                }
+                let mut held = Held { supply: number(&mut map, "supply", line)?, outputs: BTreeMap::new() };
+                for output in outputs {
+                    held.outputs.insert(output.clone(), number(&mut map, &format!("out_{output}"), line)?);
+                }
+                if let Some(key) = map.keys().next() {
+                    fail!("record field {key} is not expected: {line}")
+                }
+                if found[state].replace(held).is_some() {
+                    fail!("second record for state {state}: {line}")
+                }
+            }
+            _ => fail!("unknown record: {line}"),
+        }
+    }
+    if !ended {
+        fail!("the deck's output has no closing 'nipcharge end'")
+    }
+    found.into_iter().enumerate().map(|(i, h)| h.ok_or_else(|| crate::Error(format!("no record for state {i}")))).collect()
 }
 
 #[cfg(test)]
@@ -196,6 +254,29 @@ mod tests {
             assert_ne!(text, GOOD, "{from}");
             assert!(parse(&text, &outputs(), 1, 2).is_err(), "{to} passed");
         }
+    }
+
+    #[test]
+    fn nets_records_attach_to_their_segment() {
+        let text = GOOD.replacen("nipcharge end", "nipcharge nets load=0 segment=1 xcell.net2=1.2 q=0\nnipcharge end", 1);
+        let r = parse(&text, &outputs(), 1, 2).unwrap();
+        assert_eq!(r[0][1].nets["xcell.net2"], 1.2);
+        assert!(r[0][0].nets.is_empty());
+        let twice = text.replacen("nipcharge end", "nipcharge nets load=0 segment=1 q=0\nnipcharge end", 1);
+        assert!(parse(&twice, &outputs(), 1, 2).is_err());
+        assert!(parse(&text.replace("q=0", "q=zero"), &outputs(), 1, 2).is_err());
+    }
+
+    #[test]
+    fn held_states_need_every_record() {
+        let text = "nipcharge held state=0 supply=-1.5e-9 out_Q=0 out_Q_N=1.2\nnipcharge held state=1 supply=-2e-9 out_Q=1.2 out_Q_N=0\nnipcharge end\n";
+        let held = parse_held(text, &outputs(), 2).unwrap();
+        assert_eq!(held[1].supply, -2e-9);
+        assert_eq!(held[0].outputs["Q_N"], 1.2);
+        assert!(parse_held(text, &outputs(), 3).unwrap_err().0.contains("no record for state 2"));
+        assert!(parse_held(&text.replace("out_Q_N=0", "out_Q_N="), &outputs(), 2).is_err());
+        assert!(parse_held(&text.replace("nipcharge end\n", ""), &outputs(), 2).is_err());
+        assert!(parse_held(&text.replace("state=1", "state=0"), &outputs(), 2).is_err());
     }
 
     #[test]

@@ -177,10 +177,7 @@ pub fn arc_edges(arc: &Arc) -> Result<Vec<(Edge, Edge)>> {
     match arc.timing_type.as_str() {
         "rising_edge" => follows(Rise),
         "falling_edge" => follows(Fall),
-        "combinational" => match sense {
-            Some("non_unate") | None => Ok([follows(Rise)?, follows(Fall)?].concat()),
-            _ => Ok([follows(Rise)?, follows(Fall)?].concat()),
-        },
+        "combinational" => Ok([follows(Rise)?, follows(Fall)?].concat()),
         "clear" => output(Fall),
         "preset" => output(Rise),
         other => fail!("arc {} from {}: timing_type {other} is not a delay arc", arc.pin, arc.related_pin),

@@ -282,7 +282,12 @@ fn cost_of_every_delay_and_power_measurement_of_both_cells() {
 }
 
 /// Small-signal capacitance of `pin` at each bias in `biases`, the other inputs held at
-/// `levels`, from the imaginary part of the pin source's current at 100 MHz.
+/// `levels`, from the imaginary part of the pin source's current at 1 MHz.
+///
+/// Keep the frequency low. Near the input inverter's switching point its output is a
+/// high-impedance node whose pole lies far below a gigahertz, so the Miller part of the
+/// capacitance falls with frequency (the mean over the swing is 1.72 fF at 1 MHz and 100 kHz,
+/// 1.60 fF at 100 MHz and 1.32 fF at 1 GHz), while charge over swing counts all of it.
 fn ac_capacitance(s: &Setup, pin: &str, levels: &[(&str, bool)], biases: &[f64]) -> Vec<f64> {
     let found = &s.found;
     let (models, temperature) = s.models.lines(&s.electrical.condition());
@@ -301,7 +306,7 @@ fn ac_capacitance(s: &Setup, pin: &str, levels: &[(&str, bool)], biases: &[f64])
     text += ".control\nset num_threads=1\n";
     for b in biases {
         text += &format!(
-            "alterparam bias = {b:.6e}\nreset\nac lin 1 1e8 1e8\nlet c = -imag(i(vpin_{p})) / (2 * pi * 1e8)\necho nipcharge ac bias={b:.6e} c=$&c\ndestroy all\n",
+            "alterparam bias = {b:.6e}\nreset\nac lin 1 1e6 1e6\nlet c = -imag(i(vpin_{p})) / (2 * pi * 1e6)\necho nipcharge ac bias={b:.6e} c=$&c\ndestroy all\n",
             p = pin.to_lowercase()
         );
     }
@@ -335,16 +340,21 @@ fn data_pin_capacitance_matches_the_ac_current() {
         records[k].pin.abs() / vdd
     };
 
-    let steps = 96;
-    let biases: Vec<f64> = (0..=steps).map(|i| vdd * i as f64 / steps as f64).collect();
+    // 25 mV steps near the rails and 2 mV steps across the input inverter's switching, where
+    // its gain puts a narrow Miller peak on the capacitance
+    let mut biases: Vec<f64> = (0..18).map(|i| 0.025 * i as f64).collect();
+    biases.extend((0..175).map(|i| 0.45 + 0.002 * i as f64));
+    biases.extend((0..=16).map(|i| 0.8 + 0.025 * i as f64));
+    assert!((biases.last().unwrap() - vdd).abs() < 1e-12);
     let c = ac_capacitance(&s, "D", &[("CLK", false), ("RESET_B", true)], &biases);
-    let mean = c.windows(2).map(|w| (w[0] + w[1]) / 2.0).sum::<f64>() / steps as f64;
+    let area: f64 = (1..biases.len()).map(|i| (biases[i] - biases[i - 1]) * (c[i] + c[i - 1]) / 2.0).sum();
+    let mean = area / vdd;
 
     let (rise, fall) = (swing(Edge::Rise), swing(Edge::Fall));
     eprintln!("D: charge over swing rise {:.4} fF, fall {:.4} fF; AC mean {:.4} fF, from {:.4} to {:.4} fF", rise * 1e15, fall * 1e15, mean * 1e15, c.iter().cloned().fold(f64::MAX, f64::min) * 1e15, c.iter().cloned().fold(0.0, f64::max) * 1e15);
-    // within 3 %: the AC sweep takes 12.5 mV steps across the input inverter's peak
+    // within 1 %, for the trapezoid error of the sweep and six printed digits
     for value in [rise, fall] {
-        assert!((value / mean - 1.0).abs() < 0.03, "{value:e} against {mean:e}");
+        assert!((value / mean - 1.0).abs() < 0.01, "{value:e} against {mean:e}");
     }
 
     let all = power::pin_capacitance(&s.bench(), &pool).unwrap();

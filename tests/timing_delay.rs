@@ -183,6 +183,14 @@ fn clock_to_q_waveform(name: &str) -> Waveform {
 }
 
 #[test]
+fn both_outputs_of_the_clock_render_one_deck() {
+    let s = flop();
+    let points = [(s.slews[0], s.loads[0])];
+    let text = |pin: &str| delay::arc_decks(&s.bench(), &s.arc(pin, "CLK", "rising_edge"), &points).unwrap().0.remove(0).job.deck;
+    assert_eq!(text("Q"), text("Q_N"));
+}
+
+#[test]
 fn clock_to_q_delay_and_transition_match_the_waveform() {
     let w = clock_to_q_waveform("wave-delay");
     let settle = w.deck.settles[0];
@@ -257,8 +265,9 @@ fn cost_of_clock_to_q_on_the_grid_on_one_worker() {
 #[test]
 #[ignore = "cost run: several CPU-minutes on two workers"]
 fn cost_of_every_delay_and_power_measurement_of_both_cells() {
+    // through a cold cache, so that the arcs of Q_N reuse the decks of Q as they would in a build
     for s in [flop(), latch()] {
-        let pool = s.pool(false);
+        let pool = s.pool(true);
         let before = cpu::children().unwrap();
         for arc in delay_arcs(&s) {
             let (timing, power) = delay::delay_tables(&s.bench(), &pool, &arc, &s.slews, &s.loads).unwrap();

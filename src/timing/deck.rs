@@ -52,10 +52,11 @@ pub fn settle(load: f64, floor: f64) -> f64 {
 
 /// What a deck prints beyond each segment's supply, pin charge and output levels.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Extra<'a> {
+pub enum Extra {
     None,
-    /// Threshold crossings of one output.
-    Crossings(&'a str),
+    /// Threshold crossings of every output, so that the arcs of all outputs from one pin
+    /// share a deck.
+    Crossings,
     /// Every net's voltage at the start of each edge.
     Nets,
 }
@@ -112,26 +113,31 @@ pub fn deck(
                 fields.push_str(&format!(" before_{output}=$&before_{k}_{j} after_{output}=$&after_{k}_{j}"));
             }
             let crossing = match extra {
-                Extra::Crossings(output) => {
-                    let Some(j) = found.outputs.iter().position(|o| o == output) else { fail!("{name}: {output} is not an output") };
-                    render(
-                        &crossing_template,
-                        &values([
-                            ("segment", k.to_string()),
-                            ("watched", j.to_string()),
-                            ("half", number(vdd / 2.0)),
-                            ("net", port_net(found, output)),
-                            ("edge", edge.clone()),
-                            ("end", end.clone()),
-                            ("index", index.to_string()),
-                            ("rise_delay", number(t.output_rise * vdd)),
-                            ("rise_lower", number(t.slew_lower_rise * vdd)),
-                            ("rise_upper", number(t.slew_upper_rise * vdd)),
-                            ("fall_delay", number(t.output_fall * vdd)),
-                            ("fall_lower", number(t.slew_lower_fall * vdd)),
-                            ("fall_upper", number(t.slew_upper_fall * vdd)),
-                        ]),
-                    )?
+                Extra::Crossings => {
+                    let mut blocks = Vec::new();
+                    for (j, output) in found.outputs.iter().enumerate() {
+                        blocks.push(render(
+                            &crossing_template,
+                            &values([
+                                ("segment", k.to_string()),
+                                ("name", format!("{k}_{j}")),
+                                ("watched", j.to_string()),
+                                ("output", output.clone()),
+                                ("half", number(vdd / 2.0)),
+                                ("net", port_net(found, output)),
+                                ("edge", edge.clone()),
+                                ("end", end.clone()),
+                                ("index", index.to_string()),
+                                ("rise_delay", number(t.output_rise * vdd)),
+                                ("rise_lower", number(t.slew_lower_rise * vdd)),
+                                ("rise_upper", number(t.slew_upper_rise * vdd)),
+                                ("fall_delay", number(t.output_fall * vdd)),
+                                ("fall_lower", number(t.slew_lower_fall * vdd)),
+                                ("fall_upper", number(t.slew_upper_fall * vdd)),
+                            ]),
+                        )?);
+                    }
+                    blocks.join("\n")
                 }
                 Extra::Nets => {
                     let mut lines = Vec::new();

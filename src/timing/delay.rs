@@ -63,10 +63,12 @@ pub fn arc_decks(bench: &Bench, arc: &Arc, points: &[(f64, f64)]) -> Result<(Vec
     outputs.sort();
     outputs.dedup();
     let segments: Vec<_> = timed.iter().map(|(s, _)| s.clone()).collect();
-    let name = format!("arc {}", arc_name(arc));
+    // The deck names the moving pin only, so that the arcs of every output from that pin
+    // render the same deck and the cache runs it once.
+    let name = format!("edges of {}", arc.related_pin);
     let mut decks = Vec::new();
     for (slew, loads) in by_slew(points) {
-        decks.push(deck::deck(bench, &storage, &name, segments.clone(), slew, &loads, deck::Extra::Crossings(&arc.pin), 0.0)?);
+        decks.push(deck::deck(bench, &storage, &name, segments.clone(), slew, &loads, deck::Extra::Crossings, 0.0)?);
     }
     Ok((decks, outputs))
 }
@@ -94,7 +96,7 @@ pub fn measure_arc(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)])
                 if *expected != edge {
                     continue;
                 }
-                let Some(crossing) = &r.crossing else { continue };
+                let Some(crossing) = r.crossings.get(&arc.pin) else { continue };
                 if crossing.edge != edge {
                     fail!(
                         "arc {} at slew {slew:e} s, load {load:e} F: {} went {} where the side state {} should make it {}",

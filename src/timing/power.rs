@@ -234,7 +234,7 @@ mod tests {
             pin: 0.0,
             before: [("Q".to_string(), before)].into(),
             after: [("Q".to_string(), after)].into(),
-            crossing: None,
+            crossings: BTreeMap::new(),
             nets: BTreeMap::new(),
         };
         assert!(quiet(&record(0.0, 0.01), 1.2));

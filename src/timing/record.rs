@@ -17,7 +17,8 @@ pub struct SegmentRecord {
     /// Each output's voltage at the start of the edge and at the end of the window.
     pub before: BTreeMap<String, f64>,
     pub after: BTreeMap<String, f64>,
-    pub crossing: Option<Crossing>,
+    /// Crossings of each output that moved.
+    pub crossings: BTreeMap<String, Crossing>,
     /// Every net's voltage at the start of the edge, where the deck prints them.
     pub nets: BTreeMap<String, f64>,
 }
@@ -68,7 +69,7 @@ fn index<'a>(map: &mut BTreeMap<&'a str, &'a str>, key: &str, line: &str) -> Res
 /// repeated or unexpected record fails the deck.
 pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) -> Result<Vec<Vec<SegmentRecord>>> {
     let mut found: Vec<Vec<Option<SegmentRecord>>> = vec![vec![None; segments]; loads];
-    let mut crossings: BTreeMap<(usize, usize), Crossing> = BTreeMap::new();
+    let mut crossings: BTreeMap<(usize, usize), BTreeMap<String, Crossing>> = BTreeMap::new();
     let mut nets: BTreeMap<(usize, usize), BTreeMap<String, f64>> = BTreeMap::new();
     let mut ended = false;
     for line in stdout.lines().map(str::trim) {
@@ -95,6 +96,10 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
                         fail!("nets record for load {load}, segment {segment} is empty or repeated: {line}")
                     }
                 } else if kind == "crossing" {
+                    let output = take(&mut map, "output", line)?;
+                    if !outputs.iter().any(|o| o == output) {
+                        fail!("crossing of {output}, which is not an output: {line}")
+                    }
                     let edge = match take(&mut map, "edge", line)? {
                         "rise" => Edge::Rise,
                         "fall" => Edge::Fall,
@@ -106,8 +111,8 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
                         lower: number(&mut map, "lower", line)?,
                         upper: number(&mut map, "upper", line)?,
                     };
-                    if crossings.insert((load, segment), crossing).is_some() {
-                        fail!("second crossing for load {load}, segment {segment}: {line}")
+                    if crossings.entry((load, segment)).or_default().insert(output.to_string(), crossing).is_some() {
+                        fail!("second crossing of {output} for load {load}, segment {segment}: {line}")
                     }
                 } else {
                     let mut record = SegmentRecord {
@@ -116,7 +121,7 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
                         pin: number(&mut map, "pin", line)?,
                         before: BTreeMap::new(),
                         after: BTreeMap::new(),
-                        crossing: None,
+                        crossings: BTreeMap::new(),
                         nets: BTreeMap::new(),
                     };
                     for output in outputs {
@@ -142,7 +147,7 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
         let mut records = Vec::with_capacity(segments);
         for (segment, record) in row.into_iter().enumerate() {
             let Some(mut record) = record else { fail!("no record for load {load}, segment {segment}") };
-            record.crossing = crossings.remove(&(load, segment));
+            record.crossings = crossings.remove(&(load, segment)).unwrap_or_default();
             record.nets = nets.remove(&(load, segment)).unwrap_or_default();
             records.push(record);
         }
@@ -209,17 +214,17 @@ mod tests {
 
     const GOOD: &str = "noise\n\
         nipcharge segment load=0 segment=0 supply=-1.5e-14 quiet=-2e-9 pin=3e-15 before_Q=0.001 after_Q=1.199 before_Q_N=1.2 after_Q_N=0.0\n\
-        nipcharge crossing load=0 segment=0 edge=rise cross=2.1e-9 lower=2.05e-9 upper=2.2e-9\n\
+        nipcharge crossing load=0 segment=0 output=Q edge=rise cross=2.1e-9 lower=2.05e-9 upper=2.2e-9\n\
         nipcharge segment load=0 segment=1 supply=-1e-15 quiet=-2e-9 pin=3e-15 before_Q=1.2 after_Q=1.2 before_Q_N=0 after_Q_N=0\n\
         nipcharge end\n";
 
     #[test]
     fn reads_segments_and_their_crossings() {
         let r = parse(GOOD, &outputs(), 1, 2).unwrap();
-        assert_eq!(r[0][0].crossing.unwrap().edge, Edge::Rise);
-        assert_eq!(r[0][0].crossing.unwrap().delay, 2.1e-9);
+        assert_eq!(r[0][0].crossings["Q"].edge, Edge::Rise);
+        assert_eq!(r[0][0].crossings["Q"].delay, 2.1e-9);
         assert_eq!(r[0][0].after["Q"], 1.199);
-        assert_eq!(r[0][1].crossing, None);
+        assert!(r[0][1].crossings.is_empty());
         assert_eq!(r[0][1].supply, -1e-15);
     }
 
@@ -245,6 +250,8 @@ mod tests {
             ("supply=-1.5e-14 ", ""),
             ("before_Q_N=1.2", "before_QN=1.2"),
             ("edge=rise", "edge=up"),
+            ("output=Q ", "output=QB "),
+            ("output=Q ", ""),
             ("cross=2.1e-9", "cross=2.1e-9 cross=2e-9"),
             ("segment=1", "segment=one"),
             ("pin=3e-15 before_Q=1.2", "pin=3e-15 extra=1 before_Q=1.2"),
@@ -281,7 +288,7 @@ mod tests {
 
     #[test]
     fn a_crossing_without_its_segment_or_twice_fails() {
-        let orphan = GOOD.replacen("nipcharge end", "nipcharge crossing load=0 segment=1 edge=fall cross=1 lower=1 upper=1\nnipcharge crossing load=0 segment=1 edge=fall cross=1 lower=1 upper=1\nnipcharge end", 1);
+        let orphan = GOOD.replacen("nipcharge end", "nipcharge crossing load=0 segment=1 output=Q_N edge=fall cross=1 lower=1 upper=1\nnipcharge crossing load=0 segment=1 output=Q_N edge=fall cross=1 lower=1 upper=1\nnipcharge end", 1);
         assert!(parse(&orphan, &outputs(), 1, 2).unwrap_err().0.contains("second crossing"));
         let out_of_range = GOOD.replacen("segment=1 supply", "segment=7 supply", 1);
         assert!(parse(&out_of_range, &outputs(), 1, 2).is_err());

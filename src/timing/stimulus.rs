@@ -204,7 +204,7 @@ pub fn label(levels: &Levels, stored: bool) -> String {
     words.join(" ")
 }
 
-/// The segments of one arc: each side state that `when` allows, for each edge pair, starting
+/// The segments of one arc, each side state that `when` allows for each edge pair, starting
 /// from the stored value that shows the output's level before the edge. An arc of the clock
 /// leaves out the side states in which the group says that its edge writes no new value, since
 /// the output does not move there; every other arc runs them all and lets the run tell.
@@ -225,6 +225,8 @@ pub fn arc_segments(storage: &Storage, arc: &Arc) -> Result<Vec<(Segment, Edge)>
             ));
         }
     }
+    // in a fixed order, so that every output's arc from one pin gives the same deck
+    segments.sort_by(|a, b| (&a.0.label, a.0.moving.as_ref().map(|m| m.1)).cmp(&(&b.0.label, b.0.moving.as_ref().map(|m| m.1))));
     Ok(segments)
 }
 
@@ -466,6 +468,14 @@ mod tests {
         let clear = arc_segments(&flop(), &arc("Q", "RESET_B", "clear", "positive_unate")).unwrap();
         assert_eq!(clear.len(), 4);
         assert!(clear.iter().all(|(s, e)| s.stored && *e == Edge::Fall && s.side["RESET_B"]));
+    }
+
+    #[test]
+    fn both_outputs_of_one_pin_share_their_segments() {
+        let s = flop();
+        let segments = |a: Arc| -> Vec<Segment> { arc_segments(&s, &a).unwrap().into_iter().map(|(seg, _)| seg).collect() };
+        assert_eq!(segments(arc("Q", "CLK", "rising_edge", "non_unate")), segments(arc("Q_N", "CLK", "rising_edge", "non_unate")));
+        assert_eq!(segments(arc("Q", "RESET_B", "clear", "positive_unate")), segments(arc("Q_N", "RESET_B", "preset", "negative_unate")));
     }
 
     #[test]

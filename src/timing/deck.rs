@@ -35,6 +35,8 @@ pub struct Deck {
     pub settles: Vec<f64>,
     pub layout: Layout,
     pub slew: f64,
+    /// Whether each segment prints the crossings of every output that moved.
+    pub crossings: bool,
 }
 
 fn number(x: f64) -> String {
@@ -202,16 +204,27 @@ pub fn deck(
             ("runs", runs.join("\n")),
         ]),
     )?;
-    Ok(Deck { job: Job { name: format!("{} {name} slew {slew:.4e}", found.cell), deck: text }, segments, loads: loads.to_vec(), settles, layout, slew })
+    Ok(Deck {
+        job: Job { name: format!("{} {name} slew {slew:.4e}", found.cell), deck: text },
+        segments,
+        loads: loads.to_vec(),
+        settles,
+        layout,
+        slew,
+        crossings: extra == Extra::Crossings,
+    })
 }
 
 /// Records of one deck, with every output settled at a rail at the start of each measured
-/// edge and at the end of its window.
+/// edge and at the end of its window, and a crossing for each output that moved.
 pub fn judge(bench: &Bench, deck: &Deck, stdout: &str) -> Result<Vec<Vec<SegmentRecord>>> {
     let vdd = bench.electrical.vdd;
     let records = record::parse(stdout, &bench.found.outputs, deck.loads.len(), deck.segments.len())?;
     for (i, row) in records.iter().enumerate() {
         for (k, r) in row.iter().enumerate() {
+            if deck.crossings {
+                check_crossings(r, vdd).map_err(|e| Error(format!("{}: segment {k} ({}), load {:e} F: {e}", deck.job.name, deck.segments[k].label, deck.loads[i])))?;
+            }
             for (when, levels) in [("at the edge", &r.before), ("at the end of the window", &r.after)] {
                 for (output, &v) in levels {
                     if v.abs() > SETTLED * vdd && (v - vdd).abs() > SETTLED * vdd {
@@ -227,6 +240,26 @@ pub fn judge(bench: &Bench, deck: &Deck, stdout: &str) -> Result<Vec<Vec<Segment
         }
     }
     Ok(records)
+}
+
+/// Each output that crossed mid-rail between the edge and the end of the window has a crossing
+/// in its direction, and no other output has one.
+fn check_crossings(r: &SegmentRecord, vdd: f64) -> Result<()> {
+    for (output, &before) in &r.before {
+        let after = r.after[output];
+        let moved = match (before > vdd / 2.0, after > vdd / 2.0) {
+            (false, true) => Some(Edge::Rise),
+            (true, false) => Some(Edge::Fall),
+            _ => None,
+        };
+        match (moved, r.crossings.get(output)) {
+            (None, None) => {}
+            (Some(edge), Some(c)) if c.edge == edge => {}
+            (Some(edge), None) => fail!("{output} went {} with no crossing", edge.name()),
+            (moved, Some(c)) => fail!("{output} has a {} crossing but went {}", c.edge.name(), moved.map_or("nowhere", Edge::name)),
+        }
+    }
+    Ok(())
 }
 
 /// Runs every deck on the pool and judges its records.
@@ -254,6 +287,33 @@ pub fn energy(bench: &Bench, deck: &Deck, load: usize, k: usize, r: &SegmentReco
     let half = vdd / 2.0;
     let rising = r.before.iter().filter(|(o, &b)| b < half && r.after[*o] > half).count();
     drawn - leakage - rising as f64 * deck.loads[load] * vdd * vdd
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::timing::record::Crossing;
+
+    fn moved(q: (f64, f64), crossing: Option<Edge>) -> SegmentRecord {
+        SegmentRecord {
+            supply: 0.0,
+            quiet: 0.0,
+            pin: 0.0,
+            before: [("Q".to_string(), q.0)].into(),
+            after: [("Q".to_string(), q.1)].into(),
+            crossings: crossing.map(|edge| ("Q".to_string(), Crossing { edge, delay: 1e-10, lower: 0.9e-10, upper: 1.1e-10 })).into_iter().collect(),
+            nets: BTreeMap::new(),
+        }
+    }
+
+    #[test]
+    fn a_move_needs_its_crossing_and_a_crossing_its_move() {
+        assert!(check_crossings(&moved((0.0, 1.2), Some(Edge::Rise)), 1.2).is_ok());
+        assert!(check_crossings(&moved((1.2, 1.2), None), 1.2).is_ok());
+        assert!(check_crossings(&moved((0.0, 1.2), None), 1.2).is_err());
+        assert!(check_crossings(&moved((0.0, 1.2), Some(Edge::Fall)), 1.2).is_err());
+        assert!(check_crossings(&moved((0.0, 0.0), Some(Edge::Rise)), 1.2).is_err());
+    }
 }
 
 /// Delay and transition of a segment's crossing.

@@ -28,7 +28,7 @@ pub struct DelayMeasurement {
 pub fn slowest(candidates: &[DelayMeasurement]) -> Option<&DelayMeasurement> {
     let mut best: Option<&DelayMeasurement> = None;
     for c in candidates {
-        if best.map_or(true, |b| c.delay > b.delay) {
+        if best.is_none_or(|b| c.delay > b.delay) {
             best = Some(c);
         }
     }

@@ -1,6 +1,6 @@
 //! Input-pin energy, pin capacitance and leakage. An input's own energy and capacitance come
 //! from its edges that switch no output, taken over every side state and stored value and
-//! averaged. Leakage is the supply's mean power in each held state.
+//! averaged. Leakage is the supply power of each held state at its DC operating point.
 
 use std::collections::BTreeMap;
 
@@ -198,7 +198,7 @@ pub fn leakage_after(bench: &Bench, pool: &Pool, settle: f64) -> Result<Vec<Leak
             }
         }
         let watts = -vdd * h.supply;
-        if !(watts > 0.0) {
+        if watts.is_nan() || watts <= 0.0 {
             fail!("{}: leakage state {} draws {watts:e} W from the supply", found.cell, segment.label)
         }
         let inputs: Vec<(String, bool)> = storage.inputs.iter().map(|p| (p.clone(), segment.side[p])).collect();

@@ -14,8 +14,8 @@ use crate::{fail, Result};
 /// Input levels by pin name.
 pub type Levels = BTreeMap<String, bool>;
 
-/// What the stimuli need to know of a cell: how to write its stored value and how each output
-/// shows it.
+/// What the stimuli need to know of a cell, namely how to write its stored value and how each
+/// output shows it.
 #[derive(Debug, Clone)]
 pub struct Storage {
     pub inputs: Vec<String>,
@@ -24,6 +24,8 @@ pub struct Storage {
     /// after the active edge of a flip-flop, the open level of a latch.
     pub clock: String,
     pub active: bool,
+    /// A latch passes its data while the clock is at the active level.
+    pub transparent: bool,
     /// Next state of a flip-flop or data of a latch.
     data: Expr,
     clear: Option<Expr>,
@@ -81,6 +83,7 @@ impl Storage {
             outputs: found.outputs.clone(),
             clock,
             active,
+            transparent: group.kind == "latch",
             data: expr::parse(data_text)?,
             clear: optional(&group.clear)?,
             preset: optional(&group.preset)?,
@@ -205,17 +208,28 @@ pub fn label(levels: &Levels, stored: bool) -> String {
 }
 
 /// The segments of one arc, each side state that `when` allows for each edge pair, starting
-/// from the stored value that shows the output's level before the edge. An arc of the clock
-/// leaves out the side states in which the group says that its edge writes no new value, since
-/// the output does not move there; every other arc runs them all and lets the run tell.
+/// from the stored value that shows the output's level before the edge.
+///
+/// Two kinds of arc leave out the side states in which the group says that the output cannot
+/// move. An arc of the clock keeps those in which its edge writes a new value, and an arc
+/// through an open latch keeps those in which the latch is open and the new data differ from
+/// the stored value. Clear and preset arcs run every side state and let the run tell.
 pub fn arc_segments(storage: &Storage, arc: &Arc) -> Result<Vec<(Segment, Edge)>> {
     let clocked = arc.related_pin == storage.clock && matches!(arc.timing_type.as_str(), "rising_edge" | "falling_edge");
+    let through = storage.transparent && arc.timing_type == "combinational" && storage.data.variables().contains(&arc.related_pin);
     let mut segments = Vec::new();
     for side in storage.side_states(&arc.related_pin, arc.when.as_deref())? {
         for (input, output) in arc_edges(arc)? {
             let stored = storage.stored_for(&arc.pin, output == Edge::Fall)?;
             if clocked && storage.writes(&side)? != Some(!stored) {
                 continue;
+            }
+            if through {
+                let mut after = side.clone();
+                after.insert(arc.related_pin.clone(), input == Edge::Rise);
+                if after.get(&storage.clock) != Some(&storage.active) || storage.writes(&after)? != Some(!stored) {
+                    continue;
+                }
             }
             let mut levels = side.clone();
             levels.insert(arc.related_pin.clone(), input == Edge::Fall);
@@ -417,6 +431,7 @@ mod tests {
             outputs: vec!["Q".into(), "Q_N".into()],
             clock: "CLK".into(),
             active: true,
+            transparent: false,
             data: expr::parse("D").unwrap(),
             clear: Some(expr::parse("!RESET_B").unwrap()),
             preset: None,
@@ -432,10 +447,10 @@ mod tests {
     fn the_writer_holds_reset_at_rest_and_sets_data() {
         let s = flop();
         let one = s.writer(true).unwrap();
-        assert_eq!(one["D"], true);
-        assert_eq!(one["RESET_B"], true);
+        assert!(one["D"]);
+        assert!(one["RESET_B"]);
         assert!(!one.contains_key("CLK"));
-        assert_eq!(s.writer(false).unwrap()["D"], false);
+        assert!(!s.writer(false).unwrap()["D"]);
     }
 
     #[test]
@@ -459,8 +474,8 @@ mod tests {
         let (first, edge) = &segments[0];
         assert_eq!(*edge, Edge::Rise);
         assert!(first.stored);
-        assert_eq!(first.side["CLK"], false);
-        assert_eq!(first.side["D"], false);
+        assert!(!first.side["CLK"]);
+        assert!(!first.side["D"]);
         assert_eq!(first.moving, Some(("CLK".to_string(), Edge::Rise)));
         assert_eq!(segments[1].1, Edge::Fall);
 
@@ -476,6 +491,30 @@ mod tests {
         let segments = |a: Arc| -> Vec<Segment> { arc_segments(&s, &a).unwrap().into_iter().map(|(seg, _)| seg).collect() };
         assert_eq!(segments(arc("Q", "CLK", "rising_edge", "non_unate")), segments(arc("Q_N", "CLK", "rising_edge", "non_unate")));
         assert_eq!(segments(arc("Q", "RESET_B", "clear", "positive_unate")), segments(arc("Q_N", "RESET_B", "preset", "negative_unate")));
+    }
+
+    #[test]
+    fn data_through_an_open_latch_keeps_the_open_states() {
+        let latch = Storage {
+            inputs: vec!["D".into(), "GATE".into(), "RESET_B".into()],
+            outputs: vec!["Q".into()],
+            clock: "GATE".into(),
+            active: true,
+            transparent: true,
+            data: expr::parse("D").unwrap(),
+            clear: Some(expr::parse("!RESET_B").unwrap()),
+            preset: None,
+            inverted: vec![false],
+        };
+        let segments = arc_segments(&latch, &arc("Q", "D", "combinational", "positive_unate")).unwrap();
+        assert_eq!(segments.len(), 2);
+        for (segment, edge) in &segments {
+            assert!(segment.side["GATE"] && segment.side["RESET_B"]);
+            assert_eq!(segment.stored, *edge == Edge::Fall);
+        }
+        // the same cell read as a flip-flop has no open state, so nothing is left out
+        let flop = Storage { transparent: false, ..latch };
+        assert_eq!(arc_segments(&flop, &arc("Q", "D", "combinational", "positive_unate")).unwrap().len(), 8);
     }
 
     #[test]

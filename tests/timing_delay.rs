@@ -191,6 +191,26 @@ fn both_outputs_of_the_clock_render_one_deck() {
 }
 
 #[test]
+fn the_clear_arc_takes_the_slowest_of_clock_and_data_at_both_levels() {
+    let s = flop();
+    let arc = s.arc("Q", "RESET_B", "clear");
+    let point = [(s.slews[1], s.loads[2])];
+    let pool = s.pool(true);
+    let sides = delay::measure_sides(&s.bench(), &pool, &arc, &point).unwrap().remove(0);
+    let [(edge, candidates)] = sides.as_slice() else { panic!("{sides:?}") };
+    assert_eq!(*edge, Edge::Fall);
+    let mut labels: Vec<&str> = candidates.iter().map(|m| m.side.as_str()).collect();
+    labels.sort();
+    assert_eq!(labels, ["CLK=0 D=0 stored=1", "CLK=0 D=1 stored=1", "CLK=1 D=0 stored=1", "CLK=1 D=1 stored=1"]);
+    let delays: Vec<f64> = candidates.iter().map(|m| m.delay).collect();
+    eprintln!("clear delays by side state: {:?} ps", candidates.iter().map(|m| (m.side.clone(), m.delay * 1e12)).collect::<Vec<_>>());
+
+    let chosen = delay::measure_arc(&s.bench(), &pool, &arc, &point).unwrap().remove(0).remove(0);
+    assert_eq!(chosen.delay, delays.iter().cloned().fold(f64::MIN, f64::max));
+    assert!(delays.iter().any(|&d| d < chosen.delay), "the side states should differ: {delays:?}");
+}
+
+#[test]
 fn clock_to_q_delay_and_transition_match_the_waveform() {
     let w = clock_to_q_waveform("wave-delay");
     let settle = w.deck.settles[0];

@@ -76,6 +76,24 @@ pub fn arc_decks(bench: &Bench, arc: &Arc, points: &[(f64, f64)]) -> Result<(Vec
 /// Direct runs at arbitrary (input slew, load) points of one arc, one deck per distinct slew;
 /// for each point one measurement per output edge of the arc, rise before fall.
 pub fn measure_arc(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Vec<DelayMeasurement>>> {
+    let sides = measure_sides(bench, pool, arc, points)?;
+    let mut out = Vec::with_capacity(points.len());
+    for (&(slew, load), edges) in points.iter().zip(sides) {
+        let mut measured = Vec::new();
+        for (edge, candidates) in edges {
+            match slowest(&candidates) {
+                Some(m) => measured.push(m.clone()),
+                None => fail!("arc {} at slew {slew:e} s, load {load:e} F: no side state makes {} {}", arc_name(arc), arc.pin, edge.name()),
+            }
+        }
+        out.push(measured);
+    }
+    Ok(out)
+}
+
+/// Like `measure_arc`, but every side state in which the output moved, for each point and
+/// output edge.
+pub fn measure_sides(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Vec<(Edge, Vec<DelayMeasurement>)>>> {
     if points.is_empty() {
         fail!("arc {}: no point to measure", arc_name(arc))
     }
@@ -118,15 +136,7 @@ pub fn measure_arc(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)])
                 }
                 candidates.push(DelayMeasurement { edge, delay, transition, energy: deck::energy(bench, deck, i, k, r), side: segment.label.clone() });
             }
-            match slowest(&candidates) {
-                Some(m) => measured.push(m.clone()),
-                None => fail!(
-                    "arc {} at slew {slew:e} s, load {load:e} F: no side state makes {} {}",
-                    arc_name(arc),
-                    arc.pin,
-                    edge.name()
-                ),
-            }
+            measured.push((edge, candidates));
         }
         out.push(measured);
     }

@@ -3,10 +3,17 @@
 //! watts) until the writer converts it to the header's units.
 
 pub mod constraint;
+pub mod deck;
+pub mod delay;
 pub mod grid;
+pub mod power;
 pub mod race;
+pub mod record;
+pub mod stimulus;
 pub mod table;
 
+pub use delay::{delay_tables, measure_arc, DelayMeasurement};
+pub use power::{input_power, leakage, pin_capacitance};
 pub use table::Table;
 
 use std::path::Path;

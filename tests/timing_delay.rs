@@ -1,5 +1,5 @@
-//! Delay, energy and capacitance runs in ngspice, each against a second simulation whose
-//! waveform or AC current is read here or in Python.
+//! Delay, energy, capacitance and leakage runs in ngspice, most of them against a second
+//! simulation whose waveform or AC current is read here or in Python.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -266,12 +266,13 @@ fn delay_arcs(s: &Setup) -> Vec<Arc> {
     s.found.function.arcs.iter().filter(|a| kinds.contains(&a.timing_type.as_str())).cloned().collect()
 }
 
-// Cost runs, outside the cache; run each on its own under `taskset` and read the seconds.
+// Cost runs; run each on its own under `taskset` and read the seconds that it prints.
 
 #[test]
-#[ignore = "cost run: about 1 CPU-minute or more on one core"]
+#[ignore = "cost run: about 64 CPU seconds on one worker"]
 fn cost_of_clock_to_q_on_the_grid_on_one_worker() {
     let s = flop();
+    // outside the cache, on one worker
     let pool = Pool::new(kit(), s.dir.join("runs"), None, 1).unwrap();
     let before = cpu::children().unwrap();
     let (timing, power) = delay::delay_tables(&s.bench(), &pool, &s.arc("Q", "CLK", "rising_edge"), &s.slews, &s.loads).unwrap();
@@ -283,7 +284,7 @@ fn cost_of_clock_to_q_on_the_grid_on_one_worker() {
 }
 
 #[test]
-#[ignore = "cost run: several CPU-minutes on two workers"]
+#[ignore = "cost run: about 12 CPU-minutes on two workers"]
 fn cost_of_every_delay_and_power_measurement_of_both_cells() {
     // through a cold cache, so that the arcs of Q_N reuse the decks of Q as they would in a build
     for s in [flop(), latch()] {

@@ -289,6 +289,13 @@ pub fn energy(bench: &Bench, deck: &Deck, load: usize, k: usize, r: &SegmentReco
     drawn - leakage - rising as f64 * deck.loads[load] * vdd * vdd
 }
 
+/// Delay and transition of a segment's crossing.
+pub fn delay_and_transition(bench: &Bench, deck: &Deck, input: Edge, crossing: &record::Crossing) -> (f64, f64) {
+    let t = &bench.electrical.thresholds;
+    let start = input_offset(t, &deck.layout, input);
+    (crossing.delay - start, (crossing.upper - crossing.lower).abs() * t.slew_derate)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -314,11 +321,4 @@ mod tests {
         assert!(check_crossings(&moved((0.0, 1.2), Some(Edge::Fall)), 1.2).is_err());
         assert!(check_crossings(&moved((0.0, 0.0), Some(Edge::Rise)), 1.2).is_err());
     }
-}
-
-/// Delay and transition of a segment's crossing.
-pub fn delay_and_transition(bench: &Bench, deck: &Deck, input: Edge, crossing: &record::Crossing) -> (f64, f64) {
-    let t = &bench.electrical.thresholds;
-    let start = input_offset(t, &deck.layout, input);
-    (crossing.delay - start, (crossing.upper - crossing.lower).abs() * t.slew_derate)
 }

@@ -91,9 +91,12 @@ pub fn measure_arc(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)])
     Ok(out)
 }
 
+/// Every side state in which the output moved, for one output edge at one point.
+pub type Sides = (Edge, Vec<DelayMeasurement>);
+
 /// Like `measure_arc`, but every side state in which the output moved, for each point and
 /// output edge.
-pub fn measure_sides(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Vec<(Edge, Vec<DelayMeasurement>)>>> {
+pub fn measure_sides(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Vec<Sides>>> {
     if points.is_empty() {
         fail!("arc {}: no point to measure", arc_name(arc))
     }

@@ -408,3 +408,33 @@ fn leakage_does_not_move_with_the_transient_that_reaches_it() {
         assert!((a.watts / b.watts - 1.0).abs() < 0.02, "{a:?} against {b:?}");
     }
 }
+
+#[test]
+#[ignore = "long run: about 2 CPU-minutes on two workers"]
+fn clock_to_q_tables_between_grid_points() {
+    // C1 asks for 5 % or 2 ps against a direct run at the midpoint of every interval in both
+    // axes. On the shipped grid the worst was 0.96 of that bound, rise_transition at 1885 ps
+    // and 12.2 fF, so a small change could need added points there.
+    let s = flop();
+    let pool = s.pool(true);
+    let arc = s.arc("Q", "CLK", "rising_edge");
+    let (timing, _) = delay::delay_tables(&s.bench(), &pool, &arc, &s.slews, &s.loads).unwrap();
+    let mid = |axis: &[f64]| -> Vec<f64> { axis.windows(2).map(|w| (w[0] + w[1]) / 2.0).collect() };
+    let points: Vec<(f64, f64)> = mid(&s.slews).into_iter().flat_map(|x| mid(&s.loads).into_iter().map(move |y| (x, y))).collect();
+    let direct = delay::measure_arc(&s.bench(), &pool, &arc, &points).unwrap();
+    let mut worst = (0.0, String::new());
+    for (&(x, y), measured) in points.iter().zip(&direct) {
+        for m in measured {
+            for (kind, value) in [(format!("cell_{}", m.edge.name()), m.delay), (format!("{}_transition", m.edge.name()), m.transition)] {
+                let table = &timing.tables.iter().find(|t| t.kind == kind).unwrap().table;
+                let error = (table.interpolate(x, y).unwrap() - value).abs();
+                let excess = error / (0.05 * value).max(2e-12);
+                if excess > worst.0 {
+                    worst = (excess, format!("{kind} at slew {:.1} ps, load {:.2} fF: table {:.2} ps, direct {:.2} ps", x * 1e12, y * 1e15, table.interpolate(x, y).unwrap() * 1e12, value * 1e12));
+                }
+            }
+        }
+    }
+    eprintln!("worst midpoint: {} ({:.2} of the bound)", worst.1, worst.0);
+    assert!(worst.0 <= 1.0, "{}", worst.1);
+}

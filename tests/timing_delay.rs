@@ -211,6 +211,15 @@ fn the_clear_arc_takes_the_slowest_of_clock_and_data_at_both_levels() {
 }
 
 #[test]
+fn an_arc_whose_output_never_moves_fails_with_its_name_and_point() {
+    // D reaches Q of a flip-flop only through a clock edge
+    let s = flop();
+    let made_up = Arc { pin: "Q".into(), related_pin: "D".into(), timing_type: "combinational".into(), timing_sense: Some("positive_unate".into()), when: None };
+    let e = delay::measure_arc(&s.bench(), &s.pool(false), &made_up, &[(s.slews[0], s.loads[0])]).unwrap_err();
+    assert!(e.0.contains("arc Q from D (combinational) at slew 1.86e-11 s, load 1e-15 F: no side state makes Q rise"), "{e}");
+}
+
+#[test]
 fn clock_to_q_delay_and_transition_match_the_waveform() {
     let w = clock_to_q_waveform("wave-delay");
     let settle = w.deck.settles[0];

@@ -146,10 +146,13 @@ pub fn measure_sides(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)
     Ok(out)
 }
 
+/// A table on the grid. Timing tables index the input slew as `input_net_transition`, power
+/// tables as `input_transition_time`, as the kit's templates do.
 fn named(kind: &str, slews: &[f64], loads: &[f64], values: Vec<Vec<f64>>) -> Result<NamedTable> {
+    let slew = if kind.ends_with("_power") { "input_transition_time" } else { "input_net_transition" };
     Ok(NamedTable {
         kind: kind.to_string(),
-        variable_1: "input_net_transition".to_string(),
+        variable_1: slew.to_string(),
         variable_2: Some("total_output_net_capacitance".to_string()),
         table: Table::new(slews.to_vec(), loads.to_vec(), values)?,
     })
@@ -199,6 +202,13 @@ mod tests {
         let b = [m(1.4e-10, "slow"), m(1.1e-10, "fast")];
         assert_eq!(slowest(&b).unwrap().side, "slow");
         assert!(slowest(&[]).is_none());
+    }
+
+    #[test]
+    fn power_tables_name_their_slew_axis_as_power_templates_do() {
+        let values = vec![vec![1.0, 2.0], vec![3.0, 4.0]];
+        assert_eq!(named("rise_power", &[1.0, 2.0], &[1.0, 2.0], values.clone()).unwrap().variable_1, "input_transition_time");
+        assert_eq!(named("cell_rise", &[1.0, 2.0], &[1.0, 2.0], values).unwrap().variable_1, "input_net_transition");
     }
 
     #[test]

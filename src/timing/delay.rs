@@ -103,7 +103,7 @@ pub fn measure_sides(bench: &Bench, pool: &Pool, arc: &Arc, points: &[(f64, f64)
     let storage = Storage::of(bench.found)?;
     let timed = arc_segments(&storage, arc)?;
     let (decks, outputs) = arc_decks(bench, arc, points)?;
-    let records = deck::run(bench, pool, &decks)?;
+    let records = deck::run(bench, pool, &decks).map_err(|e| crate::Error(format!("arc {}: {e}", arc_name(arc))))?;
 
     let mut out = Vec::with_capacity(points.len());
     for &(slew, load) in points {

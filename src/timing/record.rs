@@ -146,7 +146,7 @@ pub fn parse(stdout: &str, outputs: &[String], loads: usize, segments: usize) ->
     for (load, row) in found.into_iter().enumerate() {
         let mut records = Vec::with_capacity(segments);
         for (segment, record) in row.into_iter().enumerate() {
-            let Some(mut record) = record else { fail!("no record for load {load}, segment {segment}") };
+            let Some(mut record) = record else { fail!("no record for load {load} (in the deck's order), segment {segment}") };
             record.crossings = crossings.remove(&(load, segment)).unwrap_or_default();
             record.nets = nets.remove(&(load, segment)).unwrap_or_default();
             records.push(record);
@@ -231,9 +231,9 @@ mod tests {
     #[test]
     fn a_missing_record_fails() {
         let e = parse(GOOD, &outputs(), 1, 3).unwrap_err();
-        assert!(e.0.contains("no record for load 0, segment 2"), "{e}");
+        assert!(e.0.contains("no record for load 0 (in the deck's order), segment 2"), "{e}");
         let e = parse(GOOD, &outputs(), 2, 2).unwrap_err();
-        assert!(e.0.contains("load 1, segment 0"), "{e}");
+        assert!(e.0.contains("load 1 (in the deck's order), segment 0"), "{e}");
     }
 
     #[test]

@@ -84,12 +84,20 @@ fn si(unit: &str) -> f64 {
     }
 }
 
-fn flop() -> Setup {
-    Setup::new("flop", "sg13g2_dfrbp_1")
+/// One test at a time runs ngspice, each on a pool of two workers, so that the file keeps to
+/// two processes however many test threads cargo starts.
+fn turn() -> std::sync::MutexGuard<'static, ()> {
+    static NGSPICE: std::sync::Mutex<()> = std::sync::Mutex::new(());
+    NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
-fn latch() -> Setup {
-    Setup::new("latch", "sg13g2_dlhrq_1")
+/// sg13g2_dfrbp_1 in a scratch folder of its own. Tests run side by side, so each names its own.
+fn flop(test: &str) -> Setup {
+    Setup::new(&format!("{test}-flop"), "sg13g2_dfrbp_1")
+}
+
+fn latch(test: &str) -> Setup {
+    Setup::new(&format!("{test}-latch"), "sg13g2_dlhrq_1")
 }
 
 /// Runs a deck outside the pool in `dir`, beside the kit's `.spiceinit`.
@@ -184,7 +192,8 @@ fn clock_to_q_waveform(name: &str) -> Waveform {
 
 #[test]
 fn both_outputs_of_the_clock_render_one_deck() {
-    let s = flop();
+    let _turn = turn();
+    let s = flop("one-deck");
     let points = [(s.slews[0], s.loads[0])];
     let text = |pin: &str| delay::arc_decks(&s.bench(), &s.arc(pin, "CLK", "rising_edge"), &points).unwrap().0.remove(0).job.deck;
     assert_eq!(text("Q"), text("Q_N"));
@@ -192,7 +201,8 @@ fn both_outputs_of_the_clock_render_one_deck() {
 
 #[test]
 fn the_clear_arc_takes_the_slowest_of_clock_and_data_at_both_levels() {
-    let s = flop();
+    let _turn = turn();
+    let s = flop("clear");
     let arc = s.arc("Q", "RESET_B", "clear");
     let point = [(s.slews[1], s.loads[2])];
     let pool = s.pool(true);
@@ -212,8 +222,9 @@ fn the_clear_arc_takes_the_slowest_of_clock_and_data_at_both_levels() {
 
 #[test]
 fn an_arc_whose_output_never_moves_fails_with_its_name_and_point() {
+    let _turn = turn();
     // D reaches Q of a flip-flop only through a clock edge
-    let s = flop();
+    let s = flop("never-moves");
     let made_up = Arc { pin: "Q".into(), related_pin: "D".into(), timing_type: "combinational".into(), timing_sense: Some("positive_unate".into()), when: None };
     let e = delay::measure_arc(&s.bench(), &s.pool(false), &made_up, &[(s.slews[0], s.loads[0])]).unwrap_err();
     assert!(e.0.contains("arc Q from D (combinational) at slew 1.86e-11 s, load 1e-15 F: no side state makes Q rise"), "{e}");
@@ -221,6 +232,7 @@ fn an_arc_whose_output_never_moves_fails_with_its_name_and_point() {
 
 #[test]
 fn clock_to_q_delay_and_transition_match_the_waveform() {
+    let _turn = turn();
     let w = clock_to_q_waveform("wave-delay");
     let settle = w.deck.settles[0];
     let (t, q, clk) = (&w.wave["time"], &w.wave["v(q)"], &w.wave["v(clk)"]);
@@ -246,6 +258,7 @@ fn clock_to_q_delay_and_transition_match_the_waveform() {
 
 #[test]
 fn clock_to_q_energy_matches_the_supply_integral_in_python() {
+    let _turn = turn();
     let w = clock_to_q_waveform("wave-energy");
     let settle = w.deck.settles[0];
     let load = w.deck.loads[0];
@@ -280,7 +293,8 @@ fn delay_arcs(s: &Setup) -> Vec<Arc> {
 #[test]
 #[ignore = "cost run: about 64 CPU seconds on one worker"]
 fn cost_of_clock_to_q_on_the_grid_on_one_worker() {
-    let s = flop();
+    let _turn = turn();
+    let s = flop("cost-one");
     // outside the cache, on one worker
     let pool = Pool::new(kit(), s.dir.join("runs"), None, 1).unwrap();
     let before = cpu::children().unwrap();
@@ -295,8 +309,9 @@ fn cost_of_clock_to_q_on_the_grid_on_one_worker() {
 #[test]
 #[ignore = "cost run: about 12 CPU-minutes on two workers"]
 fn cost_of_every_delay_and_power_measurement_of_both_cells() {
+    let _turn = turn();
     // through a cold cache, so that the arcs of Q_N reuse the decks of Q as they would in a build
-    for s in [flop(), latch()] {
+    for s in [flop("cost-all"), latch("cost-all")] {
         let pool = s.pool(true);
         let before = cpu::children().unwrap();
         for arc in delay_arcs(&s) {
@@ -362,9 +377,10 @@ fn ac_capacitance(s: &Setup, pin: &str, levels: &[(&str, bool)], biases: &[f64])
 
 #[test]
 fn data_pin_capacitance_matches_the_ac_current() {
+    let _turn = turn();
     // CLK low opens the master, so every net behind D follows it without hysteresis and the
     // charge over the swing equals the integral of the small-signal capacitance over it.
-    let s = flop();
+    let s = flop("capacitance");
     let pool = s.pool(false);
     let storage = Storage::of(&s.found).unwrap();
     let deck = power::pin_deck(&s.bench(), &storage, "D", power::CAPACITANCE_SLEW).unwrap();
@@ -403,7 +419,8 @@ fn data_pin_capacitance_matches_the_ac_current() {
 
 #[test]
 fn leakage_does_not_move_with_the_transient_that_reaches_it() {
-    let s = latch();
+    let _turn = turn();
+    let s = latch("leakage");
     let pool = s.pool(false);
     let taken = power::leakage(&s.bench(), &pool).unwrap();
     let later = power::leakage_after(&s.bench(), &pool, 4.0 * power::LEAKAGE_SETTLE).unwrap();
@@ -421,10 +438,11 @@ fn leakage_does_not_move_with_the_transient_that_reaches_it() {
 #[test]
 #[ignore = "long run: about 2 CPU-minutes on two workers"]
 fn clock_to_q_tables_between_grid_points() {
+    let _turn = turn();
     // C1 asks for 5 % or 2 ps against a direct run at the midpoint of every interval in both
     // axes. On the shipped grid the worst was 0.96 of that bound, rise_transition at 1885 ps
     // and 12.2 fF, so a small change could need added points there.
-    let s = flop();
+    let s = flop("midpoints");
     let pool = s.pool(true);
     let arc = s.arc("Q", "CLK", "rising_edge");
     let (timing, _) = delay::delay_tables(&s.bench(), &pool, &arc, &s.slews, &s.loads).unwrap();

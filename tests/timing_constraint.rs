@@ -271,3 +271,48 @@ fn flip_flop_tables_on_the_shipped_grid() {
     eprintln!("all constraint tables: {runs} runs, {:.1} CPU-minutes, {:.1} minutes on two workers", cpu / 60.0, start.elapsed().as_secs_f64() / 60.0);
     std::fs::remove_dir_all(&cell.build).ok();
 }
+
+/// Value, runs and CPU time of each point of the fixed speed set of one cell, one point at a
+/// time on one worker, from the wide bracket.
+fn fixed_set(name: &str, arcs: &[(&str, &str, Option<Edge>, &[(usize, usize)])]) {
+    let cell = cell(name);
+    let pool = Pool::new(common::kit(), cell.build.join("runs"), None, 1).unwrap();
+    let index = grid();
+    let mut total = 0.0;
+    for &(pin, timing_type, only, points) in arcs {
+        let arc = cell.arc(pin, timing_type);
+        for edge in constraint::edges(&cell.bench(), &arc).unwrap().into_iter().filter(|e| only.map_or(true, |o| o == *e)) {
+            for &(i, j) in points {
+                let before = cpu::children().unwrap();
+                let m = measured(&cell, &pool, &arc, &[point(edge, index[i], index[j])]).remove(0);
+                let spent = cpu::children().unwrap() - before;
+                total += spent;
+                eprintln!(
+                    "fixed set: {name} {timing_type} {pin} {} at ({:.2}, {:.2}) ps: {:.2} ps, {} runs, {:.2} CPU s",
+                    edge.name(),
+                    index[i] * 1e12,
+                    index[j] * 1e12,
+                    m.value * 1e12,
+                    m.runs,
+                    spent
+                );
+            }
+        }
+    }
+    eprintln!("fixed set: {name} all points {total:.2} CPU s");
+    std::fs::remove_dir_all(&cell.build).ok();
+}
+
+#[test]
+#[ignore = "about a minute on one core"]
+fn fixed_set_of_the_flip_flop() {
+    let points: &[(usize, usize)] = &[(0, 0), (0, 2), (3, 1)];
+    fixed_set("sg13g2_dfrbp_1", &[("D", "setup_rising", Some(Edge::Rise), points), ("D", "hold_rising", Some(Edge::Fall), points)]);
+}
+
+#[test]
+#[ignore = "about a minute on one core"]
+fn fixed_set_of_the_latch() {
+    let points: &[(usize, usize)] = &[(0, 0)];
+    fixed_set("sg13g2_dlhrq_1", &[("D", "setup_falling", None, points), ("RESET_B", "removal_falling", None, points)]);
+}

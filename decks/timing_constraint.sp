@@ -12,6 +12,7 @@ Vss vss 0 0
 {{pins}}
 Xcell {{connections}} {{cell}}
 {{loads}}
+{{state}}
 
 .control
 set num_threads=1

@@ -63,6 +63,10 @@ const PINS_MOVE: f64 = 2.9e-9;
 const READY_AFTER_WRITE: f64 = 3.7e-9;
 const READY_FORCED: f64 = 1.0e-9;
 
+/// Instant from which a race restarted from the write's saved state may begin. The restart
+/// takes steps of its own before the first ramp rather than starting on it.
+const READY_RESTART: f64 = 0.1e-9;
+
 /// Time from the later event's ramp to the end of a run, and the check window at its end.
 const SETTLE: f64 = 2e-9;
 const CHECK: f64 = 0.3e-9;
@@ -154,8 +158,49 @@ fn values<const N: usize>(pairs: [(&'static str, String); N]) -> BTreeMap<&'stat
     pairs.into_iter().collect()
 }
 
+/// Ramps of the write that puts the start value in, with every pin's level at time 0 and the
+/// instant from which the race may begin. A race whose value a set or reset forces has none.
+fn write_edges(bench: &Bench, race: &Race) -> Result<(BTreeMap<String, Vec<Ramp>>, Levels, f64)> {
+    let t = &bench.electrical.thresholds;
+    let ramp = |slew: f64, edge: Edge| t.full_ramp(slew, edge == Edge::Rise);
+    let share = |edge: Edge| if edge == Edge::Rise { t.input_rise } else { 1.0 - t.input_fall };
+    let mut edges: BTreeMap<String, Vec<Ramp>> = BTreeMap::new();
+    let Some(write) = &race.write else { return Ok((edges, race.levels.clone(), READY_FORCED)) };
+    let clock = race.clock.clone();
+    let mut now: Levels = write.clone();
+    let mut push = |pin: &str, to: u8, at: f64, now: &mut Levels| {
+        if now[pin] != to {
+            let edge = super::race::edge_to(to);
+            edges.entry(pin.to_string()).or_default().push(Ramp { at: number(at), edge, time: ramp(QUICK_SLEW, edge), share: share(edge) });
+            now.insert(pin.to_string(), to);
+        }
+    };
+    let writing = write[&clock];
+    push(&clock, 1 - writing, WRITE_EDGE, &mut now);
+    if !race.latch {
+        push(&clock, writing, WRITE_BACK, &mut now);
+    }
+    push(&clock, race.levels[&clock], CLOCK_MOVE, &mut now);
+    for pin in &bench.found.inputs {
+        push(pin, race.levels[pin], PINS_MOVE, &mut now);
+    }
+    Ok((edges, write.clone(), READY_AFTER_WRITE))
+}
+
+/// The chains of sources of every input pin.
+fn all_pins(bench: &Bench, initial: &Levels, edges: &BTreeMap<String, Vec<Ramp>>) -> Result<String> {
+    let found = bench.found;
+    let mut pins = String::new();
+    for pin in &found.inputs {
+        let Some(&level) = initial.get(pin) else { fail!("pin {pin} has no level ahead of the race") };
+        pins.push_str(&pin_sources(pin, &port_net(found, pin), level, edges.get(pin).map(|v| v.as_slice()).unwrap_or(&[]), bench.electrical.vdd)?);
+        pins.push('\n');
+    }
+    Ok(pins.trim_end().to_string())
+}
+
 /// The deck of one race at one point.
-fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoint, fixed: Option<&[f64]>) -> Result<(String, Expect)> {
+fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoint, fixed: Option<&[f64]>, state: Option<&State>) -> Result<(String, Expect)> {
     let found = bench.found;
     let e = bench.electrical;
     let t = &e.thresholds;
@@ -178,42 +223,16 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     let (constrained_ramp, related_ramp) = (role(Slew::Constrained), role(Slew::Related));
     let (wide_low, wide_high) = wide(kind, constrained_ramp, related_ramp);
 
-    // the write, then the race
-    let mut edges: BTreeMap<String, Vec<Ramp>> = BTreeMap::new();
-    let (initial, ready) = match &race.write {
-        None => (race.levels.clone(), READY_FORCED),
-        Some(write) => {
-            let clock = race.clock.clone();
-            let mut now: Levels = write.clone();
-            let mut push = |pin: &str, to: u8, at: f64, now: &mut Levels| {
-                if now[pin] != to {
-                    let edge = super::race::edge_to(to);
-                    edges.entry(pin.to_string()).or_default().push(Ramp { at: number(at), edge, time: ramp(QUICK_SLEW, edge), share: share(edge) });
-                    now.insert(pin.to_string(), to);
-                }
-            };
-            let writing = write[&clock];
-            push(&clock, 1 - writing, WRITE_EDGE, &mut now);
-            if !race.latch {
-                push(&clock, writing, WRITE_BACK, &mut now);
-            }
-            push(&clock, race.levels[&clock], CLOCK_MOVE, &mut now);
-            for pin in &found.inputs {
-                push(pin, race.levels[pin], PINS_MOVE, &mut now);
-            }
-            (write.clone(), READY_AFTER_WRITE)
-        }
+    // the write or the saved state, then the race
+    let (mut edges, initial, ready) = match (&race.write, state) {
+        (Some(_), Some(_)) => (BTreeMap::new(), race.levels.clone(), READY_RESTART),
+        _ => write_edges(bench, race)?,
     };
     let lead = ready + longest;
     for (event, at) in [(&race.first, "ta"), (&race.second, "tb")] {
         edges.entry(event.pin.clone()).or_default().push(Ramp { at: at.to_string(), edge: event.edge, time: ramp(slew_of(event), event.edge), share: share(event.edge) });
     }
-    let mut pins = String::new();
-    for pin in &found.inputs {
-        let Some(&level) = initial.get(pin) else { fail!("pin {pin} has no level ahead of the race") };
-        pins.push_str(&pin_sources(pin, &port_net(found, pin), level, edges.get(pin).map(|v| v.as_slice()).unwrap_or(&[]), vdd)?);
-        pins.push('\n');
-    }
+    let pins = all_pins(bench, &initial, &edges)?;
 
     // tests on the data output
     let output = port_net(found, &found.data_output);
@@ -289,7 +308,8 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
             ("vdd", format!("{vdd}")),
             ("lead", number(lead)),
             ("options", OPTIONS.to_string()),
-            ("pins", pins.trim_end().to_string()),
+            ("pins", pins),
+            ("state", state.map(State::lines).unwrap_or_default()),
             ("connections", connections.join(" ")),
             ("loads", loads.join("\n")),
             ("search", search),
@@ -297,6 +317,99 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     )?;
     let expect = Expect { start: race.start, expected: race.expected, criterion: race.criterion, vdd, wide: (wide_low * 1e12, wide_high * 1e12) };
     Ok((text, expect))
+}
+
+/// Every net's voltage where the write leaves the cell, by its name from the deck's top level.
+#[derive(Debug, Clone, PartialEq)]
+pub struct State(pub BTreeMap<String, f64>);
+
+impl State {
+    /// One `.ic` line a net. The restart runs without uic, so that the DC solve starts from
+    /// these voltages and the devices' internal nodes follow them.
+    fn lines(&self) -> String {
+        let mut text = String::from("* the write's state, held through the DC solve\n");
+        for (net, v) in &self.0 {
+            text.push_str(&format!(".ic v({net})={v:.9e}\n"));
+        }
+        text.trim_end().to_string()
+    }
+}
+
+/// The deck of a race's write alone, which prints the state that its restarts begin from.
+fn save_deck(bench: &Bench, arc: &Arc, race: &Race, edge: Edge) -> Result<String> {
+    let found = bench.found;
+    let e = bench.electrical;
+    let (edges, initial, ready) = write_edges(bench, race)?;
+    let mut nets = String::new();
+    for (k, net) in crate::qcrit::state::nets(found).iter().enumerate() {
+        nets.push_str(&format!("meas tran state_{k} find v({net}) at={}\necho nipcharge state net={net} v=$&state_{k}\n", number(ready)));
+    }
+    let control = render(
+        &load(bench.decks, "timing_constraint_save.ctl")?,
+        &values([("tstep", number(TSTEP)), ("tmax", number(TMAX)), ("ready", number(ready)), ("nets", nets.trim_end().to_string())]),
+    )?;
+    let (models, temperature) = bench.models.lines(&e.condition());
+    let connections: Vec<String> = found.ports.iter().map(|p| port_net(found, p)).collect();
+    let loads: Vec<String> = found.outputs.iter().map(|o| format!("Cload_{} {} 0 {}", o.to_lowercase(), port_net(found, o), number(OUTPUT_LOAD))).collect();
+    render(
+        &load(bench.decks, "timing_constraint.sp")?,
+        &values([
+            ("cell", found.cell.clone()),
+            ("timing_type", arc.timing_type.clone()),
+            ("pin", arc.pin.clone()),
+            ("related", arc.related_pin.clone()),
+            ("edge", edge.name().to_string()),
+            ("side", format!("side state {}, the write alone", race.side_name())),
+            ("models", models),
+            ("netlist", bench.netlist.display().to_string()),
+            ("temperature", temperature),
+            ("vdd", format!("{}", e.vdd)),
+            ("lead", number(ready)),
+            ("options", OPTIONS.to_string()),
+            ("pins", all_pins(bench, &initial, &edges)?),
+            ("connections", connections.join(" ")),
+            ("loads", loads.join("\n")),
+            ("state", String::new()),
+            ("search", control),
+        ]),
+    )
+}
+
+/// Reads the state that a save deck printed. Every net of `nets` must be there once, with a
+/// finite voltage, and the deck must have ended.
+pub fn parse_state(stdout: &str, nets: &[String]) -> Result<State> {
+    let mut voltages = BTreeMap::new();
+    let mut ended = false;
+    for line in stdout.lines().map(str::trim) {
+        let Some(rest) = line.strip_prefix("nipcharge ") else { continue };
+        if ended {
+            fail!("record after the end: {line}")
+        }
+        let (kind, tail) = rest.split_once(' ').unwrap_or((rest, ""));
+        match kind {
+            "state" => {
+                let map = fields(tail)?;
+                let Some(net) = map.get("net") else { fail!("state record lacks net: {line}") };
+                if !nets.iter().any(|n| n == net) {
+                    fail!("state record of net {net}, which is no net of the cell: {line}")
+                }
+                if voltages.insert(net.to_string(), figure(&map, "v", line)?).is_some() {
+                    fail!("net {net} is given twice: {line}")
+                }
+            }
+            "end" => ended = true,
+            _ => fail!("unknown record: {line}"),
+        }
+    }
+    if !ended {
+        fail!("the save deck printed no end record")
+    }
+    for net in nets {
+        if !voltages.contains_key(net) {
+            fail!("the saved state holds no voltage for net {net}")
+        }
+    }
+    Ok(State(voltages))
 }
 
 /// The control lines of one bisection around the text of a run, with the wide bracket and the
@@ -516,42 +629,59 @@ pub fn greatest(values: &[Result<f64>]) -> Result<(usize, f64)> {
 pub struct Measured {
     pub value: f64,
     pub side: String,
-    /// Runs over all side states, references included.
+    /// Runs over all side states, references included. The write's saved state, which every
+    /// point of a batch on the same edge shares, is not counted.
     pub runs: usize,
 }
 
-fn plan(bench: &Bench, arc: &Arc, points: &[ConstraintPoint]) -> Result<(Kind, Vec<Vec<Planned>>)> {
+fn plan(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Result<Vec<Vec<Planned>>> {
     let (kind, _) = Kind::of(&arc.timing_type)?;
     let behaviour = Behaviour::of(bench.found)?;
-    let mut planned = Vec::new();
-    for (k, point) in points.iter().enumerate() {
-        let races = behaviour.races(arc, point.edge)?;
-        if races.is_empty() {
+    let mut races = Vec::new();
+    for point in points {
+        let found = behaviour.races(arc, point.edge)?;
+        if found.is_empty() {
             fail!("{} of {}: no side state gives its {} edge a job", arc.timing_type, arc.pin, point.edge.name())
         }
+        races.push(found);
+    }
+
+    // one saved write for each edge and side state
+    let name = |edge: Edge, what: &str| format!("{} {} {} {} {} {what}", bench.found.cell, arc.pin, arc.timing_type, arc.related_pin, edge.name());
+    let mut saves: Vec<(Edge, String, Job)> = Vec::new();
+    for (point, found) in points.iter().zip(&races) {
+        for race in found.iter().filter(|r| r.write.is_some()) {
+            if !saves.iter().any(|(e, side, _)| *e == point.edge && *side == race.side_name()) {
+                let job = Job { name: name(point.edge, &format!("save {}", race.side_name())), deck: save_deck(bench, arc, race, point.edge)? };
+                saves.push((point.edge, race.side_name(), job));
+            }
+        }
+    }
+    let nets = crate::qcrit::state::nets(bench.found);
+    let jobs: Vec<Job> = saves.iter().map(|(_, _, job)| job.clone()).collect();
+    let mut states = Vec::new();
+    for ((edge, side, job), outcome) in saves.iter().zip(pool.run_all(&jobs, |_, stdout| parse_state(stdout, &nets).map(|_| ()))) {
+        let state = outcome.and_then(|o| parse_state(&o.stdout, &nets)).map_err(|e| Error(format!("{}: {e}", job.name)))?;
+        states.push((*edge, side.clone(), state));
+    }
+
+    let mut planned = Vec::new();
+    for (k, (point, found)) in points.iter().zip(&races).enumerate() {
         let mut decks = Vec::new();
-        for race in &races {
-            let (text, expect) = deck(bench, arc, kind, race, point, None)?;
-            let name = format!(
-                "{} {} {} {} {} point {k} {}",
-                bench.found.cell,
-                arc.pin,
-                arc.timing_type,
-                arc.related_pin,
-                point.edge.name(),
-                race.side_name()
-            );
-            decks.push(Planned { job: Job { name, deck: text }, expect, side: race.side_name() });
+        for race in found {
+            let state = states.iter().find(|(e, side, _)| *e == point.edge && *side == race.side_name()).map(|(_, _, s)| s);
+            let (text, expect) = deck(bench, arc, kind, race, point, None, state)?;
+            decks.push(Planned { job: Job { name: name(point.edge, &format!("point {k} {}", race.side_name())), deck: text }, expect, side: race.side_name() });
         }
         planned.push(decks);
     }
-    Ok((kind, planned))
+    Ok(planned)
 }
 
 /// Bisections at arbitrary points, with their side states and run counts.
 pub fn measure_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Vec<Result<Measured>> {
-    let planned = match plan(bench, arc, points) {
-        Ok((_, p)) => p,
+    let planned = match plan(bench, pool, arc, points) {
+        Ok(p) => p,
         Err(e) => return points.iter().map(|_| Err(e.clone())).collect(),
     };
     let flat: Vec<&Planned> = planned.iter().flatten().collect();
@@ -588,7 +718,7 @@ pub fn fixed_decks(bench: &Bench, arc: &Arc, point: &ConstraintPoint, offsets: &
     races
         .iter()
         .map(|race| {
-            let (deck, expect) = deck(bench, arc, kind, race, point, Some(offsets))?;
+            let (deck, expect) = deck(bench, arc, kind, race, point, Some(offsets), None)?;
             Ok((Job { name: format!("{} {} {} fixed {}", bench.found.cell, arc.pin, arc.timing_type, race.side_name()), deck }, expect))
         })
         .collect()
@@ -901,5 +1031,22 @@ mod tests {
         // a second rise from the high level is a planning fault
         assert!(pin_sources("CLK", "clk", 0, &[ramp("5.0e-10", Edge::Rise), ramp("tb", Edge::Rise)], 1.2).is_err());
         assert!(pin_sources("CLK", "clk", 1, &[ramp("5.0e-10", Edge::Rise)], 1.2).is_err());
+    }
+
+    #[test]
+    fn a_saved_state_needs_every_net_once() {
+        let nets = vec!["d".to_string(), "xcell.a".to_string()];
+        let good = "nipcharge state net=d v=1.2\nnipcharge state net=xcell.a v=3.5e-3\nnipcharge end\n";
+        let state = parse_state(good, &nets).unwrap();
+        assert_eq!(state.0["xcell.a"], 3.5e-3);
+        assert_eq!(state.lines().lines().nth(2), Some(".ic v(xcell.a)=3.500000000e-3"));
+        assert!(parse_state(&good.replace("nipcharge state net=d v=1.2\n", ""), &nets).unwrap_err().0.contains("no voltage for net d"));
+        assert!(parse_state(&good.replace("nipcharge end\n", ""), &nets).is_err(), "no end");
+        assert!(parse_state(&good.replace("v=1.2", "v=abc"), &nets).is_err(), "garbled voltage");
+        assert!(parse_state(&good.replace("v=1.2", "v=nan"), &nets).is_err(), "no number");
+        assert!(parse_state(&good.replace("net=xcell.a", "net=d"), &nets).unwrap_err().0.contains("twice"));
+        assert!(parse_state(&good.replace("net=xcell.a", "net=xcell.b"), &nets).unwrap_err().0.contains("no net of the cell"));
+        assert!(parse_state(&format!("{good}nipcharge state net=d v=0\n"), &nets).is_err(), "after the end");
+        assert!(parse_state(&good.replace("nipcharge state net=d", "nipcharge stat net=d"), &nets).is_err(), "unknown record");
     }
 }

@@ -38,11 +38,19 @@ impl Cell {
     }
 }
 
+/// One test at a time runs ngspice, each on a pool of at most two workers, so that the file
+/// keeps to two processes however many test threads cargo starts.
+fn turn() -> std::sync::MutexGuard<'static, ()> {
+    static NGSPICE: std::sync::Mutex<()> = std::sync::Mutex::new(());
+    NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
 /// Discovery of one cell from the kit, its netlist written as discovery writes it, and the tt
-/// corner from the shipped header.
-fn cell(name: &str) -> Cell {
+/// corner from the shipped header, in a scratch folder of the test's own. Tests run side by
+/// side, and one that ends removes its folder.
+fn cell(name: &str, test: &str) -> Cell {
     let kit = common::kit();
-    let build = common::scratch(&format!("constraint-{name}"));
+    let build = common::scratch(&format!("constraint-{test}-{name}"));
     let subckt = spice::read_cell(&kit.stdcell_spice(), name).unwrap();
     let found = discover::discover(&subckt).unwrap();
     discover::write(&build, &subckt, &found, &kit.stdcell_spice()).unwrap();
@@ -116,7 +124,8 @@ fn plain_runs(stdout: &str) -> Vec<(f64, f64)> {
 
 #[test]
 fn setup_value_works_and_thirty_percent_short_of_it_fails() {
-    let cell = cell("sg13g2_dfrbp_1");
+    let _turn = turn();
+    let cell = cell("sg13g2_dfrbp_1", "thirty-percent");
     let pool = cell.pool(false);
     let slew = grid()[0];
     let arc = cell.arc("D", "setup_rising");
@@ -142,7 +151,8 @@ fn setup_value_works_and_thirty_percent_short_of_it_fails() {
 /// and then plain runs of every side state at the value, which must all work, and 30 % short
 /// of it (at least 2 ps), where the worst state must fail.
 fn every_arc(name: &str) {
-    let cell = cell(name);
+    let _turn = turn();
+    let cell = cell(name, "every-arc");
     let pool = cell.pool(false);
     let slew = grid()[0];
     let mut misses = Vec::new();
@@ -192,7 +202,8 @@ fn every_arc_of_the_latch() {
 /// with the midpoint's error against the interpolation of its two ends.
 #[test]
 fn setup_over_the_first_clock_slew_interval() {
-    let cell = cell("sg13g2_dfrbp_1");
+    let _turn = turn();
+    let cell = cell("sg13g2_dfrbp_1", "interval");
     let pool = cell.pool(false);
     let index = grid();
     let middle = (index[0] + index[1]) / 2.0;
@@ -221,7 +232,8 @@ fn setup_over_the_first_clock_slew_interval() {
 /// One bisection's cost from the wide bracket and from a neighbour's bracket, on one worker.
 #[test]
 fn one_bisection_costs() {
-    let cell = cell("sg13g2_dfrbp_1");
+    let _turn = turn();
+    let cell = cell("sg13g2_dfrbp_1", "costs");
     let pool = Pool::new(common::kit(), cell.build.join("runs"), None, 1).unwrap();
     let slew = grid()[0];
     let arc = cell.arc("D", "setup_rising");
@@ -249,7 +261,8 @@ fn one_bisection_costs() {
 #[test]
 #[ignore = "about ten minutes on two cores"]
 fn flip_flop_tables_on_the_shipped_grid() {
-    let cell = cell("sg13g2_dfrbp_1");
+    let _turn = turn();
+    let cell = cell("sg13g2_dfrbp_1", "tables");
     let pool = cell.pool(true);
     let index = grid();
     let start = Instant::now();
@@ -273,9 +286,10 @@ fn flip_flop_tables_on_the_shipped_grid() {
 }
 
 /// Value, runs and CPU time of each point of the fixed speed set of one cell, one point at a
-/// time on one worker, from the wide bracket.
+/// time on one worker, from the wide bracket and then from a neighbour's bracket.
 fn fixed_set(name: &str, arcs: &[(&str, &str, Option<Edge>, &[(usize, usize)])]) {
-    let cell = cell(name);
+    let _turn = turn();
+    let cell = cell(name, "fixed-set");
     let pool = Pool::new(common::kit(), cell.build.join("runs"), None, 1).unwrap();
     let index = grid();
     let mut total = 0.0;
@@ -286,15 +300,23 @@ fn fixed_set(name: &str, arcs: &[(&str, &str, Option<Edge>, &[(usize, usize)])])
                 let before = cpu::children().unwrap();
                 let m = measured(&cell, &pool, &arc, &[point(edge, index[i], index[j])]).remove(0);
                 let spent = cpu::children().unwrap() - before;
-                total += spent;
+                // a neighbour 10 % off, as the table fill gives one
+                let near = ConstraintPoint { bracket: Some(constraint::neighbour_bracket(m.value * 1.1)), ..point(edge, index[i], index[j]) };
+                let before = cpu::children().unwrap();
+                let n = measured(&cell, &pool, &arc, &[near]).remove(0);
+                let near_spent = cpu::children().unwrap() - before;
+                total += spent + near_spent;
                 eprintln!(
-                    "fixed set: {name} {timing_type} {pin} {} at ({:.2}, {:.2}) ps: {:.2} ps, {} runs, {:.2} CPU s",
+                    "fixed set: {name} {timing_type} {pin} {} at ({:.2}, {:.2}) ps: wide {:.3} ps, {} runs, {:.2} CPU s; neighbour {:.3} ps, {} runs, {:.2} CPU s",
                     edge.name(),
                     index[i] * 1e12,
                     index[j] * 1e12,
                     m.value * 1e12,
                     m.runs,
-                    spent
+                    spent,
+                    n.value * 1e12,
+                    n.runs,
+                    near_spent
                 );
             }
         }

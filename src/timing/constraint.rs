@@ -1,9 +1,10 @@
 //! Setup, hold, recovery, removal and minimum pulse width, each point bisected in one ngspice
-//! deck. A deck writes the start value, runs a reference race with a long offset, and then
-//! bisects the offset in its control block from the caller's bracket or a wide one. Rust then
-//! judges every run again from the records that the deck prints, and a point's value is the
-//! least offset that was seen to work, the greatest over the side states that put a value at
-//! stake.
+//! deck. A save deck runs the write of the start value once for each edge and side state, and
+//! every race of a batch starts from the state that it prints. A race deck runs a reference
+//! race with a long offset, and then bisects the offset in its control block from the caller's
+//! bracket or a wide one. Rust judges every run again from the records that the deck prints,
+//! and a point's value is the least offset that was seen to work, the greatest over the side
+//! states that put a value at stake.
 
 use std::collections::BTreeMap;
 
@@ -711,7 +712,8 @@ pub fn measure_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[Constrain
 }
 
 /// Decks that run each side state's race at fixed offsets in seconds, after the reference run,
-/// with no bisection: the plain check of a table value.
+/// with no bisection: the plain check of a table value. Each run makes the whole write again
+/// rather than starting from a saved state, so the check does not share the bisection's start.
 pub fn fixed_decks(bench: &Bench, arc: &Arc, point: &ConstraintPoint, offsets: &[f64]) -> Result<Vec<(Job, Expect)>> {
     let (kind, _) = Kind::of(&arc.timing_type)?;
     let races = Behaviour::of(bench.found)?.races(arc, point.edge)?;

@@ -18,7 +18,7 @@ LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-cells liberty liberty-check test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-cells liberty liberty-check liberty-tests liberty-signoff test signoff clean
 
 all: qcrit
 
@@ -71,9 +71,17 @@ build/findings/%.crosscheck: build/findings/%.json $(VENV)/.installed
 crosscheck: build/findings/tt.crosscheck build/findings/ss.crosscheck build/findings/ff.crosscheck
 	$(VENV)/bin/python -m unittest discover -s python -p 'test_*.py'
 
+# Timing groups and tables whose unseen points missed the bound, left out of the written library;
+# each stands in signoff/pending with its measured error.
+LEAVE_OUT := --leave-out "sg13g2_dfrbp_1 Q_N from RESET_B preset" \
+	--leave-out "sg13g2_dfrbp_1 D from CLK hold_rising fall_constraint" \
+	--leave-out "sg13g2_dfrbp_1 D from CLK setup_rising fall_constraint" \
+	--leave-out "sg13g2_dlhrq_1 GATE from GATE min_pulse_width"
+
 # per-cell Liberty files of the CI cells at tt, build/lib/tt/cells/CELL.lib, each with its cell
 # model CELL.json beside it
 liberty-cells: discover
+	$(BIN) liberty $(CELL_FLAGS) --corner tt --workers $(WORKERS) $(LEAVE_OUT)
 
 # the per-cell files merged under the header of the shipped tt library
 liberty: liberty-cells
@@ -82,6 +90,14 @@ liberty: liberty-cells
 # liberty-parser's reading of the merged library against the cell models
 liberty-check: liberty $(VENV)/.installed
 	$(VENV)/bin/python python/liberty_written_check.py build/lib/tt/nipcharge_tt.lib build/lib/tt/cells/*.json
+
+# checks of the written library that need its tables, such as review finding DR18
+liberty-tests: liberty
+	$(CARGO) test --release --quiet --test liberty_written -- --ignored --test-threads=1
+
+# the Liberty sign-off of the CI cells at tt, with the unseen-point, paths and mapping benches
+liberty-signoff: liberty
+	signoff run signoff/nipcharge.toml
 
 test:
 	$(CARGO) test --release --quiet -- --test-threads=$(WORKERS)

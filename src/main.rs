@@ -19,6 +19,8 @@ use nipcharge::qcrit::scan::{scan_targets, Scan};
 use nipcharge::qcrit::table::{self, pins_text};
 use nipcharge::qcrit::{self, Condition, History, Kind, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
+use nipcharge::timing::characterise::characterise;
+use nipcharge::timing::{unseen, Bench, Electrical};
 use nipcharge::{Error, Result};
 
 #[derive(Parser)]
@@ -119,6 +121,10 @@ enum Command {
     Paths(PathsArgs),
     /// Merge the per-cell Liberty files of one corner under the header of its shipped library
     Merge(MergeArgs),
+    /// Characterise cells at one Liberty corner; write build/lib/CORNER/cells/CELL.lib and .json
+    Liberty(LibertyArgs),
+    /// Compare a written library with direct runs at points that it never saw; print signoff figures
+    Unseen(UnseenArgs),
 }
 
 #[derive(Args)]
@@ -134,6 +140,60 @@ struct MergeArgs {
     /// Library to write (default: BUILD/lib/CORNER/nipcharge_CORNER.lib)
     #[arg(long)]
     out: Option<PathBuf>,
+}
+
+#[derive(Args)]
+struct LibertyArgs {
+    #[command(flatten)]
+    common: Common,
+    /// Cells, already discovered
+    #[arg(long = "cell", required = true)]
+    cells: Vec<String>,
+    /// Liberty corner: tt, ss or ff
+    #[arg(long)]
+    corner: String,
+    /// "CELL GROUP": a timing group to leave out of the library, named as the unseen bench
+    /// names it, for example "sg13g2_dlhrq_1 D from GATE hold_falling"
+    #[arg(long = "leave-out")]
+    leave_out: Vec<String>,
+    #[arg(long)]
+    workers: Option<usize>,
+}
+
+#[derive(Args)]
+struct UnseenArgs {
+    #[command(flatten)]
+    common: Common,
+    /// Written libraries of one corner
+    #[arg(long = "lib", required = true)]
+    libs: Vec<PathBuf>,
+    /// Models, temperature and supply to include ($SIGNOFF_HEADER); without it, the kit's
+    /// corner library at the corner's section and temperature
+    #[arg(long, requires = "netlist")]
+    header: Option<PathBuf>,
+    /// Netlist of the cells ($SIGNOFF_NETLIST; default: BUILD/netlist/CELL.sp of each cell)
+    #[arg(long)]
+    netlist: Option<PathBuf>,
+    /// Liberty corner: tt, ss or ff
+    #[arg(long)]
+    corner: String,
+    /// Supply of the run, which must be the shipped header's ($SIGNOFF_VDD)
+    #[arg(long)]
+    vdd: f64,
+    /// Run folders
+    #[arg(long)]
+    runs: PathBuf,
+    /// Every comparison, one a line
+    #[arg(long)]
+    points: Option<PathBuf>,
+    /// Compare only the timing groups whose name starts so, for example "Q from CLK rising_edge"
+    #[arg(long)]
+    arc: Option<String>,
+    /// Exit with an error when a point is over the bound, as a planted fault's check needs
+    #[arg(long)]
+    strict: bool,
+    #[arg(long)]
+    workers: Option<usize>,
 }
 
 #[derive(Args)]
@@ -768,10 +828,7 @@ fn load_claim(args: LoadclaimArgs) -> Result<()> {
 
 fn merge_corner(args: MergeArgs) -> Result<()> {
     let kit = args.common.kit()?;
-    let Some(corner) = LIBERTY_CORNERS.iter().find(|c| c.name == args.corner) else {
-        let names: Vec<&str> = LIBERTY_CORNERS.iter().map(|c| c.name).collect();
-        return Err(Error(format!("Liberty corner {} is none of {}", args.corner, names.join(", "))));
-    };
+    let corner = liberty_corner(&args.corner)?;
     let folder = args.common.build.join("lib").join(corner.name);
     let cells_dir = args.cells_dir.unwrap_or_else(|| folder.join("cells"));
     let out = args.out.unwrap_or_else(|| folder.join(format!("nipcharge_{}.lib", corner.name)));
@@ -802,6 +859,103 @@ fn merge_corner(args: MergeArgs) -> Result<()> {
     Ok(())
 }
 
+fn liberty_corner(name: &str) -> Result<&'static nipcharge::kit::LibertyCorner> {
+    LIBERTY_CORNERS
+        .iter()
+        .find(|c| c.name == name)
+        .ok_or_else(|| Error(format!("Liberty corner {name} is none of {}", LIBERTY_CORNERS.map(|c| c.name).join(", "))))
+}
+
+fn liberty_cells(args: LibertyArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, decks) = args.common.absolute()?;
+    let corner = liberty_corner(&args.corner)?;
+    let header = Library::read(&kit.stdcell_liberty(corner.library))?.header;
+    let electrical = Electrical::of(corner.name, &header)?;
+    if !kit.process_corners()?.contains(&electrical.process) {
+        return Err(Error(format!("process corner {} is not in {}", electrical.process, kit.corner_lib().display())));
+    }
+    let models = Models::Kit { corner_lib: kit.corner_lib() };
+    let out = build.join("lib").join(corner.name).join("cells");
+    std::fs::create_dir_all(&out)?;
+    let lef = kit.stdcell_lef();
+    let pool = Pool::new(kit, build.join("runs"), Some(build.join("cache")), workers(args.workers))?.reporting("liberty");
+
+    let mut leave_out: Vec<(String, String)> = Vec::new();
+    for text in &args.leave_out {
+        match text.split_once(' ') {
+            Some((cell, group)) if args.cells.iter().any(|c| c == cell) && !group.trim().is_empty() => {
+                leave_out.push((cell.to_string(), group.trim().to_string()))
+            }
+            _ => return Err(Error(format!("--leave-out '{text}' is not one of the cells followed by a timing group"))),
+        }
+    }
+
+    for cell in &args.cells {
+        let start = nipcharge::sim::cpu::own_and_children()?;
+        let found = discover::read(&build, cell)?;
+        let netlist = build.join("netlist").join(format!("{cell}.sp"));
+        let bench = Bench { decks: &decks, found: &found, netlist: &netlist, models: &models, electrical: &electrical };
+        let area = liberty::lef::lef_area(&lef, cell)?;
+        let left: Vec<String> = leave_out.iter().filter(|(c, _)| c == cell).map(|(_, g)| g.clone()).collect();
+        let model = characterise(&bench, &pool, &header, area, &left)?;
+        files::write_atomic(&out.join(format!("{cell}.json")), serde_json::to_string_pretty(&model)?.as_bytes())?;
+        files::write_atomic(&out.join(format!("{cell}.lib")), liberty::write::write_cell(&model, &header)?.as_bytes())?;
+        let cpu_minutes = (nipcharge::sim::cpu::own_and_children()? - start) / 60.0;
+        for point in &model.added_points {
+            println!("{cell}: {point}");
+        }
+        println!("{cell} at {}: {} grid points added, {cpu_minutes:.1} CPU-minutes; wrote {}", corner.name, model.added_points.len(), out.join(format!("{cell}.lib")).display());
+    }
+    Ok(())
+}
+
+fn unseen_points(args: UnseenArgs) -> Result<()> {
+    let kit = args.common.kit()?;
+    let (build, decks) = args.common.absolute()?;
+    let corner = liberty_corner(&args.corner)?;
+    let header = Library::read(&kit.stdcell_liberty(corner.library))?.header;
+    let electrical = Electrical::of(corner.name, &header)?;
+    if (args.vdd - electrical.vdd).abs() > 1e-9 {
+        return Err(Error(format!("the run's supply is {} V and the {} header's {} V", args.vdd, corner.name, electrical.vdd)));
+    }
+    let canonical = |path: &Path| std::fs::canonicalize(path).map_err(|e| Error(format!("{}: {e}", path.display())));
+    let models = match &args.header {
+        Some(header) => Models::Header(canonical(header)?),
+        None => Models::Kit { corner_lib: kit.corner_lib() },
+    };
+    let shared = args.netlist.as_deref().map(canonical).transpose()?;
+    let pool = Pool::new(kit, args.runs.clone(), None, workers(args.workers))?.reporting("unseen");
+
+    let mut comparisons = Vec::new();
+    for path in &args.libs {
+        let library = Library::read(path)?;
+        if library.cells.is_empty() {
+            return Err(Error(format!("{} holds no cell", path.display())));
+        }
+        for cell in &library.cells {
+            let found = discover::read(&build, &cell.name)?;
+            let netlist = shared.clone().unwrap_or_else(|| build.join("netlist").join(format!("{}.sp", cell.name)));
+            let bench = Bench { decks: &decks, found: &found, netlist: &netlist, models: &models, electrical: &electrical };
+            let written = unseen::chosen(unseen::written_arcs(cell)?, args.arc.as_deref());
+            comparisons.extend(unseen::compare_cell(&bench, &pool, &written)?);
+        }
+    }
+    if let Some(points) = &args.points {
+        let lines: String = comparisons.iter().map(|c| format!("{}\n", c.line())).collect();
+        files::write_atomic(points, lines.as_bytes())?;
+    }
+    let figures = unseen::Figures::of(&comparisons);
+    print!("{}", figures.print());
+    if args.arc.is_some() && comparisons.is_empty() {
+        return Err(Error(format!("no timing group of the libraries starts with '{}'", args.arc.unwrap_or_default())));
+    }
+    if args.strict && figures.over_bound > 0 {
+        return Err(Error(format!("{} of {} unseen points are over the bound", figures.over_bound, figures.points)));
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let done = match Cli::parse().command {
         Command::Discover(args) => discover_cells(args),
@@ -812,6 +966,8 @@ fn main() -> ExitCode {
         Command::Mapping(args) => mapping(args),
         Command::Paths(args) => paths(args),
         Command::Merge(args) => merge_corner(args),
+        Command::Liberty(args) => liberty_cells(args),
+        Command::Unseen(args) => unseen_points(args),
     };
     match done {
         Ok(()) => ExitCode::SUCCESS,

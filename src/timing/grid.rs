@@ -52,10 +52,12 @@ pub fn unseen_points(table: &Table) -> Vec<(f64, f64)> {
 }
 
 /// Whether the midpoint value of an interval lies further from the straight line between its
-/// ends than the refinement allows.
-pub fn needs_midpoint(low: f64, high: f64, middle: f64) -> bool {
+/// ends than the refinement allows. `resolution` is the uncertainty of each measured value (a
+/// bisection's last bracket), which the limit leaves aside so that a point is added for a bend
+/// and never for the search's own rounding.
+pub fn needs_midpoint(low: f64, high: f64, middle: f64, resolution: f64) -> bool {
     let line = 0.5 * (low + high);
-    (line - middle).abs() > REFINE_SHARE * bound(middle)
+    (line - middle).abs() > REFINE_SHARE * bound(middle) + resolution
 }
 
 /// Inserts `x` into a rising axis, returning its index; a value already there is an error.
@@ -92,9 +94,9 @@ mod tests {
     fn midpoint_of_the_review_setup_case_is_added() {
         // setup of the first flip-flop over the first CLK-slew interval: 117.4 and 45.1 ps at
         // the ends, 65.5 ps in the middle, where a line gives 81.25 ps
-        assert!(needs_midpoint(117.4e-12, 45.1e-12, 65.5e-12));
+        assert!(needs_midpoint(117.4e-12, 45.1e-12, 65.5e-12, 0.5e-12));
         // a straight stretch needs nothing
-        assert!(!needs_midpoint(100e-12, 200e-12, 150.5e-12));
+        assert!(!needs_midpoint(100e-12, 200e-12, 150.5e-12, 0.0));
     }
 
     #[test]
@@ -102,8 +104,16 @@ mod tests {
         // the line is at 150 ps and the bound at the midpoint's value is 5 % of it
         let just_inside = 150e-12 / (1.0 + 0.025) + 1e-16;
         let just_past = 150e-12 / (1.0 + 0.025) - 1e-14;
-        assert!(!needs_midpoint(100e-12, 200e-12, just_inside));
-        assert!(needs_midpoint(100e-12, 200e-12, just_past));
+        assert!(!needs_midpoint(100e-12, 200e-12, just_inside, 0.0));
+        assert!(needs_midpoint(100e-12, 200e-12, just_past, 0.0));
+    }
+
+    #[test]
+    fn midpoint_limit_leaves_the_resolution_aside() {
+        // near zero the bound is 2 ps, so the limit is 1 ps plus a 0.5 ps resolution
+        assert!(!needs_midpoint(0.0, 2e-12, 2.49e-12, 0.5e-12));
+        assert!(needs_midpoint(0.0, 2e-12, 2.51e-12, 0.5e-12));
+        assert!(needs_midpoint(0.0, 2e-12, 2.01e-12, 0.0));
     }
 
     #[test]

@@ -2,6 +2,7 @@
 //! capacitance, leakage and energy. Every value is held in SI units (seconds, farads, joules,
 //! watts) until the writer converts it to the header's units.
 
+pub mod characterise;
 pub mod constraint;
 pub mod deck;
 pub mod delay;
@@ -11,6 +12,7 @@ pub mod race;
 pub mod record;
 pub mod stimulus;
 pub mod table;
+pub mod unseen;
 
 pub use delay::{delay_tables, measure_arc, DelayMeasurement};
 pub use power::{input_power, leakage, pin_capacitance};

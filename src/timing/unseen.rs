@@ -1,0 +1,341 @@
+//! The unseen-point bench: direct ngspice runs at points that the characterisation never saw,
+//! against the written Liberty by bilinear interpolation (check C1).
+
+use std::fmt::Write as _;
+
+use super::constraint::{self, ConstraintPoint};
+use super::delay;
+use super::grid::{bound, unseen_points};
+use super::{Bench, Edge, Table};
+use crate::discover::function::Arc;
+use crate::liberty::model::NamedTable;
+use crate::liberty::{self, Values};
+use crate::sim::Pool;
+use crate::{fail, Result};
+
+/// One timing group of a written cell, as read back from the library.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibertyArc {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub when: Option<String>,
+    pub tables: Vec<NamedTable>,
+}
+
+/// One table value against its direct run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Comparison {
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
+    pub x: f64,
+    pub y: f64,
+    pub table: f64,
+    pub simulated: f64,
+}
+
+impl Comparison {
+    pub fn error(&self) -> f64 {
+        self.table - self.simulated
+    }
+
+    /// Error in per cent of the simulated value; infinite where that is zero.
+    pub fn percent(&self) -> f64 {
+        if self.simulated == 0.0 {
+            f64::INFINITY
+        } else {
+            100.0 * self.error() / self.simulated.abs()
+        }
+    }
+
+    pub fn over_bound(&self) -> bool {
+        self.error().abs() > bound(self.simulated)
+    }
+
+    /// Share of the bound used; the worst point is the one with the greatest.
+    pub fn share(&self) -> f64 {
+        self.error().abs() / bound(self.simulated)
+    }
+
+    pub fn line(&self) -> String {
+        let (xu, yu) = if self.kind.ends_with("constraint") { ("ps", "ps") } else { ("ps", "fF") };
+        let y = if yu == "fF" { self.y * 1e15 } else { self.y * 1e12 };
+        format!(
+            "{} {} {} at {:.2} {xu}, {:.2} {yu}: table {:.3} ps, ngspice {:.3} ps ({:+.2} %, {:+.3} ps)",
+            self.cell,
+            self.arc,
+            self.kind,
+            self.x * 1e12,
+            y,
+            self.table * 1e12,
+            self.simulated * 1e12,
+            self.percent(),
+            self.error() * 1e12
+        )
+    }
+}
+
+/// The figures that the bench prints.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figures {
+    pub points: usize,
+    pub over_bound: usize,
+    pub worst: Option<Comparison>,
+}
+
+impl Figures {
+    pub fn of(comparisons: &[Comparison]) -> Figures {
+        let worst = comparisons.iter().fold(None::<&Comparison>, |w, c| match w {
+            Some(w) if w.share() >= c.share() => Some(w),
+            _ => Some(c),
+        });
+        Figures {
+            points: comparisons.len(),
+            over_bound: comparisons.iter().filter(|c| c.over_bound()).count(),
+            worst: worst.cloned(),
+        }
+    }
+
+    /// `name = number` lines for signoff, then the worst point in words.
+    pub fn print(&self) -> String {
+        let mut out = format!("points = {}\nover_bound = {}\n", self.points, self.over_bound);
+        if let Some(w) = &self.worst {
+            let _ = writeln!(out, "worst_pct = {:.3}", w.percent().abs());
+            let _ = writeln!(out, "worst_ps = {:.3}", w.error().abs() * 1e12);
+            let _ = writeln!(out, "worst point: {}", w.line());
+        }
+        out
+    }
+}
+
+/// The timing groups of a cell read back from a library, with their tables in SI units. A
+/// scalar table or a group with no timing_type has no place in this check and fails it.
+pub fn written_arcs(cell: &liberty::Cell) -> Result<Vec<LibertyArc>> {
+    let mut out = Vec::new();
+    for pin in &cell.pins {
+        for timing in &pin.timing {
+            let Some(timing_type) = &timing.timing_type else {
+                fail!("{} pin {}: timing group at line {} has no timing_type", cell.name, pin.name, timing.line)
+            };
+            let mut tables = Vec::new();
+            for lookup in &timing.lookups {
+                let Values::Table(table) = &lookup.values else {
+                    fail!("{} pin {}: {} at line {} is a scalar", cell.name, pin.name, lookup.kind, lookup.line)
+                };
+                let Some(variable_1) = &lookup.variable_1 else {
+                    fail!("{} pin {}: {} at line {} has no variable_1", cell.name, pin.name, lookup.kind, lookup.line)
+                };
+                tables.push(NamedTable {
+                    kind: lookup.kind.clone(),
+                    variable_1: variable_1.clone(),
+                    variable_2: lookup.variable_2.clone(),
+                    table: table.clone(),
+                });
+            }
+            out.push(LibertyArc {
+                pin: pin.name.clone(),
+                related_pin: timing.related_pin.clone(),
+                timing_type: timing_type.clone(),
+                when: timing.when.clone(),
+                tables,
+            });
+        }
+    }
+    Ok(out)
+}
+
+/// The timing groups whose name starts with `prefix`, or all of them.
+pub fn chosen(arcs: Vec<LibertyArc>, prefix: Option<&str>) -> Vec<LibertyArc> {
+    match prefix {
+        Some(p) => arcs.into_iter().filter(|a| label(a).starts_with(p)).collect(),
+        None => arcs,
+    }
+}
+
+fn label(arc: &LibertyArc) -> String {
+    let when = arc.when.as_deref().map(|w| format!(" when {w}")).unwrap_or_default();
+    format!("{} from {} {}{when}", arc.pin, arc.related_pin, arc.timing_type)
+}
+
+/// The discovered arc that a written timing group stands for.
+pub fn discovered<'a>(arcs: &'a [Arc], written: &LibertyArc) -> Result<&'a Arc> {
+    match arcs
+        .iter()
+        .find(|a| a.pin == written.pin && a.related_pin == written.related_pin && a.timing_type == written.timing_type && a.when == written.when)
+    {
+        Some(a) => Ok(a),
+        None => fail!("the library's arc {} is not one that discovery gives", label(written)),
+    }
+}
+
+/// Output edge and quantity of a delay table kind.
+fn delay_quantity(kind: &str) -> Result<(Edge, bool)> {
+    match kind {
+        "cell_rise" => Ok((Edge::Rise, true)),
+        "cell_fall" => Ok((Edge::Fall, true)),
+        "rise_transition" => Ok((Edge::Rise, false)),
+        "fall_transition" => Ok((Edge::Fall, false)),
+        other => fail!("delay table of kind {other}"),
+    }
+}
+
+/// Every delay, transition and constraint table of one written cell against direct runs.
+pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc]) -> Result<Vec<Comparison>> {
+    let cell = &bench.found.cell;
+    let mut out = Vec::new();
+    for group in written {
+        let arc = discovered(&bench.found.function.arcs, group)?;
+        let delay_tables: Vec<&NamedTable> =
+            group.tables.iter().filter(|t| t.kind.starts_with("cell_") || t.kind.ends_with("_transition")).collect();
+        let constraint_tables: Vec<&NamedTable> = group.tables.iter().filter(|t| t.kind.ends_with("_constraint")).collect();
+        if delay_tables.len() + constraint_tables.len() != group.tables.len() {
+            fail!("{cell} {}: a table of a kind that the bench does not compare", label(group))
+        }
+
+        // delay and transition: one run per point serves every table of the arc
+        if let Some(first) = delay_tables.first() {
+            if let Some(other) = delay_tables.iter().find(|t| t.table.index_1 != first.table.index_1 || t.table.index_2 != first.table.index_2) {
+                fail!("{cell} {}: {} and {} have different axes", label(group), first.kind, other.kind)
+            }
+            let points = unseen_points(&first.table);
+            let measured = delay::measure_arc(bench, pool, arc, &points)?;
+            if measured.len() != points.len() {
+                fail!("{cell} {}: {} runs for {} points", label(group), measured.len(), points.len())
+            }
+            for table in &delay_tables {
+                let (edge, is_delay) = delay_quantity(&table.kind)?;
+                for ((x, y), m) in points.iter().zip(&measured) {
+                    let Some(m) = m.iter().find(|m| m.edge == edge) else {
+                        fail!("{cell} {} {}: no {} edge at {x:e}, {y:e}", label(group), table.kind, edge.name())
+                    };
+                    out.push(Comparison {
+                        cell: cell.clone(),
+                        arc: label(group),
+                        kind: table.kind.clone(),
+                        x: *x,
+                        y: *y,
+                        table: table.table.interpolate(*x, *y)?,
+                        simulated: if is_delay { m.delay } else { m.transition },
+                    });
+                }
+            }
+        }
+
+        for table in &constraint_tables {
+            let edge = if table.kind == "rise_constraint" { Edge::Rise } else { Edge::Fall };
+            let one_axis = table.table.index_2.is_empty();
+            let points = unseen_points(&table.table);
+            let requests = constraint_requests(&table.table, edge, &points, one_axis)?;
+            let results = constraint::measure_constraints(bench, pool, arc, &requests);
+            for ((x, y), result) in points.iter().zip(results) {
+                let simulated = result.map_err(|e| crate::Error(format!("{cell} {} {} at {x:e}, {y:e}: {e}", label(group), table.kind)))?;
+                out.push(Comparison {
+                    cell: cell.clone(),
+                    arc: label(group),
+                    kind: table.kind.clone(),
+                    x: *x,
+                    y: *y,
+                    table: table.table.interpolate(*x, *y)?,
+                    simulated,
+                });
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// Bisection requests at the unseen points, each bracketed around the table's own value.
+fn constraint_requests(table: &Table, edge: Edge, points: &[(f64, f64)], one_axis: bool) -> Result<Vec<ConstraintPoint>> {
+    points
+        .iter()
+        .map(|&(x, y)| {
+            let guess = table.interpolate(x, y)?;
+            let (constrained_slew, related_slew) = if one_axis { (x, x) } else { (x, y) };
+            Ok(ConstraintPoint { edge, constrained_slew, related_slew, bracket: Some(constraint::neighbour_bracket(guess)) })
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn comparison(table: f64, simulated: f64) -> Comparison {
+        Comparison { cell: "c".into(), arc: "a".into(), kind: "cell_rise".into(), x: 1e-10, y: 1e-14, table, simulated }
+    }
+
+    #[test]
+    fn over_bound_just_past_five_per_cent_and_two_ps() {
+        assert!(!comparison(104.9e-12, 100e-12).over_bound());
+        assert!(comparison(105.1e-12, 100e-12).over_bound());
+        assert!(!comparison(11.9e-12, 10e-12).over_bound());
+        assert!(comparison(12.1e-12, 10e-12).over_bound());
+        assert!(comparison(-12.1e-12, -10e-12 - 4.2e-12).over_bound());
+    }
+
+    #[test]
+    fn worst_is_the_greatest_share_of_the_bound_in_either_order() {
+        let (small, large) = (comparison(101e-12, 100e-12), comparison(13e-12, 10e-12));
+        for list in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let f = Figures::of(&list);
+            assert_eq!(f.points, 2);
+            assert_eq!(f.over_bound, 1);
+            assert_eq!(f.worst.as_ref(), Some(&large));
+        }
+    }
+
+    #[test]
+    fn figures_print_as_signoff_reads_them() {
+        let f = Figures::of(&[comparison(103e-12, 100e-12)]);
+        let text = f.print();
+        assert!(text.starts_with("points = 1\nover_bound = 0\nworst_pct = 3.000\nworst_ps = 3.000\n"), "{text}");
+        assert_eq!(Figures::of(&[]).print(), "points = 0\nover_bound = 0\n");
+    }
+
+    #[test]
+    fn an_arc_that_discovery_does_not_give_fails() {
+        let arcs = vec![Arc {
+            pin: "Q".into(),
+            related_pin: "CLK".into(),
+            timing_type: "rising_edge".into(),
+            timing_sense: Some("non_unate".into()),
+            when: None,
+        }];
+        let mut written = LibertyArc { pin: "Q".into(), related_pin: "CLK".into(), timing_type: "rising_edge".into(), when: None, tables: vec![] };
+        assert!(discovered(&arcs, &written).is_ok());
+        written.timing_type = "falling_edge".into();
+        assert!(discovered(&arcs, &written).is_err());
+    }
+
+    #[test]
+    fn chosen_keeps_the_groups_that_the_prefix_names() {
+        let arc = |pin: &str, related: &str, timing_type: &str| LibertyArc {
+            pin: pin.into(),
+            related_pin: related.into(),
+            timing_type: timing_type.into(),
+            when: None,
+            tables: vec![],
+        };
+        let arcs = vec![arc("Q", "CLK", "rising_edge"), arc("Q_N", "CLK", "rising_edge"), arc("D", "CLK", "setup_rising")];
+        let picked = chosen(arcs.clone(), Some("Q from CLK"));
+        assert_eq!(picked, vec![arcs[0].clone()]);
+        assert_eq!(chosen(arcs.clone(), None).len(), 3);
+        assert!(chosen(arcs, Some("nothing")).is_empty());
+    }
+
+    #[test]
+    fn delay_kinds_name_their_edge_and_quantity() {
+        assert_eq!(delay_quantity("cell_fall").unwrap(), (Edge::Fall, true));
+        assert_eq!(delay_quantity("rise_transition").unwrap(), (Edge::Rise, false));
+        assert!(delay_quantity("rise_power").is_err());
+    }
+
+    #[test]
+    fn constraint_requests_bracket_the_table_value() {
+        let t = Table::new(vec![1e-11, 3e-11], vec![1e-11, 3e-11], vec![vec![100e-12, 60e-12], vec![80e-12, 40e-12]]).unwrap();
+        let r = constraint_requests(&t, Edge::Rise, &[(2e-11, 2e-11)], false).unwrap();
+        assert_eq!(r[0].bracket.unwrap(), constraint::neighbour_bracket(70e-12));
+        assert_eq!((r[0].constrained_slew, r[0].related_slew), (2e-11, 2e-11));
+    }
+}

@@ -6,7 +6,7 @@ This README says what is built, how to set it up and run it, and what sign-off i
 
 ## What is built
 
-Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-all` runs every history of all six cells at `mos_tt`, 27 C and 1.20 V outside CI, with the clock gate's glitch rows, and signs the table off with `signoff/qcrit-27c.toml`. `make loadclaim` tests, outside CI, whether a state saved at 1 fF on Q serves the whole Q load axis, and `nipcharge qcrit --reuse-state` then bisects from saved states for the cells where it does. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
+Discovery, with the function, state group and timing arcs, runs for all six cells, from the kit's SPICE or CDL netlist, and the findings file compares it with the shipped Liberty of the three Liberty corners. For sg13g2_dlhrq_1 and sg13g2_dfrbp_1, CI runs the Qcrit table and its replay sign-off under all five histories (first event, second event, and dynamic steady state at 2, 50 and 98 % duty) at `mos_tt`, 27 C and 1.20 V, and under the first-event history at `mos_ss`, 125 C and 1.20 V. `make qcrit-all` runs every history of all six cells at `mos_tt`, 27 C and 1.20 V outside CI, with the clock gate's glitch rows, and signs the table off with `signoff/qcrit-27c.toml`. `make loadclaim` tests, outside CI, whether a state saved at 1 fF on Q serves the whole Q load axis, and `nipcharge qcrit --reuse-state` then bisects from saved states for the cells where it does. CI also characterises sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at the tt Liberty corner (`mos_tt`, 1.20 V, 25 C), merges them into `build/lib/tt/nipcharge_tt.lib` under the shipped tt header, and signs the library off with `signoff/nipcharge.toml` and its unseen-point, paths and mapping benches. Everything else in the specification stands as a row in `signoff/pending`, with its reason.
 
 | Stage | Command | Writes |
 |---|---|---|
@@ -15,6 +15,10 @@ Discovery, with the function, state group and timing arcs, runs for all six cell
 | replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2 --sample mos_tt,27,1.2:first` | `name = number` lines for signoff |
 | findings | `nipcharge findings --cell CELL --table build/qcrit/qcrit.csv --run TEXT` | `reports/findings.md`, `build/findings/CORNER.json` |
 | loadclaim | `nipcharge loadclaim --cell CELL --run TEXT` | `build/loadclaim/loadclaim.csv`, `build/loadclaim/verdict.txt`, `reports/loadclaim.md` |
+| liberty | `nipcharge liberty --cell CELL --corner tt` | `build/lib/tt/cells/CELL.lib` and the cell model `CELL.json` |
+| unseen | `nipcharge unseen --lib LIB --header H --netlist N --corner tt --vdd 1.2 --runs DIR` | `name = number` lines for signoff |
+| paths | `nipcharge paths --lib LIB --header H --netlist N --vdd 1.2 --temperature 25` | `name = number` lines for signoff |
+| mapping | `nipcharge mapping --lib LIB --netlist N` | `name = number` lines for signoff |
 | merge | `nipcharge merge --corner tt` | `build/lib/tt/nipcharge_tt.lib` from every `build/lib/tt/cells/CELL.lib`, under the shipped tt header |
 
 ## Running it
@@ -30,6 +34,8 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 | The load claim study, its report and `build/plots/loadclaim.png`, outside CI | `make loadclaim` |
 | The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
 | The merged tt library, and liberty-parser's reading of it against the cell models `build/lib/tt/cells/CELL.json` | `make liberty liberty-check` |
+| Checks that need the written tables, such as the setup midpoint of review finding DR18 | `make liberty-tests` |
+| The Liberty sign-off | `make liberty-signoff` |
 
 `make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it. The qcrit and replay commands print a line on standard error as each deck finishes, with the count of finished decks against the batch and the seconds since the batch began. `.ci/run` installs what it uses, runs the tests, the Qcrit sample, the findings and the sign-off, and prints the time of each step.
 
@@ -48,6 +54,8 @@ The planted faults are `[[fault]]` entries in the same file.
 | table units divided instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
 | clear and preset arcs swapped | `tests/faults/clear_preset_swapped.patch` | the discovery test `flip_flop_sg13g2_dfrbp_1` |
 
+`signoff run signoff/nipcharge.toml` judges the written tt library of the CI cells. signoff reads it with OpenSTA and Yosys and simulates its function, arcs, constraints, capacitances, leakage and energies again, and compares it with the kit's own tables. Our three benches add the unseen-point check, the timed paths and the mapping, and the project rows hold the path, flip-flop and latch counts at the design's size. Its planted fault scales the CLK to Q `cell_rise` table of sg13g2_dfrbp_1 by 1.2 (`tests/faults/scaled_delay_table.py`), which the unseen-point check of that arc must find.
+
 What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 
 ## Layout
@@ -56,16 +64,19 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 |---|---|
 | `src/netlist/` | the kit's SPICE and CDL subcircuits |
 | `src/discover/` | components, conduction paths, loops, pin roles, sensitising states, function and arcs |
-| `src/liberty/` | the Liberty reader and Liberty's Boolean expressions |
+| `src/liberty/` | the Liberty reader, writer and merger, LEF areas, and Liberty's Boolean expressions |
+| `src/timing/` | characterisation decks and measurements, grid refinement and the unseen-point bench |
+| `src/bench/` | the paths and mapping benches |
+| `synth/`, `tcl/` | the test design and its Yosys script, and the OpenSTA scripts |
 | `src/study/` | the findings against the shipped Liberty and the load claim study |
 | `python/` | the liberty-parser cross-check, the tables and plots of the reports, and their tests |
 | `src/sim/` | deck templates, job pool and cache |
 | `src/qcrit/` | pulse, histories and steady state, deck rendering, saved states, records, bisection bracket, table, replay and storage scan |
 | `decks/` | ngspice deck templates |
-| `signoff/` | `qcrit.toml`, `qcrit-27c.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml`, the second waiting for the Liberty |
+| `signoff/` | `qcrit.toml`, `qcrit-27c.toml`, `nipcharge.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml` |
 | `tests/cases/` | inputs that the project writes itself |
 | `tests/faults/` | planted faults |
-| `doc/` | `design.md` and `design_review.rst` |
+| `doc/` | `design.md`, `benches.md` and `design_review.rst` |
 | `reports/` | short reports, each naming the run that made it |
 
 Crates are limited to clap, nom, rayon, serde with serde_json, and sha2.

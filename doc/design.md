@@ -261,6 +261,37 @@ The command writes `build/loadclaim/loadclaim.csv`, one line per cell in `verdic
 
 `nipcharge qcrit --reuse-state` uses the same restart at the row's own load for the cells that `verdict.txt` lets through, and runs every other cell as before. It reads the verdicts before any run and fails on a missing or garbled file. One deck runs each history of a target once and saves its state, and one restart deck per row then bisects. The replay never reuses a state. We ran it at commit 40ce3ff on sg13g2_dlhrq_1 with all five histories at tt 27 C, outside the cache on two cores. Its 26 rows lay within 0.081 fC of the CI table, since the restart searches the full bracket where the table's later histories start from the narrow one, and the run took 3.0 CPU-minutes.
 
+## Liberty characterisation
+
+`nipcharge liberty --cell CELL --corner tt` characterises a discovered cell at one Liberty corner and writes `build/lib/tt/cells/CELL.lib`, the cell group alone, with the cell model `CELL.json` beside it. `nipcharge merge --corner tt` (`make liberty`) puts every cell file of the corner under the header of the shipped library of that corner, whose units, thresholds, operating conditions and templates we keep. The area comes from the kit's LEF. The models are the corner library's section of the corner, `mos_tt` at tt, at the header's supply and temperature (1.20 V and 25 C).
+
+Every arc is the one that discovery gives, with its related pin, timing type, sense and `when`. The table below says how each kind is measured. Delays are taken between the header's delay thresholds and slews between its slew thresholds, with a straight input ramp.
+
+| Kind | Deck | Measured as |
+|---|---|---|
+| delay and transition | `decks/timing.sp` with its segment and crossing blocks | one deck per input pin and slew, the loads looped in the control block; each segment writes the stored value through the clock, sets a side state and ramps the pin; the slowest side state of each point and edge stands for the arc |
+| energy | the same runs | supply energy over the segment, less the quiet current over it and C·VDD² for each output that rises |
+| input energy | the same deck, edges that switch no output | mean over the pin's quiet edges, one axis over the slews |
+| pin capacitance | the same deck, at the smallest grid slew | charge over swing, rising and falling |
+| leakage | `decks/timing_leakage.sp` | one DC operating point per held state, seeded from a transient that reaches it |
+| setup, hold, recovery, removal, pulse width | `decks/timing_constraint.sp` with its search block | bisection of the offset in the control block to 0.5 ps, one deck per point and side state, the greatest side state kept |
+
+Setup of a flip-flop is the offset at which clock-to-Q has pushed out by 10 % over a long setup, and hold the offset at which the captured value is lost. A latch has no output edge at its closing edge, so its setup asks that D to Q push out by at most 10 % and the value still be held after the closing edge, and its hold that Q glitch by less than 10 % of VDD and keep its value (DR8). Recovery follows setup, removal follows hold, and a pulse width is the least pulse after which the writing edge still gives its output edge within 10 %.
+
+The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A constraint search starts from the bracket that its neighbour or the grid gives.
+
+## Liberty benches
+
+`signoff/nipcharge.toml` signs off the written tt library of the CI cells. signoff runs its own checks of the library and three benches of ours, each once at the corner.
+
+| Bench | Command | Prints |
+|---|---|---|
+| unseen | `nipcharge unseen` | `points`, `over_bound`, `worst_pct`, `worst_ps` and the worst point |
+| paths | `nipcharge paths` | `paths`, `over_bound`, `worst_pct` and the worst path |
+| mapping | `nipcharge mapping` | `errors`, `flip_flops`, `latches` |
+
+The unseen bench reads the written library back, and for each delay, transition and constraint table runs ngspice at the middle of every cell of its grid and at one point three quarters into the last interval of both axes. It compares each run with the table's bilinear interpolation against the bound of check C1, 5 % or 2 ps, whichever is larger. A table of a kind it does not know, or an arc that discovery does not give, fails the bench. The paths and mapping benches are described in `doc/benches.md`.
+
 ## Pool and cache
 
 Every ngspice run is a job on a rayon pool. Each worker has its own run folder (`build/runs/wN` for qcrit), where it writes the deck beside a copy of the kit's `.spiceinit`, and each run uses one thread. The cache key is a SHA-256 over the deck text, the `.spiceinit`, every file that the deck reaches through `.include` and `.lib`, cell netlist and model files alike, found the way ngspice finds them, the OSDI files that the `.spiceinit` loads and the ngspice version line. An entry records those inputs as well, and an entry whose recorded inputs differ from this host's, as one filled on another host would, is refused and run again. Cached output is judged again like fresh output, only accepted output is stored, and entries are written through a temporary file and a rename. ngspice can report a control error or an aborted analysis and still exit with 0, so the pool also fails a run whose output shows one. The replay and its scan run with no cache at all.

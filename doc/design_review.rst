@@ -8,8 +8,8 @@ finding whose part is not built yet says so, and its part stands in ``signoff/pe
 The first review (DR1 to DR11) was made on the plan before any design work. The second
 (DR12 to DR17) was made later by reading the plan and the specification, and each of its cases
 was checked against what is built here. The third (DR18 to DR22) covered the Liberty, load
-claim and budget parts of the plan, with short ngspice runs at tt and one Yosys run. Of its
-parts only the planted faults are built yet. The fourth (DR23 to DR27) covered the histories
+claim and budget parts of the plan, with short ngspice runs at tt and one Yosys run. Its
+Liberty parts are built for the two CI cells at tt. The fourth (DR23 to DR27) covered the histories
 of the other four cells, the worst case and full table, the narrow history bracket and the CI
 budget, by reading the kit netlists, the deck templates and the measured CI run of commit
 7046a77.
@@ -116,7 +116,13 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
      - A latch has no output edge at its closing edge, so a clock-to-output push-out gives
        no setup or hold for sg13g2_dlhrq_1.
      - Latch setup and hold defined on D to Q push-out, the held value and the Q glitch.
-     - Not built yet (Liberty); pending as ``spec:R5:liberty``.
+     - ``src/timing/constraint.rs`` bisects the latch's setup and hold on these criteria.
+       ``every_arc_of_the_latch`` in ``tests/timing_constraint.rs`` (ignored in CI, about a
+       minute) runs each constraint of sg13g2_dlhrq_1 at the first grid point in plain decks
+       and requires the cell to work at the value and fail 30 % short of it. signoff's
+       ``arcs`` check does the same at one grid point of the written library in
+       ``signoff/nipcharge.toml``, and a trial sign-off of the sg13g2_dlhrq_1 library at
+       commit 0e02f04 passed all 43 of its items.
    * - DR9
      - medium
      - A 50-period steady-state limit makes CI take about 75 minutes on two cores.
@@ -222,9 +228,13 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        the delay and slew tables alone would never see it.
      - Constraint tables are refined and checked at points between the grid like the delay
        and slew tables, with CLK slew points below 0.516 ns added where the bound needs them.
-     - Not built yet (Liberty); pending as ``spec:R5:liberty``. The ``unseen`` bench is to
-       count constraint points, and a test is to hold the setup midpoint above within the
-       bound after refinement.
+     - Refinement in ``src/timing/characterise.rs`` adds 267.5 ps to the CLK-slew axis of this
+       table, and the ``unseen`` bench counts constraint points among its points.
+       ``setup_at_the_first_clock_slew_midpoint_lies_within_the_bound_of_the_written_table``
+       in ``tests/liberty_written.rs``, run by ``make liberty-tests`` in CI, bisects the
+       setup at 18.6 ps and 267.5 ps directly and holds it within the bound of the written
+       table. The helper test ``setup_over_the_first_clock_slew_interval`` gave 120.56,
+       67.78 and 47.11 ps at CLK slews of 18.6, 267.5 and 516.4 ps.
    * - DR19
      - high
      - One setup bisection costs 6 to 9 s, so a flip-flop corner on the shipped grid with its
@@ -234,8 +244,12 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
      - The CI Liberty sample is sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at tt. All six cells at tt,
        ss and ff are signed off by a second configuration outside CI, whose verdict a release
        needs. Budgets come from measured bisection costs.
-     - Not built yet; pending as ``spec:R5:liberty`` and ``spec:bench``. ``.ci/run`` prints
-       its elapsed time.
+     - Measured, and not met on two cores. One setup bisection took 2.5 to 6.3 CPU-seconds
+       after the saved-write start (9 to 17 runs). With refinement the characterisation of
+       the two CI cells took 47 CPU-minutes and the unseen bench 50, both on the working tree
+       before commit 793ec96. ``.ci/run`` prints each step's time and CPU seconds; CI was not
+       timed on two cores with the Liberty (pending as ``spec:C3:ci-time``), and ``make
+       bench`` is not built (``spec:bench``).
    * - DR20
      - high
      - With Liberty for sg13g2_dlhrq_1 only at tt, a configuration judged at tt, ss and ff
@@ -243,8 +257,11 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        library has none (``$_DLATCH_P_ cannot be legalized``).
      - Every cell of a configuration has Liberty at every corner of that configuration, and
        the CI configuration holds tt only.
-     - Not built yet; pending as ``spec:R5:liberty``. The ``mapping`` bench is to map a
-       design with three flip-flops and one latch at every corner that it runs.
+     - The ``mapping`` bench maps ``synth/shift.v``, three flip-flops and a latch, with every
+       library of the corner, and ``signoff/nipcharge.toml`` holds the mapped flip-flops at 3
+       and latches at 1. ``a_library_without_a_latch_gives_mapping_errors`` in
+       ``tests/benches.rs`` maps it with a library that has no latch and requires errors.
+       Only tt is built (``spec:R5:liberty``).
    * - DR21
      - high
      - Restarting a saved state of sg13g2_dfrbp_1 through ``.ic`` on every named net with

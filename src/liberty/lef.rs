@@ -62,8 +62,11 @@ fn read_size(words: &[&str]) -> Result<f64> {
 mod tests {
     use super::*;
 
+    /// Tests run in parallel, so each call writes its LEF into a folder of its own.
     fn area_of(text: &str, cell: &str) -> Result<f64> {
-        let dir = std::env::temp_dir().join(format!("nipcharge-lef-{}-{cell}", std::process::id()));
+        static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let dir = std::env::temp_dir().join(format!("nipcharge-lef-{}-{cell}-{call}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let path = dir.join("cells.lef");
         std::fs::write(&path, text).unwrap();

@@ -382,17 +382,7 @@ mod tests {
     use crate::bench::verilog::parse;
 
     fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
+        crate::timing::shipped_thresholds()
     }
 
     fn plan() -> Plan {

@@ -153,22 +153,28 @@ pub fn ramp_threshold_time(thresholds: &Thresholds, start: f64, slew: f64, risin
     start + share * thresholds.full_ramp(slew, rising)
 }
 
+/// The shipped tt header's thresholds, for unit tests.
+#[cfg(test)]
+pub(crate) fn shipped_thresholds() -> Thresholds {
+    Thresholds {
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        slew_lower_rise: 0.2,
+        slew_upper_rise: 0.8,
+        slew_lower_fall: 0.2,
+        slew_upper_fall: 0.8,
+        slew_derate: 1.0,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     fn shipped() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
+        shipped_thresholds()
     }
 
     #[test]

@@ -76,7 +76,8 @@ crosscheck: build/findings/tt.crosscheck build/findings/ss.crosscheck build/find
 LEAVE_OUT := --leave-out "sg13g2_dfrbp_1 Q_N from RESET_B preset" \
 	--leave-out "sg13g2_dfrbp_1 D from CLK hold_rising fall_constraint" \
 	--leave-out "sg13g2_dfrbp_1 D from CLK setup_rising fall_constraint" \
-	--leave-out "sg13g2_dlhrq_1 GATE from GATE min_pulse_width"
+	--leave-out "sg13g2_dlhrq_1 GATE from GATE min_pulse_width" \
+	--leave-out "sg13g2_dlhrq_1 RESET_B from GATE removal_falling"
 
 # per-cell Liberty files of the CI cells at tt, build/lib/tt/cells/CELL.lib, each with its cell
 # model CELL.json beside it

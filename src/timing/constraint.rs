@@ -72,10 +72,11 @@ const READY_RESTART: f64 = 0.1e-9;
 const SETTLE: f64 = 2e-9;
 const CHECK: f64 = 0.3e-9;
 
-/// Time step and step cap. A 20 ps cap moved clock-to-Q by under 0.01 ps against a 5 ps cap
-/// on the setup race of a flip-flop, at half the run time.
+/// Time step and step cap. Most of a race's run is quiet, and the step cap sets its cost there.
+/// Against a 20 ps cap, a 100 ps cap moved no grid value of the two CI cells' constraint tables
+/// by more than 0.73 ps and took about a third less CPU (doc/design.md, "Liberty budget").
 const TSTEP: f64 = 1e-12;
-const TMAX: f64 = 20e-12;
+const TMAX: f64 = 100e-12;
 
 const OPTIONS: &str = crate::qcrit::OPTIONS;
 
@@ -611,6 +612,13 @@ pub fn neighbour_bracket(value: f64) -> (f64, f64) {
     (value - margin, value + margin)
 }
 
+/// A bracket around the value that a table interpolates at the point: the accuracy bound on
+/// either side. A value outside it costs one move of an end for each doubling.
+pub fn table_bracket(value: f64) -> (f64, f64) {
+    let margin = super::grid::bound(value);
+    (value - margin, value + margin)
+}
+
 /// The worst of the values over the side states: the greatest, and the index of its state.
 /// Any failed state fails the point, since a worst over what happens to be there is no worst.
 pub fn greatest(values: &[Result<f64>]) -> Result<(usize, f64)> {
@@ -1011,6 +1019,13 @@ mod tests {
         assert_eq!(greatest(&[Ok(-5e-11), Ok(-3e-11)]).unwrap(), (1, -3e-11));
         assert!(greatest(&[Ok(5e-11), Err(Error("no value".into()))]).is_err());
         assert!(greatest(&[]).is_err());
+    }
+
+    #[test]
+    fn table_brackets_are_the_bound_either_side() {
+        let close = |(a, b): (f64, f64), (c, d): (f64, f64)| (a - c).abs() < 1e-18 && (b - d).abs() < 1e-18;
+        assert!(close(table_bracket(100e-12), (95e-12, 105e-12)));
+        assert!(close(table_bracket(-10e-12), (-12e-12, -8e-12)));
     }
 
     #[test]

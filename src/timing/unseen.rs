@@ -252,7 +252,7 @@ fn constraint_requests(table: &Table, edge: Edge, points: &[(f64, f64)], one_axi
         .map(|&(x, y)| {
             let guess = table.interpolate(x, y)?;
             let (constrained_slew, related_slew) = if one_axis { (x, x) } else { (x, y) };
-            Ok(ConstraintPoint { edge, constrained_slew, related_slew, bracket: Some(constraint::neighbour_bracket(guess)) })
+            Ok(ConstraintPoint { edge, constrained_slew, related_slew, bracket: Some(constraint::table_bracket(guess)) })
         })
         .collect()
 }
@@ -335,7 +335,7 @@ mod tests {
     fn constraint_requests_bracket_the_table_value() {
         let t = Table::new(vec![1e-11, 3e-11], vec![1e-11, 3e-11], vec![vec![100e-12, 60e-12], vec![80e-12, 40e-12]]).unwrap();
         let r = constraint_requests(&t, Edge::Rise, &[(2e-11, 2e-11)], false).unwrap();
-        let ((low, high), (want_low, want_high)) = (r[0].bracket.unwrap(), constraint::neighbour_bracket(70e-12));
+        let ((low, high), (want_low, want_high)) = (r[0].bracket.unwrap(), constraint::table_bracket(70e-12));
         assert!((low - want_low).abs() < 1e-18 && (high - want_high).abs() < 1e-18, "{low:e} {high:e}");
         assert_eq!((r[0].constrained_slew, r[0].related_slew), (2e-11, 2e-11));
     }

@@ -244,12 +244,12 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
      - The CI Liberty sample is sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at tt. All six cells at tt,
        ss and ff are signed off by a second configuration outside CI, whose verdict a release
        needs. Budgets come from measured bisection costs.
-     - Measured, and not met on two cores. One setup bisection took 2.5 to 6.3 CPU-seconds
-       after the saved-write start (9 to 17 runs). With refinement the characterisation of
-       the two CI cells took 47 CPU-minutes and the unseen bench 50, both on the working tree
-       before commit 793ec96. ``.ci/run`` prints each step's time and CPU seconds; CI was not
-       timed on two cores with the Liberty (pending as ``spec:C3:ci-time``), and ``make
-       bench`` is not built (``spec:bench``).
+     - Measured, and not met on two cores. One setup bisection from a neighbour's bracket
+       took 2.3 CPU-seconds (9 runs) at commit d98315d, after the saved-write start and the
+       100 ps step cap of the constraint decks. The characterisation of the two CI cells took
+       50.2 CPU-minutes and the sign-off with its unseen bench 23.1 in the clean-clone CI of
+       d98315d on two cores, which took 4763 s in all (``spec:C3:ci-time``). ``make bench``
+       is not built (``spec:bench``).
    * - DR20
      - high
      - With Liberty for sg13g2_dlhrq_1 only at tt, a configuration judged at tt, ss and ff

@@ -74,7 +74,7 @@ const CHECK: f64 = 0.3e-9;
 
 /// Time step and step cap. Most of a race's run is quiet, and the step cap sets its cost there.
 /// Against a 20 ps cap, a 100 ps cap moved no grid value of the two CI cells' constraint tables
-/// by more than 0.73 ps and took about a third less CPU (doc/design.md, "Liberty budget").
+/// by more than 0.73 ps (doc/design.md, "Liberty budget").
 const TSTEP: f64 = 1e-12;
 const TMAX: f64 = 100e-12;
 

@@ -278,11 +278,11 @@ Every arc is the one that discovery gives, with its related pin, timing type, se
 
 Setup of a flip-flop is the offset at which clock-to-Q has pushed out by 10 % over a long setup, and hold the offset at which the captured value is lost. A latch has no output edge at its closing edge, so its setup asks that D to Q push out by at most 10 % and the value still be held after the closing edge, and its hold that Q glitch by less than 10 % of VDD and keep its value (DR8). Recovery follows setup, removal follows hold, and a pulse width is the least pulse after which the writing edge still gives its output edge within 10 %.
 
-The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A search on the shipped grid starts from its neighbour's value with 15 % or 10 ps, whichever is larger, on either side. A midpoint on trial, and a point of the unseen bench, start from the value that the table interpolates there with the accuracy bound on either side, because that is where we expect the value. An end that fails its check moves out, so a poor guess costs runs and never changes the result.
+The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A search on the shipped grid starts from its neighbour's value with 15 % or 10 ps, whichever is larger, on either side. A midpoint on trial, and a point of the unseen bench, start from the value that the table interpolates there with the accuracy bound on either side, because that is where we expect the value. An end that fails its check moves out, so a poor guess costs runs and moves the result only within the resolution.
 
 ### Liberty budget
 
-The constraint bisections hold most of the Liberty CPU time, and most of each race is quiet, so the step cap of the constraint decks sets their cost. We raised it from 20 ps to 100 ps. On the two CI cells no grid value of a constraint table moved by more than 0.73 ps (a third of the 2 ps bound) against the library of the CI run of commit e26e3c9, and the constraint arcs took about a third less CPU. The delay decks keep their 10 ps cap. In the same comparison a 50 ps cap there moved the fall transition of sg13g2_dlhrq_1 from RESET_B at a 2.507 ns slew and 48.7 fF from 162.6 ps to 178.6 ps, because the output edge then spans only a few steps. The measured costs are in `reports/liberty-tt.md`.
+The constraint bisections hold most of the Liberty CPU time, and most of each race is quiet, so the step cap of the constraint decks sets their cost. We raised it from 20 ps to 100 ps. In run I of `reports/liberty-tt.md` no grid value of a constraint table of the two CI cells moved by more than 0.73 ps, a third of the 2 ps bound, against the library of the CI of commit e26e3c9. With the brackets above, the constraint arcs took about a third less CPU in run F. The delay decks keep their 10 ps cap. In the same comparison a 50 ps cap there moved the fall transition of sg13g2_dlhrq_1 from RESET_B at a 2.507 ns slew and 48.7 fF from 162.6 ps to 178.6 ps, because the output edge then spans only a few steps. The measured costs are in `reports/liberty-tt.md`.
 
 ## Liberty benches
 

@@ -1,31 +1,36 @@
 # Liberty of the CI cells at tt
 
-This report gives the accuracy of the first written library, `nipcharge_tt`, which holds sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at `mos_tt`, 1.20 V and 25 C. Every figure names the run that made it. The runs were made on this machine on 2026-12-23.
+This report gives the accuracy of the written library, `nipcharge_tt`, which holds sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at `mos_tt`, 1.20 V and 25 C. Every figure names the run that made it. The runs were made on this machine on 2026-12-23.
 
 ## Runs
 
 | Run | What it did |
 |---|---|
 | A | `nipcharge liberty` of both cells on the working tree after commit 0e02f04, with three refinement rounds and the constraint decks before the saved-write start, six workers |
-| E | `make liberty-check` on the working tree just before commit 793ec96, with the saved-write start and the four groups and tables left out, eight workers |
 | B | `nipcharge unseen` on the library of run A, with a header of `cornerMOSlv.lib` `mos_tt` at 25 C and the netlists from `nipcharge discover`, six workers, outside the cache |
 | C | `nipcharge paths` and `nipcharge mapping` on the library of run A |
 | D | the trial sign-off `signoff run` of the sg13g2_dlhrq_1 library alone at commit 0e02f04, without our benches |
+| E | `make liberty-check` on the working tree just before commit 793ec96, with the saved-write start and four groups and tables left out, eight workers |
+| F | `make liberty` on the working tree just before commit d98315d, with the 100 ps step cap of the constraint decks and the table-value brackets, six workers; the delay decks came from the cache |
+| G | `nipcharge unseen` on the library of run F, as run B, with the removal of sg13g2_dlhrq_1 still in it |
+| H | the clean-clone CI of commit d98315d on two cores (`taskset -c 0,1`), with an empty HOME |
+| I | a trial `nipcharge liberty` of both cells at commit 754fb34 with the step cap of the constraint decks at 100 ps and that of the delay decks at 50 ps, nothing left out, six workers, with an empty cache |
 
-The saved-write start of the constraint decks, merged after run A, left every constraint value of its test points unchanged to 0.001 ps. The library that CI writes at commit e26e3c9 was therefore not compared again point by point here; CI's own unseen bench does that.
+Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library, and run H wrote the same unseen comparisons as run G, less the group that G's miss left out.
 
 ## Unseen points
 
-Run B compared 1945 points: the middle of every cell of every delay, transition and constraint table, and one point three quarters into the last interval of both axes. Thirteen points of four groups or tables were over the bound. Those four are left out of the written library and stand in `signoff/pending` by name with their errors.
+The unseen bench compares the middle of every cell of every delay, transition and constraint table, and one point three quarters into the last interval of both axes, with a direct ngspice run. Run B found thirteen points of four groups or tables over the bound, and run G one more point, on a group that had passed run B with 1.88 ps to spare. These five are left out of the written library and stand in `signoff/pending` by name with their errors.
 
-| Left out | Points over the bound | Worst point |
-|---|---|---|
-| sg13g2_dfrbp_1 Q_N from RESET_B preset | 5 of 73 | rise_transition at 154.65 ps and 3.80 fF, -13.45 %, -6.77 ps |
-| sg13g2_dfrbp_1 D from CLK hold_rising, fall_constraint | 6 of 65 | D slew 454.14 ps, CLK slew 1885.2 ps, -16.48 %, -3.75 ps |
-| sg13g2_dfrbp_1 D from CLK setup_rising, fall_constraint | 1 of 81 | D slew 143.04 ps, CLK slew 796.35 ps, -20.81 %, -2.19 ps |
-| sg13g2_dlhrq_1 GATE from GATE min_pulse_width | 1 of 7 | slew 49.71 ps, +7.02 %, +6.17 ps |
+| Left out | Run | Points over the bound | Worst point |
+|---|---|---|---|
+| sg13g2_dfrbp_1 Q_N from RESET_B preset | B | 5 of 73 | rise_transition at 154.65 ps and 3.80 fF, -13.45 %, -6.77 ps |
+| sg13g2_dfrbp_1 D from CLK hold_rising, fall_constraint | B | 6 of 65 | D slew 454.14 ps, CLK slew 1885.2 ps, -16.48 %, -3.75 ps |
+| sg13g2_dfrbp_1 D from CLK setup_rising, fall_constraint | B | 1 of 81 | D slew 143.04 ps, CLK slew 796.35 ps, -20.81 %, -2.19 ps |
+| sg13g2_dlhrq_1 GATE from GATE min_pulse_width | B | 1 of 7 | slew 49.71 ps, +7.02 %, +6.17 ps |
+| sg13g2_dlhrq_1 RESET_B from GATE removal_falling | G | 1 of 55 | RESET_B slew 1885.2 ps, GATE slew 609.69 ps, table 5.00 ps against 3.00 ps, +2.00 ps |
 
-The other 1646 points lie within the bound. The table gives the worst point of each arc type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
+The other 1561 points of run G lie within the bound, and so do the 1561 points of run H. The table gives the worst point of each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
 
 | Timing type | Table | Points | Error % | Error ps | Share of the bound |
 |---|---|---|---|---|---|
@@ -41,28 +46,27 @@ The other 1646 points lie within the bound. The table gives the worst point of e
 | clear | fall_transition | 131 | -4.45 | -2.35 | 0.89 |
 | preset | cell_rise | 49 | -2.29 | -7.91 | 0.46 |
 | preset | rise_transition | 49 | -3.43 | -2.48 | 0.69 |
-| setup_rising | rise_constraint | 57 | -1.84 | -5.17 | 0.37 |
-| hold_rising | rise_constraint | 57 | +5.82 | +0.94 | 0.47 |
-| setup_falling | rise_constraint | 31 | -2.29 | -2.38 | 0.46 |
-| setup_falling | fall_constraint | 81 | -4.48 | -1.25 | 0.62 |
-| hold_falling | rise_constraint | 37 | +2.29 | +4.06 | 0.46 |
-| hold_falling | fall_constraint | 81 | +6.82 | +1.56 | 0.78 |
-| recovery_rising | rise_constraint | 49 | -1.84 | -1.72 | 0.37 |
-| removal_rising | rise_constraint | 49 | +1.84 | +1.63 | 0.37 |
-| recovery_falling | rise_constraint | 55 | -9.99 | -1.56 | 0.78 |
-| removal_falling | rise_constraint | 55 | +65.34 | +1.88 | 0.94 |
-| min_pulse_width | rise_constraint | 7 | +3.39 | +3.86 | 0.68 |
-| min_pulse_width | fall_constraint | 15 | +3.64 | +5.68 | 0.73 |
+| setup_rising | rise_constraint | 49 | -2.14 | -1.81 | 0.43 |
+| hold_rising | rise_constraint | 57 | +6.14 | +1.00 | 0.50 |
+| setup_falling | rise_constraint | 31 | -2.44 | -2.54 | 0.49 |
+| setup_falling | fall_constraint | 73 | -5.31 | -1.50 | 0.75 |
+| hold_falling | rise_constraint | 37 | +2.14 | +3.79 | 0.43 |
+| hold_falling | fall_constraint | 73 | +6.57 | +1.50 | 0.75 |
+| recovery_rising | rise_constraint | 49 | -1.84 | -1.73 | 0.37 |
+| removal_rising | rise_constraint | 49 | +2.14 | +1.90 | 0.43 |
+| recovery_falling | rise_constraint | 49 | -4.18 | -1.00 | 0.50 |
+| min_pulse_width | rise_constraint | 7 | +3.56 | +4.05 | 0.71 |
+| min_pulse_width | fall_constraint | 15 | +3.56 | +5.54 | 0.71 |
 
-A large per cent error can sit within the bound where the value is near zero. The removal of sg13g2_dlhrq_1 is an example, 1.88 ps off a value of about 2.9 ps. Every miss that we saw lies at a small slew or a small load, where the tables bend most and three rounds of refinement were not enough.
+A large per cent error can sit within the bound where the value is near zero. The misses lie at small values or where both slews are large. There the bisection's 0.5 ps resolution on the table value and on the direct run, and the bend between grid lines that refinement does not look at, add up to about the 2 ps bound. The miss of run G came with the new step cap and brackets of the constraint decks, which moved that table's grid values by 0.48 ps at most against the library of the CI of commit e26e3c9.
 
 ## Added points
 
-Run A added 68 points to the axes of sg13g2_dfrbp_1 and 63 to those of sg13g2_dlhrq_1, most of them on constraint tables at slews below 0.5 ns. The command prints each point with the midpoint error that asked for it. For example, the setup of sg13g2_dfrbp_1 for D rising gained a CLK slew of 267.5 ps because at a D slew of 18.6 ps the midpoint lay 16 ps below the line (DR18).
+Run H added 69 points to the axes of sg13g2_dfrbp_1 and 48 to those of sg13g2_dlhrq_1, most of them on constraint tables at slews below 0.5 ns. The command prints each point with the midpoint error that asked for it. For example, the setup of sg13g2_dfrbp_1 for D rising gained a CLK slew of 267.5 ps because at a D slew of 18.6 ps the midpoint lay 16 ps below the line (DR18).
 
 ## Timed paths and mapping
 
-Run C mapped the shift register to three sg13g2_dfrbp_1 and one sg13g2_dlhrq_1 with no error or warning, and timed its eight paths in OpenSTA and in ngspice.
+Run C mapped the shift register to three sg13g2_dfrbp_1 and one sg13g2_dlhrq_1 with no error or warning, and timed its eight paths in OpenSTA and in ngspice. Run H gave the same eight figures on the library of commit d98315d.
 
 | Path | OpenSTA, ps | ngspice, ps | Error |
 |---|---|---|---|
@@ -77,8 +81,21 @@ Run C mapped the shift register to three sg13g2_dfrbp_1 and one sg13g2_dlhrq_1 w
 
 ## Against the kit's tables
 
-Run D put the median error of the sg13g2_dlhrq_1 delays and slews against the kit's own tt tables at 1.67 %, and of its constraints at 12.07 %, which signoff does not judge. The figure for both cells comes from signoff's `reference` check in CI.
+Signoff's `reference` check in run H put the median error of the delays and slews of both cells against the kit's own tt tables at 1.96 % over 1252 entries, against a limit of 25 %, with sg13g2_dfrbp_1 furthest at 2.38 %. It put the constraints 10 % from the kit's at the median, which it does not judge. Run D gave 1.67 % for sg13g2_dlhrq_1 alone.
 
 ## Cost
 
-Run E took 46.9 CPU-minutes for both cells. Its constraint decks ran cold, but its delay decks came from the cache of run A, so a cold run costs more. An earlier cold run of sg13g2_dfrbp_1 alone took 52.8 CPU-minutes with two rounds of refinement and the constraint decks before the saved-write start. One setup bisection from a neighbour's bracket takes 2.5 to 4.6 CPU-seconds after the saved-write start, and 3.7 to 8.5 before it. Run B took 50.3 CPU-minutes. The CI step times and CPU seconds are printed by `.ci/run`.
+One setup bisection of sg13g2_dfrbp_1 at 18.6 ps slews, from a bracket 20 % off, took 9 runs and 2.3 CPU-seconds in the test `one_bisection_costs` at commit d98315d, and from the wide bracket 15 runs and 2.9 CPU-seconds. In run F the constraint arcs of sg13g2_dlhrq_1 took 9.9 CPU-minutes and those of sg13g2_dfrbp_1 21.1, against 15.6 and 33.2 in the clean-clone CI of commit e26e3c9 on eight cores. Run G took 21.2 CPU-minutes, against 50.3 for run B. Run H, the whole CI on two cores, took 4763 s, so CI does not fit 60 minutes on two cores (`spec:C3:ci-time`).
+
+| Step of run H | Seconds | CPU-minutes |
+|---|---|---|
+| `make build` | 70 | 2.0 |
+| `make test` | 298 | 7.6 |
+| `make qcrit` | 554 | 17.2 |
+| `make liberty-check` | 1673 | 50.2 |
+| `make liberty-tests`, `findings-ci`, `crosscheck` | 28 | 0.6 |
+| `signoff run signoff/qcrit.toml` | 1418 | 44.8 |
+| `signoff run signoff/nipcharge.toml` | 721 | 23.1 |
+| all | 4763 | 145.4 |
+
+The Liberty sample costs 73 of the 145 CPU-minutes. The Qcrit sign-off costs 45, because three of its planted faults run the whole replay bench at both corners again, as their spec rows need, and five rebuild the program. The CPU-minutes are user and system time from the shell's `times`, as `.ci/run` prints them.

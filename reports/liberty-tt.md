@@ -17,7 +17,7 @@ This report gives the accuracy of the written library, `nipcharge_tt`, which hol
 | I | a trial `nipcharge liberty` of both cells at commit 754fb34 with the step cap of the constraint decks at 100 ps and that of the delay decks at 50 ps, nothing left out, six workers, with an empty cache |
 | J | the clean-clone CI of commit 7aef1b0, as run H; that commit only takes incremental builds out of the release profile and changes documents |
 
-Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library, and run H wrote the same unseen comparisons as run G, less the group that G's miss left out.
+Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out.
 
 ## Unseen points
 
@@ -31,7 +31,7 @@ The unseen bench compares the middle of every cell of every delay, transition an
 | sg13g2_dlhrq_1 GATE from GATE min_pulse_width | B | 1 of 7 | slew 49.71 ps, +7.02 %, +6.17 ps |
 | sg13g2_dlhrq_1 RESET_B from GATE removal_falling | G | 1 of 55 | RESET_B slew 1885.2 ps, GATE slew 609.69 ps, table 5.00 ps against 3.00 ps, +2.00 ps |
 
-The other 1561 points of run G lie within the bound, and so do the 1561 points of run H. The table gives the worst point of each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
+The other 1561 points of run G lie within the bound, and so do the 1561 points of run H. The table gives the worst point of run H for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
 
 | Timing type | Table | Points | Error % | Error ps | Share of the bound |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Signoff's `reference` check in run H put the median error of the delays and slew
 
 ## Cost
 
-One setup bisection of sg13g2_dfrbp_1 at 18.6 ps slews, from a bracket 20 % off, took 9 runs and 2.3 CPU-seconds in the test `one_bisection_costs` at commit d98315d, and from the wide bracket 15 runs and 2.9 CPU-seconds. In run F the constraint arcs of sg13g2_dlhrq_1 took 9.9 CPU-minutes and those of sg13g2_dfrbp_1 21.1, against 15.6 and 33.2 in the clean-clone CI of commit e26e3c9 on eight cores. Run G took 21.2 CPU-minutes, against 50.3 for run B. Run H, the whole CI on two cores, took 4763 s, and run J 5265 s with the same unseen comparisons and grid points, so CI does not fit 60 minutes on two cores (`spec:C3:ci-time`). Run J's Liberty step took 57.8 CPU-minutes against 50.2 for the same runs in H, so the CPU time of one run on this machine varies by about 15 %.
+One setup bisection of sg13g2_dfrbp_1 at 18.6 ps slews, from a bracket 20 % off, took 9 runs and 2.3 CPU-seconds in the test `one_bisection_costs` at commit d98315d, and from the wide bracket 15 runs and 2.9 CPU-seconds. In run F the constraint arcs of sg13g2_dlhrq_1 took 9.9 CPU-minutes and those of sg13g2_dfrbp_1 21.1, against 15.6 and 33.2 in the clean-clone CI of commit e26e3c9 on eight cores. Run G took 21.2 CPU-minutes of user time, against 50.3 for run B. Run H, the whole CI on two cores, took 4763 s, and run J 5265 s with the same unseen comparisons and grid points, so CI does not fit 60 minutes on two cores (`spec:C3:ci-time`). Run J's Liberty step took 57.8 CPU-minutes against 50.2 for the same runs in H, so the CPU time of one run on this machine varies by about 15 %.
 
 | Step of run H | Seconds | CPU-minutes |
 |---|---|---|
@@ -94,7 +94,7 @@ One setup bisection of sg13g2_dfrbp_1 at 18.6 ps slews, from a bracket 20 % off,
 | `make test` | 298 | 7.6 |
 | `make qcrit` | 554 | 17.2 |
 | `make liberty-check` | 1673 | 50.2 |
-| `make liberty-tests`, `findings-ci`, `crosscheck` | 28 | 0.6 |
+| `make liberty-tests`, `findings-ci`, `crosscheck` | 28 | 0.5 |
 | `signoff run signoff/qcrit.toml` | 1418 | 44.8 |
 | `signoff run signoff/nipcharge.toml` | 721 | 23.1 |
 | all | 4763 | 145.4 |

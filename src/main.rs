@@ -928,6 +928,7 @@ fn unseen_points(args: UnseenArgs) -> Result<()> {
     let pool = Pool::new(kit, args.runs.clone(), None, workers(args.workers))?.reporting("unseen");
 
     let mut comparisons = Vec::new();
+    let mut checks = Vec::new();
     for path in &args.libs {
         let library = Library::read(path)?;
         if library.cells.is_empty() {
@@ -938,16 +939,21 @@ fn unseen_points(args: UnseenArgs) -> Result<()> {
             let netlist = shared.clone().unwrap_or_else(|| build.join("netlist").join(format!("{}.sp", cell.name)));
             let bench = Bench { decks: &decks, found: &found, netlist: &netlist, models: &models, electrical: &electrical };
             let written = unseen::chosen(unseen::written_arcs(cell)?, args.arc.as_deref());
-            comparisons.extend(unseen::compare_cell(&bench, &pool, &written)?);
+            let (compared, checked) = unseen::compare_cell(&bench, &pool, &written)?;
+            comparisons.extend(compared);
+            checks.extend(checked);
         }
     }
     if let Some(points) = &args.points {
-        let lines: String = comparisons.iter().map(|c| format!("{}\n", c.line())).collect();
+        let lines: String = comparisons.iter().map(|c| c.line()).chain(checks.iter().map(|c| c.line())).map(|l| l + "\n").collect();
         files::write_atomic(points, lines.as_bytes())?;
     }
-    let figures = unseen::Figures::of(&comparisons);
+    for check in checks.iter().filter(|c| c.over_bound()) {
+        println!("over the bound: {}", check.line());
+    }
+    let figures = unseen::Figures::of(&comparisons, &checks);
     print!("{}", figures.print());
-    if args.arc.is_some() && comparisons.is_empty() {
+    if args.arc.is_some() && comparisons.is_empty() && checks.is_empty() {
         return Err(Error(format!("no timing group of the libraries starts with '{}'", args.arc.unwrap_or_default())));
     }
     if args.strict && figures.over_bound > 0 {

@@ -162,7 +162,7 @@ fn every_arc(name: &str) {
             let m = constraint::measure_points(&cell.bench(), &pool, arc, std::slice::from_ref(&at)).remove(0).unwrap();
             let short = m.value - (0.3 * m.value.abs()).max(2e-12);
             let mut text = format!("{name} {} {} {}: {:.2} ps, worst side state {}, {} runs;", arc.pin, arc.timing_type, edge.name(), m.value * 1e12, m.side, m.runs);
-            for (job, expect) in constraint::fixed_decks(&cell.bench(), arc, &at, &[m.value, short]).unwrap() {
+            for (job, expect, _) in constraint::fixed_decks(&cell.bench(), arc, &at, &[m.value, short]).unwrap() {
                 let out = pool.run_all(std::slice::from_ref(&job), |_, _| Ok(())).remove(0).unwrap();
                 let v = constraint::verdicts(&out.stdout, &expect).unwrap();
                 let worst = job.name.ends_with(&m.side);
@@ -229,22 +229,23 @@ fn setup_over_the_first_clock_slew_interval() {
     std::fs::remove_dir_all(&cell.build).ok();
 }
 
-/// One bisection's cost from the wide bracket and from a neighbour's bracket, on one worker.
-#[test]
-fn one_bisection_costs() {
+/// One search's cost from the wide bracket and from a neighbour's bracket 20 % off, on one
+/// worker, at the grid's first point.
+fn search_costs(name: &str, pin: &str, timing_type: &str, edge: Edge) {
     let _turn = turn();
-    let cell = cell("sg13g2_dfrbp_1", "costs");
+    let cell = cell(name, &format!("costs-{timing_type}"));
     let pool = Pool::new(common::kit(), cell.build.join("runs"), None, 1).unwrap();
     let slew = grid()[0];
-    let arc = cell.arc("D", "setup_rising");
+    let arc = cell.arc(pin, timing_type);
     let before = cpu::children().unwrap();
-    let wide = measured(&cell, &pool, &arc, &[point(Edge::Rise, slew, slew)]).remove(0);
+    let wide = measured(&cell, &pool, &arc, &[point(edge, slew, slew)]).remove(0);
     let middle = cpu::children().unwrap();
-    let near = ConstraintPoint { bracket: Some(constraint::neighbour_bracket(wide.value * 1.2)), ..point(Edge::Rise, slew, slew) };
+    let near = ConstraintPoint { bracket: Some(constraint::neighbour_bracket(wide.value * 1.2)), ..point(edge, slew, slew) };
     let narrow = measured(&cell, &pool, &arc, &[near]).remove(0);
     let after = cpu::children().unwrap();
     eprintln!(
-        "setup bisection: wide bracket {} runs, {:.1} CPU s; neighbour bracket 20 % off, {} runs, {:.1} CPU s; values {:.2} and {:.2} ps",
+        "{name} {pin} {timing_type} {}: wide bracket {} runs, {:.1} CPU s; neighbour bracket 20 % off, {} runs, {:.1} CPU s; values {:.2} and {:.2} ps",
+        edge.name(),
         wide.runs,
         middle - before,
         narrow.runs,
@@ -254,6 +255,16 @@ fn one_bisection_costs() {
     );
     assert!((wide.value - narrow.value).abs() <= constraint::RESOLUTION_PS * 1e-12 * 1.001);
     std::fs::remove_dir_all(&cell.build).ok();
+}
+
+#[test]
+fn one_bisection_costs() {
+    search_costs("sg13g2_dfrbp_1", "D", "setup_rising", Edge::Rise);
+}
+
+#[test]
+fn one_hold_search_of_the_latch_costs() {
+    search_costs("sg13g2_dlhrq_1", "D", "hold_falling", Edge::Rise);
 }
 
 /// Every constraint table of sg13g2_dfrbp_1 on the shipped 4×4 grid, on two workers, with the

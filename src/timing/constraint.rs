@@ -1,14 +1,15 @@
-//! Setup, hold, recovery, removal and minimum pulse width, each point bisected in one ngspice
+//! Setup, hold, recovery, removal and minimum pulse width, each point searched in one ngspice
 //! deck. A save deck runs the write of the start value once for each edge and side state, and
 //! every race of a batch starts from the state that it prints. A race deck runs a reference
-//! race with a long offset, and then bisects the offset in its control block from the caller's
-//! bracket or a wide one. Rust judges every run again from the records that the deck prints,
-//! and a point's value is the least offset that was seen to work, the greatest over the side
-//! states that put a value at stake.
+//! race with a long offset, and then searches the offset in its control block from the caller's
+//! bracket or a wide one, narrowing as the search module says. Rust judges every run again from
+//! the records that the deck prints and replays the narrowing, and a point's value is the least
+//! offset that was seen to work, the greatest over the side states that put a value at stake.
 
 use std::collections::BTreeMap;
 
 use super::race::{Behaviour, Criterion, Event, Kind, Levels, Race, Slew};
+use super::search::{End, Narrowing};
 use super::{Bench, Edge, Table};
 use crate::discover::function::Arc;
 use crate::liberty::model::{NamedTable, TimingModel};
@@ -28,9 +29,8 @@ pub struct ConstraintPoint {
     pub bracket: Option<(f64, f64)>,
 }
 
-/// Width of the last bracket in ps. Half of it is an eighth of the 2 ps floor of the accuracy
-/// bound, which leaves the rest of the bound to interpolation between grid points.
-pub const RESOLUTION_PS: f64 = 0.5;
+/// Width of the last bracket in ps.
+pub use super::search::RESOLUTION_PS;
 
 /// Push-out of the output edge over the reference run that still counts as working.
 pub const PUSH_OUT: f64 = 0.10;
@@ -279,7 +279,7 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     };
 
     let search = match fixed {
-        None => search(bench.decks, (wide_low, wide_high), point.bracket, run("reference")?, run("run")?)?,
+        None => search(bench.decks, (wide_low, wide_high), point.bracket, matches!(race.criterion, Criterion::PushOut { .. }), run("reference")?, run("run")?)?,
         Some(offsets) => render(
             &load(bench.decks, "timing_constraint_fixed.ctl")?,
             &values([
@@ -416,7 +416,7 @@ pub fn parse_state(stdout: &str, nets: &[String]) -> Result<State> {
 
 /// The control lines of one bisection around the text of a run, with the wide bracket and the
 /// caller's bracket in seconds.
-fn search(decks: &std::path::Path, wide: (f64, f64), bracket: Option<(f64, f64)>, reference: String, run: String) -> Result<String> {
+fn search(decks: &std::path::Path, wide: (f64, f64), bracket: Option<(f64, f64)>, falsi: bool, reference: String, run: String) -> Result<String> {
     let (first_phase, middle, below, above) = match bracket {
         Some((a, b)) => {
             if !(a.is_finite() && b.is_finite() && a < b) {
@@ -441,6 +441,10 @@ fn search(decks: &std::path::Path, wide: (f64, f64), bracket: Option<(f64, f64)>
             ("below", ps(below)),
             ("above", ps(above)),
             ("resolution", format!("{RESOLUTION_PS}")),
+            ("closing", format!("{}", super::search::CLOSING_PS)),
+            ("trial_share", format!("{}", super::search::TRIAL_SHARE)),
+            ("repeat_share", format!("{}", super::search::REPEAT_SHARE)),
+            ("falsi", u8::from(falsi).to_string()),
             ("run_limit", RUN_LIMIT.to_string()),
         ]),
     )
@@ -466,6 +470,8 @@ pub struct Search {
     pub runs: Vec<Run>,
     pub stop: Option<String>,
     pub bracket: Option<(f64, f64)>,
+    /// Where narrowing began: the runs before it, and its lower and upper ends in ps.
+    pub narrow: Option<(usize, f64, f64)>,
 }
 
 impl Search {
@@ -531,6 +537,12 @@ pub fn parse(stdout: &str) -> Result<Search> {
                 }
             }
             "stop" => search.stop = Some(tail.to_string()),
+            "narrow" => {
+                if search.narrow.is_some() {
+                    fail!("a second narrow record: {line}")
+                }
+                search.narrow = Some((search.runs.len(), figure(&map, "low", line)?, figure(&map, "high", line)?));
+            }
             "bracket" => search.bracket = Some((figure(&map, "low", line)?, figure(&map, "high", line)?)),
             "end" => ended = true,
             _ => fail!("unknown record: {line}"),
@@ -543,6 +555,16 @@ pub fn parse(stdout: &str) -> Result<Search> {
         fail!("the deck printed no reference run")
     }
     Ok(search)
+}
+
+/// Whether a run's output left its start level and ended at the expected rail, which is when
+/// the deck measures a delay.
+fn output_edge(run: &Run, expect: &Expect) -> bool {
+    let high = (1.0 - BAND) * expect.vdd;
+    let low = BAND * expect.vdd;
+    let ready = if expect.start == 1 { run.before > high } else { run.before < low };
+    let ends = if expect.expected == 1 { run.final_lo > high } else { run.final_hi < low };
+    ready && ends
 }
 
 /// Whether a run works by the criterion, judged again from its printed figures.
@@ -561,9 +583,38 @@ fn works(run: &Run, expect: &Expect, limit: f64) -> Result<bool> {
     })
 }
 
+/// Replays the deck's narrowing from its narrow record on, by the rules of the search module,
+/// and gives the bracket that they end in.
+fn replay_narrowing(search: &Search, expect: &Expect, reference: &Run) -> Result<(f64, f64)> {
+    let Some((at, low, high)) = search.narrow else { fail!("the deck printed no narrow record") };
+    let falsi = matches!(expect.criterion, Criterion::PushOut { .. });
+
+    // the limit and each excess as the deck holds them, through printed strings
+    let printed = |x: f64| -> f64 { format!("{x:.5e}").parse().expect("a formatted number") };
+    let limit = printed(reference.delay * (1.0 + PUSH_OUT));
+    let excess = |run: &Run| (falsi && output_edge(run, expect)).then(|| printed(run.delay - limit));
+
+    let before = || std::iter::once(reference).chain(&search.runs[..at]);
+    let end = |offset: f64, worked: bool| {
+        before().filter(|r| r.works == worked && (r.offset - offset).abs() < 1e-3).last().map(|r| End { offset: r.offset, excess: excess(r) })
+    };
+    let (Some(low_end), Some(high_end)) = (end(low, false), end(high, true)) else {
+        fail!("the narrow record's ends {low} and {high} ps are not a failing and a working run before it")
+    };
+    let mut bracket = Narrowing::new(low_end, false, high_end, true, falsi)?;
+    for run in &search.runs[at..] {
+        let Some(step) = bracket.allows(run.offset) else {
+            fail!("the deck ran {} ps where the search gives {} ps", run.offset, bracket.next().0)
+        };
+        bracket.record(run.offset, run.works, excess(run), step);
+    }
+    Ok((bracket.low.offset, bracket.high.offset))
+}
+
 /// The least working offset in seconds, from one deck's records. The runs must agree with the
-/// deck's own verdicts, every failing offset must lie below every working one, and the last
-/// bracket must be no wider than the resolution.
+/// deck's own verdicts, every failing offset must lie below every working one, the narrowing
+/// must follow the search module's rules, and the last bracket must be no wider than the
+/// resolution.
 pub fn judge(search: &Search, expect: &Expect) -> Result<f64> {
     if let Some(reason) = &search.stop {
         fail!("no value: {reason}")
@@ -599,6 +650,10 @@ pub fn judge(search: &Search, expect: &Expect) -> Result<f64> {
     let ran = |offset: f64, worked: bool| std::iter::once(reference).chain(&search.runs).any(|r| r.works == worked && (r.offset - offset).abs() < 1e-3);
     if !ran(low, false) || !ran(high, true) || (high - working).abs() >= 1e-3 {
         fail!("the deck's bracket {low} to {high} ps is not that of its runs, which work from {working} ps")
+    }
+    let (replayed_low, replayed_high) = replay_narrowing(search, expect, reference)?;
+    if (replayed_low - low).abs() >= 1e-3 || (replayed_high - high).abs() >= 1e-3 {
+        fail!("the deck's bracket {low} to {high} ps is not the replayed one, {replayed_low} to {replayed_high} ps")
     }
     if high - low > RESOLUTION_PS * (1.0 + 1e-6) {
         fail!("the last bracket from {low} to {high} ps is wider than {RESOLUTION_PS} ps")
@@ -722,14 +777,24 @@ pub fn measure_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[Constrain
 /// Decks that run each side state's race at fixed offsets in seconds, after the reference run,
 /// with no bisection: the plain check of a table value. Each run makes the whole write again
 /// rather than starting from a saved state, so the check does not share the bisection's start.
-pub fn fixed_decks(bench: &Bench, arc: &Arc, point: &ConstraintPoint, offsets: &[f64]) -> Result<Vec<(Job, Expect)>> {
+pub fn fixed_decks(bench: &Bench, arc: &Arc, point: &ConstraintPoint, offsets: &[f64]) -> Result<Vec<(Job, Expect, String)>> {
     let (kind, _) = Kind::of(&arc.timing_type)?;
     let races = Behaviour::of(bench.found)?.races(arc, point.edge)?;
     races
         .iter()
         .map(|race| {
             let (deck, expect) = deck(bench, arc, kind, race, point, Some(offsets), None)?;
-            Ok((Job { name: format!("{} {} {} fixed {}", bench.found.cell, arc.pin, arc.timing_type, race.side_name()), deck }, expect))
+            let name = format!(
+                "{} {} {} {} fixed {} at slews {} and {} ps",
+                bench.found.cell,
+                arc.pin,
+                arc.timing_type,
+                point.edge.name(),
+                race.side_name(),
+                ps(point.constrained_slew),
+                ps(point.related_slew)
+            );
+            Ok((Job { name, deck }, expect, race.side_name()))
         })
         .collect()
 }
@@ -744,6 +809,41 @@ pub fn verdicts(stdout: &str, expect: &Expect) -> Result<Vec<(f64, bool)>> {
     }
     let limit = reference.delay * (1.0 + PUSH_OUT);
     search.runs.iter().map(|r| Ok((r.offset * 1e-12, works(r, expect, limit)?))).collect()
+}
+
+/// One side state of a point run at the table value less and plus the bound.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SideVerdict {
+    pub side: String,
+    pub works_below: bool,
+    pub works_above: bool,
+}
+
+/// Runs each point at its value less and plus the bound, in every side state that gives its
+/// edge a job. Two runs a side state and its reference replace a search of six to nine.
+pub fn check_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint], values: &[f64]) -> Vec<Result<Vec<SideVerdict>>> {
+    let mut planned: Vec<Result<Vec<(Job, Expect, String)>>> = Vec::new();
+    for (point, &value) in points.iter().zip(values) {
+        let bound = super::grid::bound(value);
+        planned.push(fixed_decks(bench, arc, point, &[value - bound, value + bound]));
+    }
+    let jobs: Vec<Job> = planned.iter().flatten().flatten().map(|(job, _, _)| job.clone()).collect();
+    let expects: BTreeMap<String, Expect> = planned.iter().flatten().flatten().map(|(job, expect, _)| (job.name.clone(), *expect)).collect();
+    let mut outcomes = pool.run_all(&jobs, |job, stdout| verdicts(stdout, &expects[&job.name]).map(|_| ())).into_iter();
+    planned
+        .into_iter()
+        .map(|decks| {
+            let decks = decks?;
+            let mut sides = Vec::new();
+            for (job, expect, side) in decks {
+                let outcome = outcomes.next().expect("one outcome a deck");
+                let runs = outcome.and_then(|o| verdicts(&o.stdout, &expect)).map_err(|e| Error(format!("{}: {e}", job.name)))?;
+                let [(_, works_below), (_, works_above)] = runs[..] else { fail!("{}: {} runs for two offsets", job.name, runs.len()) };
+                sides.push(SideVerdict { side, works_below, works_above });
+            }
+            Ok(sides)
+        })
+        .collect()
 }
 
 /// Direct bisections at arbitrary points of one constraint arc (timing_type setup_*, hold_*,
@@ -883,28 +983,46 @@ mod tests {
         text + tail
     }
 
-    /// Runs the search template in ngspice around a stand-in run that works at every offset
-    /// from `threshold` ps up, on a wide bracket of -1000 to 1000 ps. Gives the offsets run
-    /// and the judged value or its error.
-    fn searched(threshold: f64, bracket: Option<(f64, f64)>) -> (Vec<f64>, Result<f64>) {
-        let run = |record: &str| {
-            format!(
-                "  let works = $offset ge {threshold}\n  let level = works * 1.2\n  \
-                 echo nipcharge {record} offset=$offset before=0 final_lo=$&level final_hi=$&level swing_lo=0 swing_hi=$&level delay=0 works=$&works"
-            )
-        };
+    /// Runs the search template in ngspice around a stand-in run, on a wide bracket of -1000 to
+    /// 1000 ps. Gives the offsets run and the judged value or its error.
+    fn searched_with(run: &dyn Fn(&str) -> String, criterion: Criterion, bracket: Option<(f64, f64)>, name: &str) -> (Vec<f64>, Result<f64>) {
         let decks = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
-        let body = search(&decks, (-1000e-12, 1000e-12), bracket, run("reference"), run("run")).unwrap();
+        let falsi = matches!(criterion, Criterion::PushOut { .. });
+        let body = search(&decks, (-1000e-12, 1000e-12), bracket, falsi, run("reference"), run("run")).unwrap();
         let deck = format!("* search template\nV1 1 0 1\nR1 1 0 1k\n.control\n{body}\necho nipcharge end\n.endc\n.end\n");
-        let dir = std::env::temp_dir().join(format!("nipcharge-test-constraint-search-{}-{threshold}-{bracket:?}", std::process::id()));
+        let dir = std::env::temp_dir().join(format!("nipcharge-test-constraint-search-{}-{name}-{bracket:?}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         std::fs::write(dir.join("search.sp"), deck).unwrap();
         let output = std::process::Command::new("ngspice").arg("-b").arg("search.sp").current_dir(&dir).output().unwrap();
         std::fs::remove_dir_all(&dir).unwrap();
         let stdout = String::from_utf8_lossy(&output.stdout);
         let found = parse(&stdout).unwrap();
-        let expect = Expect { start: 0, expected: 1, criterion: Criterion::Ends, vdd: 1.2, wide: (-1000.0, 1000.0) };
+        let expect = Expect { start: 0, expected: 1, criterion, vdd: 1.2, wide: (-1000.0, 1000.0) };
         (found.runs.iter().map(|r| r.offset).collect(), judge(&found, &expect))
+    }
+
+    /// A stand-in that works at every offset from `threshold` ps up.
+    fn searched(threshold: f64, bracket: Option<(f64, f64)>) -> (Vec<f64>, Result<f64>) {
+        let run = |record: &str| {
+            format!(
+                "  let works = $offset ge {threshold}\n  let ready = 1\n  let final_ok = works\n  let level = works * 1.2\n  let delay = 0\n  \
+                 echo nipcharge {record} offset=$offset before=0 final_lo=$&level final_hi=$&level swing_lo=0 swing_hi=$&level delay=0 works=$&works"
+            )
+        };
+        searched_with(&run, Criterion::Ends, bracket, &format!("ends-{threshold}"))
+    }
+
+    /// A setup-like stand-in: no output edge up to `lost` ps, and above it a delay of
+    /// 100 + `scale` / (offset - `lost`) ps, which works within 10 % of the reference's.
+    fn searched_push_out(lost: f64, scale: f64, bracket: Option<(f64, f64)>) -> (Vec<f64>, Result<f64>) {
+        let run = |record: &str| {
+            format!(
+                "  let ready = 1\n  let final_ok = $offset gt {lost}\n  let level = final_ok * 1.2\n  let delay = 0\n  \
+                 if final_ok\n    let delay = 100 + {scale} / ($offset - {lost})\n  end\n  let works = final_ok * (delay le $limit)\n  \
+                 echo nipcharge {record} offset=$offset before=0 final_lo=$&level final_hi=$&level swing_lo=0 swing_hi=$&level delay=$&delay works=$&works"
+            )
+        };
+        searched_with(&run, Criterion::PushOut { from_first: false }, bracket, &format!("push-{lost}-{scale}"))
     }
 
     fn close_above(value: f64, threshold: f64) {
@@ -915,7 +1033,7 @@ mod tests {
     fn a_caller_bracket_that_holds_the_edge_checks_both_ends_and_halves() {
         let (offsets, value) = searched(117.3, Some((100e-12, 140e-12)));
         assert_eq!(offsets[..2], [100.0, 140.0]);
-        assert_eq!(offsets.len(), 2 + 7, "{offsets:?}");
+        assert_eq!(offsets.len(), 2 + 9, "{offsets:?}");
         close_above(value.unwrap(), 117.3);
     }
 
@@ -974,19 +1092,69 @@ mod tests {
         assert!(parse(&format!("{good}nipcharge run offset=1\n")).is_err(), "after the end");
     }
 
-    #[test]
-    fn a_bisection_that_ends_just_past_its_step_is_refused() {
-        // 0.5 ps wide: taken; 0.51 ps wide: the deck stopped too early
+    /// Records of a setup search that halves from a failing run with no output edge at 100 ps
+    /// and a working one at 120 ps, down to `trials` runs, around an edge at 119.42 ps.
+    fn halving_output(trials: usize) -> (String, (f64, f64)) {
         let limit = 178.9 * 1.1;
-        let runs = [(100.0, 0.0, false), (120.0, limit - 1.0, true), (119.5, limit + 1.0, false)];
-        let out = deck_output(&runs, "nipcharge bracket low=119.5 high=120\nnipcharge end\n");
-        assert!((judge(&parse(&out).unwrap(), &setup()).unwrap() - 120e-12).abs() < 1e-18);
-        let runs = [(100.0, 0.0, false), (120.0, limit - 1.0, true), (119.49, limit + 1.0, false)];
-        let out = deck_output(&runs, "nipcharge bracket low=119.49 high=120\nnipcharge end\n");
+        let mut runs = vec![(100.0, 0.0, false), (120.0, limit - 1.0, true)];
+        let mut bracket = Narrowing::new(End { offset: 100.0, excess: None }, false, End { offset: 120.0, excess: Some(-1.0) }, true, true).unwrap();
+        for _ in 0..trials {
+            let (x, step) = bracket.next();
+            let works = x >= 119.42;
+            runs.push((x, if works { limit - 1.0 } else { 0.0 }, works));
+            bracket.record(x, works, None, step);
+        }
+        let (low, high) = (bracket.low.offset, bracket.high.offset);
+        let mut text = deck_output(&runs[..2], "nipcharge narrow low=100 high=120\n");
+        for &(offset, delay, works) in &runs[2..] {
+            text.push_str(&record("run", offset, delay, works));
+            text.push('\n');
+        }
+        (text + &format!("nipcharge bracket low={low} high={high}\nnipcharge end\n"), (low, high))
+    }
+
+    #[test]
+    fn a_search_that_ends_just_past_its_resolution_is_refused() {
+        // eight halvings leave 0.078 ps: taken; seven leave 0.156 ps: the deck stopped too early
+        let (out, (_, high)) = halving_output(8);
+        assert!((judge(&parse(&out).unwrap(), &setup()).unwrap() - high * 1e-12).abs() < 1e-18);
+        let (out, _) = halving_output(7);
         assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("wider"));
+    }
+
+    #[test]
+    fn a_deck_that_strays_from_the_search_rules_is_refused() {
+        let (out, (low, high)) = halving_output(8);
         // a bracket end that no run gave
-        let out = deck_output(&runs, "nipcharge bracket low=119.6 high=120\nnipcharge end\n");
-        assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("not that of its runs"));
+        let moved = out.replace(&format!("bracket low={low}"), "bracket low=119.3");
+        assert!(judge(&parse(&moved).unwrap(), &setup()).unwrap_err().0.contains("not that of its runs"));
+        // the first halving run somewhere else
+        let strayed = out.replace("offset=110 ", "offset=111 ");
+        assert!(judge(&parse(&strayed).unwrap(), &setup()).unwrap_err().0.contains("where the search gives 110 ps"));
+        // narrow ends that are not runs, a second narrow record, and none
+        let ends = out.replace("narrow low=100 high=120", "narrow low=101 high=120");
+        assert!(judge(&parse(&ends).unwrap(), &setup()).unwrap_err().0.contains("not a failing and a working run"));
+        assert!(parse(&out.replace("nipcharge narrow low=100 high=120\n", "nipcharge narrow low=100 high=120\nnipcharge narrow low=100 high=120\n")).is_err());
+        assert!(parse(&out.replace("narrow low=100 high=120", "narrow low=100 high=x")).is_err(), "garbled");
+        let none = out.replace("nipcharge narrow low=100 high=120\n", "");
+        assert!(judge(&parse(&none).unwrap(), &setup()).unwrap_err().0.contains("no narrow record"));
+        assert!((high - low) < RESOLUTION_PS);
+    }
+
+    #[test]
+    fn a_push_out_search_narrows_by_false_position_in_the_deck() {
+        // reference delay at 1000 ps and the offset where the delay reaches 1.1 times it
+        let reference = 100.0 + 200.0 / 950.0;
+        let root = 50.0 + 200.0 / (1.1 * reference - 100.0);
+        let (offsets, value) = searched_push_out(50.0, 200.0, Some((60e-12, 80e-12)));
+        close_above(value.unwrap(), root);
+        let (halved, value) = searched(root, Some((60e-12, 80e-12)));
+        close_above(value.unwrap(), root);
+        assert!(offsets.len() < halved.len(), "{offsets:?} against {halved:?}");
+        // the lower end loses the output edge, so the narrowing starts by halving
+        let (offsets, value) = searched_push_out(62.0, 50.0, Some((60e-12, 80e-12)));
+        close_above(value.unwrap(), 62.0 + 50.0 / (1.1 * (100.0 + 50.0 / 938.0) - 100.0));
+        assert_eq!(offsets[2], 70.0, "{offsets:?}");
     }
 
     #[test]

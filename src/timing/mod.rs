@@ -9,6 +9,7 @@ pub mod delay;
 pub mod grid;
 pub mod power;
 pub mod race;
+pub mod search;
 pub mod record;
 pub mod stimulus;
 pub mod table;

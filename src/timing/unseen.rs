@@ -1,12 +1,14 @@
 //! The unseen-point bench: direct ngspice runs at points that the characterisation never saw,
-//! against the written Liberty by bilinear interpolation (check C1).
+//! against the written Liberty by bilinear interpolation (check C1). A delay or slew point is
+//! one run compared as a value. A constraint point is run at the table value less and plus the
+//! bound, and the cell must be disturbed at the first and work at the second.
 
 use std::fmt::Write as _;
 
-use super::constraint::{self, ConstraintPoint};
+use super::constraint::{self, ConstraintPoint, SideVerdict};
 use super::delay;
 use super::grid::{bound, unseen_points};
-use super::{Bench, Edge, Table};
+use super::{Bench, Edge};
 use crate::discover::function::Arc;
 use crate::liberty::model::NamedTable;
 use crate::liberty::{self, Values};
@@ -76,6 +78,49 @@ impl Comparison {
     }
 }
 
+/// One constraint point run at the table value less and plus the bound.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Check {
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
+    pub x: f64,
+    pub y: f64,
+    pub table: f64,
+    pub bound: f64,
+    pub sides: Vec<SideVerdict>,
+}
+
+impl Check {
+    /// Side states that fail at the value plus the bound: the table is too small for them.
+    pub fn failing_above(&self) -> Vec<&str> {
+        self.sides.iter().filter(|s| !s.works_above).map(|s| s.side.as_str()).collect()
+    }
+
+    /// The side states disturbed at the value less the bound; none means the table is too large.
+    pub fn disturbed_below(&self) -> Vec<&str> {
+        self.sides.iter().filter(|s| !s.works_below).map(|s| s.side.as_str()).collect()
+    }
+
+    pub fn over_bound(&self) -> bool {
+        self.sides.is_empty() || !self.failing_above().is_empty() || self.disturbed_below().is_empty()
+    }
+
+    pub fn line(&self) -> String {
+        let (below, above) = ((self.table - self.bound) * 1e12, (self.table + self.bound) * 1e12);
+        let verdict = if self.sides.is_empty() {
+            "no side state was run, over the bound".to_string()
+        } else if !self.failing_above().is_empty() {
+            format!("side state {} fails at {above:.3} ps, over the bound above", self.failing_above().join(", "))
+        } else if self.disturbed_below().is_empty() {
+            format!("every side state works at {below:.3} ps, over the bound below")
+        } else {
+            format!("works at {above:.3} ps in every side state and is disturbed at {below:.3} ps in side state {}", self.disturbed_below().join(", "))
+        };
+        format!("{} {} {} at {:.2} ps, {:.2} ps: table {:.3} ps, {verdict}", self.cell, self.arc, self.kind, self.x * 1e12, self.y * 1e12, self.table * 1e12)
+    }
+}
+
 /// The figures that the bench prints.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Figures {
@@ -85,14 +130,16 @@ pub struct Figures {
 }
 
 impl Figures {
-    pub fn of(comparisons: &[Comparison]) -> Figures {
+    /// Counts every point of both kinds; the worst error is that of the points compared as
+    /// values, since a constraint point is only inside or outside its bound.
+    pub fn of(comparisons: &[Comparison], checks: &[Check]) -> Figures {
         let worst = comparisons.iter().fold(None::<&Comparison>, |w, c| match w {
             Some(w) if w.share() >= c.share() => Some(w),
             _ => Some(c),
         });
         Figures {
-            points: comparisons.len(),
-            over_bound: comparisons.iter().filter(|c| c.over_bound()).count(),
+            points: comparisons.len() + checks.len(),
+            over_bound: comparisons.iter().filter(|c| c.over_bound()).count() + checks.iter().filter(|c| c.over_bound()).count(),
             worst: worst.cloned(),
         }
     }
@@ -181,9 +228,10 @@ fn delay_quantity(kind: &str) -> Result<(Edge, bool)> {
 }
 
 /// Every delay, transition and constraint table of one written cell against direct runs.
-pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc]) -> Result<Vec<Comparison>> {
+pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc]) -> Result<(Vec<Comparison>, Vec<Check>)> {
     let cell = &bench.found.cell;
     let mut out = Vec::new();
+    let mut checks = Vec::new();
     for group in written {
         let arc = discovered(&bench.found.function.arcs, group)?;
         let delay_tables: Vec<&NamedTable> =
@@ -226,33 +274,25 @@ pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc]) -> Resul
             let edge = if table.kind == "rise_constraint" { Edge::Rise } else { Edge::Fall };
             let one_axis = table.table.index_2.is_empty();
             let points = unseen_points(&table.table);
-            let requests = constraint_requests(&table.table, edge, &points, one_axis)?;
-            let results = constraint::measure_constraints(bench, pool, arc, &requests);
-            for ((x, y), result) in points.iter().zip(results) {
-                let simulated = result.map_err(|e| crate::Error(format!("{cell} {} {} at {x:e}, {y:e}: {e}", label(group), table.kind)))?;
-                out.push(Comparison {
-                    cell: cell.clone(),
-                    arc: label(group),
-                    kind: table.kind.clone(),
-                    x: *x,
-                    y: *y,
-                    table: table.table.interpolate(*x, *y)?,
-                    simulated,
-                });
+            let requests = constraint_requests(edge, &points, one_axis);
+            let values: Vec<f64> = points.iter().map(|&(x, y)| table.table.interpolate(x, y)).collect::<Result<_>>()?;
+            let results = constraint::check_points(bench, pool, arc, &requests, &values);
+            for (((x, y), value), result) in points.iter().zip(&values).zip(results) {
+                let sides = result.map_err(|e| crate::Error(format!("{cell} {} {} at {x:e}, {y:e}: {e}", label(group), table.kind)))?;
+                checks.push(Check { cell: cell.clone(), arc: label(group), kind: table.kind.clone(), x: *x, y: *y, table: *value, bound: bound(*value), sides });
             }
         }
     }
-    Ok(out)
+    Ok((out, checks))
 }
 
-/// Bisection requests at the unseen points, each bracketed around the table's own value.
-fn constraint_requests(table: &Table, edge: Edge, points: &[(f64, f64)], one_axis: bool) -> Result<Vec<ConstraintPoint>> {
+/// Requests at the unseen points of a constraint table.
+fn constraint_requests(edge: Edge, points: &[(f64, f64)], one_axis: bool) -> Vec<ConstraintPoint> {
     points
         .iter()
         .map(|&(x, y)| {
-            let guess = table.interpolate(x, y)?;
             let (constrained_slew, related_slew) = if one_axis { (x, x) } else { (x, y) };
-            Ok(ConstraintPoint { edge, constrained_slew, related_slew, bracket: Some(constraint::table_bracket(guess)) })
+            ConstraintPoint { edge, constrained_slew, related_slew, bracket: None }
         })
         .collect()
 }
@@ -278,7 +318,7 @@ mod tests {
     fn worst_is_the_greatest_share_of_the_bound_in_either_order() {
         let (small, large) = (comparison(101e-12, 100e-12), comparison(13e-12, 10e-12));
         for list in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
-            let f = Figures::of(&list);
+            let f = Figures::of(&list, &[]);
             assert_eq!(f.points, 2);
             assert_eq!(f.over_bound, 1);
             assert_eq!(f.worst.as_ref(), Some(&large));
@@ -287,10 +327,10 @@ mod tests {
 
     #[test]
     fn figures_print_as_signoff_reads_them() {
-        let f = Figures::of(&[comparison(103e-12, 100e-12)]);
+        let f = Figures::of(&[comparison(103e-12, 100e-12)], &[]);
         let text = f.print();
         assert!(text.starts_with("points = 1\nover_bound = 0\nworst_pct = 3.000\nworst_ps = 3.000\n"), "{text}");
-        assert_eq!(Figures::of(&[]).print(), "points = 0\nover_bound = 0\n");
+        assert_eq!(Figures::of(&[], &[]).print(), "points = 0\nover_bound = 0\n");
     }
 
     #[test]
@@ -331,12 +371,67 @@ mod tests {
         assert!(delay_quantity("rise_power").is_err());
     }
 
+    /// A stand-in cell whose side states work from their own true values up, checked around a
+    /// table value of 100 ps with its 5 ps bound.
+    fn stand_in(sides: &[(&str, f64)]) -> Check {
+        let (table, bound) = (100e-12, 5e-12);
+        let sides = sides
+            .iter()
+            .map(|&(side, truth)| SideVerdict { side: side.into(), works_below: table - bound >= truth, works_above: table + bound >= truth })
+            .collect();
+        Check { cell: "c".into(), arc: "D from CLK setup_rising".into(), kind: "rise_constraint".into(), x: 2e-11, y: 4e-11, table, bound, sides }
+    }
+
     #[test]
-    fn constraint_requests_bracket_the_table_value() {
-        let t = Table::new(vec![1e-11, 3e-11], vec![1e-11, 3e-11], vec![vec![100e-12, 60e-12], vec![80e-12, 40e-12]]).unwrap();
-        let r = constraint_requests(&t, Edge::Rise, &[(2e-11, 2e-11)], false).unwrap();
-        let ((low, high), (want_low, want_high)) = (r[0].bracket.unwrap(), constraint::table_bracket(70e-12));
-        assert!((low - want_low).abs() < 1e-18 && (high - want_high).abs() < 1e-18, "{low:e} {high:e}");
-        assert_eq!((r[0].constrained_slew, r[0].related_slew), (2e-11, 2e-11));
+    fn a_constraint_point_just_inside_the_bound_passes_on_either_side() {
+        for truth in [104.9e-12, 95.1e-12] {
+            let check = stand_in(&[("D=1", truth)]);
+            assert!(!check.over_bound(), "{}", check.line());
+        }
+        assert!(stand_in(&[("D=1", 104.9e-12)]).line().ends_with("works at 105.000 ps in every side state and is disturbed at 95.000 ps in side state D=1"));
+    }
+
+    #[test]
+    fn a_constraint_point_just_past_the_bound_fails_with_its_side_named() {
+        let above = stand_in(&[("D=1", 105.1e-12)]);
+        assert!(above.over_bound());
+        assert!(above.line().ends_with("side state D=1 fails at 105.000 ps, over the bound above"), "{}", above.line());
+        let below = stand_in(&[("D=1", 94.9e-12)]);
+        assert!(below.over_bound());
+        assert!(below.line().ends_with("every side state works at 95.000 ps, over the bound below"), "{}", below.line());
+        let none = Check { sides: vec![], ..stand_in(&[]) };
+        assert!(none.over_bound());
+    }
+
+    #[test]
+    fn one_side_state_disturbed_below_is_enough_in_either_order() {
+        for sides in [[("D=1", 96e-12), ("D=0", 90e-12)], [("D=0", 90e-12), ("D=1", 96e-12)]] {
+            let check = stand_in(&sides);
+            assert!(!check.over_bound(), "{}", check.line());
+            assert_eq!(check.disturbed_below(), ["D=1"]);
+        }
+        // a second side state past the bound above fails the point in either order
+        for sides in [[("D=1", 96e-12), ("D=0", 105.5e-12)], [("D=0", 105.5e-12), ("D=1", 96e-12)]] {
+            let check = stand_in(&sides);
+            assert!(check.over_bound());
+            assert_eq!(check.failing_above(), ["D=0"]);
+        }
+    }
+
+    #[test]
+    fn checks_count_as_points_and_over_the_bound() {
+        let comparisons = [comparison(101e-12, 100e-12)];
+        let checks = [stand_in(&[("D=1", 100e-12)]), stand_in(&[("D=1", 110e-12)])];
+        let figures = Figures::of(&comparisons, &checks);
+        assert_eq!((figures.points, figures.over_bound), (3, 1));
+        assert_eq!(figures.worst.unwrap().table, 101e-12);
+    }
+
+    #[test]
+    fn constraint_requests_start_no_search() {
+        let r = constraint_requests(Edge::Rise, &[(2e-11, 3e-11), (4e-11, 0.0)], false);
+        assert_eq!((r[0].constrained_slew, r[0].related_slew, r[0].bracket), (2e-11, 3e-11, None));
+        let r = constraint_requests(Edge::Fall, &[(4e-11, 0.0)], true);
+        assert_eq!((r[0].constrained_slew, r[0].related_slew), (4e-11, 4e-11));
     }
 }

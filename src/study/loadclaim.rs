@@ -831,7 +831,7 @@ impl Runs<'_> {
         let search = Job { name: format!("cost of {} from the full history", row.label()), deck };
         let out = self.pool.run_all(&[search], |_, _| Ok(())).remove(0)?;
         let judged = qcrit::judge_search(&row, self.settings, &qcrit::record::parse(&out.stdout)?).map_err(crate::Error)?;
-        let without = crate::sim::cpu::children()? - before;
+        let without = child_seconds(before, crate::sim::cpu::children()?);
 
         let before = crate::sim::cpu::children()?;
         let out = self.pool.run_all(&[history], |_, _| Ok(())).remove(0)?;
@@ -841,7 +841,7 @@ impl Runs<'_> {
         let restart = Job { name: format!("cost of {} from its saved state", row.label()), deck: self.restart(found, target, load, &saved, &file)? };
         let out = self.pool.run_all(&[restart], |_, _| Ok(())).remove(0)?;
         let (bracket, _) = qcrit::judge_restart(&row, self.settings, &out.stdout).map_err(crate::Error)?;
-        let with = crate::sim::cpu::children()? - before;
+        let with = child_seconds(before, crate::sim::cpu::children()?);
 
         if (bracket.value() - judged.bracket.value()).abs() > QCRIT_BOUND_FC {
             fail!(
@@ -856,6 +856,11 @@ impl Runs<'_> {
         }
         Ok((with, without))
     }
+}
+
+/// CPU seconds of the children that finished between two readings of their count.
+fn child_seconds(before: f64, after: f64) -> f64 {
+    after - before
 }
 
 #[cfg(test)]
@@ -900,6 +905,16 @@ mod tests {
         assert!((p.qcrit_difference() - 0.28).abs() < 1e-12);
         // -3 / 100 = -0.03; swapped -0.03093
         assert!((p.delay_error() + 0.03).abs() < 1e-12, "{}", p.delay_error());
+    }
+
+    #[test]
+    fn cost_interval_holds_the_later_child_alone() {
+        // stat lines after a 0.3 s child (20 + 10 ticks) and after a further 0.1 s child
+        let stat = |user: u32, system: u32| format!("4242 (nipcharge) S 1 4242 4242 0 -1 4194304 900 0 0 0 250 30 {user} {system} 20 0 9 0 100 1000 200");
+        let before = crate::sim::cpu::seconds(&stat(20, 10)).unwrap().1;
+        let after = crate::sim::cpu::seconds(&stat(28, 12)).unwrap().1;
+        let spent = child_seconds(before, after);
+        assert!((spent - 0.1).abs() < 1e-9, "{spent} s");
     }
 
     #[test]

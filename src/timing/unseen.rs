@@ -294,6 +294,14 @@ mod tests {
     }
 
     #[test]
+    fn comparison_line_gives_the_error_in_per_cent_and_ps() {
+        let high = comparison(103e-12, 100e-12).line();
+        assert!(high.ends_with("(+3.00 %, +3.000 ps)"), "{high}");
+        let low = comparison(97e-12, 100e-12).line();
+        assert!(low.ends_with("(-3.00 %, -3.000 ps)"), "{low}");
+    }
+
+    #[test]
     fn an_arc_that_discovery_does_not_give_fails() {
         let arcs = vec![Arc {
             pin: "Q".into(),

@@ -94,7 +94,7 @@ fn writes_end_before_the_race(name: &str) {
         for edge in constraint::edges(&cell.bench(), arc).unwrap() {
             for (constrained_slew, related_slew) in ends.iter().flat_map(|&c| ends.iter().map(move |&r| (c, r))) {
                 let point = ConstraintPoint { edge, constrained_slew, related_slew, bracket: None };
-                for (job, _) in constraint::fixed_decks(&cell.bench(), arc, &point, &[0.0, 50e-12]).unwrap() {
+                for (job, _, _) in constraint::fixed_decks(&cell.bench(), arc, &point, &[0.0, 50e-12]).unwrap() {
                     let all = ramps(&job.deck);
                     let race: Vec<f64> = all.iter().filter(|(at, _, _)| at == "ta" || at == "tb").map(|&(_, lead_in, _)| lead_in).collect();
                     assert_eq!(race.len(), 2, "{}: the race has ramps at ta and tb", job.name);

@@ -224,12 +224,14 @@ The planted faults are `[[fault]]` entries of `signoff/qcrit.toml`, and each mus
 
 | Fault | Planted by | Must fail |
 |---|---|---|
-| the second node of each cell's first loop left out of discovery, qint of sg13g2_dlhrq_1 and net5 of sg13g2_dfrbp_1 | `tests/faults/dropped_storage_node.patch`, then `make discover` | `storage_unlisted` |
-| the strike polarity rule inverted, so every strike pushes its node towards the level it stores | `tests/faults/inverted_polarity.patch`, then `cargo build --release`, which keeps the clean table | `replay_above_flips`, and the unit test `strike_pulls_away_from_the_stored_level` |
-| XN6 of sg13g2_dfrbp_1, the master's feedback pull-down, at twice its channel length | `tests/faults/long_master_pulldown.sh`, which edits `build/netlist/sg13g2_dfrbp_1.sp` and reruns nothing | `replay_below_holds` |
+| the second node of each cell's first loop left out of discovery, qint of sg13g2_dlhrq_1 and net5 of sg13g2_dfrbp_1 | `tests/faults/dropped_storage_node.patch`, then `make discover` | `storage_unlisted_ss` |
+| the strike polarity rule inverted, so every strike pushes its node towards the level it stores | `tests/faults/inverted_polarity.patch`, then `cargo build --release`, which keeps the clean table | `replay_above_flips_ss`, and the unit test `strike_pulls_away_from_the_stored_level` |
+| XN6 of sg13g2_dfrbp_1, the master's feedback pull-down, at twice its channel length | `tests/faults/long_master_pulldown.sh`, which edits `build/netlist/sg13g2_dfrbp_1.sp` and reruns nothing | `replay_below_holds_ss` |
 | the evaluator keeping the level of a net that only its pull-up may drive, instead of one that no path can drive | `tests/faults/floating_net_rule.patch` | the unit test `enable_off_keeps_the_stored_level` |
 | a table row's ps and fF divided by the unit instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
 | set and reset arcs given the timing type of the opposite forced level | `tests/faults/clear_preset_swapped.patch` | the discovery test `flip_flop_sg13g2_dfrbp_1` |
+
+A fault that names a spec row makes signoff simulate that row alone at the corners where it holds. The three faults that need a replay figure therefore name project rows of `signoff/qcrit.toml` that hold the locked figures at zero at ss alone, where the sample has 27 first-history rows, instead of the locked rows, which hold at both corners and would rerun the whole bench for each fault (DR32). The locked rows still judge both corners of the clean build. In `signoff run signoff/qcrit.toml` on the tree committed as 5f299f1 the three faults were caught at ss with 6 unlisted nets, 12 rows held above and 6 rows flipped below.
 
 The long pull-down and inverted-polarity faults leave the clean table in place. The first makes the replay meet a weaker master loop with the values of the strong one, and the second makes the replay strike each row the wrong way, so that no row flips at its value plus the bound.
 
@@ -274,9 +276,20 @@ Every arc is the one that discovery gives, with its related pin, timing type, se
 | input energy | the same deck, edges that switch no output | mean over the pin's quiet edges, one axis over the slews |
 | pin capacitance | the same deck, at the smallest grid slew | charge over swing, rising and falling |
 | leakage | `decks/timing_leakage.sp` | one DC operating point per held state, seeded from a transient that reaches it |
-| setup, hold, recovery, removal, pulse width | `decks/timing_constraint.sp` with its search block | bisection of the offset in the control block to 0.5 ps, one deck per point and side state, the greatest side state kept |
+| setup, hold, recovery, removal, pulse width | `decks/timing_constraint.sp` with its search block | search of the offset in the control block to 0.1 ps, one deck per point and side state, the greatest side state kept |
 
 Setup of a flip-flop is the offset at which clock-to-Q has pushed out by 10 % over a long setup, and hold the offset at which the captured value is lost. A latch has no output edge at its closing edge, so its setup asks that D to Q push out by at most 10 % and the value still be held after the closing edge, and its hold that Q glitch by less than 10 % of VDD and keep its value (DR8). Recovery follows setup, removal follows hold, and a pulse width is the least pulse after which the writing edge still gives its output edge within 10 %.
+
+The search first finds a bracket whose lower end fails and whose upper end works, from the caller's ends or the wide bracket, and then narrows it until it is at most 0.1 ps wide. The value is the upper end. Where the criterion is a push-out (setup, recovery, pulse width), each run with an output edge gives its push-out less the 10 % limit, and the next trial is the regula falsi estimate from the two ends. The end that two false-position trials in a row keep counts half its excess (the Illinois correction), and an estimate closer than the resolution to an end goes 0.09 ps from that end instead, so that a root as close as the estimate says closes the bracket in one run. The search halves instead where an end has no output edge, or where the last false-position trial left more than three quarters of the bracket, or more than half when it replaced the same end as the one before. Hold and removal, whose criterion is a lost value, always halve. The deck's control block runs these rules on the figures as it prints them, and the judge replays them from the records with `timing::search`, so that a deck which strays from them fails. The first library searched to 0.5 ps by halving alone (DR30).
+
+| Search at the grid's first point, on one worker | Runs, wide bracket | Runs, neighbour bracket 20 % off |
+|---|---|---|
+| setup of sg13g2_dfrbp_1, D rising, to 0.5 ps by halving (commit 9f2777e) | 15 | 9 |
+| the same to 0.1 ps by regula falsi (the tree committed as 5f299f1) | 16 | 10 |
+| hold of sg13g2_dlhrq_1, D rising, to 0.5 ps (commit 9f2777e) | 15 | 10 |
+| the same to 0.1 ps by halving (the tree committed as 5f299f1) | 17 | 12 |
+
+These come from `one_bisection_costs` and `one_hold_search_of_the_latch_costs` in `tests/timing_constraint.rs`, run at both commits on this machine with other jobs running, so we give runs and not CPU-seconds. The setup search reaches a five times finer resolution for one run more, where halving needs two or three.
 
 The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A search on the shipped grid starts from its neighbour's value with 15 % or 10 ps, whichever is larger, on either side. A midpoint on trial, and a point of the unseen bench, start from the value that the table interpolates there with the accuracy bound on either side, because that is where we expect the value. An end that fails its check moves out, so a poor guess costs runs and moves the result only within the resolution.
 
@@ -294,7 +307,7 @@ The constraint bisections hold most of the Liberty CPU time, and most of each ra
 | paths | `nipcharge paths` | `paths`, `over_bound`, `worst_pct` and the worst path |
 | mapping | `nipcharge mapping` | `errors`, `flip_flops`, `latches` |
 
-The unseen bench reads the written library back, and for each delay, transition and constraint table runs ngspice at the middle of every cell of its grid and at one point three quarters into the last interval of both axes. It compares each run with the table's bilinear interpolation against the bound of check C1, 5 % or 2 ps, whichever is larger. A table of a kind it does not know, or an arc that discovery does not give, fails the bench. The paths and mapping benches are described in `doc/benches.md`.
+The unseen bench reads the written library back, and for each delay, transition and constraint table runs ngspice at the middle of every cell of its grid and at one point three quarters into the last interval of both axes. A delay or transition point is one direct run, compared with the table's bilinear interpolation against the bound of check C1, 5 % or 2 ps, whichever is larger. A constraint point is checked the way the Qcrit table is replayed. Each side state runs the race at the interpolated value plus the bound and at the value less the bound, in a fixed deck that makes the whole write again. At the value plus the bound the cell must work in every side state, and at the value less the bound it must be disturbed in at least one, which proves the table within the bound in two runs and a reference a side state instead of a search of six to nine (DR35). A point that fails either side counts as over the bound, and the bench prints it with the side and the side states. `worst_pct` and `worst_ps` are those of the delay and transition points, since a constraint point is only inside or outside its bound. A table of a kind it does not know, or an arc that discovery does not give, fails the bench. The paths and mapping benches are described in `doc/benches.md`.
 
 ## Pool and cache
 

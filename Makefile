@@ -18,7 +18,7 @@ LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-cells liberty liberty-check liberty-tests liberty-signoff test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-grid liberty-cells liberty liberty-check liberty-tests liberty-signoff test signoff clean
 
 all: qcrit
 
@@ -79,10 +79,16 @@ LEAVE_OUT := --leave-out "sg13g2_dfrbp_1 Q_N from RESET_B preset" \
 	--leave-out "sg13g2_dlhrq_1 GATE from GATE min_pulse_width" \
 	--leave-out "sg13g2_dlhrq_1 RESET_B from GATE removal_falling"
 
-# per-cell Liberty files of the CI cells at tt, build/lib/tt/cells/CELL.lib, each with its cell
-# model CELL.json beside it
+# the refinement of the CI cells at tt, run outside CI: the axes of every table, left-out groups
+# included, to the committed lib/grids/tt, with its cell models kept apart in build/grid/tt/cells
+liberty-grid: discover
+	$(BIN) liberty $(CELL_FLAGS) --corner tt --workers $(WORKERS) --write-grid lib/grids/tt \
+		--run "make liberty-grid at commit $$(git rev-parse --short HEAD)" --out build/grid/tt/cells
+
+# per-cell Liberty files of the CI cells at tt on the committed axes, build/lib/tt/cells/CELL.lib,
+# each with its cell model CELL.json beside it
 liberty-cells: discover
-	$(BIN) liberty $(CELL_FLAGS) --corner tt --workers $(WORKERS) $(LEAVE_OUT)
+	$(BIN) liberty $(CELL_FLAGS) --corner tt --workers $(WORKERS) --grid lib/grids/tt $(LEAVE_OUT)
 
 # the per-cell files merged under the header of the shipped tt library
 liberty: liberty-cells

@@ -19,7 +19,8 @@ use nipcharge::qcrit::scan::{scan_targets, Scan};
 use nipcharge::qcrit::table::{self, pins_text};
 use nipcharge::qcrit::{self, Condition, History, Kind, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
-use nipcharge::timing::characterise::characterise;
+use nipcharge::timing::axes::GridFile;
+use nipcharge::timing::characterise::{characterise, Axes, Characterised};
 use nipcharge::timing::{unseen, Bench, Electrical};
 use nipcharge::{Error, Result};
 
@@ -156,6 +157,18 @@ struct LibertyArgs {
     /// names it, for example "sg13g2_dlhrq_1 D from GATE hold_falling"
     #[arg(long = "leave-out")]
     leave_out: Vec<String>,
+    /// Folder of committed axes, CELL.json for each cell: characterise on them with no trial points
+    #[arg(long, conflicts_with = "write_grid")]
+    grid: Option<PathBuf>,
+    /// Refine the shipped grid and write the axes of every table to DIR/CELL.json
+    #[arg(long, value_name = "DIR", requires = "run")]
+    write_grid: Option<PathBuf>,
+    /// The refining run, in words, for the grid files (e.g. "make liberty-grid at commit abc1234")
+    #[arg(long, requires = "write_grid")]
+    run: Option<String>,
+    /// Folder of the per-cell CELL.lib and CELL.json (default: BUILD/lib/CORNER/cells)
+    #[arg(long)]
+    out: Option<PathBuf>,
     #[arg(long)]
     workers: Option<usize>,
 }
@@ -875,8 +888,14 @@ fn liberty_cells(args: LibertyArgs) -> Result<()> {
     if !kit.process_corners()?.contains(&electrical.process) {
         return Err(Error(format!("process corner {} is not in {}", electrical.process, kit.corner_lib().display())));
     }
+    // every cell's committed axes before any run
+    let mut grids = Vec::new();
+    for cell in &args.cells {
+        grids.push(args.grid.as_deref().map(|dir| GridFile::read(dir, cell, corner.name)).transpose()?);
+    }
+
     let models = Models::Kit { corner_lib: kit.corner_lib() };
-    let out = build.join("lib").join(corner.name).join("cells");
+    let out = args.out.clone().unwrap_or_else(|| build.join("lib").join(corner.name).join("cells"));
     std::fs::create_dir_all(&out)?;
     let lef = kit.stdcell_lef();
     let pool = Pool::new(kit, build.join("runs"), Some(build.join("cache")), workers(args.workers))?.reporting("liberty");
@@ -891,21 +910,37 @@ fn liberty_cells(args: LibertyArgs) -> Result<()> {
         }
     }
 
-    for cell in &args.cells {
+    for (cell, grid) in args.cells.iter().zip(&grids) {
         let start = nipcharge::sim::cpu::own_and_children()?;
         let found = discover::read(&build, cell)?;
         let netlist = build.join("netlist").join(format!("{cell}.sp"));
         let bench = Bench { decks: &decks, found: &found, netlist: &netlist, models: &models, electrical: &electrical };
         let area = liberty::lef::lef_area(&lef, cell)?;
         let left: Vec<String> = leave_out.iter().filter(|(c, _)| c == cell).map(|(_, g)| g.clone()).collect();
-        let model = characterise(&bench, &pool, &header, area, &left)?;
+        let axes = grid.as_ref().map_or(Axes::Refined, Axes::Committed);
+        let Characterised { model, axes: ran } = characterise(&bench, &pool, &header, area, &left, axes)?;
         files::write_atomic(&out.join(format!("{cell}.json")), serde_json::to_string_pretty(&model)?.as_bytes())?;
         files::write_atomic(&out.join(format!("{cell}.lib")), liberty::write::write_cell(&model, &header)?.as_bytes())?;
         let cpu_minutes = (nipcharge::sim::cpu::own_and_children()? - start) / 60.0;
         for point in &model.added_points {
             println!("{cell}: {point}");
         }
-        println!("{cell} at {}: {} grid points added, {cpu_minutes:.1} CPU-minutes; wrote {}", corner.name, model.added_points.len(), out.join(format!("{cell}.lib")).display());
+        let written = out.join(format!("{cell}.lib"));
+        match grid {
+            Some(grid) => println!("{cell} at {}: on the axes of {}, {cpu_minutes:.1} CPU-minutes; wrote {}", corner.name, grid.path.display(), written.display()),
+            None => println!("{cell} at {}: {} grid points added, {cpu_minutes:.1} CPU-minutes; wrote {}", corner.name, model.added_points.len(), written.display()),
+        }
+        if let (Some(dir), Some(run)) = (&args.write_grid, &args.run) {
+            let file = GridFile {
+                generator: format!("nipcharge liberty --corner {} --write-grid {}", corner.name, dir.display()),
+                run: run.clone(),
+                cell: cell.clone(),
+                corner: corner.name.to_string(),
+                tables: ran,
+                path: PathBuf::new(),
+            };
+            println!("{cell} at {}: axes of {} tables; wrote {}", corner.name, file.tables.len(), file.write(dir)?.display());
+        }
     }
     Ok(())
 }

@@ -129,6 +129,30 @@ fn replay_without_a_sample_of_its_condition_fails() {
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
+#[test]
+fn liberty_on_committed_axes_needs_a_grid_file_for_each_cell() {
+    let root = common::pdk_root();
+    let dir = scratch("liberty-grid");
+    let build = dir.join("build").display().to_string();
+    let grids = dir.join("grids");
+    std::fs::create_dir_all(&grids).unwrap();
+    let grids_text = grids.display().to_string();
+    let args = ["liberty", "--cell", "sg13g2_dlhrq_1", "--corner", "tt", "--build", &build, "--grid", &grids_text, "--workers", "1"];
+    let text = failure(&nipcharge(&args, Some(&root)));
+    assert!(text.contains(&format!("sg13g2_dlhrq_1: no grid file at {}", grids.join("sg13g2_dlhrq_1.json").display())), "{text}");
+    assert!(!dir.join("build/runs").exists(), "a run folder was made before the grid was read");
+
+    // a refining run writes grids and cannot also read them, and names its run
+    let out = nipcharge(&[&args[..], &["--write-grid", &grids_text, "--run", "test"]].concat(), Some(&root));
+    assert_eq!(out.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&out.stderr).contains("cannot be used with"));
+    let args = ["liberty", "--cell", "sg13g2_dlhrq_1", "--corner", "tt", "--build", &build, "--write-grid", &grids_text];
+    let out = nipcharge(&args, Some(&root));
+    assert_eq!(out.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&out.stderr).contains("--run <RUN>"));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
 /// `.ci/run` under an empty PATH: it must stop at its kit check, which uses shell built-ins only,
 /// so a run that got past the check would fail on its first command instead of building.
 fn ci_run(pdk_root: Option<&Path>) -> Output {

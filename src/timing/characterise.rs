@@ -1,12 +1,14 @@
-//! Characterises one cell at one Liberty corner into a `CellModel`. Each arc is first run on the
-//! shipped index grid. Then the midpoint of every interval is simulated along the first and
-//! last grid line of the other axis, where the smallest and largest slews and loads bend the
-//! tables most. Where the straight line between two points misses a midpoint by more than half
-//! the bound, the midpoint joins its axis and its whole row or column is run. This repeats at
-//! most `ROUNDS` times, and the unseen-point bench then checks the middle of every cell.
+//! Characterises one cell at one Liberty corner into a `CellModel`, on refined or committed
+//! axes. A refining run starts each arc on the shipped index grid and then simulates the
+//! midpoint of every interval along the first and last grid line of the other axis, where the
+//! smallest and largest slews and loads bend the tables most. Where the straight line between
+//! two points misses a midpoint by more than half the bound, the midpoint joins its axis and its
+//! whole row or column is run, at most `ROUNDS` times. A run on committed axes runs exactly the
+//! points of the grid file, with no trial points.
 
 use std::collections::BTreeMap;
 
+use super::axes::{GridFile, Makes, Planned, TableAxes};
 use super::constraint::{self, ConstraintPoint};
 use super::delay::{self, DelayMeasurement};
 use super::power;
@@ -90,6 +92,16 @@ fn ps(x: f64) -> String {
     format!("{:.4} ps", x * 1e12)
 }
 
+/// How far a midpoint lies from the straight line between the ends of its interval.
+fn off_the_line(low: f64, high: f64, middle: f64) -> f64 {
+    middle - 0.5 * (low + high)
+}
+
+/// The reason that a midpoint joins its axis, as the run's report gives it.
+fn off_note(kind: &str, low: f64, high: f64, middle: f64) -> String {
+    format!("{kind} {} off the line", ps(off_the_line(low, high, middle)))
+}
+
 fn quantity(x: f64, axis: &str) -> String {
     if axis == "load" {
         format!("{:.4} fF", x * 1e15)
@@ -121,7 +133,7 @@ fn delay_arc(bench: &Bench, pool: &Pool, arc: &Arc, grids: &Grids, added: &mut V
         Ok(())
     };
 
-    let grid = |xs: &[f64], ys: &[f64]| -> Vec<(f64, f64)> { xs.iter().flat_map(|&x| ys.iter().map(move |&y| (x, y))).collect() };
+    let grid = delay::grid_points;
     run(grid(&xs, &ys), &mut seen)?;
 
     for _ in 0..ROUNDS {
@@ -139,10 +151,10 @@ fn delay_arc(bench: &Bench, pool: &Pool, arc: &Arc, grids: &Grids, added: &mut V
                 let (Some(aa), Some(bb)) = (pick(a), pick(b)) else { continue };
                 let (delay_kind, transition_kind, _) = delay_kinds(mm.edge);
                 if needs_midpoint(aa.delay, bb.delay, mm.delay, 0.0) {
-                    return Some(format!("{delay_kind} {} off the line", ps(mm.delay - 0.5 * (aa.delay + bb.delay))));
+                    return Some(off_note(delay_kind, aa.delay, bb.delay, mm.delay));
                 }
                 if needs_midpoint(aa.transition, bb.transition, mm.transition, 0.0) {
-                    return Some(format!("{transition_kind} {} off the line", ps(mm.transition - 0.5 * (aa.transition + bb.transition))));
+                    return Some(off_note(transition_kind, aa.transition, bb.transition, mm.transition));
                 }
             }
             None
@@ -285,16 +297,16 @@ fn constraint_arc(bench: &Bench, pool: &Pool, arc: &Arc, grids: &Grids, added: &
             for (i, &m) in mid_x.iter().enumerate() {
                 if let Some(&y) = lines_y.iter().find(|&&y| needs_midpoint(seen[&key(xs[i], y)], seen[&key(xs[i + 1], y)], seen[&key(m, y)], RESOLUTION)) {
                     let axis = if one_axis { "slew" } else { "constrained slew" };
-                    let line = 0.5 * (seen[&key(xs[i], y)] + seen[&key(xs[i + 1], y)]);
-                    added.push(format!("{label}: {axis} {} added, {} off the line", ps(m), ps(seen[&key(m, y)] - line)));
+                    let off = off_the_line(seen[&key(xs[i], y)], seen[&key(xs[i + 1], y)], seen[&key(m, y)]);
+                    added.push(format!("{label}: {axis} {} added, {} off the line", ps(m), ps(off)));
                     new_x.push(m);
                 }
             }
             let mut new_y = Vec::new();
             for (j, &m) in mid_y.iter().enumerate() {
                 if let Some(&x) = lines_x.iter().find(|&&x| needs_midpoint(seen[&key(x, ys[j])], seen[&key(x, ys[j + 1])], seen[&key(x, m)], RESOLUTION)) {
-                    let line = 0.5 * (seen[&key(x, ys[j])] + seen[&key(x, ys[j + 1])]);
-                    added.push(format!("{label}: related slew {} added, {} off the line at constrained slew {}", ps(m), ps(seen[&key(x, m)] - line), ps(x)));
+                    let off = off_the_line(seen[&key(x, ys[j])], seen[&key(x, ys[j + 1])], seen[&key(x, m)]);
+                    added.push(format!("{label}: related slew {} added, {} off the line at constrained slew {}", ps(m), ps(off), ps(x)));
                     new_y.push(m);
                 }
             }
@@ -334,45 +346,105 @@ fn interpolated_partial(seen: &BTreeMap<(u64, u64), f64>, xs: &[f64], ys: &[f64]
     table.interpolate(x, y)
 }
 
+/// Where the axes of each table come from.
+#[derive(Debug, Clone, Copy)]
+pub enum Axes<'a> {
+    /// The shipped grid, refined by trial midpoints.
+    Refined,
+    /// A committed grid file, run as it stands.
+    Committed(&'a GridFile),
+}
+
+/// A cell's model with the axes of every table that was run, left-out tables included.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Characterised {
+    pub model: CellModel,
+    pub axes: Vec<TableAxes>,
+}
+
+/// The tables that one arc makes, known before any run.
+pub fn makes(bench: &Bench, arc: &Arc) -> Result<Makes> {
+    if constraint::is_constraint(&arc.timing_type) {
+        Ok(Makes::Constraint { edges: constraint::edges(bench, arc)?, pulse: constraint::one_axis(&arc.timing_type) })
+    } else {
+        Ok(Makes::Delay(delay::output_edges(arc)?))
+    }
+}
+
+/// One timing group to run: its arc, name, dropped tables and, on committed axes, its points.
+struct Group<'a> {
+    arc: &'a Arc,
+    label: String,
+    dropped: Vec<String>,
+    planned: Option<Planned>,
+}
+
 /// Every arc, pin and state of one cell at one corner, less what `leave_out` names: a whole
 /// timing group by its name (`Q_N from RESET_B preset`), or one table of it by its name and
 /// kind (`D from CLK setup_rising fall_constraint`).
-pub fn characterise(bench: &Bench, pool: &Pool, header: &Header, area: f64, leave_out: &[String]) -> Result<CellModel> {
+pub fn characterise(bench: &Bench, pool: &Pool, header: &Header, area: f64, leave_out: &[String], axes: Axes) -> Result<Characterised> {
     let found = bench.found;
     let grids = Grids::of(header)?;
     let names_table = |l: &str, a: &Arc| l.strip_prefix(arc_label(a).as_str()).and_then(|k| k.strip_prefix(' ')).map(str::to_string);
     if let Some(l) = leave_out.iter().find(|l| !found.function.arcs.iter().any(|a| arc_label(a) == **l || names_table(l, a).is_some())) {
         fail!("{}: no timing group or table to leave out is named '{l}'", found.cell)
     }
-    let mut added = Vec::new();
-    let mut timing: BTreeMap<String, Vec<TimingModel>> = BTreeMap::new();
-    let mut power: BTreeMap<String, Vec<PowerModel>> = BTreeMap::new();
 
+    // every group's tables, and on committed axes its points, before any run
+    let mut groups = Vec::new();
+    let mut known = Vec::new();
     for arc in &found.function.arcs {
-        if leave_out.iter().any(|l| *l == arc_label(arc)) {
-            eprintln!("{}: {} left out", found.cell, arc_label(arc));
+        let label = arc_label(arc);
+        if leave_out.contains(&label) {
+            eprintln!("{}: {label} left out", found.cell);
+            known.push((label, None));
             continue;
         }
+        let made = makes(bench, arc)?;
         let dropped: Vec<String> = leave_out.iter().filter_map(|l| names_table(l, arc)).collect();
+        if let Some(kind) = dropped.iter().find(|k| !made.kinds().contains(k)) {
+            fail!("{}: {label} has no {kind} table to leave out", found.cell)
+        }
+        let planned = match axes {
+            Axes::Refined => None,
+            Axes::Committed(grid) => Some(grid.plan(&label, &made, &dropped)?),
+        };
+        known.push((label.clone(), Some(made)));
+        groups.push(Group { arc, label, dropped, planned });
+    }
+    if let Axes::Committed(grid) = axes {
+        grid.check_known(&known)?;
+    }
+
+    let mut added = Vec::new();
+    let mut ran = Vec::new();
+    let mut timing: BTreeMap<String, Vec<TimingModel>> = BTreeMap::new();
+    let mut power: BTreeMap<String, Vec<PowerModel>> = BTreeMap::new();
+    for Group { arc, label, dropped, planned } in groups {
         let start = crate::sim::cpu::own_and_children()?;
         let before = added.len();
-        let mut t = if constraint::is_constraint(&arc.timing_type) {
-            constraint_arc(bench, pool, arc, &grids, &mut added)?
-        } else {
-            let (t, p) = delay_arc(bench, pool, arc, &grids, &mut added)?;
-            power.entry(arc.pin.clone()).or_default().push(p);
-            t
+        let mut t = match planned {
+            None if constraint::is_constraint(&arc.timing_type) => constraint_arc(bench, pool, arc, &grids, &mut added)?,
+            None => {
+                let (t, p) = delay_arc(bench, pool, arc, &grids, &mut added)?;
+                power.entry(arc.pin.clone()).or_default().push(p);
+                t
+            }
+            Some(Planned::Constraint(tables)) => constraint::constraint_tables_on(bench, pool, arc, &tables)?,
+            Some(Planned::Delay { slews, loads }) => {
+                let (t, p) = delay::delay_tables(bench, pool, arc, &slews, &loads)?;
+                power.entry(arc.pin.clone()).or_default().push(p);
+                t
+            }
         };
-        if let Some(kind) = dropped.iter().find(|k| !t.tables.iter().any(|n| &n.kind == *k)) {
-            fail!("{}: {} has no {kind} table to leave out", found.cell, arc_label(arc))
-        }
+        ran.extend(t.tables.iter().map(|n| TableAxes { group: label.clone(), kind: n.kind.clone(), index_1: n.table.index_1.clone(), index_2: n.table.index_2.clone() }));
         t.tables.retain(|n| !dropped.contains(&n.kind));
         for kind in &dropped {
-            eprintln!("{}: {} {kind} left out", found.cell, arc_label(arc));
+            eprintln!("{}: {label} {kind} left out", found.cell);
         }
         timing.entry(arc.pin.clone()).or_default().push(t);
         let seconds = crate::sim::cpu::own_and_children()? - start;
-        eprintln!("{}: {}, {} points added, {seconds:.0} CPU-seconds", found.cell, arc_label(arc), added.len() - before);
+        eprintln!("{}: {label}, {} points added, {seconds:.0} CPU-seconds", found.cell, added.len() - before);
     }
 
     for (pin, p) in power::input_power(bench, pool, &grids.slews)? {
@@ -426,7 +498,7 @@ pub fn characterise(bench: &Bench, pool: &Pool, header: &Header, area: f64, leav
         fail!("{}: arcs on {pin}, which is no port of the cell", found.cell)
     }
 
-    Ok(CellModel {
+    let model = CellModel {
         cell: found.cell.clone(),
         corner: bench.electrical.name.clone(),
         area,
@@ -434,12 +506,20 @@ pub fn characterise(bench: &Bench, pool: &Pool, header: &Header, area: f64, leav
         leakage,
         pins,
         added_points: added,
-    })
+    };
+    Ok(Characterised { model, axes: ran })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_midpoint_note_gives_its_distance_from_the_line() {
+        // ends of 100 and 140 ps put the line at 120 ps
+        assert_eq!(off_note("rise_transition", 100e-12, 140e-12, 140e-12), "rise_transition 20.0000 ps off the line");
+        assert_eq!(off_note("cell_fall", 140e-12, 100e-12, 110e-12), "cell_fall -10.0000 ps off the line");
+    }
 
     #[test]
     fn constraint_kinds_give_the_constrained_edge() {

@@ -791,49 +791,100 @@ pub struct Filled {
     pub runs: usize,
 }
 
-/// Fills the tables of every edge of one arc. Points run in waves along the anti-diagonals,
-/// each starting from the bracket of its neighbour one step back along the second axis, or
-/// along the first at the start of a row.
+/// The axes of one constrained edge's table. A pulse width has one axis of slews, which both
+/// pins of the arc take, and an empty `index_2`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeAxes {
+    pub edge: Edge,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+}
+
+/// One point of a fill: its table in the caller's list, its place and slews, and the neighbour
+/// of an earlier wave whose value brackets its search.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Step {
+    pub table: usize,
+    pub i: usize,
+    pub j: usize,
+    pub constrained_slew: f64,
+    pub related_slew: f64,
+    pub neighbour: Option<(usize, usize)>,
+}
+
+/// The waves of a fill. Points run along the anti-diagonals of each table, each starting from
+/// the bracket of its neighbour one step back along the second axis, or along the first at the
+/// start of a row. The tables of one wave run together.
+pub fn schedule(tables: &[EdgeAxes]) -> Vec<Vec<Step>> {
+    let columns = |t: &EdgeAxes| t.index_2.len().max(1);
+    let count = tables.iter().map(|t| t.index_1.len() + columns(t) - 1).max().unwrap_or(0);
+    let mut waves = Vec::with_capacity(count);
+    for wave in 0..count {
+        let mut steps = Vec::new();
+        for (e, t) in tables.iter().enumerate() {
+            for (i, &x) in t.index_1.iter().enumerate() {
+                let Some(j) = wave.checked_sub(i) else { continue };
+                if j >= columns(t) {
+                    continue;
+                }
+                let neighbour = if j > 0 { Some((i, j - 1)) } else if i > 0 { Some((i - 1, j)) } else { None };
+                let related_slew = if t.index_2.is_empty() { x } else { t.index_2[j] };
+                steps.push(Step { table: e, i, j, constrained_slew: x, related_slew, neighbour });
+            }
+        }
+        waves.push(steps);
+    }
+    waves
+}
+
+/// Fills the tables of every edge of one arc on one grid. A pulse width takes the related
+/// slews as its one axis.
 pub fn fill(bench: &Bench, pool: &Pool, arc: &Arc, constrained: &[f64], related: &[f64]) -> Result<Vec<Filled>> {
     let (kind, _) = Kind::of(&arc.timing_type)?;
     let pulse = kind == Kind::Pulse;
-    let rows: Vec<f64> = if pulse { related.to_vec() } else { constrained.to_vec() };
-    let columns: Vec<f64> = if pulse { vec![0.0] } else { related.to_vec() };
-    if rows.is_empty() || columns.is_empty() {
-        fail!("an empty constraint grid")
-    }
-    let edges = edges(bench, arc)?;
-    let mut values = vec![vec![vec![None::<Measured>; columns.len()]; rows.len()]; edges.len()];
-    for wave in 0..rows.len() + columns.len() - 1 {
-        let mut points = Vec::new();
-        let mut places = Vec::new();
-        for (e, &edge) in edges.iter().enumerate() {
-            for i in 0..rows.len() {
-                let Some(j) = wave.checked_sub(i) else { continue };
-                if j >= columns.len() {
-                    continue;
-                }
-                let neighbour = if j > 0 { values[e][i][j - 1].as_ref() } else if i > 0 { values[e][i - 1][j].as_ref() } else { None };
-                let (constrained_slew, related_slew) = if pulse { (rows[i], rows[i]) } else { (rows[i], columns[j]) };
-                points.push(ConstraintPoint { edge, constrained_slew, related_slew, bracket: neighbour.map(|m| neighbour_bracket(m.value)) });
-                places.push((e, i, j));
-            }
+    let tables: Vec<EdgeAxes> = edges(bench, arc)?
+        .into_iter()
+        .map(|edge| EdgeAxes { edge, index_1: if pulse { related.to_vec() } else { constrained.to_vec() }, index_2: if pulse { vec![] } else { related.to_vec() } })
+        .collect();
+    fill_on(bench, pool, arc, &tables)
+}
+
+/// Fills each edge's table on its own axes, in the waves of `schedule`.
+pub fn fill_on(bench: &Bench, pool: &Pool, arc: &Arc, tables: &[EdgeAxes]) -> Result<Vec<Filled>> {
+    let (kind, _) = Kind::of(&arc.timing_type)?;
+    let pulse = kind == Kind::Pulse;
+    for t in tables {
+        if t.index_1.is_empty() || (!pulse && t.index_2.is_empty()) {
+            fail!("an empty constraint grid")
         }
-        for (result, (e, i, j)) in measure_points(bench, pool, arc, &points).into_iter().zip(places) {
+        if pulse && !t.index_2.is_empty() {
+            fail!("{} of {} has one axis, not {} points of index_2", arc.timing_type, arc.pin, t.index_2.len())
+        }
+    }
+    let mut values: Vec<Vec<Vec<Option<Measured>>>> = tables.iter().map(|t| vec![vec![None; t.index_2.len().max(1)]; t.index_1.len()]).collect();
+    for wave in schedule(tables) {
+        let points: Vec<ConstraintPoint> = wave
+            .iter()
+            .map(|s| {
+                let neighbour = s.neighbour.map(|(i, j)| values[s.table][i][j].as_ref().expect("neighbour of an earlier wave"));
+                ConstraintPoint { edge: tables[s.table].edge, constrained_slew: s.constrained_slew, related_slew: s.related_slew, bracket: neighbour.map(|m| neighbour_bracket(m.value)) }
+            })
+            .collect();
+        for (result, s) in measure_points(bench, pool, arc, &points).into_iter().zip(&wave) {
             let m = result.map_err(|err| {
-                Error(format!("{} of {} {} at slews {} and {} ps: {err}", arc.timing_type, arc.pin, edges[e].name(), ps(rows[i]), ps(if pulse { rows[i] } else { columns[j] })))
+                Error(format!("{} of {} {} at slews {} and {} ps: {err}", arc.timing_type, arc.pin, tables[s.table].edge.name(), ps(s.constrained_slew), ps(s.related_slew)))
             })?;
-            values[e][i][j] = Some(m);
+            values[s.table][s.i][s.j] = Some(m);
         }
     }
-    edges
+    tables
         .iter()
-        .enumerate()
-        .map(|(e, &edge)| {
-            let grid: Vec<Vec<Measured>> = values[e].iter().map(|row| row.iter().map(|m| m.clone().expect("every point measured")).collect()).collect();
-            let table = Table::new(rows.clone(), if pulse { vec![] } else { columns.clone() }, grid.iter().map(|row| row.iter().map(|m| m.value).collect()).collect())?;
+        .zip(values)
+        .map(|(t, values)| {
+            let grid: Vec<Vec<Measured>> = values.into_iter().map(|row| row.into_iter().map(|m| m.expect("every point measured")).collect()).collect();
+            let table = Table::new(t.index_1.clone(), t.index_2.clone(), grid.iter().map(|row| row.iter().map(|m| m.value).collect()).collect())?;
             Ok(Filled {
-                edge,
+                edge: t.edge,
                 table,
                 sides: grid.iter().map(|row| row.iter().map(|m| m.side.clone()).collect()).collect(),
                 runs: grid.iter().flatten().map(|m| m.runs).sum(),
@@ -844,8 +895,18 @@ pub fn fill(bench: &Bench, pool: &Pool, arc: &Arc, constrained: &[f64], related:
 
 /// The timing group of one constraint arc on a grid, neighbour brackets included.
 pub fn constraint_tables(bench: &Bench, pool: &Pool, arc: &Arc, constrained: &[f64], related: &[f64]) -> Result<TimingModel> {
-    let (kind, _) = Kind::of(&arc.timing_type)?;
     let filled = fill(bench, pool, arc, constrained, related)?;
+    timing_group(arc, filled)
+}
+
+/// The timing group of one constraint arc with each edge's table on its own axes.
+pub fn constraint_tables_on(bench: &Bench, pool: &Pool, arc: &Arc, tables: &[EdgeAxes]) -> Result<TimingModel> {
+    let filled = fill_on(bench, pool, arc, tables)?;
+    timing_group(arc, filled)
+}
+
+fn timing_group(arc: &Arc, filled: Vec<Filled>) -> Result<TimingModel> {
+    let (kind, _) = Kind::of(&arc.timing_type)?;
     let tables = filled
         .into_iter()
         .map(|f| NamedTable {
@@ -856,6 +917,11 @@ pub fn constraint_tables(bench: &Bench, pool: &Pool, arc: &Arc, constrained: &[f
         })
         .collect();
     Ok(TimingModel { related_pin: arc.related_pin.clone(), timing_type: arc.timing_type.clone(), timing_sense: None, when: arc.when.clone(), tables })
+}
+
+/// Whether a constraint's tables have one axis, as a pulse width's do.
+pub fn one_axis(timing_type: &str) -> bool {
+    matches!(Kind::of(timing_type), Ok((Kind::Pulse, _)))
 }
 
 #[cfg(test)]
@@ -1026,6 +1092,46 @@ mod tests {
         let close = |(a, b): (f64, f64), (c, d): (f64, f64)| (a - c).abs() < 1e-18 && (b - d).abs() < 1e-18;
         assert!(close(table_bracket(100e-12), (95e-12, 105e-12)));
         assert!(close(table_bracket(-10e-12), (-12e-12, -8e-12)));
+    }
+
+    #[test]
+    fn a_schedule_runs_each_table_on_its_own_axes_in_anti_diagonal_waves() {
+        let tables = [
+            EdgeAxes { edge: Edge::Rise, index_1: vec![1.0, 2.0, 3.0], index_2: vec![10.0, 20.0] },
+            EdgeAxes { edge: Edge::Fall, index_1: vec![4.0, 5.0], index_2: vec![40.0, 50.0, 60.0, 70.0] },
+        ];
+        let waves = schedule(&tables);
+        assert_eq!(waves.len(), 5);
+        let place = |s: &Step| (s.table, s.i, s.j);
+        assert_eq!(waves[1].iter().map(place).collect::<Vec<_>>(), [(0, 0, 1), (0, 1, 0), (1, 0, 1), (1, 1, 0)]);
+        assert_eq!(waves[4].iter().map(place).collect::<Vec<_>>(), [(1, 1, 3)]);
+
+        // every point once, at its own slews, after the neighbour that brackets it
+        let mut seen = Vec::new();
+        for (w, wave) in waves.iter().enumerate() {
+            for s in wave {
+                let t = &tables[s.table];
+                assert_eq!((s.constrained_slew, s.related_slew), (t.index_1[s.i], t.index_2[s.j]));
+                assert_eq!(s.i + s.j, w);
+                let expected = if s.j > 0 { Some((s.i, s.j - 1)) } else if s.i > 0 { Some((s.i - 1, s.j)) } else { None };
+                assert_eq!(s.neighbour, expected);
+                if let Some((i, j)) = s.neighbour {
+                    assert!(seen.contains(&(s.table, i, j)));
+                }
+                assert!(!seen.contains(&place(s)));
+                seen.push(place(s));
+            }
+        }
+        assert_eq!(seen.len(), 3 * 2 + 2 * 4);
+    }
+
+    #[test]
+    fn a_pulse_schedule_gives_both_pins_the_one_slew() {
+        let waves = schedule(&[EdgeAxes { edge: Edge::Rise, index_1: vec![1.0, 2.0, 3.0], index_2: vec![] }]);
+        let slews: Vec<(f64, f64)> = waves.iter().flatten().map(|s| (s.constrained_slew, s.related_slew)).collect();
+        assert_eq!(slews, [(1.0, 1.0), (2.0, 2.0), (3.0, 3.0)]);
+        assert_eq!(waves.iter().flatten().map(|s| s.neighbour).collect::<Vec<_>>(), [None, Some((0, 0)), Some((1, 0))]);
+        assert!(schedule(&[]).is_empty());
     }
 
     #[test]

@@ -55,13 +55,24 @@ fn by_slew(points: &[(f64, f64)]) -> Vec<(f64, Vec<f64>)> {
     groups
 }
 
+/// The output edges of an arc, rise before fall; each point of the arc measures every one.
+pub fn output_edges(arc: &Arc) -> Result<Vec<Edge>> {
+    let mut outputs: Vec<Edge> = arc_edges(arc)?.into_iter().map(|(_, o)| o).collect();
+    outputs.sort();
+    outputs.dedup();
+    Ok(outputs)
+}
+
+/// Every slew by every load, slew by slew.
+pub fn grid_points(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).collect()
+}
+
 /// The decks of one arc, one per distinct slew of `points`.
 pub fn arc_decks(bench: &Bench, arc: &Arc, points: &[(f64, f64)]) -> Result<(Vec<Deck>, Vec<Edge>)> {
     let storage = Storage::of(bench.found)?;
     let timed = arc_segments(&storage, arc)?;
-    let mut outputs: Vec<Edge> = arc_edges(arc)?.into_iter().map(|(_, o)| o).collect();
-    outputs.sort();
-    outputs.dedup();
+    let outputs = output_edges(arc)?;
     let segments: Vec<_> = timed.iter().map(|(s, _)| s.clone()).collect();
     // The deck names the moving pin only, so that the arcs of every output from that pin
     // render the same deck and the cache runs it once.
@@ -160,7 +171,7 @@ fn named(kind: &str, slews: &[f64], loads: &[f64], values: Vec<Vec<f64>>) -> Res
 
 /// The timing group and its internal_power group of one arc on a grid.
 pub fn delay_tables(bench: &Bench, pool: &Pool, arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<(TimingModel, PowerModel)> {
-    let points: Vec<(f64, f64)> = slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).collect();
+    let points = grid_points(slews, loads);
     let measured = measure_arc(bench, pool, arc, &points)?;
     let edges: Vec<Edge> = measured[0].iter().map(|m| m.edge).collect();
 

@@ -2,6 +2,7 @@
 //! capacitance, leakage and energy. Every value is held in SI units (seconds, farads, joules,
 //! watts) until the writer converts it to the header's units.
 
+pub mod axes;
 pub mod characterise;
 pub mod constraint;
 pub mod deck;

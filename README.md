@@ -15,7 +15,8 @@ Discovery, with the function, state group and timing arcs, runs for all six cell
 | replay | `nipcharge replay --header H --netlist N --corner mos_tt --temperature 27 --vdd 1.2 --sample mos_tt,27,1.2:first` | `name = number` lines for signoff |
 | findings | `nipcharge findings --cell CELL --table build/qcrit/qcrit.csv --run TEXT` | `reports/findings.md`, `build/findings/CORNER.json` |
 | loadclaim | `nipcharge loadclaim --cell CELL --run TEXT` | `build/loadclaim/loadclaim.csv`, `build/loadclaim/verdict.txt`, `reports/loadclaim.md` |
-| liberty | `nipcharge liberty --cell CELL --corner tt` | `build/lib/tt/cells/CELL.lib` and the cell model `CELL.json` |
+| liberty | `nipcharge liberty --cell CELL --corner tt --grid lib/grids/tt` | `build/lib/tt/cells/CELL.lib` and the cell model `CELL.json`, on the committed axes |
+| liberty, refining | `nipcharge liberty --cell CELL --corner tt --write-grid lib/grids/tt --run TEXT --out DIR` | `lib/grids/tt/CELL.json`, the axes of every table, and `DIR/CELL.lib` with its cell model |
 | unseen | `nipcharge unseen --lib LIB --header H --netlist N --corner tt --vdd 1.2 --runs DIR` | `name = number` lines for signoff |
 | paths | `nipcharge paths --lib LIB --header H --netlist N --vdd 1.2 --temperature 25` | `name = number` lines for signoff |
 | mapping | `nipcharge mapping --lib LIB --netlist N` | `name = number` lines for signoff |
@@ -33,6 +34,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 | The findings file from the tables of `make qcrit` and `make qcrit-all` | `make findings` |
 | The load claim study, its report and `build/plots/loadclaim.png`, outside CI | `make loadclaim` |
 | The findings in CI and liberty-parser's reading of the same libraries | `make findings-ci crosscheck` |
+| The refined axes of every Liberty table of the CI cells at tt, `lib/grids/tt/CELL.json`, outside CI | `make liberty-grid` |
 | The merged tt library, and liberty-parser's reading of it against the cell models `build/lib/tt/cells/CELL.json` | `make liberty liberty-check` |
 | Checks that need the written tables, such as the setup midpoint of review finding DR18 | `make liberty-tests` |
 | The Liberty sign-off | `make liberty-signoff` |

@@ -12,7 +12,9 @@ claim and budget parts of the plan, with short ngspice runs at tt and one Yosys 
 Liberty parts are built for the two CI cells at tt. The fourth (DR23 to DR27) covered the histories
 of the other four cells, the worst case and full table, the narrow history bracket and the CI
 budget, by reading the kit netlists, the deck templates and the measured CI run of commit
-7046a77.
+7046a77. The fifth (DR28 to DR37) came from running the plan: the histories of the other four
+cells, the Liberty in CI on two cores, and checks written apart from the project against the
+first library.
 
 .. list-table::
    :header-rows: 1
@@ -359,3 +361,85 @@ budget, by reading the kit netlists, the deck templates and the measured CI run 
        edge.
      - Not built yet; pending as ``spec:R6``. The worst-case issue (issue 18) builds the
        sweep, with a test of the last instant just inside and just past the limit.
+   * - DR28
+     - high
+     - In sg13g2_sdfbbp_1, DbLatchM storing 1 at dss-2 and three more dss rows, p-channel
+       stack nodes of the master creep after the closing edge, so the settling time comes
+       late and the check window ends 45 ps past the 200 ps margin of the 4 ns short phase.
+     - The settling time counts driven nets only, and a floating net's voltage at the strike
+       is printed with the row.
+     - Not built yet; the four rows stand in ``signoff/pending`` under
+       ``qcrit-27c:spec:table_rows_missing``. The histories issue (issue 24) builds it.
+   * - DR29
+     - medium
+     - sg13g2_slgcp_1, ``int_GATE`` storing 1 at dss-50, table 46.63 fC: struck at 46.43 fC,
+       ``int_GATE`` holds but GCLK falls to -0.01 V and recovers, because the glitch charge
+       lies below the storage charge.
+     - The second simulation checks the storage row on ``int_GATE`` and GCLK's level at the
+       end of the window, and the glitch row on GCLK's excursion, each at its own value.
+     - Not built yet; pending as ``spec:R2:clock-gate-gclk`` (issue 24).
+   * - DR30
+     - high
+     - Five groups of the first tt library missed the unseen bound in the interior of their
+       tables, where the refinement never looks, and the 0.5 ps search resolution on the table
+       and on the direct run used half of the 2 ps bound.
+     - Constraint search to 0.1 ps, refinement outside CI along every grid line with its axes
+       committed, and unseen points one third into each interval.
+     - Partly built. The 0.1 ps search and the committed axes are in (see DR32 and DR35). The
+       refinement along every grid line and the new unseen points are not built yet, and the
+       five groups stay out of the library, each in ``signoff/pending`` with its error
+       (issue 25).
+   * - DR31
+     - high
+     - sg13g2_dfrbp_1 at tt, CLK rising with Q rising: the supply gives 25.66 fJ for the
+       event, and Q ``rise_power`` and Q_N ``fall_power`` both hold 25.60 fJ, so OpenSTA's
+       ``report_power`` counts the event twice.
+     - The event's energy is divided among the outputs that switch in it, and a second
+       simulation compares ``report_power`` with the ngspice supply energy.
+     - Not built yet; pending as ``spec:DR31:energy-split`` (issue 25).
+   * - DR32
+     - high
+     - CI of commit 9f2777e on two cores took 5238 s and 161 CPU-minutes, the Liberty sample
+       54 of them, and the three replay faults each reran the whole replay bench at both
+       corners, 37 CPU-minutes of faults.
+     - The replay faults name project rows at ss alone, and CI characterises on committed
+       axes with the faster search.
+     - RUNS32
+   * - DR33
+     - high
+     - The fix of DR28 leaves its own row failing: net1 and net10 of sg13g2_sdfbbp_1 are
+       driven through p-channel devices passing 0, so the evaluator calls them driven, and net1
+       still moves 16 mV in the last 1.45 ns of the phase.
+     - Nets whose every conducting path passes the level through a device of the other
+       polarity are left out of the settling time too.
+     - Not built yet (issue 24), with DR28.
+   * - DR34
+     - high
+     - After the split of DR31, OpenSTA still adds CLK's own input energy on every toggle,
+       about 7 fJ for a quiet edge of sg13g2_dfrbp_1, so a switching edge would read about
+       32.8 fJ against 25.7 fJ simulated.
+     - The related pin's own energy at that slew is subtracted from each output event before
+       it is divided.
+     - Not built yet; pending with DR31 as ``spec:DR31:energy-split`` (issue 25).
+   * - DR35
+     - high
+     - The planned CI column put the Liberty sign-off at 15 CPU-minutes against 23 to 26
+       measured, and a 0.1 ps search makes its hold and removal points dearer, 8 runs instead
+       of 5 for 216 of 489 unseen constraint points.
+     - Unseen constraint points are checked at the table value plus and minus the bound, two
+       runs per side state, as the Qcrit table is replayed.
+     - RUNS35
+   * - DR36
+     - medium
+     - The refinement's half-bound rule along each axis lets both axes' errors add inside a
+       cell: a hold cell near 20 ps whose midpoints lie 0.95 ps off along both axes adds no
+       point, and bilinear interpolation a third of the way in misses by about 1.87 ps.
+     - The refinement also judges the centre of every cell against half the bound.
+     - Not built yet; pending as ``spec:DR36:cell-centres`` (issue 25).
+   * - DR37
+     - medium
+     - The clock gate's storage rule asked for GCLK low when ``int_GATE`` flips, but for
+       ``int_GATE`` storing 0 a flip raises the enable and GCLK rises and stays high, so
+       every stored-0 row would count as held.
+     - GCLK must sit at the level of the flipped enable at the end of the window.
+     - Not built yet; pending with DR29 as ``spec:R2:clock-gate-gclk`` (issue 24).

@@ -949,7 +949,35 @@ pub fn fill(bench: &Bench, pool: &Pool, arc: &Arc, constrained: &[f64], related:
     fill_on(bench, pool, arc, &tables)
 }
 
-/// Fills each edge's table on its own axes, in the waves of `schedule`.
+/// The value that the points of earlier waves predict at (i, j): the parallelogram of the three
+/// neighbours below and to the left, which a plane meets exactly, or else a straight line
+/// through the last two points of the row or the column. None where fewer are known, and the
+/// neighbour's own bracket serves.
+pub fn predicted(axes: &EdgeAxes, i: usize, j: usize, known: impl Fn(usize, usize) -> Option<f64>) -> Option<f64> {
+    let line = |near: f64, far: f64, step: f64, back: f64| near + (near - far) * step / back;
+    if i > 0 && j > 0 {
+        if let (Some(left), Some(below), Some(corner)) = (known(i, j - 1), known(i - 1, j), known(i - 1, j - 1)) {
+            return Some(left + below - corner);
+        }
+    }
+    if j > 1 {
+        if let (Some(near), Some(far)) = (known(i, j - 1), known(i, j - 2)) {
+            let y = &axes.index_2;
+            return Some(line(near, far, y[j] - y[j - 1], y[j - 1] - y[j - 2]));
+        }
+    }
+    if i > 1 {
+        if let (Some(near), Some(far)) = (known(i - 1, j), known(i - 2, j)) {
+            let x = &axes.index_1;
+            return Some(line(near, far, x[i] - x[i - 1], x[i - 1] - x[i - 2]));
+        }
+    }
+    None
+}
+
+/// Fills each edge's table on its own axes, in the waves of `schedule`. Each point's search
+/// starts from the value that `predicted` gives with the accuracy bound on either side, or from
+/// its neighbour's bracket where nothing predicts it.
 pub fn fill_on(bench: &Bench, pool: &Pool, arc: &Arc, tables: &[EdgeAxes]) -> Result<Vec<Filled>> {
     let (kind, _) = Kind::of(&arc.timing_type)?;
     let pulse = kind == Kind::Pulse;
@@ -967,7 +995,12 @@ pub fn fill_on(bench: &Bench, pool: &Pool, arc: &Arc, tables: &[EdgeAxes]) -> Re
             .iter()
             .map(|s| {
                 let neighbour = s.neighbour.map(|(i, j)| values[s.table][i][j].as_ref().expect("neighbour of an earlier wave"));
-                ConstraintPoint { edge: tables[s.table].edge, constrained_slew: s.constrained_slew, related_slew: s.related_slew, bracket: neighbour.map(|m| neighbour_bracket(m.value)) }
+                let known = |i: usize, j: usize| values[s.table][i][j].as_ref().map(|m| m.value);
+                let bracket = match predicted(&tables[s.table], s.i, s.j, known) {
+                    Some(value) => Some(table_bracket(value)),
+                    None => neighbour.map(|m| neighbour_bracket(m.value)),
+                };
+                ConstraintPoint { edge: tables[s.table].edge, constrained_slew: s.constrained_slew, related_slew: s.related_slew, bracket }
             })
             .collect();
         for (result, s) in measure_points(bench, pool, arc, &points).into_iter().zip(&wave) {
@@ -1300,6 +1333,37 @@ mod tests {
         assert_eq!(slews, [(1.0, 1.0), (2.0, 2.0), (3.0, 3.0)]);
         assert_eq!(waves.iter().flatten().map(|s| s.neighbour).collect::<Vec<_>>(), [None, Some((0, 0)), Some((1, 0))]);
         assert!(schedule(&[]).is_empty());
+    }
+
+    #[test]
+    fn a_plane_is_predicted_exactly_and_lines_along_the_edges() {
+        let axes = EdgeAxes { edge: Edge::Rise, index_1: vec![10.0, 20.0, 40.0], index_2: vec![1.0, 3.0, 7.0] };
+        let plane = |i: usize, j: usize| 5.0 + 2.0 * axes.index_1[i] - 3.0 * axes.index_2[j];
+        let all = |i: usize, j: usize| Some(plane(i, j));
+        for (i, j) in [(1, 1), (2, 2), (1, 2), (2, 1)] {
+            assert!((predicted(&axes, i, j, all).unwrap() - plane(i, j)).abs() < 1e-9, "({i}, {j})");
+        }
+
+        // along the first row and the first column, with the rest unknown
+        let edges = |i: usize, j: usize| (i == 0 || j == 0).then(|| plane(i, j));
+        assert!((predicted(&axes, 0, 2, edges).unwrap() - plane(0, 2)).abs() < 1e-9);
+        assert!((predicted(&axes, 2, 0, edges).unwrap() - plane(2, 0)).abs() < 1e-9);
+
+        // too few points: the neighbour's bracket serves
+        assert_eq!(predicted(&axes, 0, 1, edges), None);
+        assert_eq!(predicted(&axes, 1, 0, edges), None);
+        assert_eq!(predicted(&axes, 0, 0, all), None);
+    }
+
+    #[test]
+    fn a_bent_table_is_predicted_by_its_three_neighbours_in_either_order() {
+        let axes = EdgeAxes { edge: Edge::Fall, index_1: vec![10.0, 20.0], index_2: vec![1.0, 3.0] };
+        let table = [[100.0, 60.0], [80.0, 45.0]];
+        let known = |i: usize, j: usize| (i + j < 2).then(|| table[i][j]);
+        assert_eq!(predicted(&axes, 1, 1, known), Some(40.0));
+        let mirrored = [[100.0, 80.0], [60.0, 45.0]];
+        let known = |i: usize, j: usize| (i + j < 2).then(|| mirrored[i][j]);
+        assert_eq!(predicted(&axes, 1, 1, known), Some(40.0));
     }
 
     #[test]

@@ -291,7 +291,7 @@ The search first finds a bracket whose lower end fails and whose upper end works
 
 These come from `one_bisection_costs` and `one_hold_search_of_the_latch_costs` in `tests/timing_constraint.rs`, run at both commits on this machine with other jobs running, so we give runs and not CPU-seconds. The setup search reaches a five times finer resolution for one run more, where halving needs two or three.
 
-The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A search on the shipped grid starts from its neighbour's value with 15 % or 10 ps, whichever is larger, on either side. A midpoint on trial, and a point of the unseen bench, start from the value that the table interpolates there with the accuracy bound on either side, because that is where we expect the value. An end that fails its check moves out, so a poor guess costs runs and moves the result only within the resolution.
+The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A table is filled in waves along its anti-diagonals. A point whose three neighbours below and to the left are known starts from their parallelogram, the left and lower values less the corner, which a plane meets exactly. A point on the first row or column with two known before it starts from the straight line through them. Both start with the accuracy bound on either side. The first two points of each row and column start from their neighbour's value with 15 % or 10 ps, whichever is larger, and the first point of a table from the wide bracket. A midpoint on trial starts from the value that the table interpolates there, also with the bound on either side, because that is where we expect the value. An end that fails its check moves out, so a poor guess costs runs and moves the result only within the resolution.
 
 ### Committed axes
 
@@ -304,7 +304,7 @@ The refinement runs outside CI, and CI characterises on the axes that it found. 
 | `cell`, `corner` | the cell and the Liberty corner |
 | `tables` | one entry for each table, with `group` (the timing group as the characterisation names it, such as `D from CLK setup_rising`), `kind`, and `index_1` and `index_2` in seconds and farads, `index_2` empty for a pulse width |
 
-`make liberty-cells` runs `nipcharge liberty --grid lib/grids/tt`, which reads the file of every cell before any run and then runs exactly its points, with no trial points, so `added_points` of the cell model is empty. A delay arc runs every slew of its axes at every load once, and its delay, transition and power tables all take those axes, so they must share them. Each constraint table is filled on its own axes, because the rise and fall tables of one arc may have been refined apart, in the same waves and from the same neighbour brackets as on the shipped grid. A left-out group is not run, and neither is a left-out constraint table. A left-out delay table comes from the runs of the others and is dropped. Input pin energy and capacitance stay on the header's slews.
+`make liberty-cells` runs `nipcharge liberty --grid lib/grids/tt`, which reads the file of every cell before any run and then runs exactly its points, with no trial points, so `added_points` of the cell model is empty. A delay arc runs every slew of its axes at every load once, and its delay, transition and power tables all take those axes, so they must share them. Each constraint table is filled on its own axes, because the rise and fall tables of one arc may have been refined apart, in the same waves and from the same predicted brackets as on the shipped grid. A left-out group is not run, and neither is a left-out constraint table. A left-out delay table comes from the runs of the others and is dropped. Input pin energy and capacitance stay on the header's slews.
 
 The run fails, and never falls back to refining, when a cell has no file, naming the cell and the path, or when the file is garbled, with the line and column that serde_json gives. It fails as well when the file names another cell or corner, when an axis has fewer than two points or is not positive, finite and rising, when a table that the run needs is missing, naming the cell, group and kind, and when the file holds a table that the cell does not make, as after a change to discovery. We build serde_json with its `float_roundtrip` feature. Its default reader can return an axis one unit in the last place off the written one, and then the committed run's axes differ from the refining run's.
 

@@ -404,7 +404,12 @@ first library.
        corners, 37 CPU-minutes of faults.
      - The replay faults name project rows at ss alone, and CI characterises on committed
        axes with the faster search.
-     - RUNS32
+     - Partly met. In run P of ``reports/liberty-tt.md`` the fault group alone took 1578 s
+       on two cores at commit 9f2777e and 1104 s at commit b8ac4d2, and the three replay
+       faults were caught at ss with 6, 12 and 6 rows over. The clean-clone CI of commit
+       b8ac4d2 (run O) took 3888 s and 118.4 CPU-minutes, the Liberty step 40.2 of them and
+       the fault group 537 s. That is still past 55 minutes on two cores, and it stands in
+       ``signoff/pending`` as ``spec:C3:ci-time``.
    * - DR33
      - high
      - The fix of DR28 leaves its own row failing: net1 and net10 of sg13g2_sdfbbp_1 are
@@ -428,7 +433,12 @@ first library.
        of 5 for 216 of 489 unseen constraint points.
      - Unseen constraint points are checked at the table value plus and minus the bound, two
        runs per side state, as the Qcrit table is replayed.
-     - RUNS35
+     - Built. The unit tests of ``src/timing/unseen.rs`` take a point just inside and just
+       past the bound on either side, and one side state disturbed below the value in either
+       order. In runs N and O of ``reports/liberty-tt.md`` the bench checked 573 constraint
+       points on both sides and 1072 delay and transition points as values, none over the
+       bound, and the scaled-table fault was caught. The Liberty sign-off took 619 s and 20.0
+       CPU-minutes in run O against 721 s and 23.1 in run H.
    * - DR36
      - medium
      - The refinement's half-bound rule along each axis lets both axes' errors add inside a

@@ -282,14 +282,7 @@ Setup of a flip-flop is the offset at which clock-to-Q has pushed out by 10 % ov
 
 The search first finds a bracket whose lower end fails and whose upper end works, from the caller's ends or the wide bracket, and then narrows it until it is at most 0.1 ps wide. The value is the upper end. Where the criterion is a push-out (setup, recovery, pulse width), each run with an output edge gives its push-out less the 10 % limit, and the next trial is the regula falsi estimate from the two ends. The end that two false-position trials in a row keep counts half its excess (the Illinois correction), and an estimate closer than the resolution to an end goes 0.09 ps from that end instead, so that a root as close as the estimate says closes the bracket in one run. The search halves instead where an end has no output edge, or where the last false-position trial left more than three quarters of the bracket, or more than half when it replaced the same end as the one before. Hold and removal, whose criterion is a lost value, always halve. The deck's control block runs these rules on the figures as it prints them, and the judge replays them from the records with `timing::search`, so that a deck which strays from them fails. The first library searched to 0.5 ps by halving alone (DR30).
 
-| Search at the grid's first point, on one worker | Runs, wide bracket | Runs, neighbour bracket 20 % off |
-|---|---|---|
-| setup of sg13g2_dfrbp_1, D rising, to 0.5 ps by halving (commit 9f2777e) | 15 | 9 |
-| the same to 0.1 ps by regula falsi (the tree committed as 5f299f1) | 16 | 10 |
-| hold of sg13g2_dlhrq_1, D rising, to 0.5 ps (commit 9f2777e) | 15 | 10 |
-| the same to 0.1 ps by halving (the tree committed as 5f299f1) | 17 | 12 |
-
-These come from `one_bisection_costs` and `one_hold_search_of_the_latch_costs` in `tests/timing_constraint.rs`, run at both commits on this machine with other jobs running, so we give runs and not CPU-seconds. The setup search reaches a five times finer resolution for one run more, where halving needs two or three.
+On one worker at the grid's first point, the setup search of sg13g2_dfrbp_1 reaches a five times finer resolution for one run more than halving did at commit 9f2777e, and the hold search of sg13g2_dlhrq_1, which still halves, needs two runs more. `reports/liberty-tt.md` gives the runs and CPU-seconds of both, from `one_bisection_costs` and `one_hold_search_of_the_latch_costs` in `tests/timing_constraint.rs`.
 
 The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A table is filled in waves along its anti-diagonals. A point whose three neighbours below and to the left are known starts from their parallelogram, the left and lower values less the corner, which a plane meets exactly. A point on the first row or column with two known before it starts from the straight line through them. Both start with the accuracy bound on either side. The first two points of each row and column start from their neighbour's value with 15 % or 10 ps, whichever is larger, and the first point of a table from the wide bracket. A midpoint on trial starts from the value that the table interpolates there, also with the bound on either side, because that is where we expect the value. An end that fails its check moves out, so a poor guess costs runs and moves the result only within the resolution.
 

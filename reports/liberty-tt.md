@@ -1,6 +1,6 @@
 # Liberty of the CI cells at tt
 
-This report gives the accuracy of the written library, `nipcharge_tt`, which holds sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at `mos_tt`, 1.20 V and 25 C. Every figure names the run that made it. The runs were made on this machine on 2026-12-23.
+This report gives the accuracy of the written library, `nipcharge_tt`, which holds sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at `mos_tt`, 1.20 V and 25 C. Every figure names the run that made it. The runs were made on this machine on 2026-12-23 and 2026-12-24.
 
 ## Runs
 
@@ -16,12 +16,19 @@ This report gives the accuracy of the written library, `nipcharge_tt`, which hol
 | H | the clean-clone CI of commit d98315d on two cores (`taskset -c 0,1`), with an empty HOME |
 | I | a trial `nipcharge liberty` of both cells at commit 754fb34 with the step cap of the constraint decks at 100 ps and that of the delay decks at 50 ps, nothing left out, six workers, with an empty cache |
 | J | the clean-clone CI of commit 7aef1b0, as run H; that commit only takes incremental builds out of the release profile and changes documents |
+| K | `make liberty-grid` at commit 9d9ae0d, the refinement with the 0.1 ps search, nothing left out, seven workers; it wrote `lib/grids/tt`, and the decks of sg13g2_dlhrq_1's first arcs came from the cache of a refining run of the same decks that we stopped |
+| L | `nipcharge liberty --grid lib/grids/tt`, nothing left out, at commit 6aa5f24, each constraint point started from its neighbour's bracket, eight workers, models to `build/check/tt/cells` |
+| M | the same at commit b8ac4d2, each constraint point started from the value that its filled neighbours predict, six workers on cores 2 to 7 while a CI used cores 0 and 1; the delay decks came from the cache of run L |
+| N | `make liberty` and `signoff run signoff/nipcharge.toml` at commit b8ac4d2 on cores 2 to 7, the library from the cache of run M |
+| O | the clean-clone CI of commit b8ac4d2 on two cores, as run H |
+| P | `make qcrit` and then `signoff run signoff/qcrit.toml --only faults`, at commit 9f2777e on cores 4 and 5 and at commit b8ac4d2 on cores 6 and 7, while run O used cores 0 and 1 |
+| Q | `one_bisection_costs` and `one_hold_search_of_the_latch_costs` of `tests/timing_constraint.rs` at commit 9f2777e on core 2 and at commit b8ac4d2 on core 3, during run O; commit 9f2777e has only the first test, so we ran both from a scratch copy of the test file of b8ac4d2 on that commit's code |
 
-Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out.
+Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out. Runs K to O made the library on the committed axes with the 0.1 ps search, and runs P and Q timed the fault group and single searches at commit 9f2777e and at commit b8ac4d2. A clean-clone CI of commit 6aa5f24 was stopped after its tests, when commit b8ac4d2 took its place.
 
 ## Unseen points
 
-The unseen bench compares the middle of every cell of every delay, transition and constraint table, and one point three quarters into the last interval of both axes, with a direct ngspice run. Run B found thirteen points of four groups or tables over the bound, and run G one more point, on a group that had passed run B with 1.88 ps to spare. These five are left out of the written library and stand in `signoff/pending` by name with their errors.
+The unseen bench takes the middle of every cell of every delay, transition and constraint table, and one point three quarters into the last interval of both axes. A delay or transition point is one direct ngspice run compared as a value. Since commit 5f299f1 a constraint point is run in each side state at the table value plus the bound, where the cell must work in every side state, and at the value less the bound, where it must be disturbed in at least one. Runs B and G still searched each constraint point and compared the values. Run B found thirteen points of four groups or tables over the bound, and run G one more point. These five are left out of the written library and stand in `signoff/pending` by name with their errors from those runs. They have not been characterised again on the committed axes.
 
 | Left out | Run | Points over the bound | Worst point |
 |---|---|---|---|
@@ -31,7 +38,7 @@ The unseen bench compares the middle of every cell of every delay, transition an
 | sg13g2_dlhrq_1 GATE from GATE min_pulse_width | B | 1 of 7 | slew 49.71 ps, +7.02 %, +6.17 ps |
 | sg13g2_dlhrq_1 RESET_B from GATE removal_falling | G | 1 of 55 | RESET_B slew 1885.2 ps, GATE slew 609.69 ps, table 5.00 ps against 3.00 ps, +2.00 ps |
 
-The other 1561 points of run G lie within the bound, and so do the 1561 points of run H. The table gives the worst point of run H for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
+In runs N and O all 1645 points of the library on the committed axes lie within the bound: 1072 delay and transition points compared as values and 573 constraint points checked on both sides. The delay tables are those of run H, and so are their worst points. The table gives the worst point of run N for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
 
 | Timing type | Table | Points | Error % | Error ps | Share of the bound |
 |---|---|---|---|---|---|
@@ -47,23 +54,28 @@ The other 1561 points of run G lie within the bound, and so do the 1561 points o
 | clear | fall_transition | 131 | -4.45 | -2.35 | 0.89 |
 | preset | cell_rise | 49 | -2.29 | -7.91 | 0.46 |
 | preset | rise_transition | 49 | -3.43 | -2.48 | 0.69 |
-| setup_rising | rise_constraint | 49 | -2.14 | -1.81 | 0.43 |
-| hold_rising | rise_constraint | 57 | +6.14 | +1.00 | 0.50 |
-| setup_falling | rise_constraint | 31 | -2.44 | -2.54 | 0.49 |
-| setup_falling | fall_constraint | 73 | -5.31 | -1.50 | 0.75 |
-| hold_falling | rise_constraint | 37 | +2.14 | +3.79 | 0.43 |
-| hold_falling | fall_constraint | 73 | +6.57 | +1.50 | 0.75 |
-| recovery_rising | rise_constraint | 49 | -1.84 | -1.73 | 0.37 |
-| removal_rising | rise_constraint | 49 | +2.14 | +1.90 | 0.43 |
-| recovery_falling | rise_constraint | 49 | -4.18 | -1.00 | 0.50 |
-| min_pulse_width | rise_constraint | 7 | +3.56 | +4.05 | 0.71 |
-| min_pulse_width | fall_constraint | 15 | +3.56 | +5.54 | 0.71 |
 
-A large per cent error can sit within the bound where the value is near zero. The misses lie at small values or where both slews are large. There the bisection's 0.5 ps resolution on the table value and on the direct run, and the bend between grid lines that refinement does not look at, add up to about the 2 ps bound. The miss of run G came with the new step cap and brackets of the constraint decks, which moved that table's grid values by 0.48 ps at most against the library of the CI of commit e26e3c9.
+| Timing type | Table | Points checked on both sides |
+|---|---|---|
+| setup_rising | rise_constraint | 65 |
+| hold_rising | rise_constraint | 65 |
+| recovery_rising | rise_constraint | 57 |
+| removal_rising | rise_constraint | 57 |
+| setup_falling | rise_constraint | 31 |
+| setup_falling | fall_constraint | 89 |
+| hold_falling | rise_constraint | 43 |
+| hold_falling | fall_constraint | 89 |
+| recovery_falling | rise_constraint | 55 |
+| min_pulse_width | rise_constraint | 7 |
+| min_pulse_width | fall_constraint | 15 |
 
-## Added points
+A constraint point now gives no error as a value, only whether the table lies within the bound there, so this report gives no worst constraint error for the library on the committed axes.
 
-Run H added 69 points to the axes of sg13g2_dfrbp_1 and 48 to those of sg13g2_dlhrq_1, most of them on constraint tables at slews below 0.5 ns. The command prints each point with the midpoint error that asked for it. For example, the setup of sg13g2_dfrbp_1 for D rising gained a CLK slew of 267.5 ps because at a D slew of 18.6 ps the midpoint lay 16 ps below the line (DR18).
+## Committed axes
+
+Run K refined every table as before, with the 0.1 ps search, and added 81 points to the axes of sg13g2_dfrbp_1 and 69 to those of sg13g2_dlhrq_1, left-out groups included. It took 44.9 CPU-minutes for sg13g2_dfrbp_1, and the figure for sg13g2_dlhrq_1 is not a cold one, since part of it came from the cache. The axes are in `lib/grids/tt`, and CI characterises on them.
+
+`python/compare_tables.py` put the tables of runs L and M, on the committed axes, against those of run K, which wrote them. Every delay, transition and energy table was equal. Of the 1007 constraint values, run M's all lay within 0.1 ps of run K's, the worst 0.097 ps, on GATE from GATE min_pulse_width of sg13g2_dlhrq_1. Run L's lay within 0.1 ps but for four values, 0.101, 0.107 and 0.116 ps on setup and recovery of sg13g2_dfrbp_1 and 0.179 ps on setup_falling rise_constraint of sg13g2_dlhrq_1 at a D slew of 18.6 ps. All four are push-out criteria. We have not traced why they differ by more than the resolution. Run M, with the predicted brackets of commit b8ac4d2, lies within it everywhere, but one run in agreement does not show that every start bracket ends within 0.1 ps of the refining run, so we keep run L's four values here as misses of that check.
 
 ## Timed paths and mapping
 
@@ -86,17 +98,32 @@ Signoff's `reference` check in run H put the median error of the delays and slew
 
 ## Cost
 
-One setup bisection of sg13g2_dfrbp_1 at 18.6 ps slews, from a bracket 20 % off, took 9 runs and 2.3 CPU-seconds in the test `one_bisection_costs` at commit d98315d, and from the wide bracket 15 runs and 2.9 CPU-seconds. In run F the constraint arcs of sg13g2_dlhrq_1 took 9.9 CPU-minutes and those of sg13g2_dfrbp_1 21.1, against 15.6 and 33.2 in the clean-clone CI of commit e26e3c9 on eight cores. Run G took 21.2 CPU-minutes of user time, against 50.3 for run B. Run H, the whole CI on two cores, took 4763 s, and run J 5265 s with the same unseen comparisons and grid points, so CI does not fit 60 minutes on two cores (`spec:C3:ci-time`). Run J's Liberty step took 57.8 CPU-minutes against 50.2 for the same runs in H, so the CPU time of one run on this machine varies by about 15 %.
+Run O, the clean-clone CI of commit b8ac4d2 on two cores, ended in SIGNOFF PASS for both sign-offs after 3888 s and 118.4 CPU-minutes. That is 875 s and 27 CPU-minutes less than run H, but still past the 60 minutes, and past the 55 minutes and at most 99 CPU-minutes that would leave room for the spread between runs (`spec:C3:ci-time`). The CPU-minutes are user and system time from the shell's `times`, as `.ci/run` prints them.
 
-| Step of run H | Seconds | CPU-minutes |
-|---|---|---|
-| `make build` | 70 | 2.0 |
-| `make test` | 298 | 7.6 |
-| `make qcrit` | 554 | 17.2 |
-| `make liberty-check` | 1673 | 50.2 |
-| `make liberty-tests`, `findings-ci`, `crosscheck` | 28 | 0.5 |
-| `signoff run signoff/qcrit.toml` | 1418 | 44.8 |
-| `signoff run signoff/nipcharge.toml` | 721 | 23.1 |
-| all | 4763 | 145.4 |
+| Step | Run H, s | Run H, CPU-minutes | Run O, s | Run O, CPU-minutes |
+|---|---|---|---|---|
+| `make build` | 70 | 2.0 | 81 | 2.4 |
+| `make test` | 298 | 7.6 | 339 | 9.5 |
+| `make qcrit` | 554 | 17.2 | 577 | 18.0 |
+| `make liberty-check` | 1673 | 50.2 | 1366 | 40.2 |
+| `make liberty-tests`, `findings-ci`, `crosscheck` | 28 | 0.5 | 33 | 0.6 |
+| `signoff run signoff/qcrit.toml` | 1418 | 44.8 | 869 | 27.7 |
+| `signoff run signoff/nipcharge.toml` | 721 | 23.1 | 619 | 20.0 |
+| all | 4763 | 145.4 | 3888 | 118.4 |
 
-The Liberty sample costs 73 of the 145 CPU-minutes. The Qcrit sign-off costs 45, because three of its planted faults run the whole replay bench at both corners again, as their spec rows need, and five rebuild the program. The CPU-minutes are user and system time from the shell's `times`, as `.ci/run` prints them.
+The Liberty step of run O characterised sg13g2_dlhrq_1 in 16.5 CPU-minutes and sg13g2_dfrbp_1 in 23.3, as the program printed them. By the figures it printed for each arc, the constraint arcs took 8.6 and 13.8 CPU-minutes of those and the delay arcs 6.0 and 6.6. The rest, 1.9 and 2.9, it does not itemise. In the Qcrit sign-off the replay bench at both corners took 331 s and the planted faults 537 s. In the Liberty sign-off the unseen, paths and mapping benches took 552 s.
+
+Run P timed the Qcrit fault group alone on two cores. It took 1578 s at commit 9f2777e, where three faults replayed both corners, and 1104 s at commit b8ac4d2, where they replay ss alone. Both figures include the replay that signoff runs on the clean build before the faults when the spec group is not part of the same run. `make qcrit` and the fault group together took 70.7 CPU-minutes at 9f2777e and 55.1 at b8ac4d2. At b8ac4d2 the three faults were caught by the ss rows with 6, 12 and 6 rows over.
+
+Run Q gave the cost of one search at the grid's first point, both slews 18.6 ps, on one worker.
+
+| Search | Commit | Wide bracket | Neighbour bracket 20 % off | Value |
+|---|---|---|---|---|
+| setup of sg13g2_dfrbp_1, D rising, halving to 0.5 ps | 9f2777e | 15 runs, 3.9 CPU-s | 9 runs, 2.0 CPU-s | 120.82 ps |
+| the same, regula falsi to 0.1 ps | b8ac4d2 | 16 runs, 3.3 CPU-s | 10 runs, 2.3 CPU-s | 120.61 ps |
+| hold of sg13g2_dlhrq_1, D rising, halving to 0.5 ps | 9f2777e | 15 runs, 1.9 CPU-s | 10 runs, 1.3 CPU-s | -90.23 ps |
+| the same, halving to 0.1 ps | b8ac4d2 | 17 runs, 2.2 CPU-s | 12 runs, 1.7 CPU-s | -90.29 ps |
+
+The CPU-seconds of one search vary by more than the difference of one run, as the two setup searches from the wide bracket show, so the runs are the firmer figure. On the committed axes each constraint point starts from its predicted bracket instead, and in run M the hold points took 10.2 to 10.7 runs a deck against 12.5 to 12.8 in run L, which started from the neighbour's bracket, and the setup points 9.2 to 9.8 against 10.7.
+
+Run J's Liberty step took 57.8 CPU-minutes against 50.2 for the same runs in run H, so the CPU time of one run on this machine varies by about 15 %.

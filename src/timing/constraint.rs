@@ -912,9 +912,10 @@ pub struct Step {
     pub neighbour: Option<(usize, usize)>,
 }
 
-/// The waves of a fill. Points run along the anti-diagonals of each table, each starting from
-/// the bracket of its neighbour one step back along the second axis, or along the first at the
-/// start of a row. The tables of one wave run together.
+/// The waves of a fill. Points run along the anti-diagonals of each table, so that the points
+/// that predict each one are known before it runs. Each also names its neighbour one step back
+/// along the second axis, or along the first at the start of a row, whose bracket serves where
+/// nothing predicts it. The tables of one wave run together.
 pub fn schedule(tables: &[EdgeAxes]) -> Vec<Vec<Step>> {
     let columns = |t: &EdgeAxes| t.index_2.len().max(1);
     let count = tables.iter().map(|t| t.index_1.len() + columns(t) - 1).max().unwrap_or(0);

@@ -111,7 +111,7 @@ Run O, the clean-clone CI of commit b8ac4d2 on two cores, ended in SIGNOFF PASS 
 | `signoff run signoff/nipcharge.toml` | 721 | 23.1 | 619 | 20.0 |
 | all | 4763 | 145.4 | 3888 | 118.4 |
 
-The Liberty step of run O characterised sg13g2_dlhrq_1 in 16.5 CPU-minutes and sg13g2_dfrbp_1 in 23.3, as the program printed them. By the figures it printed for each arc, the constraint arcs took 8.6 and 13.8 CPU-minutes of those and the delay arcs 6.0 and 6.6. The rest, 1.9 and 2.9, it does not itemise. In the Qcrit sign-off the replay bench at both corners took 331 s and the planted faults 537 s. In the Liberty sign-off the unseen, paths and mapping benches took 552 s.
+The Liberty step of run O characterised sg13g2_dlhrq_1 in 16.5 CPU-minutes and sg13g2_dfrbp_1 in 23.3, as the program printed them. By the figures it printed for each arc, the constraint arcs took 8.6 and 13.8 CPU-minutes of those and the delay arcs 6.0 and 6.6. The rest, 1.9 and 2.9, went to the runs that follow the arcs, for input pin energy, capacitance and leakage, which it does not itemise. In the Qcrit sign-off the replay bench at both corners took 331 s and the planted faults 537 s. In the Liberty sign-off the unseen, paths and mapping benches took 552 s.
 
 Run P timed the Qcrit fault group alone on two cores. It took 1578 s at commit 9f2777e, where three faults replayed both corners, and 1104 s at commit b8ac4d2, where they replay ss alone. Both figures include the replay that signoff runs on the clean build before the faults when the spec group is not part of the same run. `make qcrit` and the fault group together took 70.7 CPU-minutes at 9f2777e and 55.1 at b8ac4d2. At b8ac4d2 the three faults were caught by the ss rows with 6, 12 and 6 rows over.
 

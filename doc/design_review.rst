@@ -408,7 +408,8 @@ first library.
        on two cores at commit 9f2777e and 1104 s at commit b8ac4d2, and the three replay
        faults were caught at ss with 6, 12 and 6 rows over. The clean-clone CI of commit
        b8ac4d2 (run O) took 3888 s and 118.4 CPU-minutes, the Liberty step 40.2 of them and
-       the fault group 537 s. That is still past 55 minutes on two cores, and it stands in
+       the fault group 537 s, and that of commit 285ad4e on a quiet machine (run R) 3653 s and
+       111.9 CPU-minutes. Both are past 60 minutes on two cores, and the figure stands in
        ``signoff/pending`` as ``spec:C3:ci-time``.
    * - DR33
      - high

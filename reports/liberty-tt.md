@@ -23,8 +23,9 @@ This report gives the accuracy of the written library, `nipcharge_tt`, which hol
 | O | the clean-clone CI of commit b8ac4d2 on two cores, as run H |
 | P | `make qcrit` and then `signoff run signoff/qcrit.toml --only faults`, at commit 9f2777e on cores 4 and 5 and at commit b8ac4d2 on cores 6 and 7, while run O used cores 0 and 1 |
 | Q | `one_bisection_costs` and `one_hold_search_of_the_latch_costs` of `tests/timing_constraint.rs` at commit 9f2777e on core 2 and at commit b8ac4d2 on core 3, during run O; commit 9f2777e has only the first test, so we ran both from a scratch copy of the test file of b8ac4d2 on that commit's code |
+| R | the clean-clone CI of commit 285ad4e on two cores, as run H, with the rest of the machine idle; that commit changes one comment and documents after b8ac4d2 |
 
-Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out. Runs K to O made the library on the committed axes with the 0.1 ps search, and runs P and Q timed the fault group and single searches at commit 9f2777e and at commit b8ac4d2. A clean-clone CI of commit 6aa5f24 was stopped after its tests, when commit b8ac4d2 took its place.
+Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out. Runs K to O made the library on the committed axes with the 0.1 ps search, and runs P and Q timed the fault group and single searches at commit 9f2777e and at commit b8ac4d2. Run R repeated the CI on a quiet machine. A clean-clone CI of commit 6aa5f24 was stopped after its tests, when commit b8ac4d2 took its place.
 
 ## Unseen points
 
@@ -38,7 +39,7 @@ The unseen bench takes the middle of every cell of every delay, transition and c
 | sg13g2_dlhrq_1 GATE from GATE min_pulse_width | B | 1 of 7 | slew 49.71 ps, +7.02 %, +6.17 ps |
 | sg13g2_dlhrq_1 RESET_B from GATE removal_falling | G | 1 of 55 | RESET_B slew 1885.2 ps, GATE slew 609.69 ps, table 5.00 ps against 3.00 ps, +2.00 ps |
 
-In runs N and O all 1645 points of the library on the committed axes lie within the bound: 1072 delay and transition points compared as values and 573 constraint points checked on both sides. The delay tables are those of run H, and so are their worst points. The table gives the worst point of run N for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
+In runs N, O and R all 1645 points of the library on the committed axes lie within the bound: 1072 delay and transition points compared as values and 573 constraint points checked on both sides. The delay tables are those of run H, and so are their worst points. The table gives the worst point of run N for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
 
 | Timing type | Table | Points | Error % | Error ps | Share of the bound |
 |---|---|---|---|---|---|
@@ -98,20 +99,20 @@ Signoff's `reference` check in run H put the median error of the delays and slew
 
 ## Cost
 
-Run O, the clean-clone CI of commit b8ac4d2 on two cores, ended in SIGNOFF PASS for both sign-offs after 3888 s and 118.4 CPU-minutes. That is 875 s and 27 CPU-minutes less than run H, but still past the 60 minutes, and past the 55 minutes and at most 99 CPU-minutes that would leave room for the spread between runs (`spec:C3:ci-time`). The CPU-minutes are user and system time from the shell's `times`, as `.ci/run` prints them.
+Run O, the clean-clone CI of commit b8ac4d2 on two cores, ended in SIGNOFF PASS for both sign-offs after 3888 s and 118.4 CPU-minutes, while runs P and Q used four more cores of the machine. Run R, with the other cores idle, ended the same way after 3653 s and 111.9 CPU-minutes. That is 875 to 1110 s and 27 to 33.5 CPU-minutes less than run H, but still past the 55 minutes and at most 99 CPU-minutes that would leave room for the spread between runs, and run R is 53 s past the 60 minutes (`spec:C3:ci-time`). The CPU-minutes are user and system time from the shell's `times`, as `.ci/run` prints them.
 
-| Step | Run H, s | Run H, CPU-minutes | Run O, s | Run O, CPU-minutes |
-|---|---|---|---|---|
-| `make build` | 70 | 2.0 | 81 | 2.4 |
-| `make test` | 298 | 7.6 | 339 | 9.5 |
-| `make qcrit` | 554 | 17.2 | 577 | 18.0 |
-| `make liberty-check` | 1673 | 50.2 | 1366 | 40.2 |
-| `make liberty-tests`, `findings-ci`, `crosscheck` | 28 | 0.5 | 33 | 0.6 |
-| `signoff run signoff/qcrit.toml` | 1418 | 44.8 | 869 | 27.7 |
-| `signoff run signoff/nipcharge.toml` | 721 | 23.1 | 619 | 20.0 |
-| all | 4763 | 145.4 | 3888 | 118.4 |
+| Step | Run H, s | Run H, CPU-minutes | Run O, s | Run O, CPU-minutes | Run R, s | Run R, CPU-minutes |
+|---|---|---|---|---|---|---|
+| `make build` | 70 | 2.0 | 81 | 2.4 | 66 | 2.0 |
+| `make test` | 298 | 7.6 | 339 | 9.5 | 276 | 7.6 |
+| `make qcrit` | 554 | 17.2 | 577 | 18.0 | 522 | 16.4 |
+| `make liberty-check` | 1673 | 50.2 | 1366 | 40.2 | 1187 | 35.3 |
+| `make liberty-tests`, `findings-ci`, `crosscheck` | 28 | 0.5 | 33 | 0.6 | 27 | 0.5 |
+| `signoff run signoff/qcrit.toml` | 1418 | 44.8 | 869 | 27.7 | 968 | 30.6 |
+| `signoff run signoff/nipcharge.toml` | 721 | 23.1 | 619 | 20.0 | 606 | 19.5 |
+| all | 4763 | 145.4 | 3888 | 118.4 | 3653 | 111.9 |
 
-The Liberty step of run O characterised sg13g2_dlhrq_1 in 16.5 CPU-minutes and sg13g2_dfrbp_1 in 23.3, as the program printed them. By the figures it printed for each arc, the constraint arcs took 8.6 and 13.8 CPU-minutes of those and the delay arcs 6.0 and 6.6. The rest, 1.9 and 2.9, went to the runs that follow the arcs, for input pin energy, capacitance and leakage, which it does not itemise. In the Qcrit sign-off the replay bench at both corners took 331 s and the planted faults 537 s. In the Liberty sign-off the unseen, paths and mapping benches took 552 s.
+The Liberty step of run O characterised sg13g2_dlhrq_1 in 16.5 CPU-minutes and sg13g2_dfrbp_1 in 23.3, as the program printed them. By the figures it printed for each arc, the constraint arcs took 8.6 and 13.8 CPU-minutes of those and the delay arcs 6.0 and 6.6. The rest, 1.9 and 2.9, went to the runs that follow the arcs, for input pin energy, capacitance and leakage, which it does not itemise. Run R's Liberty step took 13.3 and 21.7 CPU-minutes for the two cells. In the Qcrit sign-off the replay bench at both corners took 331 s in run O and 346 s in run R, and the planted faults 537 s and 621 s. In the Liberty sign-off the unseen, paths and mapping benches took 552 s and 544 s.
 
 Run P timed the Qcrit fault group alone on two cores. It took 1578 s at commit 9f2777e, where three faults replayed both corners, and 1104 s at commit b8ac4d2, where they replay ss alone. Both figures include the replay that signoff runs on the clean build before the faults when the spec group is not part of the same run. `make qcrit` and the fault group together took 70.7 CPU-minutes at 9f2777e and 55.1 at b8ac4d2. At b8ac4d2 the three faults were caught by the ss rows with 6, 12 and 6 rows over.
 

@@ -39,7 +39,7 @@ The unseen bench takes the middle of every cell of every delay, transition and c
 | sg13g2_dlhrq_1 GATE from GATE min_pulse_width | B | 1 of 7 | slew 49.71 ps, +7.02 %, +6.17 ps |
 | sg13g2_dlhrq_1 RESET_B from GATE removal_falling | G | 1 of 55 | RESET_B slew 1885.2 ps, GATE slew 609.69 ps, table 5.00 ps against 3.00 ps, +2.00 ps |
 
-In runs N, O and R all 1645 points of the library on the committed axes lie within the bound: 1072 delay and transition points compared as values and 573 constraint points checked on both sides. The delay tables are those of run H, and so are their worst points. The table gives the worst point of run N for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
+In runs N, O and R all 1645 points of the library on the committed axes lie within the bound: 1072 delay and transition points compared as values and 573 constraint points checked on both sides. The worst delay and transition point of each timing type and table kind is the one that run H gave. The table gives the worst point of run N for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
 
 | Timing type | Table | Points | Error % | Error ps | Share of the bound |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ A constraint point now gives no error as a value, only whether the table lies wi
 
 Run K refined every table as before, with the 0.1 ps search, and added 81 points to the axes of sg13g2_dfrbp_1 and 69 to those of sg13g2_dlhrq_1, left-out groups included. It took 44.9 CPU-minutes for sg13g2_dfrbp_1, and the figure for sg13g2_dlhrq_1 is not a cold one, since part of it came from the cache. The axes are in `lib/grids/tt`, and CI characterises on them.
 
-`python/compare_tables.py` put the tables of runs L and M, on the committed axes, against those of run K, which wrote them. Every delay, transition and energy table was equal. Of the 1007 constraint values, run M's all lay within 0.1 ps of run K's, the worst 0.097 ps, on GATE from GATE min_pulse_width of sg13g2_dlhrq_1. Run L's lay within 0.1 ps but for four values, 0.101, 0.107 and 0.116 ps on setup and recovery of sg13g2_dfrbp_1 and 0.179 ps on setup_falling rise_constraint of sg13g2_dlhrq_1 at a D slew of 18.6 ps. All four are push-out criteria. We have not traced why they differ by more than the resolution. Run M, with the predicted brackets of commit b8ac4d2, lies within it everywhere, but one run in agreement does not show that every start bracket ends within 0.1 ps of the refining run, so we keep run L's four values here as misses of that check.
+`python/compare_tables.py` put the tables of runs L and M, on the committed axes, against those of run K, which wrote them. Every delay, transition and energy table was equal. Of the 1007 constraint values, run M's all lay within 0.1 ps of run K's, the worst 0.097 ps, on GATE from GATE min_pulse_width of sg13g2_dlhrq_1. Run L's lay within 0.1 ps but for four values, 0.101, 0.107 and 0.116 ps on setup and recovery of sg13g2_dfrbp_1 and 0.179 ps on setup_falling rise_constraint of sg13g2_dlhrq_1 at a D slew of 18.6 ps. All four are push-out criteria. We have not traced why they differ by more than the resolution. Run M, with the predicted brackets of commit b8ac4d2, lies within it everywhere, but one run in agreement does not show that every start bracket ends within 0.1 ps of the refining run, so we keep run L's four values as misses of that check, in `signoff/pending` as `spec:C3:committed-axes-replay`.
 
 ## Timed paths and mapping
 

@@ -497,7 +497,13 @@ fn scan_rows(
 }
 
 /// The model file's line of one row.
-fn entry(row: &Row, settings: &Settings, periods: Option<usize>, result: std::result::Result<table::Value, String>) -> table::Entry {
+fn entry(
+    row: &Row,
+    settings: &Settings,
+    periods: Option<usize>,
+    placement: Option<table::Placement>,
+    result: std::result::Result<table::Value, String>,
+) -> table::Entry {
     table::Entry {
         cell: row.found.cell.clone(),
         node: row.target.net.clone(),
@@ -514,6 +520,7 @@ fn entry(row: &Row, settings: &Settings, periods: Option<usize>, result: std::re
         load_ff: settings.load * 1e15,
         tau_rise_ps: settings.tau_rise * 1e12,
         tau_fall_ps: settings.tau_fall * 1e12,
+        placement,
         result,
     }
 }
@@ -561,11 +568,11 @@ fn reused_rows(
     let mut restarts = Vec::new();
     let mut entries = Vec::new();
     for (g, result) in groups.iter().zip(pool.run_all_keeping(&jobs, accept)) {
-        let saved = match result {
-            Ok(out) => judge(g, &out.stdout),
-            Err(e) => g.histories.iter().map(|_| Err(e.0.clone())).collect(),
+        let (saved, placed) = match result {
+            Ok(out) => (judge(g, &out.stdout), qcrit::placements(g, &out.stdout)),
+            Err(e) => (g.histories.iter().map(|_| Err(e.0.clone())).collect(), vec![None; g.histories.len()]),
         };
-        for (row, saved) in g.rows().into_iter().zip(saved) {
+        for ((row, saved), placement) in g.rows().into_iter().zip(saved).zip(placed) {
             match saved {
                 Ok(saved) => {
                     let name: String = row.label().chars().map(|c| if c.is_ascii_alphanumeric() || c == '.' { c } else { '-' }).collect();
@@ -584,27 +591,27 @@ fn reused_rows(
                         &restart,
                     )?;
                     restarts.push(Job { name: format!("restart {}", row.label()), deck });
-                    rows.push((row, saved.periods));
+                    rows.push((row, saved.periods, placement));
                 }
                 Err(reason) => {
                     println!("{}: miss, {reason}", row.label());
-                    entries.push(entry(&row, settings, None, Err(reason)));
+                    entries.push(entry(&row, settings, None, placement, Err(reason)));
                 }
             }
         }
     }
     let accept = |job: &Job, stdout: &str| -> Result<()> {
-        let (row, _) = rows.iter().find(|(r, _)| format!("restart {}", r.label()) == job.name).expect("restart of a row");
+        let (row, _, _) = rows.iter().find(|(r, _, _)| format!("restart {}", r.label()) == job.name).expect("restart of a row");
         qcrit::judge_restart(row, settings, stdout).map(|_| ()).map_err(Error)
     };
-    for ((row, periods), result) in rows.iter().zip(pool.run_all_keeping(&restarts, accept)) {
+    for ((row, periods, placement), result) in rows.iter().zip(pool.run_all_keeping(&restarts, accept)) {
         let judged = result.map_err(|e| e.0).and_then(|out| qcrit::judge_restart(row, settings, &out.stdout));
         let result = judged.map(|(b, _)| table::Value { charge: b.value(), step: b.width(), iterations: b.iterations });
         match &result {
             Ok(v) => println!("{}: {:.4} fC from the saved state", row.label(), v.charge),
             Err(reason) => println!("{}: miss, {reason}", row.label()),
         }
-        entries.push(entry(row, settings, *periods, result));
+        entries.push(entry(row, settings, *periods, placement.clone(), result));
     }
     Ok(entries)
 }
@@ -667,11 +674,11 @@ fn qcrit_table(args: QcritArgs) -> Result<()> {
     // rows and misses
     let mut misses = entries.iter().filter(|e| e.result.is_err()).count();
     for (group, result) in groups.iter().zip(results) {
-        let judged = match result {
-            Ok(out) => qcrit::judge_group(group, &settings, &out.stdout),
-            Err(e) => group.histories.iter().map(|_| Err(e.0.clone())).collect(),
+        let (judged, placed) = match result {
+            Ok(out) => (qcrit::judge_group(group, &settings, &out.stdout), qcrit::placements(group, &out.stdout)),
+            Err(e) => (group.histories.iter().map(|_| Err(e.0.clone())).collect(), vec![None; group.histories.len()]),
         };
-        for (row, judged) in group.rows().iter().zip(judged) {
+        for ((row, judged), placement) in group.rows().iter().zip(judged).zip(placed) {
             let periods = judged.as_ref().ok().and_then(|j| j.periods);
             let result = judged.map(|j| table::Value { charge: j.bracket.value(), step: j.bracket.width(), iterations: j.bracket.iterations });
             match &result {
@@ -681,7 +688,7 @@ fn qcrit_table(args: QcritArgs) -> Result<()> {
                     println!("{}: miss, {reason}", row.label());
                 }
             }
-            entries.push(entry(row, &settings, periods, result));
+            entries.push(entry(row, &settings, periods, placement, result));
         }
     }
     table::write(&out, &entries)?;

@@ -55,8 +55,8 @@ fn garbled_table_row_fails_the_replay_with_its_line() {
 
     // time constants swapped on the second row
     let table = dir.join("qcrit.csv");
-    let good = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,,,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
-    let swapped = "sg13g2_dlhrq_1,qint,storage,0,D=1 GATE=0 RESET_B=1,qint=0 qint_b=1,first,,,mos_tt,27,1.2,10,100,10,17.7200,0.0977,11";
+    let good = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,,,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11,2.2,net60=0.7123";
+    let swapped = "sg13g2_dlhrq_1,qint,storage,0,D=1 GATE=0 RESET_B=1,qint=0 qint_b=1,first,,,mos_tt,27,1.2,10,100,10,17.7200,0.0977,11,,";
     std::fs::write(
         &table,
         format!("{}\n{}\n{good}\n{swapped}\n", nipcharge::qcrit::table::HEADER, nipcharge::qcrit::table::COLUMNS),

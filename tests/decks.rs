@@ -393,44 +393,31 @@ fn clock_gate_strike_at_two_percent_lands_in_the_short_high_phase_by_hand() {
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-/// A deck apart from the templates: the clock gate's dss-50 history of int_GATE storing 1 for
-/// `periods` data periods, then the strike on int_GATE at `strike` seconds with `charge` fC.
-/// With `crossing` the deck also finds GCLK's fall through mid-rail and its greatest level
-/// from one step cap after it.
-fn plain_gate_deck(dir: &Path, found: &Discovery, periods: usize, strike: f64, charge: f64, crossing: bool) -> String {
+/// A deck apart from the templates: the clock gate under `stimulus`, its pins driven as the
+/// stimulus gives them and its storage nodes seeded by `.ic`, struck on int_GATE at `strike`
+/// seconds with `charge` fC. It prints int_GATE and GCLK over the check window, which ends at
+/// `end`.
+fn plain_gate_deck(dir: &Path, found: &Discovery, stimulus: &qcrit::history::Stimulus, stored: u8, strike: f64, charge: f64, end: f64) -> String {
     let cell = &found.cell;
     let lib = kit().corner_lib();
     let netlist = dir.join(format!("netlist/{cell}.sp"));
     let ports = found.ports.join(" ");
     let options = qcrit::OPTIONS;
-    let pwl = qcrit::pulse::pwl_text(10e-12, 100e-12, "qamp");
-    let comb: String = (0..=500).map(|k| format!("\n+ {:.6e} 0", strike + k as f64 * 5e-12)).collect();
-    let end = (201.975 + 400.0 * periods as f64) * 1e-9;
-    let stop = end + 25e-12;
-    let mut measures = format!(
-        "meas tran delivered integ i(vsense) from={strike:.6e} to={stop:.6e}
-meas tran before find v(xcell.int_gate) at={strike:.6e}
-meas tran gclk_lo min v(gclk) from={strike:.6e} to={end:.6e}
-meas tran gclk_hi max v(gclk) from={strike:.6e} to={end:.6e}
-meas tran check_lo min v(gclk) from={:.6e} to={:.6e}
-meas tran gclk_end find v(gclk) at={end:.6e}
-meas tran gate_end find v(xcell.int_gate) at={end:.6e}
-echo plain delivered=$&delivered before=$&before gclk_lo=$&gclk_lo gclk_hi=$&gclk_hi check_lo=$&check_lo gclk_end=$&gclk_end gate_end=$&gate_end
-",
-        strike + 1.5e-9,
-        strike + 1.8e-9
-    );
-    if crossing {
-        measures.push_str(&format!(
-            "meas tran cross when v(gclk)=0.6 fall=1 td={strike:.6e}
-let from = cross + 5e-12
-meas tran after_hi max v(gclk) from=$&from to={end:.6e}
-echo plain cross=$&cross after_hi=$&after_hi
-"
+    let edge = Settings::default().clocking.edge;
+    let mut pins = String::new();
+    for (pin, w) in &stimulus.pins {
+        pins.push_str(&format!(
+            "V{pin} {pin} 0 pulse({} {} {:.6e} {edge:e} {edge:e} {:.6e} {:.6e})\n",
+            w.v1, w.v2, w.delay, w.width, w.period
         ));
     }
+    let seeds: Vec<String> = stimulus.seeds.iter().map(|(net, &l)| format!("v(xcell.{})={}", net.to_lowercase(), 1.2 * f64::from(l))).collect();
+    let pwl = qcrit::pulse::pwl_text(10e-12, 100e-12, "qamp");
+    let comb: String = (0..=500).map(|k| format!("\n+ {:.6e} 0", strike + k as f64 * 5e-12)).collect();
+    let source = if stored == 1 { "Vsense sense VSS 0\nIstrike xcell.int_gate sense" } else { "Vsense VDD sense 0\nIstrike sense xcell.int_gate" };
+    let stop = end + 25e-12;
     format!(
-        "* {cell}: int_GATE storing 1 struck at {charge} fC in the CLK high phase after {periods} dss-50 data periods
+        "* {cell}: int_GATE storing {stored} struck at {charge} fC
 .lib \"{}\" mos_tt
 .include \"{}\"
 .temp 27
@@ -439,30 +426,32 @@ echo plain cross=$&cross after_hi=$&after_hi
 
 Vsupply VDD 0 1.2
 Vground VSS 0 0
-* CLK high at rest, falling at 2 ns and rising at 102 ns, every 200 ns
-Vclock CLK 0 pulse(1.2 0 1.975n 50p 50p 99.95n 200n)
-* GATE at 1 while the first low phase writes the enable, at 0 from 102.5 ns, toggling every 200 ns
-Vgate GATE 0 pulse(1.2 0 102.475n 50p 50p 199.95n 400n)
-Vscan SCE 0 0
-Xcell {ports} {cell}
+{pins}Xcell {ports} {cell}
 Cload GCLK 0 10f
 
-Vsense sense VSS 0
-Istrike xcell.int_gate sense pwl(
+{source} pwl(
 + {pwl})
 * Zero vertices every 5 ps for 2.5 ns from the strike cap the time step there.
 Icomb xcell.int_gate sense pwl({comb})
 
-.ic v(xcell.int_gate)=0 v(xcell.net6)=1.2
+.ic {}
 
 .control
 set num_threads=1
 tran 1p {stop:.6e} 0 2n
-{measures}.endc
+meas tran delivered integ i(vsense) from={strike:.6e} to={stop:.6e}
+meas tran before find v(xcell.int_gate) at={strike:.6e}
+meas tran gclk_lo min v(gclk) from={strike:.6e} to={end:.6e}
+meas tran gclk_hi max v(gclk) from={strike:.6e} to={end:.6e}
+meas tran gclk_end find v(gclk) at={end:.6e}
+meas tran gate_end find v(xcell.int_gate) at={end:.6e}
+echo plain delivered=$&delivered before=$&before gclk_lo=$&gclk_lo gclk_hi=$&gclk_hi gclk_end=$&gclk_end gate_end=$&gate_end
+.endc
 .end
 ",
         lib.display(),
-        netlist.display()
+        netlist.display(),
+        seeds.join(" ")
     )
 }
 
@@ -479,47 +468,88 @@ fn plain_values(stdout: &str) -> BTreeMap<String, f64> {
     values
 }
 
+/// One clock-gate row searched by the product's deck: its table value, strike instant, check
+/// window end and stimulus.
+struct Searched {
+    value: f64,
+    strike: f64,
+    end: f64,
+    stimulus: qcrit::history::Stimulus,
+}
+
+fn search_gate_rows(dir: &Path, found: &Discovery, rows: &[Row]) -> Vec<Searched> {
+    let settings = Settings::default();
+    let netlist = dir.join("netlist/sg13g2_slgcp_1.sp");
+    let groups: Vec<Group> = rows
+        .iter()
+        .map(|r| Group { found, target: r.target.clone(), condition: tt(), histories: vec![r.history] })
+        .collect();
+    let decks = groups.iter().map(|g| qcrit::search_deck(&project().join("decks"), g, &settings, &kit().corner_lib(), &netlist).unwrap()).collect();
+    let out = run(dir, decks);
+    rows.iter()
+        .zip(&groups)
+        .zip(&out)
+        .map(|((row, group), stdout)| {
+            let judged = qcrit::judge_group(group, &settings, stdout).remove(0).unwrap();
+            let parsed = record::parse(stdout).unwrap();
+            let window = qcrit::check_window(found, &settings, &parsed).unwrap();
+            let strike = parsed.trace(&row.history.name()).unwrap().settle.as_ref().unwrap().strike;
+            let mut stimulus = qcrit::history::stimulus(found, &row.target, row.history, &settings, 1.2).unwrap();
+            // a running clock starts from the opposite state, which its first write replaces
+            if let Some(write) = &row.target.write {
+                stimulus.seeds = write.holds.clone();
+            }
+            Searched { value: judged.bracket.value(), strike, end: strike + window.window, stimulus }
+        })
+        .collect()
+}
+
 #[test]
-#[ignore = "listed miss spec:R2:clock-gate-gclk of signoff/pending: at the value minus the bound GCLK dips below mid-rail and recovers"]
-fn clock_gate_table_value_holds_and_flips_gclk_in_a_plain_deck() {
-    // The search places the strike about 1 ns after CLK rises at 102 + 400 n ns, and the high
-    // phase lasts until CLK starts to fall at 201.975 + 400 n ns. The plain deck drives GATE as
-    // the stimulus does rather than holding it, so that its state is the one the search met.
+fn clock_gate_storage_and_glitch_rows_in_a_plain_deck() {
+    // Review findings DR29 and DR37. A storage row of int_GATE is judged on int_GATE and on
+    // GCLK's level at the end of the check window, and the glitch row on GCLK's excursion from
+    // the strike on, each at its own table value less and plus the bound.
     let dir = scratch("gate-plain");
     let found = cell(&dir, "sg13g2_slgcp_1");
-    let settings = Settings::default();
-    let row = clock_gate_row(&found, History::Dss(50));
-    let group = Group { found: &found, target: row.target.clone(), condition: tt(), histories: vec![History::Dss(50)] };
-    let netlist = dir.join("netlist/sg13g2_slgcp_1.sp");
-    let search = qcrit::search_deck(&project().join("decks"), &group, &settings, &kit().corner_lib(), &netlist).unwrap();
-    let out = run(&dir, vec![search]);
-    let judged = qcrit::judge_group(&group, &settings, &out[0]).remove(0).unwrap();
-    let value = judged.bracket.value();
-    let periods = judged.periods.unwrap();
-    let parsed = record::parse(&out[0]).unwrap();
-    let strike = parsed.trace("dss-50").unwrap().settle.as_ref().unwrap().strike;
-    let rise = (102.0 + 400.0 * periods as f64) * 1e-9;
-    let end = (201.975 + 400.0 * periods as f64) * 1e-9;
-    assert!(strike > rise + 0.5e-9 && strike + 1.8e-9 < end, "strike {strike:e} s outside the high phase from {rise:e} s");
+    let bound = Settings::default().bound();
+    let high = clock_gate_row(&found, History::Dss(50));
+    let low = row_of(&found, "int_GATE", 0, History::Dss(50));
+    let glitch_target = Target { kind: qcrit::Kind::Glitch, watch: "GCLK".into(), partner: "GCLK".into(), write: None, ..high.target.clone() };
+    let glitch = Row { found: &found, target: glitch_target, history: History::First, condition: tt() };
+    let searched = search_gate_rows(&dir, &found, &[high.clone(), low, glitch]);
 
-    let (below, above) = (value - settings.bound(), value + settings.bound());
-    let out = run(
-        &dir,
-        vec![plain_gate_deck(&dir, &found, periods, strike, below, false), plain_gate_deck(&dir, &found, periods, strike, above, true)],
-    );
-    let (held, flipped) = (plain_values(&out[0]), plain_values(&out[1]));
-    eprintln!("table value {value} fC after {periods} periods, strike {strike:e} s");
-    eprintln!("{below:.4} fC: {held:?}");
-    eprintln!("{above:.4} fC: {flipped:?}");
-    for (charge, v) in [(below, &held), (above, &flipped)] {
-        assert!((v["delivered"] * 1e15 - charge).abs() < 0.01 * charge, "{charge} fC: delivered {} C", v["delivered"]);
-        assert!(v["before"] > 1.188, "{charge} fC: int_GATE at {} V before the strike", v["before"]);
+    let mut decks = Vec::new();
+    for (k, s) in searched.iter().enumerate() {
+        let stored = if k == 1 { 0 } else { 1 };
+        for charge in [s.value - bound, s.value + bound] {
+            decks.push(plain_gate_deck(&dir, &found, &s.stimulus, stored, s.strike, charge, s.end));
+        }
     }
-    assert!(flipped["gclk_lo"] < 0.6, "{above} fC: GCLK stayed at {} V or above", flipped["gclk_lo"]);
-    assert!(flipped["cross"] > strike && flipped["cross"] < end);
-    assert!(flipped["after_hi"] < 0.6, "{above} fC: GCLK back at {} V after its fall at {:e} s", flipped["after_hi"], flipped["cross"]);
-    // GCLK is read from the strike on, as the glitch rule reads it
-    assert!(held["gclk_lo"] > 0.6, "{below} fC: GCLK fell to {} V within the high phase", held["gclk_lo"]);
+    let values: Vec<BTreeMap<String, f64>> = run(&dir, decks).iter().map(|o| plain_values(o)).collect();
+    for (k, s) in searched.iter().enumerate() {
+        eprintln!("row {k}: table value {:.4} fC, strike {:e} s, window end {:e} s", s.value, s.strike, s.end);
+        for (charge, v) in [(s.value - bound, &values[2 * k]), (s.value + bound, &values[2 * k + 1])] {
+            eprintln!("  {charge:.4} fC: {v:?}");
+            assert!((v["delivered"] * 1e15 - charge).abs() < 0.01 * charge, "{charge} fC: delivered {} C", v["delivered"]);
+        }
+    }
+
+    // int_GATE storing 1 with CLK high: GCLK high, and low once the enable flips
+    let (held, flipped) = (&values[0], &values[1]);
+    assert!(held["before"] > 1.188, "int_GATE at {} V before the strike", held["before"]);
+    assert!(held["gate_end"] > 0.6 && held["gclk_end"] > 1.08, "storing 1 below the bound: {held:?}");
+    assert!(flipped["gate_end"] < 0.6 && flipped["gclk_end"] < 0.12, "storing 1 above the bound: {flipped:?}");
+
+    // int_GATE storing 0: GCLK low, and high once the enable flips
+    let (held, flipped) = (&values[2], &values[3]);
+    assert!(held["before"] < 0.012, "int_GATE at {} V before the strike", held["before"]);
+    assert!(held["gate_end"] < 0.6 && held["gclk_end"] < 0.12, "storing 0 below the bound: {held:?}");
+    assert!(flipped["gate_end"] > 0.6 && flipped["gclk_end"] > 1.08, "storing 0 above the bound: {flipped:?}");
+
+    // the glitch row: GCLK keeps its high side below the bound and crosses mid-rail above it
+    let (kept, crossed) = (&values[4], &values[5]);
+    assert!(kept["gclk_lo"] > 0.6, "glitch row below the bound: {kept:?}");
+    assert!(crossed["gclk_lo"] < 0.6, "glitch row above the bound: {crossed:?}");
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -609,5 +639,128 @@ fn restart_at_the_same_load_reproduces_the_full_history_and_one_with_uic_does_no
     if let Ok((bracket, _)) = with_uic {
         assert!((bracket.value() - full).abs() > 0.05, "with uic {} fC against {full} fC", bracket.value());
     }
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// A cell of `tests/cases/discovery`, discovered into a scratch build folder.
+fn case_cell(dir: &Path, name: &str) -> Discovery {
+    let path = project().join(format!("tests/cases/discovery/{name}.sp"));
+    let cell = read_cell(&path, name).unwrap();
+    let found = discover::discover(&cell).unwrap();
+    discover::write(dir, &cell, &found, &path).unwrap();
+    found
+}
+
+#[test]
+fn strike_waits_for_no_floating_or_weak_stack_node() {
+    // latch written to 1 and closed with G low: net1 floats between XN1 and XN2, and net4 meets
+    // latch_b, now low, through XP5 alone, so both creep after the closing edge
+    let dir = scratch("creeping");
+    let found = case_cell(&dir, "clocked_inverter_latch");
+    // a 4 ns span, twice the default, so that the slow creep of net1 leaves the band too
+    let settings = Settings { pre_stop: 4e-9, ..Settings::default() };
+    let row = row_of(&found, "latch", 1, History::Second);
+    let out = run(&dir, vec![history_deck(&dir, &row, &settings, None, qcrit::deck::Mode::Replay(vec![vec![0.0]]))]);
+    let parsed = record::parse(&out[0]).unwrap();
+    let window = qcrit::check_window(&found, &settings, &parsed).unwrap();
+    let trace = parsed.trace("second").unwrap();
+    qcrit::check_trace(&row, &settings, &window, trace, None).unwrap();
+    let settle = trace.settle.as_ref().unwrap();
+    eprintln!("settled {:e} s, strike {:e} s, span end {:e} s", settle.settled, settle.strike, settle.span_end);
+    eprintln!("{:?}", trace.left_out);
+
+    let nets: Vec<&str> = trace.left_out.iter().map(|l| l.net.as_str()).collect();
+    assert_eq!(nets, ["net1", "net4"]);
+    for left in &trace.left_out {
+        assert_eq!(left.at, settle.strike, "{} read at {:e} s", left.net, left.at);
+        // still more than the 1 % band from its level at the span's end when the strike comes
+        assert!((left.voltage - left.end).abs() > 0.012, "{}: {} V at the strike, {} V at the end", left.net, left.voltage, left.end);
+    }
+    assert!(trace.runs[0].held && !trace.runs[0].flipped);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// The settling lines of the deck on stand-in waveforms: every net of `found` a source in a
+/// subcircuit of the cell's name, constant unless `waves` gives it a PWL text, and the strike
+/// and the left-out records printed as the deck prints them.
+fn stand_in_deck(found: &Discovery, waves: &[(&str, String)], left_out: &[String]) -> String {
+    let source = |net: &str| -> String {
+        match waves.iter().find(|(n, _)| *n == net) {
+            Some((_, pwl)) => format!("pwl({pwl})"),
+            None => "0".into(),
+        }
+    };
+    let mut inner = String::new();
+    for net in &found.nets {
+        inner.push_str(&format!("V{net} {net} 0 {}\n", source(net)));
+    }
+    let mut outer = String::new();
+    for pin in &found.inputs {
+        outer.push_str(&format!("V{pin} {} 0 {}\n", pin.to_lowercase(), source(pin)));
+    }
+    let ports: Vec<String> = found.ports.iter().map(|p| qcrit::deck::port_net(found, p)).collect();
+    let settle = qcrit::deck::settle(found, "first", "xcell.latch", 0.012, left_out, "span_end");
+    format!(
+        "* settling lines on stand-in waveforms
+.subckt {cell} {ports}
+{inner}.ends
+Vsupply vdd 0 1.2
+Vground vss 0 0
+{outer}Xcell {nodes} {cell}
+.control
+tran 0.1p 2.01n 0 10p
+let span_start = 0
+let span_end = 2e-9
+set span_end = \"2e-9\"
+{settle}
+echo nipcharge settle history=first settled=$&settled strike=$&strike stored=$&stored span_end=$&span_end
+echo nipcharge end
+.endc
+.end
+",
+        cell = found.cell,
+        ports = found.ports.join(" "),
+        nodes = ports.join(" "),
+    )
+}
+
+#[test]
+fn settling_band_and_instant_place_the_strike() {
+    // latch steps from 1.224 V to 1.2 V in 0.1 ps at 1 ns less or more 1 ps; G_B dips at 1.5 ns
+    // by 0.99 % or 1.01 % of VDD; net4, left out, creeps through the whole span
+    let dir = scratch("band");
+    let found = case_cell(&dir, "clocked_inverter_latch");
+    let step = |at: f64| format!("0 1.224 {at:e} 1.224 {:e} 1.2", at + 0.1e-12);
+    let dip = |depth: f64| format!("0 1.2 1.5e-9 1.2 1.51e-9 {} 1.52e-9 {} 1.53e-9 1.2", 1.2 - depth, 1.2 - depth);
+    let creep = "0 0.3 2.01e-9 0.42".to_string();
+    let left = vec!["net4".to_string()];
+    let cases = [
+        (step(0.999e-9), dip(0.01188), left.clone()),
+        (step(1.001e-9), dip(0.01188), left.clone()),
+        (step(0.999e-9), dip(0.01212), left.clone()),
+        (step(0.999e-9), dip(0.01188), Vec::new()),
+    ];
+    let decks = cases
+        .iter()
+        .map(|(latch, g_b, left)| stand_in_deck(&found, &[("latch", latch.clone()), ("G_B", g_b.clone()), ("net4", creep.clone())], left))
+        .collect();
+    let out = run(&dir, decks);
+    let strike = |i: usize| -> f64 {
+        let parsed = record::parse(&out[i]).unwrap_or_else(|e| panic!("{e}\n{}", out[i]));
+        parsed.trace("first").unwrap().settle.as_ref().unwrap().strike
+    };
+    let strikes: Vec<f64> = (0..cases.len()).map(strike).collect();
+    eprintln!("strikes {strikes:?}");
+
+    // 200 ps after the last instant outside the band, which the PWL corner marks
+    assert!(strikes[0] >= 1.199e-9 && strikes[0] < 1.2e-9, "{}", strikes[0]);
+    assert!(strikes[1] >= 1.201e-9 && strikes[1] < 1.2011e-9, "{}", strikes[1]);
+    // a dip 1.01 % deep counts, one 0.99 % deep does not
+    assert!(strikes[2] >= 1.7199e-9 && strikes[2] < 1.7202e-9, "{}", strikes[2]);
+    // net4 counted: its creep of 59.7 mV/ns leaves the band about 0.2 ns before the span's end
+    assert!(strikes[3] > 1.95e-9 && strikes[3] < 2.01e-9, "{}", strikes[3]);
+    let left = record::parse(&out[0]).unwrap().trace("first").unwrap().left_out.clone();
+    assert_eq!(left.len(), 1);
+    assert!((left[0].voltage - (0.3 + 0.12 * strikes[0] / 2.01e-9)).abs() < 1e-3, "{left:?}");
     std::fs::remove_dir_all(&dir).unwrap();
 }

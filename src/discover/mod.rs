@@ -4,6 +4,7 @@
 //! net graph. A switch-level evaluator on the same paths then tells, for every input vector,
 //! which loops hold their value, which pins open or force them, and what each net carries.
 
+pub mod drive;
 pub mod eval;
 pub mod function;
 pub mod paths;

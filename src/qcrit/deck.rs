@@ -8,6 +8,7 @@ use super::pulse;
 use super::record::Window;
 use super::state::{self, SavedState};
 use super::{Condition, Kind, Settings, Target};
+use crate::discover::drive;
 use crate::discover::Discovery;
 use crate::sim::template::{load, render};
 use crate::Result;
@@ -123,10 +124,12 @@ fn apply(found: &Discovery, stimulus: &Stimulus, vdd: f64) -> Result<String> {
     Ok(text.trim_end().to_string())
 }
 
-/// Control lines that find when every net last moved by more than 1 % of VDD from its level at
-/// `span_end` within the span, and put the strike 200 ps later.
-fn settle(found: &Discovery, watch: &str, band: f64) -> String {
-    let mut nets: Vec<String> = found.nets.iter().map(|n| probe(found, n)).collect();
+/// Control lines that find when every counted net last moved by more than 1 % of VDD from its
+/// level at `span_end` within the span, and put the strike 200 ps later. The nets in `left_out`
+/// are not waited for, and each is printed at the strike, or at `last` where the strike comes
+/// after it, beside its level at `span_end`.
+pub fn settle(found: &Discovery, history: &str, watch: &str, band: f64, left_out: &[String], last: &str) -> String {
+    let mut nets: Vec<String> = found.nets.iter().filter(|n| !left_out.contains(n)).map(|n| probe(found, n)).collect();
     for pin in &found.inputs {
         nets.push(port_net(found, pin));
     }
@@ -141,6 +144,16 @@ fn settle(found: &Discovery, watch: &str, band: f64) -> String {
     }
     text.push_str(&format!("let strike = settled + {}\n", number(super::STRIKE_DELAY)));
     text.push_str(&format!("meas tran stored find v({watch}) at=$span_end"));
+    if !left_out.is_empty() {
+        text.push_str(&format!("\nlet read_at = strike\nif read_at > {last}\n  let read_at = {last}\nend\nset read_at = \"$&read_at\""));
+    }
+    for net in left_out {
+        let at = probe(found, net);
+        text.push_str(&format!(
+            "\nmeas tran left_at find v({at}) at=$read_at\nmeas tran left_end find v({at}) at=$span_end\n\
+             echo nipcharge left_out history={history} net={net} at=$&read_at v=$&left_at end=$&left_end"
+        ));
+    }
     text
 }
 
@@ -161,6 +174,8 @@ struct Frame<'a> {
     vdd: f64,
     output: String,
     watch: String,
+    /// Nets that the settling time does not wait for.
+    left_out: Vec<String>,
 }
 
 impl<'a> Frame<'a> {
@@ -173,6 +188,7 @@ impl<'a> Frame<'a> {
             vdd: condition.vdd,
             output: port_net(found, &found.data_output),
             watch: probe(found, &target.watch),
+            left_out: Vec::new(),
         }
     }
 
@@ -329,7 +345,7 @@ impl<'a> Frame<'a> {
                     ("run_stop", number(*stop + 10e-12)),
                     ("tstep", tstep.clone()),
                     ("tmax", tmax.clone()),
-                    ("settle", settle(self.found, &self.watch, band)),
+                    ("settle", settle(self.found, name, &self.watch, band, &self.left_out, "span_end")),
                     ("written", probes.written.trim_start().to_string()),
                     ("written_field", probes.written_field.clone()),
                     ("keep", keep(index)),
@@ -364,7 +380,7 @@ impl<'a> Frame<'a> {
                         ("open", number(*open)),
                         ("toggle", number(clocking.toggle)),
                         ("span", number(self.settings.pre_stop)),
-                        ("settle", indent(settle(self.found, &self.watch, band))),
+                        ("settle", indent(settle(self.found, name, &self.watch, band, &self.left_out, "next_edge"))),
                         ("keep", indent(keep(index))),
                         ("delay", number(super::STRIKE_DELAY)),
                     ]),
@@ -509,7 +525,9 @@ pub fn qcrit_deck(
     histories: &[(History, Option<usize>)],
     mode: &Mode,
 ) -> Result<String> {
-    let frame = Frame::new(decks, found, target, settings, condition);
+    let mut frame = Frame::new(decks, found, target, settings, condition);
+    let cell = crate::netlist::spice::read_cell(netlist, &found.cell)?;
+    frame.left_out = drive::left_out_of(&cell, found, &target.pins, &target.holds)?.into_iter().map(|(net, _)| net).collect();
     let (pins, pin_params) = frame.pins()?;
     let (polarity_text, strike) = frame.strike();
     let (seed_params, initial) = frame.seeds();
@@ -818,6 +836,7 @@ mod tests {
                 vdd: 1.2,
                 output: "gclk".into(),
                 watch: "gclk".into(),
+                left_out: Vec::new(),
             };
             frame.tests()
         };

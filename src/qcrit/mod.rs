@@ -562,6 +562,21 @@ pub fn judge_group(group: &Group, settings: &Settings, stdout: &str) -> Vec<std:
     }
 }
 
+/// Where each row's history put its strike, from a deck's printed output, for the table.
+pub fn placements(group: &Group, stdout: &str) -> Vec<Option<table::Placement>> {
+    let out = record::parse(stdout).ok();
+    group
+        .rows()
+        .iter()
+        .map(|row| {
+            let trace = out.as_ref()?.trace(&row.history.name()).ok()?;
+            let settle = trace.settle.as_ref()?;
+            let left_out = trace.left_out.iter().map(|l| (l.net.clone(), l.voltage)).collect();
+            Some(table::Placement { strike_ns: settle.strike * 1e9, left_out })
+        })
+        .collect()
+}
+
 /// Locations of the project's inputs and outputs.
 #[derive(Debug, Clone)]
 pub struct Layout {

@@ -31,6 +31,15 @@ pub struct Settle {
     pub next_edge: Option<f64>,
 }
 
+/// A net that the settling time left out, read at the strike (`at`) and at the span's end.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeftOut {
+    pub net: String,
+    pub at: f64,
+    pub voltage: f64,
+    pub end: f64,
+}
+
 /// The clock edge that next launches the data output after the strike, and the output's
 /// mid-rail crossing, in a run without a strike.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -46,6 +55,7 @@ pub struct Trace {
     /// Steady-state samples of the last detection run.
     pub samples: Vec<Sample>,
     pub settle: Option<Settle>,
+    pub left_out: Vec<LeftOut>,
     pub runs: Vec<Run>,
     pub stop: Option<String>,
     /// Every net's voltage at the instant `saved_at`, by its name from the deck's top level.
@@ -172,6 +182,18 @@ pub fn parse(stdout: &str) -> Result<Output> {
                     periods: if map.contains_key("periods") { Some(count(&map, "periods", line)?) } else { None },
                     next_edge: optional(&map, "next_edge", line)?,
                 })
+            }
+            "left_out" => {
+                let Some(net) = map.get("net") else { fail!("left_out record without a net: {line}") };
+                if trace.left_out.iter().any(|l| l.net == *net) {
+                    fail!("net {net} is left out twice in one history: {line}");
+                }
+                trace.left_out.push(LeftOut {
+                    net: net.to_string(),
+                    at: number(&map, "at", line)?,
+                    voltage: number(&map, "v", line)?,
+                    end: number(&map, "end", line)?,
+                });
             }
             "run" => trace.runs.push(Run {
                 charge: number(&map, "charge", line)?,
@@ -306,6 +328,8 @@ mod tests {
         let text = "junk\nnipcharge window clock_to_q=2.5e-10 settling=1.5e-09 window=1.8e-09\n\
                     nipcharge clock_to_q level=1 delay=2.5e-10\n\
                     nipcharge settle history=first settled=0 strike=2e-10 stored=1.2 span_end=2e-9\n\
+                    nipcharge left_out history=first net=net60 at=2e-10 v=0.71 end=0.69\n\
+                    nipcharge left_out history=first net=net89 at=2e-10 v=1.03 end=1.02\n\
                     nipcharge run history=first charge=0 delivered=0 before=1.2 node_lo=1 node_hi=1.2 flipped=0 held=1\n\
                     nipcharge detect history=dss-2 periods=3\n\
                     nipcharge sample history=dss-2 period=0 q=1.2 xcell.net6=0\n\
@@ -317,6 +341,8 @@ mod tests {
         let first = out.trace("first").unwrap();
         assert_eq!(first.runs.len(), 1);
         assert_eq!(first.settle.as_ref().unwrap().strike, 2e-10);
+        assert_eq!(first.left_out[0], LeftOut { net: "net60".into(), at: 2e-10, voltage: 0.71, end: 0.69 });
+        assert_eq!(first.left_out[1].net, "net89");
         assert_eq!(out.writes, vec![(1, 2.5e-10)]);
         assert_eq!(out.window.unwrap().window, 1.8e-9);
         let dss = out.trace("dss-2").unwrap();
@@ -330,6 +356,12 @@ mod tests {
         assert!(parse(&format!("nipcharge run charge=1 delivered=0 before=1 flipped=0 held=1\n{end}")).unwrap_err().0.contains("history"));
         assert!(parse(&format!("nipcharge settle history=first settled=0 strike=1\n{end}")).is_err());
         assert!(parse(&format!("nipcharge sample history=dss-2 period=1.5 q=1\n{end}")).is_err());
+        let left = "nipcharge left_out history=first net=net1 at=1e-9 v=0.45 end=0.44\n";
+        assert!(parse(&format!("{left}{end}")).is_ok());
+        assert!(parse(&format!("{left}{left}{end}")).unwrap_err().0.contains("twice"));
+        assert!(parse(&format!("nipcharge left_out history=first at=1e-9 v=0.45 end=0.44\n{end}")).unwrap_err().0.contains("net"));
+        assert!(parse(&format!("nipcharge left_out history=first net=net1 at=1e-9 end=0.44\n{end}")).is_err());
+        assert!(parse(&format!("nipcharge left_out history=first net=net1 at=1e-9 v=$&left_at end=0.44\n{end}")).is_err());
         assert!(parse(&format!("nipcharge sample history=dss-2 period=1 q=high\n{end}")).is_err());
         assert!(parse(&format!("nipcharge clock_to_q level=2 delay=1e-10\n{end}")).is_err());
         assert!(parse(&format!("nipcharge clock_to_q level=1 delay=$&delay\n{end}")).is_err());

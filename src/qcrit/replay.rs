@@ -377,7 +377,7 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("nipcharge-test-replay-point-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let path = dir.join("qcrit.csv");
-        let row = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,,,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11";
+        let row = "sg13g2_dlhrq_1,qint,storage,1,D=0 GATE=0 RESET_B=1,qint=1 qint_b=0,first,,,mos_tt,27,1.2,10,10,100,11.3770,0.0977,11,2.2,net60=0.7123";
         std::fs::write(&path, format!("{}\n{}\n{row}\n", table::HEADER, table::COLUMNS)).unwrap();
         let entries = table::read(&path).unwrap();
         let (settings, value, charges) = replay_point(&entries[0]).unwrap();

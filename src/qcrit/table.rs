@@ -10,13 +10,14 @@ nipcharge qcrit; kind storage is a discovered storage node, kind upset a net tha
 recovers, kind glitch a net that takes a clock gate's output across mid-rail for a moment; state is the struck net's level, holds the storage nodes' levels; history is first, second \
 or dss-DUTY, duty the running clock's duty cycle in percent and periods its steady data periods before \
 the strike (both empty for the other histories); charge and step in fC, load in fF, time constants in \
-ps, temperature in C, vdd in V";
+ps, temperature in C, vdd in V; strike is the strike instant in ns, and left_out gives each net that the \
+settling time does not wait for, as net=volts at the strike";
 pub const COLUMNS: &str = "cell,node,kind,state,pins,holds,history,duty,periods,corner,temperature,vdd,load,\
-tau_rise,tau_fall,charge,step,iterations";
+tau_rise,tau_fall,charge,step,iterations,strike,left_out";
 pub const MISS_HEADER: &str = "# nipcharge qcrit misses: rows that gave no table value, with the reason, \
 written by nipcharge qcrit";
 pub const MISS_COLUMNS: &str =
-    "cell,node,kind,state,pins,holds,history,duty,periods,corner,temperature,vdd,load,tau_rise,tau_fall,reason";
+    "cell,node,kind,state,pins,holds,history,duty,periods,corner,temperature,vdd,load,tau_rise,tau_fall,strike,left_out,reason";
 
 /// One row of either file. `charge`, `step` and `iterations` are empty for a miss.
 #[derive(Debug, Clone, PartialEq)]
@@ -37,7 +38,48 @@ pub struct Entry {
     pub load_ff: f64,
     pub tau_rise_ps: f64,
     pub tau_fall_ps: f64,
+    /// Where the history put the strike, when it got that far.
+    pub placement: Option<Placement>,
     pub result: std::result::Result<Value, String>,
+}
+
+/// The strike instant and the voltage at it of each net that the settling time left out.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Placement {
+    pub strike_ns: f64,
+    pub left_out: Vec<(String, f64)>,
+}
+
+impl Placement {
+    fn text(placement: &Option<Placement>) -> String {
+        match placement {
+            Some(p) => format!(
+                "{:.4},{}",
+                p.strike_ns,
+                p.left_out.iter().map(|(net, v)| format!("{net}={v:.4}")).collect::<Vec<_>>().join(" ")
+            ),
+            None => ",".into(),
+        }
+    }
+
+    fn parse(strike: &str, left_out: &str) -> std::result::Result<Option<Placement>, String> {
+        if strike.is_empty() {
+            return if left_out.is_empty() { Ok(None) } else { Err(format!("left_out '{left_out}' without a strike")) };
+        }
+        let strike_ns: f64 = strike.parse().map_err(|_| format!("strike '{strike}' is not a number"))?;
+        if !(strike_ns >= 0.0 && strike_ns.is_finite()) {
+            return Err(format!("strike {strike_ns} ns is not an instant"));
+        }
+        let mut nets = Vec::new();
+        for token in left_out.split_whitespace() {
+            let parsed = token.split_once('=').and_then(|(net, v)| Some((net, v.parse::<f64>().ok()?)));
+            match parsed {
+                Some((net, v)) if !net.is_empty() && v.is_finite() => nets.push((net.to_string(), v)),
+                _ => return Err(format!("left_out '{token}' is not net=volts")),
+            }
+        }
+        Ok(Some(Placement { strike_ns, left_out: nets }))
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -90,8 +132,20 @@ pub fn write(dir: &Path, entries: &[Entry]) -> Result<()> {
     let mut misses = format!("{MISS_HEADER}\n{MISS_COLUMNS}\n");
     for e in entries {
         match &e.result {
-            Ok(v) => table.push_str(&format!("{},{:.4},{:.4},{}\n", common(e), v.charge, v.step, v.iterations)),
-            Err(reason) => misses.push_str(&format!("{},{}\n", common(e), reason.replace([',', '\n'], ";"))),
+            Ok(v) => table.push_str(&format!(
+                "{},{:.4},{:.4},{},{}\n",
+                common(e),
+                v.charge,
+                v.step,
+                v.iterations,
+                Placement::text(&e.placement)
+            )),
+            Err(reason) => misses.push_str(&format!(
+                "{},{},{}\n",
+                common(e),
+                Placement::text(&e.placement),
+                reason.replace([',', '\n'], ";")
+            )),
         }
     }
     write_atomic(&dir.join("qcrit.csv"), table.as_bytes())?;
@@ -116,8 +170,8 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
     for (i, line) in lines {
         let at = |what: &str| crate::Error(format!("{}:{}: {what}", path.display(), i + 1));
         let f: Vec<&str> = line.split(',').collect();
-        if f.len() != 18 {
-            return Err(at(&format!("{} fields where 18 are expected", f.len())));
+        if f.len() != 20 {
+            return Err(at(&format!("{} fields where 20 are expected", f.len())));
         }
         let num = |k: usize| f[k].parse::<f64>().map_err(|_| at(&format!("'{}' is not a number", f[k])));
         if !["storage", "upset", "glitch"].contains(&f[2]) {
@@ -168,6 +222,7 @@ pub fn read(path: &Path) -> Result<Vec<Entry>> {
             load_ff,
             tau_rise_ps,
             tau_fall_ps,
+            placement: Placement::parse(f[18], f[19]).map_err(|e| at(&e))?,
             result: Ok(Value {
                 charge,
                 step,
@@ -199,6 +254,7 @@ pub(crate) mod tests {
             load_ff: 10.0,
             tau_rise_ps: 10.0,
             tau_fall_ps: 100.0,
+            placement: Some(Placement { strike_ns: 2.2, left_out: vec![("net60".into(), 0.7123), ("net89".into(), 1.1)] }),
             result,
         }
     }
@@ -225,6 +281,7 @@ pub(crate) mod tests {
         let back = read(&dir.join("qcrit.csv")).unwrap();
         assert_eq!(back.len(), 1);
         assert_eq!(back[0].result, Ok(v));
+        assert_eq!(back[0].placement, entry(Ok(v)).placement);
         let misses = std::fs::read_to_string(dir.join("misses.csv")).unwrap();
         assert!(misses.contains("no flip up to 800 fC"));
         std::fs::remove_dir_all(&dir).unwrap();
@@ -234,36 +291,47 @@ pub(crate) mod tests {
     fn garbled_table_fails_with_line() {
         let dir = temp("garbled");
         let path = dir.join("qcrit.csv");
-        let good = "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3";
+        let good = "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,";
         std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{good}\n")).unwrap();
         assert_eq!(read(&path).unwrap().len(), 1);
-        let dss = "a,b,storage,1,p,h,dss-2,2,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3";
+        let dss = "a,b,storage,1,p,h,dss-2,2,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,";
         std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{dss}\n")).unwrap();
         let back = read(&path).unwrap();
         assert_eq!((back[0].duty, back[0].periods), (Some(2), Some(3)));
+        let placed = "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,2.25,net1=0.4512 net10=-0.01";
+        std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{placed}\n")).unwrap();
+        let back = read(&path).unwrap();
+        let expected = Placement { strike_ns: 2.25, left_out: vec![("net1".into(), 0.4512), ("net10".into(), -0.01)] };
+        assert_eq!(back[0].placement, Some(expected));
         for bad in [
-            "a,b,storage,1,p,h,first,2,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,1,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,dss-2,2,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,dss-2,2,0,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,dss-2,50,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,dss-2,,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,dss-2,2,x,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,third,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,x,0.1,3",
-            "a,b,other,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,2,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,100,10,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,100,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,0,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,0,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,-10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,0,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,NaN,1.2,10,10,100,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,inf,11.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,-0.5,0.1,3",
-            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0,3",
+            "a,b,storage,1,p,h,first,2,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,1,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,dss-2,2,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,dss-2,2,0,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,dss-2,50,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,dss-2,,3,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,dss-2,2,x,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,third,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,x,0.1,3,,",
+            "a,b,other,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,2,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,100,10,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,100,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,0,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,0,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,-10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,0,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,NaN,1.2,10,10,100,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,inf,11.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,-0.5,0.1,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0,3,,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,,net1=0.4",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,late,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,-1,",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,2.2,net1",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,2.2,net1=low",
+            "a,b,storage,1,p,h,first,,,mos_tt,27,1.2,10,10,100,11.5,0.1,3,2.2,=0.4",
         ] {
             std::fs::write(&path, format!("{HEADER}\n{COLUMNS}\n{good}\n{bad}\n")).unwrap();
             assert!(read(&path).unwrap_err().0.contains(":4:"), "{bad}");

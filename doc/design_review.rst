@@ -309,9 +309,8 @@ first library.
        a deep and a shallow dip in both orders, a flipped ``int_GATE`` that gives a glitch row
        beside its mark, and a latch whose output dip is no glitch, and
        ``glitch_counts_one_instant_of_the_output_across_mid_rail`` checks the deck's test.
-       ``signoff/qcrit-27c.toml`` replays the glitch rows. A plain deck found GCLK dipping at
-       the ``int_GATE`` storage value minus the bound, listed as
-       ``spec:R2:clock-gate-gclk``.
+       ``signoff/qcrit-27c.toml`` replays the glitch rows. The plain deck of DR29 checks the
+       glitch row of ``int_GATE`` apart from its storage rows.
    * - DR24
      - high
      - On two cores the three faults that need a replay figure each run the whole replay
@@ -376,8 +375,17 @@ first library.
        ``int_GATE`` holds but GCLK falls to -0.01 V and recovers, because the glitch charge
        lies below the storage charge.
      - The second simulation checks the storage row on ``int_GATE`` and GCLK's level at the
-       end of the window, and the glitch row on GCLK's excursion, each at its own value.
-     - Not built yet; pending as ``spec:R2:clock-gate-gclk`` (issue 24).
+       end of the window, and the glitch row on GCLK's excursion, each at its own value. The
+       plain deck had asked GCLK to stay above mid-rail from the strike on at the storage
+       value minus the bound, which the run above disproved.
+     - Built. ``tests/decks.rs``: ``clock_gate_storage_and_glitch_rows_in_a_plain_deck``
+       searches ``int_GATE`` storing 1 and 0 at dss-50 and the glitch row of ``int_GATE``
+       storing 1 under the first history with the product's decks, then strikes a deck of its
+       own, driven by the same stimulus, at each value less and plus the bound. At commit
+       3e9e280 the storage row of a stored 1 gave 46.53 fC. At 46.33 fC ``int_GATE`` held
+       and GCLK ended at 1.2 V after a dip to -0.015 V, and at 46.73 fC ``int_GATE`` flipped
+       and GCLK ended at 0 V. The glitch row gave 46.24 fC, with GCLK's least level 0.71 V
+       at 46.04 fC and 0.45 V at 46.44 fC.
    * - DR30
      - high
      - Five groups of the first tt library missed the unseen bound in the interior of their
@@ -453,4 +461,6 @@ first library.
        ``int_GATE`` storing 0 a flip raises the enable and GCLK rises and stays high, so
        every stored-0 row would count as held.
      - GCLK must sit at the level of the flipped enable at the end of the window.
-     - Not built yet; pending with DR29 as ``spec:R2:clock-gate-gclk`` (issue 24).
+     - Built, in the plain-deck test of DR29. ``int_GATE`` storing 0 gave 53.27 fC at
+       commit 3e9e280. At 53.07 fC it held with GCLK at 0 V at the end of the window, and
+       at 53.47 fC it flipped with GCLK at 1.2 V.

@@ -43,6 +43,74 @@ def read(path):
     return [(key, rows[key]) for key in order]
 
 
+def read_all(path):
+    """Every row by (cell, node, kind, state, pins, holds, history), each with its charge."""
+    with open(path, newline="") as f:
+        lines = [(n, line) for n, line in enumerate(f, start=1) if not line.startswith("#")]
+    if not lines:
+        raise Garbled(f"{path}: no column line")
+    header = next(csv.reader([lines[0][1]]))
+    key_names = ("cell", "node", "kind", "state", "pins", "holds", "history")
+    for name in key_names + ("charge",):
+        if name not in header:
+            raise Garbled(f"{path}: no column {name}")
+    rows = {}
+    for n, line in lines[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(header):
+            raise Garbled(f"{path}:{n}: {len(fields)} fields where {len(header)} columns are named")
+        row = dict(zip(header, fields))
+        key = tuple(row[name] for name in key_names)
+        if key in rows:
+            raise Garbled(f"{path}:{n}: a second row of {' '.join(key)}")
+        try:
+            rows[key] = float(row["charge"])
+        except ValueError:
+            raise Garbled(f"{path}:{n}: charge {row['charge']!r} is not a number") from None
+    return rows
+
+
+def moves(new, old):
+    """New less old charge of every row in both tables, and the keys found in one table only."""
+    both = {key: new[key] - old[key] for key in new if key in old}
+    return both, sorted(set(new) - set(old)), sorted(set(old) - set(new))
+
+
+def largest_move(both, kind):
+    """The row of a kind whose charge moved most either way, as (key, move), or None."""
+    found = None
+    for key, move in both.items():
+        if key[2] == kind and (found is None or abs(move) > abs(found[1])):
+            found = (key, move)
+    return found
+
+
+def moved_table(rows, both):
+    """The storage table again, each cell the move against the older table."""
+    out = ["| Cell | Node | Stores | " + " | ".join(HISTORIES) + " |", "|---" * (len(HISTORIES) + 3) + "|"]
+    for (cell, node, state), charges in rows:
+        cells = []
+        for h in HISTORIES:
+            moved = [m for k, m in both.items() if k[:4] == (cell, node, "storage", state) and k[6] == h]
+            cells.append(f"{moved[0]:+.2f}" if len(moved) == 1 else "new" if h in charges else "miss")
+        out.append(f"| {cell} | {node} | {state} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+def summary(both, only_new, only_old):
+    lines = []
+    for kind in ("storage", "upset", "glitch"):
+        count = sum(1 for k in both if k[2] == kind)
+        found = largest_move(both, kind)
+        if found is None:
+            lines.append(f"- {kind}: no row in both tables")
+            continue
+        key, move = found
+        lines.append(f"- {kind}: {count} rows in both tables, the largest move {move:+.4f} fC at {key[0]} {key[1]}={key[3]} [{key[4]}] {key[6]}")
+    lines.append(f"- rows in the new table only: {len(only_new)}; in the older table only: {len(only_old)}")
+    return "\n".join(lines)
+
+
 def spread(charges):
     """Greatest less least charge over the histories that gave one, or None with fewer than two."""
     values = [c for c in charges.values() if c is not None]
@@ -61,11 +129,22 @@ def table(rows):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: histories_table.py QCRIT_CSV", file=sys.stderr)
+    if len(argv) == 2:
+        against = None
+    elif len(argv) == 4 and argv[2] == "--against":
+        against = argv[3]
+    else:
+        print("usage: histories_table.py QCRIT_CSV [--against OLDER_QCRIT_CSV]", file=sys.stderr)
         return 2
     try:
-        print(table(read(argv[1])))
+        rows = read(argv[1])
+        print(table(rows))
+        if against is not None:
+            both, only_new, only_old = moves(read_all(argv[1]), read_all(against))
+            print()
+            print(moved_table(rows, both))
+            print()
+            print(summary(both, only_new, only_old))
     except (OSError, Garbled) as e:
         print(f"histories_table: {e}", file=sys.stderr)
         return 1

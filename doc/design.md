@@ -95,7 +95,9 @@ One deck measures every history of one struck net, its level and its pin state. 
 
 Every input pin is a `pulse` source whose levels, delay, width and period are deck parameters, and each storage node gets its own parameter `seed_NODE` on an `.ic` line. Before each run the control block sets all of them with `alterparam` and calls `reset`, so every history drives its own pins and solves its own DC point with the loops held at its own seeds (review finding DR5). The data output carries the load. Values that must outlive a run, such as the strike instant, are kept in control variables, because each run starts a new plot, and each run's plot is destroyed once its records are printed. The five-history deck of net6 storing 0 of sg13g2_dfrbp_1, sixty runs, took 70 s and 20 MB on one thread at commit d263f7f, while an earlier form of the deck for net6 storing 1, which kept its plots, grew to 157 MB.
 
-The control block starts with the clock-to-Q delay. It writes each level through the loop that drives the data output, with the stimulus of the second history, and takes the longer delay from the write edge to the output's mid-rail crossing. The settling window is then the longest of its floor, the pulse, and that delay plus the margin (DR6). Next, each history runs once without a strike. The deck finds the last time within the history's span at which any net was outside the settling band of its level at the end of the span, and the strike follows 200 ps later. Only then do the searches run, one history after another.
+The control block starts with the clock-to-Q delay. It writes each level through the loop that drives the data output, with the stimulus of the second history, and takes the longer delay from the write edge to the output's mid-rail crossing. The settling window is then the longest of its floor, the pulse, and that delay plus the margin (DR6). Next, each history runs once without a strike. The deck finds the last time within the history's span at which any counted net was outside the settling band of its level at the end of the span, and the strike follows 200 ps later. Only then do the searches run, one history after another.
+
+Not every net has a level to settle to. `discover::drive` runs the switch-level evaluator at the row's pins and storage levels and sorts each net by its conduction paths. A net that no pull-up or pull-down path can reach floats, and it creeps on leakage and coupling after every edge. A net whose every conducting path passes its level through a device of the other polarity, a p-channel device passing 0 or an n-channel device passing 1, stops a threshold short of the rail and then creeps on subthreshold current. The deck leaves both kinds out of the settling time (DR28, DR33), and prints each one's voltage at the strike and at the end of the span, which the table keeps. Storage and loop nodes, their partners and the outputs always count, whatever the evaluator says of them. For qint of sg13g2_dlhrq_1 storing 1, net60 floats between XP4 and XP3 and net89 meets qint through XN5 alone, so both are left out. In sg13g2_sdfbbp_1 with CLK high, net1 meets DbbLatch2 through XP15 and net10 meets DbbTG through XP13. The deck reads the cell from the netlist that it simulates, so a planted netlist fault changes the list with it.
 
 A node that stores 1 is struck by a current from the node to VSS, and a node that stores 0 by one from VDD into the node. A 0 V source in series carries the current, and every run integrates it from the strike to the end of the run. The current is the double exponential `I0 * (exp(-t/tau_fall) - exp(-t/tau_rise))`, written as a PWL source because ngspice sets no breakpoint inside an `exp` source and a coarse step can jump the whole pulse. The PWL ends at zero once the charge still to come falls below its cut-off, and its values are scaled so that the trapezoids carry exactly the nominal charge. With the default time constants `pulse::duration` gives 0.71 ns, so the settling window keeps its floor. After the pulse the source carries fifteen zero vertices through the check window. They make ngspice place points there, since with the 2 ns step cap of a clocked history the window would otherwise hold no point between its ends, and a `min` or `max` over an empty window reads 0.
 
@@ -110,7 +112,7 @@ Back in Rust, `record::bracket` derives the bracket from the run records alone, 
 | Window or limit | Value | Option |
 |---|---|---|
 | first history run without a strike, within which the strike must fall | 2 ns | |
-| settling band, every net against its level at the end of the span | 1 % of VDD | |
+| settling band, every counted net against its level at the end of the span | 1 % of VDD | |
 | watched node at the end of the span and at each strike | within 1 % of VDD of its predicted rail | |
 | strike time | 200 ps after settling | |
 | pulse time constants | 10 ps rise, 100 ps fall | `--tau-rise-ps`, `--tau-fall-ps` |
@@ -160,7 +162,7 @@ A running clock writes the target in every other cycle, so a data period holds t
 
 ## The model file
 
-Both files begin with one comment line. `misses.csv` has the columns of `qcrit.csv` up to `tau_fall`, then the reason.
+Both files begin with one comment line. `misses.csv` has the columns of `qcrit.csv` up to `tau_fall`, then `strike` and `left_out`, then the reason.
 
 | Column of `qcrit.csv` | Meaning |
 |---|---|
@@ -178,6 +180,8 @@ Both files begin with one comment line. `misses.csv` has the columns of `qcrit.c
 | `charge` | the table value, in fC |
 | `step` | the width of the last bracket, in fC |
 | `iterations` | the struck runs of the bisection |
+| `strike` | the strike instant, in ns, empty when the history stopped before placing it |
+| `left_out` | each net that the settling time left out, as `net1=0.4512` in V at the strike |
 
 Upset rows take the first history alone, since the scan found them in a state that no write of theirs leads into. The reader checks that `duty` and `periods` belong to the history.
 
@@ -199,6 +203,8 @@ Each state then gets one deck that reruns its pair and strikes every internal ne
 A discovered node that no strike marked in any state is unmarked. A net that upsets the output and recovers, such as a clock buffer, is a soft-error target too, so it gets table rows of kind `upset`, one per net, level, pins and stored state. The strike goes on that net, and the flip is judged on a discovered loop that holds in that state, the one behind the data output if it holds and otherwise the first that does. Its first node is watched, and the expected output level is the one the scan saw. A net that upsets the output where no discovered loop holds stops the run. `nipcharge qcrit` runs the scan at each condition before the search, which is how the table gets its upset rows.
 
 A clock gate's output needs one more rule, because a glitch that GCLK recovers from leaves every net where it was and yet clocks every register behind the gate. The scan therefore records the data output's least and greatest level from the strike to the end of the window, and for a clock gate a strike that takes it across mid-rail at any instant, while the struck net and the output end where they started, gives rows of kind `glitch`, at either CLK level. A glitch row watches the output itself, which must sit at its rail before the strike, and its runs measure the output from the strike on. A run flips when the output crosses mid-rail at any instant, so the row's Qcrit is the least charge that makes a glitch, and the replay must keep the output on its side at the value minus the bound and take it across at the value plus it. For sg13g2_slgcp_1 with CLK and `int_GATE` high, a strike on net5 pulls GCLK low for a moment, which is the case of review finding DR23.
+
+The same strike can count as a glitch and not as a flip. A strike on `int_GATE` storing 1 takes GCLK across mid-rail at a lower charge than it takes to flip the enable, so the storage row's run at its value minus the bound may dip GCLK and still hold. A storage row therefore reads GCLK over the check window only, and asks at the value plus the bound for GCLK at the level of the flipped enable, low for a stored 1 and high for a stored 0 (DR29, DR37). The glitch row of `int_GATE` reads GCLK from the strike on. The test `clock_gate_storage_and_glitch_rows_in_a_plain_deck` checks both rows in a deck of its own at their own values.
 
 ## The replay bench
 

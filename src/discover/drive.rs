@@ -212,7 +212,7 @@ mod tests {
     fn polarity_of_the_passing_device_decides() {
         // net4 of the latch at 1 reaches latch_b through XP5: weak while latch_b is low, fully
         // driven while it is high
-        let (cell, found) = case("clocked_inverter_latch");
+        let (cell, _) = case("clocked_inverter_latch");
         let c = Circuit::build(&cell).unwrap();
         let mut levels = vec![None; c.names.len()];
         for (net, level) in [("VDD", true), ("VSS", false), ("D", false), ("G", false), ("G_B", true), ("latch", true), ("latch_b", false), ("net4", false)] {

@@ -367,8 +367,17 @@ first library.
        late and the check window ends 45 ps past the 200 ps margin of the 4 ns short phase.
      - The settling time counts driven nets only, and a floating net's voltage at the strike
        is printed with the row.
-     - Not built yet; the four rows stand in ``signoff/pending`` under
-       ``qcrit-27c:spec:table_rows_missing``. The histories issue (issue 24) builds it.
+     - Built, with DR33. ``discover::drive`` sorts the nets at the row's pins and storage
+       levels, and its unit tests take the kit latches, the master of sg13g2_sdfbbp_1 and
+       ``tests/cases/discovery/clocked_inverter_latch.sp``. In ``tests/decks.rs``,
+       ``strike_waits_for_no_floating_or_weak_stack_node`` runs that latch's second history,
+       where net1 floats and net4 meets latch_b through XP5, and both are still more than
+       the 1 % band from their final level at the strike.
+       ``settling_band_and_instant_place_the_strike`` runs the deck's settling lines on
+       stand-in waveforms, with a driven net that leaves the band 1 ps before and 1 ps after
+       a given instant and a dip 0.99 % and 1.01 % of VDD deep. In ``make qcrit-all`` with
+       the program of commit 3e9e280 the four rows passed with 1133 and 1345 ps between the
+       end of the check window and the next pin edge (``reports/histories.md``).
    * - DR29
      - medium
      - sg13g2_slgcp_1, ``int_GATE`` storing 1 at dss-50, table 46.63 fC: struck at 46.43 fC,
@@ -426,7 +435,11 @@ first library.
        still moves 16 mV in the last 1.45 ns of the phase.
      - Nets whose every conducting path passes the level through a device of the other
        polarity are left out of the settling time too.
-     - Not built yet (issue 24), with DR28.
+     - Built, with DR28. ``sdfbbp_master_stack_nodes_are_weak`` finds net1 and net10 weakly
+       driven in DbLatchM storing 1 and DbbTG storing 0, and net2 and net3 in pre_q storing
+       0 and DbbLatch2 storing 1. ``polarity_of_the_passing_device_decides`` takes a
+       p-channel and an n-channel device passing each level. In ``make qcrit-all`` net1 sat
+       at 0.427 V at the strike of DbLatchM storing 1 at dss-2.
    * - DR34
      - high
      - After the split of DR31, OpenSTA still adds CLK's own input energy on every toggle,

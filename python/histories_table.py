@@ -106,6 +106,9 @@ def summary(both, only_new, only_old):
             lines.append(f"- {kind}: no row in both tables")
             continue
         key, move = found
+        if move == 0:
+            lines.append(f"- {kind}: {count} rows in both tables, none moved")
+            continue
         lines.append(f"- {kind}: {count} rows in both tables, the largest move {move:+.4f} fC at {key[0]} {key[1]}={key[3]} [{key[4]}] {key[6]}")
     lines.append(f"- rows in the new table only: {len(only_new)}; in the older table only: {len(only_old)}")
     return "\n".join(lines)

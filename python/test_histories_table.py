@@ -74,6 +74,10 @@ class HistoriesTable(unittest.TestCase):
         for pairs in ([(up, 0.30), (down, -0.31)], [(down, -0.31), (up, 0.30)]):
             self.assertEqual(histories_table.largest_move(dict(pairs), "upset"), (down, -0.31))
         self.assertIsNone(histories_table.largest_move({up: 0.3}, "glitch"))
+        text = histories_table.summary({up: 0.0, down: -0.31}, [], [])
+        self.assertIn("- upset: 2 rows in both tables, the largest move -0.3100 fC at c b=1 [p] first", text)
+        self.assertIn("- storage: no row in both tables", text)
+        self.assertIn("- upset: 1 rows in both tables, none moved", histories_table.summary({up: 0.0}, [], []))
 
     def test_repeated_row_or_garbled_older_table_fails(self):
         path = self.write_as("old.csv", COLUMNS, [row("qint", "first", 11.38), row("qint", "first", 11.40)])

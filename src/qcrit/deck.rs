@@ -511,6 +511,15 @@ pub fn search(decks: &Path, settings: &Settings, name: &str, run: String, start:
     )
 }
 
+/// The cell's subcircuit in the netlist that the deck includes, which may itself include the
+/// cell's file, as signoff's netlist does.
+fn netlist_cell(netlist: &Path, cell: &str) -> Result<crate::netlist::Subckt> {
+    match super::scan::netlist_cells(netlist)?.into_iter().find(|c| c.name == cell) {
+        Some(found) => Ok(found),
+        None => crate::fail!("{}: no subcircuit {cell} in it or in the files that it includes", netlist.display()),
+    }
+}
+
 /// Deck text for every history of one target. A history given with a period count runs that
 /// many steady data periods instead of detecting them.
 #[allow(clippy::too_many_arguments)]
@@ -526,7 +535,7 @@ pub fn qcrit_deck(
     mode: &Mode,
 ) -> Result<String> {
     let mut frame = Frame::new(decks, found, target, settings, condition);
-    let cell = crate::netlist::spice::read_cell(netlist, &found.cell)?;
+    let cell = netlist_cell(netlist, &found.cell)?;
     frame.left_out = drive::left_out_of(&cell, found, &target.pins, &target.holds)?.into_iter().map(|(net, _)| net).collect();
     let (pins, pin_params) = frame.pins()?;
     let (polarity_text, strike) = frame.strike();
@@ -842,6 +851,47 @@ mod tests {
         };
         assert_eq!(tests(1), ("not (output_lo gt 6.000000e-1)".into(), "(output_lo gt 6.000000e-1)".into()));
         assert_eq!(tests(0), ("not (output_hi lt 6.000000e-1)".into(), "(output_hi lt 6.000000e-1)".into()));
+    }
+
+    #[test]
+    fn deck_reads_its_cell_through_an_included_netlist() {
+        // signoff hands the replay a netlist that only includes the cells' files
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(Path::new(&root), "ihp-sg13g2").unwrap();
+        let cell = crate::netlist::spice::read_cell(&kit.stdcell_spice(), "sg13g2_dlhrq_1").unwrap();
+        let found = crate::discover::discover(&cell).unwrap();
+        let node = found.storage.iter().find(|s| s.node == "qint").unwrap();
+        let target = Target::storage(node, node.states.iter().find(|s| s.stored == 1).unwrap());
+        let dir = std::env::temp_dir().join(format!("nipcharge-test-included-netlist-{}", std::process::id()));
+        crate::discover::write(&dir, &cell, &found, &kit.stdcell_spice()).unwrap();
+        let condition = Condition { corner: "mos_tt".into(), temperature: 27.0, vdd: 1.2 };
+        let render = |netlist: &Path| {
+            qcrit_deck(
+                &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks"),
+                &found,
+                &target,
+                &condition,
+                &Settings::default(),
+                &Models::Header(dir.join("header.sp")),
+                netlist,
+                &[(History::First, None)],
+                &Mode::Replay(vec![vec![0.0]]),
+            )
+        };
+
+        let cells = dir.join("cells.spice");
+        std::fs::write(&cells, format!("* cells\n.include \"{}\"\n", dir.join("netlist/sg13g2_dlhrq_1.sp").display())).unwrap();
+        let deck = render(&cells).unwrap();
+        assert!(deck.contains("echo nipcharge left_out history=first net=net89 "), "{deck}");
+        assert!(deck.contains("echo nipcharge left_out history=first net=net60 "), "{deck}");
+
+        let other = dir.join("other.spice");
+        let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery/clocked_inverter_latch.sp");
+        std::fs::write(&other, format!("* cells\n.include \"{}\"\n", case.display())).unwrap();
+        let err = render(&other).unwrap_err().0;
+        assert!(err.contains("no subcircuit sg13g2_dlhrq_1"), "{err}");
+        assert!(render(&dir.join("absent.spice")).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]

@@ -46,6 +46,13 @@ pub fn classify(circuit: &Circuit, levels: &[Level], net: usize) -> Drive {
     }
 }
 
+fn index(circuit: &Circuit, net: &str) -> Result<usize> {
+    match circuit.index.get(net) {
+        Some(&n) => Ok(n),
+        None => fail!("{}: net {net} is not in the netlist", circuit.cell),
+    }
+}
+
 /// Nets that always count for the settling time: storage and loop nodes, each storage node's
 /// partner, and the outputs.
 pub fn always_counted(found: &Discovery) -> BTreeSet<String> {
@@ -63,22 +70,16 @@ pub fn always_counted(found: &Discovery) -> BTreeSet<String> {
 /// The driven nets that the settling time leaves out at a row's pin and storage levels, each
 /// with its drive, in the order of `found.nets`.
 pub fn left_out(circuit: &Circuit, found: &Discovery, pins: &BTreeMap<String, u8>, holds: &BTreeMap<String, u8>) -> Result<Vec<(String, Drive)>> {
-    let index = |net: &str| -> Result<usize> {
-        match circuit.index.get(net) {
-            Some(&n) => Ok(n),
-            None => fail!("{}: net {net} is not in the netlist", circuit.cell),
-        }
-    };
     let mut inputs = BTreeMap::new();
     for pin in &found.inputs {
         match pins.get(pin) {
-            Some(&level) => inputs.insert(index(pin)?, level == 1),
+            Some(&level) => inputs.insert(index(circuit, pin)?, level == 1),
             None => fail!("{}: pin {pin} has no level in the row", circuit.cell),
         };
     }
     let mut seed: Vec<Level> = vec![None; circuit.names.len()];
     for (net, &level) in holds {
-        seed[index(net)?] = Some(level == 1);
+        seed[index(circuit, net)?] = Some(level == 1);
     }
     let levels = eval::settle(circuit, &inputs, &seed)?;
     left_out_at(circuit, found, &levels)
@@ -86,19 +87,13 @@ pub fn left_out(circuit: &Circuit, found: &Discovery, pins: &BTreeMap<String, u8
 
 /// The driven nets left out at given levels of every net.
 pub fn left_out_at(circuit: &Circuit, found: &Discovery, levels: &[Level]) -> Result<Vec<(String, Drive)>> {
-    let index = |net: &str| -> Result<usize> {
-        match circuit.index.get(net) {
-            Some(&n) => Ok(n),
-            None => fail!("{}: net {net} is not in the netlist", circuit.cell),
-        }
-    };
     let counted = always_counted(found);
     let mut out = Vec::new();
     for net in &found.nets {
         if counted.contains(net) {
             continue;
         }
-        let drive = classify(circuit, levels, index(net)?);
+        let drive = classify(circuit, levels, index(circuit, net)?);
         if drive != Drive::Full {
             out.push((net.clone(), drive));
         }

@@ -10,31 +10,42 @@ class Garbled(Exception):
     pass
 
 
-def read(path):
-    """Storage rows by (cell, node, state), each a map from history to charge or None for a miss."""
-    rows = {}
-    order = []
+def records(path, needed):
+    """Each data line of a table as (line number, row by column), the column line checked for `needed`."""
     with open(path, newline="") as f:
         lines = [(n, line) for n, line in enumerate(f, start=1) if not line.startswith("#")]
     if not lines:
         raise Garbled(f"{path}: no column line")
     header = next(csv.reader([lines[0][1]]))
-    for name in ("cell", "node", "kind", "state", "history", "charge"):
+    for name in needed:
         if name not in header:
             raise Garbled(f"{path}: no column {name}")
+    out = []
     for n, line in lines[1:]:
         fields = next(csv.reader([line]))
         if len(fields) != len(header):
             raise Garbled(f"{path}:{n}: {len(fields)} fields where {len(header)} columns are named")
-        row = dict(zip(header, fields))
+        out.append((n, dict(zip(header, fields))))
+    return out
+
+
+def charge_of(path, n, row):
+    try:
+        return float(row["charge"])
+    except ValueError:
+        raise Garbled(f"{path}:{n}: charge {row['charge']!r} is not a number") from None
+
+
+def read(path):
+    """Storage rows by (cell, node, state), each a map from history to charge or None for a miss."""
+    rows = {}
+    order = []
+    for n, row in records(path, ("cell", "node", "kind", "state", "history", "charge")):
         if row["kind"] != "storage":
             continue
         if row["history"] not in HISTORIES:
             raise Garbled(f"{path}:{n}: history {row['history']!r}")
-        try:
-            charge = float(row["charge"])
-        except ValueError:
-            raise Garbled(f"{path}:{n}: charge {row['charge']!r} is not a number") from None
+        charge = charge_of(path, n, row)
         key = (row["cell"], row["node"], row["state"])
         if key not in rows:
             rows[key] = {}
@@ -43,30 +54,17 @@ def read(path):
     return [(key, rows[key]) for key in order]
 
 
+KEY_COLUMNS = ("cell", "node", "kind", "state", "pins", "holds", "history")
+
+
 def read_all(path):
     """Every row by (cell, node, kind, state, pins, holds, history), each with its charge."""
-    with open(path, newline="") as f:
-        lines = [(n, line) for n, line in enumerate(f, start=1) if not line.startswith("#")]
-    if not lines:
-        raise Garbled(f"{path}: no column line")
-    header = next(csv.reader([lines[0][1]]))
-    key_names = ("cell", "node", "kind", "state", "pins", "holds", "history")
-    for name in key_names + ("charge",):
-        if name not in header:
-            raise Garbled(f"{path}: no column {name}")
     rows = {}
-    for n, line in lines[1:]:
-        fields = next(csv.reader([line]))
-        if len(fields) != len(header):
-            raise Garbled(f"{path}:{n}: {len(fields)} fields where {len(header)} columns are named")
-        row = dict(zip(header, fields))
-        key = tuple(row[name] for name in key_names)
+    for n, row in records(path, KEY_COLUMNS + ("charge",)):
+        key = tuple(row[name] for name in KEY_COLUMNS)
         if key in rows:
             raise Garbled(f"{path}:{n}: a second row of {' '.join(key)}")
-        try:
-            rows[key] = float(row["charge"])
-        except ValueError:
-            raise Garbled(f"{path}:{n}: charge {row['charge']!r} is not a number") from None
+        rows[key] = charge_of(path, n, row)
     return rows
 
 

@@ -16,13 +16,17 @@ fn scratch(name: &str) -> PathBuf {
     common::scratch(&format!("decks-{name}"))
 }
 
+/// The cell `name` of `source`, discovered into a scratch build folder.
+fn discovered(dir: &Path, source: &Path, name: &str) -> Discovery {
+    let cell = read_cell(source, name).unwrap();
+    let found = discover::discover(&cell).unwrap();
+    discover::write(dir, &cell, &found, source).unwrap();
+    found
+}
+
 /// A kit cell, discovered into a scratch build folder.
 fn cell(dir: &Path, name: &str) -> Discovery {
-    let kit = kit();
-    let cell = read_cell(&kit.stdcell_spice(), name).unwrap();
-    let found = discover::discover(&cell).unwrap();
-    discover::write(dir, &cell, &found, &kit.stdcell_spice()).unwrap();
-    found
+    discovered(dir, &kit().stdcell_spice(), name)
 }
 
 fn latch(dir: &Path) -> Discovery {
@@ -644,11 +648,7 @@ fn restart_at_the_same_load_reproduces_the_full_history_and_one_with_uic_does_no
 
 /// A cell of `tests/cases/discovery`, discovered into a scratch build folder.
 fn case_cell(dir: &Path, name: &str) -> Discovery {
-    let path = project().join(format!("tests/cases/discovery/{name}.sp"));
-    let cell = read_cell(&path, name).unwrap();
-    let found = discover::discover(&cell).unwrap();
-    discover::write(dir, &cell, &found, &path).unwrap();
-    found
+    discovered(dir, &project().join(format!("tests/cases/discovery/{name}.sp")), name)
 }
 
 #[test]

@@ -136,6 +136,15 @@ mod tests {
         left_out_of(cell, found, &state.pins, &state.seeds).unwrap()
     }
 
+    /// Levels of the named nets, every other net unknown.
+    fn levels_at(c: &Circuit, known: &[(&str, bool)]) -> Vec<Level> {
+        let mut levels = vec![None; c.names.len()];
+        for &(net, level) in known {
+            levels[c.index[net]] = Some(level);
+        }
+        levels
+    }
+
     fn owned(nets: &[(&str, Drive)]) -> Vec<(String, Drive)> {
         nets.iter().map(|(n, d)| (n.to_string(), *d)).collect()
     }
@@ -182,10 +191,7 @@ mod tests {
         // floats. Still it counts.
         let (cell, found) = case("clocked_inverter_latch");
         let c = Circuit::build(&cell).unwrap();
-        let mut levels = vec![None; c.names.len()];
-        for (net, level) in [("VDD", true), ("VSS", false), ("D", true), ("G", false), ("G_B", false), ("latch", true)] {
-            levels[c.index[net]] = Some(level);
-        }
+        let levels = levels_at(&c, &[("VDD", true), ("VSS", false), ("D", true), ("G", false), ("G_B", false), ("latch", true)]);
         assert_eq!(classify(&c, &levels, c.index["latch_b"]), Drive::Floating);
         let out = left_out_at(&c, &found, &levels).unwrap();
         // net2 and net4 reach no rail but through latch_b, and net1 is pulled down by XN1
@@ -209,10 +215,7 @@ mod tests {
         // driven while it is high
         let (cell, _) = case("clocked_inverter_latch");
         let c = Circuit::build(&cell).unwrap();
-        let mut levels = vec![None; c.names.len()];
-        for (net, level) in [("VDD", true), ("VSS", false), ("D", false), ("G", false), ("G_B", true), ("latch", true), ("latch_b", false), ("net4", false)] {
-            levels[c.index[net]] = Some(level);
-        }
+        let mut levels = levels_at(&c, &[("VDD", true), ("VSS", false), ("D", false), ("G", false), ("G_B", true), ("latch", true), ("latch_b", false), ("net4", false)]);
         assert_eq!(classify(&c, &levels, c.index["net4"]), Drive::Weak);
         levels[c.index["latch_b"]] = Some(true);
         levels[c.index["net4"]] = Some(true);
@@ -236,10 +239,7 @@ mod tests {
     fn a_level_in_doubt_counts() {
         let (cell, found) = case("clocked_inverter_latch");
         let c = Circuit::build(&cell).unwrap();
-        let mut levels = vec![None; c.names.len()];
-        for (net, level) in [("VDD", true), ("VSS", false), ("G", false), ("G_B", true), ("latch", true), ("latch_b", false)] {
-            levels[c.index[net]] = Some(level);
-        }
+        let levels = levels_at(&c, &[("VDD", true), ("VSS", false), ("G", false), ("G_B", true), ("latch", true), ("latch_b", false)]);
         // D unknown: net1 and net2 may each conduct
         assert_eq!(classify(&c, &levels, c.index["net1"]), Drive::Full);
         assert_eq!(classify(&c, &levels, c.index["net2"]), Drive::Full);

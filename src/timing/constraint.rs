@@ -583,6 +583,20 @@ fn works(run: &Run, expect: &Expect, limit: f64) -> Result<bool> {
     })
 }
 
+/// Whether a run's verdict hangs on a level within print rounding of its threshold. The deck
+/// compares the unrounded level, and ngspice prints six significant digits, so such a verdict
+/// stands either way.
+fn on_the_threshold(run: &Run, expect: &Expect) -> bool {
+    let high = (1.0 - BAND) * expect.vdd;
+    let low = BAND * expect.vdd;
+    let near = |level: f64, threshold: f64| (level - threshold).abs() <= 1e-5 * threshold.abs();
+    let end = if expect.expected == 1 { near(run.final_lo, high) } else { near(run.final_hi, low) };
+    match expect.criterion {
+        Criterion::Glitch => if expect.start == 1 { near(run.swing_lo, high) } else { near(run.swing_hi, low) },
+        Criterion::PushOut { .. } | Criterion::Ends => end,
+    }
+}
+
 /// Replays the deck's narrowing from its narrow record on, by the rules of the search module,
 /// and gives the bracket that they end in.
 fn replay_narrowing(search: &Search, expect: &Expect, reference: &Run) -> Result<(f64, f64)> {
@@ -629,8 +643,9 @@ pub fn judge(search: &Search, expect: &Expect) -> Result<f64> {
     }
     for run in &search.runs {
         let judged = works(run, expect, limit)?;
-        // the deck compares the unrounded delay, so a verdict within print rounding stands
-        let close = matches!(expect.criterion, Criterion::PushOut { .. }) && (run.delay - limit).abs() < 1e-3 * limit.abs().max(1.0);
+        // the deck compares the unrounded figures, so a verdict within print rounding stands
+        let close = (matches!(expect.criterion, Criterion::PushOut { .. }) && (run.delay - limit).abs() < 1e-3 * limit.abs().max(1.0))
+            || on_the_threshold(run, expect);
         if judged != run.works && !close {
             fail!("the deck judged the run at {} ps {}, and its figures say {}", run.offset, run.works, judged)
         }
@@ -1278,6 +1293,31 @@ mod tests {
         // the output not at its start level
         let out = deck_output(&[(100.0, 0.0, false)], "nipcharge end\n").replace("before=0.001", "before=0.6");
         assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("start level"));
+    }
+
+    #[test]
+    fn a_glitch_verdict_on_the_printed_threshold_stands() {
+        // a latch hold whose Q dipped to just above 90 % of VDD, which ngspice prints as 1.08
+        let hold = Expect { start: 1, expected: 1, criterion: Criterion::Glitch, vdd: 1.2, wide: (-1000.0, 1000.0) };
+        let glitch = |offset: f64, swing_lo: f64, works: bool| {
+            format!(
+                "nipcharge run offset={offset} before=1.2 final_lo=1.2 final_hi=1.2 swing_lo={swing_lo} swing_hi=1.25 delay=0 works={}\n",
+                u8::from(works)
+            )
+        };
+        let out = |swing_lo: f64, works: bool| {
+            glitch(1000.0, 1.2, true).replace("nipcharge run", "nipcharge reference")
+                + &glitch(-200.0, 0.3, false)
+                + &glitch(-145.06, swing_lo, works)
+                + &glitch(-145.16, 0.4, false)
+                + "nipcharge bracket low=-145.16 high=-145.06\nnipcharge end\n"
+        };
+        // the stand-in's runs follow no narrowing, so only the verdict check is asked for here
+        let verdict = |swing_lo: f64, works: bool| judge(&parse(&out(swing_lo, works)).unwrap(), &hold).err().map(|e| e.0).unwrap_or_default();
+        assert!(!verdict(1.08, true).contains("judged"), "{}", verdict(1.08, true));
+        assert!(!verdict(1.08, false).contains("judged"));
+        assert!(verdict(1.079, true).contains("judged"));
+        assert!(verdict(1.081, false).contains("judged"));
     }
 
     #[test]

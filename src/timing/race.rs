@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 
+use super::stimulus::gate_latch;
 use super::Edge;
 use crate::discover::function::Arc;
 use crate::discover::{Discovery, Role};
@@ -121,6 +122,8 @@ pub struct Behaviour {
     next: Expr,
     asynchronous: Vec<Asynchronous>,
     inputs: Vec<String>,
+    /// A clock gate, whose data output passes the clock while the latch, closed, holds a 1.
+    gate: bool,
 }
 
 fn level(edge: Edge) -> u8 {
@@ -141,6 +144,9 @@ pub fn edge_to(level: u8) -> Edge {
 
 impl Behaviour {
     pub fn of(found: &Discovery) -> Result<Behaviour> {
+        if found.function.group.is_none() && found.function.statetable.is_some() {
+            return Behaviour::of_gate(found);
+        }
         let Some(group) = &found.function.group else { fail!("{}: discovery gives no ff or latch group", found.cell) };
         let (latch, clocking, next) = match group.kind.as_str() {
             "ff" => (false, &group.clocked_on, &group.next_state),
@@ -166,7 +172,34 @@ impl Behaviour {
                 _ => None,
             })
             .collect();
-        Ok(Behaviour { latch, clock, active: u8::from(high), next: expr::parse(next)?, asynchronous, inputs: found.inputs.clone() })
+        Ok(Behaviour { latch, clock, active: u8::from(high), next: expr::parse(next)?, asynchronous, inputs: found.inputs.clone(), gate: false })
+    }
+
+    /// A clock gate's latch, from its statetable. Its data output must be the clock at the
+    /// closed level gated by the internal node, since its races are planned on that.
+    fn of_gate(found: &Discovery) -> Result<Behaviour> {
+        let latch = gate_latch(found)?;
+        let Some(output) = found.function.outputs.iter().find(|o| o.pin == found.data_output) else {
+            fail!("{}: data output {} has no function", found.cell, found.data_output)
+        };
+        let shown = expr::parse(&output.value)?;
+        for clock in [false, true] {
+            for stored in [false, true] {
+                let levels = [(latch.clock.clone(), clock), (latch.internal.clone(), stored)].into_iter().collect();
+                if shown.eval(&levels)? != (clock != latch.open && stored) {
+                    fail!("{}: {} = {} is not {} gated by {}", found.cell, output.pin, output.value, latch.clock, latch.internal)
+                }
+            }
+        }
+        Ok(Behaviour {
+            latch: true,
+            clock: latch.clock,
+            active: u8::from(latch.open),
+            next: latch.data,
+            asynchronous: Vec::new(),
+            inputs: found.inputs.clone(),
+            gate: true,
+        })
     }
 
     /// The value that a write under `levels` stores.
@@ -204,7 +237,7 @@ impl Behaviour {
 
     /// Levels at which a write stores `start` and leaves the inputs nearest to `levels`: the
     /// clock at the level before its storing edge, every set and reset inactive, and where
-    /// needed one other pin changed.
+    /// needed the fewest other pins changed.
     fn write(&self, levels: &Levels, start: u8) -> Result<Option<Levels>> {
         let mut base = levels.clone();
         base.insert(self.clock.clone(), self.before_storing());
@@ -214,9 +247,15 @@ impl Behaviour {
         if self.next(&base)? == start {
             return Ok(Some(base));
         }
-        for pin in self.inputs.iter().filter(|p| **p != self.clock && self.asynchronous(p).is_none()) {
+        // fewest pins changed first, one pin in input order before any pair
+        let free: Vec<&String> = self.inputs.iter().filter(|p| **p != self.clock && self.asynchronous(p).is_none()).collect();
+        let mut subsets: Vec<usize> = (1..1usize << free.len()).collect();
+        subsets.sort_by_key(|s| (s.count_ones(), *s));
+        for subset in subsets {
             let mut changed = base.clone();
-            changed.insert(pin.clone(), 1 - base[pin]);
+            for (_, pin) in free.iter().enumerate().filter(|(k, _)| subset >> k & 1 == 1) {
+                changed.insert((*pin).clone(), 1 - base[*pin]);
+            }
             if self.next(&changed)? == start {
                 return Ok(Some(changed));
             }
@@ -261,7 +300,59 @@ impl Behaviour {
         Ok(races)
     }
 
+    /// A race of a clock gate. The gated clock is low while the latch is open, so setup and
+    /// hold race the data against the closing edge. An enable must pass the clock's edge with at
+    /// most the push-out of a flip-flop's setup, and a disable must keep the output within 10 %
+    /// of VDD of ground through the high phase (DR16). A held enable must keep the output high,
+    /// and a held disable must keep it low as a latch's hold does. A low pulse of the clock must
+    /// write the new enable, and the high pulse, which writes nothing, has no race.
+    fn gate_race(&self, kind: Kind, pin: &str, edge: Edge, side: Levels, mut levels: Levels) -> Result<Option<Race>> {
+        let event = |p: &str, e: Edge, slew: Slew| Event { pin: p.to_string(), edge: e, slew };
+        let clock = self.clock.as_str();
+        let closing = event(clock, self.storing_edge(), Slew::Related);
+        let to = level(edge);
+        let (first, second, stored, start, expected, criterion) = match kind {
+            Kind::Setup | Kind::Hold => {
+                if pin == clock {
+                    fail!("{pin} has a setup or hold arc and is the clock")
+                }
+                levels.insert(clock.to_string(), self.active);
+                levels.insert(pin.to_string(), 1 - to);
+                let before = self.next(&levels)?;
+                let mut moved = levels.clone();
+                moved.insert(pin.to_string(), to);
+                let after = self.next(&moved)?;
+                if before == after {
+                    return Ok(None);
+                }
+                let data = event(pin, edge, Slew::Constrained);
+                match kind {
+                    Kind::Setup if after == 1 => (data, closing, before, 0, 1, Criterion::PushOut { from_first: false }),
+                    Kind::Setup => (data, closing, before, 0, 0, Criterion::Glitch),
+                    _ if before == 1 => (closing, data, before, 0, 1, Criterion::Ends),
+                    _ => (closing, data, before, 0, 0, Criterion::Glitch),
+                }
+            }
+            Kind::Pulse if pin == clock => {
+                if to != self.active {
+                    return Ok(None);
+                }
+                levels.insert(clock.to_string(), 1 - to);
+                let written = self.next(&levels)?;
+                let lead = event(pin, edge, Slew::Related);
+                let back = event(pin, edge_to(1 - to), Slew::Related);
+                (lead, back, 1 - written, 1 - written, written, Criterion::PushOut { from_first: written == 0 })
+            }
+            _ => fail!("{} of {pin}: a clock gate has no set or reset, and only its clock a pulse width", arc_kind(kind)),
+        };
+        let Some(write) = self.write(&levels, stored)? else { fail!("no write stores {stored} ahead of the race with {}", named(&side)) };
+        Ok(Some(Race { clock: self.clock.clone(), latch: true, side, levels, write: Some(write), first, second, start, expected, criterion }))
+    }
+
     fn race(&self, kind: Kind, pin: &str, edge: Edge, side: Levels, mut levels: Levels) -> Result<Option<Race>> {
+        if self.gate {
+            return self.gate_race(kind, pin, edge, side, levels);
+        }
         let event = |p: &str, e: Edge, slew: Slew| Event { pin: p.to_string(), edge: e, slew };
         let clock = self.clock.as_str();
         let storing = event(clock, self.storing_edge(), Slew::Related);
@@ -337,6 +428,16 @@ impl Behaviour {
             }
         };
         Ok(Some(Race { clock: self.clock.clone(), latch: self.latch, side, levels, write, first, second, start, expected, criterion }))
+    }
+}
+
+fn arc_kind(kind: Kind) -> &'static str {
+    match kind {
+        Kind::Setup => "setup",
+        Kind::Hold => "hold",
+        Kind::Recovery => "recovery",
+        Kind::Removal => "removal",
+        Kind::Pulse => "pulse width",
     }
 }
 
@@ -473,6 +574,56 @@ mod tests {
         let held = latch.races(&reset, Edge::Fall).unwrap();
         assert_eq!(held.len(), 2);
         assert!(held.iter().all(|r| r.side["CLK"] == 0));
+    }
+
+    #[test]
+    fn clock_gate_races_follow_the_enable_and_disable_rules() {
+        let found = crate::timing::stimulus::tests::clock_gate(|t| t).unwrap();
+        let b = Behaviour::of(&found).unwrap();
+        let gate = |timing_type: &str, edge: Edge| {
+            let mut a = arc("GATE", "CLK", timing_type);
+            a.when = Some("!SCE".into());
+            b.races(&a, edge).unwrap()
+        };
+
+        // enable setup: GCLK must rise with CLK, pushed out by at most 10 %
+        let enable = gate("setup_rising", Edge::Rise);
+        assert_eq!(enable.len(), 1);
+        let r = &enable[0];
+        assert_eq!((r.start, r.expected, r.criterion), (0, 1, Criterion::PushOut { from_first: false }));
+        assert_eq!((r.first.pin.as_str(), r.second.pin.as_str(), r.second.edge), ("GATE", "CLK", Edge::Rise));
+        assert_eq!(r.side_name(), "SCE=0");
+        assert_eq!(r.write.as_ref().unwrap()["GATE"], 0);
+
+        // disable setup: GCLK stays low through the high phase
+        let r = &gate("setup_rising", Edge::Fall)[0];
+        assert_eq!((r.start, r.expected, r.criterion), (0, 0, Criterion::Glitch));
+        assert_eq!(r.write.as_ref().unwrap()["GATE"], 1);
+
+        // holds: a held enable must end high, a held disable must not glitch
+        let r = &gate("hold_rising", Edge::Fall)[0];
+        assert_eq!((r.first.pin.as_str(), r.start, r.expected, r.criterion), ("CLK", 0, 1, Criterion::Ends));
+        let r = &gate("hold_rising", Edge::Rise)[0];
+        assert_eq!((r.start, r.expected, r.criterion), (0, 0, Criterion::Glitch));
+
+        // the low pulse writes the other enable, the high pulse has no race
+        let clock = arc("CLK", "CLK", "min_pulse_width");
+        let low = b.races(&clock, Edge::Fall).unwrap();
+        assert_eq!(low.len(), 4);
+        for r in &low {
+            let written = u8::from(r.side["GATE"] == 1 || r.side["SCE"] == 1);
+            assert_eq!((r.start, r.expected), (1 - written, written));
+            assert_eq!(r.criterion, Criterion::PushOut { from_first: written == 0 });
+        }
+        assert!(b.races(&clock, Edge::Rise).unwrap().is_empty());
+    }
+
+    #[test]
+    fn a_clock_gate_whose_output_is_not_the_gated_clock_fails() {
+        let mut found = crate::timing::stimulus::tests::clock_gate(|t| t).unwrap();
+        let output = found.function.outputs.iter_mut().find(|o| o.pin == "GCLK").unwrap();
+        output.value = output.value.replace('*', "+");
+        assert!(Behaviour::of(&found).unwrap_err().0.contains("is not CLK gated by"));
     }
 
     #[test]

@@ -30,8 +30,87 @@ pub struct Storage {
     data: Expr,
     clear: Option<Expr>,
     preset: Option<Expr>,
-    /// Whether each output shows the inverse of the stored value, in the order of `outputs`.
-    inverted: Vec<bool>,
+    /// How each output shows the stored value, in the order of `outputs`.
+    shows: Vec<Shows>,
+    /// The name under which an output's expression reads the stored value.
+    state: String,
+}
+
+/// How an output shows the stored value.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Shows {
+    Stored,
+    Inverted,
+    /// An expression of the inputs and the stored value, as a clock gate's `state_function`.
+    Expression(Expr),
+}
+
+/// The latch behind a clock gate's statetable: the clock, the clock level at which the latch is
+/// open, its data over the other inputs and the internal node that holds it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct GateLatch {
+    pub clock: String,
+    pub open: bool,
+    pub data: Expr,
+    pub internal: String,
+}
+
+/// Reads the latch of a clock gate from discovery's statetable. Every row at one clock level
+/// holds (`N`), every row at the other gives a level, and the rows that give `H` make the data.
+pub fn gate_latch(found: &Discovery) -> Result<GateLatch> {
+    let cell = &found.cell;
+    let Some(table) = &found.function.statetable else { fail!("{cell}: discovery gives no statetable") };
+    let Some(clock) = found.function.attributes.iter().find(|a| a.name == "clock_gate_clock_pin").map(|a| a.pin.clone()) else {
+        fail!("{cell}: no pin is the clock_gate_clock_pin")
+    };
+    let Some(column) = table.inputs.iter().position(|p| *p == clock) else { fail!("{cell}: the statetable has no column for {clock}") };
+    let mut held = std::collections::BTreeSet::new();
+    let mut passed = std::collections::BTreeSet::new();
+    let mut products = Vec::new();
+    for row in &table.rows {
+        let fields: Vec<&str> = row.split(':').map(str::trim).collect();
+        let ([levels, _, next], true) = (fields.as_slice(), fields.len() == 3) else { fail!("{cell}: statetable row \"{row}\" is not inputs : state : next") };
+        let levels: Vec<&str> = levels.split_whitespace().collect();
+        if levels.len() != table.inputs.len() {
+            fail!("{cell}: statetable row \"{row}\" has {} inputs, not {}", levels.len(), table.inputs.len())
+        }
+        let level = match levels[column] {
+            "L" => false,
+            "H" => true,
+            other => fail!("{cell}: statetable row \"{row}\" gives {clock} as {other}"),
+        };
+        if *next == "N" {
+            held.insert(level);
+        } else {
+            passed.insert(level);
+        }
+        match *next {
+            "N" | "L" => {}
+            "H" => {
+                let mut terms = Vec::new();
+                for (pin, field) in table.inputs.iter().zip(&levels).filter(|(p, _)| **p != clock) {
+                    match *field {
+                        "H" => terms.push(pin.clone()),
+                        "L" => terms.push(format!("!{pin}")),
+                        "-" => {}
+                        other => fail!("{cell}: statetable row \"{row}\" gives {pin} as {other}"),
+                    }
+                }
+                products.push(if terms.is_empty() { "1".to_string() } else { format!("({})", terms.join("*")) });
+            }
+            other => fail!("{cell}: statetable row \"{row}\" ends in {other}"),
+        }
+    }
+    let (Some(&open), 1, 1) = (passed.first(), passed.len(), held.len()) else {
+        fail!("{cell}: the statetable must hold at one level of {clock} and pass data at the other")
+    };
+    if held.contains(&open) {
+        fail!("{cell}: the statetable must hold at one level of {clock} and pass data at the other")
+    }
+    if products.is_empty() {
+        fail!("{cell}: the statetable never stores a 1")
+    }
+    Ok(GateLatch { clock, open, data: expr::parse(&products.join("+"))?, internal: table.internal.clone() })
 }
 
 /// A pin named by a Liberty expression of one variable, such as `CLK` or `!GATE`.
@@ -49,6 +128,9 @@ fn single_pin(text: &str, what: &str) -> Result<(String, bool)> {
 impl Storage {
     pub fn of(found: &Discovery) -> Result<Storage> {
         let cell = &found.cell;
+        if found.function.group.is_none() && found.function.statetable.is_some() {
+            return Storage::of_gate(found);
+        }
         let Some(group) = &found.function.group else {
             fail!("{cell}: discovery gives no ff or latch group, so there is no way to write the stored value")
         };
@@ -66,14 +148,14 @@ impl Storage {
         }
         let optional = |field: &Option<String>| field.as_deref().map(expr::parse).transpose();
 
-        let mut inverted = Vec::new();
+        let mut shows = Vec::new();
         for output in &found.outputs {
             let Some(f) = found.function.outputs.iter().find(|f| &f.pin == output) else {
                 fail!("{cell}: output {output} has no function")
             };
             match f.value.as_str() {
-                v if v == group.variables[0] => inverted.push(false),
-                v if v == group.variables[1] => inverted.push(true),
+                v if v == group.variables[0] => shows.push(Shows::Stored),
+                v if v == group.variables[1] => shows.push(Shows::Inverted),
                 v => fail!("{cell}: output {output} has function {v}, which is not one of the state variables {} and {}", group.variables[0], group.variables[1]),
             }
         }
@@ -87,7 +169,38 @@ impl Storage {
             data: expr::parse(data_text)?,
             clear: optional(&group.clear)?,
             preset: optional(&group.preset)?,
-            inverted,
+            shows,
+            state: group.variables[0].clone(),
+        })
+    }
+
+    /// A clock gate: the latch of its statetable, each output an expression of the inputs and
+    /// the internal node.
+    fn of_gate(found: &Discovery) -> Result<Storage> {
+        let cell = &found.cell;
+        let latch = gate_latch(found)?;
+        let mut shows = Vec::new();
+        for output in &found.outputs {
+            let Some(f) = found.function.outputs.iter().find(|f| &f.pin == output) else {
+                fail!("{cell}: output {output} has no function")
+            };
+            let e = expr::parse(&f.value)?;
+            if let Some(name) = e.variables().into_iter().find(|v| *v != latch.internal && !found.inputs.contains(v)) {
+                fail!("{cell}: output {output} reads {name}, which is neither an input nor {}", latch.internal)
+            }
+            shows.push(Shows::Expression(e));
+        }
+        Ok(Storage {
+            inputs: found.inputs.clone(),
+            outputs: found.outputs.clone(),
+            clock: latch.clock,
+            active: latch.open,
+            transparent: true,
+            data: latch.data,
+            clear: None,
+            preset: None,
+            shows,
+            state: latch.internal,
         })
     }
 
@@ -100,7 +213,29 @@ impl Storage {
 
     /// The stored value that shows as `level` on `output`.
     pub fn stored_for(&self, output: &str, level: bool) -> Result<bool> {
-        Ok(level ^ self.inverted[self.output_index(output)?])
+        match &self.shows[self.output_index(output)?] {
+            Shows::Stored => Ok(level),
+            Shows::Inverted => Ok(!level),
+            Shows::Expression(_) => fail!("{output} does not show the stored value alone"),
+        }
+    }
+
+    /// The level of output `index` with `stored` held and the inputs at `levels`.
+    fn shown(&self, index: usize, stored: bool, levels: &Levels) -> Result<bool> {
+        match &self.shows[index] {
+            Shows::Stored => Ok(stored),
+            Shows::Inverted => Ok(!stored),
+            Shows::Expression(e) => {
+                let mut levels = levels.clone();
+                levels.insert(self.state.clone(), stored);
+                e.eval(&levels)
+            }
+        }
+    }
+
+    /// Whether the latch is open at `levels`.
+    fn open(&self, levels: &Levels) -> bool {
+        self.transparent && levels.get(&self.clock) == Some(&self.active)
     }
 
     /// Levels of every input but the clock under which the clock writes `value`: set and
@@ -215,6 +350,10 @@ pub fn label(levels: &Levels, stored: bool) -> String {
 /// through an open latch keeps those in which the latch is open and the new data differ from
 /// the stored value. Clear and preset arcs run every side state and let the run tell.
 pub fn arc_segments(storage: &Storage, arc: &Arc) -> Result<Vec<(Segment, Edge)>> {
+    let index = storage.output_index(&arc.pin)?;
+    if let Shows::Expression(_) = storage.shows[index] {
+        return gated_segments(storage, arc, index);
+    }
     let clocked = arc.related_pin == storage.clock && matches!(arc.timing_type.as_str(), "rising_edge" | "falling_edge");
     let through = storage.transparent && arc.timing_type == "combinational" && storage.data.variables().contains(&arc.related_pin);
     let mut segments = Vec::new();
@@ -240,6 +379,40 @@ pub fn arc_segments(storage: &Storage, arc: &Arc) -> Result<Vec<(Segment, Edge)>
         }
     }
     // in a fixed order, so that every output's arc from one pin gives the same deck
+    segments.sort_by(|a, b| (&a.0.label, a.0.moving.as_ref().map(|m| m.1)).cmp(&(&b.0.label, b.0.moving.as_ref().map(|m| m.1))));
+    Ok(segments)
+}
+
+/// The segments of an arc to an output that reads inputs as well as the stored value, such as
+/// a clock gate's. A side state counts where the output starts at one level and the edge takes
+/// it to the other, with an open latch holding its data before and after the edge.
+fn gated_segments(storage: &Storage, arc: &Arc, index: usize) -> Result<Vec<(Segment, Edge)>> {
+    let related = &arc.related_pin;
+    let mut segments = Vec::new();
+    for side in storage.side_states(related, arc.when.as_deref())? {
+        for (input, output) in arc_edges(arc)? {
+            let mut before = side.clone();
+            before.insert(related.clone(), input == Edge::Fall);
+            let mut after = side.clone();
+            after.insert(related.clone(), input == Edge::Rise);
+            for stored in [false, true] {
+                if storage.open(&before) && storage.writes(&before)? != Some(stored) {
+                    continue;
+                }
+                let next = match storage.open(&after) {
+                    true => match storage.writes(&after)? {
+                        Some(v) => v,
+                        None => continue,
+                    },
+                    false => stored,
+                };
+                if storage.shown(index, stored, &before)? == (output == Edge::Fall) && storage.shown(index, next, &after)? == (output == Edge::Rise) {
+                    segments.push((Segment { stored, label: label(&side, stored), side: before.clone(), moving: Some((related.clone(), input)) }, output));
+                    break;
+                }
+            }
+        }
+    }
     segments.sort_by(|a, b| (&a.0.label, a.0.moving.as_ref().map(|m| m.1)).cmp(&(&b.0.label, b.0.moving.as_ref().map(|m| m.1))));
     Ok(segments)
 }
@@ -422,7 +595,7 @@ pub fn input_offset(thresholds: &Thresholds, layout: &Layout, edge: Edge) -> f64
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     pub(crate) fn flop() -> Storage {
@@ -435,7 +608,8 @@ mod tests {
             data: expr::parse("D").unwrap(),
             clear: Some(expr::parse("!RESET_B").unwrap()),
             preset: None,
-            inverted: vec![false, true],
+            shows: vec![Shows::Stored, Shows::Inverted],
+            state: "IQ".into(),
         }
     }
 
@@ -504,7 +678,8 @@ mod tests {
             data: expr::parse("D").unwrap(),
             clear: Some(expr::parse("!RESET_B").unwrap()),
             preset: None,
-            inverted: vec![false],
+            shows: vec![Shows::Stored],
+            state: "IQ".into(),
         };
         let segments = arc_segments(&latch, &arc("Q", "D", "combinational", "positive_unate")).unwrap();
         assert_eq!(segments.len(), 2);
@@ -515,6 +690,64 @@ mod tests {
         // the same cell read as a flip-flop has no open state, so nothing is left out
         let flop = Storage { transparent: false, ..latch };
         assert_eq!(arc_segments(&flop, &arc("Q", "D", "combinational", "positive_unate")).unwrap().len(), 8);
+    }
+
+    pub(crate) fn clock_gate(edit: impl Fn(String) -> String) -> Result<Discovery> {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery/clock_gate.sp");
+        let text = edit(std::fs::read_to_string(&path).unwrap());
+        let cells = crate::netlist::spice::parse_library(&text, "clock_gate.sp")?;
+        crate::discover::discover(&cells[0])
+    }
+
+    #[test]
+    fn a_clock_gate_latch_opens_at_clk_low_and_takes_gate_or_sce() {
+        let found = clock_gate(|t| t).unwrap();
+        let latch = gate_latch(&found).unwrap();
+        assert_eq!((latch.clock.as_str(), latch.open), ("CLK", false));
+        for (gate, sce) in [(false, false), (false, true), (true, false), (true, true)] {
+            let levels = [("GATE".to_string(), gate), ("SCE".to_string(), sce)].into_iter().collect();
+            assert_eq!(latch.data.eval(&levels).unwrap(), gate || sce);
+        }
+    }
+
+    #[test]
+    fn a_garbled_or_two_sided_statetable_fails() {
+        let mut found = clock_gate(|t| t).unwrap();
+        let rows = found.function.statetable.as_ref().unwrap().rows.clone();
+        let with = |found: &mut Discovery, rows: Vec<String>| {
+            found.function.statetable.as_mut().unwrap().rows = rows;
+            gate_latch(found).unwrap_err().0
+        };
+        let mut short = rows.clone();
+        short[0] = "L L : - : L".into();
+        assert!(with(&mut found, short).contains("has 2 inputs"));
+        let mut open_both = rows.clone();
+        let last = open_both.len() - 1;
+        open_both[last] = "H - - : - : L".into();
+        assert!(with(&mut found, open_both).contains("hold at one level"));
+        let mut no_colon = rows.clone();
+        no_colon[0] = "L L L - L".into();
+        assert!(with(&mut found, no_colon).contains("inputs : state : next"));
+        let never: Vec<String> = rows.iter().map(|r| r.replace(": H", ": L")).collect();
+        assert!(with(&mut found, never).contains("never stores a 1"));
+        found.function.statetable = None;
+        assert!(gate_latch(&found).unwrap_err().0.contains("no statetable"));
+    }
+
+    #[test]
+    fn a_gated_clock_arc_runs_only_the_enabled_states() {
+        let found = clock_gate(|t| t).unwrap();
+        let storage = Storage::of(&found).unwrap();
+        let arc = arc("GCLK", "CLK", "combinational", "positive_unate");
+        let segments = arc_segments(&storage, &arc).unwrap();
+        // the rise needs GATE or SCE at 1 while the latch is open, three states; the fall needs
+        // a stored 1 and takes all four
+        let rises: Vec<&Segment> = segments.iter().filter(|(_, e)| *e == Edge::Rise).map(|(s, _)| s).collect();
+        let falls: Vec<&Segment> = segments.iter().filter(|(_, e)| *e == Edge::Fall).map(|(s, _)| s).collect();
+        assert_eq!((rises.len(), falls.len()), (3, 4));
+        assert!(rises.iter().all(|s| s.stored && !s.side["CLK"] && (s.side["GATE"] || s.side["SCE"])));
+        assert!(falls.iter().all(|s| s.stored && s.side["CLK"]));
+        assert!(storage.stored_for("GCLK", true).is_err());
     }
 
     #[test]

@@ -14,11 +14,12 @@ CONDITIONS := --condition $(TT_SAMPLE) --condition $(SS_SAMPLE)
 ALL_FLAGS := $(foreach c,sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhrq_1 sg13g2_dllrq_1 sg13g2_slgcp_1,--cell $(c))
 
 VENV := build/venv
+SHIPPED = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-grid liberty-cells liberty liberty-check liberty-tests liberty-signoff test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-grid liberty-cells liberty liberty-check liberty-tests liberty-signoff library-grid library library-check library-signoff test signoff clean
 
 all: qcrit
 
@@ -88,6 +89,7 @@ liberty-grid: discover
 # per-cell Liberty files of the CI cells at tt on the committed axes, build/lib/tt/cells/CELL.lib,
 # each with its cell model CELL.json beside it
 liberty-cells: discover
+	rm -rf build/lib/tt/cells
 	$(BIN) liberty $(CELL_FLAGS) --corner tt --workers $(WORKERS) --grid lib/grids/tt $(LEAVE_OUT)
 
 # the per-cell files merged under the header of the shipped tt library
@@ -96,6 +98,7 @@ liberty: liberty-cells
 
 # liberty-parser's reading of the merged library against the cell models
 liberty-check: liberty $(VENV)/.installed
+	$(VENV)/bin/python python/liberty_header_check.py $(SHIPPED)/$(LIB_tt).lib build/lib/tt/nipcharge_tt.lib
 	$(VENV)/bin/python python/liberty_written_check.py build/lib/tt/nipcharge_tt.lib build/lib/tt/cells/*.json
 
 # checks of the written library that need its tables, such as review finding DR18
@@ -105,6 +108,46 @@ liberty-tests: liberty
 # the Liberty sign-off of the CI cells at tt, with the unseen-point, paths and mapping benches
 liberty-signoff: liberty
 	signoff run signoff/nipcharge.toml
+
+# All six cells at tt, ss and ff, outside CI. The refinement writes the axes of the cells and
+# corners that have none yet: the four cells that CI does not run at tt, and all six at ss and
+# ff. CI's own tt axes come from liberty-grid.
+LIBRARY_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhrq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
+LIBRARY_FLAGS := $(foreach c,$(LIBRARY_CELLS),--cell $(c))
+NEW_TT_FLAGS := $(foreach c,$(filter-out $(CELLS),$(LIBRARY_CELLS)),--cell $(c))
+GRID_FLAGS_tt := $(NEW_TT_FLAGS)
+GRID_FLAGS_ss := $(LIBRARY_FLAGS)
+GRID_FLAGS_ff := $(LIBRARY_FLAGS)
+LEAVE_OUT_tt := $(LEAVE_OUT)
+LEAVE_OUT_ss :=
+LEAVE_OUT_ff :=
+
+library-grid-%: discover-all
+	$(BIN) liberty $(GRID_FLAGS_$*) --corner $* --workers $(WORKERS) --write-grid lib/grids/$* \
+		--run "make library-grid-$* at commit $$(git rev-parse --short HEAD)" --out build/grid/$*/cells
+
+library-grid: library-grid-tt library-grid-ss library-grid-ff
+
+# every cell on the committed axes, then merged under the corner's shipped header; the cell
+# folder is emptied first, so that no cell of an earlier run is merged
+library-%: discover-all
+	rm -rf build/lib/$*/cells
+	$(BIN) liberty $(LIBRARY_FLAGS) --corner $* --workers $(WORKERS) --grid lib/grids/$* $(LEAVE_OUT_$*)
+	$(BIN) merge --corner $*
+
+library: library-tt library-ss library-ff
+
+# the header of each corner's library against its shipped one, and liberty-parser's reading of
+# each library against its cell models
+library-check-%: $(VENV)/.installed
+	$(VENV)/bin/python python/liberty_header_check.py $(SHIPPED)/$(LIB_$*).lib build/lib/$*/nipcharge_$*.lib
+	$(VENV)/bin/python python/liberty_written_check.py build/lib/$*/nipcharge_$*.lib build/lib/$*/cells/*.json
+
+library-check: library-check-tt library-check-ss library-check-ff
+
+# the sign-off of all six cells at the three corners, which a release needs
+library-signoff: library library-check
+	signoff run signoff/library.toml
 
 test:
 	$(CARGO) test --release --quiet -- --test-threads=$(WORKERS)

@@ -597,15 +597,45 @@ fn on_the_threshold(run: &Run, expect: &Expect) -> bool {
     }
 }
 
+/// A figure as ngspice prints it, to six significant digits.
+fn printed(x: f64) -> f64 {
+    format!("{x:.5e}").parse().expect("a formatted number")
+}
+
+/// The push-out limits that the deck may hold. The deck takes the limit from its unrounded
+/// reference delay, which lies within half a unit of the printed delay's last digit, so the
+/// printed limit may be either neighbour of the one that the printed delay gives.
+fn deck_limits(delay: f64) -> Vec<f64> {
+    let unit = if delay == 0.0 { 0.0 } else { 10f64.powf(delay.abs().log10().floor() - 5.0) };
+    let mut limits = Vec::new();
+    for d in [delay, delay - 0.5 * unit, delay + 0.5 * unit] {
+        let limit = printed(d * (1.0 + PUSH_OUT));
+        if !limits.contains(&limit) {
+            limits.push(limit);
+        }
+    }
+    limits
+}
+
 /// Replays the deck's narrowing from its narrow record on, by the rules of the search module,
-/// and gives the bracket that they end in.
+/// and gives the bracket that they end in. It stands if it replays under any limit that the
+/// deck may hold.
 fn replay_narrowing(search: &Search, expect: &Expect, reference: &Run) -> Result<(f64, f64)> {
+    let mut failed = Vec::new();
+    for limit in deck_limits(reference.delay) {
+        match replay_with(search, expect, reference, limit) {
+            Ok(bracket) => return Ok(bracket),
+            Err(e) => failed.push(e),
+        }
+    }
+    Err(failed.remove(0))
+}
+
+fn replay_with(search: &Search, expect: &Expect, reference: &Run, limit: f64) -> Result<(f64, f64)> {
     let Some((at, low, high)) = search.narrow else { fail!("the deck printed no narrow record") };
     let falsi = matches!(expect.criterion, Criterion::PushOut { .. });
 
-    // the limit and each excess as the deck holds them, through printed strings
-    let printed = |x: f64| -> f64 { format!("{x:.5e}").parse().expect("a formatted number") };
-    let limit = printed(reference.delay * (1.0 + PUSH_OUT));
+    // each excess as the deck holds it, through a printed string
     let excess = |run: &Run| (falsi && output_edge(run, expect)).then(|| printed(run.delay - limit));
 
     let before = || std::iter::once(reference).chain(&search.runs[..at]);
@@ -1293,6 +1323,24 @@ mod tests {
         // the output not at its start level
         let out = deck_output(&[(100.0, 0.0, false)], "nipcharge end\n").replace("before=0.001", "before=0.6");
         assert!(judge(&parse(&out).unwrap(), &setup()).unwrap_err().0.contains("start level"));
+    }
+
+    #[test]
+    fn a_trial_under_the_neighbouring_printed_limit_replays() {
+        // the reference delay printed as 185.375 ps gives a limit of 203.913 ps, and the deck's
+        // unrounded one gave 203.912 ps, which moves the first false-position trial by 0.0034 ps
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/pulse_search_ff.txt");
+        let search = parse(&std::fs::read_to_string(path).unwrap()).unwrap();
+        let expect = Expect { start: 0, expected: 1, criterion: Criterion::PushOut { from_first: true }, vdd: 1.32, wide: (0.0, 1062.0) };
+        assert!((judge(&search, &expect).unwrap() - 67.1083e-12).abs() < 1e-18);
+        let reference = search.reference.as_ref().unwrap();
+        let own = replay_with(&search, &expect, reference, printed(185.375 * 1.1)).unwrap_err().0;
+        assert!(own.contains("the deck ran 70.5375 ps"), "{own}");
+        assert_eq!(deck_limits(185.375), vec![203.913, 203.912]);
+        // a trial that no limit explains still fails
+        let text = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/pulse_search_ff.txt")).unwrap();
+        let moved = parse(&text.replace("offset=70.5375", "offset=70.5475")).unwrap();
+        assert!(judge(&moved, &expect).unwrap_err().0.contains("where the search gives"));
     }
 
     #[test]

@@ -3,7 +3,8 @@
 liberty-parser reads the library. Each model JSON is a `CellModel` in SI units, and every scalar
 of it must agree with the library within 1e-6 relative. Every table must have the model's kind,
 sizes and place, and agree at one point off the grid in both axes: the middle of the middle
-interval of each axis, where both sides are interpolated bilinearly.
+interval of each axis, where both sides are interpolated bilinearly. A clock gate's statetable
+rows are compared as text with single spaces.
 """
 
 import json
@@ -23,6 +24,7 @@ TIME_VARIABLES = ("input_net_transition", "input_transition_time", "constrained_
                   "related_pin_transition")
 STORAGE_FIELDS = ("clocked_on", "next_state", "enable", "data_in", "clear", "preset", "clear_preset_var1",
                   "clear_preset_var2")
+CLOCK_GATE_FLAGS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin")
 PIN_SCALARS = (("capacitance", "capacitance"), ("rise_capacitance", "capacitance"),
                ("fall_capacitance", "capacitance"), ("max_transition", "time"), ("min_capacitance", "capacitance"),
                ("max_capacitance", "capacitance"))
@@ -208,6 +210,10 @@ def cell(check, lib, model, units):
         for field in STORAGE_FIELDS:
             check.same_text(f"{where} {storage['kind']} {field}", storage[field], stored[0], field)
 
+    check.same_text(f"{where} clock_gating_integrated_cell", model.get("clock_gating_integrated_cell"), group,
+                    "clock_gating_integrated_cell")
+    statetable(check, f"{where} statetable", model.get("statetable"), group)
+
     pins = group.get_groups("pin")
     names = [text(p.args[0]) for p in pins]
     ours = [p["name"] for p in model["pins"]]
@@ -218,11 +224,46 @@ def cell(check, lib, model, units):
         place = f"{where} pin {pin['name']}"
         check.same_text(f"{place} direction", pin["direction"], theirs, "direction")
         check.same_text(f"{place} function", pin["function"], theirs, "function")
+        check.same_text(f"{place} state_function", pin.get("state_function"), theirs, "state_function")
+        check.same_text(f"{place} internal_node", pin.get("internal_node"), theirs, "internal_node")
         check.same_text(f"{place} clock", "true" if pin["clock"] else None, theirs, "clock")
+        for name in CLOCK_GATE_FLAGS:
+            check.same_text(f"{place} {name}", "true" if pin.get(name) else None, theirs, name)
         check.same_text(f"{place} nextstate_type", pin["nextstate_type"], theirs, "nextstate_type")
         for name, kind in PIN_SCALARS:
             check.same_number(f"{place} {name}", pin[name], theirs, name, units[kind])
         arcs(check, place, pin, theirs, units)
+
+
+def single_spaced(row):
+    return " ".join(row.split())
+
+
+def statetable(check, where, ours, group):
+    found = group.get_groups("statetable")
+    check.scalars += 1
+    if ours is None:
+        if found:
+            check.fail(where, "model has none, the library has one")
+        return
+    if len(found) != 1:
+        check.fail(where, f"the library has {len(found)}")
+        return
+    names = [text(a) for a in found[0].args]
+    expected = [" ".join(ours["inputs"]), ours["internal"]]
+    if names != expected:
+        check.fail(where, f"model names {expected}, the library {names}")
+    tables = found[0].get_attributes("table")
+    if len(tables) != 1:
+        check.fail(where, f"the library gives table {len(tables)} times")
+        return
+    rows = [single_spaced(row) for row in text(tables[0]).split(",")]
+    expected = [single_spaced(row) for row in ours["rows"]]
+    if len(rows) != len(expected):
+        check.fail(where, f"model has {len(expected)} rows, the library {len(rows)}")
+    for index, (row, theirs) in enumerate(zip(expected, rows)):
+        if row != theirs:
+            check.fail(f"{where} row {index}", f"model has {row!r}, the library {theirs!r}")
 
 
 def arcs(check, place, pin, theirs, units):

@@ -1,4 +1,4 @@
-"""Tests for liberty_written_check.py on the written case library and its two cell models."""
+"""Tests for liberty_written_check.py on the written case library and its three cell models."""
 
 import json
 import math
@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "python" / "liberty_written_check.py"
 CASES = ROOT / "tests" / "cases" / "liberty"
 LIBERTY = CASES / "casework_written.lib"
-MODELS = [CASES / "casework_dfrbp.model.json", CASES / "casework_dlhrq.model.json"]
+MODELS = [CASES / "casework_dfrbp.model.json", CASES / "casework_dlhrq.model.json",
+          CASES / "casework_madeup_slgcp.model.json"]
 
 
 def check(liberty, models):
@@ -30,13 +31,13 @@ class WrittenCheck(unittest.TestCase):
         self.addCleanup(scratch.cleanup)
         self.scratch = Path(scratch.name)
 
-    def planted(self, change):
-        """The flip-flop's model with `change` applied, written to a scratch file."""
-        model = json.loads(MODELS[0].read_text(encoding="utf-8"))
+    def planted(self, change, which=0):
+        """The models with `change` applied to the one at `which`, written to a scratch file."""
+        model = json.loads(MODELS[which].read_text(encoding="utf-8"))
         change(model)
         path = self.scratch / "planted.model.json"
         path.write_text(json.dumps(model), encoding="utf-8")
-        return [path, MODELS[1]]
+        return [path if i == which else m for i, m in enumerate(MODELS)]
 
     def edited_liberty(self, old, new):
         text = LIBERTY.read_text(encoding="utf-8")
@@ -56,7 +57,7 @@ class WrittenCheck(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(
             result.stdout,
-            "written check: 2 cells, 162 scalars and 33 tables at the middle of their middle intervals compared, "
+            "written check: 3 cells, 334 scalars and 55 tables at the middle of their middle intervals compared, "
             "0 disagree\n",
         )
 
@@ -120,12 +121,58 @@ class WrittenCheck(unittest.TestCase):
             with self.subTest(start=start):
                 self.assert_disagrees(check(LIBERTY, self.planted(change)), start)
 
+    def test_clock_gate_attributes_fail_where_model_and_library_differ(self):
+        gate = "cell casework_madeup_slgcp"
+
+        def row(model):
+            model["statetable"]["rows"][4] = "H - - : - : L"
+
+        def node(model):
+            model["statetable"]["internal"] = "int_CLK"
+
+        def kind(model):
+            model["clock_gating_integrated_cell"] = "latch_posedge"
+
+        def state_function(model):
+            model["pins"][1]["state_function"] = "CLK*GATE"
+
+        def internal_node(model):
+            model["pins"][0]["internal_node"] = "net6"
+
+        def test_pin(model):
+            model["pins"][4]["clock_gate_test_pin"] = False
+
+        plants = {
+            f"{gate} statetable row 4: model has 'H - - : - : L', the library 'H - - : - : N'": row,
+            f"{gate} statetable: model names ['CLK GATE SCE', 'int_CLK']": node,
+            f"{gate} clock_gating_integrated_cell: model has 'latch_posedge'": kind,
+            f"{gate} pin GCLK state_function: model has 'CLK*GATE', the library 'CLK*int_GATE'": state_function,
+            f"{gate} pin int_GATE internal_node: model has 'net6'": internal_node,
+            f"{gate} pin SCE clock_gate_test_pin: model has None, the library 'true'": test_pin,
+        }
+        for start, change in plants.items():
+            with self.subTest(start=start):
+                self.assert_disagrees(check(LIBERTY, self.planted(change, which=2)), start)
+
+        edits = {
+            f"{gate} statetable row 1: model has 'L L H : - : H', the library 'L L H : - : L'":
+                ("L L H : - : H", "L L H : - : L"),
+            f"{gate} pin GATE clock_gate_enable_pin: model has 'true', the library None":
+                ("      clock_gate_enable_pin : true;\n", ""),
+            f"{gate} statetable: model has 5 rows, the library 4": (",\\\n               H - - : - : N", ""),
+            f"{gate} pin int_GATE direction: model has 'internal', the library 'input'":
+                ("direction : internal;", "direction : input;"),
+        }
+        for start, (old, new) in edits.items():
+            with self.subTest(start=start):
+                self.assert_disagrees(check(self.edited_liberty(old, new), MODELS), start)
+
     def test_unit_factor_of_1000_fails(self):
         result = check(self.edited_liberty('time_unit : "1ns"', 'time_unit : "1ps"'), MODELS)
         self.assertEqual(result.returncode, 1)
         self.assertIn("cell casework_dfrbp pin CLK max_transition: model has", result.stdout)
         result = check(self.edited_liberty('leakage_power_unit : "1pW"', 'leakage_power_unit : "1nW"'), MODELS)
-        self.assert_disagrees(result, "cell casework_dfrbp cell_leakage_power", count=4)
+        self.assert_disagrees(result, "cell casework_dfrbp cell_leakage_power", count=7)
 
     def test_missing_pin_and_cell_fail(self):
         def extra(model):

@@ -1,5 +1,6 @@
 //! Round trips of the Liberty writer and merger through our reader, OpenSTA and Yosys, and cell
-//! areas from the kit's LEF.
+//! areas from the kit's LEF. The clock gate casework_madeup_slgcp is made by hand, its every
+//! value a made-up test input from a simple formula.
 
 mod common;
 
@@ -12,7 +13,7 @@ use nipcharge::liberty::model::{CellModel, NamedTable};
 use nipcharge::liberty::write::{merge, merge_sources, write_cell};
 use nipcharge::liberty::{Header, Library, Lookup, Values, AREA_UNIT};
 
-const MODELS: [&str; 2] = ["casework_dfrbp", "casework_dlhrq"];
+const MODELS: [&str; 3] = ["casework_dfrbp", "casework_dlhrq", "casework_madeup_slgcp"];
 
 fn case(name: &str) -> PathBuf {
     common::project().join("tests/cases/liberty").join(name)
@@ -109,25 +110,42 @@ fn agrees(model: &CellModel, lib: &Library) -> Result<usize, String> {
         same("leakage_power", state.watts, read.value * scales.leakage)?;
     }
 
-    let group = model.group.as_ref().ok_or("the model has no storage group")?;
-    let storage = cell.storage.as_ref().ok_or("the library has no storage group")?;
-    let read_fields = [
-        &storage.clocked_on,
-        &storage.next_state,
-        &storage.enable,
-        &storage.data_in,
-        &storage.clear,
-        &storage.preset,
-        &storage.clear_preset_var1,
-        &storage.clear_preset_var2,
-    ];
-    if group.kind != storage.group || group.variables != storage.variables {
-        return Err(format!("storage group {} against {}", group.kind, storage.group));
-    }
-    for ((name, ours), read) in group.fields().into_iter().zip(read_fields) {
-        if ours != read.as_ref() {
-            return Err(format!("{name}: {ours:?} against {read:?}"));
+    match (&model.group, &cell.storage) {
+        (Some(group), Some(storage)) => {
+            let read_fields = [
+                &storage.clocked_on,
+                &storage.next_state,
+                &storage.enable,
+                &storage.data_in,
+                &storage.clear,
+                &storage.preset,
+                &storage.clear_preset_var1,
+                &storage.clear_preset_var2,
+            ];
+            if group.kind != storage.group || group.variables != storage.variables {
+                return Err(format!("storage group {} against {}", group.kind, storage.group));
+            }
+            for ((name, ours), read) in group.fields().into_iter().zip(read_fields) {
+                if ours != read.as_ref() {
+                    return Err(format!("{name}: {ours:?} against {read:?}"));
+                }
+            }
         }
+        (None, None) => {}
+        (ours, read) => return Err(format!("storage group {ours:?} against {read:?}")),
+    }
+    if model.clock_gating_integrated_cell != cell.clock_gating_integrated_cell {
+        return Err(format!("clock_gating_integrated_cell {:?} against {:?}", model.clock_gating_integrated_cell, cell.clock_gating_integrated_cell));
+    }
+    match (&model.statetable, &cell.statetable) {
+        (Some(ours), Some(read)) => {
+            let rows: Vec<&String> = read.rows.iter().map(|r| &r.text).collect();
+            if ours.inputs != read.inputs || [&ours.internal] != read.internals.iter().collect::<Vec<_>>()[..] || ours.rows.iter().collect::<Vec<_>>() != rows {
+                return Err(format!("statetable {ours:?} against {read:?}"));
+            }
+        }
+        (None, None) => {}
+        (ours, read) => return Err(format!("statetable {ours:?} against {read:?}")),
     }
 
     let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
@@ -140,8 +158,15 @@ fn agrees(model: &CellModel, lib: &Library) -> Result<usize, String> {
         if pin.direction != read.direction || pin.function != read.function || pin.nextstate_type != read.nextstate_type {
             return Err(format!("{at}: direction, function or nextstate_type differ"));
         }
-        if pin.clock != (read.clock == Some(true)) {
-            return Err(format!("{at}: clock differs"));
+        if pin.state_function != read.state_function || pin.internal_node != read.internal_node {
+            return Err(format!("{at}: state_function or internal_node differ"));
+        }
+        let read_flags = [read.clock_gate_clock_pin, read.clock_gate_enable_pin, read.clock_gate_test_pin, read.clock_gate_out_pin];
+        let flags = std::iter::once(("clock", pin.clock, read.clock)).chain(pin.clock_gate_flags().into_iter().zip(read_flags).map(|((n, f), r)| (n, f, r)));
+        for (name, ours, read) in flags {
+            if ours != (read == Some(true)) {
+                return Err(format!("{at}: {name} differs"));
+            }
         }
         let scalars = [
             ("capacitance", pin.capacitance, read.capacitance, scales.capacitance),
@@ -205,7 +230,7 @@ fn writer_round_trip_under_the_shipped_tt_header() {
     let text = merged(&shipped_tt(), "nipcharge_tt", &models());
     let lib = read_back(&text, &dir, "nipcharge_tt.lib");
     assert_eq!(lib.header.name, "nipcharge_tt");
-    assert_eq!(lib.cells.len(), 2);
+    assert_eq!(lib.cells.len(), 3);
     for m in models() {
         let tables = agrees(&m, &lib).unwrap();
         assert_eq!(tables, table_count(&m), "{}", m.cell);
@@ -234,6 +259,36 @@ fn writer_round_trip_under_the_shipped_tt_header() {
     assert_eq!(lib.header.slew_lower_threshold_pct_rise, shipped.header.slew_lower_threshold_pct_rise);
     assert_eq!(lib.header.power_lut_template, shipped.header.power_lut_template);
     assert!(!text.contains("sg13g2_dfrbp_1"));
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn writer_clock_gate_round_trip_and_planted_differences() {
+    let dir = common::scratch("writer-clock-gate");
+    let gate = model("casework_madeup_slgcp");
+    let lib = read_back(&merged(&shipped_tt(), "nipcharge_tt", std::slice::from_ref(&gate)), &dir, "gate.lib");
+    assert_eq!(agrees(&gate, &lib).unwrap(), table_count(&gate));
+    let cell = lib.cell("casework_madeup_slgcp").unwrap();
+    assert_eq!(cell.pin("GCLK").unwrap().timing[0].lookups[0].template, "TIMING_DELAY_7x7ds1");
+    assert_eq!(cell.pin("GATE").unwrap().timing[0].lookups[0].template, "CONSTRAINT_4x4");
+    assert_eq!(cell.pin("SCE").unwrap().internal_power[0].lookups[0].template, "passive_POWER_7x1ds1");
+    assert_eq!(cell.statetable.as_ref().unwrap().rows.len(), 5);
+
+    type Change = Box<dyn Fn(&mut CellModel)>;
+    let plants: [(&str, Change); 6] = [
+        ("statetable ", Box::new(|m| m.statetable.as_mut().unwrap().rows[4] = "H - - : - : L".into())),
+        ("clock_gating_integrated_cell Some(\"latch_posedge\")", Box::new(|m| m.clock_gating_integrated_cell = Some("latch_posedge".into()))),
+        ("pin GCLK: state_function or internal_node differ", Box::new(|m| m.pins[1].state_function = Some("CLK*GATE".into()))),
+        ("pin int_GATE: state_function or internal_node differ", Box::new(|m| m.pins[0].internal_node = Some("net6".into()))),
+        ("pin SCE: clock_gate_test_pin differs", Box::new(|m| m.pins[4].clock_gate_test_pin = false)),
+        ("pin GATE: clock_gate_clock_pin differs", Box::new(|m| m.pins[3].clock_gate_clock_pin = true)),
+    ];
+    for (start, change) in plants {
+        let mut planted = gate.clone();
+        change(&mut planted);
+        let message = agrees(&planted, &lib).unwrap_err();
+        assert!(message.starts_with(start), "{start}: {message}");
+    }
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -331,7 +386,7 @@ fn writer_opensta_reads_the_merged_library_with_no_warning() {
     let found = complaints(&output);
     assert!(found.is_empty(), "{found:#?}");
     let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    assert!(stdout.lines().any(|l| l == "library nipcharge_tt: 2 cells"), "{stdout}");
+    assert!(stdout.lines().any(|l| l == "library nipcharge_tt: 3 cells"), "{stdout}");
     assert_eq!(stdout.lines().last(), Some("read_liberty: done"), "{stdout}");
 
     // the same check on a planted fault and on a missing file

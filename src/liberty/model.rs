@@ -3,7 +3,7 @@
 
 use serde::{Deserialize, Serialize};
 
-use crate::discover::function::Group;
+use crate::discover::function::{Group, Statetable};
 use crate::timing::Table;
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -14,6 +14,12 @@ pub struct CellModel {
     /// Square metres, from the kit's LEF.
     pub area: f64,
     pub group: Option<Group>,
+    /// `clock_gating_integrated_cell` of a clock gate (`latch_posedge_precontrol`).
+    #[serde(default)]
+    pub clock_gating_integrated_cell: Option<String>,
+    /// A clock gate's statetable, which stands in place of the `ff` or `latch` group.
+    #[serde(default)]
+    pub statetable: Option<Statetable>,
     /// Leakage power per state in watts; `when` is None for the cell's average.
     pub leakage: Vec<Leakage>,
     pub pins: Vec<PinModel>,
@@ -30,10 +36,24 @@ pub struct Leakage {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PinModel {
     pub name: String,
-    /// `input` or `output`.
+    /// `input`, `output`, or `internal` for the storage node of a statetable.
     pub direction: String,
     pub function: Option<String>,
+    /// A clock gate's output function, which may name its internal pin.
+    #[serde(default)]
+    pub state_function: Option<String>,
+    /// The statetable node of an internal pin.
+    #[serde(default)]
+    pub internal_node: Option<String>,
     pub clock: bool,
+    #[serde(default)]
+    pub clock_gate_clock_pin: bool,
+    #[serde(default)]
+    pub clock_gate_enable_pin: bool,
+    #[serde(default)]
+    pub clock_gate_test_pin: bool,
+    #[serde(default)]
+    pub clock_gate_out_pin: bool,
     pub nextstate_type: Option<String>,
     /// Charge over swing in farads, rising and falling; `capacitance` is their mean.
     pub capacitance: Option<f64>,
@@ -44,6 +64,43 @@ pub struct PinModel {
     pub min_capacitance: Option<f64>,
     pub timing: Vec<TimingModel>,
     pub internal_power: Vec<PowerModel>,
+}
+
+impl PinModel {
+    /// A pin with no attribute, value or arc but its name and direction.
+    pub fn bare(name: &str, direction: &str) -> PinModel {
+        PinModel {
+            name: name.to_string(),
+            direction: direction.to_string(),
+            function: None,
+            state_function: None,
+            internal_node: None,
+            clock: false,
+            clock_gate_clock_pin: false,
+            clock_gate_enable_pin: false,
+            clock_gate_test_pin: false,
+            clock_gate_out_pin: false,
+            nextstate_type: None,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            min_capacitance: None,
+            timing: Vec::new(),
+            internal_power: Vec::new(),
+        }
+    }
+
+    /// The clock gate attributes by their Liberty names.
+    pub fn clock_gate_flags(&self) -> [(&'static str, bool); 4] {
+        [
+            ("clock_gate_clock_pin", self.clock_gate_clock_pin),
+            ("clock_gate_enable_pin", self.clock_gate_enable_pin),
+            ("clock_gate_test_pin", self.clock_gate_test_pin),
+            ("clock_gate_out_pin", self.clock_gate_out_pin),
+        ]
+    }
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

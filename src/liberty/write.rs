@@ -13,6 +13,7 @@ use super::expr;
 use super::model::{CellModel, NamedTable, PinModel, PowerModel, TimingModel};
 use super::read::{self, Group, Value};
 use super::{Header, Library, Scales, AREA_UNIT, POWER_TABLES, TIMING_TABLES};
+use crate::discover::function::Statetable;
 use crate::{fail, Error, Result};
 
 /// A template family of our own: its name part, whether it is a power template, and its
@@ -41,6 +42,14 @@ const DROPPED: [&str; 3] = ["comment", "date", "revision"];
 pub fn write_cell(model: &CellModel, header: &Header) -> Result<String> {
     let scales = header.scales()?;
     let within = |e: Error| Error(format!("cell {}: {e}", model.cell));
+    if let Some(group) = &model.group {
+        if let Some(kind) = &model.clock_gating_integrated_cell {
+            return Err(within(Error(format!("is a clock gate, {kind}, but holds storage group {}", group.kind))));
+        }
+        if model.statetable.is_some() {
+            return Err(within(Error(format!("holds a statetable beside storage group {}; a cell takes one of them", group.kind))));
+        }
+    }
     names_known(model).map_err(within)?;
     let mut out = String::new();
     let _ = writeln!(out, "  cell ({}) {{", model.cell);
@@ -56,6 +65,10 @@ pub fn write_cell(model: &CellModel, header: &Header) -> Result<String> {
             let _ = writeln!(out, "    cell_leakage_power : {};", number(finite("leakage", mean.watts).map_err(within)? / scales.leakage));
         }
         _ => return Err(within(Error(format!("{} leakage values have no when", means.len())))),
+    }
+    if let Some(kind) = &model.clock_gating_integrated_cell {
+        clock_gating_known(kind).map_err(within)?;
+        let _ = writeln!(out, "    clock_gating_integrated_cell : {};", quoted(kind));
     }
     for state in model.leakage.iter().filter(|l| l.when.is_some()) {
         let watts = finite("leakage", state.watts).map_err(within)?;
@@ -77,6 +90,9 @@ pub fn write_cell(model: &CellModel, header: &Header) -> Result<String> {
         }
         let _ = writeln!(out, "    }}");
     }
+    if let Some(table) = &model.statetable {
+        write_statetable(&mut out, table).map_err(within)?;
+    }
 
     for pin in &model.pins {
         write_pin(&mut out, pin, header, &scales).map_err(|e| within(Error(format!("pin {}: {e}", pin.name))))?;
@@ -85,15 +101,74 @@ pub fn write_cell(model: &CellModel, header: &Header) -> Result<String> {
     Ok(out)
 }
 
-/// Every expression names only the cell's pins, and a function its state variables too, since
-/// readers warn of an unknown port and drop the condition.
+/// Integrated clock gate kinds that Liberty defines, as base and control.
+const CLOCK_GATING: [&str; 4] = ["latch_posedge", "latch_negedge", "none_posedge", "none_negedge"];
+const CLOCK_GATING_CONTROL: [&str; 5] = ["", "_precontrol", "_postcontrol", "_precontrol_obs", "_postcontrol_obs"];
+
+fn clock_gating_known(kind: &str) -> Result<()> {
+    let known = CLOCK_GATING.iter().any(|base| kind.strip_prefix(base).is_some_and(|rest| CLOCK_GATING_CONTROL.contains(&rest)));
+    if !known {
+        fail!("clock_gating_integrated_cell {kind} is none that Liberty defines")
+    }
+    Ok(())
+}
+
+/// Row symbols of a statetable: input levels and edges, and node states.
+const STATE_INPUTS: [&str; 7] = ["L", "H", "-", "R", "F", "~R", "~F"];
+const STATE_CURRENT: [&str; 5] = ["L", "H", "-", "L/H", "H/L"];
+const STATE_NEXT: [&str; 7] = ["L", "H", "-", "L/H", "H/L", "N", "X"];
+
+/// The rows of a statetable with their fields checked and single-spaced.
+fn statetable_rows(table: &Statetable) -> Result<Vec<String>> {
+    if table.rows.is_empty() {
+        fail!("statetable of {} has no row", table.internal)
+    }
+    let mut rows = Vec::new();
+    for row in &table.rows {
+        let fields: Vec<Vec<&str>> = row.split(':').map(|f| f.split_whitespace().collect()).collect();
+        let [input, current, next] = fields.as_slice() else {
+            fail!("statetable row \"{row}\" must have three fields split by ':'")
+        };
+        if input.len() != table.inputs.len() || current.len() != 1 || next.len() != 1 {
+            fail!(
+                "statetable row \"{row}\" has {} input, {} current and {} next fields, but the table has {} inputs and one node",
+                input.len(),
+                current.len(),
+                next.len(),
+                table.inputs.len()
+            )
+        }
+        let symbols = [(input, &STATE_INPUTS[..]), (current, &STATE_CURRENT[..]), (next, &STATE_NEXT[..])];
+        for (field, known) in symbols {
+            if let Some(bad) = field.iter().find(|s| !known.contains(s)) {
+                fail!("statetable row \"{row}\" holds {bad}, which is none of {}", known.join(" "))
+            }
+        }
+        rows.push(format!("{} : {} : {}", input.join(" "), current[0], next[0]));
+    }
+    Ok(rows)
+}
+
+// Continue each row on its own line behind a backslash, as the kit's library does.
+fn write_statetable(out: &mut String, table: &Statetable) -> Result<()> {
+    let rows = statetable_rows(table)?;
+    let _ = writeln!(out, "    statetable (\"{}\", \"{}\") {{", table.inputs.join(" "), table.internal);
+    let _ = writeln!(out, "      table : \"{}\";", rows.join(&format!(",\\\n{}", " ".repeat(15))));
+    let _ = writeln!(out, "    }}");
+    Ok(())
+}
+
+/// Every expression names only the cell's ports, a function its state variables too and a
+/// state function its internal pins, since readers warn of an unknown port and drop the
+/// condition. A statetable takes ports as inputs and the node of an internal pin.
 fn names_known(model: &CellModel) -> Result<()> {
-    let pins: Vec<&str> = model.pins.iter().map(|p| p.name.as_str()).collect();
+    let ports: Vec<&str> = model.pins.iter().filter(|p| p.direction != "internal").map(|p| p.name.as_str()).collect();
+    let internal: Vec<&PinModel> = model.pins.iter().filter(|p| p.direction == "internal").collect();
     let variables: Vec<&str> = model.group.iter().flat_map(|g| g.variables.iter().map(String::as_str)).collect();
-    let check = |what: &str, text: &str, state: bool| -> Result<()> {
+    let nodes: Vec<&str> = internal.iter().map(|p| p.name.as_str()).collect();
+    let check = |what: &str, text: &str, also: &[&str]| -> Result<()> {
         for name in expr::parse(text).map_err(|e| Error(format!("{what} {text}: {e}")))?.variables() {
-            let known = pins.contains(&name.as_str()) || (state && variables.contains(&name.as_str()));
-            if !known {
+            if !ports.contains(&name.as_str()) && !also.contains(&name.as_str()) {
                 fail!("{what} {text} names {name}, which is no pin of the cell")
             }
         }
@@ -101,27 +176,44 @@ fn names_known(model: &CellModel) -> Result<()> {
     };
     for leakage in &model.leakage {
         if let Some(when) = &leakage.when {
-            check("leakage when", when, false)?;
+            check("leakage when", when, &[])?;
         }
     }
     if let Some(group) = &model.group {
         for (name, value) in group.fields() {
             if let Some(value) = value.filter(|_| !name.starts_with("clear_preset")) {
-                check(name, value, false)?;
+                check(name, value, &[])?;
             }
+        }
+    }
+    if let Some(table) = &model.statetable {
+        if let Some(input) = table.inputs.iter().find(|i| !ports.contains(&i.as_str())) {
+            fail!("statetable input {input} is no pin of the cell")
+        }
+        if !internal.iter().any(|p| p.internal_node.as_ref() == Some(&table.internal)) {
+            fail!("statetable node {} is the internal_node of no internal pin", table.internal)
+        }
+    }
+    let table_node = model.statetable.as_ref().map(|t| t.internal.as_str());
+    for pin in &internal {
+        if let Some(node) = pin.internal_node.as_deref().filter(|n| Some(*n) != table_node) {
+            fail!("internal pin {} names node {node}, which no statetable of the cell holds", pin.name)
         }
     }
     for pin in &model.pins {
         if let Some(function) = &pin.function {
-            check(&format!("function of {}", pin.name), function, true)?;
+            check(&format!("function of {}", pin.name), function, &variables)?;
+        }
+        if let Some(function) = &pin.state_function {
+            check(&format!("state_function of {}", pin.name), function, &nodes)?;
         }
         let related = pin.timing.iter().map(|t| (Some(&t.related_pin), &t.when));
         for (related_pin, when) in related.chain(pin.internal_power.iter().map(|p| (p.related_pin.as_ref(), &p.when))) {
-            if let Some(related_pin) = related_pin.filter(|r| !pins.contains(&r.as_str())) {
+            if let Some(related_pin) = related_pin.filter(|r| !ports.contains(&r.as_str())) {
                 fail!("pin {} has an arc from {related_pin}, which is no pin of the cell", pin.name)
             }
             if let Some(when) = when {
-                check(&format!("when of pin {}", pin.name), when, false)?;
+                check(&format!("when of pin {}", pin.name), when, &[])?;
             }
         }
     }
@@ -129,16 +221,38 @@ fn names_known(model: &CellModel) -> Result<()> {
 }
 
 fn write_pin(out: &mut String, pin: &PinModel, header: &Header, scales: &Scales) -> Result<()> {
-    if !["input", "output"].contains(&pin.direction.as_str()) {
-        fail!("direction {} is neither input nor output", pin.direction)
+    match pin.direction.as_str() {
+        "internal" => return write_internal_pin(out, pin),
+        "input" | "output" => {}
+        other => fail!("direction {other} is none of input, output and internal"),
+    }
+    if pin.internal_node.is_some() {
+        fail!("internal_node belongs to an internal pin, not an {} one", pin.direction)
+    }
+    if pin.function.is_some() && pin.state_function.is_some() {
+        fail!("has both a function and a state_function")
+    }
+    for (name, set) in pin.clock_gate_flags() {
+        let output = name == "clock_gate_out_pin";
+        if set && output != (pin.direction == "output") {
+            fail!("{name} does not fit an {} pin", pin.direction)
+        }
     }
     let _ = writeln!(out, "    pin ({}) {{", pin.name);
     let _ = writeln!(out, "      direction : {};", pin.direction);
     if let Some(function) = &pin.function {
         let _ = writeln!(out, "      function : {};", quoted(function));
     }
+    if let Some(function) = &pin.state_function {
+        let _ = writeln!(out, "      state_function : {};", quoted(function));
+    }
     if pin.clock {
         let _ = writeln!(out, "      clock : true;");
+    }
+    for (name, set) in pin.clock_gate_flags() {
+        if set {
+            let _ = writeln!(out, "      {name} : true;");
+        }
     }
     if let Some(kind) = &pin.nextstate_type {
         let _ = writeln!(out, "      nextstate_type : {kind};");
@@ -162,6 +276,20 @@ fn write_pin(out: &mut String, pin: &PinModel, header: &Header, scales: &Scales)
     for power in &pin.internal_power {
         write_power(out, power, header, scales)?;
     }
+    out.push_str("    }\n");
+    Ok(())
+}
+
+/// An internal pin carries its node and nothing else.
+fn write_internal_pin(out: &mut String, pin: &PinModel) -> Result<()> {
+    let Some(node) = &pin.internal_node else { fail!("internal pin has no internal_node") };
+    let bare = PinModel { internal_node: Some(node.clone()), ..PinModel::bare(&pin.name, "internal") };
+    if *pin != bare {
+        fail!("internal pin carries more than its internal_node")
+    }
+    let _ = writeln!(out, "    pin ({}) {{", pin.name);
+    let _ = writeln!(out, "      direction : internal;");
+    let _ = writeln!(out, "      internal_node : {};", quoted(node));
     out.push_str("    }\n");
     Ok(())
 }
@@ -557,21 +685,7 @@ mod tests {
     }
 
     fn input(name: &str) -> PinModel {
-        PinModel {
-            name: name.to_string(),
-            direction: "input".to_string(),
-            function: None,
-            clock: false,
-            nextstate_type: None,
-            capacitance: Some(1.5e-15),
-            rise_capacitance: None,
-            fall_capacitance: None,
-            max_transition: None,
-            max_capacitance: None,
-            min_capacitance: None,
-            timing: Vec::new(),
-            internal_power: Vec::new(),
-        }
+        PinModel { capacitance: Some(1.5e-15), ..PinModel::bare(name, "input") }
     }
 
     /// A latch whose Q arcs use the header's 3x3 template and a 2x3 one of ours.
@@ -584,12 +698,9 @@ mod tests {
             tables: vec![delay("cell_rise", rows), delay("cell_fall", rows)],
         };
         let q = PinModel {
-            name: "Q".to_string(),
-            direction: "output".to_string(),
             function: Some("IQ".to_string()),
-            capacitance: None,
             timing: vec![arc("GATE", "rising_edge", "non_unate", 3), arc("D", "combinational", "positive_unate", 2)],
-            ..input("Q")
+            ..PinModel::bare("Q", "output")
         };
         CellModel {
             cell: "casework_dlhq".to_string(),
@@ -607,14 +718,57 @@ mod tests {
                 clear_preset_var1: None,
                 clear_preset_var2: None,
             }),
+            clock_gating_integrated_cell: None,
+            statetable: None,
             leakage: vec![Leakage { when: None, watts: 3e-10 }, Leakage { when: Some("D&!GATE".to_string()), watts: 2.9e-10 }],
             pins: vec![input("D"), PinModel { clock: true, ..input("GATE") }, q],
             added_points: Vec::new(),
         }
     }
 
+    /// A clock gate in the form that discovery gives, with one made-up delay arc.
+    fn clock_gate() -> CellModel {
+        let gclk = PinModel {
+            state_function: Some("CLK*int_GATE".to_string()),
+            clock_gate_out_pin: true,
+            timing: vec![TimingModel {
+                related_pin: "CLK".to_string(),
+                timing_type: "combinational".to_string(),
+                timing_sense: Some("positive_unate".to_string()),
+                when: None,
+                tables: vec![delay("cell_rise", 3), delay("cell_fall", 3)],
+            }],
+            ..PinModel::bare("GCLK", "output")
+        };
+        let rows = ["L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"];
+        CellModel {
+            cell: "casework_gate".to_string(),
+            corner: "tt".to_string(),
+            area: 3e-11,
+            group: None,
+            clock_gating_integrated_cell: Some("latch_posedge_precontrol".to_string()),
+            statetable: Some(Statetable {
+                inputs: vec!["CLK".to_string(), "GATE".to_string(), "SCE".to_string()],
+                internal: "int_GATE".to_string(),
+                rows: rows.iter().map(|r| r.to_string()).collect(),
+            }),
+            leakage: vec![Leakage { when: None, watts: 4e-10 }, Leakage { when: Some("!CLK&GATE&!SCE&!GCLK".to_string()), watts: 3.5e-10 }],
+            pins: vec![
+                PinModel { internal_node: Some("int_GATE".to_string()), ..PinModel::bare("int_GATE", "internal") },
+                gclk,
+                PinModel { clock: true, clock_gate_clock_pin: true, ..input("CLK") },
+                PinModel { clock_gate_enable_pin: true, ..input("GATE") },
+                PinModel { clock_gate_test_pin: true, ..input("SCE") },
+            ],
+            added_points: Vec::new(),
+        }
+    }
+
     fn write_error(change: impl Fn(&mut CellModel)) -> String {
-        let mut model = latch();
+        write_error_of(latch(), change)
+    }
+
+    fn write_error_of(mut model: CellModel, change: impl Fn(&mut CellModel)) -> String {
         change(&mut model);
         match write_cell(&model, &header()) {
             Ok(text) => panic!("wrote a faulty model:\n{text}"),
@@ -708,7 +862,7 @@ mod tests {
             ("table cell_rise is given twice", Box::new(|m| m.pins[2].timing[0].tables[1].kind = "cell_rise".into())),
             ("variable_2 and index_2 must come together", Box::new(|m| m.pins[2].timing[0].tables[0].variable_2 = None)),
             ("capacitance is -1e-15, but must be positive", Box::new(|m| m.pins[0].capacitance = Some(-1e-15))),
-            ("direction inout is neither input nor output", Box::new(|m| m.pins[0].direction = "inout".into())),
+            ("direction inout is none of input, output and internal", Box::new(|m| m.pins[0].direction = "inout".into())),
             ("leakage when D&!SET_B names SET_B, which is no pin", Box::new(|m| m.leakage[1].when = Some("D&!SET_B".into()))),
             ("has an arc from CLK, which is no pin", Box::new(|m| m.pins[2].timing[0].related_pin = "CLK".into())),
             ("2 leakage values have no when", Box::new(|m| m.leakage[1].when = None)),
@@ -722,6 +876,86 @@ mod tests {
         // a function may name the state variables, a when may not
         let message = write_error(|m| m.pins[2].timing[0].when = Some("IQ".into()));
         assert!(message.contains("when of pin Q IQ names IQ"), "{message}");
+    }
+
+    #[test]
+    fn clock_gate_reads_back_as_written() {
+        let text = write_cell(&clock_gate(), &header()).unwrap();
+        let expected = [
+            "    clock_gating_integrated_cell : \"latch_posedge_precontrol\";\n",
+            "    statetable (\"CLK GATE SCE\", \"int_GATE\") {\n      table : \"L L L : - : L,\\\n               L L H : - : H,\\\n",
+            "               H - - : - : N\";\n    }\n",
+            "    pin (int_GATE) {\n      direction : internal;\n      internal_node : \"int_GATE\";\n    }\n",
+            "      direction : output;\n      state_function : \"CLK*int_GATE\";\n      clock_gate_out_pin : true;\n",
+            "      clock : true;\n      clock_gate_clock_pin : true;\n",
+            "      clock_gate_enable_pin : true;\n",
+            "      clock_gate_test_pin : true;\n",
+        ];
+        for part in expected {
+            assert!(text.contains(part), "{part}\nis not in\n{text}");
+        }
+
+        let merged = merge(&case("good_header.lib"), "casework_merged", &[text]).unwrap();
+        let lib = Library::parse(&merged, "merged.lib").unwrap();
+        let cell = lib.cell("casework_gate").unwrap();
+        assert_eq!(cell.clock_gating_integrated_cell.as_deref(), Some("latch_posedge_precontrol"));
+        assert!(cell.storage.is_none());
+        let table = cell.statetable.as_ref().unwrap();
+        assert_eq!((table.inputs.join(" "), table.internals.join(" ")), ("CLK GATE SCE".to_string(), "int_GATE".to_string()));
+        let rows: Vec<&str> = table.rows.iter().map(|r| r.text.as_str()).collect();
+        assert_eq!(rows, clock_gate().statetable.unwrap().rows);
+        let pins: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(pins, ["int_GATE", "GCLK", "CLK", "GATE", "SCE"]);
+        let node = cell.pin("int_GATE").unwrap();
+        assert_eq!((node.direction.as_str(), node.internal_node.as_deref()), ("internal", Some("int_GATE")));
+        let gclk = cell.pin("GCLK").unwrap();
+        assert_eq!((gclk.state_function.as_deref(), gclk.function.as_deref()), (Some("CLK*int_GATE"), None));
+        assert_eq!(gclk.clock_gate_out_pin, Some(true));
+        let clk = cell.pin("CLK").unwrap();
+        assert_eq!((clk.clock, clk.clock_gate_clock_pin, clk.clock_gate_enable_pin), (Some(true), Some(true), None));
+        assert_eq!(cell.pin("GATE").unwrap().clock_gate_enable_pin, Some(true));
+        assert_eq!(cell.pin("SCE").unwrap().clock_gate_test_pin, Some(true));
+    }
+
+    #[test]
+    fn faulty_clock_gates_are_not_written() {
+        type Change = Box<dyn Fn(&mut CellModel)>;
+        fn table(m: &mut CellModel) -> &mut Statetable {
+            m.statetable.as_mut().unwrap()
+        }
+        let cases: [(&str, Change); 16] = [
+            ("statetable row \"L L : - : L\" has 2 input, 1 current and 1 next fields, but the table has 3 inputs", Box::new(|m| table(m).rows[0] = "L L : - : L".into())),
+            ("statetable row \"L L L L : - : L\" has 4 input", Box::new(|m| table(m).rows[0] = "L L L L : - : L".into())),
+            ("statetable row \"L L L : L\" must have three fields", Box::new(|m| table(m).rows[0] = "L L L : L".into())),
+            ("statetable row \"L L L : - : \" has 3 input, 1 current and 0 next fields", Box::new(|m| table(m).rows[0] = "L L L : - : ".into())),
+            ("statetable row \"L Q L : - : L\" holds Q, which is none of", Box::new(|m| table(m).rows[0] = "L Q L : - : L".into())),
+            ("statetable of int_GATE has no row", Box::new(|m| table(m).rows.clear())),
+            ("state_function of GCLK CLK*int_CLK names int_CLK, which is no pin", Box::new(|m| m.pins[1].state_function = Some("CLK*int_CLK".into()))),
+            ("statetable input TE is no pin of the cell", Box::new(|m| table(m).inputs[2] = "TE".into())),
+            ("statetable node int_CLK is the internal_node of no internal pin", Box::new(|m| table(m).internal = "int_CLK".into())),
+            ("when of pin GCLK int_GATE names int_GATE, which is no pin", Box::new(|m| m.pins[1].timing[0].when = Some("int_GATE".into()))),
+            ("is a clock gate, latch_posedge_precontrol, but holds storage group ff", Box::new(|m| m.group = Some(Storage { kind: "ff".into(), ..latch().group.unwrap() }))),
+            ("clock_gating_integrated_cell latch_sideways is none that Liberty defines", Box::new(|m| m.clock_gating_integrated_cell = Some("latch_sideways".into()))),
+            ("pin CLK: clock_gate_out_pin does not fit an input pin", Box::new(|m| m.pins[2].clock_gate_out_pin = true)),
+            ("pin GCLK: has both a function and a state_function", Box::new(|m| m.pins[1].function = Some("CLK".into()))),
+            ("pin int_GATE: internal pin carries more than its internal_node", Box::new(|m| m.pins[0].capacitance = Some(1e-15))),
+            ("pin GATE: internal_node belongs to an internal pin, not an input one", Box::new(|m| m.pins[3].internal_node = Some("int_GATE".into()))),
+        ];
+        for (expected, change) in cases {
+            let message = write_error_of(clock_gate(), change);
+            assert!(message.starts_with("cell casework_gate: ") && message.contains(expected), "{expected}: {message}");
+        }
+
+        // a statetable beside a latch group, and an internal pin with no statetable
+        let message = write_error(|m| m.statetable = clock_gate().statetable);
+        assert!(message.contains("holds a statetable beside storage group latch; a cell takes one of them"), "{message}");
+        let message = write_error_of(clock_gate(), |m| m.statetable = None);
+        assert!(message.contains("internal pin int_GATE names node int_GATE, which no statetable of the cell holds"), "{message}");
+        let message = write_error_of(clock_gate(), |m| {
+            m.statetable = None;
+            m.pins[0].internal_node = None;
+        });
+        assert!(message.contains("pin int_GATE: internal pin has no internal_node"), "{message}");
     }
 
     #[test]

@@ -15,6 +15,7 @@ use super::power;
 use super::grid::{insert, midpoints, needs_midpoint};
 use super::{Bench, Edge, Table};
 use crate::discover::function::Arc;
+use crate::discover::Discovery;
 use crate::liberty::model::{CellModel, NamedTable, PinModel, PowerModel, TimingModel};
 use crate::liberty::{Header, Template};
 use crate::sim::Pool;
@@ -454,46 +455,7 @@ pub fn characterise(bench: &Bench, pool: &Pool, header: &Header, area: f64, leav
         power::pin_capacitance_at(bench, pool, grids.slews[0])?.into_iter().map(|(pin, rise, fall)| (pin, (rise, fall))).collect();
     let leakage = power::leakage(bench, pool)?;
 
-    let attribute = |pin: &str, name: &str| {
-        found.function.attributes.iter().find(|a| a.pin == pin && a.name == name).map(|a| a.value.clone())
-    };
-    let mut pins = Vec::new();
-    for output in &found.outputs {
-        let function = found.function.outputs.iter().find(|o| &o.pin == output && o.attribute == "function").map(|o| o.value.clone());
-        pins.push(PinModel {
-            name: output.clone(),
-            direction: "output".into(),
-            function,
-            clock: false,
-            nextstate_type: None,
-            capacitance: None,
-            rise_capacitance: None,
-            fall_capacitance: None,
-            max_transition: None,
-            max_capacitance: grids.loads.last().copied(),
-            min_capacitance: grids.loads.first().copied(),
-            timing: timing.remove(output).unwrap_or_default(),
-            internal_power: power.remove(output).unwrap_or_default(),
-        });
-    }
-    for input in &found.inputs {
-        let Some(&(rise, fall)) = capacitance.get(input) else { fail!("{}: no capacitance of input {input}", found.cell) };
-        pins.push(PinModel {
-            name: input.clone(),
-            direction: "input".into(),
-            function: None,
-            clock: attribute(input, "clock").as_deref() == Some("true"),
-            nextstate_type: attribute(input, "nextstate_type"),
-            capacitance: Some(0.5 * (rise + fall)),
-            rise_capacitance: Some(rise),
-            fall_capacitance: Some(fall),
-            max_transition: grids.slews.last().copied(),
-            max_capacitance: None,
-            min_capacitance: None,
-            timing: timing.remove(input).unwrap_or_default(),
-            internal_power: power.remove(input).unwrap_or_default(),
-        });
-    }
+    let pins = pin_models(found, &grids, &capacitance, &mut timing, &mut power)?;
     if let Some(pin) = timing.keys().chain(power.keys()).next() {
         fail!("{}: arcs on {pin}, which is no port of the cell", found.cell)
     }
@@ -503,6 +465,8 @@ pub fn characterise(bench: &Bench, pool: &Pool, header: &Header, area: f64, leav
         corner: bench.electrical.name.clone(),
         area,
         group: found.function.group.clone(),
+        clock_gating_integrated_cell: found.function.clock_gating.clone(),
+        statetable: found.function.statetable.clone(),
         leakage,
         pins,
         added_points: added,
@@ -510,15 +474,175 @@ pub fn characterise(bench: &Bench, pool: &Pool, header: &Header, area: f64, leav
     Ok(Characterised { model, axes: ran })
 }
 
+/// Pin attributes of discovery that the model takes.
+const PIN_ATTRIBUTES: [&str; 8] = [
+    "clock",
+    "nextstate_type",
+    "clock_gate_clock_pin",
+    "clock_gate_enable_pin",
+    "clock_gate_test_pin",
+    "clock_gate_out_pin",
+    "direction",
+    "internal_node",
+];
+
+/// The cell's internal pins, outputs and inputs with discovery's attributes, each taking its
+/// timing and power groups out of the maps.
+fn pin_models(
+    found: &Discovery,
+    grids: &Grids,
+    capacitance: &BTreeMap<String, (f64, f64)>,
+    timing: &mut BTreeMap<String, Vec<TimingModel>>,
+    power: &mut BTreeMap<String, Vec<PowerModel>>,
+) -> Result<Vec<PinModel>> {
+    let cell = &found.cell;
+    let attributes = &found.function.attributes;
+    let internal: Vec<&str> =
+        attributes.iter().filter(|a| a.name == "direction" && a.value == "internal").map(|a| a.pin.as_str()).collect();
+    for a in attributes {
+        let port = found.inputs.contains(&a.pin) || found.outputs.contains(&a.pin);
+        if !PIN_ATTRIBUTES.contains(&a.name.as_str()) {
+            fail!("{cell}: attribute {} of {} is none that a cell model takes", a.name, a.pin)
+        }
+        if !port && !internal.contains(&a.pin.as_str()) {
+            fail!("{cell}: attribute {} names {}, which is neither a port nor an internal pin", a.name, a.pin)
+        }
+        if a.name == "direction" && (port || a.value != "internal") {
+            fail!("{cell}: direction {} of {} is not that of an internal pin", a.value, a.pin)
+        }
+    }
+    let attribute = |pin: &str, name: &str| attributes.iter().find(|a| a.pin == pin && a.name == name).map(|a| a.value.clone());
+    let flag = |pin: &str, name: &str| -> Result<bool> {
+        match attribute(pin, name).as_deref() {
+            None | Some("false") => Ok(false),
+            Some("true") => Ok(true),
+            Some(other) => fail!("{cell}: {name} of {pin} is {other}, but must be true or false"),
+        }
+    };
+    let flagged = |pin: PinModel| -> Result<PinModel> {
+        Ok(PinModel {
+            clock: flag(&pin.name, "clock")?,
+            clock_gate_clock_pin: flag(&pin.name, "clock_gate_clock_pin")?,
+            clock_gate_enable_pin: flag(&pin.name, "clock_gate_enable_pin")?,
+            clock_gate_test_pin: flag(&pin.name, "clock_gate_test_pin")?,
+            clock_gate_out_pin: flag(&pin.name, "clock_gate_out_pin")?,
+            nextstate_type: attribute(&pin.name, "nextstate_type"),
+            ..pin
+        })
+    };
+    if let Some(o) = found.function.outputs.iter().find(|o| !found.outputs.contains(&o.pin)) {
+        fail!("{cell}: {} is given for {}, which is no output", o.attribute, o.pin)
+    }
+
+    let mut pins = Vec::new();
+    for name in internal {
+        let Some(node) = attribute(name, "internal_node") else { fail!("{cell}: internal pin {name} has no internal_node") };
+        pins.push(flagged(PinModel { internal_node: Some(node), ..PinModel::bare(name, "internal") })?);
+    }
+    for output in &found.outputs {
+        let mut pin = PinModel {
+            max_capacitance: grids.loads.last().copied(),
+            min_capacitance: grids.loads.first().copied(),
+            timing: timing.remove(output).unwrap_or_default(),
+            internal_power: power.remove(output).unwrap_or_default(),
+            ..PinModel::bare(output, "output")
+        };
+        for o in found.function.outputs.iter().filter(|o| &o.pin == output) {
+            let slot = match o.attribute.as_str() {
+                "function" => &mut pin.function,
+                "state_function" => &mut pin.state_function,
+                other => fail!("{cell}: {other} of {output} is neither function nor state_function"),
+            };
+            if slot.replace(o.value.clone()).is_some() {
+                fail!("{cell}: {} of {output} is given twice", o.attribute)
+            }
+        }
+        pins.push(flagged(pin)?);
+    }
+    for input in &found.inputs {
+        let Some(&(rise, fall)) = capacitance.get(input) else { fail!("{cell}: no capacitance of input {input}") };
+        pins.push(flagged(PinModel {
+            capacitance: Some(0.5 * (rise + fall)),
+            rise_capacitance: Some(rise),
+            fall_capacitance: Some(fall),
+            max_transition: grids.slews.last().copied(),
+            timing: timing.remove(input).unwrap_or_default(),
+            internal_power: power.remove(input).unwrap_or_default(),
+            ..PinModel::bare(input, "input")
+        })?);
+    }
+    Ok(pins)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::discover::function::PinAttribute;
 
     #[test]
     fn a_midpoint_note_gives_its_distance_from_the_line() {
         // ends of 100 and 140 ps put the line at 120 ps
         assert_eq!(off_note("rise_transition", 100e-12, 140e-12, 140e-12), "rise_transition 20.0000 ps off the line");
         assert_eq!(off_note("cell_fall", 140e-12, 100e-12, 110e-12), "cell_fall -10.0000 ps off the line");
+    }
+
+    fn discovered(cell: &str) -> Discovery {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
+        let kit = crate::kit::Kit::open(std::path::Path::new(&root), "ihp-sg13g2").unwrap();
+        crate::discover::discover(&crate::netlist::spice::read_cell(&kit.stdcell_spice(), cell).unwrap()).unwrap()
+    }
+
+    /// Made-up grids and input capacitances, and no arcs.
+    fn pins_of(found: &Discovery) -> Result<Vec<PinModel>> {
+        let grids = Grids { slews: vec![1e-11, 1e-9], loads: vec![1e-15, 1e-13], constrained: vec![], related: vec![] };
+        let capacitance = found.inputs.iter().map(|i| (i.clone(), (2e-15, 1e-15))).collect();
+        pin_models(found, &grids, &capacitance, &mut BTreeMap::new(), &mut BTreeMap::new())
+    }
+
+    #[test]
+    fn clock_gate_pins_take_discovery_attributes() {
+        let found = discovered("sg13g2_slgcp_1");
+        let pins = pins_of(&found).unwrap();
+        let names: Vec<(&str, &str)> = pins.iter().map(|p| (p.name.as_str(), p.direction.as_str())).collect();
+        assert_eq!(names, [("int_GATE", "internal"), ("GCLK", "output"), ("CLK", "input"), ("GATE", "input"), ("SCE", "input")]);
+        assert_eq!(pins[0], PinModel { internal_node: Some("int_GATE".into()), ..PinModel::bare("int_GATE", "internal") });
+        assert_eq!((pins[1].function.as_deref(), pins[1].state_function.as_deref()), (None, Some("CLK*int_GATE")));
+        let flags = |p: &PinModel| (p.clock, p.clock_gate_flags().map(|(_, f)| f));
+        assert_eq!(flags(&pins[1]), (false, [false, false, false, true]));
+        assert_eq!(flags(&pins[2]), (true, [true, false, false, false]));
+        assert_eq!(flags(&pins[3]), (false, [false, true, false, false]));
+        assert_eq!(flags(&pins[4]), (false, [false, false, true, false]));
+        assert!((pins[2].capacitance.unwrap() - 1.5e-15).abs() < 1e-27, "{:?}", pins[2].capacitance);
+        assert_eq!((pins[2].rise_capacitance, pins[2].fall_capacitance, pins[2].max_transition), (Some(2e-15), Some(1e-15), Some(1e-9)));
+
+        // a flip-flop keeps its function, clock and nextstate_type and has no internal pin
+        let flop = discovered("sg13g2_sdfbbp_1");
+        let pins = pins_of(&flop).unwrap();
+        assert!(pins.iter().all(|p| p.direction != "internal" && p.state_function.is_none() && p.clock_gate_flags().iter().all(|(_, f)| !f)));
+        assert_eq!(pins.iter().find(|p| p.name == "Q").unwrap().function.as_deref(), Some("IQ"));
+        assert!(pins.iter().find(|p| p.name == "CLK").unwrap().clock);
+        assert_eq!(pins.iter().find(|p| p.name == "SCE").unwrap().nextstate_type.as_deref(), Some("scan_enable"));
+    }
+
+    #[test]
+    fn garbled_discovery_attributes_fail() {
+        let found = discovered("sg13g2_slgcp_1");
+        let attribute = |pin: &str, name: &str, value: &str| PinAttribute { pin: pin.into(), name: name.into(), value: value.into() };
+        type Change = Box<dyn Fn(&mut Discovery)>;
+        let cases: [(&str, Change); 6] = [
+            ("clock_gate_test_pin of SCE is yes, but must be true or false", Box::new(|f| f.function.attributes[4].value = "yes".into())),
+            ("attribute signal_type of SCE is none that a cell model takes", Box::new(move |f| f.function.attributes.push(attribute("SCE", "signal_type", "test_scan_enable")))),
+            ("attribute clock names net6, which is neither a port nor an internal pin", Box::new(move |f| f.function.attributes.push(attribute("net6", "clock", "true")))),
+            ("internal pin int_GATE has no internal_node", Box::new(|f| f.function.attributes.retain(|a| a.name != "internal_node"))),
+            ("next_state of GCLK is neither function nor state_function", Box::new(|f| f.function.outputs[0].attribute = "next_state".into())),
+            ("state_function of GCLK is given twice", Box::new(|f| f.function.outputs.push(f.function.outputs[0].clone()))),
+        ];
+        for (expected, change) in cases {
+            let mut garbled = found.clone();
+            change(&mut garbled);
+            let message = pins_of(&garbled).unwrap_err().0;
+            assert_eq!(message, format!("sg13g2_slgcp_1: {expected}"));
+        }
     }
 
     #[test]

@@ -597,4 +597,304 @@ library (casework_written) {
       max_transition : 2.5074;
     }
   }
+  cell (casework_madeup_slgcp) {
+    area : 30;
+    cell_leakage_power : 400;
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    leakage_power () {
+      value : 380;
+      when : "!CLK&GATE&!SCE&!GCLK";
+    }
+    leakage_power () {
+      value : 440;
+      when : "CLK&GATE&!SCE&GCLK";
+    }
+    statetable ("CLK GATE SCE", "int_GATE") {
+      table : "L L L : - : L,\
+               L L H : - : H,\
+               L H L : - : H,\
+               L H H : - : H,\
+               H - - : - : N";
+    }
+    pin (int_GATE) {
+      direction : internal;
+      internal_node : "int_GATE";
+    }
+    pin (GCLK) {
+      direction : output;
+      state_function : "CLK*int_GATE";
+      clock_gate_out_pin : true;
+      min_capacitance : 0.001;
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (nipcharge_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.003, 0.01, 0.03, 0.06, 0.1, 0.2");
+          values ( \
+            "0.045, 0.053, 0.081, 0.161, 0.281, 0.441, 0.841", \
+            "0.047, 0.055, 0.083, 0.163, 0.283, 0.443, 0.843", \
+            "0.054, 0.062, 0.09, 0.17, 0.29, 0.45, 0.85", \
+            "0.064, 0.072, 0.1, 0.18, 0.3, 0.46, 0.86", \
+            "0.094, 0.102, 0.13, 0.21, 0.33, 0.49, 0.89", \
+            "0.144, 0.152, 0.18, 0.26, 0.38, 0.54, 0.94", \
+            "0.244, 0.252, 0.28, 0.36, 0.48, 0.64, 1.04" \
+          );
+        }
+        rise_transition (nipcharge_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.003, 0.01, 0.03, 0.06, 0.1, 0.2");
+          values ( \
+            "0.0265, 0.0385, 0.0805, 0.2005, 0.3805, 0.6205, 1.221", \
+            "0.0275, 0.0395, 0.0815, 0.2015, 0.3815, 0.6215, 1.221", \
+            "0.031, 0.043, 0.085, 0.205, 0.385, 0.625, 1.225", \
+            "0.036, 0.048, 0.09, 0.21, 0.39, 0.63, 1.23", \
+            "0.051, 0.063, 0.105, 0.225, 0.405, 0.645, 1.245", \
+            "0.076, 0.088, 0.13, 0.25, 0.43, 0.67, 1.27", \
+            "0.126, 0.138, 0.18, 0.3, 0.48, 0.72, 1.32" \
+          );
+        }
+        cell_fall (nipcharge_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.003, 0.01, 0.03, 0.06, 0.1, 0.2");
+          values ( \
+            "0.054, 0.06, 0.081, 0.141, 0.231, 0.351, 0.651", \
+            "0.056, 0.062, 0.083, 0.143, 0.233, 0.353, 0.653", \
+            "0.063, 0.069, 0.09, 0.15, 0.24, 0.36, 0.66", \
+            "0.073, 0.079, 0.1, 0.16, 0.25, 0.37, 0.67", \
+            "0.103, 0.109, 0.13, 0.19, 0.28, 0.4, 0.7", \
+            "0.153, 0.159, 0.18, 0.24, 0.33, 0.45, 0.75", \
+            "0.253, 0.259, 0.28, 0.34, 0.43, 0.55, 0.85" \
+          );
+        }
+        fall_transition (nipcharge_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.003, 0.01, 0.03, 0.06, 0.1, 0.2");
+          values ( \
+            "0.0254, 0.0354, 0.0704, 0.1704, 0.3204, 0.5204, 1.02", \
+            "0.0262, 0.0362, 0.0712, 0.1712, 0.3212, 0.5212, 1.021", \
+            "0.029, 0.039, 0.074, 0.174, 0.324, 0.524, 1.024", \
+            "0.033, 0.043, 0.078, 0.178, 0.328, 0.528, 1.028", \
+            "0.045, 0.055, 0.09, 0.19, 0.34, 0.54, 1.04", \
+            "0.065, 0.075, 0.11, 0.21, 0.36, 0.56, 1.06", \
+            "0.105, 0.115, 0.15, 0.25, 0.4, 0.6, 1.1" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (nipcharge_power_7x7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.003, 0.01, 0.03, 0.06, 0.1, 0.2");
+          values ( \
+            "0.00212, 0.00232, 0.00302, 0.00502, 0.00802, 0.01202, 0.02202", \
+            "0.00216, 0.00236, 0.00306, 0.00506, 0.00806, 0.01206, 0.02206", \
+            "0.0023, 0.0025, 0.0032, 0.0052, 0.0082, 0.0122, 0.0222", \
+            "0.0025, 0.0027, 0.0034, 0.0054, 0.0084, 0.0124, 0.0224", \
+            "0.0031, 0.0033, 0.004, 0.006, 0.009, 0.013, 0.023", \
+            "0.0041, 0.0043, 0.005, 0.007, 0.01, 0.014, 0.024", \
+            "0.0061, 0.0063, 0.007, 0.009, 0.012, 0.016, 0.026" \
+          );
+        }
+        fall_power (nipcharge_power_7x7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          index_2 ("0.001, 0.003, 0.01, 0.03, 0.06, 0.1, 0.2");
+          values ( \
+            "0.00157, 0.00167, 0.00202, 0.00302, 0.00452, 0.00652, 0.01152", \
+            "0.00161, 0.00171, 0.00206, 0.00306, 0.00456, 0.00656, 0.01156", \
+            "0.00175, 0.00185, 0.0022, 0.0032, 0.0047, 0.0067, 0.0117", \
+            "0.00195, 0.00205, 0.0024, 0.0034, 0.0049, 0.0069, 0.0119", \
+            "0.00255, 0.00265, 0.003, 0.004, 0.0055, 0.0075, 0.0125", \
+            "0.00355, 0.00365, 0.004, 0.005, 0.0065, 0.0085, 0.0135", \
+            "0.00555, 0.00565, 0.006, 0.007, 0.0085, 0.0105, 0.0155" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.00195;
+      rise_capacitance : 0.002;
+      fall_capacitance : 0.0019;
+      max_transition : 2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (nipcharge_pulse_4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.101, 0.11, 0.15, 0.3" \
+          );
+        }
+        fall_constraint (nipcharge_pulse_4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.121, 0.13, 0.17, 0.32" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (nipcharge_passive_7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "0.00011, 0.00013, 0.0002, 0.0003, 0.0006, 0.0011, 0.0021" \
+          );
+        }
+        fall_power (nipcharge_passive_7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "0.00012, 0.00014, 0.00021, 0.00031, 0.00061, 0.00111, 0.00211" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      clock_gate_enable_pin : true;
+      capacitance : 0.0017;
+      rise_capacitance : 0.0018;
+      fall_capacitance : 0.0016;
+      max_transition : 2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "!SCE";
+        rise_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.051, 0.042, 0.002, -0.148", \
+            "0.069, 0.06, 0.02, -0.13", \
+            "0.149, 0.14, 0.1, -0.05", \
+            "0.449, 0.44, 0.4, 0.25" \
+          );
+        }
+        fall_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.062, 0.053, 0.013, -0.137", \
+            "0.089, 0.08, 0.04, -0.11", \
+            "0.209, 0.2, 0.16, 0.01", \
+            "0.659, 0.65, 0.61, 0.46" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!SCE";
+        rise_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.011, 0.029, 0.109, 0.409", \
+            "0.002, 0.02, 0.1, 0.4", \
+            "-0.038, -0.02, 0.06, 0.36", \
+            "-0.188, -0.17, -0.09, 0.21" \
+          );
+        }
+        fall_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.01, 0.028, 0.108, 0.408", \
+            "-0.008, 0.01, 0.09, 0.39", \
+            "-0.088, -0.07, 0.01, 0.31", \
+            "-0.388, -0.37, -0.29, 0.01" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (nipcharge_passive_7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "5e-5, 7e-5, 0.00014, 0.00024, 0.00054, 0.00104, 0.00204" \
+          );
+        }
+        fall_power (nipcharge_passive_7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "5.4e-5, 7.4e-5, 0.000144, 0.000244, 0.000544, 0.001044, 0.002044" \
+          );
+        }
+      }
+    }
+    pin (SCE) {
+      direction : input;
+      clock_gate_test_pin : true;
+      capacitance : 0.00225;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.0023;
+      max_transition : 2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "!GATE";
+        rise_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.071, 0.062, 0.022, -0.128", \
+            "0.089, 0.08, 0.04, -0.11", \
+            "0.169, 0.16, 0.12, -0.03", \
+            "0.469, 0.46, 0.42, 0.27" \
+          );
+        }
+        fall_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.082, 0.073, 0.033, -0.117", \
+            "0.109, 0.1, 0.06, -0.09", \
+            "0.229, 0.22, 0.18, 0.03", \
+            "0.679, 0.67, 0.63, 0.48" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!GATE";
+        rise_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.021, 0.039, 0.119, 0.419", \
+            "0.012, 0.03, 0.11, 0.41", \
+            "-0.028, -0.01, 0.07, 0.37", \
+            "-0.178, -0.16, -0.08, 0.22" \
+          );
+        }
+        fall_constraint (nipcharge_constraint_4x4) {
+          index_1 ("0.01, 0.1, 0.5, 2");
+          index_2 ("0.01, 0.1, 0.5, 2");
+          values ( \
+            "0.02, 0.038, 0.118, 0.418", \
+            "0.002, 0.02, 0.1, 0.4", \
+            "-0.078, -0.06, 0.02, 0.32", \
+            "-0.378, -0.36, -0.28, 0.02" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (nipcharge_passive_7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "6e-5, 8e-5, 0.00015, 0.00025, 0.00055, 0.00105, 0.00205" \
+          );
+        }
+        fall_power (nipcharge_passive_7) {
+          index_1 ("0.01, 0.03, 0.1, 0.2, 0.5, 1, 2");
+          values ( \
+            "6.5e-5, 8.5e-5, 0.000155, 0.000255, 0.000555, 0.001055, 0.002055" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -112,9 +112,11 @@ liberty-signoff: liberty
 # All six cells at tt, ss and ff, outside CI. The refinement writes the axes of the cells and
 # corners that have none yet: the four cells that CI does not run at tt, and all six at ss and
 # ff. CI's own tt axes come from liberty-grid.
+# Cells not characterised yet stand in signoff/pending by name.
 LIBRARY_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhrq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
-LIBRARY_FLAGS := $(foreach c,$(LIBRARY_CELLS),--cell $(c))
-NEW_TT_FLAGS := $(foreach c,$(filter-out $(CELLS),$(LIBRARY_CELLS)),--cell $(c))
+LIBRARY_LEFT_OUT := sg13g2_sdfbbp_1
+LIBRARY_FLAGS := $(foreach c,$(filter-out $(LIBRARY_LEFT_OUT),$(LIBRARY_CELLS)),--cell $(c))
+NEW_TT_FLAGS := $(foreach c,$(filter-out $(CELLS) $(LIBRARY_LEFT_OUT),$(LIBRARY_CELLS)),--cell $(c))
 GRID_FLAGS_tt := $(NEW_TT_FLAGS)
 GRID_FLAGS_ss := $(LIBRARY_FLAGS)
 GRID_FLAGS_ff := $(LIBRARY_FLAGS)

@@ -210,7 +210,10 @@ first library.
        GATE falls just before CLK rises.
      - Disable setup of the clock gate defined by GCLK staying below 10 % of VDD through the
        whole high phase, enable setup by at most 10 % push-out of CLK to GCLK.
-     - Not built yet (Liberty); the rule stands in the pending row ``spec:R5:slgcp-setup``.
+     - Built in ``Behaviour::gate_race`` (``src/timing/race.rs``), with the holds and the low
+       clock pulse of the clock gate, described in ``doc/design.md`` under "The clock gate".
+       ``clock_gate_races_follow_the_enable_and_disable_rules`` checks the races planned for
+       the hand-written clock gate of ``tests/cases/discovery``.
    * - DR17
      - medium
      - With time constants other than the defaults every row fails the 1 % charge check:

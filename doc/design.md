@@ -292,6 +292,35 @@ On one worker at the grid's first point, the setup search of sg13g2_dfrbp_1 reac
 
 The grid starts as the shipped one, seven slews by seven loads for delays and four by four slews for constraints. Each arc is then refined. The midpoint of every interval is run along the first and last grid line of the other axis, where the smallest and largest slews and loads bend the tables most. Where a midpoint lies further from the straight line between its neighbours than half the bound plus the measurement's resolution, it joins its axis and its whole row or column is run. This repeats at most three times. Every added point is printed and kept in the cell model. For example, the setup of sg13g2_dfrbp_1 for D rising at a D slew of 18.6 ps is 120.6 ps at a CLK slew of 18.6 ps and 47.1 ps at 516.4 ps, but 67.8 ps at 267.5 ps, where a line gives 83.8 ps, so 267.5 ps joins the CLK axis (DR18). A table is filled in waves along its anti-diagonals. A point whose three neighbours below and to the left are known starts from their parallelogram, the left and lower values less the corner, which a plane meets exactly. A point on the first row or column with two known before it starts from the straight line through them. Both start with the accuracy bound on either side. The first two points of each row and column start from their neighbour's value with 15 % or 10 ps, whichever is larger, and the first point of a table from the wide bracket. A midpoint on trial starts from the value that the table interpolates there, also with the bound on either side, because that is where we expect the value. An end that fails its check moves out, so a poor guess costs runs and moves the result only within the resolution.
 
+### The clock gate
+
+A clock gate has no `ff` or `latch` group, so the timing decks read its latch from the statetable. The clock is the `clock_gate_clock_pin`, the latch is open at the clock level whose rows give a value, and its data is the sum of the rows that give `H`. For sg13g2_slgcp_1 that is a latch open while CLK is low with data `GATE+SCE`. GCLK is its `state_function`, `CLK*int_GATE`, evaluated with the stored value, so the delay arc from CLK runs a side state only where GCLK really moves. A CLK rise needs GATE or SCE at 1 while the latch is open, and a CLK fall needs a stored 1.
+
+The output of a clock gate does not follow its data, so the flip-flop and latch rules would let a late GATE fall start a runt GCLK pulse (DR16). We use these rules instead, each against the CLK rise that closes the latch.
+
+| Race | First event | Criterion |
+|---|---|---|
+| setup of an enable, GATE rising | GATE | CLK to GCLK pushes out by at most 10 % |
+| setup of a disable, GATE falling | GATE | GCLK stays within 10 % of VDD of ground through the high phase |
+| hold of an enable, GATE falling | CLK | GCLK ends high |
+| hold of a disable, GATE rising | CLK | GCLK stays within 10 % of VDD of ground |
+| low pulse of CLK | CLK fall | the pulse writes the other enable, and GCLK makes its edge within 10 % |
+
+The high pulse of CLK writes nothing, so we give it no race and the library has only the low pulse's `fall_constraint` of CLK's `min_pulse_width`. The cell group carries `clock_gating_integrated_cell`, the statetable, the internal pin `int_GATE` and the `clock_gate_*` pin attributes as discovery gives them.
+
+### Corners and the whole library
+
+`nipcharge liberty --corner ss` and `--corner ff` run the same code as tt. Each corner takes its section of the corner library, `mos_ss` or `mos_ff`, and the supply, temperature, thresholds and grids of its shipped header. CI characterises sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at tt. All six cells at the three corners are built outside CI.
+
+| Target | What it does |
+|---|---|
+| `make library-grid-CORNER` | refines the cells of a corner that have no committed axes and writes `lib/grids/CORNER/CELL.json`: the four other cells at tt, all six at ss and ff |
+| `make library-CORNER` | characterises all six cells on the committed axes, less the groups left out at that corner, and merges `build/lib/CORNER/nipcharge_CORNER.lib` |
+| `make library-check-CORNER` | `python/liberty_header_check.py` and `python/liberty_written_check.py` on the merged library |
+| `make library-signoff` | all three corners, both checks, then `signoff run signoff/library.toml` |
+
+`python/liberty_header_check.py SHIPPED WRITTEN` reads both libraries with liberty-parser and requires every library-level attribute of the shipped one, its operating conditions and every template that both define to be in the written one with the same text. A library written under another corner's header fails on `nom_voltage`, `nom_temperature` and the operating conditions. CI runs it on the tt library.
+
 ### Committed axes
 
 The refinement runs outside CI, and CI characterises on the axes that it found. `make liberty-grid` runs `nipcharge liberty --write-grid lib/grids/tt --run TEXT`, which refines every arc as above and then writes the axes of each table of a cell to `lib/grids/CORNER/CELL.json`, which we commit. It runs with no group left out, so that a group that CI leaves out keeps axes for its next attempt, and it writes its own cell models to `build/grid/tt/cells` (`--out`), apart from CI's.

@@ -1,8 +1,9 @@
 """Compare the header of a library that nipcharge wrote with the shipped library of its corner.
 
-liberty-parser reads both files. Every library-level attribute of the shipped library, and every
-attribute of its operating_conditions and of each template that both files define, must be in the
-written library with the same text. The written library may add templates of its own.
+liberty-parser reads both files. Every library-level attribute of the shipped library but its
+comment, date and revision, and every attribute of its operating_conditions and of each template
+that both files define, must be in the written library with the same text. The written library
+may add templates of its own.
 """
 
 import sys
@@ -13,6 +14,8 @@ from liberty.types import Group
 from liberty_crosscheck import Unreadable, text
 
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+# The merged library names its own origin in these.
+PROVENANCE = ("comment", "date", "revision")
 
 
 def read(path):
@@ -43,10 +46,12 @@ def attributes(group):
     return found
 
 
-def same_attributes(where, shipped, written, disagreements):
+def same_attributes(where, shipped, written, disagreements, skip=()):
     ours = attributes(written)
     compared = 0
     for name, values in attributes(shipped).items():
+        if name in skip:
+            continue
         compared += 1
         if name not in ours:
             disagreements.append(f"{where}: {name} is missing, the shipped library has {values[0]!r}")
@@ -62,7 +67,7 @@ def groups_by_name(lib, kind):
 def compare(shipped, written):
     """The number of attributes compared and the disagreements."""
     disagreements = []
-    compared = same_attributes("library", shipped, written, disagreements)
+    compared = same_attributes("library", shipped, written, disagreements, PROVENANCE)
 
     ours = groups_by_name(written, "operating_conditions")
     for name, group in groups_by_name(shipped, "operating_conditions").items():

@@ -36,6 +36,13 @@ class HeaderCheck(unittest.TestCase):
         ours = self.text.replace("  lu_table_template (width_3) {", "  lu_table_template (ours_2) {\n    variable_1 : related_pin_transition;\n    index_1 (\"0.1, 0.2\");\n  }\n  lu_table_template (width_3) {")
         self.assertEqual(check(HEADER, self.written(ours)).returncode, 0)
 
+    def test_our_own_comment_and_no_date_pass(self):
+        shipped = self.written(self.text.replace("  delay_model : table_lookup;", "  comment : \"casework\";\n  date : \"today\";\n  delay_model : table_lookup;"))
+        ours = self.dir / "ours.lib"
+        ours.write_text(self.text.replace("  delay_model : table_lookup;", "  comment : \"ours\";\n  delay_model : table_lookup;"))
+        run = check(shipped, ours)
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+
     def test_a_threshold_just_off_fails(self):
         run = check(HEADER, self.written(self.text.replace("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 90.1;")))
         self.assertEqual(run.returncode, 1)

@@ -319,7 +319,7 @@ The high pulse of CLK writes nothing, so we give it no race and the library has 
 | `make library-check-CORNER` | `python/liberty_header_check.py` and `python/liberty_written_check.py` on the merged library |
 | `make library-signoff` | all three corners, both checks, then `signoff run signoff/library.toml` |
 
-`python/liberty_header_check.py SHIPPED WRITTEN` reads both libraries with liberty-parser and requires every library-level attribute of the shipped one, its operating conditions and every template that both define to be in the written one with the same text. A library written under another corner's header fails on `nom_voltage`, `nom_temperature` and the operating conditions. CI runs it on the tt library.
+`python/liberty_header_check.py SHIPPED WRITTEN` reads both libraries with liberty-parser and requires every library-level attribute of the shipped one but its comment, date and revision, its operating conditions and every template that both define to be in the written one with the same text. A library written under another corner's header fails on `nom_voltage`, `nom_temperature` and the operating conditions. CI runs it on the tt library.
 
 ### Committed axes
 

@@ -905,7 +905,8 @@ fn liberty_cells(args: LibertyArgs) -> Result<()> {
     let out = args.out.clone().unwrap_or_else(|| build.join("lib").join(corner.name).join("cells"));
     std::fs::create_dir_all(&out)?;
     let lef = kit.stdcell_lef();
-    let pool = Pool::new(kit, build.join("runs"), Some(build.join("cache")), workers(args.workers))?.reporting("liberty");
+    // one run folder for each corner, so that the corners of make library can run side by side
+    let pool = Pool::new(kit, build.join("runs").join(format!("liberty-{}", corner.name)), Some(build.join("cache")), workers(args.workers))?.reporting("liberty");
 
     let mut leave_out: Vec<(String, String)> = Vec::new();
     for text in &args.leave_out {

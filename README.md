@@ -38,6 +38,9 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 | The merged tt library, and liberty-parser's reading of it against the cell models `build/lib/tt/cells/CELL.json` | `make liberty liberty-check` |
 | Checks that need the written tables, such as the setup midpoint of review finding DR18 | `make liberty-tests` |
 | The Liberty sign-off | `make liberty-signoff` |
+| The refined axes of the cells and corners that have none, `lib/grids/CORNER/CELL.json`, outside CI | `make library-grid` |
+| The libraries of every cell at tt, ss and ff, `build/lib/CORNER/nipcharge_CORNER.lib`, with their header and written checks, outside CI | `make library library-check` |
+| Their sign-off, which a release needs | `make library-signoff` |
 
 `make qcrit` on a warm cache gives the same `qcrit.csv`, byte for byte, as a cold run. `make signoff` runs the replay sign-off on top of it. The qcrit and replay commands print a line on standard error as each deck finishes, with the count of finished decks against the batch and the seconds since the batch began. `.ci/run` installs what it uses, runs the tests, the Qcrit sample, the findings and the sign-off, and prints the time of each step.
 
@@ -58,6 +61,8 @@ The planted faults are `[[fault]]` entries in the same file.
 
 `signoff run signoff/nipcharge.toml` judges the written tt library of the CI cells. signoff reads it with OpenSTA and Yosys and simulates its function, arcs, constraints, capacitances, leakage and energies again, and compares it with the kit's own tables. Our three benches add the unseen-point check, the timed paths and the mapping, and the project rows hold the path, flip-flop and latch counts at the design's size. Its planted fault scales the CLK to Q `cell_rise` table of sg13g2_dfrbp_1 by 1.2 (`tests/faults/scaled_delay_table.py`), which the unseen-point check of that arc must find.
 
+`signoff run signoff/library.toml` judges the libraries of `make library` at tt, ss and ff in the same way, with the same locked limits and our three benches at every corner. sg13g2_sdfbbp_1 is not in them yet, and stands in `signoff/pending`.
+
 What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 
 ## Layout
@@ -75,7 +80,7 @@ What is not built or not met yet is a row of `signoff/pending`, which CI prints.
 | `src/sim/` | deck templates, job pool and cache |
 | `src/qcrit/` | pulse, histories and steady state, deck rendering, saved states, records, bisection bracket, table, replay and storage scan |
 | `decks/` | ngspice deck templates |
-| `signoff/` | `qcrit.toml`, `qcrit-27c.toml`, `nipcharge.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml` |
+| `signoff/` | `qcrit.toml`, `qcrit-27c.toml`, `nipcharge.toml`, `library.toml`, `pending`, and the locked `qcrit.limits.toml` and `nipcharge.limits.toml` |
 | `tests/cases/` | inputs that the project writes itself |
 | `tests/faults/` | planted faults |
 | `doc/` | `design.md`, `benches.md` and `design_review.rst` |

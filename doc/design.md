@@ -368,4 +368,4 @@ qint stores 1, so the strike current flows from qint to VSS and pulls it down ag
 
 ## Not built yet
 
-`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI, four dss rows of sg13g2_sdfbbp_1 whose window does not fit the short phase, the arcs that discovery does not derive (listed in the findings), Liberty of the other four cells and of the ss and ff corners, four timing groups and tables of the tt library whose unseen points missed the bound, the worst case, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.
+`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI, four dss rows of sg13g2_sdfbbp_1 whose window does not fit the short phase, the arcs that discovery does not derive (listed in the findings), Liberty of sg13g2_sdfbbp_1, the sign-off of the whole library at tt, ss and ff, four timing groups and tables of the tt library whose unseen points missed the bound, the worst case, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.

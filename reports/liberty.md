@@ -13,7 +13,7 @@ Five cells have committed axes at all three corners: sg13g2_dfrbp_1, sg13g2_dfrb
 | A | trial `nipcharge liberty` at tt of sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dllrq_1 and sg13g2_slgcp_1, one cell a process on two cores each, on the working tree from commit a2ec70a to commit d256962, each in its own build folder under `/tmp` |
 | B | `nipcharge liberty --write-grid lib/grids/CORNER`, one cell a process on two cores each, four processes at a time, from 10:01 to 11:51; the program of commit d256962 until 10:48 and of commit a1e1b56 after it, whose decks and refinement are the same |
 | C | `make library-tt` with four workers at commit 2dbf20d, and `make library-ss` with two on the working tree that became commit a2075b5, while run D used two more cores |
-| D | the clean-clone CI of commit a2075b5 on two cores, with an empty HOME |
+| D | the clean-clone CI of commit a2075b5 on two cores, with an empty HOME and CI=true, while run C used the other six; exit 0, SIGNOFF PASS of `signoff/qcrit.toml` and `signoff/nipcharge.toml`, 3859 s over its steps and 117.5 CPU-minutes |
 
 Run A found two faults that stopped a refinement, and both are mended. A latch hold of sg13g2_dllrq_1 at tt printed `swing_lo=1.08`, which ngspice rounds from a level just above the 1.08 V limit, and the judge took the printed figure against the deck's verdict. The judge now lets a verdict stand whose level lies within print rounding of its limit (`a_glitch_verdict_on_the_printed_threshold_stands`). In run B the clock pulse width of sg13g2_sdfbbp_1 at ff ran its first false-position trial at 70.5375 ps, where the judge's replay gave 70.5341 ps. The deck takes the push-out limit from its unrounded reference delay, 203.912 ps, and the replay from the printed one, 203.913 ps. The replay now accepts the narrowing under either printed neighbour of the limit (`a_trial_under_the_neighbouring_printed_limit_replays`, on the deck's own records).
 
@@ -32,6 +32,10 @@ Run B refined every table of each cell from the shipped grid, three rounds at mo
 | sg13g2_slgcp_1 | 86 | 30.5 | 78 | 30.7 | 83 | 31.6 |
 
 In all, run B took 419.4 CPU-minutes for the 13 cell-corners in the table. The axes of sg13g2_dfrbp_1 and sg13g2_dlhrq_1 at tt are CI's, from run K of `reports/liberty-tt.md`, and were not refined again.
+
+## Characterisation on the committed axes
+
+Run C characterised the five cells on the committed axes and merged each corner's library. The tt library took 124.7 CPU-minutes: 27.2 for sg13g2_dfrbp_1, 33.3 for sg13g2_dfrbp_2, 17.0 for sg13g2_dlhrq_1, 22.1 for sg13g2_dllrq_1 and 25.1 for sg13g2_slgcp_1. `make library-check-tt` then compared 55 header attributes with the shipped tt header and found none differing, and liberty-parser's reading of the library agreed with the five cell models in 770 scalars and at the middle of 144 tables. OpenSTA read the library with no warning. The ss library took 112.0 CPU-minutes and the ff library 112.7, and both were merged. Their header and written checks and an OpenSTA reading were not run.
 
 ## sg13g2_sdfbbp_1
 

@@ -631,7 +631,7 @@ fn arcs_that_cannot_be_planned_fail() {
 }
 
 #[test]
-#[ignore = "listed miss: constraint planning does not read the arc's when, so a garbled or unknown when passes makes and races and fails only when the written cell is checked"]
+#[ignore = "listed miss spec:R5:constraint-when: constraint planning does not read the arc's when, so a garbled or unknown when passes makes and races and fails only when the written cell is checked"]
 fn a_garbled_constraint_when_fails_the_plan() {
     let flop = Case::new("scan_flop");
     for when in ["!(SCE", "!SE"] {

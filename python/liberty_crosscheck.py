@@ -264,14 +264,19 @@ def load(liberty_path, json_path):
     if not dump["cells"]:
         raise Unreadable(f"{json_path}: holds no cell, so nothing of the cells would be compared")
 
+    wanted = set(dump["cells"])
+    return read_library(liberty_path, lambda name: text(name) in wanted), dump
+
+
+def read_library(liberty_path, cells):
+    """liberty-parser's tree of a library, with the cells whose names `cells` accepts."""
     try:
         with open(liberty_path, encoding="utf-8") as f:
             source = f.read()
     except (OSError, UnicodeDecodeError) as e:
         raise Unreadable(f"{liberty_path}: cannot read: {e}")
     parser = LibertyParser()
-    wanted = set(dump["cells"])
-    parser.set_cell_name_filter(lambda name: text(name) in wanted)
+    parser.set_cell_name_filter(cells)
     try:
         lib = parser.parse_liberty(source)
     except Exception as e:
@@ -281,7 +286,7 @@ def load(liberty_path, json_path):
         raise Unreadable(f"{place}: liberty-parser cannot read it: {getattr(e, 'e', e)!r}")
     if not isinstance(lib, Group) or lib.group_name != "library":
         raise Unreadable(f"{liberty_path}: does not hold a library group")
-    return lib, dump
+    return lib
 
 
 def main(argv):

@@ -8,10 +8,7 @@ may add templates of its own.
 
 import sys
 
-from liberty.parser import LibertyParser
-from liberty.types import Group
-
-from liberty_crosscheck import Unreadable, text
+from liberty_crosscheck import Unreadable, read_library, text
 
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
 # The merged library names its own origin in these.
@@ -19,23 +16,8 @@ PROVENANCE = ("comment", "date", "revision")
 
 
 def read(path):
-    try:
-        with open(path, encoding="utf-8") as f:
-            source = f.read()
-    except (OSError, UnicodeDecodeError) as e:
-        raise Unreadable(f"{path}: cannot read: {e}")
-    parser = LibertyParser()
     # the cells are not compared, so none is parsed into the tree
-    parser.set_cell_name_filter(lambda name: False)
-    try:
-        lib = parser.parse_liberty(source)
-    except Exception as e:
-        line = getattr(e, "line_num", None)
-        place = f"{path}:{line + 1}" if line is not None else path
-        raise Unreadable(f"{place}: liberty-parser cannot read it: {getattr(e, 'e', e)!r}")
-    if not isinstance(lib, Group) or lib.group_name != "library":
-        raise Unreadable(f"{path}: does not hold a library group")
-    return lib
+    return read_library(path, lambda name: False)
 
 
 def attributes(group):

@@ -78,7 +78,10 @@ LEAVE_OUT := --leave-out "sg13g2_dfrbp_1 Q_N from RESET_B preset" \
 	--leave-out "sg13g2_dfrbp_1 D from CLK hold_rising fall_constraint" \
 	--leave-out "sg13g2_dfrbp_1 D from CLK setup_rising fall_constraint" \
 	--leave-out "sg13g2_dlhrq_1 GATE from GATE min_pulse_width" \
-	--leave-out "sg13g2_dlhrq_1 RESET_B from GATE removal_falling"
+	--leave-out "sg13g2_dlhrq_1 RESET_B from GATE removal_falling" \
+	--leave-out "sg13g2_dlhrq_1 D from GATE hold_falling" \
+	--leave-out "sg13g2_dlhrq_1 D from GATE setup_falling fall_constraint" \
+	--leave-out "sg13g2_dlhrq_1 RESET_B from GATE recovery_falling"
 
 # the refinement of the CI cells at tt, run outside CI: the axes of every table, left-out groups
 # included, to the committed lib/grids/tt, with its cell models kept apart in build/grid/tt/cells

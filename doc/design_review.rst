@@ -480,3 +480,9 @@ first library.
      - Built, in the plain-deck test of DR29. ``int_GATE`` storing 0 gave 53.27 fC at
        commit 3e9e280. At 53.07 fC it held with GCLK at 0 V at the end of the window, and
        at 53.47 fC it flipped with GCLK at 1.2 V.
+   * - DR39
+     - high
+     - The latch hold at D 100 ps and GATE 350 ps was 17.32 ps, and 20.94 ps after a write
+       of the other value.
+     - Each race runs from two starts, the greater kept.
+     - ``latch_hold_from_either_start_agrees_with_a_plain_deck``.

@@ -21,6 +21,7 @@ use nipcharge::qcrit::{self, Condition, History, Kind, Row, Settings, Target};
 use nipcharge::sim::pool::{Job, Pool};
 use nipcharge::timing::axes::GridFile;
 use nipcharge::timing::characterise::{characterise, Axes, Characterised};
+use nipcharge::timing::constraint::Start;
 use nipcharge::timing::{unseen, Bench, Electrical};
 use nipcharge::{Error, Result};
 
@@ -202,6 +203,16 @@ struct UnseenArgs {
     /// Compare only the timing groups whose name starts so, for example "Q from CLK rising_edge"
     #[arg(long)]
     arc: Option<String>,
+    /// Compare only the tables of this kind, for example fall_constraint
+    #[arg(long)]
+    table: Option<String>,
+    /// Compare at these slews instead of the unseen points, as "constrained,related" in ps
+    /// (input slew and load in ps and fF for a delay table)
+    #[arg(long = "point-ps")]
+    points_ps: Vec<String>,
+    /// Check constraint points from these starts only: settled, other (default: both)
+    #[arg(long = "start")]
+    starts: Vec<String>,
     /// Exit with an error when a point is over the bound, as a planted fault's check needs
     #[arg(long)]
     strict: bool,
@@ -953,6 +964,25 @@ fn liberty_cells(args: LibertyArgs) -> Result<()> {
     Ok(())
 }
 
+/// The tables, points and starts that the unseen bench's options ask for.
+fn unseen_selection(args: &UnseenArgs) -> Result<unseen::Selection> {
+    let mut selection = unseen::Selection { kind: args.table.clone(), ..Default::default() };
+    if !args.points_ps.is_empty() {
+        let mut points = Vec::new();
+        for text in &args.points_ps {
+            let parsed: Vec<f64> = text.split(',').map(|v| v.trim().parse::<f64>()).collect::<std::result::Result<_, _>>().map_err(|e| Error(format!("--point-ps {text}: {e}")))?;
+            let [x, y] = parsed[..] else { return Err(Error(format!("--point-ps {text} is not two figures"))) };
+            let scale = if args.table.as_deref().is_some_and(|k| k.starts_with("cell_") || k.ends_with("_transition")) { 1e-15 } else { 1e-12 };
+            points.push((x * 1e-12, y * scale));
+        }
+        selection.points = Some(points);
+    }
+    if !args.starts.is_empty() {
+        selection.starts = args.starts.iter().map(|s| Start::parse(s)).collect::<Result<_>>()?;
+    }
+    Ok(selection)
+}
+
 fn unseen_points(args: UnseenArgs) -> Result<()> {
     let kit = args.common.kit()?;
     let (build, decks) = args.common.absolute()?;
@@ -969,6 +999,7 @@ fn unseen_points(args: UnseenArgs) -> Result<()> {
     };
     let shared = args.netlist.as_deref().map(canonical).transpose()?;
     let pool = Pool::new(kit, args.runs.clone(), None, workers(args.workers))?.reporting("unseen");
+    let selection = unseen_selection(&args)?;
 
     let mut comparisons = Vec::new();
     let mut checks = Vec::new();
@@ -982,7 +1013,7 @@ fn unseen_points(args: UnseenArgs) -> Result<()> {
             let netlist = shared.clone().unwrap_or_else(|| build.join("netlist").join(format!("{}.sp", cell.name)));
             let bench = Bench { decks: &decks, found: &found, netlist: &netlist, models: &models, electrical: &electrical };
             let written = unseen::chosen(unseen::written_arcs(cell)?, args.arc.as_deref());
-            let (compared, checked) = unseen::compare_cell(&bench, &pool, &written)?;
+            let (compared, checked) = unseen::compare_cell(&bench, &pool, &written, &selection)?;
             comparisons.extend(compared);
             checks.extend(checked);
         }

@@ -212,3 +212,23 @@ fn reuse_state_without_or_with_garbled_verdicts_fails_before_any_run() {
     assert!(!build.join("runs").exists(), "a run folder was made before the verdicts were read");
     std::fs::remove_dir_all(&dir).unwrap();
 }
+
+#[test]
+fn unseen_points_and_starts_that_do_not_read_fail_before_any_run() {
+    let root = common::pdk_root();
+    let dir = scratch("unseen-options");
+    let runs = dir.join("runs").display().to_string();
+    let lib = dir.join("none.lib").display().to_string();
+    let base = ["unseen", "--lib", lib.as_str(), "--corner", "tt", "--vdd", "1.2", "--runs", runs.as_str()];
+    for (extra, says) in [
+        (["--point-ps", "100,350,7"], "is not two figures"),
+        (["--point-ps", "100;350"], "--point-ps 100;350"),
+        (["--point-ps", "100,abc"], "--point-ps 100,abc"),
+        (["--start", "same"], "neither settled nor other"),
+    ] {
+        let args: Vec<&str> = base.iter().copied().chain(extra).collect();
+        let text = failure(&nipcharge(&args, Some(&root)));
+        assert!(text.contains(says), "{extra:?}: {text}");
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}

@@ -66,7 +66,7 @@ fn searched(cell: &Cell, edge: Edge) -> (f64, f64, String) {
     let cache = cell.build.join("cache");
     let pool = Pool::new(common::kit(), cell.build.join("runs"), Some(cache.clone()), 1).unwrap();
     let arc = cell.found.function.arcs.iter().find(|a| a.pin == "GATE" && a.timing_type == "setup_rising").expect("a setup arc of GATE").clone();
-    let point = ConstraintPoint { edge, constrained_slew: SLEW, related_slew: SLEW, bracket: None };
+    let point = ConstraintPoint::new(edge, SLEW, SLEW);
     let start = Instant::now();
     let m = constraint::measure_points(&cell.bench(&decks), &pool, &arc, &[point]).remove(0).unwrap();
     eprintln!("search of GATE {} setup: {:.4} ps, side state {}, {} runs, {:.1} s", edge.name(), m.value * 1e12, m.side, m.runs, start.elapsed().as_secs_f64());

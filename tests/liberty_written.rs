@@ -43,7 +43,7 @@ fn setup_at_the_first_clock_slew_midpoint_lies_within_the_bound_of_the_written_t
     let dir = common::scratch("dr18");
     let pool = Pool::new(kit, dir.join("runs"), None, 2).unwrap();
     let arc = found.function.arcs.iter().find(|a| a.pin == "D" && a.timing_type == "setup_rising").unwrap();
-    let point = ConstraintPoint { edge: Edge::Rise, constrained_slew: d_slew, related_slew: clk_slew, bracket: None };
+    let point = ConstraintPoint::new(Edge::Rise, d_slew, clk_slew);
     let direct = constraint::measure_constraints(&bench, &pool, arc, &[point]).remove(0).unwrap();
 
     eprintln!("setup at D slew 18.6 ps, CLK slew 267.5 ps: table {:.2} ps, ngspice {:.2} ps, bound {:.2} ps, CLK axis {:?}",

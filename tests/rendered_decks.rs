@@ -81,48 +81,45 @@ fn ramps(deck: &str) -> Vec<(String, f64, f64)> {
     out
 }
 
-/// Every write ramp of every fixed deck of every constraint arc and edge ends before the race
-/// begins. The race's two ramps cross their thresholds at ta and tb, and neither is earlier
-/// than lead, so the race begins at lead less the longer of their lead-ins.
-fn writes_end_before_the_race(name: &str) {
-    let cell = Cell::new(name, "write-ramps");
+/// Every ramp of the `other` start's history, in the save deck of every constraint arc, edge and
+/// side state at the corners of the shipped grid, starts after time 0 and ends before the
+/// instant that the deck saves, from which the race restarts.
+fn histories_end_before_the_saved_instant(name: &str) {
+    let cell = Cell::new(name, "history-ramps");
     let slews = cell.axis("CONSTRAINT_4x4", false);
     let ends = [slews[0], slews[slews.len() - 1]];
-    let mut writes = 0;
+    let mut edges = 0;
     let mut late = Vec::new();
     for arc in cell.found.function.arcs.iter().filter(|a| constraint::is_constraint(&a.timing_type)) {
         for edge in constraint::edges(&cell.bench(), arc).unwrap() {
             for (constrained_slew, related_slew) in ends.iter().flat_map(|&c| ends.iter().map(move |&r| (c, r))) {
-                let point = ConstraintPoint { edge, constrained_slew, related_slew, bracket: None };
-                for (job, _, _) in constraint::fixed_decks(&cell.bench(), arc, &point, &[0.0, 50e-12]).unwrap() {
-                    let all = ramps(&job.deck);
-                    let race: Vec<f64> = all.iter().filter(|(at, _, _)| at == "ta" || at == "tb").map(|&(_, lead_in, _)| lead_in).collect();
-                    assert_eq!(race.len(), 2, "{}: the race has ramps at ta and tb", job.name);
-                    let start = lead(&job.deck) - race.iter().cloned().fold(0.0, f64::max);
-                    for (at, _, tail) in all.iter().filter(|(at, _, _)| at != "ta" && at != "tb") {
-                        writes += 1;
-                        let end = number(at) + tail;
-                        if end >= start {
-                            late.push(format!("{} at slews {:.1} and {:.1} ps: a write ramp ends at {:.1} ps, the race begins at {:.1} ps", job.name, constrained_slew * 1e12, related_slew * 1e12, end * 1e12, start * 1e12));
+                let point = ConstraintPoint::new(edge, constrained_slew, related_slew);
+                for job in constraint::save_jobs(&cell.bench(), arc, &point).unwrap() {
+                    let saved = lead(&job.deck);
+                    for (at, lead_in, tail) in ramps(&job.deck) {
+                        edges += 1;
+                        let (start, end) = (number(&at) - lead_in, number(&at) + tail);
+                        if start <= 0.0 || end >= saved {
+                            late.push(format!("{}: a ramp from {:.1} to {:.1} ps, the state saved at {:.1} ps", job.name, start * 1e12, end * 1e12, saved * 1e12));
                         }
                     }
                 }
             }
         }
     }
-    assert!(writes > 0, "{name}: no fixed deck writes a start value");
+    assert!(edges > 0, "{name}: no history moves a pin");
     assert!(late.is_empty(), "{}", late.join("\n"));
     std::fs::remove_dir_all(&cell.dir).ok();
 }
 
 #[test]
-fn flip_flop_writes_end_before_the_race() {
-    writes_end_before_the_race("sg13g2_dfrbp_1");
+fn flip_flop_histories_end_before_the_saved_instant() {
+    histories_end_before_the_saved_instant("sg13g2_dfrbp_1");
 }
 
 #[test]
-fn latch_writes_end_before_the_race() {
-    writes_end_before_the_race("sg13g2_dlhrq_1");
+fn latch_histories_end_before_the_saved_instant() {
+    histories_end_before_the_saved_instant("sg13g2_dlhrq_1");
 }
 
 #[test]

@@ -11,7 +11,7 @@ use nipcharge::liberty::Library;
 use nipcharge::netlist::spice;
 use nipcharge::qcrit::deck::Models;
 use nipcharge::sim::{cpu, Job, Pool};
-use nipcharge::timing::constraint::{self, ConstraintPoint, Measured};
+use nipcharge::timing::constraint::{self, ConstraintPoint, Measured, Start};
 use nipcharge::timing::{Bench, Edge, Electrical};
 
 struct Cell {
@@ -69,7 +69,7 @@ fn grid() -> Vec<f64> {
 }
 
 fn point(edge: Edge, constrained: f64, related: f64) -> ConstraintPoint {
-    ConstraintPoint { edge, constrained_slew: constrained, related_slew: related, bracket: None }
+    ConstraintPoint::new(edge, constrained, related)
 }
 
 fn measured(cell: &Cell, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Vec<Measured> {
@@ -162,10 +162,12 @@ fn every_arc(name: &str) {
             let m = constraint::measure_points(&cell.bench(), &pool, arc, std::slice::from_ref(&at)).remove(0).unwrap();
             let short = m.value - (0.3 * m.value.abs()).max(2e-12);
             let mut text = format!("{name} {} {} {}: {:.2} ps, worst side state {}, {} runs;", arc.pin, arc.timing_type, edge.name(), m.value * 1e12, m.side, m.runs);
-            for (job, expect, _) in constraint::fixed_decks(&cell.bench(), arc, &at, &[m.value, short]).unwrap() {
+            let saved = constraint::fixed_states(&cell.bench(), &pool, arc, std::slice::from_ref(&at)).unwrap();
+            let decks = Start::ALL.iter().flat_map(|&start| constraint::fixed_decks(&cell.bench(), arc, &at, &[m.value, short], start, &saved).unwrap());
+            for (job, expect, _) in decks {
                 let out = pool.run_all(std::slice::from_ref(&job), |_, _| Ok(())).remove(0).unwrap();
                 let v = constraint::verdicts(&out.stdout, &expect).unwrap();
-                let worst = job.name.ends_with(&m.side);
+                let worst = job.name.contains(&format!(" fixed {} at slews", m.side.replace(", ", " from ")));
                 text.push_str(&format!(" {}: {} at the value, {} at {:.2} ps", job.name.rsplit(" fixed ").next().unwrap(), works(v[0].1), works(v[1].1), short * 1e12));
                 if !v[0].1 || (worst && v[1].1) {
                     misses.push(job.name.clone());
@@ -348,4 +350,99 @@ fn fixed_set_of_the_flip_flop() {
 fn fixed_set_of_the_latch() {
     let points: &[(usize, usize)] = &[(0, 0)];
     fixed_set("sg13g2_dlhrq_1", &[("D", "setup_falling", None, points), ("RESET_B", "removal_falling", None, points)]);
+}
+
+/// A hand-written deck apart from the templates: sg13g2_dlhrq_1 holds 1 with GATE falling and
+/// D falling `offset` after it, ramps of slew / 0.6 through the 50 % points. From `other` the
+/// latch holds 0 from the DC point until one enabling pulse writes 1: GATE falls 10 ns before
+/// the race's closing edge, D rises 7.5 ns before it and GATE rises 5 ns before it, with 100 ps
+/// edges. Otherwise the DC point has GATE and D high. It prints Q's lowest level from the
+/// closing edge on and its level at the end.
+fn plain_hold_deck(netlist: &std::path::Path, other: bool, d_slew: f64, gate_slew: f64, offset: f64) -> String {
+    let kit = common::kit();
+    let (d_ramp, gate_ramp, edge) = (d_slew / 0.6, gate_slew / 0.6, 12e-9);
+    let close = (edge - gate_ramp / 2.0, edge + gate_ramp / 2.0);
+    let fall = (edge + offset - d_ramp / 2.0, edge + offset + d_ramp / 2.0);
+    let (gate, d) = if other {
+        let e = 100e-12;
+        (
+            format!("pwl(0 1.2 {:e} 1.2 {:e} 0 {:e} 0 {:e} 1.2 {:e} 1.2 {:e} 0)", edge - 10e-9 - e / 2.0, edge - 10e-9 + e / 2.0, edge - 5e-9 - e / 2.0, edge - 5e-9 + e / 2.0, close.0, close.1),
+            format!("pwl(0 0 {:e} 0 {:e} 1.2 {:e} 1.2 {:e} 0)", edge - 7.5e-9 - e / 2.0, edge - 7.5e-9 + e / 2.0, fall.0, fall.1),
+        )
+    } else {
+        (format!("pwl(0 1.2 {:e} 1.2 {:e} 0)", close.0, close.1), format!("pwl(0 1.2 {:e} 1.2 {:e} 0)", fall.0, fall.1))
+    };
+    format!(
+        "* plain hold run\n.lib \"{}\" mos_tt\n.include \"{}\"\n.temp 25\n.option reltol=1e-4 method=gear\n\
+         Vdd vdd 0 1.2\nVss vss 0 0\nVrb reset_b 0 1.2\nVgate gate 0 {gate}\nVd d 0 {d}\n\
+         Xcell q d gate reset_b vdd vss sg13g2_dlhrq_1\nCq q 0 1f\n\
+         .control\nset num_threads=1\ntran 1p {stop:e} 0 1p\nmeas tran low min v(q) from={from:e} to={stop:e}\nmeas tran end find v(q) at={end:e}\n\
+         echo plain low=$&low end=$&end\n.endc\n.end\n",
+        kit.corner_lib().display(),
+        netlist.display(),
+        from = close.0,
+        stop = fall.1 + 3e-9,
+        end = fall.1 + 2.9e-9,
+    )
+}
+
+/// The least offset of D's fall after GATE's at which Q keeps 1, within 10 % of VDD from the
+/// closing edge on, bisected to 0.1 ps between an offset that loses it and one that keeps it.
+fn plain_hold(pool: &Pool, netlist: &std::path::Path, other: bool, d_slew: f64, gate_slew: f64) -> f64 {
+    let keeps = |offset: f64| {
+        let deck = plain_hold_deck(netlist, other, d_slew, gate_slew, offset);
+        let out = pool.run_all(&[Job { name: format!("plain hold at {offset:e}"), deck }], |_, _| Ok(())).remove(0).unwrap();
+        let line = out.stdout.lines().find_map(|l| l.trim().strip_prefix("plain ")).unwrap_or_else(|| panic!("no plain record: {}", out.stdout));
+        let figure = |name: &str| line.split_whitespace().find_map(|w| w.strip_prefix(name)).unwrap().parse::<f64>().unwrap();
+        figure("low=") > 1.08 && figure("end=") > 1.08
+    };
+    let (mut lost, mut kept) = (-60e-12, 80e-12);
+    assert!(!keeps(lost) && keeps(kept), "the bracket must hold the hold value");
+    while kept - lost > 0.1e-12 {
+        let middle = 0.5 * (lost + kept);
+        if keeps(middle) {
+            kept = middle;
+        } else {
+            lost = middle;
+        }
+    }
+    kept
+}
+
+/// Review finding DR39: the hold of D falling of sg13g2_dlhrq_1 at D 100 ps and GATE 350 ps, off
+/// the grid, searched from each start and bisected in plain decks of that start. The two
+/// starts lie about 2.8 ps apart there, so a start swapped or lost shows.
+#[test]
+fn latch_hold_from_either_start_agrees_with_a_plain_deck() {
+    let _turn = turn();
+    let cell = cell("sg13g2_dlhrq_1", "dr39");
+    let pool = cell.pool(false);
+    let (d_slew, gate_slew) = (100e-12, 350e-12);
+    let arc = cell.arc("D", "hold_falling");
+    let searched = measured(&cell, &pool, &arc, &[point(Edge::Fall, d_slew, gate_slew)]).remove(0);
+    let plain: Vec<f64> = std::thread::scope(|scope| {
+        let runs: Vec<_> = [true, false]
+            .into_iter()
+            .map(|other| {
+                let cell = &cell;
+                scope.spawn(move || {
+                    let pool = Pool::new(common::kit(), cell.build.join(format!("plain-{other}")), None, 1).unwrap();
+                    plain_hold(&pool, &cell.netlist, other, d_slew, gate_slew)
+                })
+            })
+            .collect();
+        runs.into_iter().map(|r| r.join().unwrap()).collect()
+    });
+    let of = |start: Start| searched.of(start).unwrap();
+    eprintln!(
+        "hold at D 100 ps, GATE 350 ps: searched {:.2} ps from other and {:.2} ps settled, plain decks {:.2} and {:.2} ps",
+        of(Start::Other) * 1e12,
+        of(Start::Settled) * 1e12,
+        plain[0] * 1e12,
+        plain[1] * 1e12
+    );
+    assert!((of(Start::Other) - plain[0]).abs() < 0.5e-12, "other: searched {:e} s, plain {:e} s", of(Start::Other), plain[0]);
+    assert!((of(Start::Settled) - plain[1]).abs() < 0.5e-12, "settled: searched {:e} s, plain {:e} s", of(Start::Settled), plain[1]);
+    assert_eq!(searched.value, of(Start::Other).max(of(Start::Settled)));
+    std::fs::remove_dir_all(&cell.build).ok();
 }

@@ -266,7 +266,7 @@ fn constraint_arc(bench: &Bench, pool: &Pool, arc: &Arc, grids: &Grids, added: &
                 .map(|&(x, y, guess)| {
                     // a pulse has one slew, which both pins of the arc take
                     let (constrained_slew, related_slew) = if one_axis { (x, x) } else { (x, y) };
-                    ConstraintPoint { edge, constrained_slew, related_slew, bracket: Some(constraint::table_bracket(guess)) }
+                    ConstraintPoint { bracket: Some(constraint::table_bracket(guess)), ..ConstraintPoint::new(edge, constrained_slew, related_slew) }
                 })
                 .collect();
             let results = constraint::measure_constraints(bench, pool, arc, &requests);

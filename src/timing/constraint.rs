@@ -1,10 +1,11 @@
-//! Setup, hold, recovery, removal and minimum pulse width, each point searched in one ngspice
-//! deck. A save deck runs the write of the start value once for each edge and side state, and
-//! every race of a batch starts from the state that it prints. A race deck runs a reference
-//! race with a long offset, and then searches the offset in its control block from the caller's
-//! bracket or a wide one, narrowing as the search module says. Rust judges every run again from
-//! the records that the deck prints and replays the narrowing, and a point's value is the least
-//! offset that was seen to work, the greatest over the side states that put a value at stake.
+//! Setup, hold, recovery, removal and minimum pulse width, each point searched in ngspice from
+//! two starts. A save deck runs the history of the `other` start once for each point and side
+//! state, and every race of the point restarts from the state that it prints, in full or at its
+//! loop nodes alone. A race deck runs a reference race with a long offset, and then searches the
+//! offset in its control block from the caller's bracket or a wide one, narrowing as the search
+//! module says. Rust judges every run again from the records that the deck prints and replays
+//! the narrowing, and a point's value is the least offset that was seen to work, the greatest
+//! over the side states and starts.
 
 use std::collections::BTreeMap;
 
@@ -27,6 +28,21 @@ pub struct ConstraintPoint {
     pub constrained_slew: f64,
     pub related_slew: f64,
     pub bracket: Option<(f64, f64)>,
+    /// Brackets of particular starts, which take the place of `bracket` for them.
+    pub start_brackets: Vec<(Start, (f64, f64))>,
+}
+
+impl ConstraintPoint {
+    /// A point whose searches start from the wide bracket.
+    pub fn new(edge: Edge, constrained_slew: f64, related_slew: f64) -> ConstraintPoint {
+        ConstraintPoint { edge, constrained_slew, related_slew, bracket: None, start_brackets: Vec::new() }
+    }
+
+    /// The point as the search of one start sees it.
+    fn from(&self, start: Start) -> ConstraintPoint {
+        let bracket = self.start_brackets.iter().find(|(s, _)| *s == start).map(|(_, b)| *b).or(self.bracket);
+        ConstraintPoint { bracket, start_brackets: Vec::new(), ..self.clone() }
+    }
 }
 
 /// Width of the last bracket in ps.
@@ -55,17 +71,16 @@ const QUICK_SLEW: f64 = 20e-12;
 const NEIGHBOUR_SHARE: f64 = 0.15;
 const NEIGHBOUR_FLOOR: f64 = 10e-12;
 
-/// Times of the write ahead of the race: the storing edge, the clock's return, the clock's
-/// move to its race level, the other pins' moves, and the instant the race may begin.
-const WRITE_EDGE: f64 = 0.5e-9;
-const WRITE_BACK: f64 = 1.3e-9;
-const CLOCK_MOVE: f64 = 2.1e-9;
-const PINS_MOVE: f64 = 2.9e-9;
-const READY_AFTER_WRITE: f64 = 3.7e-9;
-const READY_FORCED: f64 = 1.0e-9;
+/// The history of the `other` start: its first clock edge, and the time between its steps.
+const HISTORY_EDGE: f64 = 0.5e-9;
+const HISTORY_STEP: f64 = 0.8e-9;
 
-/// Instant from which a race restarted from the write's saved state may begin. The restart
-/// takes steps of its own before the first ramp rather than starting on it.
+/// Time that a save deck runs past the instant that it saves, so that a measurement at that
+/// instant never falls past the end of the run by rounding.
+const SAVE_PAST: f64 = 10e-12;
+
+/// Instant from which a race restarted from a saved state may begin. The restart takes steps
+/// of its own before the first ramp rather than starting on it.
 const READY_RESTART: f64 = 0.1e-9;
 
 /// Time from the later event's ramp to the end of a run, and the check window at its end.
@@ -93,6 +108,7 @@ struct Planned {
     job: Job,
     expect: Expect,
     side: String,
+    start: Start,
 }
 
 /// What the judge of a deck's records checks against.
@@ -160,33 +176,101 @@ fn values<const N: usize>(pairs: [(&'static str, String); N]) -> BTreeMap<&'stat
     pairs.into_iter().collect()
 }
 
-/// Ramps of the write that puts the start value in, with every pin's level at time 0 and the
-/// instant from which the race may begin. A race whose value a set or reset forces has none.
-fn write_edges(bench: &Bench, race: &Race) -> Result<(BTreeMap<String, Vec<Ramp>>, Levels, f64)> {
+/// How the cell comes to the state from which a race starts. Stack nodes that float or are
+/// weakly driven keep for microseconds what the last writes left on them, so a race's value
+/// depends on what the cell did before it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Start {
+    /// The DC point at the race's levels, with every loop node held at its start level.
+    Settled,
+    /// The other value held from the DC point on, then the start value written by one
+    /// enabling pulse or clock edge.
+    Other,
+}
+
+impl Start {
+    pub const ALL: [Start; 2] = [Start::Settled, Start::Other];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Start::Settled => "settled",
+            Start::Other => "other",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Start> {
+        match text {
+            "settled" => Ok(Start::Settled),
+            "other" => Ok(Start::Other),
+            _ => fail!("start {text} is neither settled nor other"),
+        }
+    }
+}
+
+/// Ramps of the `other` start, with every pin's level at time 0 and the instant from which the
+/// race may begin. A latch closes on the other value and a flip-flop's edge stores it. The data
+/// pins then present the start value, and one enabling pulse or clock edge writes it. A race
+/// whose start value an asserted set or reset forces has no write of its own, and the pin's
+/// assertion takes its place. A pin that makes one of the race's events moves with the race's
+/// ramp for it, as a clock or data line of that slew would, and the other pins move quickly.
+fn history_edges(bench: &Bench, race: &Race, point: &ConstraintPoint) -> Result<(BTreeMap<String, Vec<Ramp>>, Levels, f64)> {
     let t = &bench.electrical.thresholds;
-    let ramp = |slew: f64, edge: Edge| t.full_ramp(slew, edge == Edge::Rise);
     let share = |edge: Edge| if edge == Edge::Rise { t.input_rise } else { 1.0 - t.input_fall };
+    let slew_of = |pin: &str| {
+        let event = [&race.first, &race.second].into_iter().find(|e| e.pin == pin);
+        match event.map(|e| e.slew) {
+            Some(Slew::Constrained) => point.constrained_slew,
+            Some(Slew::Related) => point.related_slew,
+            None => QUICK_SLEW,
+        }
+    };
+    let longest = [point.constrained_slew, point.related_slew, QUICK_SLEW].into_iter().map(|slew| t.full_ramp(slew, true).max(t.full_ramp(slew, false))).fold(0.0, f64::max);
+    let step = HISTORY_STEP + longest;
     let mut edges: BTreeMap<String, Vec<Ramp>> = BTreeMap::new();
-    let Some(write) = &race.write else { return Ok((edges, race.levels.clone(), READY_FORCED)) };
     let clock = race.clock.clone();
-    let mut now: Levels = write.clone();
+    let mut now: Levels = race.other.clone();
     let mut push = |pin: &str, to: u8, at: f64, now: &mut Levels| {
         if now[pin] != to {
             let edge = super::race::edge_to(to);
-            edges.entry(pin.to_string()).or_default().push(Ramp { at: number(at), edge, time: ramp(QUICK_SLEW, edge), share: share(edge) });
+            edges.entry(pin.to_string()).or_default().push(Ramp { at: number(at), edge, time: t.full_ramp(slew_of(pin), edge == Edge::Rise), share: share(edge) });
             now.insert(pin.to_string(), to);
         }
     };
-    let writing = write[&clock];
-    push(&clock, 1 - writing, WRITE_EDGE, &mut now);
+    let writing = race.other[&clock];
+    let mut at = HISTORY_EDGE + longest;
+
+    // the other value
+    push(&clock, 1 - writing, at, &mut now);
+    at += step;
     if !race.latch {
-        push(&clock, writing, WRITE_BACK, &mut now);
+        push(&clock, writing, at, &mut now);
+        at += step;
     }
-    push(&clock, race.levels[&clock], CLOCK_MOVE, &mut now);
+
+    // the start value
+    if let Some(write) = &race.write {
+        for pin in bench.found.inputs.iter().filter(|p| **p != clock) {
+            push(pin, write[pin], at, &mut now);
+        }
+        at += step;
+        if race.latch {
+            push(&clock, writing, at, &mut now);
+        } else {
+            push(&clock, 1 - writing, at, &mut now);
+            at += step;
+            push(&clock, writing, at, &mut now);
+        }
+        at += step;
+    }
+
+    // the race's levels
+    push(&clock, race.levels[&clock], at, &mut now);
+    at += step;
     for pin in &bench.found.inputs {
-        push(pin, race.levels[pin], PINS_MOVE, &mut now);
+        push(pin, race.levels[pin], at, &mut now);
     }
-    Ok((edges, write.clone(), READY_AFTER_WRITE))
+    at += step;
+    Ok((edges, race.other.clone(), at))
 }
 
 /// The chains of sources of every input pin.
@@ -201,8 +285,10 @@ fn all_pins(bench: &Bench, initial: &Levels, edges: &BTreeMap<String, Vec<Ramp>>
     Ok(pins.trim_end().to_string())
 }
 
-/// The deck of one race at one point.
-fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoint, fixed: Option<&[f64]>, state: Option<&State>) -> Result<(String, Expect)> {
+/// The deck of one race at one point, from a start. The saved state of the `other` start's
+/// history restarts the race from where that history leaves the cell, or gives a settled start
+/// the levels of its loop nodes.
+fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoint, fixed: Option<&[f64]>, start: Start, state: &State) -> Result<(String, Expect)> {
     let found = bench.found;
     let e = bench.electrical;
     let t = &e.thresholds;
@@ -225,16 +311,18 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
     let (constrained_ramp, related_ramp) = (role(Slew::Constrained), role(Slew::Related));
     let (wide_low, wide_high) = wide(kind, constrained_ramp, related_ramp);
 
-    // the write or the saved state, then the race
-    let (mut edges, initial, ready) = match (&race.write, state) {
-        (Some(_), Some(_)) => (BTreeMap::new(), race.levels.clone(), READY_RESTART),
-        _ => write_edges(bench, race)?,
+    // the start, then the race
+    let held = match start {
+        Start::Other => state.lines(),
+        Start::Settled => state.loops(found)?.lines(),
     };
+    let ready = READY_RESTART;
     let lead = ready + longest;
+    let mut edges: BTreeMap<String, Vec<Ramp>> = BTreeMap::new();
     for (event, at) in [(&race.first, "ta"), (&race.second, "tb")] {
         edges.entry(event.pin.clone()).or_default().push(Ramp { at: at.to_string(), edge: event.edge, time: ramp(slew_of(event), event.edge), share: share(event.edge) });
     }
-    let pins = all_pins(bench, &initial, &edges)?;
+    let pins = all_pins(bench, &race.levels, &edges)?;
 
     // tests on the data output
     let output = port_net(found, &found.data_output);
@@ -311,7 +399,7 @@ fn deck(bench: &Bench, arc: &Arc, kind: Kind, race: &Race, point: &ConstraintPoi
             ("lead", number(lead)),
             ("options", OPTIONS.to_string()),
             ("pins", pins),
-            ("state", state.map(State::lines).unwrap_or_default()),
+            ("state", held),
             ("connections", connections.join(" ")),
             ("loads", loads.join("\n")),
             ("search", search),
@@ -329,26 +417,42 @@ impl State {
     /// One `.ic` line a net. The restart runs without uic, so that the DC solve starts from
     /// these voltages and the devices' internal nodes follow them.
     fn lines(&self) -> String {
-        let mut text = String::from("* the write's state, held through the DC solve\n");
+        let mut text = String::from("* the saved state, held through the DC solve\n");
         for (net, v) in &self.0 {
             text.push_str(&format!(".ic v({net})={v:.9e}\n"));
         }
         text.trim_end().to_string()
     }
+
+    /// The nodes of every storage loop alone, which a settled start holds through its DC
+    /// solve while every other net finds its own level.
+    pub fn loops(&self, found: &crate::discover::Discovery) -> Result<State> {
+        let mut held = BTreeMap::new();
+        for node in found.loops.iter().flat_map(|l| &l.nodes) {
+            let net = crate::qcrit::deck::probe(found, node);
+            let Some(&v) = self.0.get(&net) else { fail!("the saved state holds no voltage for loop node {node}") };
+            held.insert(net, v);
+        }
+        if held.is_empty() {
+            fail!("{} has no storage loop to hold", found.cell)
+        }
+        Ok(State(held))
+    }
 }
 
-/// The deck of a race's write alone, which prints the state that its restarts begin from.
-fn save_deck(bench: &Bench, arc: &Arc, race: &Race, edge: Edge) -> Result<String> {
+/// The deck of a race's `other` history alone, which prints the state that its restarts begin
+/// from.
+fn save_deck(bench: &Bench, arc: &Arc, race: &Race, point: &ConstraintPoint) -> Result<String> {
     let found = bench.found;
     let e = bench.electrical;
-    let (edges, initial, ready) = write_edges(bench, race)?;
+    let (edges, initial, ready) = history_edges(bench, race, point)?;
     let mut nets = String::new();
     for (k, net) in crate::qcrit::state::nets(found).iter().enumerate() {
         nets.push_str(&format!("meas tran state_{k} find v({net}) at={}\necho nipcharge state net={net} v=$&state_{k}\n", number(ready)));
     }
     let control = render(
         &load(bench.decks, "timing_constraint_save.ctl")?,
-        &values([("tstep", number(TSTEP)), ("tmax", number(TMAX)), ("ready", number(ready)), ("nets", nets.trim_end().to_string())]),
+        &values([("tstep", number(TSTEP)), ("tmax", number(TMAX)), ("stop", number(ready + SAVE_PAST)), ("nets", nets.trim_end().to_string())]),
     )?;
     let (models, temperature) = bench.models.lines(&e.condition());
     let connections: Vec<String> = found.ports.iter().map(|p| port_net(found, p)).collect();
@@ -360,8 +464,8 @@ fn save_deck(bench: &Bench, arc: &Arc, race: &Race, edge: Edge) -> Result<String
             ("timing_type", arc.timing_type.clone()),
             ("pin", arc.pin.clone()),
             ("related", arc.related_pin.clone()),
-            ("edge", edge.name().to_string()),
-            ("side", format!("side state {}, the write alone", race.side_name())),
+            ("edge", point.edge.name().to_string()),
+            ("side", format!("side state {}, slews {} and {} ps, the other start's history alone", race.side_name(), ps(point.constrained_slew), ps(point.related_slew))),
             ("models", models),
             ("netlist", bench.netlist.display().to_string()),
             ("temperature", temperature),
@@ -733,18 +837,48 @@ pub fn greatest(values: &[Result<f64>]) -> Result<(usize, f64)> {
     best.ok_or_else(|| Error("no side state puts a value at stake".into()))
 }
 
+/// The greatest value over the side states from each start, where `of[k]` is the start of
+/// `values[k]`. A start with no value fails, as any failed value does.
+pub fn greatest_by_start(starts: &[Start], of: &[Start], values: &[Result<f64>]) -> Result<Vec<(Start, f64)>> {
+    let mut by_start = Vec::new();
+    for &start in starts {
+        let from: Vec<Result<f64>> = of.iter().zip(values).filter(|(s, _)| **s == start).map(|(_, v)| v.clone()).collect();
+        match greatest(&from) {
+            Ok((_, value)) => by_start.push((start, value)),
+            Err(e) => fail!("from {}: {e}", start.name()),
+        }
+    }
+    Ok(by_start)
+}
+
 /// One point's value with the side state that sets it and the runs that it took.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Measured {
     pub value: f64,
     pub side: String,
-    /// Runs over all side states, references included. The write's saved state, which every
-    /// point of a batch on the same edge shares, is not counted.
+    /// The greatest value over the side states from each start, in the order of the starts.
+    pub starts: Vec<(Start, f64)>,
+    /// Runs over all side states and starts, references included, and not the save decks.
     pub runs: usize,
 }
 
-fn plan(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Result<Vec<Vec<Planned>>> {
-    let (kind, _) = Kind::of(&arc.timing_type)?;
+impl Measured {
+    /// The value from one start.
+    pub fn of(&self, start: Start) -> Option<f64> {
+        self.starts.iter().find(|(s, _)| *s == start).map(|(_, v)| *v)
+    }
+}
+
+/// The saved states of the `other` start's history by `save_key`, one for each constrained
+/// edge, side state and pair of slews, from which every deck of a batch restarts.
+pub type Saved = BTreeMap<String, State>;
+
+fn save_key(point: &ConstraintPoint, race: &Race) -> String {
+    format!("{} {} at slews {} and {} ps", point.edge.name(), race.side_name(), ps(point.constrained_slew), ps(point.related_slew))
+}
+
+/// The races of each point, every point with at least one.
+fn races_of(bench: &Bench, arc: &Arc, points: &[ConstraintPoint]) -> Result<Vec<Vec<Race>>> {
     let behaviour = Behaviour::of(bench.found)?;
     let mut races = Vec::new();
     for point in points {
@@ -754,42 +888,82 @@ fn plan(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Re
         }
         races.push(found);
     }
+    Ok(races)
+}
 
-    // one saved write for each edge and side state
-    let name = |edge: Edge, what: &str| format!("{} {} {} {} {} {what}", bench.found.cell, arc.pin, arc.timing_type, arc.related_pin, edge.name());
-    let mut saves: Vec<(Edge, String, Job)> = Vec::new();
-    for (point, found) in points.iter().zip(&races) {
-        for race in found.iter().filter(|r| r.write.is_some()) {
-            if !saves.iter().any(|(e, side, _)| *e == point.edge && *side == race.side_name()) {
-                let job = Job { name: name(point.edge, &format!("save {}", race.side_name())), deck: save_deck(bench, arc, race, point.edge)? };
-                saves.push((point.edge, race.side_name(), job));
+fn job_name(bench: &Bench, arc: &Arc, edge: Edge, what: &str) -> String {
+    format!("{} {} {} {} {} {what}", bench.found.cell, arc.pin, arc.timing_type, arc.related_pin, edge.name())
+}
+
+/// Runs the save deck of each edge, side state and pair of slews that the points' races need.
+fn save_states(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint], races: &[Vec<Race>]) -> Result<Saved> {
+    let mut saves: Vec<(String, Job)> = Vec::new();
+    for (point, found) in points.iter().zip(races) {
+        for race in found {
+            let key = save_key(point, race);
+            if !saves.iter().any(|(k, _)| *k == key) {
+                let job = Job { name: job_name(bench, arc, point.edge, &format!("save {key}")), deck: save_deck(bench, arc, race, point)? };
+                saves.push((key, job));
             }
         }
     }
     let nets = crate::qcrit::state::nets(bench.found);
-    let jobs: Vec<Job> = saves.iter().map(|(_, _, job)| job.clone()).collect();
-    let mut states = Vec::new();
-    for ((edge, side, job), outcome) in saves.iter().zip(pool.run_all(&jobs, |_, stdout| parse_state(stdout, &nets).map(|_| ()))) {
+    let jobs: Vec<Job> = saves.iter().map(|(_, job)| job.clone()).collect();
+    let mut states = Saved::new();
+    for ((key, job), outcome) in saves.iter().zip(pool.run_all(&jobs, |_, stdout| parse_state(stdout, &nets).map(|_| ()))) {
         let state = outcome.and_then(|o| parse_state(&o.stdout, &nets)).map_err(|e| Error(format!("{}: {e}", job.name)))?;
-        states.push((*edge, side.clone(), state));
+        states.insert(key.clone(), state);
     }
+    Ok(states)
+}
 
+/// The saved state of a race at a point, which every deck needs but an `other` start that runs
+/// its own history.
+fn saved_for<'a>(saved: &'a Saved, point: &ConstraintPoint, race: &Race) -> Result<&'a State> {
+    let key = save_key(point, race);
+    match saved.get(&key) {
+        Some(state) => Ok(state),
+        None => fail!("no saved state for the {key}"),
+    }
+}
+
+/// The name of a side state and start, as reports give it.
+fn side_and_start(race: &Race, start: Start) -> String {
+    format!("{}, {}", race.side_name(), start.name())
+}
+
+fn plan(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint], starts: &[Start]) -> Result<Vec<Vec<Planned>>> {
+    let (kind, _) = Kind::of(&arc.timing_type)?;
+    if starts.is_empty() {
+        fail!("{} of {}: no start to search from", arc.timing_type, arc.pin)
+    }
+    let races = races_of(bench, arc, points)?;
+    let saved = save_states(bench, pool, arc, points, &races)?;
     let mut planned = Vec::new();
     for (k, (point, found)) in points.iter().zip(&races).enumerate() {
         let mut decks = Vec::new();
         for race in found {
-            let state = states.iter().find(|(e, side, _)| *e == point.edge && *side == race.side_name()).map(|(_, _, s)| s);
-            let (text, expect) = deck(bench, arc, kind, race, point, None, state)?;
-            decks.push(Planned { job: Job { name: name(point.edge, &format!("point {k} {}", race.side_name())), deck: text }, expect, side: race.side_name() });
+            let state = saved_for(&saved, point, race)?;
+            for &start in starts {
+                let (text, expect) = deck(bench, arc, kind, race, &point.from(start), None, start, state)?;
+                let side = side_and_start(race, start);
+                decks.push(Planned { job: Job { name: job_name(bench, arc, point.edge, &format!("point {k} {side}")), deck: text }, expect, side, start });
+            }
         }
         planned.push(decks);
     }
     Ok(planned)
 }
 
-/// Bisections at arbitrary points, with their side states and run counts.
+/// Bisections at arbitrary points under both starts, with the side state and start that set
+/// each value and the runs that it took.
 pub fn measure_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Vec<Result<Measured>> {
-    let planned = match plan(bench, pool, arc, points) {
+    measure_points_from(bench, pool, arc, points, &Start::ALL)
+}
+
+/// Bisections at arbitrary points under the given starts.
+pub fn measure_points_from(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint], starts: &[Start]) -> Vec<Result<Measured>> {
+    let planned = match plan(bench, pool, arc, points, starts) {
         Ok(p) => p,
         Err(e) => return points.iter().map(|_| Err(e.clone())).collect(),
     };
@@ -814,34 +988,49 @@ pub fn measure_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[Constrain
                 }).map_err(|e| Error(format!("{}: {e}", p.job.name))));
             }
             let (k, value) = greatest(&values)?;
-            Ok(Measured { value, side: decks[k].side.clone(), runs })
+            let of: Vec<Start> = decks.iter().map(|p| p.start).collect();
+            Ok(Measured { value, side: decks[k].side.clone(), starts: greatest_by_start(starts, &of, &values)?, runs })
         })
         .collect()
 }
 
-/// Decks that run each side state's race at fixed offsets in seconds, after the reference run,
-/// with no bisection: the plain check of a table value. Each run makes the whole write again
-/// rather than starting from a saved state, so the check does not share the bisection's start.
-pub fn fixed_decks(bench: &Bench, arc: &Arc, point: &ConstraintPoint, offsets: &[f64]) -> Result<Vec<(Job, Expect, String)>> {
+/// Decks that run each side state's race from one start at fixed offsets in seconds, after the
+/// reference run, with no bisection: the plain check of a table value. The check restarts from
+/// the states of its own save decks, `fixed_states`, at its own points.
+pub fn fixed_decks(bench: &Bench, arc: &Arc, point: &ConstraintPoint, offsets: &[f64], start: Start, saved: &Saved) -> Result<Vec<(Job, Expect, String)>> {
     let (kind, _) = Kind::of(&arc.timing_type)?;
     let races = Behaviour::of(bench.found)?.races(arc, point.edge)?;
     races
         .iter()
         .map(|race| {
-            let (deck, expect) = deck(bench, arc, kind, race, point, Some(offsets), None)?;
+            let state = saved_for(saved, point, race)?;
+            let (deck, expect) = deck(bench, arc, kind, race, point, Some(offsets), start, state)?;
             let name = format!(
-                "{} {} {} {} fixed {} at slews {} and {} ps",
+                "{} {} {} {} fixed {} from {} at slews {} and {} ps",
                 bench.found.cell,
                 arc.pin,
                 arc.timing_type,
                 point.edge.name(),
                 race.side_name(),
+                start.name(),
                 ps(point.constrained_slew),
                 ps(point.related_slew)
             );
             Ok((Job { name, deck }, expect, race.side_name()))
         })
         .collect()
+}
+
+/// The saved states that the fixed decks need at these points.
+pub fn fixed_states(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]) -> Result<Saved> {
+    let races = races_of(bench, arc, points)?;
+    save_states(bench, pool, arc, points, &races)
+}
+
+/// The save deck of every side state at a point, as the pool would run it.
+pub fn save_jobs(bench: &Bench, arc: &Arc, point: &ConstraintPoint) -> Result<Vec<Job>> {
+    let races = races_of(bench, arc, std::slice::from_ref(point))?;
+    races[0].iter().map(|race| Ok(Job { name: job_name(bench, arc, point.edge, &format!("save {}", save_key(point, race))), deck: save_deck(bench, arc, race, point)? })).collect()
 }
 
 /// The verdict of each run of a fixed deck, judged from its figures: offset in seconds and
@@ -856,35 +1045,55 @@ pub fn verdicts(stdout: &str, expect: &Expect) -> Result<Vec<(f64, bool)>> {
     search.runs.iter().map(|r| Ok((r.offset * 1e-12, works(r, expect, limit)?))).collect()
 }
 
-/// One side state of a point run at the table value less and plus the bound.
+/// One side state and start of a point, run at the table value less the start bound, less
+/// the bound, and plus the bound.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SideVerdict {
     pub side: String,
+    pub start: Start,
+    pub works_start_below: bool,
     pub works_below: bool,
     pub works_above: bool,
 }
 
-/// Runs each point at its value less and plus the bound, in every side state that gives its
-/// edge a job. Two runs a side state and its reference replace a search of six to nine.
-pub fn check_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint], values: &[f64]) -> Vec<Result<Vec<SideVerdict>>> {
-    let mut planned: Vec<Result<Vec<(Job, Expect, String)>>> = Vec::new();
+/// Runs each point at its value less the start bound, less the bound and plus the bound, in
+/// every side state that gives its edge a job and from each start. Three runs a side state
+/// and start and its reference replace a search of six to nine.
+pub fn check_points(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint], values: &[f64], starts: &[Start]) -> Vec<Result<Vec<SideVerdict>>> {
+    let saved = match fixed_states(bench, pool, arc, points) {
+        Ok(saved) => saved,
+        Err(e) => return points.iter().map(|_| Err(e.clone())).collect(),
+    };
+    let mut planned: Vec<Result<Vec<(Job, Expect, String, Start)>>> = Vec::new();
     for (point, &value) in points.iter().zip(values) {
-        let bound = super::grid::bound(value);
-        planned.push(fixed_decks(bench, arc, point, &[value - bound, value + bound]));
+        let offsets = [value - super::grid::start_bound(value), value - super::grid::bound(value), value + super::grid::bound(value)];
+        let mut decks = Vec::new();
+        let mut failed = None;
+        for &start in starts {
+            match fixed_decks(bench, arc, point, &offsets, start, &saved) {
+                Ok(found) => decks.extend(found.into_iter().map(|(job, expect, side)| (job, expect, side, start))),
+                Err(e) => failed = Some(e),
+            }
+        }
+        planned.push(match (failed, starts.is_empty()) {
+            (Some(e), _) => Err(e),
+            (None, true) => Err(Error(format!("{} of {}: no start to check from", arc.timing_type, arc.pin))),
+            (None, false) => Ok(decks),
+        });
     }
-    let jobs: Vec<Job> = planned.iter().flatten().flatten().map(|(job, _, _)| job.clone()).collect();
-    let expects: BTreeMap<String, Expect> = planned.iter().flatten().flatten().map(|(job, expect, _)| (job.name.clone(), *expect)).collect();
+    let jobs: Vec<Job> = planned.iter().flatten().flatten().map(|(job, _, _, _)| job.clone()).collect();
+    let expects: BTreeMap<String, Expect> = planned.iter().flatten().flatten().map(|(job, expect, _, _)| (job.name.clone(), *expect)).collect();
     let mut outcomes = pool.run_all(&jobs, |job, stdout| verdicts(stdout, &expects[&job.name]).map(|_| ())).into_iter();
     planned
         .into_iter()
         .map(|decks| {
             let decks = decks?;
             let mut sides = Vec::new();
-            for (job, expect, side) in decks {
+            for (job, expect, side, start) in decks {
                 let outcome = outcomes.next().expect("one outcome a deck");
                 let runs = outcome.and_then(|o| verdicts(&o.stdout, &expect)).map_err(|e| Error(format!("{}: {e}", job.name)))?;
-                let [(_, works_below), (_, works_above)] = runs[..] else { fail!("{}: {} runs for two offsets", job.name, runs.len()) };
-                sides.push(SideVerdict { side, works_below, works_above });
+                let [(_, works_start_below), (_, works_below), (_, works_above)] = runs[..] else { fail!("{}: {} runs for three offsets", job.name, runs.len()) };
+                sides.push(SideVerdict { side, start, works_start_below, works_below, works_above });
             }
             Ok(sides)
         })
@@ -931,9 +1140,30 @@ pub fn edges(bench: &Bench, arc: &Arc) -> Result<Vec<Edge>> {
 pub struct Filled {
     pub edge: Edge,
     pub table: Table,
-    /// `sides[i][j]` names the side state that sets `values[i][j]`.
+    /// `sides[i][j]` names the side state and start that set `values[i][j]`.
     pub sides: Vec<Vec<String>>,
+    /// `starts[i][j]` holds the value from each start.
+    pub starts: Vec<Vec<Vec<(Start, f64)>>>,
     pub runs: usize,
+}
+
+impl Filled {
+    /// The point where the starts lie furthest apart: its place, the difference in seconds,
+    /// its share of the start bound, and the start that gives the greater value.
+    pub fn widest_apart(&self) -> Option<(usize, usize, f64, f64, Start)> {
+        let mut widest: Option<(usize, usize, f64, f64, Start)> = None;
+        for (i, row) in self.starts.iter().enumerate() {
+            for (j, values) in row.iter().enumerate() {
+                let (Some(high), Some(low)) = (values.iter().max_by(|a, b| a.1.total_cmp(&b.1)), values.iter().min_by(|a, b| a.1.total_cmp(&b.1))) else { continue };
+                let difference = high.1 - low.1;
+                let share = difference / super::grid::start_bound(high.1);
+                if widest.map(|w| share > w.3).unwrap_or(true) {
+                    widest = Some((i, j, difference, share, high.0));
+                }
+            }
+        }
+        widest
+    }
 }
 
 /// The axes of one constrained edge's table. A pulse width has one axis of slews, which both
@@ -1041,12 +1271,16 @@ pub fn fill_on(bench: &Bench, pool: &Pool, arc: &Arc, tables: &[EdgeAxes]) -> Re
             .iter()
             .map(|s| {
                 let neighbour = s.neighbour.map(|(i, j)| values[s.table][i][j].as_ref().expect("neighbour of an earlier wave"));
-                let known = |i: usize, j: usize| values[s.table][i][j].as_ref().map(|m| m.value);
-                let bracket = match predicted(&tables[s.table], s.i, s.j, known) {
-                    Some(value) => Some(table_bracket(value)),
-                    None => neighbour.map(|m| neighbour_bracket(m.value)),
+                let bracket_of = |value: &dyn Fn(&Measured) -> Option<f64>| {
+                    let known = |i: usize, j: usize| values[s.table][i][j].as_ref().and_then(value);
+                    match predicted(&tables[s.table], s.i, s.j, known) {
+                        Some(v) => Some(table_bracket(v)),
+                        None => neighbour.and_then(value).map(neighbour_bracket),
+                    }
                 };
-                ConstraintPoint { edge: tables[s.table].edge, constrained_slew: s.constrained_slew, related_slew: s.related_slew, bracket }
+                let bracket = bracket_of(&|m: &Measured| Some(m.value));
+                let start_brackets = Start::ALL.iter().filter_map(|&start| bracket_of(&|m: &Measured| m.of(start)).map(|b| (start, b))).collect();
+                ConstraintPoint { edge: tables[s.table].edge, constrained_slew: s.constrained_slew, related_slew: s.related_slew, bracket, start_brackets }
             })
             .collect();
         for (result, s) in measure_points(bench, pool, arc, &points).into_iter().zip(&wave) {
@@ -1062,12 +1296,28 @@ pub fn fill_on(bench: &Bench, pool: &Pool, arc: &Arc, tables: &[EdgeAxes]) -> Re
         .map(|(t, values)| {
             let grid: Vec<Vec<Measured>> = values.into_iter().map(|row| row.into_iter().map(|m| m.expect("every point measured")).collect()).collect();
             let table = Table::new(t.index_1.clone(), t.index_2.clone(), grid.iter().map(|row| row.iter().map(|m| m.value).collect()).collect())?;
-            Ok(Filled {
+            let filled = Filled {
                 edge: t.edge,
                 table,
                 sides: grid.iter().map(|row| row.iter().map(|m| m.side.clone()).collect()).collect(),
+                starts: grid.iter().map(|row| row.iter().map(|m| m.starts.clone()).collect()).collect(),
                 runs: grid.iter().flatten().map(|m| m.runs).sum(),
-            })
+            };
+            if let Some((i, j, difference, share, greater)) = filled.widest_apart() {
+                let related = if t.index_2.is_empty() { String::new() } else { format!(" and {} ps", ps(t.index_2[j])) };
+                eprintln!(
+                    "{}: {} of {} {}: the starts lie at most {} ps apart, {:.2} of the start bound, at {} ps{related}, {} greater",
+                    bench.found.cell,
+                    arc.timing_type,
+                    arc.pin,
+                    t.edge.name(),
+                    ps(difference),
+                    share,
+                    ps(t.index_1[i]),
+                    greater.name()
+                );
+            }
+            Ok(filled)
         })
         .collect()
 }
@@ -1375,6 +1625,64 @@ mod tests {
         assert_eq!(greatest(&[Ok(-5e-11), Ok(-3e-11)]).unwrap(), (1, -3e-11));
         assert!(greatest(&[Ok(5e-11), Err(Error("no value".into()))]).is_err());
         assert!(greatest(&[]).is_err());
+    }
+
+    #[test]
+    fn the_greatest_of_each_start_is_taken_in_either_order() {
+        use Start::{Other, Settled};
+        let starts = [Settled, Other];
+        let found = greatest_by_start(&starts, &[Settled, Other, Settled, Other], &[Ok(2e-11), Ok(7e-11), Ok(4e-11), Ok(5e-11)]).unwrap();
+        assert_eq!(found, vec![(Settled, 4e-11), (Other, 7e-11)]);
+        let found = greatest_by_start(&starts, &[Other, Settled, Other, Settled], &[Ok(5e-11), Ok(4e-11), Ok(7e-11), Ok(2e-11)]).unwrap();
+        assert_eq!(found, vec![(Settled, 4e-11), (Other, 7e-11)]);
+
+        // a failed run of either start fails the point, naming the start
+        let failed = greatest_by_start(&starts, &[Settled, Other], &[Ok(2e-11), Err(Error("the reference run fails".into()))]).unwrap_err();
+        assert!(failed.0.contains("from other"), "{}", failed.0);
+        assert!(greatest_by_start(&starts, &[Settled, Settled], &[Ok(2e-11), Ok(3e-11)]).unwrap_err().0.contains("from other"));
+    }
+
+    #[test]
+    fn starts_read_back_by_name() {
+        for start in Start::ALL {
+            assert_eq!(Start::parse(start.name()).unwrap(), start);
+        }
+        assert!(Start::parse("same").is_err());
+        assert!(Start::parse("").is_err());
+    }
+
+    #[test]
+    fn a_settled_start_holds_the_loop_nodes_alone() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/discovery/clocked_inverter_latch.sp");
+        let found = crate::discover::discover(&crate::netlist::spice::read_cell(&path, "clocked_inverter_latch").unwrap()).unwrap();
+        let loop_nets: Vec<String> = found.loops.iter().flat_map(|l| &l.nodes).map(|n| crate::qcrit::deck::probe(&found, n)).collect();
+        assert_eq!(loop_nets.len(), 2);
+        let mut voltages: BTreeMap<String, f64> = crate::qcrit::state::nets(&found).into_iter().map(|n| (n, 0.6)).collect();
+        assert!(voltages.len() > 2, "the cell has nets outside its loop");
+        voltages.insert(loop_nets[0].clone(), 1.2);
+        voltages.insert(loop_nets[1].clone(), 0.0);
+        let held = State(voltages.clone()).loops(&found).unwrap();
+        let mut expected = loop_nets.clone();
+        expected.sort();
+        assert_eq!(held.0.keys().cloned().collect::<Vec<_>>(), expected);
+        assert_eq!((held.0[&loop_nets[0]], held.0[&loop_nets[1]]), (1.2, 0.0));
+        voltages.remove(&loop_nets[1]);
+        assert!(State(voltages).loops(&found).unwrap_err().0.contains("no voltage for loop node"));
+    }
+
+    #[test]
+    fn the_widest_apart_is_found_in_either_order() {
+        use Start::{Other, Settled};
+        let table = Table::new(vec![1e-11, 2e-11], vec![], vec![vec![0.0], vec![0.0]]).unwrap();
+        let filled = |a: Vec<(Start, f64)>, b: Vec<(Start, f64)>| Filled { edge: Edge::Rise, table: table.clone(), sides: vec![], starts: vec![vec![a], vec![b]], runs: 0 };
+        // 3 ps apart at 100 ps is 0.3 of its 10 ps start bound, 2 ps apart at 10 ps is 0.5 of 4 ps
+        let wide = vec![(Settled, 97e-12), (Other, 100e-12)];
+        let narrow = vec![(Settled, 10e-12), (Other, 8e-12)];
+        let (i, _, difference, share, greater) = filled(wide.clone(), narrow.clone()).widest_apart().unwrap();
+        assert_eq!((i, greater), (1, Settled));
+        assert!((difference - 2e-12).abs() < 1e-18 && (share - 0.5).abs() < 1e-9);
+        let (i, _, _, _, greater) = filled(narrow, wide).widest_apart().unwrap();
+        assert_eq!((i, greater), (0, Settled));
     }
 
     #[test]

@@ -8,6 +8,12 @@ pub fn bound(simulated: f64) -> f64 {
     (0.05 * simulated.abs()).max(2e-12)
 }
 
+/// The bound of a constraint against each start apart, where the table holds the greatest
+/// value over the starts and lies within `bound` of it.
+pub fn start_bound(simulated: f64) -> f64 {
+    2.0 * bound(simulated)
+}
+
 /// A value off the grid lies within the bound of the simulated one.
 pub fn within_bound(table: f64, simulated: f64) -> bool {
     (table - simulated).abs() <= bound(simulated)

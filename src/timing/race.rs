@@ -85,6 +85,9 @@ pub struct Race {
     /// Levels under which a write puts the start value in, or None where an asserted set or
     /// reset forces it.
     pub write: Option<Levels>,
+    /// Levels under which a write puts in the value opposite to the one that the race starts
+    /// from, as the `other` start does one enabling pulse or clock edge before the race.
+    pub other: Levels,
     pub first: Event,
     pub second: Event,
     /// The data output's level before the race and the level that it must end at.
@@ -263,6 +266,15 @@ impl Behaviour {
         Ok(None)
     }
 
+    /// Levels at which a write stores the value opposite to `start`, with every set and reset
+    /// at rest.
+    fn other(&self, levels: &Levels, start: u8, side: &Levels) -> Result<Levels> {
+        match self.write(levels, 1 - start)? {
+            Some(w) => Ok(w),
+            None => fail!("no write stores {} ahead of the race with {}", 1 - start, named(side)),
+        }
+    }
+
     /// Every race of one constraint arc and constrained edge, one for each side state that
     /// puts a value at stake. An empty list means that the function gives the edge no job.
     pub fn races(&self, arc: &Arc, edge: Edge) -> Result<Vec<Race>> {
@@ -346,7 +358,8 @@ impl Behaviour {
             _ => fail!("{} of {pin}: a clock gate has no set or reset, and only its clock a pulse width", arc_kind(kind)),
         };
         let Some(write) = self.write(&levels, stored)? else { fail!("no write stores {stored} ahead of the race with {}", named(&side)) };
-        Ok(Some(Race { clock: self.clock.clone(), latch: true, side, levels, write: Some(write), first, second, start, expected, criterion }))
+        let other = self.other(&levels, stored, &side)?;
+        Ok(Some(Race { clock: self.clock.clone(), latch: true, side, levels, write: Some(write), other, first, second, start, expected, criterion }))
     }
 
     fn race(&self, kind: Kind, pin: &str, edge: Edge, side: Levels, mut levels: Levels) -> Result<Option<Race>> {
@@ -427,7 +440,8 @@ impl Behaviour {
                 None => fail!("no write stores {start} ahead of the race with {}", named(&side)),
             }
         };
-        Ok(Some(Race { clock: self.clock.clone(), latch: self.latch, side, levels, write, first, second, start, expected, criterion }))
+        let other = self.other(&levels, start, &side)?;
+        Ok(Some(Race { clock: self.clock.clone(), latch: self.latch, side, levels, write, other, first, second, start, expected, criterion }))
     }
 }
 

@@ -5,9 +5,9 @@
 
 use std::fmt::Write as _;
 
-use super::constraint::{self, ConstraintPoint, SideVerdict};
+use super::constraint::{self, ConstraintPoint, SideVerdict, Start};
 use super::delay;
-use super::grid::{bound, unseen_points};
+use super::grid::{bound, start_bound, unseen_points};
 use super::{Bench, Edge};
 use crate::discover::function::Arc;
 use crate::liberty::model::NamedTable;
@@ -78,7 +78,8 @@ impl Comparison {
     }
 }
 
-/// One constraint point run at the table value less and plus the bound.
+/// One constraint point run at the table value less the start bound, less the bound and plus
+/// the bound, in every side state and from each start.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Check {
     pub cell: String,
@@ -88,34 +89,53 @@ pub struct Check {
     pub y: f64,
     pub table: f64,
     pub bound: f64,
+    pub start_bound: f64,
     pub sides: Vec<SideVerdict>,
 }
 
+fn named(side: &SideVerdict) -> String {
+    format!("{} from {}", side.side, side.start.name())
+}
+
 impl Check {
-    /// Side states that fail at the value plus the bound: the table is too small for them.
-    pub fn failing_above(&self) -> Vec<&str> {
-        self.sides.iter().filter(|s| !s.works_above).map(|s| s.side.as_str()).collect()
+    /// Side states and starts that fail at the value plus the bound: the table is too small
+    /// for them.
+    pub fn failing_above(&self) -> Vec<String> {
+        self.sides.iter().filter(|s| !s.works_above).map(named).collect()
     }
 
-    /// The side states disturbed at the value less the bound; none means the table is too large.
-    pub fn disturbed_below(&self) -> Vec<&str> {
-        self.sides.iter().filter(|s| !s.works_below).map(|s| s.side.as_str()).collect()
+    /// The side states and starts disturbed at the value less the bound; none means that the
+    /// table is too large for the worst of them.
+    pub fn disturbed_below(&self) -> Vec<String> {
+        self.sides.iter().filter(|s| !s.works_below).map(named).collect()
+    }
+
+    /// Starts in which every side state works at the value less the start bound, where the
+    /// table is too large for that start.
+    pub fn starts_apart(&self) -> Vec<&'static str> {
+        let mut starts: Vec<Start> = self.sides.iter().map(|s| s.start).collect();
+        starts.sort();
+        starts.dedup();
+        starts.into_iter().filter(|&start| self.sides.iter().filter(|s| s.start == start).all(|s| s.works_start_below)).map(Start::name).collect()
     }
 
     pub fn over_bound(&self) -> bool {
-        self.sides.is_empty() || !self.failing_above().is_empty() || self.disturbed_below().is_empty()
+        self.sides.is_empty() || !self.failing_above().is_empty() || self.disturbed_below().is_empty() || !self.starts_apart().is_empty()
     }
 
     pub fn line(&self) -> String {
         let (below, above) = ((self.table - self.bound) * 1e12, (self.table + self.bound) * 1e12);
+        let apart = (self.table - self.start_bound) * 1e12;
         let verdict = if self.sides.is_empty() {
             "no side state was run, over the bound".to_string()
         } else if !self.failing_above().is_empty() {
             format!("side state {} fails at {above:.3} ps, over the bound above", self.failing_above().join(", "))
         } else if self.disturbed_below().is_empty() {
-            format!("every side state works at {below:.3} ps, over the bound below")
+            format!("every side state works at {below:.3} ps from every start, over the bound below")
+        } else if !self.starts_apart().is_empty() {
+            format!("every side state from {} works at {apart:.3} ps, over the start bound below", self.starts_apart().join(" and "))
         } else {
-            format!("works at {above:.3} ps in every side state and is disturbed at {below:.3} ps in side state {}", self.disturbed_below().join(", "))
+            format!("works at {above:.3} ps in every side state and start and is disturbed at {below:.3} ps in side state {}", self.disturbed_below().join(", "))
         };
         format!("{} {} {} at {:.2} ps, {:.2} ps: table {:.3} ps, {verdict}", self.cell, self.arc, self.kind, self.x * 1e12, self.y * 1e12, self.table * 1e12)
     }
@@ -227,8 +247,23 @@ fn delay_quantity(kind: &str) -> Result<(Edge, bool)> {
     }
 }
 
+/// What the bench checks of each timing group: every table at its unseen points from both
+/// starts, or one table kind at given points from the given starts.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Selection {
+    pub kind: Option<String>,
+    pub points: Option<Vec<(f64, f64)>>,
+    pub starts: Vec<Start>,
+}
+
+impl Default for Selection {
+    fn default() -> Selection {
+        Selection { kind: None, points: None, starts: Start::ALL.to_vec() }
+    }
+}
+
 /// Every delay, transition and constraint table of one written cell against direct runs.
-pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc]) -> Result<(Vec<Comparison>, Vec<Check>)> {
+pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc], selection: &Selection) -> Result<(Vec<Comparison>, Vec<Check>)> {
     let cell = &bench.found.cell;
     let mut out = Vec::new();
     let mut checks = Vec::new();
@@ -240,13 +275,17 @@ pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc]) -> Resul
         if delay_tables.len() + constraint_tables.len() != group.tables.len() {
             fail!("{cell} {}: a table of a kind that the bench does not compare", label(group))
         }
+        let picked = |t: &&NamedTable| selection.kind.as_ref().map(|k| *k == t.kind).unwrap_or(true);
+        let delay_tables: Vec<&NamedTable> = delay_tables.into_iter().filter(picked).collect();
+        let constraint_tables: Vec<&NamedTable> = constraint_tables.into_iter().filter(picked).collect();
+        let at = |table: &crate::timing::Table| selection.points.clone().unwrap_or_else(|| unseen_points(table));
 
         // delay and transition: one run per point serves every table of the arc
         if let Some(first) = delay_tables.first() {
             if let Some(other) = delay_tables.iter().find(|t| t.table.index_1 != first.table.index_1 || t.table.index_2 != first.table.index_2) {
                 fail!("{cell} {}: {} and {} have different axes", label(group), first.kind, other.kind)
             }
-            let points = unseen_points(&first.table);
+            let points = at(&first.table);
             let measured = delay::measure_arc(bench, pool, arc, &points)?;
             if measured.len() != points.len() {
                 fail!("{cell} {}: {} runs for {} points", label(group), measured.len(), points.len())
@@ -273,13 +312,14 @@ pub fn compare_cell(bench: &Bench, pool: &Pool, written: &[LibertyArc]) -> Resul
         for table in &constraint_tables {
             let edge = if table.kind == "rise_constraint" { Edge::Rise } else { Edge::Fall };
             let one_axis = table.table.index_2.is_empty();
-            let points = unseen_points(&table.table);
+            let points = at(&table.table);
             let requests = constraint_requests(edge, &points, one_axis);
             let values: Vec<f64> = points.iter().map(|&(x, y)| table.table.interpolate(x, y)).collect::<Result<_>>()?;
-            let results = constraint::check_points(bench, pool, arc, &requests, &values);
+            let results = constraint::check_points(bench, pool, arc, &requests, &values, &selection.starts);
             for (((x, y), value), result) in points.iter().zip(&values).zip(results) {
                 let sides = result.map_err(|e| crate::Error(format!("{cell} {} {} at {x:e}, {y:e}: {e}", label(group), table.kind)))?;
-                checks.push(Check { cell: cell.clone(), arc: label(group), kind: table.kind.clone(), x: *x, y: *y, table: *value, bound: bound(*value), sides });
+                let (bound, start_bound) = (bound(*value), start_bound(*value));
+                checks.push(Check { cell: cell.clone(), arc: label(group), kind: table.kind.clone(), x: *x, y: *y, table: *value, bound, start_bound, sides });
             }
         }
     }
@@ -292,7 +332,7 @@ fn constraint_requests(edge: Edge, points: &[(f64, f64)], one_axis: bool) -> Vec
         .iter()
         .map(|&(x, y)| {
             let (constrained_slew, related_slew) = if one_axis { (x, x) } else { (x, y) };
-            ConstraintPoint { edge, constrained_slew, related_slew, bracket: None }
+            ConstraintPoint::new(edge, constrained_slew, related_slew)
         })
         .collect()
 }
@@ -380,14 +420,25 @@ mod tests {
     }
 
     /// A stand-in cell whose side states work from their own true values up, checked around a
-    /// table value of 100 ps with its 5 ps bound.
-    fn stand_in(sides: &[(&str, f64)]) -> Check {
-        let (table, bound) = (100e-12, 5e-12);
+    /// table value of 100 ps with its 5 ps bound and a 10 ps start bound.
+    fn from_starts(sides: &[(&str, Start, f64)]) -> Check {
+        let (table, bound, start_bound) = (100e-12, 5e-12, 10e-12);
         let sides = sides
             .iter()
-            .map(|&(side, truth)| SideVerdict { side: side.into(), works_below: table - bound >= truth, works_above: table + bound >= truth })
+            .map(|&(side, start, truth)| SideVerdict {
+                side: side.into(),
+                start,
+                works_start_below: table - start_bound >= truth,
+                works_below: table - bound >= truth,
+                works_above: table + bound >= truth,
+            })
             .collect();
-        Check { cell: "c".into(), arc: "D from CLK setup_rising".into(), kind: "rise_constraint".into(), x: 2e-11, y: 4e-11, table, bound, sides }
+        Check { cell: "c".into(), arc: "D from CLK setup_rising".into(), kind: "rise_constraint".into(), x: 2e-11, y: 4e-11, table, bound, start_bound, sides }
+    }
+
+    fn stand_in(sides: &[(&str, f64)]) -> Check {
+        let settled: Vec<(&str, Start, f64)> = sides.iter().map(|&(side, truth)| (side, Start::Settled, truth)).collect();
+        from_starts(&settled)
     }
 
     #[test]
@@ -396,17 +447,18 @@ mod tests {
             let check = stand_in(&[("D=1", truth)]);
             assert!(!check.over_bound(), "{}", check.line());
         }
-        assert!(stand_in(&[("D=1", 104.9e-12)]).line().ends_with("works at 105.000 ps in every side state and is disturbed at 95.000 ps in side state D=1"));
+        let line = stand_in(&[("D=1", 104.9e-12)]).line();
+        assert!(line.ends_with("works at 105.000 ps in every side state and start and is disturbed at 95.000 ps in side state D=1 from settled"), "{line}");
     }
 
     #[test]
     fn a_constraint_point_just_past_the_bound_fails_with_its_side_named() {
         let above = stand_in(&[("D=1", 105.1e-12)]);
         assert!(above.over_bound());
-        assert!(above.line().ends_with("side state D=1 fails at 105.000 ps, over the bound above"), "{}", above.line());
+        assert!(above.line().ends_with("side state D=1 from settled fails at 105.000 ps, over the bound above"), "{}", above.line());
         let below = stand_in(&[("D=1", 94.9e-12)]);
         assert!(below.over_bound());
-        assert!(below.line().ends_with("every side state works at 95.000 ps, over the bound below"), "{}", below.line());
+        assert!(below.line().ends_with("every side state works at 95.000 ps from every start, over the bound below"), "{}", below.line());
         let none = Check { sides: vec![], ..stand_in(&[]) };
         assert!(none.over_bound());
     }
@@ -416,14 +468,35 @@ mod tests {
         for sides in [[("D=1", 96e-12), ("D=0", 90e-12)], [("D=0", 90e-12), ("D=1", 96e-12)]] {
             let check = stand_in(&sides);
             assert!(!check.over_bound(), "{}", check.line());
-            assert_eq!(check.disturbed_below(), ["D=1"]);
+            assert_eq!(check.disturbed_below(), ["D=1 from settled"]);
         }
         // a second side state past the bound above fails the point in either order
         for sides in [[("D=1", 96e-12), ("D=0", 105.5e-12)], [("D=0", 105.5e-12), ("D=1", 96e-12)]] {
             let check = stand_in(&sides);
             assert!(check.over_bound());
-            assert_eq!(check.failing_above(), ["D=0"]);
+            assert_eq!(check.failing_above(), ["D=0 from settled"]);
         }
+    }
+
+    #[test]
+    fn a_start_just_inside_its_bound_passes_and_just_past_it_fails_in_either_order() {
+        // the other start sets the table, and the settled start lies below it
+        let (worst, inside, past) = ((Start::Other, 99e-12), (Start::Settled, 90.1e-12), (Start::Settled, 89.9e-12));
+        for sides in [[worst, inside], [inside, worst]] {
+            let check = from_starts(&[("D=1", sides[0].0, sides[0].1), ("D=1", sides[1].0, sides[1].1)]);
+            assert!(!check.over_bound(), "{}", check.line());
+            assert!(check.starts_apart().is_empty());
+        }
+        for sides in [[worst, past], [past, worst]] {
+            let check = from_starts(&[("D=1", sides[0].0, sides[0].1), ("D=1", sides[1].0, sides[1].1)]);
+            assert!(check.over_bound());
+            assert_eq!(check.starts_apart(), ["settled"]);
+            assert!(check.line().ends_with("every side state from settled works at 90.000 ps, over the start bound below"), "{}", check.line());
+        }
+
+        // a start is judged on its own side states: one disturbed side state is enough
+        let check = from_starts(&[("D=0", Start::Settled, 80e-12), ("D=1", Start::Settled, 92e-12), ("D=1", Start::Other, 98e-12), ("D=0", Start::Other, 85e-12)]);
+        assert!(!check.over_bound(), "{}", check.line());
     }
 
     #[test]

@@ -17,7 +17,7 @@ Discovery, with the function, state group and timing arcs, runs for all six cell
 | loadclaim | `nipcharge loadclaim --cell CELL --run TEXT` | `build/loadclaim/loadclaim.csv`, `build/loadclaim/verdict.txt`, `reports/loadclaim.md` |
 | liberty | `nipcharge liberty --cell CELL --corner tt --grid lib/grids/tt` | `build/lib/tt/cells/CELL.lib` and the cell model `CELL.json`, on the committed axes |
 | liberty, refining | `nipcharge liberty --cell CELL --corner tt --write-grid lib/grids/tt --run TEXT --out DIR` | `lib/grids/tt/CELL.json`, the axes of every table, and `DIR/CELL.lib` with its cell model |
-| unseen | `nipcharge unseen --lib LIB --header H --netlist N --corner tt --vdd 1.2 --runs DIR` | `name = number` lines for signoff |
+| unseen | `nipcharge unseen --lib LIB --header H --netlist N --corner tt --vdd 1.2 --runs DIR`, or one table at given points and starts with `--table`, `--point-ps` and `--start` | `name = number` lines for signoff |
 | paths | `nipcharge paths --lib LIB --header H --netlist N --vdd 1.2 --temperature 25` | `name = number` lines for signoff |
 | mapping | `nipcharge mapping --lib LIB --netlist N` | `name = number` lines for signoff |
 | merge | `nipcharge merge --corner tt` | `build/lib/tt/nipcharge_tt.lib` from every `build/lib/tt/cells/CELL.lib`, under the shipped tt header |
@@ -59,7 +59,7 @@ The planted faults are `[[fault]]` entries in the same file.
 | table units divided instead of multiplied in the replay | `tests/faults/replay_units_divided.patch` | the unit test `replay_of_a_table_row_uses_its_strike_in_seconds_and_farads` |
 | clear and preset arcs swapped | `tests/faults/clear_preset_swapped.patch` | the discovery test `flip_flop_sg13g2_dfrbp_1` |
 
-`signoff run signoff/nipcharge.toml` judges the written tt library of the CI cells. signoff reads it with OpenSTA and Yosys and simulates its function, arcs, constraints, capacitances, leakage and energies again, and compares it with the kit's own tables. Our three benches add the unseen-point check, the timed paths and the mapping, and the project rows hold the path, flip-flop and latch counts at the design's size. Its planted fault scales the CLK to Q `cell_rise` table of sg13g2_dfrbp_1 by 1.2 (`tests/faults/scaled_delay_table.py`), which the unseen-point check of that arc must find.
+`signoff run signoff/nipcharge.toml` judges the written tt library of the CI cells. signoff reads it with OpenSTA and Yosys and simulates its function, arcs, constraints, capacitances, leakage and energies again, and compares it with the kit's own tables. Our benches add the unseen-point check from both starts of each constraint race, the latch hold point of review finding DR39, the timed paths and the mapping, and the project rows hold the path, flip-flop and latch counts at the design's size. Its planted fault scales the CLK to Q `cell_rise` table of sg13g2_dfrbp_1 by 1.2 (`tests/faults/scaled_delay_table.py`), which the unseen-point check of that arc must find.
 
 `signoff run signoff/library.toml` judges the libraries of `make library` at tt, ss and ff in the same way, with the same locked limits and our three benches at every corner. sg13g2_sdfbbp_1 is not in them yet, and stands in `signoff/pending`.
 

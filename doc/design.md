@@ -282,9 +282,33 @@ Every arc is the one that discovery gives, with its related pin, timing type, se
 | input energy | the same deck, edges that switch no output | mean over the pin's quiet edges, one axis over the slews |
 | pin capacitance | the same deck, at the smallest grid slew | charge over swing, rising and falling |
 | leakage | `decks/timing_leakage.sp` | one DC operating point per held state, seeded from a transient that reaches it |
-| setup, hold, recovery, removal, pulse width | `decks/timing_constraint.sp` with its search block | search of the offset in the control block to 0.1 ps, one deck per point and side state, the greatest side state kept |
+| setup, hold, recovery, removal, pulse width | `decks/timing_constraint.sp` with its search block | search of the offset in the control block to 0.1 ps, one deck per point, side state and start, the greatest kept |
 
 Setup of a flip-flop is the offset at which clock-to-Q has pushed out by 10 % over a long setup, and hold the offset at which the captured value is lost. A latch has no output edge at its closing edge, so its setup asks that D to Q push out by at most 10 % and the value still be held after the closing edge, and its hold that Q glitch by less than 10 % of VDD and keep its value (DR8). Recovery follows setup, removal follows hold, and a pulse width is the least pulse after which the writing edge still gives its output edge within 10 %.
+
+### Starts
+
+A race depends on what the cell did before it. Stack nodes that float or are weakly driven in the race's start state keep for microseconds what the last writes left on them. So every constraint point is searched from two starts, and the table holds the greater value.
+
+| Start | Before the race |
+|---|---|
+| `settled` | the DC point at the race's pin levels, with every loop node held through the DC solve at its start level |
+| `other` | the value opposite to the start value held from the DC point on, then the start value written by one enabling pulse of a latch or one clock edge of a flip-flop |
+
+In the `other` history a latch closes on the other value, the data pins move to the start value, and the latch opens again and stays open into the race. A flip-flop's clock edge stores the other value, the data pins move a long setup before the next edge, and that edge stores the start value, so Q sits at the race's start value and the reference run still has its clock-to-Q edge. Where an asserted set or reset forces the start value, its assertion takes the place of that write. The history's steps lie 0.8 ns plus the longest ramp of the point apart. A pin that makes one of the race's events moves with the race's own ramp for it, and the other pins move with 20 ps slews. For the hold of sg13g2_dlhrq_1 at D 100 ps and GATE 350 ps the `other` start gives 20.83 ps and the `settled` start 18.05 ps in `latch_hold_from_either_start_agrees_with_a_plain_deck` of `tests/timing_constraint.rs`, whose plain decks give 20.94 and 18.20 ps, because net61 (XN3 passing a high weakly, XN4 off) sits at 0.84 V after the write and at 1.03 V at the DC point.
+
+A save deck runs the `other` history once for each edge, side state and pair of slews and prints every net's voltage at the instant from which the race may begin. Each search of the point restarts from that state through `.ic` without `uic` (DR21), or, from the `settled` start, holds only the loop nodes at their saved levels and lets every other net find its DC level. A trial therefore costs what a trial from one start costs. Each start's search begins from the value that the same start gives at the filled neighbours.
+
+The table holds the greatest value over both starts and every side state. The unseen bench then requires it within the bound of the worst start and within the start bound of each start. The start bound is twice the bound of check C1, 10 % or 4 ps, for every constraint arc. We need it because the starts lie up to 8.07 ps apart in the setup of D rising of sg13g2_dlhrq_1, at 18.6 and 1263 ps, which is 1.12 times the bound there (run S of `reports/liberty-tt.md`). Four tables of sg13g2_dlhrq_1 lie further apart than even that, so they are left out of the written library and stand in `signoff/pending`.
+
+| Left out | Starts apart, worst grid point of run S | Share of the start bound |
+|---|---|---|
+| D from GATE hold_falling, rise_constraint | 6.20 ps at D 80.82 ps, GATE 2507.4 ps, `other` greater | 1.55 |
+| D from GATE hold_falling, fall_constraint | 4.74 ps at D 2507.4 ps, GATE 1574.1 ps, `other` greater | 1.19 |
+| D from GATE setup_falling, fall_constraint | 4.64 ps at D 2507.4 ps, GATE 1885.2 ps, `settled` greater | 1.16 |
+| RESET_B from GATE recovery_falling | 5.01 ps at RESET_B 516.36 ps, GATE 267.48 ps, `settled` greater | 1.25 |
+
+### The search
 
 The search first finds a bracket whose lower end fails and whose upper end works, from the caller's ends or the wide bracket, and then narrows it until it is at most 0.1 ps wide. The value is the upper end. Where the criterion is a push-out (setup, recovery, pulse width), each run with an output edge gives its push-out less the 10 % limit, and the next trial is the regula falsi estimate from the two ends. The end that two false-position trials in a row keep counts half its excess (the Illinois correction), and an estimate closer than the resolution to an end goes 0.09 ps from that end instead, so that a root as close as the estimate says closes the bracket in one run. The search halves instead where an end has no output edge, or where the last false-position trial left more than three quarters of the bracket, or more than half when it replaced the same end as the one before. Hold and removal, whose criterion is a lost value, always halve. The deck's control block runs these rules on the figures as it prints them, and the judge replays them from the records with `timing::search`, so that a deck which strays from them fails. The first library searched to 0.5 ps by halving alone (DR30).
 
@@ -344,15 +368,18 @@ The constraint bisections hold most of the Liberty CPU time, and most of each ra
 
 ## Liberty benches
 
-`signoff/nipcharge.toml` signs off the written tt library of the CI cells. signoff runs its own checks of the library and three benches of ours, each once at the corner.
+`signoff/nipcharge.toml` signs off the written tt library of the CI cells. signoff runs its own checks of the library and four benches of ours, each once at the corner.
 
 | Bench | Command | Prints |
 |---|---|---|
 | unseen | `nipcharge unseen` | `points`, `over_bound`, `worst_pct`, `worst_ps` and the worst point |
 | paths | `nipcharge paths` | `paths`, `over_bound`, `worst_pct` and the worst path |
 | mapping | `nipcharge mapping` | `errors`, `flip_flops`, `latches` |
+| latch_hold | `nipcharge unseen --arc 'D from GATE hold_falling' --table fall_constraint --point-ps 100,350 --start other` | `points`, `over_bound` |
 
-The unseen bench reads the written library back, and for each delay, transition and constraint table runs ngspice at the middle of every cell of its grid and at one point three quarters into the last interval of both axes. A delay or transition point is one direct run, compared with the table's bilinear interpolation against the bound of check C1, 5 % or 2 ps, whichever is larger. A constraint point is checked the way the Qcrit table is replayed. Each side state runs the race at the interpolated value plus the bound and at the value less the bound, in a fixed deck that makes the whole write again. At the value plus the bound the cell must work in every side state, and at the value less the bound it must be disturbed in at least one, which proves the table within the bound in two runs and a reference a side state instead of a search of six to nine (DR35). A point that fails either side counts as over the bound, and the bench prints it with the side and the side states. `worst_pct` and `worst_ps` are those of the delay and transition points, since a constraint point is only inside or outside its bound. A table of a kind it does not know, or an arc that discovery does not give, fails the bench. The paths and mapping benches are described in `doc/benches.md`.
+The latch_hold bench checks one point of review finding DR39, the hold of D falling of sg13g2_dlhrq_1 at D 100 ps and GATE 350 ps after a write of the other value, against the bound. It failed on the library of commit 5ad9527, whose table gives 17.32 ps there. That table is now left out, so the bench finds no group to check and fails, and it stands in `signoff/pending`.
+
+The unseen bench reads the written library back, and for each delay, transition and constraint table runs ngspice at the middle of every cell of its grid and at one point three quarters into the last interval of both axes. A delay or transition point is one direct run, compared with the table's bilinear interpolation against the bound of check C1, 5 % or 2 ps, whichever is larger. A constraint point is checked the way the Qcrit table is replayed. The bench runs save decks of its own at the point, and each side state runs the race from each start at the interpolated value less the start bound, less the bound and plus the bound, in a fixed deck. At the value plus the bound the cell must work in every side state and start. At the value less the bound it must be disturbed in at least one, and at the value less the start bound in at least one side state from each start. Three runs and a reference a side state and start thus prove the table within the bound of the worst start and within the start bound of each, instead of a search of six to nine (DR35). A point that fails any of these counts as over the bound, and the bench prints it with the side, the side states and the starts. `worst_pct` and `worst_ps` are those of the delay and transition points, since a constraint point is only inside or outside its bound. A table of a kind it does not know, or an arc that discovery does not give, fails the bench. The paths and mapping benches are described in `doc/benches.md`.
 
 ## Pool and cache
 
@@ -368,4 +395,4 @@ qint stores 1, so the strike current flows from qint to VSS and pulls it down ag
 
 ## Not built yet
 
-`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI, four dss rows of sg13g2_sdfbbp_1 whose window does not fit the short phase, the arcs that discovery does not derive (listed in the findings), Liberty of sg13g2_sdfbbp_1, the sign-off of the whole library at tt, ss and ff, four timing groups and tables of the tt library whose unseen points missed the bound, the worst case, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.
+`signoff/pending` lists, with its reason, every part of the specification that is not built or not met, and CI prints it. The larger gaps are the Qcrit rows of the other four cells in CI, four dss rows of sg13g2_sdfbbp_1 whose window does not fit the short phase, the arcs that discovery does not derive (listed in the findings), Liberty of sg13g2_sdfbbp_1, the sign-off of the whole library at tt, ss and ff, eight timing groups and tables of the tt library whose unseen points missed the bound or whose starts lie too far apart, the worst case, and every corner and temperature other than `mos_tt` at 27 C and `mos_ss` at 125 C. The review findings and what answers each of them are in `doc/design_review.rst`.

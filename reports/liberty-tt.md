@@ -24,12 +24,43 @@ This report gives the accuracy of the written library, `nipcharge_tt`, which hol
 | P | `make qcrit` and then `signoff run signoff/qcrit.toml --only faults`, at commit 9f2777e on cores 4 and 5 and at commit b8ac4d2 on cores 6 and 7, while run O used cores 0 and 1 |
 | Q | `one_bisection_costs` and `one_hold_search_of_the_latch_costs` of `tests/timing_constraint.rs` at commit 9f2777e on core 2 and at commit b8ac4d2 on core 3, during run O; commit 9f2777e has only the first test, so we ran both from a scratch copy of the test file of b8ac4d2 on that commit's code |
 | R | the clean-clone CI of commit 285ad4e on two cores, as run H, with the rest of the machine idle; that commit changes one comment and documents after b8ac4d2 |
+| S | `nipcharge liberty --grid lib/grids/tt` of both cells from both starts, nothing left out, six workers on cores 2 to 7, with the program of commit COMMIT_S, models to a folder of its own |
+| T | `nipcharge unseen` from both starts on the library of `make liberty` from the cache of run S, with the groups of the earlier rows of `LEAVE_OUT` left out, six workers |
+| U | the latch_hold bench of `signoff/nipcharge.toml`, `nipcharge unseen --point-ps 100,350 --start other`, on the library that `make liberty` writes at commit 5ad9527, two workers |
 
-Runs A to E made the library of the earlier commits. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out. Runs K to O made the library on the committed axes with the 0.1 ps search, and runs P and Q timed the fault group and single searches at commit 9f2777e and at commit b8ac4d2. Run R repeated the CI on a quiet machine. A clean-clone CI of commit 6aa5f24 was stopped after its tests, when commit b8ac4d2 took its place.
+Runs A to E made the library of the earlier commits. Runs S to U made the library from both starts. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out. Runs K to O made the library on the committed axes with the 0.1 ps search, and runs P and Q timed the fault group and single searches at commit 9f2777e and at commit b8ac4d2. Run R repeated the CI on a quiet machine. A clean-clone CI of commit 6aa5f24 was stopped after its tests, when commit b8ac4d2 took its place.
 
 ## Unseen points
 
-The unseen bench takes the middle of every cell of every delay, transition and constraint table, and one point three quarters into the last interval of both axes. A delay or transition point is one direct ngspice run compared as a value. Since commit 5f299f1 a constraint point is run in each side state at the table value plus the bound, where the cell must work in every side state, and at the value less the bound, where it must be disturbed in at least one. Runs B and G still searched each constraint point and compared the values. Run B found thirteen points of four groups or tables over the bound, and run G one more point. These five are left out of the written library and stand in `signoff/pending` by name with their errors from those runs. They have not been characterised again on the committed axes.
+The unseen bench takes the middle of every cell of every delay, transition and constraint table, and one point three quarters into the last interval of both axes. A delay or transition point is one direct ngspice run compared as a value. A constraint point is run in each side state from both starts, `settled` and `other`, at the table value plus the bound, where the cell must work in every side state and start, at the value less the bound, where it must be disturbed in at least one, and at the value less the start bound, where it must be disturbed in at least one side state from each start. The start bound is 10 % or 4 ps, twice the bound. Runs N, O and R, and every run before them, ran the race from one start only, a write of the start value 1.6 ns before the race.
+
+Run U checked the hold of D falling of sg13g2_dlhrq_1 at D 100 ps and GATE 350 ps from the `other` start on the library of commit 5ad9527. The table gives 17.317 ps there, and the cell failed at 19.317 ps, the value plus the bound, so the bench printed the point over the bound. A plain deck written apart from the project gives 20.94 ps from that start and 18.20 ps from the settled one.
+
+Run S searched every constraint point of both cells from both starts. The table below gives, for each table, the grid point at which the two starts lie furthest apart as a share of the start bound, and the start that gives the greater value there. The flip-flop's starts lie within 3.85 ps of each other everywhere, and within 0.96 of the start bound. The latch's lie up to 8.07 ps apart.
+
+| Cell | Timing type | Table | Starts apart | At slews, ps | Greater | Share of the start bound |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | setup_rising | rise_constraint | 0.46 ps | 205.26, 2507.4 | other | 0.12 |
+| sg13g2_dfrbp_1 | setup_rising | fall_constraint | 2.32 ps | 18.6, 267.48 | other | 0.58 |
+| sg13g2_dfrbp_1 | hold_rising | rise_constraint | 1.63 ps | 18.6, 267.48 | other | 0.41 |
+| sg13g2_dfrbp_1 | hold_rising | fall_constraint | 3.85 ps | 889.68, 2507.4 | other | 0.96 |
+| sg13g2_dfrbp_1 | recovery_rising | rise_constraint | 1.72 ps | 143.04, 1885.2 | settled | 0.43 |
+| sg13g2_dfrbp_1 | removal_rising | rise_constraint | 1.73 ps | 143.04, 1885.2 | other | 0.43 |
+| sg13g2_dfrbp_1 | min_pulse_width of CLK | rise_constraint | 0.39 ps | 18.6 | other | 0.04 |
+| sg13g2_dfrbp_1 | min_pulse_width of CLK | fall_constraint | 0.62 ps | 18.6 | settled | 0.04 |
+| sg13g2_dfrbp_1 | min_pulse_width of RESET_B | fall_constraint | 2.02 ps | 18.6 | settled | 0.18 |
+| sg13g2_dlhrq_1 | setup_falling | rise_constraint | 8.07 ps | 18.6, 1263.0 | settled | 0.56 |
+| sg13g2_dlhrq_1 | setup_falling | fall_constraint | 4.64 ps | 2507.4, 1885.2 | settled | 1.16 |
+| sg13g2_dlhrq_1 | hold_falling | rise_constraint | 6.20 ps | 80.82, 2507.4 | other | 1.55 |
+| sg13g2_dlhrq_1 | hold_falling | fall_constraint | 4.74 ps | 2507.4, 1574.1 | other | 1.19 |
+| sg13g2_dlhrq_1 | recovery_falling | rise_constraint | 5.01 ps | 516.36, 267.48 | settled | 1.25 |
+| sg13g2_dlhrq_1 | removal_falling | rise_constraint | 5.75 ps | 516.36, 267.48 | other | 1.44 |
+| sg13g2_dlhrq_1 | min_pulse_width of GATE | rise_constraint | 3.03 ps | 18.6 | other | 0.38 |
+| sg13g2_dlhrq_1 | min_pulse_width of RESET_B | fall_constraint | 1.10 ps | 18.6 | settled | 0.14 |
+
+Run T checked the 1645 points of the library on the committed axes with the earlier groups left out. No point was over the bound of the worst start or failed at the value plus the bound. 22 points lay further than the start bound from one start, all in tables of sg13g2_dlhrq_1 whose starts lie more than the start bound apart in run S: 12 of 89 in the hold_falling fall_constraint, 1 of 43 in its rise_constraint, 4 of 89 in the setup_falling fall_constraint and 5 of 55 in the recovery_falling rise_constraint. No table value lies within the start bound of both starts there and is still safe from both, so these are left out as well, which leaves 1369 points.
+
+The earlier misses stand as they were. Runs B and G still searched each constraint point and compared the values. Run B found thirteen points of four groups or tables over the bound, and run G one more point. These five are left out of the written library and stand in `signoff/pending` by name with their errors from those runs. They have not been characterised again on the committed axes.
 
 | Left out | Run | Points over the bound | Worst point |
 |---|---|---|---|
@@ -38,8 +69,11 @@ The unseen bench takes the middle of every cell of every delay, transition and c
 | sg13g2_dfrbp_1 D from CLK setup_rising, fall_constraint | B | 1 of 81 | D slew 143.04 ps, CLK slew 796.35 ps, -20.81 %, -2.19 ps |
 | sg13g2_dlhrq_1 GATE from GATE min_pulse_width | B | 1 of 7 | slew 49.71 ps, +7.02 %, +6.17 ps |
 | sg13g2_dlhrq_1 RESET_B from GATE removal_falling | G | 1 of 55 | RESET_B slew 1885.2 ps, GATE slew 609.69 ps, table 5.00 ps against 3.00 ps, +2.00 ps |
+| sg13g2_dlhrq_1 D from GATE hold_falling | T | 13 of 132 | past the start bound, see above |
+| sg13g2_dlhrq_1 D from GATE setup_falling, fall_constraint | T | 4 of 89 | past the start bound |
+| sg13g2_dlhrq_1 RESET_B from GATE recovery_falling | T | 5 of 55 | past the start bound |
 
-In runs N, O and R all 1645 points of the library on the committed axes lie within the bound: 1072 delay and transition points compared as values and 573 constraint points checked on both sides. The worst delay and transition point of each timing type and table kind is the one that run H gave. The table gives the worst point of run N for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
+The delay and transition points did not change with the starts. Run T gave the same worst point as run N, clear fall_transition at 951.90 ps and 3.80 fF, -4.45 % and -2.35 ps. The table gives the worst point of run N for each timing type and table kind as a share of its bound, 5 % or 2 ps, whichever is larger.
 
 | Timing type | Table | Points | Error % | Error ps | Share of the bound |
 |---|---|---|---|---|---|
@@ -56,21 +90,17 @@ In runs N, O and R all 1645 points of the library on the committed axes lie with
 | preset | cell_rise | 49 | -2.29 | -7.91 | 0.46 |
 | preset | rise_transition | 49 | -3.43 | -2.48 | 0.69 |
 
-| Timing type | Table | Points checked on both sides |
+| Timing type | Table | Points checked from both starts |
 |---|---|---|
 | setup_rising | rise_constraint | 65 |
 | hold_rising | rise_constraint | 65 |
 | recovery_rising | rise_constraint | 57 |
 | removal_rising | rise_constraint | 57 |
 | setup_falling | rise_constraint | 31 |
-| setup_falling | fall_constraint | 89 |
-| hold_falling | rise_constraint | 43 |
-| hold_falling | fall_constraint | 89 |
-| recovery_falling | rise_constraint | 55 |
 | min_pulse_width | rise_constraint | 7 |
 | min_pulse_width | fall_constraint | 15 |
 
-A constraint point now gives no error as a value, only whether the table lies within the bound there, so this report gives no worst constraint error for the library on the committed axes.
+A constraint point gives no error as a value, only whether the table lies within the bounds there, so this report gives no worst constraint error for the library on the committed axes.
 
 ## Committed axes
 

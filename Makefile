@@ -19,7 +19,7 @@ LIB_tt := sg13g2_stdcell_typ_1p20V_25C
 LIB_ss := sg13g2_stdcell_slow_1p08V_125C
 LIB_ff := sg13g2_stdcell_fast_1p32V_m40C
 
-.PHONY: all build discover discover-all qcrit qcrit-all loadclaim findings findings-ci crosscheck liberty-grid liberty-cells liberty liberty-check liberty-tests liberty-signoff library-grid library library-check library-signoff test signoff clean
+.PHONY: all build discover discover-all qcrit qcrit-tests qcrit-all loadclaim findings findings-ci crosscheck liberty-grid liberty-cells liberty liberty-check liberty-tests liberty-signoff library-grid library library-check library-signoff test signoff clean
 
 all: qcrit
 
@@ -153,6 +153,10 @@ library-check: library-check-tt library-check-ss library-check-ff
 # the sign-off of all six cells at the three corners, which a release needs
 library-signoff: library library-check
 	signoff run signoff/library.toml
+
+# checks that need the rows of the CI Qcrit table, such as the replay with a faithful strike
+qcrit-tests: qcrit
+	$(CARGO) test --release --quiet --test strike -- --ignored --test-threads=1
 
 test:
 	$(CARGO) test --release --quiet -- --test-threads=$(WORKERS)

@@ -219,11 +219,11 @@ first library.
      - With time constants other than the defaults every row fails the 1 % charge check:
        cut at 5 tau_fall, a 50/100 ps pulse loses 1.35 % and a 10/500 ps pulse runs past
        the start of the check window.
-     - The PWL runs until less than 0.1 % of the charge remains and is scaled to carry its
-       nominal charge exactly; the check window opens after the pulse has ended.
+     - The PWL runs until less than 0.001 % of the charge remains, each segment carrying the
+       double exponential's own charge; the check window opens after the pulse has ended.
      - Built. ``other_time_constants_deliver_their_charge`` runs 50/100 ps and 10/500 ps in
-       ngspice and passes the charge check; ``pwl_carries_its_nominal_charge`` checks the
-       scaling and the shape. Clock phases that fit a long pulse belong to the clocked
+       ngspice and passes the charge check; ``charge_follows_the_double_exponential_at_every_instant``
+       checks the charge delivered up to every instant. Clock phases that fit a long pulse belong to the clocked
        histories, pending as ``spec:R2:dss``.
    * - DR18
      - high

@@ -30,6 +30,7 @@ You need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, ngspice on t
 |---|---|
 | The main job: discovery and the Qcrit sample, through the default cache in `build/cache` | `make qcrit` |
 | The tests | `make test` |
+| Checks that need the rows of the CI Qcrit table, such as the replay of its largest upset rows with a strike that follows the double exponential | `make qcrit-tests` |
 | Every history of all six cells at tt 27 C and its sign-off, outside CI | `make qcrit-all` |
 | The findings file from the tables of `make qcrit` and `make qcrit-all` | `make findings` |
 | The load claim study, its report and `build/plots/loadclaim.png`, outside CI | `make loadclaim` |

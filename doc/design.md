@@ -99,7 +99,7 @@ The control block starts with the clock-to-Q delay. It writes each level through
 
 Not every net has a level to settle to. `discover::drive` runs the switch-level evaluator at the row's pins and storage levels and sorts each net by its conduction paths. A net that no pull-up or pull-down path can reach floats, and it creeps on leakage and coupling after every edge. A net whose every conducting path passes its level through a device of the other polarity, a p-channel device passing 0 or an n-channel device passing 1, stops a threshold short of the rail and then creeps on subthreshold current. The deck leaves both kinds out of the settling time (DR28, DR33), and prints each one's voltage at the strike and at the end of the span, which the table keeps. Storage and loop nodes, their partners and the outputs always count, whatever the evaluator says of them. For qint of sg13g2_dlhrq_1 storing 1, net60 floats between XP4 and XP3 and net89 meets qint through XN5 alone, so both are left out. In sg13g2_sdfbbp_1 with CLK high, net1 meets DbbLatch2 through XP15 and net10 meets DbbTG through XP13. The deck reads the cell from the netlist that it simulates, so a planted netlist fault changes the list with it.
 
-A node that stores 1 is struck by a current from the node to VSS, and a node that stores 0 by one from VDD into the node. A 0 V source in series carries the current, and every run integrates it from the strike to the end of the run. The current is the double exponential `I0 * (exp(-t/tau_fall) - exp(-t/tau_rise))`, written as a PWL source because ngspice sets no breakpoint inside an `exp` source and a coarse step can jump the whole pulse. The PWL ends at zero once the charge still to come falls below its cut-off, and its values are scaled so that the trapezoids carry exactly the nominal charge. With the default time constants `pulse::duration` gives 0.71 ns, so the settling window keeps its floor. After the pulse the source carries fifteen zero vertices through the check window. They make ngspice place points there, since with the 2 ns step cap of a clocked history the window would otherwise hold no point between its ends, and a `min` or `max` over an empty window reads 0.
+A node that stores 1 is struck by a current from the node to VSS, and a node that stores 0 by one from VDD into the node. A 0 V source in series carries the current, and every run integrates it from the strike to the end of the run. The current is the double exponential `I0 * (exp(-t/tau_fall) - exp(-t/tau_rise))`, written as a PWL source because ngspice sets no breakpoint inside an `exp` source and a coarse step can jump the whole pulse. The PWL ends at zero once the charge still to come falls below its cut-off. A straight segment between two points of the curve would carry the wrong charge, about (h/tau)^2/12 of each term's own for a step h, because the curve bends away from its chords. So each vertex takes both terms of the double exponential, each scaled by (2 tau/h) tanh(h/(2 tau)) for the segment that follows it, and every segment carries the charge that the double exponential delivers over it. With the default time constants the PWL has 274 vertices, and the charge it has delivered at any instant lies within 1e-5 of the double exponential's, 0.006 fC of a 600 fC strike. The fall's vertices lie 5 ps apart, as the first history's step cap does. `pulse::duration` gives 1.17 ns, so the settling window keeps its floor. After the pulse the source carries fifteen zero vertices through the check window. They make ngspice place points there, since with the 2 ns step cap of a clocked history the window would otherwise hold no point between its ends, and a `min` or `max` over an empty window reads 0.
 
 Each run starts again from the DC point and repeats the whole history. The deck measures the minimum and maximum of the watched node, its loop partner and the data output over the check window. A run is flipped when all three have crossed mid-rail from their predicted levels for the whole window. It is held when all three stay on their own side for the whole window. A run can be neither. For a storage row the watched node is the struck node and its partner is the next node of its loop. The expected output level is the one that discovery predicts.
 
@@ -116,8 +116,8 @@ Back in Rust, `record::bracket` derives the bracket from the run records alone, 
 | watched node at the end of the span and at each strike | within 1 % of VDD of its predicted rail | |
 | strike time | 200 ps after settling | |
 | pulse time constants | 10 ps rise, 100 ps fall | `--tau-rise-ps`, `--tau-fall-ps` |
-| PWL vertex spacing | tau_rise/5 up to 5 tau_rise, then tau_fall/10 | |
-| PWL cut-off | 0.1 % of the charge still to come | |
+| PWL vertex spacing | tau_rise/10 up to 5 tau_rise, then tau_fall/20 | |
+| PWL cut-off | 0.001 % of the charge still to come | |
 | delivered charge | within 1 % of nominal, and below 1e-6 fC in the unstruck run | |
 | settling window after the strike | the longest of 1.5 ns, the pulse, and the clock-to-Q delay plus 0.5 ns | |
 | check window after the settling window | 0.3 ns, with 15 points | |

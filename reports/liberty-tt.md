@@ -24,7 +24,7 @@ This report gives the accuracy of the written library, `nipcharge_tt`, which hol
 | P | `make qcrit` and then `signoff run signoff/qcrit.toml --only faults`, at commit 9f2777e on cores 4 and 5 and at commit b8ac4d2 on cores 6 and 7, while run O used cores 0 and 1 |
 | Q | `one_bisection_costs` and `one_hold_search_of_the_latch_costs` of `tests/timing_constraint.rs` at commit 9f2777e on core 2 and at commit b8ac4d2 on core 3, during run O; commit 9f2777e has only the first test, so we ran both from a scratch copy of the test file of b8ac4d2 on that commit's code |
 | R | the clean-clone CI of commit 285ad4e on two cores, as run H, with the rest of the machine idle; that commit changes one comment and documents after b8ac4d2 |
-| S | `nipcharge liberty --grid lib/grids/tt` of both cells from both starts, nothing left out, six workers on cores 2 to 7, with the program of commit COMMIT_S, models to a folder of its own |
+| S | `nipcharge liberty --grid lib/grids/tt` of both cells from both starts, nothing left out, six workers on cores 2 to 7, with the program of commit a13814b, models to a folder of its own |
 | T | `nipcharge unseen` from both starts on the library of `make liberty` from the cache of run S, with the groups of the earlier rows of `LEAVE_OUT` left out, six workers |
 | U | the latch_hold bench of `signoff/nipcharge.toml`, `nipcharge unseen --point-ps 100,350 --start other`, on the library that `make liberty` writes at commit 5ad9527, two workers |
 

@@ -282,7 +282,7 @@ Every arc is the one that discovery gives, with its related pin, timing type, se
 | input energy | the same deck, edges that switch no output | mean over the pin's quiet edges, one axis over the slews |
 | pin capacitance | the same deck, at the smallest grid slew | charge over swing, rising and falling |
 | leakage | `decks/timing_leakage.sp` | one DC operating point per held state, seeded from a transient that reaches it |
-| setup, hold, recovery, removal, pulse width | `decks/timing_constraint.sp` with its search block | search of the offset in the control block to 0.1 ps, one deck per point, side state and start, the greatest kept |
+| setup, hold, recovery, removal, pulse width | `decks/timing_constraint.sp` with its search block | search of the offset in the control block to 0.1 ps, one deck per point, side state and start, the greatest kept, with every output loaded by 1 fF, the smallest load of the delay grid |
 
 Setup of a flip-flop is the offset at which clock-to-Q has pushed out by 10 % over a long setup, and hold the offset at which the captured value is lost. A latch has no output edge at its closing edge, so its setup asks that D to Q push out by at most 10 % and the value still be held after the closing edge, and its hold that Q glitch by less than 10 % of VDD and keep its value (DR8). Recovery follows setup, removal follows hold, and a pulse width is the least pulse after which the writing edge still gives its output edge within 10 %.
 

@@ -968,6 +968,9 @@ fn liberty_cells(args: LibertyArgs) -> Result<()> {
 fn unseen_selection(args: &UnseenArgs) -> Result<unseen::Selection> {
     let mut selection = unseen::Selection { kind: args.table.clone(), ..Default::default() };
     if !args.points_ps.is_empty() {
+        if args.table.is_none() {
+            return Err(Error("--point-ps needs --table, since delay and constraint tables read a point in different units".into()));
+        }
         let mut points = Vec::new();
         for text in &args.points_ps {
             let parsed: Vec<f64> = text.split(',').map(|v| v.trim().parse::<f64>()).collect::<std::result::Result<_, _>>().map_err(|e| Error(format!("--point-ps {text}: {e}")))?;

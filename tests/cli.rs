@@ -219,7 +219,7 @@ fn unseen_points_and_starts_that_do_not_read_fail_before_any_run() {
     let dir = scratch("unseen-options");
     let runs = dir.join("runs").display().to_string();
     let lib = dir.join("none.lib").display().to_string();
-    let base = ["unseen", "--lib", lib.as_str(), "--corner", "tt", "--vdd", "1.2", "--runs", runs.as_str()];
+    let base = ["unseen", "--lib", lib.as_str(), "--corner", "tt", "--vdd", "1.2", "--runs", runs.as_str(), "--table", "fall_constraint"];
     for (extra, says) in [
         (["--point-ps", "100,350,7"], "is not two figures"),
         (["--point-ps", "100;350"], "--point-ps 100;350"),
@@ -230,5 +230,8 @@ fn unseen_points_and_starts_that_do_not_read_fail_before_any_run() {
         let text = failure(&nipcharge(&args, Some(&root)));
         assert!(text.contains(says), "{extra:?}: {text}");
     }
+    let without: Vec<&str> = base[..base.len() - 2].iter().copied().chain(["--point-ps", "100,350"]).collect();
+    let text = failure(&nipcharge(&without, Some(&root)));
+    assert!(text.contains("--point-ps needs --table"), "{text}");
     std::fs::remove_dir_all(&dir).ok();
 }

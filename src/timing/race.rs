@@ -535,6 +535,7 @@ mod tests {
         assert_eq!(r.criterion, Criterion::PushOut { from_first: false });
         assert_eq!(r.levels["RESET_B"], 1);
         assert_eq!(r.write.as_ref().unwrap()["D"], 0);
+        assert_eq!((r.other["D"], r.other["CLK"], r.other["RESET_B"]), (1, 0, 1));
     }
 
     #[test]
@@ -562,6 +563,8 @@ mod tests {
         assert_eq!(r.side_name(), "D=1");
         assert_eq!((r.start, r.expected), (0, 1));
         assert!(r.write.is_none());
+        // before the reset, the other start holds the value that the reset does not force
+        assert_eq!((r.other["D"], r.other["RESET_B"]), (1, 1));
         let r = &b.races(&arc("RESET_B", "CLK", "removal_rising"), Edge::Rise).unwrap()[0];
         assert_eq!((r.start, r.expected, r.criterion), (0, 0, Criterion::Glitch));
         assert!(b.races(&arc("RESET_B", "CLK", "recovery_rising"), Edge::Fall).is_err());

@@ -295,7 +295,7 @@ A race depends on what the cell did before it. Stack nodes that float or are wea
 | `settled` | the DC point at the race's pin levels, with every loop node held through the DC solve at its start level |
 | `other` | the value opposite to the start value held from the DC point on, then the start value written by one enabling pulse of a latch or one clock edge of a flip-flop |
 
-In the `other` history a latch closes on the other value, the data pins move to the start value, and the latch opens again and stays open into the race. A flip-flop's clock edge stores the other value, the data pins move a long setup before the next edge, and that edge stores the start value, so Q sits at the race's start value and the reference run still has its clock-to-Q edge. Where an asserted set or reset forces the start value, its assertion takes the place of that write. The history's steps lie 0.8 ns plus the longest ramp of the point apart. A pin that makes one of the race's events moves with the race's own ramp for it, and the other pins move with 20 ps slews. For the hold of sg13g2_dlhrq_1 at D 100 ps and GATE 350 ps the `other` start gives 20.83 ps and the `settled` start 18.05 ps in `latch_hold_from_either_start_agrees_with_a_plain_deck` of `tests/timing_constraint.rs`, whose plain decks give 20.94 and 18.20 ps, because net61 (XN3 passing a high weakly, XN4 off) sits at 0.84 V after the write and at 1.03 V at the DC point.
+In the `other` history a latch closes on the other value, the data pins move to the start value, and the latch opens again and stays open into the race. A flip-flop's clock edge stores the other value, the data pins move a long setup before the next edge, and that edge stores the start value, so Q sits at the race's start value and the reference run still has its clock-to-Q edge. Where an asserted set or reset forces the start value, its assertion takes the place of that write. The history's steps lie 0.8 ns plus the longest ramp of the point apart. A pin that makes one of the race's events moves with the race's own ramp for it, and the other pins move with 20 ps slews. For the hold of sg13g2_dlhrq_1 at D 100 ps and GATE 350 ps the `other` start gives 20.83 ps and the `settled` start 18.05 ps in `latch_hold_from_either_start_agrees_with_a_plain_deck` of `tests/timing_constraint.rs`, whose plain decks give 20.94 and 18.20 ps, because net61 (XN3 passing a high weakly, XN4 off) keeps the lower level that the write of 0 left on it, where the DC point with GATE and D high puts it at 1.03 V.
 
 A save deck runs the `other` history once for each edge, side state and pair of slews and prints every net's voltage at the instant from which the race may begin. Each search of the point restarts from that state through `.ic` without `uic` (DR21), or, from the `settled` start, holds only the loop nodes at their saved levels and lets every other net find its DC level. A trial therefore costs what a trial from one start costs. Each start's search begins from the value that the same start gives at the filled neighbours.
 

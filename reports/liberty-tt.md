@@ -24,9 +24,11 @@ This report gives the accuracy of the written library, `nipcharge_tt`, which hol
 | P | `make qcrit` and then `signoff run signoff/qcrit.toml --only faults`, at commit 9f2777e on cores 4 and 5 and at commit b8ac4d2 on cores 6 and 7, while run O used cores 0 and 1 |
 | Q | `one_bisection_costs` and `one_hold_search_of_the_latch_costs` of `tests/timing_constraint.rs` at commit 9f2777e on core 2 and at commit b8ac4d2 on core 3, during run O; commit 9f2777e has only the first test, so we ran both from a scratch copy of the test file of b8ac4d2 on that commit's code |
 | R | the clean-clone CI of commit 285ad4e on two cores, as run H, with the rest of the machine idle; that commit changes one comment and documents after b8ac4d2 |
-| S | `nipcharge liberty --grid lib/grids/tt` of both cells from both starts, nothing left out, six workers on cores 2 to 7, with the program of commit a13814b, models to a folder of its own |
+| S | `nipcharge liberty --grid lib/grids/tt` of both cells from both starts, nothing left out, six workers on cores 2 to 7, with the program of commit a13814b, models to a folder of its own; the delay decks came from the cache |
 | T | `nipcharge unseen` from both starts on the library of `make liberty` from the cache of run S, with the groups of the earlier rows of `LEAVE_OUT` left out, six workers |
 | U | the latch_hold bench of `signoff/nipcharge.toml`, `nipcharge unseen --point-ps 100,350 --start other`, on the library that `make liberty` writes at commit 5ad9527, two workers |
+| V | the clean-clone CI of commit a13814b on two cores, as run H, while run W and short runs of ours used other cores |
+| W | the clean-clone CI of commit cef611c on two cores, as run V, with the strike of 274 vertices and `make qcrit-tests` |
 
 Runs A to E made the library of the earlier commits. Runs S to U made the library from both starts. Run I chose the step caps of commit d98315d, and runs F to H made its library. Run H wrote the same unseen comparisons as run G, less the group that G's miss left out. Runs K to O made the library on the committed axes with the 0.1 ps search, and runs P and Q timed the fault group and single searches at commit 9f2777e and at commit b8ac4d2. Run R repeated the CI on a quiet machine. A clean-clone CI of commit 6aa5f24 was stopped after its tests, when commit b8ac4d2 took its place.
 
@@ -128,6 +130,24 @@ Run C mapped the shift register to three sg13g2_dfrbp_1 and one sg13g2_dlhrq_1 w
 Signoff's `reference` check in run H put the median error of the delays and slews of both cells against the kit's own tt tables at 1.96 % over 1252 entries, against a limit of 25 %, with sg13g2_dfrbp_1 furthest at 2.38 %. It put the constraints 10 % from the kit's at the median, which it does not judge. Run D gave 1.67 % for sg13g2_dlhrq_1 alone.
 
 ## Cost
+
+Runs V and W, the clean-clone CIs of the library from both starts, ended with exit 0, SIGNOFF PASS of `signoff/qcrit.toml` and SIGNOFF OPEN of `signoff/nipcharge.toml`, whose two latch_hold rows stand in `signoff/pending`. They took 4954 s and 152.5 CPU-minutes, and 5281 s and 164.3 CPU-minutes, past the 60 minutes (`spec:C3:ci-time`). Run W also carries the strike PWL of 274 vertices, which made the Qcrit sample and its sign-off dearer.
+
+| Step | Run V, s | Run V, CPU-minutes | Run W, s | Run W, CPU-minutes |
+|---|---|---|---|---|
+| `make build` | 65 | 2.0 | 71 | 2.2 |
+| `make test` | 461 | 12.9 | 475 | 13.6 |
+| `make qcrit` | 694 | 21.5 | 906 | 28.7 |
+| `make qcrit-tests` | | | 97 | 3.0 |
+| `make liberty-check` | 1790 | 54.3 | 1721 | 52.7 |
+| `make liberty-tests`, `findings-ci`, `crosscheck` | 47 | 1.0 | 43 | 0.8 |
+| `signoff run signoff/qcrit.toml` | 1037 | 33.0 | 1177 | 37.5 |
+| `signoff run signoff/nipcharge.toml` | 858 | 27.7 | 789 | 25.7 |
+| all | 4954 | 152.5 | 5281 | 164.3 |
+
+Run S took 80.3 CPU-minutes for the constraint arcs of both cells from both starts, nothing left out, by the figures that the program printed for each arc. Its delay decks came from the cache. Run T, the unseen bench alone, took 30.8 CPU-minutes on six workers, with the 276 points of the four tables that are now left out.
+
+The runs before the two starts:
 
 Run O, the clean-clone CI of commit b8ac4d2 on two cores, ended in SIGNOFF PASS for both sign-offs after 3888 s and 118.4 CPU-minutes, while runs P and Q used four more cores of the machine. Run R, with the other cores idle, ended the same way after 3653 s and 111.9 CPU-minutes. That is 875 to 1110 s and 27 to 33.5 CPU-minutes less than run H, but still past the 55 minutes and at most 99 CPU-minutes that would leave room for the spread between runs, and run R is 53 s past the 60 minutes (`spec:C3:ci-time`). The CPU-minutes are user and system time from the shell's `times`, as `.ci/run` prints them.
 

@@ -917,8 +917,7 @@ fn save_states(bench: &Bench, pool: &Pool, arc: &Arc, points: &[ConstraintPoint]
     Ok(states)
 }
 
-/// The saved state of a race at a point, which every deck needs but an `other` start that runs
-/// its own history.
+/// The saved state of a race at a point, from which every deck of either start begins.
 fn saved_for<'a>(saved: &'a Saved, point: &ConstraintPoint, race: &Race) -> Result<&'a State> {
     let key = save_key(point, race);
     match saved.get(&key) {
